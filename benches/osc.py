@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""Oscillator bench: eight bands over the control window, fed by the bias block and loaded by its next stages."""
+
+import argparse
+import sys
+import time
+
+import numpy as np
+
+import snalp_sim
+from measure import MeasureError
+import osc_measure
+
+WINDOW = (0.20, 0.50)
+GRID_STEP = 0.0125
+RAMP_RATE = 16e6            # V/s on vctrl: 3 to 6 mV a cycle
+SETTLE = 3e-9               # supply ramp, bias start-up and ring start before the sweep
+RAMP_MARGIN = 0.02
+MAX_STEP = "3p"
+RETRY_STEP = "1.5p"
+RATIO_BAND = 3
+RATIO_VCTRL = 0.35
+TARGET_GHZ = 5.0
+
+
+def loads():
+    """The ring's next stages: the prescaler's clock, the output /2 and the output mux into the tile load."""
+    return "\n".join([
+        "xpre out mc pclk vdd 0 prescaler45",
+        "rmc mc 0 10k",
+        "Cw_mc mc 0 {cwire}",
+        "xdiv2 out half vdd 0 div2",
+        "xmux out half sel muxout vdd 0 outmux",
+        "rsel sel 0 10k",
+        "Cw_sel sel 0 {cwire}",
+        "xbuf muxout clk_out vdd 0 obuf",
+        "cload clk_out 0 20f",
+    ])
+
+
+def deck(header, cells, vdd, band, vctrl_source, stop, max_step=MAX_STEP):
+    bits = [(band >> k) & 1 for k in range(3)]
+    band_sources = "\n".join(f"vb{k} band{k} 0 pwl(0 0 1n {bits[k] * vdd})" for k in range(3))
+    return f"""* osc bench, band {band}
+{header}{cells}
+vdd vdd 0 pwl(0 0 1n {vdd})
+{vctrl_source}
+{band_sources}
+xbias ibias_vco ibias_amp iunit vdd 0 bias
+xvco vctrl band0 band1 band2 ibias_vco out vdd 0 vco
+{loads()}
+* the pump's diodes on the bias outputs
+Namp ibias_amp ibias_amp 0 0 nmos_rvt l=40n nfin=2
+Nunit iunit iunit 0 0 nmos_rvt l=40n nfin=2
+Cw_band0 band0 0 {{cwire}}
+Cw_band1 band1 0 {{cwire}}
+Cw_band2 band2 0 {{cwire}}
+Cw_vctrl vctrl 0 {{cwire}}
+Cw_ibias ibias_vco 0 {{cwire}}
+.option method=trap
+.tran 1p {stop:.4e} 0 {max_step}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata band{band}.txt v(out) v(vctrl) i(vdd)
+.endc
+.end
+"""
+
+
+def run_with_retry(make_deck, folder, name):
+    """Run at the normal step; on a collapsed step, once more at a finer one."""
+    try:
+        return snalp_sim.run_deck(make_deck(MAX_STEP), folder, name)
+    except snalp_sim.SimulationError as exc:
+        if "timestep too small" not in str(exc).lower():
+            raise
+        print(f"# {name}: step collapsed at {MAX_STEP}, rerun at {RETRY_STEP}")
+        return snalp_sim.run_deck(make_deck(RETRY_STEP), folder, name)
+
+
+def sweep_band(ctx, band):
+    """One transient: vctrl ramps slowly across the window; every cycle gives a frequency sample."""
+    low = WINDOW[0] - RAMP_MARGIN
+    high = WINDOW[1] + RAMP_MARGIN
+    ramp = (high - low) / RAMP_RATE
+    stop = SETTLE + ramp
+    source = f"vc vctrl 0 pwl(0 0 1n {low} {SETTLE:.4e} {low} {stop:.4e} {high})"
+    run_with_retry(lambda step: deck(ctx["header"], ctx["cells"], ctx["vdd"], band, source, stop, step),
+                   ctx["dir"], f"osc_band{band}")
+    wave = snalp_sim.read_wrdata(ctx["dir"] / f"band{band}.txt", ["time", "v(out)", "v(vctrl)"])
+    t = wave["time"]
+    keep = t >= SETTLE
+    mid, freq = osc_measure.period_frequencies(t[keep], wave["v(out)"][keep], ctx["vdd"] / 2)
+    vctrl = np.interp(mid, t, wave["v(vctrl)"])
+    grid = np.round(np.arange(WINDOW[0], WINDOW[1] + GRID_STEP / 2, GRID_STEP), 6)
+    return grid, osc_measure.resample(vctrl, freq, grid, 1.5 * GRID_STEP) / 1e9
+
+
+def corner_speed(corner, cells, workdir):
+    """Frequency of one band at one vctrl at a named corner, for the corner ratio."""
+    vdd = float(snalp_sim.corners()[corner]["vdd"])
+    stop = SETTLE + 3e-9
+    source = f"vc vctrl 0 pwl(0 0 1n {RATIO_VCTRL})"
+    run_with_retry(lambda step: deck(snalp_sim.corner_header(corner), cells, vdd, RATIO_BAND, source, stop, step)
+                   .replace(f"band{RATIO_BAND}.txt", f"ratio_{corner}.txt"), workdir, f"osc_ratio_{corner}")
+    wave = snalp_sim.read_wrdata(workdir / f"ratio_{corner}.txt", ["time", "v(out)"])
+    return osc_measure.mean_frequency(wave["time"], wave["v(out)"], vdd / 2, SETTLE, stop)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    started = time.time()
+    ctx = snalp_sim.bench_context("osc", args.corner)
+
+    curves = {}
+    for band in range(8):
+        curves[band] = sweep_band(ctx, band)
+
+    with open(ctx["dir"] / "tuning.csv", "w") as handle:
+        handle.write("band,vctrl,f_ghz\n")
+        for band, (grid, freq) in curves.items():
+            for v, f in zip(grid, freq):
+                handle.write(f"{band},{v:.4f},{f:.6f}\n")
+
+    bands = [curves[band][1] for band in range(8)]
+    fmin = float(np.min(bands[0]))
+    fmax = float(np.max(bands[7]))
+    overlap = osc_measure.overlap_min_pct(bands)
+
+    worst = 0.0
+    for band in range(8):
+        grid, freq = curves[band]
+        _, ratios = osc_measure.gain_ratios(grid, freq, 0.05)
+        worst = max(worst, osc_measure.gain_ratio_worst(ratios))
+
+    # band whose curve meets 5.0 GHz nearest mid-window
+    candidates = []
+    for band in range(8):
+        grid, freq = curves[band]
+        try:
+            point, gain = osc_measure.gain_at_frequency(grid, freq, TARGET_GHZ)
+        except MeasureError:
+            continue
+        candidates.append((abs(point - 0.35), band, point, gain))
+    if not candidates:
+        raise MeasureError(f"no band reaches {TARGET_GHZ} GHz")
+    _, kvco_band, kvco_point, kvco = min(candidates)
+
+    ratio_dir = ctx["dir"] / "corner_ratio"
+    fast = corner_speed("ff_cold", ctx["cells"], ratio_dir)
+    slow = corner_speed("ss_hot", ctx["cells"], ratio_dir)
+
+    snalp_sim.print_figure("fmin_ghz", fmin)
+    snalp_sim.print_figure("fmax_ghz", fmax)
+    snalp_sim.print_figure("overlap_min_pct", overlap)
+    snalp_sim.print_figure("corner_ratio", fast / slow)
+    snalp_sim.print_figure("gain_ratio_max", worst)
+    snalp_sim.print_figure("kvco_ghz_per_v", kvco)
+    print(f"# kvco taken in band {kvco_band} at vctrl = {kvco_point:.4f} V")
+    snalp_sim.print_figure("wall_s", time.time() - started)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (snalp_sim.SimulationError, MeasureError, OSError) as exc:
+        print(f"osc: {exc}", file=sys.stderr)
+        sys.exit(1)

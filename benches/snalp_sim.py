@@ -1,0 +1,163 @@
+"""Deck headers for a corner, and an ngspice runner that fails loudly."""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "snalp.limits.toml"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# ngspice prints these and may still exit 0
+FATAL_PATTERNS = [
+    r"timestep too small",
+    r"\baborted\b",
+    r"doAnalyses:",
+    r"simulation\(s\) aborted",
+    r"\berror\b",
+    r"\bfailed\b",
+    r"singular matrix",
+    r"could not find",
+    r"unknown subckt",
+    r"no such vector",
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner_header(name, wires="1x", seed=1):
+    """The header that signoff writes for a corner, for runs outside it."""
+    table = corners()
+    if name not in table:
+        raise SimulationError(f"unknown corner {name}")
+    corner = table[name]
+    model = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[corner["process"]]
+    lines = [
+        f"* {name}",
+        f".include {model}",
+        f".option seed={seed}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    for key, value in corner.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    lines.append(f'.include "{ROOT / "netlists" / f"wires_{wires}.sp"}"')
+    lines.append(f'.include "{ROOT / "netlists" / "mismatch.sp"}"')
+    return "\n".join(lines) + "\n"
+
+
+def bench_context(bench, default_corner="tt"):
+    """Header and cell includes: signoff's when it runs us, else our own for the corner."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    workdir = os.environ.get("SIGNOFF_DIR")
+    corner = os.environ.get("SIGNOFF_CORNER", default_corner)
+    if header and netlist and workdir:
+        return {
+            "corner": corner,
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "header": f'.include "{header}"\n',
+            "cells": f'.include "{netlist}"\n',
+            "dir": Path(workdir),
+        }
+    workdir = ROOT / "build" / "dev" / bench / corner
+    workdir.mkdir(parents=True, exist_ok=True)
+    cells = "".join(
+        f'.include "{path}"\n' for path in sorted((ROOT / "netlists").glob("*.sp"))
+        if not path.name.startswith(("wires_", "mismatch", "div.sp", "snalp_analog"))
+    )
+    return {
+        "corner": corner,
+        "vdd": float(corners()[corner]["vdd"]),
+        "header": corner_header(corner),
+        "cells": cells,
+        "dir": workdir,
+    }
+
+
+def write_spiceinit(folder):
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    text = f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi}\n"
+    (Path(folder) / ".spiceinit").write_text(text)
+
+
+def check_log(text, name="ngspice"):
+    for line in text.splitlines():
+        lowered = line.lower()
+        # model-card noise that the kit's cards always raise
+        if "unrecognized parameter" in lowered or "model issue" in lowered:
+            continue
+        for pattern in FATAL_PATTERNS:
+            if re.search(pattern, lowered):
+                raise SimulationError(f"{name}: {line.strip()}")
+
+
+def run_deck(deck_text, folder, name, timeout=3600):
+    """Run one deck in batch mode; return the log text, or raise on any sign of failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder, capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: timed out after {timeout} s") from exc
+    # batch-mode progress lines carry no information
+    text = re.sub(r" ?Reference value : +[-+0-9.e]+\r?", "", result.stdout + result.stderr)
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    check_log(text, name)
+    return text
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.size == 0:
+        raise SimulationError(f"empty waveform file {path}")
+    lowered = [item.lower() for item in header]
+    columns = {}
+    for name in names:
+        key = name.lower()
+        if key not in lowered:
+            raise SimulationError(f"{path}: no column {name}")
+        columns[name] = data[:, lowered.index(key)]
+    return columns
+
+
+def print_figure(name, value, unit_note=""):
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} is not a number")
+    print(f"{name} = {value:.6g}{unit_note}")
+    sys.stdout.flush()

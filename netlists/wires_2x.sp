@@ -1,0 +1,2 @@
+* Doubled wire load on every net
+.param cwire=0.30f

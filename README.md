@@ -1,0 +1,88 @@
+# SNALP
+
+SNALP is a per-tile integer-N charge-pump PLL for ASAP7. From a 250 MHz reference it makes 4.0 to
+6.0 GHz in 250 MHz steps (N = 16 to 24), or 2.0 to 3.0 GHz in 125 MHz steps through a /2, and a power
+manager retargets it whenever it changes a tile's voltage and frequency. The supply is 0.665 to 0.735 V
+and the temperature -40 to 125 C.
+
+Its charge pump is a cascode current-steering pump with a replica amplifier. When neither switch is on,
+both currents meet in an idle branch, and the amplifier holds that branch at the control voltage by
+trimming the source. The source therefore matches the sink at whatever voltage the loop settles to, and
+no charge is shared when a switch turns. The trim has a bounded range around a fixed cascode bias, so
+the pump keeps its fixed currents when the control node sits at a rail.
+
+## Block diagram
+
+```
+               +------+ up  +---------------+ vctrl  +---------+ vco   +-------+ half  +-------+        clk_out
+ref_clk ------>| PFD  |---->| CP: 3-bit Icp |---+--->| VCO     |--+--->| /2    |------>| mux   |--> obuf --> 20 fF
+(250 MHz)      | TSPC |---->| replica amp   |   |    | 3-stage |  |    +-------+  +--->| 2:1   |
+               +------+ dn  +---------------+   |    | 3-bit   |  +---------------+    +-------+
+                  ^            ^ iunit, ibias   |    | bank    |  |                        ^ out_sel
+                  | fb         |            +---+--+ +---------+  |
+                  |         +------+        | LPF  |     ^ ibias  |
+                  +---------| DIV  |<-------|R C1 C2|    |        |
+                            | 4P+S |<-------+------+    |        |
+                            +------+ vco  (vcal ladder  |        |
+                               ^ p, s      onto vctrl)  |        |
+                            +------+                    |        |
+                            | BIAS |--------------------+        |
+                            +------+                             |
+```
+
+The ring's frequency falls as the control voltage rises, so the detector's `up` (reference early)
+drives the pump's sink and `dn` its source.
+
+## Blocks
+
+Each block is one hand-written ngspice subcircuit in `netlists/`, on the kit's BSIM-CMG cards.
+
+| block | file | ports |
+|---|---|---|
+| detector | `pfd.sp` | ref fb up upb dn dnb vdd vss |
+| pump | `cp.sp` | up upb dn dnb vctrl icp0 icp1 icp2 amp_en pump_en iunit ibias vdd vss |
+| filter | `lpf.sp` | vctrl vss |
+| oscillator | `vco.sp` | vctrl band0 band1 band2 ibias out vdd vss |
+| divider | `prescaler45.sp`, `pcount.sp`, `scount.sp`, `eoc.sp`, level above `div.sp` | in p0 p1 s0 s1 out vdd vss |
+| bias | `bias.sp` | ibias_vco ibias_amp iunit vdd vss |
+| calibration ladder | `vcal.sp` | vctrl cal_en tap0 tap1 tap2 tap3 vdd vss |
+| output | `div2.sp`, `outmux.sp`, `obuf.sp` | in out; a b sel out; in out (each with vdd vss) |
+| top | `snalp_analog.sp` | ref_clk fb band0..2 icp0..2 p0 p1 s0 s1 amp_en pump_en cal_en tap0..3 out_sel clk_out vdd vss |
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under `$PDK_ROOT`, Python 3
+with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the design
+machines. `signoff run signoff/snalp.toml` runs every bench at every corner and judges each figure
+against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the list of open items in `signoff/pending`.
+
+```
+make lock    # the closed loop at tt on transistors, printing its figures
+make test    # the unit tests, the whole signoff run, and the open items
+```
+
+Other targets: `make osc CORNER=ss_hot` runs the oscillator bench at one corner, `make fit` refreshes
+the committed oscillator fit at tt (`model/params/tt.json`), `make behavioural` closes the loop on
+behavioural blocks around the real filter, `make slice` times a 20 ns whole-deck slice, and `make plots`
+redraws the plots in `doc/` from the last runs.
+
+## Calibration and lock
+
+The logic is not built yet. It runs on the reference clock and holds a start-up sequencer, a band
+search that stores a band, a pump code and a lock tap for every N, lock and loss-of-lock detection,
+and a small register block. Besides the plan's rules, two rules bind it:
+
+- While locked, it accumulates the count error across the 64-cycle windows and declares loss of lock
+  when the total reaches 2 either way. A loop 1% off frequency reads 63 or 64 in every window, so a
+  rule on single windows would never see it.
+- It watches where the loop settles and keeps a band correction that every retarget applies, because
+  a band table made at one supply and temperature goes stale when either moves.
+
+## Layout of the project
+
+`netlists/` blocks, `benches/` sign-off benches and their measurement code (`benches/dev/` holds the
+development decks), `model/` loop equations and fits, `signoff/` the configuration, the copied limits
+and the open items, `tests/` unit tests, `doc/` the review table, design notes and plots.
