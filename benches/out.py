@@ -38,8 +38,8 @@ GLITCH_START_NS = 1.5
 # 14.25 cycles of the 6.0 GHz ring apart, so each change meets the ring a quarter cycle later
 SWITCH_NS = [2.513 + k * 14.25 / TARGET_GHZ for k in range(4)]
 GLITCH_STOP_NS = SWITCH_NS[-1] + 14.25 / TARGET_GHZ
-# The handover ends about 0.9 ns after a change at 6 GHz (ss_hot), and the near window
-# must also hold the first whole pulse of the new clock.
+# At 6 GHz the handover ends within about 0.95 ns of a change, and the near window must
+# also hold the first whole pulse of the new clock, which ends near 1.1 ns.
 NEAR_NS = (-0.2, 1.4)
 STEADY_GAP_NS = (1.4, 0.25)     # steady windows start and end this far from a change
 
@@ -62,7 +62,8 @@ def deck(context, title, band, vctrl_points, switches, stop_ns, outfile, vectors
 {context['cells']}
 .include "{snalp_sim.ROOT / 'netlists' / 'div.sp'}"
 
-* supplies ramp from zero: the TSPC stages have no DC operating point that ngspice finds
+* supplies and vctrl ramp from zero: the TSPC stages have no DC operating point that ngspice
+* finds, and vctrl above a dead supply fails gmin stepping at ff_cold
 vsup vdd 0 pwl(0 0 100p {vdd})
 vhi hi 0 pwl(0 0 100p {vdd})
 vlo lo 0 0
@@ -113,7 +114,7 @@ def run(context, name, band, vctrl_points, switches, stop_ns, vectors, title):
 
 def plateau_frequencies(context, band, levels, name):
     """Ring frequency in GHz at each vctrl level, from one transient that steps through them."""
-    points = [(0, levels[0])]
+    points = [(0, 0), (0.1, levels[0])]
     for k, level in enumerate(levels):
         begin = STARTUP_NS + k * PLATEAU_NS
         points += [(begin, level), (begin + PLATEAU_NS - 0.01, level)]
@@ -185,7 +186,7 @@ def count_figures(context):
 
 def glitch_figures(context, band, vctrl):
     vdd = context["vdd"]
-    wave = run(context, "glitch", band, [(0, vctrl), (GLITCH_STOP_NS, vctrl)], SWITCH_NS, GLITCH_STOP_NS,
+    wave = run(context, "glitch", band, [(0, 0), (0.1, vctrl), (GLITCH_STOP_NS, vctrl)], SWITCH_NS, GLITCH_STOP_NS,
                ["v(osc)", "v(clk_out)"], f"select changes, ring at band {band}, vctrl {vctrl:.4f} V")
     t = wave["time"]
     ring = osc_measure.mean_frequency(t, wave["v(osc)"], vdd / 2, GLITCH_START_NS * 1e-9,

@@ -26,7 +26,7 @@ run that showed it. No finding eased a limit.
        takes the low taps as fast and uses the gain's magnitude.
      - ``lock_tt`` at tt; ``lock.wrong_sign_cycles`` at every corner; a logic-bench start-up case
        on each corner's fit
-     - STATUS_DR1
+     - Met at tt: the pump's ``up`` steers the sink, and ``lock_tt`` locks from a 150 ps lead of the feedback with a hold of 2.7 ps and no miscount (schematic). The every-corner sign runs and the logic bench are not built (open items).
    * - DR2
      - With C1/C2 = 16 and the sampling lag, the closed-loop -3 dB point is 1.4 to 1.9 times the
        crossover, so a loop budgeted on the crossover misses ``loop_bw_max``.
@@ -67,7 +67,7 @@ run that showed it. No finding eased a limit.
      - The ring takes ``ibias`` through its own diode, and ``osc`` feeds it from ``bias.sp``.
      - ``osc`` with ``bias.sp`` at every corner; ``lock_tt`` prints ``preset_freq_err_pct``, the
        ring's first-cycle frequency against the fit it was preset from
-     - STATUS_DR6
+     - Built. ``lock_tt`` starts the ring within 0.77% of the frequency that the tt fit gives for its preset band and vctrl (schematic).
    * - DR7
      - In lock the net charge per cycle is near zero, so the sign of ten cycles started in lock is
        a coin toss.
@@ -112,7 +112,7 @@ run that showed it. No finding eased a limit.
      - margin risk
      - Time a 20 ns slice at tt, print each bench's wall time, preset vctrl from the fit.
      - ``make slice``; every bench prints ``wall_s`` into the CI log
-     - STATUS_DR12
+     - A 20 ns whole-deck slice takes 214 s at a 2 ps step and 176 s at 3 ps at tt, about 12 us per device evaluation for the deck's 584 transistors. ``lock_tt`` takes 26 minutes (40 reference cycles after a 16 ns start-up, 3 ps step). Every bench prints ``wall_s``.
    * - DR13
      - The band table is measured at one supply and temperature. When the supply rises or the ring
        warms, the header needs a higher vctrl for the same frequency, so a stored band can put the

@@ -33,6 +33,33 @@ ref_clk ------>| PFD  |---->| CP: 3-bit Icp |---+--->| VCO     |--+--->| /2    |
 The ring's frequency falls as the control voltage rises, so the detector's `up` (reference early)
 drives the pump's sink and `dn` its source.
 
+## Results
+
+The first loop locks on transistors at typical. Every figure below is from schematic (transistor)
+simulation, and the rows not yet met or not yet built are listed in `signoff/pending`.
+
+| row | limit | tt | ss_hot | ff_cold | ff_hot | run |
+|---|---|---|---|---|---|---|
+| lowest frequency, lowest band (GHz) | at most 4.0 | FMIN |
+| highest frequency, highest band (GHz) | at least 6.0 | FMAX |
+| smallest band overlap (%) | at least 30 | OVERLAP |
+| divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | DIVERR |
+| /2 miscount at the ring's fastest (cycles) | 0 | DIV2ERR |
+| shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | GLITCH |
+| lock at N = 20: phase error at the start (ps) | at least 100 | LOCKSTART |
+| lock at N = 20: hold over the last eight cycles (ps) | at most 30 | LOCKHOLD |
+| lock at N = 20: miscount over the last eight cycles (cycles) | 0 | LOCKCOUNT |
+| power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | POWER |
+
+The oscillator's corner speed ratio (ff_cold over ss_hot) is 1.88, and its local gain stays within
+GAINRATIO of the two-point gain over 50 mV. At the 5.0 GHz point of band 4 the gain is -9.65 GHz/V at tt,
+so the bands span about 45% of their centre. Narrower bands lost the range at ss_hot.
+
+The loop runs at pump code 3 (14 uA) at tt with a 7.5 kohm, 10.7 pF and 0.67 pF filter, sized from
+that measured gain for a 7.5 MHz crossover. Started 150 ps off, it overshoots to +33 ps after 50 ns
+and settles into the slow tail of the filter's zero (`doc/lock_tt.png`). The tuning curves at tt are in
+`doc/tuning_tt.png`.
+
 ## Blocks
 
 Each block is one hand-written ngspice subcircuit in `netlists/`, on the kit's BSIM-CMG cards.
@@ -48,8 +75,6 @@ Each block is one hand-written ngspice subcircuit in `netlists/`, on the kit's B
 | calibration ladder | `vcal.sp` | vctrl cal_en tap0 tap1 tap2 tap3 vdd vss |
 | output | `div2.sp`, `outmux.sp`, `obuf.sp` | in out; a b sel out; in out (each with vdd vss) |
 | top | `snalp_analog.sp` | ref_clk fb band0..2 icp0..2 p0 p1 s0 s1 amp_en pump_en cal_en tap0..3 out_sel clk_out vdd vss |
-
-RESULTS_TABLE
 
 ## Using it
 

@@ -67,3 +67,21 @@ centre are single instances, so their mismatch is not averaged. Not mended yet.
 **Output dip of the TSPC flip-flops.** The usual TSPC output dip crossed VDD/2 once per prescaler cycle
 and gave extra edges. The flip-flops' output pull-down was weakened and the stage before it
 strengthened.
+
+## Output path bench
+
+**Glitch check at the wrong frequency.** The mux's select changes first ran with the ring at its
+fastest (11.3 GHz at tt), because they shared a deck with the /2 count. The limit holds them at a
+6.0 GHz oscillator. They now have their own deck at a band and vctrl found by a short search, and the
+bench fails when the measured ring is more than 1.5% off 6.0 GHz.
+
+**Runt could fall between windows.** The windows around a change ended 1.0 ns after it, but the first
+whole pulse of the new clock ends up to 1.09 ns after it, so a runt there would be in no window. The
+near window now runs to 1.4 ns after a change, and changes are 2.375 ns apart.
+
+**A mux that never switched would pass.** With no switching, the pulses near a change equal the steady
+ones and the ratio reads 100%. The bench now also requires the shortest steady pulse while the /2 is
+selected to be at least 1.5 times the one while the ring is selected.
+
+**Operating point failed at ff_cold.** A search deck started vctrl at 0.20 V while the supply was still
+at 0 V, and gmin and source stepping both failed at time zero. vctrl now ramps from 0 V with the supply.
