@@ -46,11 +46,7 @@ def deck(context, changes, stop, outfile, step=1e-12):
 {context['cells']}
 .include "{snalp_sim.ROOT / 'netlists' / 'div.sp'}"
 
-* supplies ramp from zero: the TSPC stages have no DC operating point that ngspice finds
-vsup vdd 0 pwl(0 0 100p {vdd})
-vhi hi 0 pwl(0 0 100p {vdd})
-vlo lo 0 0
-{bands}
+{snalp_sim.ramped_supplies(vdd)}{bands}
 rvctrl vctrl 0 1k
 {code_sources(vdd, changes)}
 

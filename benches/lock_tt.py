@@ -62,11 +62,7 @@ def deck(context, preset, ref_first, stop_ns, outfile, ref_on=True):
 .include "{snalp_sim.ROOT / 'netlists' / 'div.sp'}"
 .include "{snalp_sim.ROOT / 'netlists' / 'snalp_analog.sp'}"
 
-* supplies ramp from 0 V: the dynamic logic has no DC operating point
-vsup vdd 0 pwl(0 0 {RAMP_PS}p {vdd})
-vhi hi 0 pwl(0 0 {RAMP_PS}p {vdd})
-vlo lo 0 0
-{reference}
+{snalp_sim.ramped_supplies(vdd, RAMP_PS)}{reference}
 rref refsrc ref_clk {SOURCE_OHMS}
 {pump}
 rpump pumpsrc pump_en 10k

@@ -62,12 +62,8 @@ def deck(context, title, band, vctrl_points, switches, stop_ns, outfile, vectors
 {context['cells']}
 .include "{snalp_sim.ROOT / 'netlists' / 'div.sp'}"
 
-* supplies and vctrl ramp from zero: the TSPC stages have no DC operating point that ngspice
-* finds, and vctrl above a dead supply fails gmin stepping at ff_cold
-vsup vdd 0 pwl(0 0 100p {vdd})
-vhi hi 0 pwl(0 0 100p {vdd})
-vlo lo 0 0
-{bands}
+* vctrl ramps with the supply: vctrl above a dead supply fails gmin stepping at ff_cold
+{snalp_sim.ramped_supplies(vdd)}{bands}
 vvctrl vctrlsrc 0 {pwl(vctrl_points)}
 rvctrl vctrlsrc vctrl {VCTRL_OHMS:g}
 vsel selsrc 0 {pwl(select)}

@@ -95,6 +95,13 @@ def bench_context(bench, default_corner="tt"):
     }
 
 
+def ramped_supplies(vdd, ramp_ps=100):
+    """Supply and tie rails that ramp from 0 V: the TSPC stages have no DC operating point that ngspice finds."""
+    return (f"vsup vdd 0 pwl(0 0 {ramp_ps}p {vdd})\n"
+            f"vhi hi 0 pwl(0 0 {ramp_ps}p {vdd})\n"
+            "vlo lo 0 0\n")
+
+
 def write_spiceinit(folder):
     osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     text = f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi}\n"
