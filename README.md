@@ -40,20 +40,24 @@ simulation, and the rows not yet met or not yet built are listed in `signoff/pen
 
 | row | limit | tt | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| lowest frequency, lowest band (GHz) | at most 4.0 | FMIN |
-| highest frequency, highest band (GHz) | at least 6.0 | FMAX |
-| smallest band overlap (%) | at least 30 | OVERLAP |
-| divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | DIVERR |
-| /2 miscount at the ring's fastest (cycles) | 0 | DIV2ERR |
-| shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | GLITCH |
-| lock at N = 20: phase error at the start (ps) | at least 100 | LOCKSTART |
-| lock at N = 20: hold over the last eight cycles (ps) | at most 30 | LOCKHOLD |
-| lock at N = 20: miscount over the last eight cycles (cycles) | 0 | LOCKCOUNT |
-| power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | POWER |
+| lowest frequency, lowest band (GHz) | at most 4.0 | 2.61 | 2.05 | 3.25 | 3.63 | `signoff run`, osc |
+| highest frequency, highest band (GHz) | at least 6.0 | 9.97 | 7.27 | 13.63 | 11.71 | `signoff run`, osc |
+| smallest band overlap (%) | at least 30 | 61.9 | 31.7 | 77.9 | 64.7 | `signoff run`, osc |
+| divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, div |
+| /2 miscount at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, out |
+| shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 99.7 | 100.0 | 100.0 | 99.7 | `signoff run`, out |
+| lock at N = 20: phase error at the start (ps) | at least 100 | 150 | | | | `signoff run`, lock_tt |
+| lock at N = 20: hold over the last eight cycles (ps) | at most 30 | 2.7 | | | | `signoff run`, lock_tt |
+| lock at N = 20: miscount over the last eight cycles (cycles) | 0 | 0 | | | | `signoff run`, lock_tt |
+| power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.19 | | | | `signoff run`, lock_tt |
 
 The oscillator's corner speed ratio (ff_cold over ss_hot) is 1.88, and its local gain stays within
-GAINRATIO of the two-point gain over 50 mV. At the 5.0 GHz point of band 4 the gain is -9.65 GHz/V at tt,
+8% of the two-point gain over 50 mV. At the 5.0 GHz point of band 4 the gain is -9.65 GHz/V at tt,
 so the bands span about 45% of their centre. Narrower bands lost the range at ss_hot.
+
+The whole loop draws 0.19 mW at 5.0 GHz, of which the ring and its buffer take about 34 uW. That is
+far under the limit, and the noise budget, not built yet, will tell whether the ring needs more current
+to meet its jitter row.
 
 The loop runs at pump code 3 (14 uA) at tt with a 7.5 kohm, 10.7 pF and 0.67 pF filter, sized from
 that measured gain for a 7.5 MHz crossover. Started 150 ps off, it overshoots to +33 ps after 50 ns
