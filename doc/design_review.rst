@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete
-cases through it by reading and arithmetic and reported the faults they could show. DR1 to DR12 come
+The plan was reviewed before any design work, by working concrete cases through it with reading and
+arithmetic, and each fault that could be shown was kept with its failing case. DR1 to DR12 come
 from the first review of the plan, DR13 and DR14 from a second one. The table keeps each failing case,
 its severity, the fix, the test or run that covers it, and where that stands now. A status names the
 run that showed it. No finding eased a limit.

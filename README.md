@@ -100,15 +100,21 @@ redraws the plots in `doc/` from the last runs.
 
 ## Calibration and lock
 
-The logic is not built yet. It runs on the reference clock and holds a start-up sequencer, a band
-search that stores a band, a pump code and a lock tap for every N, lock and loss-of-lock detection,
-and a small register block. Besides the plan's rules, two rules bind it:
+The logic is not built yet. It will run on the reference clock and own the band, pump code, P, S and
+ladder tap. At start-up it measures each band at two ladder taps, and for every N it stores the band
+whose lock point lies nearest mid-window, the pump code from that band's gain at two taps 50 mV apart
+around the lock point, and the tap nearest the lock point. A retarget loads all of them on one
+reference edge. The ring's gain is negative, so the low taps are the fast ones. The rules that the
+benches found so far:
 
-- While locked, it accumulates the count error across the 64-cycle windows and declares loss of lock
-  when the total reaches 2 either way. A loop 1% off frequency reads 63 or 64 in every window, so a
-  rule on single windows would never see it.
-- It watches where the loop settles and keeps a band correction that every retarget applies, because
-  a band table made at one supply and temperature goes stale when either moves.
+- After a tap is selected, the ladder needs at least 2 us to settle on the filter.
+- Lock is four 64-cycle windows in a row with exactly 64 feedback cycles, counted on the reference's
+  falling edge. While locked, the count error is accumulated across windows, and loss of lock is
+  declared when the total reaches 2 either way. A loop 1% off frequency reads 63 or 64 in every
+  window, so a rule on single windows would never see it.
+- The logic watches where the loop settles and keeps a band correction that every retarget applies.
+  A band table made at one supply and temperature goes stale when either moves: at 0.735 V and 125 C
+  the 5.0 GHz point of band 4 moves from 0.355 V to 0.510 V, outside the window.
 
 ## Layout of the project
 
