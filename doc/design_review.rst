@@ -112,7 +112,7 @@ run that showed it. No finding eased a limit.
      - margin risk
      - Time a 20 ns slice at tt, print each bench's wall time, preset vctrl from the fit.
      - ``make slice``; every bench prints ``wall_s`` into the CI log
-     - A 20 ns whole-deck slice takes 214 s at a 2 ps step and 176 s at 3 ps at tt, about 12 us per device evaluation for the deck's 584 transistors. ``lock_tt`` takes 26 minutes (40 reference cycles after a 16 ns start-up, 3 ps step). Every bench prints ``wall_s``.
+     - A 20 ns whole-deck slice takes 214 s at a 2 ps step and 176 s at 3 ps at tt, about 12 us per device evaluation for the deck's 584 transistors. ``lock_tt`` (40 reference cycles after a 16 ns start-up, 3 ps step) took 1356 s in the CI run, and the whole CI run 1943 s, over the 30-minute aim. Every bench prints ``wall_s``.
    * - DR13
      - The band table is measured at one supply and temperature. When the supply rises or the ring
        warms, the header needs a higher vctrl for the same frequency, so a stored band can put the

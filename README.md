@@ -35,8 +35,9 @@ drives the pump's sink and `dn` its source.
 
 ## Results
 
-The first loop locks on transistors at typical. Every figure below is from schematic (transistor)
-simulation, and the rows not yet met or not yet built are listed in `signoff/pending`.
+The first loop locks on transistors at typical. Every figure below is from the whole `signoff run`
+of `make test`, on schematic (transistor) netlists. The rows not yet met or not yet built are listed in
+`signoff/pending`, and the run ends in SIGNOFF OPEN.
 
 | row | limit | tt | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
