@@ -9,6 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
+import numpy as np  # noqa: E402
+
 import loop  # noqa: E402
 import measure  # noqa: E402
 import oscfit  # noqa: E402
@@ -96,6 +98,45 @@ def preset_for(context):
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "code": code, "icp_target": icp}
 
 
+def figures(folder, vdd):
+    """Lock figures from the run's waveforms; also writes the phase error per cycle as lock_tt.csv."""
+    wave = snalp_sim.read_wrdata(folder / "lock.txt",
+                                 ["time", "v(ref_clk)", "v(fb)", "v(xpll.vco)", "v(xpll.vctrl)", "i(vsup)"])
+    t = wave["time"]
+    ref = measure.edge_times(t, wave["v(ref_clk)"], vdd / 2)
+    fb = measure.edge_times(t, wave["v(fb)"], vdd / 2)
+    osc = measure.edge_times(t, wave["v(xpll.vco)"], vdd / 2)
+    ref_times, error = measure.pair_edges(ref, fb, PERIOD)
+    settled, hold = measure.settle_hold(error)
+    count = measure.count_error(osc, ref_times, N)
+    power = measure.average_power(t, np.full(t.size, vdd), -wave["i(vsup)"], ref_times[-9], ref_times[-1])
+
+    # the ring's frequency over the first reference period, against the fit's preset
+    first = osc[(osc > ref_times[0]) & (osc < ref_times[0] + PERIOD)]
+    if first.size < 2:
+        raise measure.MeasureError("no oscillator cycle in the first reference period")
+    preset_freq = (first.size - 1) / (first[-1] - first[0])
+
+    with open(folder / "lock_tt.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["t_ns", "phase_error_ps", "vctrl"])
+        for instant, value in zip(ref_times, error):
+            vctrl = float(np.interp(instant, t, wave["v(xpll.vctrl)"]))
+            writer.writerow([f"{instant * 1e9:.4f}", f"{value * 1e12:.3f}", f"{vctrl:.5f}"])
+
+    return {
+        "error": error,
+        "ref_times": ref_times,
+        "start_err_ps": abs(error[0]) * 1e12,
+        "settled_err_ps": settled * 1e12,
+        "phase_hold_ps": hold * 1e12,
+        "count_err": count,
+        "power_mw": power * 1e3,
+        "preset_freq_err_pct": (preset_freq / TARGET_HZ - 1) * 100,
+        "cycles": len(error),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=CYCLES)
@@ -132,40 +173,16 @@ def main():
     stop_ns = (ref_first + (args.cycles + 0.5) * PERIOD) * 1e9
     log = snalp_sim.run_deck(deck(context, preset, ref_first, stop_ns, "lock.txt"), folder, "lock")
     sim_wall = time.time() - run_start
-    wave = snalp_sim.read_wrdata(folder / "lock.txt",
-                                 ["time", "v(ref_clk)", "v(fb)", "v(xpll.vco)", "v(xpll.vctrl)", "i(vsup)"])
-    t = wave["time"]
-    ref = measure.edge_times(t, wave["v(ref_clk)"], vdd / 2)
-    fb = measure.edge_times(t, wave["v(fb)"], vdd / 2)
-    osc = measure.edge_times(t, wave["v(xpll.vco)"], vdd / 2)
-    ref_times, error = measure.pair_edges(ref, fb, PERIOD)
-    settled, hold = measure.settle_hold(error)
-    count = measure.count_error(osc, ref_times, N)
-    power = measure.average_power(t, wave["time"] * 0 + vdd, -wave["i(vsup)"], ref_times[-9], ref_times[-1])
-
-    # the ring's frequency over the first reference period, against the fit's preset
-    first = osc[(osc > ref_times[0]) & (osc < ref_times[0] + PERIOD)]
-    preset_freq = (first.size - 1) / (first[-1] - first[0])
-
-    with open(folder / "lock_tt.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["t_ns", "phase_error_ps", "vctrl"])
-        for instant, value in zip(ref_times, error):
-            writer.writerow([f"{instant * 1e9:.4f}", f"{value * 1e12:.3f}",
-                             f"{float(measure.np.interp(instant, t, wave['v(xpll.vctrl)'])):.5f}"])
+    result = figures(folder, vdd)
+    error, ref_times = result.pop("error"), result.pop("ref_times")
 
     for instant, value in list(zip(ref_times, error))[::4]:
         print(f"* t = {instant * 1e9:7.1f} ns  phase error = {value * 1e12:8.2f} ps")
     points = [line for line in log.splitlines() if "timepoints" in line.lower() or "iterations" in line.lower()]
     for line in points:
         print(f"* {line.strip()}")
-    snalp_sim.print_figure("start_err_ps", abs(error[0]) * 1e12)
-    snalp_sim.print_figure("settled_err_ps", settled * 1e12)
-    snalp_sim.print_figure("phase_hold_ps", hold * 1e12)
-    snalp_sim.print_figure("count_err", count)
-    snalp_sim.print_figure("power_mw", power * 1e3)
-    snalp_sim.print_figure("preset_freq_err_pct", (preset_freq / TARGET_HZ - 1) * 100)
-    snalp_sim.print_figure("cycles", len(error))
+    for name, value in result.items():
+        snalp_sim.print_figure(name, value)
     snalp_sim.print_figure("sim_wall_s", sim_wall)
     snalp_sim.print_figure("wall_s", time.time() - started)
 
