@@ -56,7 +56,8 @@ The oscillator's corner speed ratio (ff_cold over ss_hot) is 1.88, and its local
 8% of the two-point gain over 50 mV. At the 5.0 GHz point of band 4 the gain is -9.65 GHz/V at tt,
 so the bands span about 45% of their centre. Narrower bands lost the range at ss_hot.
 
-The whole loop draws 0.19 mW at 5.0 GHz, of which the ring and its buffer take about 34 uW. That is
+The whole loop draws 0.19 mW at 5.0 GHz, of which the ring and its buffer take about 34 uW (the
+oscillator's development deck at tt, schematic). That is
 far under the limit, and the noise budget, not built yet, will tell whether the ring needs more current
 to meet its jitter row.
 
