@@ -24,10 +24,18 @@ lock:
 osc:
 	signoff sim $(CONFIG) osc --corner $(or $(CORNER),tt)
 
-# oscillator fit at tt, committed as model/params/tt.json
-fit:
-	$(PYTHON) benches/osc.py --corner tt
-	$(PYTHON) model/oscfit.py tt build/dev/osc/tt/tuning.csv model/params/tt.json
+# block measurements at each CI corner, committed as model/params/CORNER.json; make -j4 fit runs the corners at once
+FIT_CORNERS := tt ss_hot ff_cold ff_hot
+
+fit: $(addprefix fit-,$(FIT_CORNERS))
+
+fit-%:
+	$(PYTHON) model/fit.py --corner $*
+
+# logic bench on the real-number model with the committed fits, and the reset test
+.PHONY: logic
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 behavioural:
 	$(PYTHON) benches/dev/loop_behavioural.py

@@ -26,7 +26,10 @@ SETTLE_NS = 16.0               # bias start-up, with the pump parked
 PUMP_LEAD_PS = 200.0           # pump enabled this long before the first reference edge
 RAMP_PS = 100
 MAX_STEP_PS = 3                # 67 steps a 5 GHz cycle
-CYCLES = 40                    # reference cycles after the first edge: the behavioural loop is within 10 ps by then
+CYCLES = 60                    # reference cycles after the first edge: from 110 ps the lock bench drifted 2.1 ps after 56
+# The settled value must have stopped moving: the mean of the last eight cycles may differ from the eight
+# before by less than this, or the run fails however small its hold.
+DRIFT_LIMIT_PS = 5.0
 EDGE_PS = 20
 SOURCE_OHMS = 1000
 
@@ -71,8 +74,9 @@ rpump pumpsrc pump_en 10k
 {ties}
 cload clk_out 0 20f
 
-xpll ref_clk fb band0 band1 band2 icp0 icp1 icp2 p0 p1 s0 s1
+xpll ref_clk fb above band0 band1 band2 icp0 icp1 icp2 p0 p1 s0 s1
 + amp_en pump_en cal_en tap0 tap1 tap2 tap3 out_sel clk_out vdd 0 snalp_analog
+Cw_above above 0 {{cwire}}
 
 .ic v(xpll.vctrl)={v0} v(xpll.xlpf.nz)={v0}
 .option method=trap
@@ -92,9 +96,8 @@ def preset_for(context):
     fit = oscfit.load("tt")
     band, vctrl = fit.lock_point(TARGET_HZ)
     kvco = fit.gain(band, vctrl)
-    r, c1, c2 = loop.filter_values()
-    icp = loop.icp_for_crossover(CROSSOVER_HZ, kvco, N, r, c1, c2)
-    code = loop.pump_code(icp, loop.unit_current(context["vdd"]))
+    code = loop.code_for_gain(kvco, N, context["vdd"])
+    icp = loop.unit_current(context["vdd"]) * (code + 1)
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "code": code, "icp_target": icp}
 
 
@@ -108,6 +111,7 @@ def figures(folder, vdd):
     osc = measure.edge_times(t, wave["v(xpll.vco)"], vdd / 2)
     ref_times, error = measure.pair_edges(ref, fb, PERIOD)
     settled, hold = measure.settle_hold(error)
+    drift = measure.settle_drift(error)
     count = measure.count_error(osc, ref_times, N)
     power = measure.average_power(t, np.full(t.size, vdd), -wave["i(vsup)"], ref_times[-9], ref_times[-1])
 
@@ -130,6 +134,7 @@ def figures(folder, vdd):
         "start_err_ps": abs(error[0]) * 1e12,
         "settled_err_ps": settled * 1e12,
         "phase_hold_ps": hold * 1e12,
+        "drift_ps": drift * 1e12,
         "count_err": count,
         "power_mw": power * 1e3,
         "preset_freq_err_pct": (preset_freq / TARGET_HZ - 1) * 100,
@@ -185,6 +190,10 @@ def main():
         snalp_sim.print_figure(name, value)
     snalp_sim.print_figure("sim_wall_s", sim_wall)
     snalp_sim.print_figure("wall_s", time.time() - started)
+    if result["drift_ps"] >= DRIFT_LIMIT_PS:
+        print(f"lock_tt: not settled: the mean phase error moved {result['drift_ps']:.2f} ps between the last two "
+              f"groups of eight cycles (limit {DRIFT_LIMIT_PS} ps)", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -110,3 +110,57 @@ def average_power(time, voltage, current, start, stop):
     grid = np.concatenate(([start], grid, [stop]))
     power = np.interp(grid, time, voltage) * np.interp(grid, time, current)
     return float(np.trapezoid(power, grid) / (stop - start))
+
+
+def settle_drift(errors, cycles=8):
+    """Movement of the settled value: |mean of the last cycles - mean of the cycles before them|."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 * cycles:
+        raise MeasureError(f"need at least {2 * cycles} cycles of phase error, got {errors.size}")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("phase error holds a non-finite value")
+    return float(abs(np.mean(errors[-cycles:]) - np.mean(errors[-2 * cycles:-cycles])))
+
+
+def sample(time, value, instants):
+    """Waveform values at instants inside it, linearly interpolated."""
+    time, value = _checked(time, value)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise MeasureError("no instants to sample")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("an instant lies outside the waveform")
+    return np.interp(instants, time, value)
+
+
+def net_charge(time, v_zero, v_ctrl, c1, c2, instants):
+    """Charge into the filter between consecutive instants, C1 dV(nz) + C2 dV(vctrl)."""
+    if not (c1 > 0 and c2 > 0):
+        raise MeasureError("filter capacitors must be positive")
+    instants = np.asarray(instants, dtype=float)
+    if instants.size < 2 or np.any(np.diff(instants) <= 0):
+        raise MeasureError("need at least two increasing instants")
+    zero = sample(time, v_zero, instants)
+    ctrl = sample(time, v_ctrl, instants)
+    return c1 * np.diff(zero) + c2 * np.diff(ctrl)
+
+
+def sign_check(errors, charges, before, margin):
+    """Wrong-sign and judged cycles of a correction.
+
+    The feedback late (error above the error before the move) means the ring is slow and needs a lower
+    vctrl, so the charge into vctrl must be negative, and the other way round. Cycles within margin of
+    the error before the move are not judged; a judged cycle with no charge counts as wrong.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size == 0:
+        raise MeasureError("errors and charges must be 1-D, non-empty and of equal length")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges)) and np.isfinite(before)):
+        raise MeasureError("errors or charges hold a non-finite value")
+    if margin < 0:
+        raise MeasureError("margin must not be negative")
+    offset = errors - before
+    judged = np.abs(offset) >= margin
+    wrong = judged & ~(charges * offset < 0)
+    return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))

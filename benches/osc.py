@@ -18,8 +18,6 @@ SETTLE = 3e-9               # supply ramp, bias start-up and ring start before t
 RAMP_MARGIN = 0.02
 MAX_STEP = "3p"
 RETRY_STEP = "1.5p"
-RATIO_BAND = 3
-RATIO_VCTRL = 0.35
 TARGET_GHZ = 5.0
 
 
@@ -98,17 +96,6 @@ def sweep_band(ctx, band):
     return grid, osc_measure.resample(vctrl, freq, grid, 1.5 * GRID_STEP) / 1e9
 
 
-def corner_speed(corner, cells, workdir):
-    """Frequency of one band at one vctrl at a named corner, for the corner ratio."""
-    vdd = float(snalp_sim.corners()[corner]["vdd"])
-    stop = SETTLE + 3e-9
-    source = f"vc vctrl 0 pwl(0 0 1n {RATIO_VCTRL})"
-    run_with_retry(lambda step: deck(snalp_sim.corner_header(corner), cells, vdd, RATIO_BAND, source, stop, step)
-                   .replace(f"band{RATIO_BAND}.txt", f"ratio_{corner}.txt"), workdir, f"osc_ratio_{corner}")
-    wave = snalp_sim.read_wrdata(workdir / f"ratio_{corner}.txt", ["time", "v(out)"])
-    return osc_measure.mean_frequency(wave["time"], wave["v(out)"], vdd / 2, SETTLE, stop)
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -150,14 +137,9 @@ def main():
         raise MeasureError(f"no band reaches {TARGET_GHZ} GHz")
     _, kvco_band, kvco_point, kvco = min(candidates)
 
-    ratio_dir = ctx["dir"] / "corner_ratio"
-    fast = corner_speed("ff_cold", ctx["cells"], ratio_dir)
-    slow = corner_speed("ss_hot", ctx["cells"], ratio_dir)
-
     snalp_sim.print_figure("fmin_ghz", fmin)
     snalp_sim.print_figure("fmax_ghz", fmax)
     snalp_sim.print_figure("overlap_min_pct", overlap)
-    snalp_sim.print_figure("corner_ratio", fast / slow)
     snalp_sim.print_figure("gain_ratio_max", worst)
     snalp_sim.print_figure("kvco_ghz_per_v", kvco)
     print(f"# kvco taken in band {kvco_band} at vctrl = {kvco_point:.4f} V")

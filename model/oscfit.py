@@ -1,8 +1,6 @@
-"""Oscillator fit: frequency against control voltage for each band, from the osc bench's table."""
+"""Oscillator fit: frequency against control voltage for each band, from a fit file or the osc bench's table."""
 
 import csv
-import json
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -77,43 +75,11 @@ class OscFit:
             raise FitError(f"no band reaches {target_hz / 1e9:.3f} GHz inside the control window")
         return best
 
-    def to_json(self, corner, source):
-        return {
-            "generated_by": "model/oscfit.py from the osc bench's tuning table; regenerate with make fit",
-            "source": source,
-            "corner": corner,
-            "bands": {str(band): [[v, f] for v, f in points] for band, points in sorted(self.table.items())},
-        }
-
-
-def dump(data):
-    """JSON with one band a line."""
-    head = {key: value for key, value in data.items() if key != "bands"}
-    lines = [json.dumps(head, indent=1)[:-2] + ","]
-    lines.append(' "bands": {')
-    rows = [f'  "{band}": {json.dumps(points)}' for band, points in data["bands"].items()]
-    lines.append(",\n".join(rows))
-    lines.append(" }\n}\n")
-    return "\n".join(lines)
-
 
 def load(corner, folder=PARAMS):
-    path = Path(folder) / f"{corner}.json"
-    if not path.exists():
-        raise FitError(f"no oscillator fit for corner {corner} at {path}")
-    data = json.loads(path.read_text())
+    """The tuning curves of a corner's fit file, after the file's own checks."""
+    # imported here because fit imports loop, which imports this module
+    import fit
+
+    data = fit.load(corner, folder)
     return OscFit({int(band): [tuple(point) for point in points] for band, points in data["bands"].items()})
-
-
-def main():
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: oscfit.py CORNER TUNING_CSV OUT_JSON")
-    corner, table_path, out = sys.argv[1:]
-    fit = OscFit(read_table(table_path))
-    Path(out).write_text(dump(fit.to_json(corner, "osc bench, transistors")))
-    band, vctrl = fit.lock_point(5.0e9)
-    print(f"{corner}: 5.0 GHz in band {band} at {vctrl:.3f} V, gain {fit.gain(band, vctrl) / 1e9:.2f} GHz/V")
-
-
-if __name__ == "__main__":
-    main()

@@ -1,4 +1,4 @@
-* Beta-multiplier bias with start-up, and the pump's unit current from VDD/2 across a filter-kind resistor
+* Bias: beta multiplier with start-up for the pump, its unit current from VDD/2 across a filter-kind resistor, and the ring's current from a resistor
 .subckt bias ibias_vco ibias_amp iunit vdd vss
 
 * beta multiplier core, about 2 uA a branch at tt
@@ -15,7 +15,9 @@ Ns3 su n1 vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 
 * core outputs
 Na1 ibias_amp pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}   ; sources 2 uA to the pump's replica amplifier
-Nv1 ibias_vco n1 vss vss nmos_rvt l=100n nfin=6 delvtrand={agauss(0,mm_sigma,1)}   ; sinks about 10 uA from the ring's mirror diode
+
+* ring current: VDD less the ring diode's Vsg, over a resistor
+Rv ibias_vco vss {1.4k*res_scale}     ; about 160 uA at tt; a mirror of the core carried the core's noise into the ring
 
 * unit current: the amplifier holds x at VDD/2 across the filter-kind resistor
 Rd1 vdd ref {1meg*res_scale}

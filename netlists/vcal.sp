@@ -24,7 +24,7 @@ Np2 m enb y vdd pmos_rvt l=40n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Cw_m m vss {cwire}
 .ends
 
-.subckt vcal vctrl cal_en tap0 tap1 tap2 tap3 vdd vss
+.subckt vcal vctrl cal_en tap0 tap1 tap2 tap3 vtap vdd vss
 
 * Ladder, 28 kohm: taps at 2/7 VDD + k/28 VDD, 0.200 to 0.500 V in 25 mV steps at 0.70 V
 Rbot t0 vss {8k*res_scale}
@@ -61,10 +61,10 @@ Xm21 a2 a3 tap1 tap1b b1 vdd vss vcal_mux
 Xm22 a4 a5 tap1 tap1b b2 vdd vss vcal_mux
 Xm30 b0 b1 tap2 tap2b c0 vdd vss vcal_mux
 Xm31 b2 t12 tap2 tap2b c1 vdd vss vcal_mux
-Xm40 c0 c1 tap3 tap3b sel vdd vss vcal_mux
+Xm40 c0 c1 tap3 tap3b vtap vdd vss vcal_mux
 
-* Onto vctrl
-Xsw sel vctrl cal_en cal_enb vdd vss vcal_switch
+* Onto vctrl; vtap also goes to the comparator, which reads it with the switch open
+Xsw vtap vctrl cal_en cal_enb vdd vss vcal_switch
 
 * Wire load
 Cw_t0 t0 vss {cwire}
@@ -96,5 +96,5 @@ Cw_b1 b1 vss {cwire}
 Cw_b2 b2 vss {cwire}
 Cw_c0 c0 vss {cwire}
 Cw_c1 c1 vss {cwire}
-Cw_sel sel vss {cwire}
+Cw_vtap vtap vss {cwire}
 .ends

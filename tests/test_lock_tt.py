@@ -17,10 +17,12 @@ def clock(t, period, first_edge, rise=10e-12):
     return VDD * np.where(phase < high, up, down)
 
 
-def write_run(folder, fb_lag=50e-12, osc_hz=5e9, current=-1e-3, names=None, fb_dead=False):
+def write_run(folder, fb_lag=50e-12, osc_hz=5e9, current=-1e-3, names=None, fb_dead=False, fb_walk=0.0):
     t = np.arange(0, 120e-9, 2e-12)
     ref = clock(t, 4e-9, 2e-9)
-    fb = np.zeros(t.size) if fb_dead else clock(t, 4e-9, 2e-9 + fb_lag)
+    # fb_walk: the feedback edge moves this much later every reference cycle
+    period = 4e-9 + fb_walk
+    fb = np.zeros(t.size) if fb_dead else clock(t, period, 2e-9 + fb_lag)
     osc = clock(t, 1 / osc_hz, 2e-9 - 3e-12)
     vctrl = np.full(t.size, 0.355)
     supply = np.full(t.size, current)
@@ -35,6 +37,7 @@ def test_known_lock(tmp_path):
     assert result["start_err_ps"] == pytest.approx(50, abs=0.2)
     assert result["settled_err_ps"] == pytest.approx(50, abs=0.2)
     assert result["phase_hold_ps"] == pytest.approx(0, abs=0.2)
+    assert result["drift_ps"] == pytest.approx(0, abs=0.2)
     assert result["count_err"] == 0
     assert result["power_mw"] == pytest.approx(0.7, rel=1e-3)
     assert result["preset_freq_err_pct"] == pytest.approx(0, abs=0.05)
@@ -54,6 +57,14 @@ def test_off_frequency_oscillator_miscounts(tmp_path):
     result = lock_tt.figures(tmp_path, VDD)
     assert result["count_err"] == 2
     assert result["preset_freq_err_pct"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_drifting_loop_reads_its_drift(tmp_path):
+    # 1 ps a cycle: the last two groups of eight differ by 8 ps, while the hold is only 3.5 ps
+    write_run(tmp_path, fb_lag=0.0, fb_walk=1e-12)
+    result = lock_tt.figures(tmp_path, VDD)
+    assert result["drift_ps"] == pytest.approx(8, abs=0.2)
+    assert result["phase_hold_ps"] == pytest.approx(3.5, abs=0.2)
 
 
 def test_missing_or_garbled_run_fails(tmp_path):

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from measure import (
-    MeasureError, average_power, count_error, cycles_between, edge_times, pair_edges, settle_hold,
+    MeasureError, average_power, count_error, cycles_between, edge_times, net_charge, pair_edges, sample,
+    settle_drift, settle_hold, sign_check,
 )
 
 
@@ -141,3 +142,90 @@ class TestAveragePower:
             average_power(time, np.ones(11), np.ones(11), 1e-9, 5e-9)
         with pytest.raises(MeasureError):
             average_power(time, np.ones(11), np.ones(10), 1e-9, 2e-9)
+
+
+class TestSettleDrift:
+    def test_still_moving_loop(self):
+        # 1 ps a cycle: the last two groups of eight differ by 8 ps
+        errors = np.arange(30, dtype=float)
+        assert settle_drift(errors, 8) == pytest.approx(8.0)
+
+    def test_dither_about_a_settled_value_is_no_drift(self):
+        errors = np.concatenate((np.full(10, 80.0), np.tile([3.0, -3.0], 8)))
+        assert settle_drift(errors, 8) == pytest.approx(0.0)
+
+    def test_either_direction(self):
+        rising = np.concatenate((np.full(8, 0.0), np.full(8, 6.0)))
+        falling = rising[::-1]
+        assert settle_drift(rising, 8) == pytest.approx(6.0)
+        assert settle_drift(falling, 8) == pytest.approx(6.0)
+
+    def test_too_short_or_garbled_fails(self):
+        with pytest.raises(MeasureError):
+            settle_drift(np.zeros(15), 8)
+        with pytest.raises(MeasureError):
+            settle_drift(np.concatenate((np.zeros(15), [np.nan])), 8)
+
+
+class TestNetCharge:
+    def test_known_charge_into_both_capacitors(self):
+        time = np.linspace(0, 8e-9, 801)
+        ramp = np.clip((time - 3e-9) / 1e-9, 0, 1)
+        zero = 0.35 + 1e-3 * ramp          # C1 gains 10 pF x 1 mV = 10 fC
+        ctrl = 0.35 + 2e-3 * ramp          # C2 gains 0.5 pF x 2 mV = 1 fC
+        charge = net_charge(time, zero, ctrl, 10e-12, 0.5e-12, [1e-9, 5e-9, 7e-9])
+        assert charge == pytest.approx([11e-15, 0.0], abs=1e-18)
+
+    def test_falling_voltage_is_negative_charge(self):
+        time = np.linspace(0, 4e-9, 401)
+        ctrl = 0.4 - 1e-3 * time / 4e-9
+        charge = net_charge(time, ctrl, ctrl, 10e-12, 1e-12, [0.0, 4e-9])
+        assert charge == pytest.approx([-11e-15], rel=1e-6)
+
+    def test_truncated_waveform_or_bad_instants_fail(self):
+        time = np.linspace(0, 4e-9, 401)
+        flat = np.full(time.size, 0.35)
+        with pytest.raises(MeasureError):
+            net_charge(time, flat, flat, 10e-12, 1e-12, [1e-9, 6e-9])
+        with pytest.raises(MeasureError):
+            net_charge(time, flat[:-10], flat, 10e-12, 1e-12, [1e-9, 2e-9])
+        with pytest.raises(MeasureError):
+            net_charge(time, flat, flat, 10e-12, 1e-12, [2e-9, 1e-9])
+        with pytest.raises(MeasureError):
+            net_charge(time, flat, flat, 0.0, 1e-12, [1e-9, 2e-9])
+
+    def test_sample_interpolates(self):
+        assert sample([0.0, 1.0], [0.0, 2.0], [0.25]) == pytest.approx([0.5])
+        with pytest.raises(MeasureError):
+            sample([0.0, 1.0], [0.0, 2.0], [])
+
+
+class TestSignCheck:
+    def test_late_feedback_needs_negative_charge(self):
+        errors = np.array([100e-12, 80e-12, 60e-12])
+        assert sign_check(errors, np.array([-1e-15, -2e-15, -0.5e-15]), 0.0, 5e-12) == (0, 3)
+        assert sign_check(errors, np.array([1e-15, 2e-15, 0.5e-15]), 0.0, 5e-12) == (3, 3)
+
+    def test_early_feedback_needs_positive_charge(self):
+        errors = np.array([-100e-12, -70e-12])
+        assert sign_check(errors, np.array([1e-15, 1e-15]), 0.0, 5e-12) == (0, 2)
+        assert sign_check(errors, np.array([-1e-15, 1e-15]), 0.0, 5e-12) == (1, 2)
+
+    def test_judged_against_the_error_before_the_move(self):
+        # settled at +20 ps: an error of +10 ps is early against it and needs positive charge
+        errors = np.array([10e-12, 18e-12, 40e-12])
+        wrong, judged = sign_check(errors, np.array([1e-15, -1e-15, -1e-15]), 20e-12, 5e-12)
+        assert (wrong, judged) == (0, 2)
+        wrong, judged = sign_check(errors, np.array([-1e-15, 1e-15, 1e-15]), 20e-12, 5e-12)
+        assert (wrong, judged) == (2, 2)
+
+    def test_zero_charge_on_a_judged_cycle_is_wrong(self):
+        assert sign_check(np.array([50e-12]), np.array([0.0]), 0.0, 5e-12) == (1, 1)
+
+    def test_garbled_input_fails(self):
+        with pytest.raises(MeasureError):
+            sign_check(np.array([1e-12, 2e-12]), np.array([1e-15]), 0.0, 5e-12)
+        with pytest.raises(MeasureError):
+            sign_check(np.array([np.nan]), np.array([1e-15]), 0.0, 5e-12)
+        with pytest.raises(MeasureError):
+            sign_check(np.array([]), np.array([]), 0.0, 5e-12)

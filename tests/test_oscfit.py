@@ -1,9 +1,9 @@
-import json
-
 import numpy as np
 import pytest
 
+import fit
 import oscfit
+import test_fit
 
 
 def linear_table(slope=-4e9):
@@ -44,13 +44,16 @@ def test_unreachable_target_fails():
         fit.lock_point(9e9)
 
 
-def test_csv_round_trip(tmp_path):
+def test_csv_and_fit_file_agree(tmp_path):
     path = tmp_path / "tuning.csv"
     write_csv(path, linear_table())
-    fit = oscfit.OscFit(oscfit.read_table(path))
-    (tmp_path / "tt.json").write_text(json.dumps(fit.to_json("tt", "test")))
+    from_csv = oscfit.OscFit(oscfit.read_table(path))
+    grid = [0.0, 0.05, 0.1, 0.15] + [0.2 + 0.0125 * k for k in range(25)] + [0.55, 0.6, 0.65, 0.7]
+    data = test_fit.synthetic_fit()
+    data["bands"] = {str(band): [[v, from_csv.frequency(band, v) / 1e9] for v in grid] for band in range(8)}
+    (tmp_path / "tt.json").write_text(fit.dump(data))
     again = oscfit.load("tt", tmp_path)
-    assert again.frequency(5, 0.41) == pytest.approx(fit.frequency(5, 0.41))
+    assert again.frequency(5, 0.41) == pytest.approx(from_csv.frequency(5, 0.41))
 
 
 def test_garbled_or_missing_table_fails(tmp_path):

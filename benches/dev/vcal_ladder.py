@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Ladder taps for every code, off-leakage into vctrl, and settling of the filter to a tap."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -30,7 +31,8 @@ def deck(corner, body, control):
 .include "{ROOT}/netlists/vcal.sp"
 .include "{ROOT}/netlists/lpf.sp"
 Vdd vdd 0 {vdd}
-X1 vctrl cal_en tap0 tap1 tap2 tap3 vdd 0 vcal
+X1 vctrl cal_en tap0 tap1 tap2 tap3 vtap vdd 0 vcal
+Cw_vtap vtap 0 {{cwire}}
 {body.format(vdd=vdd)}
 .control
 {control}
@@ -70,10 +72,10 @@ def settling(corner, code=6):
     vdd = float(sim.corners()[corner]["vdd"])
     body = pins(code, True, vdd) + "\nX2 vctrl 0 lpf\n.ic v(vctrl)=0 v(x2.nz)=0"
     _, text = deck(corner, body, "set wr_singlescale\nset wr_vecnames\ntran 1n 2000n uic\n"
-                   f"wrdata settle_{corner}.txt v(vctrl) v(x1.sel)")
+                   f"wrdata settle_{corner}.txt v(vctrl) v(vtap)")
     sim.run_deck(text, FOLDER, f"settle_{corner}")
-    data = sim.read_wrdata(FOLDER / f"settle_{corner}.txt", ["time", "v(vctrl)", "v(x1.sel)"])
-    final = data["v(x1.sel)"][-1]
+    data = sim.read_wrdata(FOLDER / f"settle_{corner}.txt", ["time", "v(vctrl)", "v(vtap)"])
+    final = data["v(vtap)"][-1]
     error = np.abs(data["v(vctrl)"] - final)
     outside = np.nonzero(error > 1e-3)[0]
     if outside.size and outside[-1] == error.size - 1:
@@ -90,7 +92,16 @@ def settling(corner, code=6):
 
 
 if __name__ == "__main__":
-    if "--quick" not in sys.argv:
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--quick", action="store_true", help="skip the tap table")
+    parser.add_argument("--settle-only", action="store_true", help="only the settling run at tt")
+    parser.add_argument("--folder", default=str(FOLDER))
+    args = parser.parse_args()
+    FOLDER = Path(args.folder)
+    if args.settle_only:
+        settling("tt")
+        sys.exit(0)
+    if not args.quick:
         taps("tt")
     settling("tt")
     settling("ss_hot")

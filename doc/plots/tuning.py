@@ -4,11 +4,22 @@
 import csv
 import sys
 from collections import defaultdict
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+
+
+def run_name(path):
+    """The run folder of the table, relative to the project root where it lies inside it."""
+    path = Path(path).resolve()
+    root = Path(__file__).resolve().parent.parent.parent
+    try:
+        return f"osc bench run {path.parent.relative_to(root)}"
+    except ValueError:
+        return f"osc bench run {path.parent}"
 
 
 def main():
@@ -28,7 +39,7 @@ def main():
     axis.axhspan(4.0, 6.0, color="0.9", zorder=0)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Oscillator tuning, tt")
+    axis.set_title(f"Oscillator tuning, tt\n{run_name(sys.argv[1])}", fontsize=8)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=6, ncol=2)
     figure.tight_layout()

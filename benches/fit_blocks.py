@@ -1,0 +1,421 @@
+"""Block measurements at one corner for the model's fit file, from the fit_*.sp decks."""
+
+import os
+import re
+import time
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+import osc_measure
+import snalp_sim
+from measure import MeasureError, edge_times
+
+ROOT = snalp_sim.ROOT
+DECKS = ROOT / "benches"
+
+BANDS = 8
+CODES = 8
+TAPS = 13
+WINDOW = (0.20, 0.50)
+GRID_STEP = 0.0125
+OUTSIDE_LOW = (0.0, 0.05, 0.10, 0.15)
+OUTSIDE_HIGH = (0.55, 0.60, 0.65)
+OUTSIDE_HALF_WIDTH = 0.06
+INSIDE_HALF_WIDTHS = (1.5, 2.0, 2.5)
+
+TUNING_START = 3e-9
+TUNING_SLOW_RATE = 24e6
+TUNING_STEP = "3p"
+TUNING_RETRY_STEP = "1.5p"
+PUMP_POINTS = 71
+PFD_CODE = 3
+PFD_VCTRL = 0.35
+PFD_PERIOD = 2e-9
+DIVIDER_PERIOD = 200e-12
+DIVIDER_N = 20
+SETTLE_CODE = 6
+SETTLE_TOLERANCE = 1e-3
+COMPARATOR_SEED = 1
+COMPARATOR_SIGMA = 0.015
+COMPARATOR_PERIOD = 4e-9
+COMPARATOR_FIRST_FALL = 10e-9
+
+
+@dataclass
+class Setup:
+    corner: str
+    vdd: float
+    temp: float
+    res_scale: float
+    cap_scale: float
+    header: str
+    cells: str
+    levels: str
+    folder: Path
+
+
+def header_values(text):
+    """Temperature and passive spreads from a deck header."""
+    values = {}
+    match = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)", text, re.M | re.I)
+    if match:
+        values["temp"] = float(match.group(1))
+    for key in ("res_scale", "cap_scale", "vdd"):
+        match = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", text, re.I)
+        if match:
+            values[key] = float(match.group(1))
+    return values
+
+
+def setup(corner=None, folder=None):
+    """Header and cells from signoff's environment when it runs us, else our own for the corner.
+
+    Under signoff the temperature and spreads come from SIGNOFF_TEMP and SIGNOFF_<PARAMETER>, or
+    failing those from the header's own lines."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    workdir = os.environ.get("SIGNOFF_DIR")
+    div_level = f'.include "{ROOT / "netlists" / "div.sp"}"\n'
+    if header and netlist and workdir:
+        values = header_values(Path(header).read_text())
+        for key in ("temp", "res_scale", "cap_scale"):
+            for name in (f"SIGNOFF_{key.upper()}", f"SIGNOFF_{key}"):
+                if name in os.environ:
+                    values[key] = float(os.environ[name])
+        missing = {"temp", "res_scale", "cap_scale"} - set(values)
+        if missing:
+            raise snalp_sim.SimulationError(f"{header}: no {', '.join(sorted(missing))}")
+        has_div = re.search(r"^\s*\.subckt\s+div\s", Path(netlist).read_text(), re.M | re.I)
+        return Setup(
+            corner=os.environ.get("SIGNOFF_CORNER", corner or "unknown"),
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=values["temp"],
+            res_scale=values["res_scale"],
+            cap_scale=values["cap_scale"],
+            header=f'.include "{header}"\n',
+            cells=f'.include "{netlist}"\n',
+            levels="" if has_div else div_level,
+            folder=Path(folder) if folder else Path(workdir) / "fit",
+        )
+    corner = corner or "tt"
+    table = snalp_sim.corners()[corner]
+    cells = "".join(
+        f'.include "{path}"\n' for path in sorted((ROOT / "netlists").glob("*.sp"))
+        if not path.name.startswith(("wires_", "mismatch", "div.sp", "snalp_analog"))
+    )
+    return Setup(
+        corner=corner,
+        vdd=float(table["vdd"]),
+        temp=float(table["temp"]),
+        res_scale=float(table["params"]["res_scale"]),
+        cap_scale=float(table["params"]["cap_scale"]),
+        header=snalp_sim.corner_header(corner, seed=1),
+        cells=cells,
+        levels=div_level,
+        folder=Path(folder) if folder else ROOT / "build" / "fit" / corner,
+    )
+
+
+def run_case(context, deck, tag, params="", levels=False):
+    """Run one deck in its own folder with header.sp, cells.sp and case.sp beside it."""
+    folder = context.folder / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.sp").write_text(context.header)
+    (folder / "cells.sp").write_text(context.cells + (context.levels if levels else ""))
+    (folder / "case.sp").write_text(params)
+    return folder, snalp_sim.run_deck((DECKS / deck).read_text(), folder, Path(deck).stem)
+
+
+def run_dc_case(context, deck, tag, params):
+    """run_case, but a singular-matrix note that gmin stepping then resolves is kept."""
+    try:
+        return run_case(context, deck, tag, params)
+    except snalp_sim.SimulationError as error:
+        folder = context.folder / tag
+        log = (folder / f"{Path(deck).stem}.log").read_text()
+        if "singular matrix" not in str(error) or "gmin stepping completed" not in log.lower():
+            raise
+        rest = "\n".join(line for line in log.splitlines() if "singular matrix" not in line.lower())
+        snalp_sim.check_log(rest, tag)
+        return folder, log
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+# reductions
+
+def tuning_grid(vdd):
+    inside = np.round(np.arange(WINDOW[0], WINDOW[1] + GRID_STEP / 2, GRID_STEP), 6)
+    high = [v for v in OUTSIDE_HIGH if v < vdd - 0.01] + [vdd]
+    return np.array(OUTSIDE_LOW), inside, np.array(high)
+
+
+def window_resample(vctrl, freq, grid):
+    """Frequency on the window's grid from a quadratic fit to the nearby samples.
+
+    A slow band gives fewer cycles a millivolt, so where fewer than four samples lie within 1.5 grid
+    steps the fit reaches out to 2 and then 2.5 steps."""
+    out = []
+    for point in grid:
+        for reach in INSIDE_HALF_WIDTHS:
+            near = np.abs(vctrl - point) <= reach * GRID_STEP
+            if np.count_nonzero(near) >= 4:
+                break
+        else:
+            raise MeasureError(f"fewer than four samples within {reach * GRID_STEP * 1e3:.1f} mV of {point:.4f} V")
+        out.append(np.polyfit(vctrl[near] - point, freq[near], 2)[-1])
+    return np.array(out)
+
+
+def linear_resample(vctrl, freq, grid, half_width):
+    """Frequency on a coarse grid from a straight-line fit to the samples within half_width."""
+    out = []
+    for point in grid:
+        near = np.abs(vctrl - point) <= half_width
+        if np.count_nonzero(near) < 3:
+            raise MeasureError(f"fewer than three samples near vctrl = {point:.4f} V")
+        out.append(np.polyfit(vctrl[near] - point, freq[near], 1)[-1])
+    return np.array(out)
+
+
+def tuning_curve(time, out, vctrl, vdd, start=TUNING_START):
+    """[vctrl, f_ghz] pairs from 0 V to VDD, from every ring cycle of a slow vctrl sweep."""
+    time = np.asarray(time, dtype=float)
+    keep = time >= start
+    mid, freq = osc_measure.period_frequencies(time[keep], np.asarray(out)[keep], vdd / 2)
+    volts = np.interp(mid, time, vctrl)
+    low, inside, high = tuning_grid(vdd)
+    parts = [
+        (low, linear_resample(volts, freq, low, OUTSIDE_HALF_WIDTH)),
+        (inside, window_resample(volts, freq, inside)),
+        (high, linear_resample(volts, freq, high, OUTSIDE_HALF_WIDTH)),
+    ]
+    grid = np.concatenate([part[0] for part in parts])
+    ghz = np.concatenate([part[1] for part in parts]) / 1e9
+    if not np.all(np.isfinite(ghz)) or np.any(ghz <= 0):
+        raise MeasureError("tuning curve holds a non-positive frequency")
+    return [[round(float(v), 5), round(float(f), 6)] for v, f in zip(grid, ghz)]
+
+
+def pump_curves(sweep, sink_meter, source_meter):
+    """vctrl and the sink and source currents in uA, both positive when the pump works.
+
+    Both meters read current from vctrl into the pump's pin, so the source, which pushes current
+    out of the pin, reads negative."""
+    sweep = np.asarray(sweep, dtype=float)
+    order = np.argsort(sweep)
+    sweep = sweep[order]
+    if np.any(np.diff(sweep) <= 0):
+        raise MeasureError("pump sweep repeats a control voltage")
+    sink = np.asarray(sink_meter, dtype=float)[order] * 1e6
+    source = -np.asarray(source_meter, dtype=float)[order] * 1e6
+    if not (np.all(np.isfinite(sink)) and np.all(np.isfinite(source))):
+        raise MeasureError("pump current holds a non-finite value")
+    return sweep, sink, source
+
+
+def pulse_width(time, wave, threshold, start, stop):
+    """Width of the one high pulse inside [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    rising = edge_times(time[keep], wave[keep], threshold, rising=True)
+    falling = edge_times(time[keep], wave[keep], threshold, rising=False)
+    if rising.size != 1 or falling.size != 1:
+        raise MeasureError(f"expected one pulse, got {rising.size} rising and {falling.size} falling edges")
+    if falling[0] <= rising[0]:
+        raise MeasureError("the pulse falls before it rises")
+    return float(falling[0] - rising[0])
+
+
+def reset_pulse(time, up, dn, vdd, first_edge, period):
+    """up and dn pulse widths in the second reference cycle, with ref and fb edges together."""
+    start = first_edge + period - period / 4
+    stop = start + period
+    return pulse_width(time, up, vdd / 2, start, stop), pulse_width(time, dn, vdd / 2, start, stop)
+
+
+def divider_delay(time, clock, fb, threshold, settle, period):
+    """Mean time from the clock's rising edge that ends a count to the fb rising edge."""
+    clock_edges = edge_times(time, clock, threshold, rising=True)
+    fb_edges = edge_times(time, fb, threshold, rising=True)
+    fb_edges = fb_edges[fb_edges >= settle]
+    if fb_edges.size < 2:
+        raise MeasureError(f"need two fb edges after {settle * 1e9:.2f} ns, got {fb_edges.size}")
+    index = np.searchsorted(clock_edges, fb_edges) - 1
+    if np.any(index < 0):
+        raise MeasureError("an fb edge comes before any clock edge")
+    delays = fb_edges - clock_edges[index]
+    if np.ptp(delays) > 2e-12:
+        raise MeasureError(f"divider delay varies by {np.ptp(delays) * 1e12:.1f} ps between frames")
+    delay = float(np.mean(delays))
+    # a delay near a whole period could belong to the edge before
+    if delay > 0.6 * period:
+        raise MeasureError(f"divider delay {delay * 1e12:.1f} ps is too near the clock period to place")
+    return delay
+
+
+def tap_source(current, volts):
+    """vctrl with no current drawn, and the source resistance from its slope against the current
+    pushed into it. The sweep must hold the zero-current point."""
+    current = np.asarray(current, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if current.size < 3 or current.shape != volts.shape:
+        raise MeasureError("need at least three current points of equal length")
+    order = np.argsort(current)
+    current, volts = current[order], volts[order]
+    if not np.any(np.isclose(current, 0.0, rtol=0, atol=1e-15)):
+        raise MeasureError("the current sweep does not hold zero")
+    if np.any(np.diff(current) <= 0):
+        raise MeasureError("the current sweep repeats a point")
+    slope = np.polyfit(current, volts, 1)[0]
+    if not np.isfinite(slope) or slope <= 0:
+        raise MeasureError(f"source resistance {slope:.4g} ohm is not positive")
+    return float(np.interp(0.0, current, volts)), float(slope)
+
+
+def settle_time(time, volts, final, tolerance=SETTLE_TOLERANCE):
+    """First instant after which the voltage stays within tolerance of final."""
+    time = np.asarray(time, dtype=float)
+    error = np.abs(np.asarray(volts, dtype=float) - final)
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == time.size - 1:
+        raise MeasureError(f"not within {tolerance * 1e3:.1f} mV of {final:.4f} V by {time[-1] * 1e9:.0f} ns")
+    # interpolate the crossing of the tolerance band
+    e0, e1 = error[last], error[last + 1]
+    fraction = (e0 - tolerance) / (e0 - e1) if e0 != e1 else 0.0
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def comparator_offset(time, clk, vctrl, vtap, above, vdd, first_fall, period):
+    """vctrl - vtap at the threshold, midway between the last decision below and the first above.
+
+    A decision is made at a falling clk edge and read just before the next one."""
+    time = np.asarray(time, dtype=float)
+    falls = edge_times(time, clk, vdd / 2, rising=False)
+    falls = falls[falls >= first_fall - period / 4]
+    if falls.size < 3:
+        raise MeasureError(f"need three falling clock edges, got {falls.size}")
+    made = falls[:-1]
+    read = np.interp(falls[1:] - period / 40, time, above) > vdd / 2
+    difference = np.interp(made, time, vctrl) - np.interp(made, time, vtap)
+    if np.any(np.diff(difference) <= 0):
+        raise MeasureError("the input difference does not rise from decision to decision")
+    if read[0] or not read[-1]:
+        raise MeasureError("the ramp does not cross the comparator's threshold")
+    change = np.nonzero(read[1:] != read[:-1])[0]
+    if change.size != 1:
+        raise MeasureError(f"the decisions change {change.size} times on a rising ramp")
+    k = change[0]
+    return float(0.5 * (difference[k] + difference[k + 1]))
+
+
+# measurements
+
+def measure_band(context, band):
+    b = bits(band, 3)
+
+    def attempt(step):
+        params = (f".param band0={b[0]} band1={b[1]} band2={b[2]}\n"
+                  f".param slow_rate={TUNING_SLOW_RATE:.6g} max_step={step}\n")
+        return run_case(context, "fit_tuning.sp", f"tuning_b{band}", params)
+
+    try:
+        folder, _ = attempt(TUNING_STEP)
+    except snalp_sim.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        folder, _ = attempt(TUNING_RETRY_STEP)
+    wave = snalp_sim.read_wrdata(folder / "tuning.txt", ["time", "v(out)", "v(vctrl)"])
+    return tuning_curve(wave["time"], wave["v(out)"], wave["v(vctrl)"], context.vdd)
+
+
+def measure_pump(context, code):
+    b = bits(code, 3)
+    params = (f".param code0={b[0]} code1={b[1]} code2={b[2]}\n"
+              f".param vstep={context.vdd / (PUMP_POINTS - 1):.8g}\n")
+    folder, _ = run_dc_case(context, "fit_pump.sp", f"pump_c{code}", params)
+    data = snalp_sim.read_wrdata(folder / "pump.txt", ["v-sweep", "i(vm_sink)", "i(vm_source)"])
+    vctrl, sink, source = pump_curves(data["v-sweep"], data["i(vm_sink)"], data["i(vm_source)"])
+    if vctrl.size != PUMP_POINTS or abs(vctrl[0]) > 1e-9 or abs(vctrl[-1] - context.vdd) > 1e-6:
+        raise MeasureError(f"pump code {code}: sweep does not run from 0 V to VDD in {PUMP_POINTS} points")
+    return vctrl, sink, source
+
+
+def measure_pfd(context):
+    b = bits(PFD_CODE, 3)
+    params = f".param code0={b[0]} code1={b[1]} code2={b[2]} vctrl_dc={PFD_VCTRL}\n"
+    folder, _ = run_case(context, "fit_pfd.sp", "pfd", params)
+    wave = snalp_sim.read_wrdata(folder / "pfd.txt", ["time", "v(up)", "v(dn)"])
+    return reset_pulse(wave["time"], wave["v(up)"], wave["v(dn)"], context.vdd, 1e-9, PFD_PERIOD)
+
+
+def measure_divider(context):
+    params = f".param period={DIVIDER_PERIOD:.6g}\n"
+    folder, _ = run_case(context, "fit_divider.sp", "divider", params, levels=True)
+    wave = snalp_sim.read_wrdata(folder / "divider.txt", ["time", "v(in)", "v(fb)"])
+    # the first frame after power-up is short
+    settle = (DIVIDER_N / 2) * DIVIDER_PERIOD
+    return divider_delay(wave["time"], wave["v(in)"], wave["v(fb)"], context.vdd / 2, settle, DIVIDER_PERIOD)
+
+
+def measure_ladder(context):
+    folder, _ = run_case(context, "fit_ladder.sp", "ladder")
+    taps, resistances = [], []
+    for code in range(TAPS):
+        data = snalp_sim.read_wrdata(folder / f"tap_{code}.txt", ["i-sweep", "v(vctrl)"])
+        volts, ohms = tap_source(data["i-sweep"], data["v(vctrl)"])
+        taps.append(volts)
+        resistances.append(ohms)
+    if np.any(np.diff(taps) <= 0):
+        raise MeasureError("ladder taps do not rise with the code")
+    wave = snalp_sim.read_wrdata(folder / "settle.txt", ["time", "v(vctrl)"])
+    settle = settle_time(wave["time"], wave["v(vctrl)"], taps[SETTLE_CODE])
+    return taps, resistances, settle
+
+
+def measure_comparator(context):
+    params = f".param mm_sigma={COMPARATOR_SIGMA}\n.option seed={COMPARATOR_SEED}\n"
+    folder, _ = run_case(context, "fit_comparator.sp", "comparator", params)
+    wave = snalp_sim.read_wrdata(folder / "comparator.txt", ["time", "v(clk)", "v(vctrl)", "v(vtap)", "v(above)"])
+    return comparator_offset(wave["time"], wave["v(clk)"], wave["v(vctrl)"], wave["v(vtap)"], wave["v(above)"],
+                             context.vdd, COMPARATOR_FIRST_FALL, COMPARATOR_PERIOD)
+
+
+def measure_corner(context, jobs=1, log=print):
+    """Every block measurement at the corner; returns the results and each run's wall time."""
+    tasks = {f"tuning_b{band}": (measure_band, band) for band in range(BANDS)}
+    tasks["comparator"] = (measure_comparator,)
+    tasks["divider"] = (measure_divider,)
+    tasks["pfd"] = (measure_pfd,)
+    tasks.update({f"pump_c{code}": (measure_pump, code) for code in range(CODES)})
+    tasks["ladder"] = (measure_ladder,)
+
+    def timed(name):
+        function, *args = tasks[name]
+        started = time.time()
+        result = function(context, *args)
+        wall = time.time() - started
+        log(f"# {context.corner} {name}: {wall:.1f} s")
+        return name, result, wall
+
+    pool = ThreadPoolExecutor(max(1, jobs))
+    futures = [pool.submit(timed, name) for name in tasks]
+    finished, _ = wait(futures, return_when=FIRST_EXCEPTION)
+    failed = [future for future in finished if future.exception() is not None]
+    # on a failure the queued runs are dropped; the ones already running finish
+    pool.shutdown(wait=True, cancel_futures=bool(failed))
+    if failed:
+        raise failed[0].exception()
+    done = [future.result() for future in futures]
+    results = {name: result for name, result, _ in done}
+    walls = {name: wall for name, _, wall in done}
+    return results, walls

@@ -1,0 +1,418 @@
+#!/usr/bin/env python3
+"""Lock bench: the whole loop on transistors at one corner, with presets from its own measurements."""
+
+import argparse
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import numpy as np  # noqa: E402
+
+import loop  # noqa: E402
+import measure  # noqa: E402
+import osc  # noqa: E402
+import osc_measure  # noqa: E402
+import snalp_sim  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "lock.sp"
+PERIOD = loop.REF_PERIOD
+N = 20
+P_CODE, S_CODE = 1, 0
+TARGET_GHZ = N / PERIOD / 1e9
+BANDS = 8
+WINDOW_CENTRE = 0.35
+
+SETTLE_NS = 16.0            # bias start-up with the pump parked
+PUMP_DELAY = 1e-9           # pump enabled this long after the edge that clears the detector
+RAMP = 100e-12
+EDGE = 20e-12
+MAX_STEP = 3e-12
+BEHAVIOURAL_STEP = 5e-12
+FIT_SPAN = 0.1
+
+SIGN_MOVE_PS = 100.0
+SIGN_CYCLES = 10
+SIGN_MARGIN_PS = 5.0
+START_MOVE_PS = 110.0       # the settling run's reference is moved this much later: fb then leads
+SETTLE_CYCLES = 64
+HOLD_CYCLES = 8
+DRIFT_LIMIT_PS = 5.0
+WORKERS = 3
+COLUMNS = ["time", "v(ref_clk)", "v(fb)", "v(xpll.vco)", "v(xpll.vctrl)", "v(xpll.xlpf.nz)",
+           "v(xpll.up)", "v(xpll.dn)", "i(vsup)"]
+
+
+class BenchFailure(RuntimeError):
+    pass
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def corner_spreads(corner):
+    params = snalp_sim.corners()[corner].get("params", {})
+    return float(params.get("res_scale", 1.0)), float(params.get("cap_scale", 1.0))
+
+
+# presets
+
+def pick_band(curves, target_ghz=TARGET_GHZ, centre=WINDOW_CENTRE):
+    """The swept band whose target point lies nearest centre, and the bands still worth sweeping.
+
+    Frequency rises with the band and falls with vctrl, so a band's target point moves up in vctrl with
+    the band. A best point below centre leaves the next band up to try, one above it the next band down,
+    and bands that miss the target point the way to go.
+    """
+    best = None
+    wanted = set()
+    for band, (grid, freq) in sorted(curves.items()):
+        try:
+            point, gain = osc_measure.gain_at_frequency(grid, freq, target_ghz)
+        except measure.MeasureError:
+            wanted.add(band + 1 if np.max(freq) < target_ghz else band - 1)
+            continue
+        if best is None or abs(point - centre) < abs(best[1] - centre):
+            best = (band, point, gain * 1e9)
+    if best is not None:
+        wanted = {best[0] + 1 if best[1] < centre else best[0] - 1}
+    return best, {band for band in wanted if 0 <= band < BANDS and band not in curves}
+
+
+def tune(context, workers=WORKERS, first=(3, 4, 5)):
+    """Sweep bands over the window at the corner until the 5.0 GHz point nearest mid-window is found.
+
+    Returns the band, its vctrl and local gain there, and the band's curve (V, GHz).
+    """
+    def sweep(band):
+        local = dict(context, dir=context["dir"] / "tune" / f"band{band}")
+        return band, osc.sweep_band(local, band)
+
+    curves = {}
+    pending = set(first)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        while pending:
+            curves.update(pool.map(sweep, sorted(pending)))
+            best, pending = pick_band(curves)
+    with open(context["dir"] / "tuning.csv", "w") as handle:
+        handle.write("band,vctrl,f_ghz\n")
+        for band, (grid, freq) in sorted(curves.items()):
+            handle.writelines(f"{band},{v:.4f},{f:.6f}\n" for v, f in zip(grid, freq))
+    if best is None:
+        raise BenchFailure(f"no band reaches {TARGET_GHZ:.2f} GHz inside the control window")
+    band, vctrl, kvco = best
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "curve": curves[band]}
+
+
+def pump_code(kvco, vdd):
+    return int(loop.code_for_gain(kvco, N, vdd))
+
+
+def ring_fit(curve, centre, span=FIT_SPAN, degree=3):
+    """Polynomial in (vctrl - centre), in Hz, through the band's points within span of centre."""
+    grid, freq = (np.asarray(values, dtype=float) for values in curve)
+    near = np.abs(grid - centre) <= span + 1e-9
+    if np.count_nonzero(near) < degree + 2:
+        raise BenchFailure(f"only {np.count_nonzero(near)} tuning points within {span} V of {centre:.3f} V")
+    coefficients = np.polyfit(grid[near] - centre, freq[near] * 1e9, degree)
+    worst = np.max(np.abs(np.polyval(coefficients, grid[near] - centre) / (freq[near] * 1e9) - 1))
+    return coefficients, float(worst)
+
+
+def horner(coefficients, variable):
+    """A polynomial (highest power first) as nested products. ngspice's pow() takes |x| for x < 0,
+    which would fold the curve about its centre."""
+    text = f"({coefficients[0]:.9g})"
+    for c in coefficients[1:]:
+        text = f"({c:.9g}+{variable}*{text})"
+    return text
+
+
+def behavioural_top(coefficients, centre, span=FIT_SPAN):
+    """The top with the ring and dividers behavioural and every other block on transistors.
+
+    The ring is a phase integrator in cycles, driven by the fitted frequency, and the divider gives a
+    rising fb edge as the phase passes each multiple of N. A fixed divider delay would only shift fb,
+    which the runs place the reference against, so none is added.
+    """
+    frequency = horner(coefficients, f"(min(max(v(vctrl),{centre - span:.6f}),{centre + span:.6f})-{centre:.6f})")
+    return f"""* SNALP top with a behavioural ring and dividers, for the settling run of the two-run form
+.subckt snalp_analog ref_clk fb above band0 band1 band2 icp0 icp1 icp2 p0 p1 s0 s1
++ amp_en pump_en cal_en tap0 tap1 tap2 tap3 out_sel clk_out vdd vss
+xbias ibias_vco ibias_amp iunit vdd vss bias
+xpfd ref_clk fb up upb dn dnb vdd vss pfd
+xcp up upb dn dnb vctrl icp0 icp1 icp2 amp_en pump_en iunit ibias_amp vdd vss cp
+xlpf vctrl vss lpf
+xvcal vctrl cal_en tap0 tap1 tap2 tap3 vtap vdd vss vcal
+xvcmp vctrl vtap ref_clk above vdd vss vcmp
+
+* ring: vco holds its phase in cycles
+Cph vco vss 1
+Bph vss vco i={frequency}
+
+* divider, through an output resistance
+Bdiv fbsrc vss v=v(vdd)/2*(1+tanh(60*sin(2*pi*v(vco)/{N})))
+Rdiv fbsrc fb 1k
+Cw_fb fb vss {{cwire}}
+
+* output path idle
+Rout clk_out vss 10k
+.ends
+"""
+
+
+# decks
+
+def run_params(preset, vdd, tpre, tref, tpump, tstop, max_step=MAX_STEP):
+    band = bits(preset["band"], 3)
+    code = bits(preset["code"], 3)
+    p_bits, s_bits = bits(P_CODE, 2), bits(S_CODE, 2)
+    values = {
+        "supply": vdd, "ramp": RAMP, "edge": EDGE, "period": PERIOD,
+        "band0": band[0], "band1": band[1], "band2": band[2],
+        "icp0": code[0], "icp1": code[1], "icp2": code[2],
+        "p0": p_bits[0], "p1": p_bits[1], "s0": s_bits[0], "s1": s_bits[1],
+        "vctrl0": preset["vctrl"], "tpre": tpre, "tref": tref, "tpump": tpump,
+        "tstop": tstop, "tmax": max_step,
+    }
+    return "".join(f".param {name}={value:.9g}\n" for name, value in values.items())
+
+
+def run_lock(context, name, params, top=None):
+    """One run of lock.sp in its own folder; returns the folder and the log.
+
+    top replaces the transistor top (snalp_analog.sp) by the given netlist text.
+    """
+    folder = context["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.sp").write_text(context["header"])
+    cells = context["cells"] + f'.include "{snalp_sim.ROOT / "netlists" / "div.sp"}"\n'
+    if top is None:
+        cells += f'.include "{snalp_sim.ROOT / "netlists" / "snalp_analog.sp"}"\n'
+    else:
+        (folder / "top.sp").write_text(top)
+        cells += '.include "top.sp"\n'
+    (folder / "cells.sp").write_text(cells)
+    (folder / "run.sp").write_text(params)
+    log = snalp_sim.run_deck(DECK.read_text(), folder, "lock")
+    return folder, log
+
+
+def waveforms(folder):
+    return snalp_sim.read_wrdata(folder / "lock.txt", COLUMNS)
+
+
+def beyond(tstop):
+    return tstop + 10 * PERIOD
+
+
+def first_pass(context, preset, max_step=MAX_STEP, options="", name="phase", top=None):
+    """Pump parked and no reference: the first two feedback edges after the start-up."""
+    stop = SETTLE_NS * 1e-9 + 2.25 * PERIOD
+    params = run_params(preset, context["vdd"], beyond(stop), beyond(stop), beyond(stop), stop, max_step)
+    folder, _ = run_lock(context, name, params + options, top)
+    wave = waveforms(folder)
+    fb = measure.edge_times(wave["time"], wave["v(fb)"], context["vdd"] / 2)
+    fb = fb[fb > SETTLE_NS * 1e-9]
+    if fb.size < 2:
+        raise BenchFailure(f"the divider gave {fb.size} feedback edges between {SETTLE_NS} ns and "
+                           f"{stop * 1e9:.1f} ns, where two were expected")
+    return float(fb[0]), float(fb[1])
+
+
+def moved_run(context, preset, name, fb_edges, move, cycles, max_step=MAX_STEP, options="", top=None):
+    """Reference on the first feedback edge, pump enabled, then from the next edge on moved by move.
+
+    The pump stays parked through the first reference edge, which clears the detector's stale state,
+    so the first moved edge meets an idle detector. Until then the run is the first pass's.
+    """
+    tpre = fb_edges[0]
+    tref = fb_edges[1] + move
+    tstop = tref + (cycles - 0.5) * PERIOD + 50e-12
+    params = run_params(preset, context["vdd"], tpre, tref, tpre + PUMP_DELAY, tstop, max_step)
+    folder, log = run_lock(context, name, params + options, top)
+    return folder, log, tpre, tref
+
+
+def cycle_errors(wave, vdd, tfirst):
+    """Reference edges from tfirst on and their phase errors (fb minus ref)."""
+    ref = measure.edge_times(wave["time"], wave["v(ref_clk)"], vdd / 2)
+    fb = measure.edge_times(wave["time"], wave["v(fb)"], vdd / 2)
+    ref = ref[ref > tfirst - PERIOD / 4]
+    if ref.size == 0:
+        raise measure.MeasureError(f"no reference edge after {tfirst * 1e9:.3f} ns")
+    times, error = measure.pair_edges(ref, fb, PERIOD)
+    if times.size != ref.size:
+        raise measure.MeasureError(f"{ref.size - times.size} reference edges have no feedback edge within half a period")
+    return times, error
+
+
+# figures
+
+def sign_figures(folder, vdd, tpre, c1, c2):
+    """Phase error and net pump charge per reference cycle after the move, and the error before it."""
+    wave = waveforms(folder)
+    t = wave["time"]
+    times, error = cycle_errors(wave, vdd, tpre)
+    if times.size < 2:
+        raise measure.MeasureError("no reference edge after the move")
+    before = error[0]
+    times, error = times[1:], error[1:]
+    instants = np.concatenate((times - PERIOD / 2, [times[-1] + PERIOD / 2]))
+    for pulse in ("v(xpll.up)", "v(xpll.dn)"):
+        level = measure.sample(t, wave[pulse], instants)
+        if np.any(level > vdd / 2):
+            raise measure.MeasureError(f"{pulse} is active at a charge instant")
+    charge = measure.net_charge(t, wave["v(xpll.xlpf.nz)"], wave["v(xpll.vctrl)"], c1, c2, instants)
+    wrong, judged = measure.sign_check(error, charge, before, SIGN_MARGIN_PS * 1e-12)
+    osc_edges = measure.edge_times(t, wave["v(xpll.vco)"], vdd / 2)
+    count = measure.count_error(osc_edges, times, N, HOLD_CYCLES)
+    return {"times": times, "error": error, "before": before, "charge": charge, "wrong": wrong, "judged": judged,
+            "count_err": count}
+
+
+def settle_figures(folder, vdd, tref, count=True):
+    """Settling figures; count is False where vco holds a behavioural ring's phase, not its output."""
+    wave = waveforms(folder)
+    t = wave["time"]
+    times, error = cycle_errors(wave, vdd, tref)
+    if times.size < 2 * HOLD_CYCLES:
+        raise measure.MeasureError(f"the settling run holds {times.size} cycles, fewer than {2 * HOLD_CYCLES}")
+    settled, hold = measure.settle_hold(error, HOLD_CYCLES)
+    result = {
+        "times": times,
+        "error": error,
+        "vctrl": np.interp(times, t, wave["v(xpll.vctrl)"]),
+        "start_err_ps": abs(error[0]) * 1e12,
+        "settled_err_ps": settled * 1e12,
+        "phase_hold_ps": hold * 1e12,
+        "drift_ps": measure.settle_drift(error, HOLD_CYCLES) * 1e12,
+        "cycles": times.size,
+    }
+    if count:
+        osc_edges = measure.edge_times(t, wave["v(xpll.vco)"], vdd / 2)
+        result["count_err"] = measure.count_error(osc_edges, times, N, HOLD_CYCLES)
+    return result
+
+
+def write_errors(path, times, error, extra=None):
+    with open(path, "w") as handle:
+        handle.write("t_ns,phase_error_ps" + (f",{extra[0]}" if extra else "") + "\n")
+        for k, (instant, value) in enumerate(zip(times, error)):
+            tail = f",{extra[1][k]:.6g}" if extra else ""
+            handle.write(f"{instant * 1e9:.4f},{value * 1e12:.3f}{tail}\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--settle", choices=["behavioural", "transistor"], default="behavioural",
+                        help="the settling run's ring and dividers; on transistors it takes over 30 minutes")
+    parser.add_argument("--settle-cycles", type=int, default=SETTLE_CYCLES, dest="settle_cycles")
+    parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs at once")
+    args = parser.parse_args()
+    started = time.time()
+    context = snalp_sim.bench_context("lock", args.corner)
+    corner, vdd = context["corner"], context["vdd"]
+    res_scale, cap_scale = corner_spreads(corner)
+    _, c1, c2 = loop.filter_values(res_scale=res_scale, cap_scale=cap_scale)
+
+    # presets from the corner's own ring
+    tuned = tune(context, args.jobs)
+    preset = {"band": tuned["band"], "vctrl": tuned["vctrl"], "code": pump_code(tuned["kvco"], vdd)}
+    print(f"* {corner}: band {preset['band']}, vctrl {preset['vctrl']:.4f} V, "
+          f"gain {tuned['kvco'] / 1e9:.2f} GHz/V, code {preset['code']}")
+    snalp_sim.print_figure("preset_vctrl_v", preset["vctrl"])
+    snalp_sim.print_figure("preset_kvco_ghz_per_v", tuned["kvco"] / 1e9)
+    snalp_sim.print_figure("preset_code", preset["code"])
+    snalp_sim.print_figure("tune_wall_s", time.time() - started)
+
+    fb_edges = first_pass(context, preset)
+    print(f"* feedback edges at {fb_edges[0] * 1e9:.4f} and {fb_edges[1] * 1e9:.4f} ns")
+    snalp_sim.print_figure("preset_freq_err_pct", (N / (fb_edges[1] - fb_edges[0]) / (TARGET_GHZ * 1e9) - 1) * 100)
+
+    # sign runs on transistors: the reference moved later (fb leads, the charge must be positive) and earlier
+    sign_start = time.time()
+    moves = {"sign_later": SIGN_MOVE_PS * 1e-12, "sign_earlier": -SIGN_MOVE_PS * 1e-12}
+    with ThreadPoolExecutor(max_workers=min(2, args.jobs)) as pool:
+        runs = dict(zip(moves, pool.map(
+            lambda item: moved_run(context, preset, item[0], fb_edges, item[1], SIGN_CYCLES), moves.items())))
+    wrong = judged = sign_count = 0
+    for name, (folder, _, tpre, _) in runs.items():
+        result = sign_figures(folder, vdd, tpre, c1, c2)
+        write_errors(folder / "sign.csv", result["times"], result["error"], ("charge_fc", result["charge"] * 1e15))
+        print(f"* {name}: error before the move {result['before'] * 1e12:.2f} ps, "
+              f"count error over the last {HOLD_CYCLES} cycles {result['count_err']}")
+        for instant, value, charge in zip(result["times"], result["error"], result["charge"]):
+            print(f"* {name}: t = {instant * 1e9:7.2f} ns  error {value * 1e12:8.2f} ps  charge {charge * 1e15:8.3f} fC")
+        wrong += result["wrong"]
+        judged += result["judged"]
+        sign_count = max(sign_count, result["count_err"])
+    print("* sign runs: transistors, sign_later and sign_earlier")
+    snalp_sim.print_figure("wrong_sign_cycles", wrong)
+    snalp_sim.print_figure("judged_cycles", judged)
+    snalp_sim.print_figure("sign_wall_s", time.time() - sign_start)
+    # Stop here, but exit 0: signoff judges lock_sign on the figures of a command that exits 0, while a
+    # non-zero exit leaves every row unmeasured, which a fault run takes for a crash.
+    if wrong:
+        print(f"lock: {wrong} of {judged} judged cycles drive the pump the wrong way; settling run not started",
+              file=sys.stderr)
+        snalp_sim.print_figure("wall_s", time.time() - started)
+        return
+
+    # settling run
+    settle_start = time.time()
+    move = START_MOVE_PS * 1e-12
+    if args.settle == "transistor":
+        folder, log, _, tref = moved_run(context, preset, "settle", fb_edges, move, args.settle_cycles)
+        result = settle_figures(folder, vdd, tref)
+        print("* settling run, count included: transistors (settle)")
+    else:
+        coefficients, fit_err = ring_fit(tuned["curve"], preset["vctrl"])
+        top = behavioural_top(coefficients, preset["vctrl"])
+        snalp_sim.print_figure("ring_fit_err_pct", fit_err * 100)
+
+        # The longer step can collapse on the reference node as the first behavioural fb edge arrives
+        # (seen at ff_cold), so a collapsed run is repeated at the transistor deck's step.
+        for step in (BEHAVIOURAL_STEP, MAX_STEP):
+            stage = "phase_rnm"
+            try:
+                rnm_edges = first_pass(context, preset, step, name=stage, top=top)
+                stage = "settle_rnm"
+                folder, log, _, tref = moved_run(context, preset, stage, rnm_edges, move, args.settle_cycles,
+                                                 step, top=top)
+                break
+            except snalp_sim.SimulationError:
+                failed_log = (context["dir"] / stage / "lock.log").read_text().lower()
+                if step == MAX_STEP or "timestep too small" not in failed_log:
+                    raise
+                print(f"* {stage}: step collapsed at {step * 1e12:.0f} ps, repeated at {MAX_STEP * 1e12:.0f} ps")
+        snalp_sim.print_figure("settle_max_step_ps", step * 1e12)
+        result = settle_figures(folder, vdd, tref, count=False)
+        result["count_err"] = sign_count
+        print("* settling run: ring and dividers behavioural, fitted to this corner's tuning, other blocks "
+              "transistors (settle_rnm); count: the ten-cycle transistor sign runs")
+    write_errors(folder / "settle.csv", result["times"], result["error"], ("vctrl", result["vctrl"]))
+    for instant, value in list(zip(result["times"], result["error"]))[::4]:
+        print(f"* settle: t = {instant * 1e9:7.1f} ns  phase error = {value * 1e12:8.2f} ps")
+    for line in log.splitlines():
+        if "timepoints" in line.lower() or "iterations" in line.lower():
+            print(f"* {line.strip()}")
+    for name in ("start_err_ps", "settled_err_ps", "phase_hold_ps", "count_err", "drift_ps", "cycles"):
+        snalp_sim.print_figure(name, result[name])
+    snalp_sim.print_figure("settle_wall_s", time.time() - settle_start)
+    snalp_sim.print_figure("wall_s", time.time() - started)
+    if result["drift_ps"] >= DRIFT_LIMIT_PS:
+        raise BenchFailure(f"not settled: the mean phase error moved {result['drift_ps']:.2f} ps between the last "
+                           f"two groups of {HOLD_CYCLES} cycles (limit {DRIFT_LIMIT_PS} ps)")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (snalp_sim.SimulationError, measure.MeasureError, BenchFailure, OSError, ValueError) as exc:
+        print(f"lock: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+"""Model bench: block measurements at the corner, RNM calibration and relock, loop rows over N, noise estimate."""
+
+import argparse
+import copy
+import importlib.util
+import json
+import os
+import sys
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+MODEL = Path(__file__).resolve().parent
+sys.path.insert(0, str(MODEL.parent / "benches"))
+sys.path.insert(0, str(MODEL))
+
+import fit  # noqa: E402
+import fit_blocks  # noqa: E402
+import loop  # noqa: E402
+import oscfit  # noqa: E402
+import snalp_sim  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def load_module(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# loaded by path: benches/noise.py shares the name of model/noise.py, and run.py is a common name
+noise = load_module("snalp_model_noise", MODEL / "noise.py")
+rnm = load_module("snalp_rnm_run", MODEL / "rnm" / "run.py")
+FitTextError = rnm.fittext.FitError
+
+GENERATED_BY = "model/fit.py for the model bench, from block measurements at this run's corner"
+N_NOISE = 20
+# DR13: the 5.0 GHz point of band 4 moved by this much from 0.70 V, 25 C to 0.735 V, 125 C
+DRIFT_V = 0.155
+HOT_C = 85.0
+EXTRAPOLATION_FLOOR = 0.5
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# measurement
+
+def measure(corner, jobs, folder=None):
+    """The corner's fit file in the run folder, checked; returns its path and contents."""
+    started = time.time()
+    if folder is None and not os.environ.get("SIGNOFF_DIR"):
+        folder = snalp_sim.ROOT / "build" / "dev" / "model" / corner
+    context = fit_blocks.setup(corner, Path(folder) / "fit" if folder else None)
+    results, walls = fit_blocks.measure_corner(context, jobs)
+    data = fit.check(fit.assemble(context, results, GENERATED_BY), f"{context.corner} fit")
+    path = context.folder.parent / "fit.json"
+    path.write_text(fit.dump(data))
+    fit.load_path(path)
+    for line in fit.summary(data, results):
+        print(f"# {context.corner} {line}")
+    print(f"# measurement: {sum(walls.values()):.0f} s of ngspice, {time.time() - started:.0f} s wall, fit in {path}")
+    return path, data, context
+
+
+# loop rows
+
+def tuning(data):
+    if "bands" not in data:
+        raise ModelError("fit has no bands")
+    return oscfit.OscFit({int(band): [tuple(point) for point in points] for band, points in data["bands"].items()})
+
+
+def pump_current(data, code, vctrl):
+    """Measured pump current (A) for a code at vctrl: the mean of source and sink."""
+    pump = data.get("pump")
+    if not isinstance(pump, dict) or not {"vctrl_v", "source_ua", "sink_ua"} <= set(pump):
+        raise ModelError("fit has no pump table (vctrl_v, source_ua, sink_ua)")
+    volts = np.asarray(pump["vctrl_v"], dtype=float)
+    sides = []
+    for side in ("source_ua", "sink_ua"):
+        values = pump[side].get(str(code))
+        if values is None or len(values) != volts.size:
+            raise ModelError(f"pump table has no {side} for code {code}")
+        sides.append(np.interp(vctrl, volts, np.asarray(values, dtype=float)))
+    if not volts[0] <= vctrl <= volts[-1]:
+        raise ModelError(f"vctrl {vctrl:.3f} V outside the pump table")
+    return 0.5 * (sides[0] + sides[1]) * 1e-6
+
+
+def loop_delay(data):
+    """Half a reference period of sampling lag plus the divider's measured delay."""
+    return loop.REF_PERIOD / 2 + data["divider"]["delay_ps"] * 1e-12
+
+
+def rows_over_n(arrivals, data, r, c1, c2):
+    """Loop rows at each N from the logic's band and code, at the measured current and the table's own gain."""
+    if not arrivals:
+        raise ModelError("no arrivals from the relock run")
+    table = tuning(data)
+    delay = loop_delay(data)
+    per_n = {}
+    for n, arrival in sorted(arrivals.items()):
+        band, code, vctrl = arrival["band"], arrival["code"], arrival["vctrl"]
+        icp = pump_current(data, code, vctrl)
+        kvco = table.gain(band, vctrl)
+        per_n[n] = dict(loop.loop_rows(icp, kvco, n, r, c1, c2, delay), band=band, code=code, vctrl=vctrl,
+                        icp=icp, kvco=kvco)
+    return per_n
+
+
+def worst_rows(per_n):
+    """(value, N) of the lowest low bandwidth, the highest high bandwidth and the lowest margin."""
+    if not per_n:
+        raise ModelError("no rows")
+    return {
+        "bw_min": min(((rows["bw_low"], n) for n, rows in per_n.items()), key=lambda item: item[0]),
+        "bw_max": max(((rows["bw_high"], n) for n, rows in per_n.items()), key=lambda item: item[0]),
+        "pm_min": min(((rows["pm"], n) for n, rows in per_n.items()), key=lambda item: item[0]),
+    }
+
+
+# drifted table
+
+def drift_shift(temp):
+    """Toward the other temperature: a hot corner's table run cold, any other run hot."""
+    return -DRIFT_V if temp >= HOT_C else DRIFT_V
+
+
+def drifted(data, shift):
+    """The fit with every band's tuning moved by shift in vctrl (positive: lock points move up, as when hot).
+
+    Beyond the measured span the curve is carried on at its end slope, but never below half its end
+    frequency, because only the slews pass through there."""
+    table = tuning(data)
+    moved = copy.deepcopy(data)
+    for band, points in data["bands"].items():
+        curve = table.curves[int(band)]
+        first, last = curve.x[0], curve.x[-1]
+        slope = curve.derivative()
+        out = []
+        for vctrl, _ in points:
+            source = vctrl - shift
+            if source < first:
+                freq = curve(first) + slope(first) * (source - first)
+                freq = max(freq, EXTRAPOLATION_FLOOR * curve(first))
+            elif source > last:
+                freq = curve(last) + slope(last) * (source - last)
+                freq = max(freq, EXTRAPOLATION_FLOOR * curve(last))
+            else:
+                freq = curve(source)
+            out.append([vctrl, round(float(freq) / 1e9, 6)])
+        moved["bands"][band] = out
+    moved["generated_by"] = f"{data['generated_by']}; tuning moved by {shift * 1e3:+.0f} mV in vctrl for the drift case"
+    return fit.check(moved, "drifted fit")
+
+
+# stages
+
+def run_relocks(fit_path, drift_path, folder):
+    """The relock at the fit and on the drifted table, two Icarus runs at once."""
+    results, errors, walls = {}, {}, {}
+
+    def one(name, other):
+        started = time.time()
+        try:
+            results[name] = rnm.relock(fit_path, other, folder=folder / f"relock_{name}", corner=name)
+        except Exception as error:  # noqa: BLE001 - passed back to the caller below
+            errors[name] = error
+        walls[name] = time.time() - started
+
+    threads = [threading.Thread(target=one, args=("fit", None)), threading.Thread(target=one, args=("drift", drift_path))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        name, error = next(iter(errors.items()))
+        raise ModelError(f"relock {name}: {error}")
+    for name, result in results.items():
+        if not result["settled"]:
+            late = [f"{p['from']} to {p['to']}" for p in result["pairs"] if not p["settled"]]
+            raise ModelError(f"relock {name}: {len(late)} retargets never settled ({', '.join(late[:6])}), "
+                             f"see {result['log']}")
+    return results, walls
+
+
+def noise_estimate(context, data, per_n, folder, workers):
+    """rj_ps at N = 20 from the ring at the logic's band and settled vctrl; an estimate."""
+    if N_NOISE not in per_n:
+        raise ModelError(f"no arrival at N = {N_NOISE}")
+    rows = per_n[N_NOISE]
+    ctx = {"corner": context.corner, "vdd": context.vdd, "header": context.header, "cells": context.cells,
+           "dir": folder}
+    measured = noise.measure_ring(ctx, rows["band"], rows["vctrl"], workers=workers)
+    passives = data["filter"]
+    result = noise.estimate(measured, rows["icp"], rows["kvco"], N_NOISE, passives["r_ohm"], passives["c1_f"],
+                            passives["c2_f"], pump_on=data["pfd"]["reset_ps"] * 1e-12,
+                            unit=loop.unit_current(context.vdd, context.res_scale), temp_c=context.temp)
+    return result
+
+
+def print_rows(tag, per_n):
+    for n, rows in per_n.items():
+        print(f"# {tag} N {n}: band {rows['band']} code {rows['code']} vctrl {rows['vctrl']:.3f} V "
+              f"icp {rows['icp'] * 1e6:.2f} uA gain {rows['kvco'] / 1e9:.2f} GHz/V fc {rows['crossover'] / 1e6:.2f} "
+              f"f3db {rows['f3db'] / 1e6:.2f} MHz pm {rows['pm']:.1f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", help="used only outside signoff")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (and Icarus runs for relock)")
+    parser.add_argument("--folder", help="run folder outside signoff (default build/dev/model/CORNER)")
+    args = parser.parse_args()
+    started = time.time()
+    split = {}
+    try:
+        fit_path, data, context = measure(args.corner, args.jobs, args.folder)
+        folder = fit_path.parent
+        split["measurement"] = time.time() - started
+
+        shift = drift_shift(context.temp)
+        drift_path = folder / "fit_drift.json"
+        drift_path.write_text(fit.dump(drifted(data, shift)))
+        print(f"# drift case: calibrated at the fit, run with its tuning moved {shift * 1e3:+.0f} mV in vctrl")
+        stage = time.time()
+        relocks, relock_walls = run_relocks(fit_path, drift_path, folder)
+        split["relock"] = time.time() - stage
+
+        r, c1, c2 = data["filter"]["r_ohm"], data["filter"]["c1_f"], data["filter"]["c2_f"]
+        per_n = rows_over_n(relocks["fit"]["arrivals"], data, r, c1, c2)
+        worst = worst_rows(per_n)
+        print_rows(context.corner, per_n)
+        drift_rows = rows_over_n(relocks["drift"]["arrivals"], json.loads(drift_path.read_text()), r, c1, c2)
+        print_rows("drift", drift_rows)
+        drift_worst = worst_rows(drift_rows)
+
+        stage = time.time()
+        jitter = noise_estimate(context, data, per_n, folder, max(1, min(args.jobs, 2)))
+        split["noise"] = time.time() - stage
+
+        for name, key, scale in (("bw_min_mhz", "bw_min", 1e-6), ("bw_max_mhz", "bw_max", 1e-6),
+                                 ("pm_min_deg", "pm_min", 1.0)):
+            value, n = worst[key]
+            snalp_sim.print_figure(name, value * scale)
+            print(f"# {name} at N = {n}, band {per_n[n]['band']}, code {per_n[n]['code']}")
+        for name, key in (("bw_min", "bw_min"), ("bw_max", "bw_max"), ("pm_min", "pm_min")):
+            value, n = drift_worst[key]
+            unit = "deg" if key == "pm_min" else "MHz"
+            print(f"# drift case {name}: {value * (1 if key == 'pm_min' else 1e-6):.2f} {unit} at N = {n}, "
+                  f"band {drift_rows[n]['band']} (not a row)")
+
+        slowest = max(relocks.items(), key=lambda item: item[1]["relock_max_ns"])
+        snalp_sim.print_figure("relock_max_ns", slowest[1]["relock_max_ns"])
+        for name, result in relocks.items():
+            a, b = result["slowest"]
+            print(f"# relock {name}: {result['relock_max_ns']:.0f} ns, slowest {a} to {b} "
+                  f"(band {result['arrivals'][a]['band']} to {result['arrivals'][b]['band']}), "
+                  f"{relock_walls[name]:.0f} s of Icarus")
+
+        snalp_sim.print_figure("rj_ps", jitter["rj_ps"])
+        rows = per_n[N_NOISE]
+        print(f"# rj_ps is an estimate from the ISF and .noise, not a simulated jitter: N = {N_NOISE}, "
+              f"band {rows['band']}, vctrl {rows['vctrl']:.3f} V, icp {rows['icp'] * 1e6:.2f} uA measured")
+        for source, value in sorted(jitter["jitter_ps"].items(), key=lambda item: -item[1]):
+            print(f"# rj estimate by source: {source} {value:.2f} ps")
+
+        snalp_sim.print_figure("wall_s", time.time() - started)
+        print("# wall split: " + ", ".join(f"{name} {value:.0f} s" for name, value in split.items()))
+    except (snalp_sim.SimulationError, MeasureError, fit.FitFileError, oscfit.FitError, FitTextError, rnm.RunError,
+            noise.NoiseError, ModelError, OSError, KeyError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

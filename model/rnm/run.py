@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""Builds the logic with the real-number loop model in Icarus and runs its scenarios, relock among them."""
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+sys.path.insert(0, str(HERE))
+
+import fittext  # noqa: E402
+
+MODELS = ["snalp_fit_pkg.sv", "rnm_detector_pump.sv", "rnm_filter.sv", "rnm_oscillator.sv", "rnm_divider.sv",
+          "rnm_ladder.sv", "rnm_comparator.sv", "snalp_rnm.sv"]
+BENCH = ROOT / "tb" / "logic_tb.sv"
+N_VALUES = range(16, 25)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def need_tools():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RunError(f"{tool} not found on PATH")
+
+
+def sources():
+    files = [HERE / name for name in MODELS]
+    files += sorted((ROOT / "rtl").glob("*.sv"))
+    files.append(BENCH)
+    missing = [str(f) for f in files if not f.exists()]
+    if missing or not (ROOT / "rtl" / "snalp_ctrl.sv").exists():
+        raise RunError(f"missing sources: {', '.join(missing) or 'rtl/snalp_ctrl.sv'}")
+    return files
+
+
+def build(folder, boost=0, boost_cycles=0):
+    """Compiles the bench; returns the vvp image."""
+    need_tools()
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"logic_tb_b{boost}_c{boost_cycles}.vvp"
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), f"-Plogic_tb.RELOCK_BOOST={boost}",
+               f"-Plogic_tb.RELOCK_BOOST_CYCLES={boost_cycles}", "-o", str(image)] + [str(f) for f in sources()]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not image.exists():
+        raise RunError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return image
+
+
+def convert(fit_json, folder):
+    """The fit as the models' text; fails on a missing or garbled fit."""
+    target = Path(folder).resolve() / (Path(fit_json).stem + ".txt")
+    fittext.convert(fit_json, target)
+    return target
+
+
+def parse(text):
+    """Case lines and the closing figures of one scenario's log."""
+    figures = {}
+    for key in ("failures", "cases"):
+        found = re.findall(rf"^{key} = (\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise RunError(f"log has {len(found)} '{key} = ' lines, need exactly one")
+        if not re.fullmatch(r"\d+", found[0]):
+            raise RunError(f"'{key} = {found[0]}' is not a count")
+        figures[key] = int(found[0])
+    cases = re.findall(r"^case (\S+): (pass|MISS)  (.*)$", text, re.M)
+    if len(cases) != figures["cases"] or sum(v == "MISS" for _, v, _ in cases) != figures["failures"]:
+        raise RunError("case lines do not add up to the printed counts")
+    figures["case_lines"] = cases
+    relock = re.findall(r"^relock_max_ns = (\S+)\s*$", text, re.M)
+    if relock:
+        try:
+            figures["relock_max_ns"] = float(relock[-1])
+        except ValueError as exc:
+            raise RunError(f"'relock_max_ns = {relock[-1]}' is not a number") from exc
+        rows = re.findall(r"^relock (\d+) (\d+) (\S+) ns settled (\S+) ps vctrl (\S+) V band (\d) code (\d) ?(.*)$",
+                          text, re.M)
+        try:
+            figures["relock"] = [{"from": int(a), "to": int(b), "ns": float(ns), "settled_ps": float(error),
+                                  "vctrl": float(v), "band": int(band), "code": int(code), "settled": not rest.strip()}
+                                 for a, b, ns, error, v, band, code, rest in rows]
+        except ValueError as exc:
+            raise RunError(f"garbled relock line: {exc}") from exc
+    return figures
+
+
+def run(image, scenario, fit_text, folder, corner="fit", **plusargs):
+    """One scenario; returns its parsed figures. A crash, a fatal or a missing count fails."""
+    folder = Path(folder).resolve()
+    log = folder / f"{scenario}_{corner}.log"
+    command = ["vvp", "-n", str(image), f"+scenario={scenario}", f"+fit={fit_text}", f"+corner={corner}"]
+    command += [f"+{key}={value}" for key, value in plusargs.items()]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RunError(f"{scenario} at {corner}: vvp exit {result.returncode}, see {log}")
+    if re.search(r"^(FATAL|ERROR|FIT ERROR)", result.stdout + result.stderr, re.M):
+        raise RunError(f"{scenario} at {corner}: error in {log}")
+    figures = parse(result.stdout)
+    figures["log"] = log
+    return figures
+
+
+def run_all(jobs, parallel=4):
+    """jobs: list of (image, scenario, fit_text, folder, corner, plusargs); results in the same order."""
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        futures = [pool.submit(run, image, scenario, fit_text, folder, corner, **plusargs)
+                   for image, scenario, fit_text, folder, corner, plusargs in jobs]
+        return [future.result() for future in futures]
+
+
+def retarget_sequence(values=N_VALUES):
+    """A walk through every ordered pair of distinct values once (an Euler circuit of the complete digraph)."""
+    values = list(values)
+    unused = {a: [b for b in reversed(values) if b != a] for a in values}
+    stack, walk = [values[0]], []
+    while stack:
+        node = stack[-1]
+        if unused[node]:
+            stack.append(unused[node].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+def relock(fit_json, other_json=None, boost=0, boost_cycles=0, folder=None, corner=None):
+    """Calibrates at fit_json (running at other_json if given) and times all 72 retargets.
+
+    Returns relock_max_ns, the slowest pair, every pair's time and the log."""
+    folder = Path(folder or ROOT / "build" / "rnm" / "relock").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = build(folder, boost, boost_cycles)
+    fit_text = convert(fit_json, folder)
+    plusargs = {}
+    if other_json:
+        plusargs["other"] = convert(other_json, folder)
+    walk = retarget_sequence()
+    sequence = folder / "sequence.txt"
+    sequence.write_text(" ".join(str(n) for n in walk) + "\n")
+    plusargs["sequence"] = sequence
+    name = corner or (Path(fit_json).stem + (f"_on_{Path(other_json).stem}" if other_json else "")
+                      + f"_b{boost}_c{boost_cycles}")
+    figures = run(image, "relock", fit_text, folder, name, **plusargs)
+    if "relock_max_ns" not in figures or len(figures["relock"]) != len(walk) - 1:
+        raise RunError(f"relock at {name}: {len(figures.get('relock', []))} retargets timed, need {len(walk) - 1}")
+    slowest = max(figures["relock"], key=lambda row: row["ns"])
+    # where the loop settles at each N (its last arrival), with the band and code in force there
+    arrivals = {row["to"]: {key: row[key] for key in ("vctrl", "band", "code")} for row in figures["relock"]}
+    return {"relock_max_ns": figures["relock_max_ns"], "slowest": (slowest["from"], slowest["to"]),
+            "pairs": figures["relock"], "arrivals": arrivals, "settled": figures["failures"] == 0,
+            "log": figures["log"]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="command", required=True)
+    one = sub.add_parser("relock", help="time all 72 retargets on a fit")
+    one.add_argument("fit")
+    one.add_argument("--other", help="fit of the condition the loop then runs at")
+    one.add_argument("--boost", type=int, default=0)
+    one.add_argument("--boost-cycles", type=int, default=0)
+    one.add_argument("--folder")
+    args = parser.parse_args(argv)
+    try:
+        result = relock(args.fit, args.other, args.boost, args.boost_cycles, args.folder)
+    except (RunError, fittext.FitError) as exc:
+        raise SystemExit(f"run.py: {exc}") from exc
+    print(f"relock_max_ns = {result['relock_max_ns']:.1f}")
+    print(f"relock_slowest = {result['slowest'][0]} to {result['slowest'][1]}")
+    print(f"relock_settled = {int(result['settled'])}")
+    return 0 if result["settled"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,332 @@
+// SNALP control logic on the reference clock.
+// After reset the calibrator waits for the bias and builds the table of band, pump code and lock
+// tap for every N. A write of N then retargets the loop on one edge, the lock detector watches the
+// feedback count, and while locked the band tracker finds vctrl through the comparator and keeps a
+// band correction that the next retarget and any loss of lock apply.
+module snalp_ctrl #(
+  parameter int unsigned RESET_N             = 20,
+  parameter int unsigned BIAS_WAIT_CYCLES    = 5000,
+  // the ladder takes 3.3 us to come within 1 mV on the filter at ss_hot
+  parameter int unsigned SETTLE_CYCLES       = 1000,
+  parameter int unsigned COUNT_LOG2          = 13,
+  parameter int unsigned SEARCH_LOW_TAP      = 3,
+  parameter int unsigned SEARCH_HIGH_TAP     = 9,
+  parameter int unsigned TRACK_TAP_CYCLES    = 8,
+  parameter int unsigned RELOCK_BOOST        = 0,
+  parameter int unsigned RELOCK_BOOST_CYCLES = 0
+) (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic       fb,
+  input  logic       above,
+  input  logic       reg_wr,
+  input  logic [1:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
+  output logic [2:0] band,
+  output logic [2:0] icp,
+  output logic [1:0] p,
+  output logic [1:0] s,
+  output logic       amp_en,
+  output logic       pump_en,
+  output logic       cal_en,
+  output logic [3:0] tap,
+  output logic       out_sel
+);
+
+  localparam logic [1:0] ADDR_N      = 2'd0;
+  localparam logic [1:0] ADDR_CTRL   = 2'd1;
+  localparam logic [1:0] ADDR_STATUS = 2'd2;
+  localparam logic [1:0] ADDR_STATE  = 2'd3;
+  localparam logic [3:0] PARK_TAP    = 4'd6;
+  localparam int unsigned BOOST_WIDTH = 16;
+
+  // parameter checks
+  if (COUNT_LOG2 < 4 || COUNT_LOG2 > 13) begin : g_count_log2_check
+    $error("COUNT_LOG2 must be 4 to 13");
+  end
+  if (SEARCH_LOW_TAP >= SEARCH_HIGH_TAP || SEARCH_HIGH_TAP > 12) begin : g_search_tap_check
+    $error("search taps must satisfy SEARCH_LOW_TAP < SEARCH_HIGH_TAP <= 12");
+  end
+  if (TRACK_TAP_CYCLES < 3) begin : g_track_check
+    $error("TRACK_TAP_CYCLES must be at least 3");
+  end
+  if (RELOCK_BOOST_CYCLES > 65535) begin : g_boost_check
+    $error("RELOCK_BOOST_CYCLES must be at most 65535");
+  end
+
+  // reset
+  logic rst_sync_n;
+
+  snalp_reset_sync reset_sync (
+    .clk       (ref_clk),
+    .rst_n     (rst_n),
+    .rst_sync_n(rst_sync_n)
+  );
+
+  // feedback count
+  logic [15:0] fb_count;
+
+  snalp_fb_counter #(
+    .WIDTH(16)
+  ) fb_counter (
+    .ref_clk(ref_clk),
+    .rst_n  (rst_sync_n),
+    .fb     (fb),
+    .count  (fb_count)
+  );
+
+  // calibration and table
+  logic       cal_start;
+  logic       cal_busy;
+  logic       cal_done;
+  logic [2:0] cal_band;
+  logic [3:0] cal_tap;
+  logic       gain_fault;
+  logic [4:0] lookup_n;
+  logic       entry_valid;
+  logic [2:0] entry_band;
+  logic [2:0] entry_code;
+  logic [3:0] entry_tap;
+
+  snalp_calibrate #(
+    .BIAS_WAIT_CYCLES(BIAS_WAIT_CYCLES),
+    .SETTLE_CYCLES   (SETTLE_CYCLES),
+    .COUNT_LOG2      (COUNT_LOG2),
+    .SEARCH_LOW_TAP  (SEARCH_LOW_TAP),
+    .SEARCH_HIGH_TAP (SEARCH_HIGH_TAP)
+  ) calibrate (
+    .ref_clk    (ref_clk),
+    .rst_n      (rst_sync_n),
+    .start      (cal_start),
+    .fb_count   (fb_count),
+    .busy       (cal_busy),
+    .done       (cal_done),
+    .band       (cal_band),
+    .tap        (cal_tap),
+    .gain_fault (gain_fault),
+    .lookup_n   (lookup_n),
+    .entry_valid(entry_valid),
+    .entry_band (entry_band),
+    .entry_code (entry_code),
+    .entry_tap  (entry_tap)
+  );
+
+  // registers
+  logic       write_n;
+  logic       write_ctrl;
+  logic       out_sel_bit;
+  logic       debug;
+  logic       loss_of_lock;
+  logic       cal_fail;
+  logic       calibrated;
+  logic       held_valid;
+  logic [4:0] held_n;
+  logic       n_out_of_range;
+
+  assign write_n        = reg_wr && reg_addr == ADDR_N;
+  assign write_ctrl     = reg_wr && reg_addr == ADDR_CTRL;
+  assign n_out_of_range = reg_wdata[7:5] != 3'b000;
+  assign cal_start      = write_ctrl && reg_wdata[2] && !cal_busy;
+
+  // target in force
+  logic              have_target;
+  logic [4:0]        n_force;
+  logic [2:0]        band_force;
+  logic [2:0]        table_band_force;
+  logic [2:0]        code_force;
+  logic [3:0]        tap_force;
+  logic [BOOST_WIDTH-1:0] boost_timer;
+  logic signed [3:0] correction;
+
+  // lock and tracking
+  logic       lock;
+  logic       loss;
+  logic       running;
+  logic [3:0] track_tap;
+  logic       vctrl_high;
+  logic       vctrl_low;
+
+  assign running = !cal_busy && have_target;
+
+  // A write of N on the edge that ends calibration is taken as the target at once. An N above
+  // 31 is looked up as 0, so that it fails like any other N outside 16..24.
+  logic apply;
+
+  assign apply    = (write_n && !cal_busy) || cal_done || loss;
+  assign lookup_n = write_n ? (n_out_of_range ? 5'd0 : reg_wdata[4:0])
+                  : (cal_done && held_valid) ? held_n : n_force;
+
+  // stored band moved by the correction, held inside 0..7
+  logic signed [4:0] corrected_band;
+  logic [2:0]        applied_band;
+
+  assign corrected_band = $signed({2'b00, entry_band}) + 5'(correction);
+  assign applied_band   = corrected_band[4] ? 3'd0 : (corrected_band > 5'sd7) ? 3'd7 : corrected_band[2:0];
+
+  // The correction is taken one band away from the band in force, not from the last correction,
+  // so sweeps that keep seeing the same drift do not walk it further.
+  logic signed [3:0] slower_correction;
+  logic signed [3:0] faster_correction;
+
+  assign slower_correction = $signed({1'b0, (band_force == 3'd0) ? 3'd0 : band_force - 3'd1})
+                             - $signed({1'b0, table_band_force});
+  assign faster_correction = $signed({1'b0, (band_force == 3'd7) ? 3'd7 : band_force + 3'd1})
+                             - $signed({1'b0, table_band_force});
+
+  always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      out_sel_bit      <= 1'b0;
+      debug            <= 1'b0;
+      loss_of_lock     <= 1'b0;
+      cal_fail         <= 1'b0;
+      calibrated       <= 1'b0;
+      held_valid       <= 1'b0;
+      held_n           <= '0;
+      have_target      <= 1'b0;
+      n_force          <= 5'(RESET_N);
+      band_force       <= '0;
+      table_band_force <= '0;
+      code_force       <= '0;
+      tap_force        <= PARK_TAP;
+      boost_timer      <= '0;
+      correction       <= '0;
+    end else begin
+      // control register
+      if (write_ctrl) begin
+        out_sel_bit <= reg_wdata[0];
+        debug       <= reg_wdata[1];
+        if (reg_wdata[3]) loss_of_lock <= 1'b0;
+      end
+
+      if (loss) loss_of_lock <= 1'b1;
+
+      // calibration start and end
+      if (cal_start) begin
+        calibrated <= 1'b0;
+        correction <= '0;
+      end
+      if (cal_done) begin
+        calibrated <= 1'b1;
+        held_valid <= 1'b0;
+      end
+
+      // N written during calibration waits for its end
+      if (write_n && cal_busy && !cal_done) begin
+        held_valid <= 1'b1;
+        held_n     <= n_out_of_range ? 5'd0 : reg_wdata[4:0];
+      end
+
+      if (boost_timer != '0) boost_timer <= boost_timer - 1'b1;
+
+      // retarget
+      if (apply) begin
+        if (entry_valid) begin
+          have_target      <= 1'b1;
+          n_force          <= lookup_n;
+          band_force       <= applied_band;
+          table_band_force <= entry_band;
+          code_force       <= entry_code;
+          tap_force        <= entry_tap;
+          boost_timer      <= BOOST_WIDTH'(RELOCK_BOOST_CYCLES);
+          cal_fail         <= 1'b0;
+        end else begin
+          cal_fail <= 1'b1;
+        end
+      end else if (running && vctrl_high) begin
+        correction <= slower_correction;
+      end else if (running && vctrl_low) begin
+        correction <= faster_correction;
+      end
+    end
+  end
+
+  snalp_lock_detect #(
+    .WIDTH(16)
+  ) lock_detect (
+    .ref_clk (ref_clk),
+    .rst_n   (rst_sync_n),
+    .enable  (running),
+    .restart (apply && entry_valid),
+    .fb_count(fb_count),
+    .lock    (lock),
+    .loss    (loss)
+  );
+
+  snalp_band_track #(
+    .TAP_CYCLES(TRACK_TAP_CYCLES),
+    .LOW_TAP   (2),
+    .HIGH_TAP  (10)
+  ) band_track (
+    .ref_clk   (ref_clk),
+    .rst_n     (rst_sync_n),
+    .enable    (running && lock),
+    .above     (above),
+    .idle_tap  (tap_force),
+    .tap       (track_tap),
+    .vctrl_high(vctrl_high),
+    .vctrl_low (vctrl_low)
+  );
+
+  // pump code, raised for the first cycles after a retarget when RELOCK_BOOST is set
+  logic [3:0] boosted_sum;
+  logic [2:0] code_out;
+
+  assign boosted_sum = {1'b0, code_force} + 4'(RELOCK_BOOST);
+  assign code_out    = (boost_timer == '0) ? code_force : (boosted_sum > 4'd7 || RELOCK_BOOST > 7) ? 3'd7 : boosted_sum[2:0];
+
+  // outputs, registered so that a retarget changes them all on one edge
+  always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      band    <= '0;
+      icp     <= '0;
+      p       <= '0;
+      s       <= '0;
+      amp_en  <= 1'b1;
+      pump_en <= 1'b0;
+      cal_en  <= 1'b1;
+      tap     <= PARK_TAP;
+      out_sel <= 1'b0;
+    end else begin
+      amp_en  <= !debug;
+      out_sel <= out_sel_bit;
+      if (cal_busy) begin
+        band    <= cal_band;
+        icp     <= '0;
+        p       <= '0;
+        s       <= '0;
+        pump_en <= 1'b0;
+        cal_en  <= 1'b1;
+        tap     <= cal_tap;
+      end else if (have_target) begin
+        band    <= band_force;
+        icp     <= code_out;
+        p       <= 2'((n_force - 5'd16) >> 2);
+        s       <= n_force[1:0];
+        pump_en <= 1'b1;
+        cal_en  <= 1'b0;
+        tap     <= track_tap;
+      end else begin
+        band    <= '0;
+        icp     <= '0;
+        p       <= '0;
+        s       <= '0;
+        pump_en <= 1'b0;
+        cal_en  <= 1'b1;
+        tap     <= PARK_TAP;
+      end
+    end
+  end
+
+  // register read
+  always_comb begin
+    case (reg_addr)
+      ADDR_N:      reg_rdata = {3'b000, n_force};
+      ADDR_CTRL:   reg_rdata = {6'b000000, debug, out_sel_bit};
+      ADDR_STATUS: reg_rdata = {2'b00, gain_fault, calibrated, cal_busy, cal_fail, loss_of_lock, lock};
+      ADDR_STATE:  reg_rdata = {2'b00, icp, band};
+      default:     reg_rdata = '0;
+    endcase
+  end
+
+endmodule

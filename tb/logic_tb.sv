@@ -1,0 +1,606 @@
+// Self-checking bench of the logic, closed around the real-number loop model
+`timescale 1ps/1fs
+
+module logic_tb;
+  import snalp_fit_pkg::*;
+
+  parameter int RELOCK_BOOST = 0;
+  parameter int RELOCK_BOOST_CYCLES = 0;
+
+  localparam real PERIOD_PS = 4000.0;
+  localparam int  LOCK_LIMIT = 10000;         // reference cycles allowed for a lock
+  localparam int  CAL_LIMIT = 400000;         // reference cycles allowed for a calibration
+  localparam int  MAX_RECORD = 8000;
+
+  localparam logic [1:0] ADDR_N = 0;
+  localparam logic [1:0] ADDR_CTRL = 1;
+  localparam logic [1:0] ADDR_STATUS = 2;
+  localparam logic [1:0] ADDR_STATE = 3;
+
+  logic       ref_clk = 0;
+  logic       rst_n = 0;
+  logic       reg_wr = 0;
+  logic [1:0] reg_addr = ADDR_STATUS;
+  logic [7:0] reg_wdata = 0;
+  wire  [7:0] reg_rdata;
+  real        freq_scale = 1.0;
+  real        dither_ps = 0.0;
+  logic       pump_open = 0;
+
+  snalp_rnm #(
+    .RELOCK_BOOST(RELOCK_BOOST),
+    .RELOCK_BOOST_CYCLES(RELOCK_BOOST_CYCLES)
+  ) dut (
+    .ref_clk, .rst_n, .reg_wr, .reg_addr, .reg_wdata, .reg_rdata,
+    .freq_scale, .fb_dither_ps(dither_ps), .pump_open
+  );
+
+  always #(PERIOD_PS / 2) ref_clk = ~ref_clk;
+
+  // phase error: the last fb edge against the reference edge nearest it, positive when fb is late
+  real    t_ref = 0.0;
+  real    phase_ps = 0.0;
+  integer fb_edges = 0;
+
+  always @(posedge ref_clk) t_ref = $realtime;
+
+  always @(posedge dut.fb) begin
+    phase_ps = $realtime - t_ref;
+    if (phase_ps > PERIOD_PS / 2) phase_ps -= PERIOD_PS;
+    fb_edges++;
+  end
+
+  // verdicts
+  int cases = 0;
+  int failures = 0;
+
+  function automatic void verdict(string name, bit ok, string detail);
+    cases++;
+    if (!ok) failures++;
+    $display("case %s: %s  %s", name, ok ? "pass" : "MISS", detail);
+  endfunction
+
+  // register bus, driven on the falling edge so that the logic samples it on the rising one
+  task automatic write_reg(logic [1:0] addr, logic [7:0] data);
+    @(negedge ref_clk);
+    reg_addr = addr;
+    reg_wdata = data;
+    reg_wr = 1;
+    @(negedge ref_clk);
+    reg_wr = 0;
+    reg_addr = ADDR_STATUS;
+  endtask
+
+  task automatic read_reg(logic [1:0] addr, output logic [7:0] value);
+    logic [1:0] kept;
+    kept = reg_addr;
+    reg_addr = addr;
+    #1;
+    value = reg_rdata;
+    reg_addr = kept;
+    #1;
+  endtask
+
+  task automatic status(output logic [7:0] value);
+    read_reg(ADDR_STATUS, value);
+  endtask
+
+  task automatic cycles(int count);
+    repeat (count) @(posedge ref_clk);
+  endtask
+
+  // waits
+  task automatic wait_calibrated(output bit ok, output int took);
+    logic [7:0] value;
+    ok = 0;
+    for (took = 0; took < CAL_LIMIT; took++) begin
+      @(posedge ref_clk);
+      status(value);
+      if (!value[3] && value[4]) begin
+        ok = 1;
+        return;
+      end
+    end
+  endtask
+
+  task automatic wait_lock(int limit, output bit ok, output int took);
+    logic [7:0] value;
+    ok = 0;
+    for (took = 0; took < limit; took++) begin
+      @(posedge ref_clk);
+      status(value);
+      if (value[0]) begin
+        ok = 1;
+        return;
+      end
+    end
+  endtask
+
+  task automatic power_up(output bit ok, output int took);
+    rst_n = 0;
+    cycles(4);
+    @(negedge ref_clk);
+    rst_n = 1;
+    wait_calibrated(ok, took);
+  endtask
+
+  // fb cycles over a number of reference cycles
+  task automatic count_fb(int window, output int count);
+    int first;
+    @(posedge ref_clk);
+    first = fb_edges;
+    cycles(window);
+    count = fb_edges - first;
+  endtask
+
+  function automatic int ratio_of(logic [1:0] p, logic [1:0] s);
+    return 4 * (4 + (p > 2 ? 2 : p)) + s;
+  endfunction
+
+  // retarget and check that the loop locks on the new N with the stored band and code
+  task automatic retarget_case(string name, int n, bit out_sel);
+    bit ok;
+    int took, count;
+    logic [7:0] n_read, state, flags, ctrl;
+    write_reg(ADDR_CTRL, {7'b0, out_sel});
+    write_reg(ADDR_N, n[7:0]);
+    wait_lock(LOCK_LIMIT, ok, took);
+    cycles(64);
+    count_fb(256, count);
+    read_reg(ADDR_N, n_read);
+    read_reg(ADDR_STATE, state);
+    read_reg(ADDR_CTRL, ctrl);
+    status(flags);
+    verdict(name, ok && flags[0] && !flags[2] && n_read == n && count == 256 && dut.out_sel == out_sel
+                  && ctrl[0] == out_sel && ratio_of(dut.p, dut.s) == n && state == {2'b00, dut.icp, dut.band},
+            $sformatf("N %0d out_sel %0d: lock after %0d cycles, fb %0d in 256, band %0d code %0d, vctrl %.3f V, phase %.1f ps, status %b",
+                      n, out_sel, took, count, dut.band, dut.icp, dut.vctrl_now(), phase_ps, flags));
+  endtask
+
+  // table held by the calibrator, read through the hierarchy to compare two runs
+  logic [3:0] table_band [16:24];
+  logic [3:0] table_code [16:24];
+  logic [3:0] table_tap  [16:24];
+  logic       table_fail [16:24];
+
+  task automatic take_table();
+    for (int n = 16; n <= 24; n++) begin
+      table_band[n] = dut.ctrl.calibrate.table_band[n - 16];
+      table_code[n] = dut.ctrl.calibrate.table_code[n - 16];
+      table_tap[n] = dut.ctrl.calibrate.table_tap[n - 16];
+      table_fail[n] = dut.ctrl.calibrate.entry_fail[n - 16];
+    end
+  endtask
+
+  function automatic string table_text();
+    string text;
+    text = "";
+    for (int n = 16; n <= 24; n++)
+      if (dut.ctrl.calibrate.entry_fail[n - 16]) text = {text, $sformatf(" %0d:fail", n)};
+      else text = {text, $sformatf(" %0d:b%0dc%0dt%0d", n, dut.ctrl.calibrate.table_band[n - 16],
+                                   dut.ctrl.calibrate.table_code[n - 16], dut.ctrl.calibrate.table_tap[n - 16])};
+    return text;
+  endfunction
+
+  function automatic bit table_same();
+    for (int n = 16; n <= 24; n++) begin
+      if (table_fail[n] != dut.ctrl.calibrate.entry_fail[n - 16]) return 0;
+      if (!table_fail[n] && (table_band[n] != dut.ctrl.calibrate.table_band[n - 16]
+                             || table_code[n] != dut.ctrl.calibrate.table_code[n - 16]
+                             || table_tap[n] != dut.ctrl.calibrate.table_tap[n - 16])) return 0;
+    end
+    return 1;
+  endfunction
+
+  // scenario inputs
+  string scenario, fit_file, other_fit, corner;
+  int    reachable = 'h1ff;
+  int    unreachable = 0;
+
+  // start-up at a corner's fit, and what the table says of every N
+  task automatic startup_cases();
+    bit ok, locked;
+    int took, lock_took;
+    logic [7:0] flags;
+    logic [7:0] n_read;
+    string missing;
+    power_up(ok, took);
+    wait_lock(LOCK_LIMIT, locked, lock_took);
+    status(flags);
+    read_reg(ADDR_N, n_read);
+    verdict({"startup_", corner}, ok && locked && !flags[2] && n_read == 20,
+            $sformatf("calibrated after %0d cycles, locked at N %0d after %0d more, status %b, table%s",
+                      took, n_read, lock_took, flags, table_text()));
+    missing = "";
+    for (int n = 16; n <= 24; n++) begin
+      if ((reachable >> (n - 16)) & 1 && dut.ctrl.calibrate.entry_fail[n - 16]) missing = {missing, $sformatf(" %0d", n)};
+      if ((unreachable >> (n - 16)) & 1 && !dut.ctrl.calibrate.entry_fail[n - 16]) missing = {missing, $sformatf(" %0d(stored)", n)};
+    end
+    if (missing == "") verdict({"table_", corner}, 1, "every reachable N has a band, no unreachable N has one");
+    else verdict({"table_", corner}, 0, {"wrong entries:", missing});
+  endtask
+
+  // every N in both output modes, and the long retargets
+  task automatic sweep_cases();
+    for (int n = 16; n <= 24; n++) retarget_case($sformatf("lock_n%0d_out0", n), n, 0);
+    for (int n = 24; n >= 16; n--) retarget_case($sformatf("lock_n%0d_out1", n), n, 1);
+    retarget_case("retarget_up_16_24", 24, 0);
+    retarget_case("retarget_down_24_16", 16, 0);
+  endtask
+
+  task automatic register_cases();
+    logic [7:0] value, flags, state;
+    bit ok;
+    write_reg(ADDR_CTRL, 8'b0000_0010);
+    cycles(2);
+    read_reg(ADDR_CTRL, value);
+    ok = value[1] && dut.amp_en == 0;
+    write_reg(ADDR_CTRL, 8'b0000_0000);
+    cycles(2);
+    read_reg(ADDR_CTRL, value);
+    ok &= !value[1] && dut.amp_en == 1;
+    verdict("debug_bit", ok, $sformatf("amp_en follows CTRL[1], CTRL reads %b", value));
+
+    write_reg(ADDR_N, 8'd21);
+    cycles(2);
+    read_reg(ADDR_N, value);
+    read_reg(ADDR_STATE, state);
+    status(flags);
+    ok = value == 21 && state == {2'b00, dut.icp, dut.band} && !flags[3] && flags[4];
+    write_reg(ADDR_CTRL, 8'b0000_1000);
+    cycles(2);
+    read_reg(ADDR_CTRL, value);
+    ok &= value[3:2] == 2'b00;
+    verdict("registers", ok, $sformatf("N reads 21, STATE %b against band %0d code %0d, status %b, CTRL reads %b",
+                                       state, dut.band, dut.icp, flags, value));
+  endtask
+
+  // DR14: a constant 1% frequency error with the pump cut off must be declared
+  task automatic drift_case();
+    bit ok, locked;
+    int took, windows;
+    logic [7:0] flags;
+    write_reg(ADDR_N, 8'd20);
+    wait_lock(LOCK_LIMIT, locked, took);
+    write_reg(ADDR_CTRL, 8'b0000_1000);
+    pump_open = 1;
+    freq_scale = 1.01;
+    ok = 0;
+    for (windows = 0; windows < 40 && !ok; windows++) begin
+      cycles(64);
+      status(flags);
+      ok = flags[1];
+    end
+    pump_open = 0;
+    freq_scale = 1.0;
+    status(flags);
+    verdict("drift_1pc_loss_of_lock", locked && ok,
+            $sformatf("locked %0d, loss of lock after %0d windows with the ring 1%% fast and the pump cut off, status %b",
+                      locked, windows, flags));
+    write_reg(ADDR_CTRL, 8'b0000_1000);
+    write_reg(ADDR_N, 8'd20);
+    wait_lock(LOCK_LIMIT, locked, took);
+    status(flags);
+    verdict("drift_recovery", locked && !flags[1],
+            $sformatf("relocked after %0d cycles with loss of lock cleared, status %b", took, flags));
+  endtask
+
+  // DR14 as reviewed: the ring speeds up slowly until vctrl sits at VDD with the ring still 1% fast there,
+  // so the pump cannot correct it. The ramp lasts 40 windows, slow enough for the loop to follow.
+  task automatic rail_drift_case();
+    bit ok, locked;
+    int took, windows;
+    real final_scale, v_rail;
+    logic [7:0] flags;
+    write_reg(ADDR_N, 8'd20);
+    wait_lock(LOCK_LIMIT, locked, took);
+    write_reg(ADDR_CTRL, 8'b0000_1000);
+    final_scale = 1.01 * 20.0 / (PERIOD_PS * 1e-12) / ring_hz(dut.band, vdd);
+    ok = 0;
+    for (int k = 1; k <= 40 * 64 && !ok; k++) begin
+      @(posedge ref_clk);
+      freq_scale = 1.0 + (final_scale - 1.0) * k / (40.0 * 64.0);
+      if (k % 64 == 0) begin
+        status(flags);
+        ok = flags[1];
+      end
+    end
+    for (windows = 0; windows < 40 && !ok; windows++) begin
+      cycles(64);
+      status(flags);
+      ok = flags[1];
+    end
+    v_rail = dut.vctrl_now();
+    freq_scale = 1.0;
+    verdict("drift_1pc_at_rail", locked && ok,
+            $sformatf("locked %0d, ring sped up by %.3f over 40 windows, loss of lock %0d windows after the ramp, vctrl %.3f V, status %b",
+                      locked, final_scale, windows, v_rail, flags));
+    write_reg(ADDR_CTRL, 8'b0000_1000);
+  endtask
+
+  // DR8: fb scattered +-40 ps around the reference edge; lock within five windows, then held for 100.
+  // Eight restarts, because a rising-edge sample would still give four exact windows one time in sixteen.
+  task automatic dither_case();
+    bit ok, locked, held;
+    int took, slowest, window, restarts;
+    real early, late;
+    logic [7:0] flags;
+    write_reg(ADDR_N, 8'd20);
+    wait_lock(LOCK_LIMIT, locked, took);
+    cycles(1000);
+    dither_ps = 40.0;
+    cycles(500);
+    ok = 1;
+    slowest = 0;
+    for (restarts = 0; restarts < 8 && ok; restarts++) begin
+      write_reg(ADDR_N, 8'd20);
+      wait_lock(5 * 64 + 2, ok, took);
+      if (took > slowest) slowest = took;
+    end
+    held = ok;
+    early = 0.0;
+    late = 0.0;
+    for (window = 0; window < 100 && held; window++) begin
+      for (int k = 0; k < 64; k++) begin
+        @(negedge ref_clk);
+        if (phase_ps < early) early = phase_ps;
+        if (phase_ps > late) late = phase_ps;
+      end
+      status(flags);
+      held = flags[0] && !flags[1];
+    end
+    dither_ps = 0.0;
+    status(flags);
+    verdict("dither_40ps_lock", locked && ok && held,
+            $sformatf("%0d restarts locked within %0d cycles each, then held for %0d windows with fb from %.1f to %.1f ps, status %b",
+                      restarts, slowest, window, early, late, flags));
+  endtask
+
+  // DR9: N written while calibrating is held, the table is unchanged, and the held N is applied once
+  task automatic held_write_case(string when);
+    bit ok, locked;
+    int took, applies, position, count_number;
+    logic [7:0] n_read, flags;
+    string point;
+    write_reg(ADDR_N, 8'd20);
+    wait_lock(LOCK_LIMIT, locked, took);
+    write_reg(ADDR_CTRL, 8'b0000_0100);
+    wait_calibrated(ok, took);
+    take_table();
+    write_reg(ADDR_N, 8'd20);
+    wait_lock(LOCK_LIMIT, locked, took);
+
+    // the second recalibration, with N = 23 written into its third count
+    write_reg(ADDR_CTRL, 8'b0000_0100);
+    count_number = 0;
+    while (count_number < 3) begin
+      @(posedge ref_clk);
+      if (dut.ctrl.calibrate.measure_start) count_number++;
+    end
+    if (when == "first") position = 500;
+    else if (when == "middle") position = 500 + 4096;
+    else if (when == "last") position = 500 + 8191;
+    else position = 250;
+    cycles(position);
+    point = $sformatf("cycle %0d after the third measurement started (measure state %0d, timer %0d)", position,
+                      dut.ctrl.calibrate.measure.state, dut.ctrl.calibrate.measure.timer);
+    write_reg(ADDR_N, 8'd23);
+    read_reg(ADDR_N, n_read);
+    applies = 0;
+    ok = 0;
+    for (took = 0; took < CAL_LIMIT; took++) begin
+      @(posedge ref_clk);
+      if (dut.ctrl.apply && dut.ctrl.entry_valid) applies++;
+      if (dut.ctrl.calibrate.done) ok = 1;
+      if (ok && !dut.ctrl.calibrate.busy) break;
+    end
+    for (int k = 0; k < 2000; k++) begin
+      @(posedge ref_clk);
+      if (dut.ctrl.apply && dut.ctrl.entry_valid) applies++;
+    end
+    wait_lock(LOCK_LIMIT, locked, took);
+    status(flags);
+    verdict({"held_n_", when}, ok && table_same() && applies == 1 && ratio_of(dut.p, dut.s) == 23 && locked,
+            $sformatf("written at %s, N read %0d while busy; table%s %s; applied %0d times; now N %0d, locked %0d",
+                      point, n_read, table_text(), table_same() ? "equals the uninterrupted run" : "DIFFERS",
+                      applies, ratio_of(dut.p, dut.s), locked));
+  endtask
+
+  // a target that no band reaches sets cal_fail and keeps the loop where it was
+  task automatic unreachable_case();
+    bit ok, locked;
+    int took, target;
+    logic [7:0] n_read, flags, state_before;
+    target = 0;
+    for (int n = 24; n >= 16; n--) if ((unreachable >> (n - 16)) & 1 && target == 0) target = n;
+    write_reg(ADDR_N, 8'd16);
+    wait_lock(LOCK_LIMIT, locked, took);
+    read_reg(ADDR_STATE, state_before);
+    write_reg(ADDR_N, target[7:0]);
+    cycles(600);
+    status(flags);
+    read_reg(ADDR_N, n_read);
+    verdict("unreachable_target", target != 0 && locked && flags[2] && flags[0] && n_read == 16 && ratio_of(dut.p, dut.s) == 16,
+            $sformatf("N %0d written: status %b, N reads %0d, loop at N %0d, state %b before and %b after",
+                      target, flags, n_read, ratio_of(dut.p, dut.s), state_before, {2'b00, dut.icp, dut.band}));
+    write_reg(ADDR_N, 8'd17);
+    wait_lock(LOCK_LIMIT, ok, took);
+    status(flags);
+    verdict("unreachable_then_good", ok && !flags[2], $sformatf("N 17 afterwards: status %b", flags));
+  endtask
+
+  // known gain per band: every stored code against the rule
+  task automatic known_gain_case();
+    bit ok, calibrated;
+    int took;
+    string detail;
+    int expected, code;
+    power_up(calibrated, took);
+    ok = calibrated;
+    detail = "";
+    // +codes= holds the expected code of N = 16 to 24 as nine decimal digits, N = 16 first
+    if (!$value$plusargs("codes=%d", expected)) $fatal(1, "known_gain needs +codes=");
+    for (int n = 16; n <= 24; n++) begin
+      code = (expected / (10 ** (24 - n))) % 10;
+      detail = {detail, $sformatf(" N%0d:%0d/%0d", n, dut.ctrl.calibrate.table_code[n - 16], code)};
+      if (dut.ctrl.calibrate.entry_fail[n - 16] || dut.ctrl.calibrate.table_code[n - 16] != code) ok = 0;
+    end
+    verdict("known_gain_codes", ok, {"stored/expected", detail});
+  endtask
+
+  // A table made at one condition, run at another: the band correction must bring vctrl back into the
+  // window. The correction moves one band from the band in force, so a large drift takes a retarget a band.
+  task automatic stale_table_case();
+    bit ok, locked;
+    int took, rounds, stale_band;
+    real v_stale, v_now;
+    string trail;
+    logic [7:0] flags;
+    power_up(ok, took);
+    write_reg(ADDR_N, 8'd20);
+    wait_lock(LOCK_LIMIT, locked, took);
+    load(other_fit);
+    trail = "";
+    for (rounds = 0; rounds < 4; rounds++) begin
+      wait_lock(LOCK_LIMIT, locked, took);
+      cycles(4 * 120);
+      v_now = dut.vctrl_now();
+      if (rounds == 0) begin
+        v_stale = v_now;
+        stale_band = dut.band;
+      end
+      trail = {trail, $sformatf(" band %0d at %.3f V%0s;", dut.band, v_now, locked ? "" : " (not locked)")};
+      if (!locked || (v_now >= 0.25 && v_now <= 0.45)) break;
+      write_reg(ADDR_CTRL, 8'b0000_1000);
+      write_reg(ADDR_N, 8'd20);
+    end
+    status(flags);
+    verdict("stale_table", ok && locked && v_now >= 0.25 && v_now <= 0.45,
+            $sformatf("N 20, table from %s run at %s:%s %0d retargets, table band %0d, status %b",
+                      fit_file, other_fit, trail, rounds, dut.ctrl.calibrate.table_band[4], flags));
+  endtask
+
+  // relock over a sequence of retargets, timed to the first eight cycles in a row within 30 ps of the settled error
+  real phase_log [0:MAX_RECORD-1];
+
+  task automatic relock_run();
+    string sequence_file;
+    int fd;
+    int targets [0:127];
+    int length, from, to, worst_from, worst_to, settle_cycles, start;
+    real worst_ns, settled, ns;
+    bit locked, ok, all_ok;
+    int took, k, run;
+    if (!$value$plusargs("sequence=%s", sequence_file)) $fatal(1, "relock needs +sequence=FILE");
+    fd = $fopen(sequence_file, "r");
+    if (fd == 0) $fatal(1, "cannot open %s", sequence_file);
+    length = 0;
+    while (length < 128 && $fscanf(fd, "%d", targets[length]) == 1) length++;
+    $fclose(fd);
+    if (length < 2) $fatal(1, "%s holds no retargets", sequence_file);
+    power_up(ok, took);
+    all_ok = ok;
+    if (other_fit != "") load(other_fit);
+    write_reg(ADDR_N, targets[0][7:0]);
+    wait_lock(LOCK_LIMIT, locked, took);
+    cycles(1000);
+    worst_ns = 0.0;
+    for (int step = 1; step < length; step++) begin
+      from = targets[step - 1];
+      to = targets[step];
+      write_reg(ADDR_N, to[7:0]);
+      // record until locked and settled: the mean of eight cycles moves less than 1 ps
+      settle_cycles = 0;
+      locked = 0;
+      for (k = 0; k < MAX_RECORD; k++) begin
+        @(negedge ref_clk);
+        phase_log[k] = phase_ps;
+        if (!locked && reg_rdata[0]) locked = 1;
+        if (locked && k >= 24 && settle_cycles == 0) begin
+          real recent, previous;
+          recent = 0.0;
+          previous = 0.0;
+          for (int j = 0; j < 8; j++) begin
+            recent += phase_log[k - j] / 8.0;
+            previous += phase_log[k - 8 - j] / 8.0;
+          end
+          if (recent - previous < 1.0 && previous - recent < 1.0) settle_cycles = k;
+        end
+        if (settle_cycles != 0 && k >= settle_cycles + 16) break;
+      end
+      settled = 0.0;
+      for (int j = 0; j < 8; j++) settled += phase_log[k - j] / 8.0;
+      start = -1;
+      run = 0;
+      for (int i = 0; i <= k && start < 0; i++) begin
+        if (phase_log[i] - settled < 30.0 && settled - phase_log[i] < 30.0) run++;
+        else run = 0;
+        if (run == 8) start = i - 7;
+      end
+      ok = settle_cycles != 0 && start >= 0;
+      all_ok &= ok;
+      ns = ok ? (start + 1) * PERIOD_PS / 1000.0 : k * PERIOD_PS / 1000.0;
+      $display("relock %0d %0d %.1f ns settled %.1f ps vctrl %.4f V band %0d code %0d %s", from, to, ns, settled,
+               dut.vctrl_now(), dut.band, dut.icp, ok ? "" : "UNSETTLED");
+      if (ns > worst_ns) begin
+        worst_ns = ns;
+        worst_from = from;
+        worst_to = to;
+      end
+    end
+    $display("relock_max_ns = %.1f", worst_ns);
+    $display("relock_worst = %0d %0d", worst_from, worst_to);
+    verdict("relock_all_settled", all_ok, $sformatf("%0d retargets, slowest %.1f ns (%0d to %0d)",
+                                                   length - 1, worst_ns, worst_from, worst_to));
+  endtask
+
+  // scenarios
+  initial begin
+    bit ok;
+    int took;
+    if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no +scenario=");
+    if (!$value$plusargs("fit=%s", fit_file)) $fatal(1, "no +fit=");
+    if (!$value$plusargs("other=%s", other_fit)) other_fit = "";
+    if (!$value$plusargs("corner=%s", corner)) corner = "fit";
+    void'($value$plusargs("reachable=%h", reachable));
+    void'($value$plusargs("unreachable=%h", unreachable));
+    load(fit_file);
+
+    // Icarus mishandles a case statement on a string, so the scenarios are told apart with if
+    if (scenario == "main") begin
+      startup_cases();
+      sweep_cases();
+      register_cases();
+      dither_case();
+      rail_drift_case();
+      drift_case();
+    end else if (scenario == "rail") begin
+      power_up(ok, took);
+      rail_drift_case();
+    end else if (scenario == "startup") begin
+      startup_cases();
+    end else if (scenario == "unreachable") begin
+      startup_cases();
+      unreachable_case();
+    end else if (scenario == "held_first" || scenario == "held_middle" || scenario == "held_last"
+                 || scenario == "held_settle") begin
+      power_up(ok, took);
+      held_write_case(scenario.substr(5, scenario.len() - 1));
+    end else if (scenario == "known_gain") begin
+      known_gain_case();
+    end else if (scenario == "stale") begin
+      stale_table_case();
+    end else if (scenario == "relock") begin
+      relock_run();
+    end else begin
+      $fatal(1, "unknown scenario %s", scenario);
+    end
+
+    verdict({"assertions_", scenario, "_", corner}, dut.assertion_failures == 0,
+            $sformatf("%0d assertion failures", dut.assertion_failures));
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,189 @@
+import numpy as np
+import pytest
+
+import lock
+from measure import MeasureError
+from snalp_sim import SimulationError
+
+VDD = 0.7
+PERIOD = 4e-9
+TREF = 20e-9
+TPRE = TREF - PERIOD - 100e-12
+C1, C2 = 10e-12, 0.5e-12
+
+
+def edges_wave(t, edges, width=1e-9, rise=10e-12):
+    """0 to VDD pulses whose rising edges cross VDD/2 at the given instants."""
+    value = np.zeros(t.size)
+    for edge in edges:
+        up = np.clip((t - edge) / rise + 0.5, 0, 1)
+        down = np.clip((t - edge - width) / rise + 0.5, 0, 1)
+        value = np.maximum(value, VDD * (up - down))
+    return value
+
+
+def write_wave(folder, errors, charges, osc_hz=5e9, names=None, pulse_at=None, cut=None, before=0.0):
+    """A run whose feedback edges sit errors after the reference edges, with charges into the filter.
+
+    The reference edge before the move is at TPRE, with its feedback edge before after it.
+    """
+    cycles = len(errors)
+    t = np.arange(0, TREF + (cycles + 0.5) * PERIOD, 2e-12)
+    ref_edges = [TPRE] + [TREF + k * PERIOD for k in range(cycles)]
+    fb_edges = [TPRE + before] + [TREF + k * PERIOD + e for k, e in enumerate(errors)]
+    ref = edges_wave(t, ref_edges, PERIOD / 2)
+    fb = edges_wave(t, fb_edges, PERIOD / 2)
+    phase = np.mod(t * osc_hz, 1.0)
+    osc = VDD * ((phase > 0.05) & (phase < 0.55))
+    # each cycle's charge lands 100 ps after its reference edge, split as the filter would hold it
+    step = np.zeros(t.size)
+    for k, charge in enumerate(charges):
+        step += charge / (C1 + C2) * (t >= TREF + k * PERIOD + 100e-12)
+    vctrl = 0.35 + step
+    pulse = np.zeros(t.size) if pulse_at is None else edges_wave(t, [pulse_at], 200e-12)
+    data = np.column_stack((t, ref, fb, osc, vctrl, vctrl, pulse, np.zeros(t.size), np.full(t.size, -1e-3)))
+    if cut:
+        data = data[:cut]
+    names = names or lock.COLUMNS
+    np.savetxt(folder / "lock.txt", data, header=" ".join(names), comments="")
+
+
+class TestSignFigures:
+    def test_right_sign_correction(self, tmp_path):
+        errors = np.array([100, 80, 60, 40, 20, 8, 3, 1, 0, 0]) * 1e-12
+        write_wave(tmp_path, errors, -errors * 1e-3)
+        result = lock.sign_figures(tmp_path, VDD, TPRE, C1, C2)
+        assert result["error"] == pytest.approx(errors, abs=0.1e-12)
+        assert result["charge"] == pytest.approx(-errors * 1e-3, abs=1e-18)
+        assert (result["wrong"], result["judged"]) == (0, 6)
+        assert result["count_err"] == 0
+
+    def test_swapped_pump_reads_wrong(self, tmp_path):
+        errors = np.array([-100, -90, -85, -80, -70, -60, -50, -45, -40, -38]) * 1e-12
+        write_wave(tmp_path, errors, errors * 1e-3)
+        result = lock.sign_figures(tmp_path, VDD, TPRE, C1, C2)
+        assert (result["wrong"], result["judged"]) == (10, 10)
+
+    def test_judged_against_the_error_before_the_move(self, tmp_path):
+        # settled 30 ps late before the move: an error of 0 ps is early against it and needs positive charge
+        errors = np.array([-70, -40, -10, 0, 20, 28, 31, 30, 29, 30]) * 1e-12
+        charges = -(errors - 30e-12) * 1e-3
+        write_wave(tmp_path, errors, charges, before=30e-12)
+        result = lock.sign_figures(tmp_path, VDD, TPRE, C1, C2)
+        assert result["before"] == pytest.approx(30e-12, abs=0.1e-12)
+        assert (result["wrong"], result["judged"]) == (0, 5)
+        write_wave(tmp_path, errors, -charges, before=30e-12)
+        assert lock.sign_figures(tmp_path, VDD, TPRE, C1, C2)["wrong"] == 5
+
+    def test_pulse_active_at_a_charge_instant_fails(self, tmp_path):
+        errors = np.full(10, 50e-12)
+        write_wave(tmp_path, errors, -errors * 1e-3, pulse_at=TREF + PERIOD / 2 - 50e-12)
+        with pytest.raises(MeasureError):
+            lock.sign_figures(tmp_path, VDD, TPRE, C1, C2)
+
+    def test_missing_or_truncated_run_fails(self, tmp_path):
+        with pytest.raises(SimulationError):
+            lock.sign_figures(tmp_path, VDD, TPRE, C1, C2)
+        errors = np.full(10, 50e-12)
+        write_wave(tmp_path, errors, -errors * 1e-3, names=lock.COLUMNS[:-1] + ["i(vdd)"])
+        with pytest.raises(SimulationError):
+            lock.sign_figures(tmp_path, VDD, TPRE, C1, C2)
+        # cut inside the last cycle: its feedback edge is gone
+        write_wave(tmp_path, errors, -errors * 1e-3, cut=int((TREF + 9 * PERIOD + 20e-12) / 2e-12))
+        with pytest.raises(MeasureError):
+            lock.sign_figures(tmp_path, VDD, TPRE, C1, C2)
+
+
+class TestSettleFigures:
+    def test_settled_loop(self, tmp_path):
+        errors = np.concatenate((-130e-12 * np.exp(-np.arange(24) / 4), np.tile([2e-12, -2e-12], 8)))
+        write_wave(tmp_path, errors, np.zeros(errors.size))
+        result = lock.settle_figures(tmp_path, VDD, TREF)
+        assert result["start_err_ps"] == pytest.approx(130, abs=0.2)
+        assert result["phase_hold_ps"] == pytest.approx(2, abs=0.2)
+        assert result["drift_ps"] < 1
+        assert result["count_err"] == 0
+        assert result["cycles"] == 40
+
+    def test_drifting_loop_reads_its_drift(self, tmp_path):
+        errors = np.arange(30) * 1e-12
+        write_wave(tmp_path, errors, np.zeros(errors.size))
+        result = lock.settle_figures(tmp_path, VDD, TREF)
+        assert result["drift_ps"] == pytest.approx(8, abs=0.2)
+
+    def test_off_frequency_ring_miscounts(self, tmp_path):
+        errors = np.zeros(20)
+        write_wave(tmp_path, errors, errors, osc_hz=4.95e9)
+        assert lock.settle_figures(tmp_path, VDD, TREF)["count_err"] == 2
+
+
+def test_pump_code_follows_the_gain():
+    low = lock.pump_code(-12e9, 0.7)
+    high = lock.pump_code(-6e9, 0.7)
+    assert 0 <= low < high <= 7
+
+
+def band_curve(f_at_centre_ghz, gain_ghz_per_v=-10.0):
+    grid = np.round(np.arange(0.20, 0.50 + 1e-9, 0.0125), 6)
+    return grid, f_at_centre_ghz + gain_ghz_per_v * (grid - 0.35)
+
+
+class TestPickBand:
+    def test_nearest_to_centre_either_side(self):
+        # band 4 meets 5.0 GHz at 0.33 V, band 5 at 0.40 V: band 4 is nearer
+        curves = {4: band_curve(4.8), 5: band_curve(5.5)}
+        best, wanted = lock.pick_band(curves)
+        assert best[0] == 4 and best[1] == pytest.approx(0.33, abs=1e-6)
+        assert best[2] == pytest.approx(-10e9, rel=1e-6)
+        assert wanted == set()  # 0.33 V lies below centre, and band 5 above it is swept already
+        curves = {4: band_curve(4.5), 5: band_curve(5.2)}
+        best, _ = lock.pick_band(curves)
+        assert best[0] == 5 and best[1] == pytest.approx(0.37, abs=1e-6)
+
+    def test_asks_for_the_band_toward_centre(self):
+        _, wanted = lock.pick_band({4: band_curve(4.8)})
+        assert wanted == {5}
+        _, wanted = lock.pick_band({4: band_curve(5.3)})
+        assert wanted == {3}
+
+    def test_bands_that_miss_point_the_way(self):
+        best, wanted = lock.pick_band({3: band_curve(3.0), 4: band_curve(3.4)})
+        assert best is None and wanted == {5}
+        best, wanted = lock.pick_band({6: band_curve(8.0)})
+        assert best is None and wanted == {5}
+        best, wanted = lock.pick_band({7: band_curve(3.0)})
+        assert best is None and wanted == set()
+
+
+def test_ring_fit_recovers_a_cubic_and_fails_short():
+    grid = np.round(np.arange(0.20, 0.50 + 1e-9, 0.0125), 6)
+    x = grid - 0.35
+    freq = 5.0 - 9.6 * x + 3.0 * x ** 2 + 20.0 * x ** 3
+    coefficients, worst = lock.ring_fit((grid, freq), 0.35)
+    assert coefficients == pytest.approx([20e9, 3e9, -9.6e9, 5e9], rel=1e-6)
+    assert worst < 1e-9
+    with pytest.raises(lock.BenchFailure):
+        lock.ring_fit((grid[:4], freq[:4]), 0.45)
+
+
+def test_behavioural_top_keeps_the_ports():
+    text = (lock.snalp_sim.ROOT / "netlists" / "snalp_analog.sp").read_text()
+
+    def ports(netlist):
+        lines = netlist.replace("\n+", " ").splitlines()
+        return next(line.split()[2:] for line in lines if line.lower().startswith(".subckt snalp_analog"))
+
+    top = lock.behavioural_top(np.array([0.0, 0.0, -9.6e9, 5e9]), 0.35)
+    assert ports(top) == ports(text)
+    assert "-9.6e+09" in top or "-9600000000" in top
+
+
+def test_behavioural_ring_follows_the_fit_on_both_sides():
+    coefficients = np.array([20e9, 3e9, -9.6e9, 5e9])
+    top = lock.behavioural_top(coefficients, 0.35)
+    expression = next(line for line in top.splitlines() if line.startswith("Bph")).split("i=", 1)[1]
+    for vctrl in (0.30, 0.34, 0.35, 0.36, 0.42):
+        value = eval(expression.replace("v(vctrl)", repr(vctrl)))
+        assert value == pytest.approx(np.polyval(coefficients, vctrl - 0.35), rel=1e-9)
+    # clamped outside the fitted span
+    assert eval(expression.replace("v(vctrl)", "0.9")) == pytest.approx(np.polyval(coefficients, 0.1), rel=1e-9)

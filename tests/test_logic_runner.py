@@ -1,0 +1,88 @@
+import json
+from pathlib import Path
+
+import pytest
+
+import logic
+from rnm import run
+
+ROOT = Path(__file__).resolve().parent.parent
+
+GOOD = """fit x.txt loaded (corner tt, 0.700 V, 25 C)
+case startup_tt: pass  calibrated after 270000 cycles
+case lock_n16_out0: MISS  N 16 out_sel 0: lock after 10000 cycles
+case assertions_main_tt: pass  0 assertion failures
+failures = 1
+cases = 3
+"""
+
+
+def test_parse_good_log():
+    figures = run.parse(GOOD)
+    assert figures["failures"] == 1 and figures["cases"] == 3
+    assert [name for name, _, _ in figures["case_lines"]] == ["startup_tt", "lock_n16_out0", "assertions_main_tt"]
+    assert figures["case_lines"][1][1] == "MISS"
+
+
+@pytest.mark.parametrize("text, message", [
+    (GOOD.replace("failures = 1\n", ""), "0 'failures = ' lines"),
+    (GOOD.replace("cases = 3\n", "cases = 3\ncases = 3\n"), "2 'cases = ' lines"),
+    (GOOD.replace("cases = 3", "cases = three"), "not a count"),
+    (GOOD.replace("failures = 1", "failures = 0"), "do not add up"),
+    (GOOD.replace("cases = 3", "cases = 4"), "do not add up"),
+])
+def test_parse_bad_log_fails(text, message):
+    with pytest.raises(run.RunError, match=message):
+        run.parse(text)
+
+
+def test_parse_relock_lines():
+    text = GOOD + ("relock 16 24 412.0 ns settled -3.2 ps vctrl 0.3230 V band 5 code 4 \n"
+                   "relock 24 16 388.0 ns settled 1.0 ps vctrl 0.3740 V band 2 code 3 UNSETTLED\n"
+                   "relock_max_ns = 412.0\n")
+    figures = run.parse(text)
+    assert figures["relock_max_ns"] == 412.0
+    first, second = figures["relock"]
+    assert (first["from"], first["to"], first["ns"], first["vctrl"], first["band"], first["settled"]) == \
+        (16, 24, 412.0, 0.323, 5, True)
+    assert (second["ns"], second["code"], second["settled"]) == (388.0, 3, False)
+    with pytest.raises(run.RunError, match="not a number"):
+        run.parse(text.replace("relock_max_ns = 412.0", "relock_max_ns = slow"))
+
+
+def test_retarget_sequence_visits_every_ordered_pair_once():
+    walk = run.retarget_sequence()
+    pairs = list(zip(walk, walk[1:]))
+    assert len(pairs) == 72 and len(set(pairs)) == 72
+    assert all(a != b and 16 <= a <= 24 and 16 <= b <= 24 for a, b in pairs)
+
+
+def test_unknown_outputs_parse():
+    assert logic.parse_unknown("reset done\nunknown_outputs = 0\n") == 0
+    assert logic.parse_unknown("unknown_outputs = 3\n") == 3
+    with pytest.raises(logic.BenchError, match="0 'unknown_outputs"):
+        logic.parse_unknown("reset done\n")
+    with pytest.raises(logic.BenchError, match="not a count"):
+        logic.parse_unknown("unknown_outputs = x\n")
+
+
+def test_reach_masks_of_the_test_fits():
+    reachable, unreachable = logic.reach_masks(ROOT / "tests" / "cases" / "rnm_synthetic_tt.json")
+    assert reachable == 0x1FF and unreachable == 0
+    reachable, unreachable = logic.reach_masks(ROOT / "tests" / "cases" / "rnm_synthetic_short.json")
+    # bands scaled to 0.62: band 7 tops out near 5.5 GHz at tap 0, so N = 23 and 24 are out of reach
+    assert unreachable == 0b110000000
+    assert reachable & unreachable == 0 and reachable & 1
+
+
+def test_expected_codes_span_every_code():
+    assert logic.expected_codes(ROOT / "tests" / "cases" / "logic_known_gain.json") == "012345677"
+
+
+def test_expected_codes_need_the_gains(tmp_path):
+    data = json.loads((ROOT / "tests" / "cases" / "logic_known_gain.json").read_text())
+    del data["gain_hz_per_v"]["3"]
+    path = tmp_path / "gain.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(logic.BenchError, match="gain_hz_per_v"):
+        logic.expected_codes(path)

@@ -1,0 +1,155 @@
+import copy
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+import loop
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "model" / "bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+R, C1, C2 = 7.5e3, 10.7e-12, 0.27e-12
+
+
+def straight_fit(gain_ghz_per_v=-8.0, unit_ua=3.5, delay_ps=0.0):
+    """Eight straight bands and a pump whose current is unit_ua (code + 1) at every vctrl."""
+    volts = [round(0.0125 * k, 4) for k in range(57)]
+    bands = {str(b): [[v, 6.0 + 0.3 * b + gain_ghz_per_v * (v - 0.35)] for v in volts] for b in range(8)}
+    pump_volts = [0.0, 0.2, 0.35, 0.5, 0.7]
+    current = {str(c): [unit_ua * (c + 1)] * len(pump_volts) for c in range(8)}
+    return {"bands": bands, "pump": {"vctrl_v": pump_volts, "source_ua": copy.deepcopy(current),
+                                     "sink_ua": copy.deepcopy(current)},
+            "divider": {"delay_ps": delay_ps}}
+
+
+def arrivals(codes):
+    return {n: {"band": 4, "code": code, "vctrl": 0.35} for n, code in codes.items()}
+
+
+# worst picks
+
+def per_n_table(values):
+    return {n: {"bw_low": low, "bw_high": high, "pm": pm} for n, (low, high, pm) in values.items()}
+
+
+def test_worst_picks_each_row_in_one_order():
+    worst = bench.worst_rows(per_n_table({16: (6.5e6, 12e6, 60.0), 20: (7.0e6, 14e6, 55.0), 24: (8e6, 11e6, 65.0)}))
+    assert worst["bw_min"] == (6.5e6, 16)
+    assert worst["bw_max"] == (14e6, 20)
+    assert worst["pm_min"] == (55.0, 20)
+
+
+def test_worst_picks_each_row_in_the_other_order():
+    worst = bench.worst_rows(per_n_table({16: (8e6, 11e6, 65.0), 20: (7.0e6, 14e6, 55.0), 24: (6.5e6, 12e6, 60.0)}))
+    assert worst["bw_min"] == (6.5e6, 24)
+    assert worst["bw_max"] == (14e6, 20)
+    assert worst["pm_min"] == (55.0, 20)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(bench.ModelError):
+        bench.worst_rows({})
+
+
+# measured current and true gain
+
+def test_pump_current_is_the_mean_of_source_and_sink():
+    data = straight_fit()
+    data["pump"]["sink_ua"]["3"] = [10.0] * 5
+    data["pump"]["source_ua"]["3"] = [18.0] * 5
+    assert bench.pump_current(data, 3, 0.35) == pytest.approx(14e-6)
+
+
+def test_rows_use_the_measured_current_and_the_tables_gain():
+    data = straight_fit(gain_ghz_per_v=-8.0, unit_ua=3.5)
+    rows = bench.rows_over_n(arrivals({20: 3}), data, R, C1, C2)[20]
+    expected = loop.loop_rows(14e-6, -8e9, 20, R, C1, C2, loop.REF_PERIOD / 2)
+    assert rows["icp"] == pytest.approx(14e-6)
+    assert rows["kvco"] == pytest.approx(-8e9, rel=1e-6)
+    assert rows["crossover"] == pytest.approx(expected["crossover"], rel=1e-6)
+    assert rows["pm"] == pytest.approx(expected["pm"], rel=1e-6)
+
+
+def test_doubled_pump_current_raises_the_bandwidth():
+    nominal = bench.rows_over_n(arrivals({20: 3}), straight_fit(unit_ua=3.5), R, C1, C2)[20]
+    doubled = bench.rows_over_n(arrivals({20: 3}), straight_fit(unit_ua=7.0), R, C1, C2)[20]
+    halved = bench.rows_over_n(arrivals({20: 3}), straight_fit(unit_ua=1.75), R, C1, C2)[20]
+    assert doubled["icp"] == pytest.approx(2 * nominal["icp"])
+    assert doubled["crossover"] > 1.5 * nominal["crossover"]
+    assert doubled["bw_high"] > 1.5 * nominal["bw_high"]
+    assert halved["bw_low"] < nominal["bw_low"] / 1.5
+
+
+def test_divider_delay_lowers_the_margin():
+    plain = bench.rows_over_n(arrivals({20: 3}), straight_fit(), R, C1, C2)[20]
+    late = bench.rows_over_n(arrivals({20: 3}), straight_fit(delay_ps=400.0), R, C1, C2)[20]
+    assert late["pm"] < plain["pm"] - 0.5
+
+
+def test_rows_take_the_gain_at_the_settled_vctrl():
+    data = straight_fit()
+    # band 2 twice as steep above 0.35 V: the gain read must be the one where the loop settled
+    data["bands"]["2"] = [[v, 6.0 - 8.0 * (v - 0.35) if v <= 0.35 else 6.0 - 16.0 * (v - 0.35)]
+                          for v, _ in data["bands"]["2"]]
+    low = bench.rows_over_n({20: {"band": 2, "code": 3, "vctrl": 0.30}}, data, R, C1, C2)[20]
+    high = bench.rows_over_n({20: {"band": 2, "code": 3, "vctrl": 0.42}}, data, R, C1, C2)[20]
+    assert low["kvco"] == pytest.approx(-8e9, rel=0.02)
+    assert high["kvco"] == pytest.approx(-16e9, rel=0.02)
+
+
+# missing or garbled input
+
+def test_fit_without_pump_fails():
+    data = straight_fit()
+    del data["pump"]
+    with pytest.raises(bench.ModelError, match="pump"):
+        bench.rows_over_n(arrivals({20: 3}), data, R, C1, C2)
+
+
+def test_pump_without_the_code_fails():
+    data = straight_fit()
+    del data["pump"]["sink_ua"]["5"]
+    with pytest.raises(bench.ModelError, match="code 5"):
+        bench.pump_current(data, 5, 0.35)
+
+
+def test_vctrl_outside_the_pump_table_fails():
+    with pytest.raises(bench.ModelError, match="outside"):
+        bench.pump_current(straight_fit(), 3, 0.9)
+
+
+def test_no_arrivals_fails():
+    with pytest.raises(bench.ModelError):
+        bench.rows_over_n({}, straight_fit(), R, C1, C2)
+
+
+# drifted table
+
+def committed_fit():
+    return json.loads((ROOT / "model" / "params" / "tt.json").read_text())
+
+
+def test_drift_moves_the_lock_point_by_the_shift():
+    data = committed_fit()
+    moved = bench.drifted(data, 0.155)
+    before = bench.tuning(data)
+    after = bench.tuning(moved)
+    target = before.frequency(4, 0.30)
+    assert after.frequency(4, 0.455) == pytest.approx(target, rel=1e-3)
+    assert moved["pump"] == data["pump"]
+
+
+def test_drift_direction_follows_the_temperature():
+    assert bench.drift_shift(125) == pytest.approx(-0.155)
+    assert bench.drift_shift(25) == pytest.approx(0.155)
+    assert bench.drift_shift(-40) == pytest.approx(0.155)

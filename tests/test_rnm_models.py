@@ -1,0 +1,165 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.linalg import expm
+
+import oscfit
+from rnm import fittext
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = ROOT / "model" / "rnm"
+SYNTHETIC = ROOT / "tests" / "cases" / "rnm_synthetic_tt.json"
+V_START = 0.35
+
+# the blocks without the logic, driven by hand
+PROBE = """
+`timescale 1ps/1fs
+module probe;
+  import snalp_fit_pkg::*;
+  logic ref_clk = 0, fb_drive = 0, pump_en = 0;
+  logic [2:0] band = 4, code = 3;
+  logic [1:0] p = 1, s = 0;
+  real i_set = 0.0, g_set = 0.0, v_tap = 0.0, scale = 1.0, i_pump, dither = 0.0;
+  real seg_t0, seg_k0, seg_klin, seg_a1, seg_l1, seg_a2, seg_l2;
+  integer seg_id, count_length, ratio;
+  integer count_loads, count_ends;
+  logic fb, up, dn;
+  string test, path;
+  bit pump_test = 0;
+  real i_total;
+
+  assign i_total = pump_test ? i_pump : i_set;
+
+  rnm_filter #(.V_START(%(v_start)s)) filter (.i_pump(i_total), .g_ladder(g_set), .v_tap, .seg_t0, .seg_k0, .seg_klin,
+    .seg_a1, .seg_l1, .seg_a2, .seg_l2, .seg_id);
+  rnm_oscillator oscillator (.band, .seg_t0, .seg_k0, .seg_klin, .seg_a1, .seg_l1, .seg_a2, .seg_l2, .seg_id,
+    .freq_scale(scale), .count_length, .count_loads, .count_ends);
+  rnm_divider divider (.p, .s, .count_ends, .dither_ps(dither), .count_length, .count_loads, .fb, .ratio_loaded(ratio));
+  rnm_detector_pump pump (.ref_clk, .fb(fb_drive), .code, .pump_en, .pump_open(1'b0), .seg_t0, .seg_k0, .seg_klin,
+    .seg_a1, .seg_l1, .seg_a2, .seg_l2, .up, .dn, .i_pump);
+
+  function automatic real vctrl();
+    return segment_value(seg_k0, seg_klin, seg_a1, seg_l1, seg_a2, seg_l2, ($realtime - seg_t0) * 1e-12);
+  endfunction
+
+  always @(posedge fb) if (!pump_test) $display("fb %%0.6f", $realtime);
+  always @(i_pump) if (pump_test) $display("pump %%0.6f %%0.9g %%b %%b", $realtime, i_pump, up, dn);
+
+  initial begin
+    void'($value$plusargs("test=%%s", test));
+    void'($value$plusargs("fit=%%s", path));
+    pump_test = test == "pump";
+    load(path);
+    #1000;
+    if (test == "filter") begin
+      i_set = 10e-6;
+      #2000 $display("v %%0.6f %%0.12g", $realtime, vctrl());
+      #48000 $display("v %%0.6f %%0.12g", $realtime, vctrl());
+      #150000 $display("v %%0.6f %%0.12g", $realtime, vctrl());
+    end else if (test == "ladder") begin
+      v_tap = 0.30;
+      g_set = 1.0 / ladder_ohm;
+      #100000 $display("v %%0.6f %%0.12g", $realtime, vctrl());
+      #9900000 $display("v %%0.6f %%0.12g", $realtime, vctrl());
+    end else if (test == "ring") begin
+      #20000 scale = 1.01;
+      #20000;
+    end else if (test == "pump") begin
+      pump_en = 1;
+      #1000 ref_clk = 1;
+      #100 fb_drive = 1;
+      #1000 ref_clk = 0;
+      fb_drive = 0;
+      #1000;
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def probe(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is needed for this test"
+    folder = tmp_path_factory.mktemp("models")
+    (folder / "probe.sv").write_text(PROBE % {"v_start": V_START})
+    fittext.convert(SYNTHETIC, folder / "fit.txt")
+    sources = [str(MODELS / name) for name in ("snalp_fit_pkg.sv", "rnm_filter.sv", "rnm_oscillator.sv",
+                                                "rnm_divider.sv", "rnm_detector_pump.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "probe.vvp")] + sources + [str(folder / "probe.sv")],
+                   check=True)
+    return folder
+
+
+def run(probe, test):
+    result = subprocess.run(["vvp", "-n", str(probe / "probe.vvp"), f"+test={test}", f"+fit={probe / 'fit.txt'}"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return [line.split() for line in result.stdout.splitlines()]
+
+
+def fit():
+    return fittext.load(SYNTHETIC)
+
+
+def exact(t, current, g=0.0, v_tap=0.0):
+    """vctrl of the R-C1-C2 filter from V_START, by the matrix exponential."""
+    r, c1, c2 = fit()["filter"]
+    a = np.array([[-(1 / r + g) / c2, 1 / (r * c2)], [1 / (r * c1), -1 / (r * c1)]])
+    b = np.array([(current + g * v_tap) / c2, 0.0])
+    big = np.zeros((3, 3))
+    big[:2, :2], big[:2, 2] = a, b
+    return (expm(big * t) @ np.array([V_START, V_START, 1.0]))[0]
+
+
+def test_filter_under_a_constant_current(probe):
+    rows = [(float(row[1]), float(row[2])) for row in run(probe, "filter") if row[0] == "v"]
+    assert len(rows) == 3
+    r, c1, c2 = fit()["filter"]
+    for t_ps, v in rows:
+        assert v == pytest.approx(exact((t_ps - 1000) * 1e-12, 10e-6), abs=1e-9)
+    # first 2 ns ride on C2 alone, the end on C1 + C2
+    assert (rows[0][1] - V_START) == pytest.approx(10e-6 * 2e-9 / c2, rel=0.2)
+    slope = (rows[2][1] - rows[1][1]) / 150e-9
+    assert slope == pytest.approx(10e-6 / (c1 + c2), rel=0.01)
+
+
+def test_ladder_pulls_vctrl_to_its_tap(probe):
+    rows = [(float(row[1]), float(row[2])) for row in run(probe, "ladder") if row[0] == "v"]
+    g = 1 / fit()["source_ohm"]
+    assert rows[0][1] == pytest.approx(exact(100e-9, 0.0, g, 0.30), abs=1e-9)
+    assert V_START > rows[0][1] > 0.30
+    assert rows[1][1] == pytest.approx(0.30, abs=1e-6)
+
+
+def test_ring_and_divider_period(probe):
+    edges = [float(row[1]) for row in run(probe, "ring") if row[0] == "fb"]
+    curves = oscfit.OscFit(fit()["bands"])
+    period_ps = 20 / curves.frequency(4, V_START) * 1e12
+    periods = np.diff(edges)
+    before = periods[(np.array(edges[1:]) < 21000)]
+    after = periods[(np.array(edges[:-1]) > 21500)]
+    assert len(before) >= 3 and len(after) >= 3
+    assert np.allclose(before, period_ps, atol=1e-3)
+    assert np.allclose(after, period_ps / 1.01, atol=1e-3)
+    # the first edge: one count from the load at 0 ns, plus the divider's delay
+    assert edges[0] == pytest.approx(period_ps + fit()["delay_ps"], abs=1e-3)
+
+
+def test_detector_steers_the_sink_when_the_reference_is_early(probe):
+    rows = [(float(t), float(i), up, dn) for kind, t, i, up, dn in
+            (row for row in run(probe, "pump") if row[0] == "pump")]
+    data = fit()
+    pump_v = np.array(data["pump_vctrl"])
+    sink = np.interp(V_START, pump_v, np.array(data["pump"]["sink_ua", 3])) * 1e-6
+    # reference at 2 ns, fb 100 ps later: sink alone, then both, then off one reset width after fb
+    assert rows[0][0] == pytest.approx(2000) and rows[0][2:] == ("1", "0")
+    assert rows[0][1] == pytest.approx(-sink, rel=1e-6)
+    both = [row for row in rows if row[2:] == ("1", "1")]
+    assert both and both[0][0] == pytest.approx(2100)
+    off = [row for row in rows if row[2:] == ("0", "0")]
+    assert off[0][0] == pytest.approx(2100 + data["reset_ps"]) and off[0][1] == 0.0
