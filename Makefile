@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/snalp.toml
 export MPLBACKEND := Agg
 
-.PHONY: test unit signoff pending lock osc fit behavioural plots slice wires2x clean
+.PHONY: test unit signoff pending lock osc fit constants noise lockbench agree model behavioural plots slice wires2x clean
 
 test: unit signoff pending
 
@@ -37,6 +37,25 @@ fit-%:
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
+# the code rule's target, from the filter in netlists/lpf.sp
+constants:
+	$(PYTHON) model/loop.py constants
+
+# noise estimate at one corner from the committed fit's tuning
+noise:
+	$(PYTHON) benches/noise.py --corner $(or $(CORNER),tt) --tuning model/params/$(or $(CORNER),tt).json --workers 2
+
+# benches that run outside CI for now: lock at one corner (sign runs, then the settling run), and the
+# model against the transistors
+lockbench:
+	$(PYTHON) benches/lock.py --corner $(or $(CORNER),tt)
+
+agree:
+	$(PYTHON) benches/agree.py --corner $(or $(CORNER),tt)
+
+model:
+	$(PYTHON) model/bench.py --corner $(or $(CORNER),tt) --jobs 2
+
 behavioural:
 	$(PYTHON) benches/dev/loop_behavioural.py
 
@@ -47,6 +66,7 @@ slice:
 plots:
 	$(PYTHON) doc/plots/tuning.py build/dev/osc/tt/tuning.csv doc/tuning_tt.png
 	$(PYTHON) doc/plots/lock.py build/dev/lock_tt/tt/lock_tt.csv doc/lock_tt.png
+	$(PYTHON) doc/plots/phase_noise.py doc/phase_noise_tt.png build/dev/noise/tt/noise.json build/dev/noise/ss_hot/noise.json build/dev/noise/ff_cold/noise.json build/dev/noise/ff_hot/noise.json
 
 wires2x:
 	signoff run $(CONFIG) -D wires=2x

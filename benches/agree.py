@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -136,16 +137,22 @@ def transistor_edges(folder, vdd):
 
 
 def first_pass(context, preset):
-    """Pump parked and no reference: the first two feedback edges after the start-up."""
+    """Pump parked and no reference: the first two feedback edges after the start-up, and vctrl at the first."""
     stop = lock.SETTLE_NS * 1e-9 + 2.25 * PERIOD
     never = lock.beyond(stop)
     params = run_params(preset, context["vdd"], never, never, never, stop, never, N)
     folder, wall = run_agree(context, "first_pass", params)
-    _, fb = transistor_edges(folder, context["vdd"])
+    return start_state(folder, context["vdd"]) + (wall,)
+
+
+def start_state(folder, vdd):
+    wave = snalp_sim.read_wrdata(folder / "agree.txt", lock.COLUMNS)
+    fb = measure.edge_times(wave["time"], wave["v(fb)"], vdd / 2)
     fb = fb[fb > lock.SETTLE_NS * 1e-9]
     if fb.size < 2:
         raise BenchFailure(f"the divider gave {fb.size} feedback edges after {lock.SETTLE_NS} ns, where two were expected")
-    return (float(fb[0]), float(fb[1])), wall
+    vctrl = float(measure.sample(wave["time"], wave["v(xpll.vctrl)"], [fb[0]])[0])
+    return (float(fb[0]), float(fb[1])), vctrl
 
 
 def case_timing(fb_edges, move, step_cycle, cycles):
@@ -179,7 +186,7 @@ def transistor_case(context, preset, name, fb_edges, move, step_cycle, new_ratio
 
 def build_model(folder, vstart):
     for tool in ("iverilog", "vvp"):
-        if subprocess.run(["which", tool], capture_output=True).returncode != 0:
+        if shutil.which(tool) is None:
             raise BenchFailure(f"{tool} not found on PATH")
     sources = [ROOT / "model" / "rnm" / name for name in MODELS] + [BENCH]
     missing = [str(path) for path in sources if not path.exists()]
@@ -317,18 +324,18 @@ def compare(name, run, model, cycles, print_cycles=True):
     return times, transistor, response, error_pct, peak
 
 
-def model_stage(context, fit_path, preset, fb_edges, runs, cases, cycles):
-    """The model from the same preset, compared cycle by cycle; returns the figures.
+def model_stage(context, fit_path, preset, fb_edges, vstart, runs, cases, cycles):
+    """The model from the transistors' start, compared cycle by cycle; returns the figures.
 
-    A second pair of model runs starts at the transistors' own preset frequency (the first pass's
-    feedback period) rather than at the preset vctrl, which shows how much of the difference is the
-    fit's tuning table against the ring as the whole deck loads it. Its figures are for reading only.
+    The supply ramp kicks vctrl, and the filter keeps a fraction of a millivolt of it, so the model
+    starts from vctrl as the first pass has it at the first reference edge. The same runs from the
+    preset vctrl are printed beside them for reading.
     """
     folder = context["dir"] / "model"
     folder.mkdir(parents=True, exist_ok=True)
     fit_text = folder / "fit.txt"
     fittext.convert(fit_path, fit_text)
-    models = model_runs(folder, fit_text, preset, preset["vctrl"], cases, cycles)
+    models = model_runs(folder, fit_text, preset, vstart, cases, cycles)
     figures = {}
     for name in cases:
         times, transistor, response, error_pct, peak = compare(name, runs[name], models[name], cycles)
@@ -336,18 +343,18 @@ def model_stage(context, fit_path, preset, fb_edges, runs, cases, cycles):
         figures[f"{name}_err_pct"] = error_pct
         figures[f"{name}_peak_ps"] = peak * 1e12
 
-    # the same at the transistors' preset frequency
     model_period = preset_period(models["phase_step"]["fb"], models["phase_step"]["tpre"])
     transistor_period = fb_edges[1] - fb_edges[0]
-    offset = model_period / transistor_period - 1
-    vstart = preset["vctrl"] + N * (1 / transistor_period - 1 / model_period) / preset["kvco"]
-    print(f"* preset frequency: transistors {N / transistor_period / 1e9:.5f} GHz, model {N / model_period / 1e9:.5f} GHz; "
-          f"model restarted at {vstart:.5f} V")
-    figures["preset_freq_offset_pct"] = offset * 100
-    matched = model_runs(folder / "matched", fit_text, preset, vstart, cases, cycles, "_matched")
+    print(f"* start: vctrl {vstart:.5f} V (preset {preset['vctrl']:.5f} V); feedback at "
+          f"{N / transistor_period / 1e9:.5f} GHz x 1/N on transistors, {N / model_period / 1e9:.5f} in the model")
+    figures["start_vctrl_v"] = vstart
+    figures["start_freq_offset_pct"] = (model_period / transistor_period - 1) * 100
+
+    # the same from the preset vctrl
+    preset_models = model_runs(folder / "preset", fit_text, preset, preset["vctrl"], cases, cycles, "_preset")
     for name in cases:
-        *_, error_pct, _ = compare(f"{name}_matched", runs[name], matched[name], cycles, print_cycles=False)
-        figures[f"{name}_matched_err_pct"] = error_pct
+        *_, error_pct, _ = compare(f"{name}_preset", runs[name], preset_models[name], cycles, print_cycles=False)
+        figures[f"{name}_preset_err_pct"] = error_pct
     return figures
 
 
@@ -383,8 +390,9 @@ def main():
 
     # transistor runs
     transistor_start = time.time()
-    fb_edges, first_wall = first_pass(context, preset)
-    print(f"* first pass: feedback edges at {fb_edges[0] * 1e9:.4f} and {fb_edges[1] * 1e9:.4f} ns, {first_wall:.0f} s")
+    fb_edges, vstart, first_wall = first_pass(context, preset)
+    print(f"* first pass: feedback edges at {fb_edges[0] * 1e9:.4f} and {fb_edges[1] * 1e9:.4f} ns, "
+          f"vctrl {vstart:.5f} V at the first, {first_wall:.0f} s")
     move = args.move_ps * 1e-12
     cases = {
         "phase_step": {"move": move, "step_cycle": None, "ratio": N},
@@ -400,7 +408,7 @@ def main():
 
     # model runs and comparison
     model_start = time.time()
-    figures = model_stage(context, fit_path, preset, fb_edges, runs, cases, args.cycles)
+    figures = model_stage(context, fit_path, preset, fb_edges, vstart, runs, cases, args.cycles)
     snalp_sim.print_figure("model_wall_s", time.time() - model_start)
     print("* transistors: the whole loop (phase_step, n_step); model: the real-number blocks on this run's fit")
     for name, value in figures.items():

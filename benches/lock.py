@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock bench: the whole loop on transistors at one corner, with presets from its own measurements."""
+"""Lock bench at one corner: sign runs on the whole transistor loop, then the settling run, from its own presets."""
 
 import argparse
 import sys
@@ -37,7 +37,7 @@ SIGN_MOVE_PS = 100.0
 SIGN_CYCLES = 10
 SIGN_MARGIN_PS = 5.0
 START_MOVE_PS = 110.0       # the settling run's reference is moved this much later: fb then leads
-SETTLE_CYCLES = 64
+SETTLE_CYCLES = 64          # the loop with the fitted ring at tt drifts 0.2 ps by then
 HOLD_CYCLES = 8
 DRIFT_LIMIT_PS = 5.0
 WORKERS = 3

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work, by working concrete cases through it with reading and
 arithmetic, and each fault that could be shown was kept with its failing case. DR1 to DR12 come
-from the first review of the plan, DR13 and DR14 from a second one. The table keeps each failing case,
+from the first review of the plan, DR13 and DR14 from a second one, and DR15 to DR22 from a review of
+the first loop and the revised plan. The table keeps each failing case,
 its severity, the fix, the test or run that covers it, and where that stands now. A status names the
 run that showed it. No finding eased a limit.
 
@@ -26,7 +27,7 @@ run that showed it. No finding eased a limit.
        takes the low taps as fast and uses the gain's magnitude.
      - ``lock_tt`` at tt; ``lock.wrong_sign_cycles`` at every corner; a logic-bench start-up case
        on each corner's fit
-     - Met at tt: the pump's ``up`` steers the sink, and ``lock_tt`` locks from a 150 ps lead of the feedback with a hold of 2.7 ps and no miscount (schematic). The every-corner sign runs and the logic bench are not built (open items).
+     - Met at tt in the first loop (``lock_tt``, transistors). In the logic bench the start-up at each corner's committed fit leaves no reachable N with cal_fail (``logic``, model with the RTL). The lock bench's sign runs give 0 wrong-sign cycles of 18 to 19 judged at tt, ss_hot, ff_cold and ff_hot (``benches/lock.py`` development runs, transistors); that bench is not in CI yet for its run time (open item).
    * - DR2
      - With C1/C2 = 16 and the sampling lag, the closed-loop -3 dB point is 1.4 to 1.9 times the
        crossover, so a loop budgeted on the crossover misses ``loop_bw_max``.
@@ -34,7 +35,7 @@ run that showed it. No finding eased a limit.
      - Both definitions are held at every corner and N, with the crossover aimed at 7.5 MHz.
      - model bench ``bw_min``, ``bw_max``, ``pm_min``; ``tests/test_loop.py`` checks crossover,
        margin and -3 dB point against the closed forms of a second-order loop
-     - The bandwidth measures pass their closed-form tests. The model bench is not built (open item).
+     - Both definitions are held. The model bench prints ``bw_min_mhz``, ``bw_max_mhz`` and ``pm_min_deg`` over N at every corner, from the logic's band and code in the real-number model's calibration, the measured pump current and the true local gain (``model``, ``signoff run``; figures in the README).
    * - DR3
      - Eight bands of 12% cover 1.7 to 1.8:1 at one corner, but the ring's speed moves by about
        1.9 between ss_hot and ff_cold, so 4.0 or 6.0 GHz is lost at a corner.
@@ -43,7 +44,7 @@ run that showed it. No finding eased a limit.
        e^s (1 + 7 (e^0.7s - 1)) >= 1.5 r.
      - ``osc`` at four corners prints ``fmin_ghz``, ``fmax_ghz``, ``overlap_min_pct`` and
        ``corner_ratio``
-     - Met at the four corners (``osc``, schematic): fmin 2.61, 2.05, 3.25 and 3.63 GHz and fmax 9.97, 7.27, 13.63 and 11.70 GHz at tt, ss_hot, ff_cold and ff_hot, overlap at least 31.7% (ss_hot), corner_ratio 1.88. Bands span about 45% of their centre at tt, because 25% failed at ss_hot. The crossings are not run yet.
+     - Met at the four corners with the resized ring: fmin 2.56, 1.88, 3.73 and 3.62 GHz, fmax 9.75, 6.81, 14.10 and 11.71 GHz, overlap at least 42.4% (``osc``, schematic, development runs before CI; the CI figures are in the README). The corner ratio is no longer printed, because no row uses it. The crossings are not run yet.
    * - DR4
      - A beta-multiplier unit current makes I0 R go as 1/(mobility Cox R), which moves the bandwidth
        out of its rows at ss_hot or ff_cold. The code formula had an off-by-one.
@@ -52,14 +53,14 @@ run that showed it. No finding eased a limit.
        code = clamp(round(Icp / I0) - 1, 0, 7).
      - model bench over N at four corners; ``tests/test_loop.py`` checks the code at 0, 7 and between;
        a logic-bench case with a known gain per band
-     - Built: I0 R / VDD is 0.500, 0.503, 0.500 and 0.510 at the four corners (``benches/dev/bias_check.py``, schematic), but 0.39 at the ss_cold crossing. The code formula passes its tests. The model bench and the logic case are not built (open items).
+     - Built. The code rule is the same in ``model/loop.py`` and the RTL (CODE_TARGET_Q8 = 23759, generated from the filter). The logic bench's known-gain case stores codes 0 to 7 exactly as ``loop.code_for_gain`` gives them (``logic``, model with the RTL). The pump's unit current is 0.5 VDD over a filter-kind resistor, and the fault ``fault-beta-unit-current`` (the unit current from the beta multiplier) lifts the -3 dB point to 15.99 MHz at ff_hot in the model bench (development run), which ``loop_bw_max`` catches. The unit current at the ss_cold crossing is still 0.39 of VDD over R (open, with the crossings).
    * - DR5
      - The header passes from weak to strong inversion across the window, so the local gain is 0.2
        to 2 times the chord over 0.25 to 0.45 V.
      - misses bw and pm rows
      - Each N's gain is measured at two taps 50 mV apart around its own lock point.
      - ``osc`` prints ``gain_ratio_max``; the model takes bw and pm at each N's lock voltage
-     - ``gain_ratio_max`` is 1.03 to 1.08 at the four corners (``osc``, schematic). The model is not built.
+     - ``gain_ratio_max`` is 1.03 to 1.06 at the four corners with the resized ring (``osc``, schematic). The logic measures the gain at adjacent taps 25 mV apart around each N's lock point, and the model takes bw and pm at the settled vctrl from the corner's own tuning table.
    * - DR6
      - The ring took a bias voltage that no block makes, and a voltage-fed bench misses the bias's
        corner law.
@@ -75,14 +76,14 @@ run that showed it. No finding eased a limit.
      - Two ten-cycle transistor runs with the reference moved by +100 ps and -100 ps, judging only
        cycles at least 5 ps from the settled error, at least six of them.
      - ``lock.wrong_sign_cycles`` and ``lock.judged_cycles`` at every corner; a planted swapped pump
-     - Not built: the every-corner lock bench and the swapped-pump fault are open items.
+     - Built in the lock bench: two ten-cycle transistor runs with the reference moved by +100 ps and -100 ps from the preset lock, judged against the error before the move. 0 wrong of 18, 18, 19 and 19 judged at tt, ss_hot, ff_cold and ff_hot, and the planted swapped pump reads 20 wrong of 20 at tt and stops the bench after the sign runs (``benches/lock.py`` development runs, transistors). Not in CI yet for its run time (open items).
    * - DR8
      - In lock, fb sits near the reference edge where the Gray count is sampled, so four exact
        windows in a row come about one time in sixteen.
      - lock late or chattering
      - The count is sampled on the reference's falling edge.
      - a logic-bench case dithering fb by +-40 ps: lock within five windows, held for 100
-     - Not built: the logic is an open item.
+     - Met in the logic bench: the count is sampled on the reference's falling edge, and with fb dithered by +-40 ps the logic locks within five windows on each of eight restarts and holds for 100 windows (``logic``, tt fit). ``fault-lock-sample-edge`` (the rising edge) misses that case, and signoff's fault run checks it.
    * - DR9
      - N written halfway through a band's count halves the measured gain and the stored codes.
      - blocks lock until a recalibration
@@ -90,7 +91,7 @@ run that showed it. No finding eased a limit.
        after, with a readable busy bit.
      - logic-bench cases writing N at the first, middle and last cycle of a count and during the
        lock wait
-     - Not built: the logic is an open item.
+     - Met in the logic bench: N written at the first, middle and last cycle of a count and during the ladder's settling wait leaves the table equal to an uninterrupted calibration, N reads the old value while busy, and the held N is applied exactly once (``logic``, tt fit).
    * - DR10
      - Near vctrl = 0 V the sink is in triode, and an unbounded replica servo shrinks the source to
        match, so the loop cannot pull back from the rail.
@@ -106,13 +107,13 @@ run that showed it. No finding eased a limit.
      - R C1 stays near 80 ns, the loop gain no longer follows the corner, and the stored codes
        include the lock tap for a preset.
      - ``model.relock_max_ns`` over all 72 retargets at every corner
-     - R C1 is kept at 80 ns. The model bench is not built (open item).
+     - R C1 is kept at 80 ns. The real-number model times every one of the 72 retargets at every corner (``model.relock_max_ns``, ``signoff run``), and on stale tables: 296, 484, 248 and 284 ns at tt, ss_hot, ff_cold and ff_hot on the committed fits before the final refit (``model/rnm/run.py relock``).
    * - DR12
      - Whole-deck runs of about 400 BSIM-CMG devices at 1 ps may pass CI's 30-minute aim.
      - margin risk
      - Time a 20 ns slice at tt, print each bench's wall time, preset vctrl from the fit.
      - ``make slice``; every bench prints ``wall_s`` into the CI log
-     - A 20 ns whole-deck slice takes 214 s at a 2 ps step and 176 s at 3 ps at tt, about 12 us per device evaluation for the deck's 584 transistors. ``lock_tt`` (40 reference cycles after a 16 ns start-up, 3 ps step) took 1356 s in the CI run, and the whole CI run 1943 s, over the 30-minute aim. Every bench prints ``wall_s``.
+     - A whole-deck reference cycle is 1346 steps at the 3 ps maximum step, 3.5 to 4 Newton iterations a step, and 34 to 35 s of one core at tt, ss_hot and ff_cold (``benches/dev/profile_cycle.py``, 584 transistors). The comparator takes the top to 686 transistors and the cycle to about 40 s. Every bench prints ``wall_s``, and the README gives CI's total.
    * - DR13
      - The band table is measured at one supply and temperature. When the supply rises or the ring
        warms, the header needs a higher vctrl for the same frequency, so a stored band can put the
@@ -124,7 +125,7 @@ run that showed it. No finding eased a limit.
        and temperature.
      - oscillator run at tt across supply and temperature (the vctrl shift of one band at 5.0 GHz);
        relock on a table from the opposite corner
-     - Held. At tt process the 5.0 GHz point of band 4 moves from 0.355 V (0.70 V, 25 C) to 0.271 V (0.665 V, -40 C), 0.379 V (0.735 V, -40 C), 0.510 V (0.735 V, 125 C, outside the window) and 0.324 V (0.665 V, 125 C) (``benches/dev/vco_supply_temp.py``, schematic). The fix is in the logic, which is not built (open item ``logic-band-tracking``).
+     - Met in the model: with the tt table run at ff_hot, N = 20 settles in band 4 at 0.518 V, then in band 3 at 0.481 V and in band 2 at 0.421 V after two retargets (``logic``, stale-table case). The same-process pair (ff_cold and ff_hot) keeps N = 20 inside the window. A recalibration takes about 1.1 ms.
    * - DR14
      - A loop that sits 1% off frequency with vctrl at a rail reads 63 or 64 in every 64-cycle
        window, so a rule of "a window off by 2 or more" never reports the loss of lock.
@@ -132,4 +133,52 @@ run that showed it. No finding eased a limit.
      - While locked, the count error is accumulated across windows, and loss of lock is declared
        when the total reaches 2 either way.
      - a logic-bench case with a constant 1% frequency error
-     - Held, by arithmetic: 64 reference cycles at 1% slow hold 63.36 feedback cycles, so every window reads 63 or 64. The fix is in the logic, which is not built (open item ``logic-drift-loss-of-lock``).
+     - Met in the logic bench: with the ring 1% fast at vctrl = VDD, loss of lock is declared two windows after the ramp, and with the pump cut off and the ring 1% fast, after three windows (``logic``, tt fit).
+   * - DR15
+     - The ring and its buffer drew 34 uW, 44 times under the oscillator's budget, and the thermal bound at that power already gave about 2.4 ps.
+     - misses random_jitter
+     - Build the noise budget first and size the ring from it: at most 2.5 ps estimated at the worst corner, within 1.5 mW.
+     - ``model.rj_ps`` at four corners; phase noise by source (``doc/phase_noise_tt.png``)
+     - Met by estimate. The first cut gave 28.5, 20.9, 31.6 and 25.4 ps at tt, ss_hot, ff_cold and ff_hot, 28 ps of it from the ring's bias mirror. With the ring at 16 times the first cut and its fixed current from a resistor the estimate is 2.22, 2.18, 2.24 and 2.39 ps (``benches/noise.py``, model from schematic sensitivities), and ring and buffer draw 0.48 mW at tt. ``model.rj_ps`` in CI is in the README.
+   * - DR16
+     - In lock the count is 64 wherever vctrl sits, so band tracking had no signal.
+     - blocks band tracking
+     - A clocked comparator with gate-only inputs compares vctrl with the ladder's selected tap, and the logic steps the tap to find vctrl and moves a band correction when it leaves 0.25 to 0.45 V.
+     - logic-bench stale-table cases; the comparator's offset over ten seeds
+     - Built. ``vcmp.sp`` has at most 10.45 mV offset over ten seeds at tt, ss_hot and ff_cold across 0.20 to 0.50 V, 0.30 uV of kickback at 250 MHz and 6.4 pA into vctrl at ff_hot, and draws 3.2 uW (``benches/dev/vcmp_check.py``, schematic). The stale-table cases move the band as DR13 describes (``logic``).
+   * - DR17
+     - With C1/C2 = 16 the crossover window common to every corner was 6.0 to 8.45 MHz, narrower than the low codes' steps.
+     - misses loop_bw_min or loop_bw_max
+     - C1/C2 toward 40 with R C1 kept, the target at the window's geometric centre, the code by where its predicted crossover falls, the gain at adjacent taps over 8192 cycles.
+     - ``model.bw_min_mhz`` and ``bw_max_mhz`` over every corner and N; unit tests of the code rule at the window's edges
+     - Built. C2 is 0.27 pF (C1/C2 = 40), and the window is 6.16 to 9.38 MHz (``python3 model/loop.py window``, model). The rule's prediction on the first ring's tables has its thinnest margin at ff_cold, N = 23 (-3 dB point 14.61 MHz), so finer low code steps would add margin. The model bench's figures are in the README.
+   * - DR18
+     - The bandwidth rows would reprint the gain the logic stored.
+     - the rows prove nothing
+     - The model takes the logic's band and code, and the true local gain from the corner's own tuning table at the settled vctrl.
+     - a unit test with stored and true gain 8% apart
+     - Met. ``loop.bandwidth_over_n`` and the model bench take the gain from the corner's table at the vctrl where the real-number model settles, with the pump's measured current (``tests/test_loop.py``, ``tests/test_model_bench.py``).
+   * - DR19
+     - The ladder needs 1.5 us and more on the filter, so it cannot preset a retarget within 600 ns.
+     - misses relock
+     - Relock designed from the time-domain model with the RTL in it: band choice, band correction, and a raised code for the first cycles where it helps.
+     - ``model.relock_max_ns`` over all 72 retargets at every corner and on a stale table
+     - Met in the model without a preset: at most 484 ns (ss_hot) on the committed fits and 332 to 484 ns on stale tables (``model/rnm/run.py relock``). A raised code made the worst case slower (488 to 500 ns at ss_hot), so ``RELOCK_BOOST`` is built and left at 0.
+   * - DR20
+     - lock_tt took the settled value as the mean of the last eight cycles, so a loop still drifting passed.
+     - a lock bench proves less than it says
+     - Lock runs go on to a cycle bound and print the drift over the last eight cycles, which must be under 5 ps.
+     - ``drift_ps`` of ``lock_tt`` and the lock bench
+     - Built. The drift is the change of the mean between the last two groups of eight cycles. ``lock_tt`` runs 60 cycles and the lock bench 64, and both fail at 5 ps or more. The tt settling run on transistors drifted 2.1 ps at 56 cycles (``benches/lock.py``); ``lock_tt``'s figure is in the README.
+   * - DR21
+     - A whole-deck reference cycle costs about 34 s of one core, and the lock and agree benches hold about 140 such cycles a corner.
+     - margin risk against CI's limit
+     - Profile a cycle and make it cheaper where that costs no accuracy, run the sign runs first so a wrong sign ends the bench, drop the oscillator bench's reruns of other corners, and keep CI within 60 minutes on 8 cores.
+     - ``wall_s`` per bench; CI's total in the README
+     - Open. The profile found no cheaper deck of equal accuracy: a 4 ps step moved the phase error by 4.2 ps, and KLU saved about 3%. The oscillator bench's reruns are dropped, and the sign runs come first. The lock bench (35 to 47 minutes a corner) and the agree bench (about 40) are kept out of CI for now (open items), and CI's total is in the README.
+   * - DR22
+     - The divider and /2 are counted only at the ring's fastest, but calibration clocks them at band 0 with vctrl near VDD.
+     - blocks calibration
+     - The div and out benches also count at the ring's slowest.
+     - ``div.count_err`` and ``out.div2_err`` at both ends of the ring's range
+     - Not built yet.

@@ -182,12 +182,13 @@ def run_relocks(fit_path, drift_path, folder):
     if errors:
         name, error = next(iter(errors.items()))
         raise ModelError(f"relock {name}: {error}")
-    for name, result in results.items():
-        if not result["settled"]:
-            late = [f"{p['from']} to {p['to']}" for p in result["pairs"] if not p["settled"]]
-            raise ModelError(f"relock {name}: {len(late)} retargets never settled ({', '.join(late[:6])}), "
-                             f"see {result['log']}")
     return results, walls
+
+
+def unsettled(relocks):
+    """Retargets that never met the settling rule within the model's record, as 'case: from to' strings."""
+    return [f"{name}: {pair['from']} to {pair['to']}" for name, result in relocks.items()
+            for pair in result["pairs"] if not pair["settled"]]
 
 
 def noise_estimate(context, data, per_n, folder, workers):
@@ -256,13 +257,18 @@ def main():
             print(f"# drift case {name}: {value * (1 if key == 'pm_min' else 1e-6):.2f} {unit} at N = {n}, "
                   f"band {drift_rows[n]['band']} (not a row)")
 
-        slowest = max(relocks.items(), key=lambda item: item[1]["relock_max_ns"])
-        snalp_sim.print_figure("relock_max_ns", slowest[1]["relock_max_ns"])
+        # an unsettled retarget has no relock time, so the figure is left out and the row fails
+        late = unsettled(relocks)
+        if late:
+            print(f"# relock_max_ns not given: {len(late)} retargets never settled ({', '.join(late[:8])})")
+        else:
+            snalp_sim.print_figure("relock_max_ns", max(result["relock_max_ns"] for result in relocks.values()))
         for name, result in relocks.items():
-            a, b = result["slowest"]
-            print(f"# relock {name}: {result['relock_max_ns']:.0f} ns, slowest {a} to {b} "
-                  f"(band {result['arrivals'][a]['band']} to {result['arrivals'][b]['band']}), "
-                  f"{relock_walls[name]:.0f} s of Icarus")
+            pairs = result["pairs"]
+            k = max(range(len(pairs)), key=lambda i: pairs[i]["ns"])
+            before = pairs[k - 1]["band"] if k else "calibrated"
+            print(f"# relock {name}: {result['relock_max_ns']:.0f} ns, slowest N = {pairs[k]['from']} to "
+                  f"{pairs[k]['to']} (band {before} to {pairs[k]['band']}), {relock_walls[name]:.0f} s of Icarus")
 
         snalp_sim.print_figure("rj_ps", jitter["rj_ps"])
         rows = per_n[N_NOISE]

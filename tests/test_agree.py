@@ -235,3 +235,28 @@ def test_preset_period():
     assert agree.preset_period(fb, 16.004e-9) == pytest.approx(4.002e-9)
     with pytest.raises(MeasureError):
         agree.preset_period(fb, 5e-9)
+
+
+def write_run(folder, t, columns):
+    folder.mkdir(exist_ok=True)
+    with open(folder / "agree.txt", "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())))
+
+
+def test_start_state(tmp_path):
+    t = np.arange(0, 28e-9, 2e-12)
+    columns = {name: np.zeros(t.size) for name in agree.lock.COLUMNS}
+    columns["time"] = t
+    # an edge inside the start-up is not counted
+    columns["v(fb)"] = edges_wave(t, [14e-9, 18.05e-9, 22.06e-9])
+    columns["v(xpll.vctrl)"] = 0.33 + 1e-3 * t / 20e-9
+    write_run(tmp_path / "run", t, columns)
+    edges, vctrl = agree.start_state(tmp_path / "run", VDD)
+    assert edges == pytest.approx((18.05e-9, 22.06e-9), abs=1e-13)
+    assert vctrl == pytest.approx(0.33 + 1e-3 * 18.05 / 20, abs=1e-7)
+
+    columns["v(fb)"] = edges_wave(t, [14e-9, 18.05e-9])
+    write_run(tmp_path / "short", t, columns)
+    with pytest.raises(agree.BenchFailure):
+        agree.start_state(tmp_path / "short", VDD)

@@ -153,3 +153,11 @@ def test_drift_direction_follows_the_temperature():
     assert bench.drift_shift(125) == pytest.approx(-0.155)
     assert bench.drift_shift(25) == pytest.approx(0.155)
     assert bench.drift_shift(-40) == pytest.approx(0.155)
+
+
+def test_unsettled_retargets_are_listed():
+    relocks = {"fit": {"pairs": [{"from": 16, "to": 24, "settled": True}]},
+               "drift": {"pairs": [{"from": 16, "to": 24, "settled": True}, {"from": 24, "to": 21, "settled": False}]}}
+    assert bench.unsettled(relocks) == ["drift: 24 to 21"]
+    relocks["drift"]["pairs"][1]["settled"] = True
+    assert bench.unsettled(relocks) == []

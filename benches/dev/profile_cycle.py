@@ -25,8 +25,6 @@ ATTEMPTS = {
     "step4": (4e-12, ""),
     "klu": (3e-12, ".option klu\n"),
     "klu_step4": (4e-12, ".option klu\n"),
-    "step5": (5e-12, ""),
-    "step4_reltol": (4e-12, ".option reltol=2e-3\n"),
 }
 USAGE = {
     "cpu_s": r"Total analysis time \(seconds\) = *([0-9.eE+-]+)",
@@ -89,9 +87,9 @@ def tuned_preset(corner, workers, reuse):
     saved = context["dir"] / "preset.json"
     if reuse and saved.exists():
         return json.loads(saved.read_text())
-    band, vctrl, kvco = lock.tune(context, workers)
-    code, _ = lock.pump_code(kvco, context["vdd"], *lock.corner_spreads(corner))
-    preset = {"band": band, "vctrl": vctrl, "code": code, "kvco": kvco}
+    tuned = lock.tune(context, workers)
+    band, vctrl, kvco = tuned["band"], tuned["vctrl"], tuned["kvco"]
+    preset = {"band": band, "vctrl": vctrl, "code": lock.pump_code(kvco, context["vdd"]), "kvco": kvco}
     saved.write_text(json.dumps(preset))
     return preset
 

@@ -35,36 +35,43 @@ drives the pump's sink and `dn` its source.
 
 ## Results
 
-The first loop locks on transistors at typical. Every figure below is from the whole `signoff run`
-of `make test`, on schematic (transistor) netlists. The rows not yet met or not yet built are listed in
-`signoff/pending`, and the run ends in SIGNOFF OPEN.
+The loop calibrates itself and locks at the four CI corners. Each figure below names its run and says
+whether it comes from transistors (schematic netlists) or from the model. `signoff run` is the whole run
+of `make test` in CI. The rows not met or not in CI yet are listed in `signoff/pending`, and the run ends
+in SIGNOFF OPEN.
 
 | row | limit | tt | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| lowest frequency, lowest band (GHz) | at most 4.0 | 2.61 | 2.05 | 3.25 | 3.63 | `signoff run`, osc |
-| highest frequency, highest band (GHz) | at least 6.0 | 9.97 | 7.27 | 13.63 | 11.71 | `signoff run`, osc |
-| smallest band overlap (%) | at least 30 | 61.9 | 31.7 | 77.9 | 64.7 | `signoff run`, osc |
-| divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, div |
-| /2 miscount at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, out |
-| shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 99.7 | 100.0 | 100.0 | 99.7 | `signoff run`, out |
-| lock at N = 20: phase error at the start (ps) | at least 100 | 150 | | | | `signoff run`, lock_tt |
-| lock at N = 20: hold over the last eight cycles (ps) | at most 30 | 2.7 | | | | `signoff run`, lock_tt |
-| lock at N = 20: miscount over the last eight cycles (cycles) | 0 | 0 | | | | `signoff run`, lock_tt |
-| power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.19 | | | | `signoff run`, lock_tt |
+@@CI_TABLE@@
 
-The oscillator's corner speed ratio (ff_cold over ss_hot) is 1.88, and its local gain stays within
-8% of the two-point gain over 50 mV. At the 5.0 GHz point of band 4 the gain is -9.65 GHz/V at tt,
-so the bands span about 45% of their centre. Narrower bands lost the range at ss_hot.
+These rows are met outside CI, because their benches do not yet fit CI's time budget (transistors,
+development runs with `python3 benches/lock.py --corner X` and `python3 benches/agree.py --corner X`):
 
-The whole loop draws 0.19 mW at 5.0 GHz, of which the ring and its buffer take about 34 uW (the
-oscillator's development deck at tt, schematic). That is
-far under the limit, and the noise budget, not built yet, will tell whether the ring needs more current
-to meet its jitter row.
+| row | limit | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| sign runs: wrong-sign cycles (judged cycles) | 0 (at least 6) | 0 (18) | 0 (18) | 0 (19) | 0 (19) |
+| count over eight cycles on transistors (cycles) | 0 | 0 | 0 | 0 | 0 |
+| settling run: start, hold, drift (ps) | at least 100, at most 30, under 5 | 110.0, 0.82, 2.12 | 110.2, 0.56, 1.63 | 110.4, 0.005, 0.014 | 110.4, 0.88, 2.48 |
+| model against transistors, phase step (%) | at most 20 | 11.6 | 10.9 | | |
+| model against transistors, N step (%) | at most 20 | 3.3 | 3.0 | | |
 
-The loop runs at pump code 3 (14 uA) at tt with a 7.5 kohm, 10.7 pF and 0.67 pF filter, sized from
-that measured gain for a 7.5 MHz crossover. Started 150 ps off, it overshoots to +33 ps after 50 ns
-and settles into the slow tail of the filter's zero (`doc/lock_tt.png`). The tuning curves at tt are in
-`doc/tuning_tt.png`.
+The settling run at tt is on transistors (56 cycles, 43 minutes). At the other corners it is the
+specification's two-run form: the ten-cycle sign runs on transistors give the count and the sign, and
+the settling run uses a ring and dividers fitted at that corner. The agree figure at tt was recomputed
+from that run's saved waveforms after the model's start point was moved to the transistors' first
+reference edge.
+
+The ring was resized from the noise budget. Its fixed current came from a mirror of the beta
+multiplier, whose noise alone gave 28 ps, and its devices were small. It now takes its fixed current
+from a resistor and has 16 times the devices of the first cut, which brings the jitter estimate from
+20.9 to 31.6 ps down to 2.2 to 2.4 ps over the corners (`benches/noise.py`, model from schematic
+sensitivities). Ring and buffer draw 0.48 mW at 5.0 GHz at tt. The filter resistor is now the largest
+noise term (1.3 to 1.8 ps). Phase noise by source at tt is in `doc/phase_noise_tt.png`.
+
+The filter is 7.5 kohm, 10.7 pF and 0.27 pF. R C1 stays at 80 ns, and C1/C2 = 40 puts the -3 dB point
+near 1.5 times the crossover, so the crossover window that holds both bandwidth rows at every corner's
+passive spread is 6.16 to 9.38 MHz. The pump code is the one whose predicted crossover lies nearest the
+window's geometric centre (7.6 MHz). The tuning curves at tt are in `doc/tuning_tt.png`.
 
 ## Blocks
 
@@ -78,48 +85,88 @@ Each block is one hand-written ngspice subcircuit in `netlists/`, on the kit's B
 | oscillator | `vco.sp` | vctrl band0 band1 band2 ibias out vdd vss |
 | divider | `prescaler45.sp`, `pcount.sp`, `scount.sp`, `eoc.sp`, level above `div.sp` | in p0 p1 s0 s1 out vdd vss |
 | bias | `bias.sp` | ibias_vco ibias_amp iunit vdd vss |
-| calibration ladder | `vcal.sp` | vctrl cal_en tap0 tap1 tap2 tap3 vdd vss |
+| calibration ladder | `vcal.sp` | vctrl cal_en tap0 tap1 tap2 tap3 vtap vdd vss |
+| control comparator | `vcmp.sp` | vctrl vtap clk above vdd vss |
 | output | `div2.sp`, `outmux.sp`, `obuf.sp` | in out; a b sel out; in out (each with vdd vss) |
-| top | `snalp_analog.sp` | ref_clk fb band0..2 icp0..2 p0 p1 s0 s1 amp_en pump_en cal_en tap0..3 out_sel clk_out vdd vss |
+| top | `snalp_analog.sp` | ref_clk fb above band0..2 icp0..2 p0 p1 s0 s1 amp_en pump_en cal_en tap0..3 out_sel clk_out vdd vss |
+
+The logic is synthesisable SystemVerilog in `rtl/`, with `snalp_ctrl` at the top. It synthesises
+in Yosys to 3136 cells with 662 flip-flops and no latch.
 
 ## Using it
 
-The project needs ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under `$PDK_ROOT`, Python 3
-with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the design
-machines. `signoff run signoff/snalp.toml` runs every bench at every corner and judges each figure
-against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+The project needs ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under `$PDK_ROOT`, Icarus
+Verilog, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed
+on the design machines. `signoff run signoff/snalp.toml` runs every bench at every corner and judges each
+figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items in `signoff/pending`.
 
 ```
-make lock    # the closed loop at tt on transistors, printing its figures
 make test    # the unit tests, the whole signoff run, and the open items
+make lock    # the closed loop at tt on transistors, printing its figures
+make logic   # the logic's bench on the real-number model, and the reset test
 ```
 
-Other targets: `make osc CORNER=ss_hot` runs the oscillator bench at one corner, `make fit` refreshes
-the committed oscillator fit at tt (`model/params/tt.json`), `make behavioural` closes the loop on
-behavioural blocks around the real filter, `make slice` times a 20 ns whole-deck slice, and `make plots`
+Other targets: `make osc CORNER=ss_hot` runs the oscillator bench at one corner, `make fit` measures
+the blocks at the four CI corners and writes `model/params/CORNER.json` (about 9 minutes of one core a
+corner, `make -j4 fit` runs them at once), `make constants` regenerates the code rule's target in
+`rtl/snalp_loop_constants.svh` from the filter, `make noise CORNER=X` runs the noise estimate,
+`make lockbench CORNER=X` and `make agree CORNER=X` run the lock and agreement benches outside CI,
+`make behavioural` closes the loop on behavioural blocks around the real filter, and `make plots`
 redraws the plots in `doc/` from the last runs.
+
+@@CI_TIME@@
 
 ## Calibration and lock
 
-The logic is not built yet. It will run on the reference clock and own the band, pump code, P, S and
-ladder tap. At start-up it measures each band at two ladder taps, and for every N it stores the band
-whose lock point lies nearest mid-window, the pump code from that band's gain at two taps 50 mV apart
-around the lock point, and the tap nearest the lock point. A retarget loads all of them on one
-reference edge. The ring's gain is negative, so the low taps are the fast ones. The rules that the
-benches found so far:
+The logic runs on the reference clock and owns the band, pump code, P, S, the ladder tap and the pump's
+enable. After reset it waits 20 us for the bias, then calibrates with the pump parked, the ladder
+switched onto vctrl and the divider at 16. In every band it counts the feedback over 8192 reference
+cycles at taps 3 and 9 (0.275 and 0.425 V at 0.70 V). From those counts it predicts where each band
+would lock for each N and keeps the band whose lock point lies nearest tap 6 (0.35 V). It then counts
+that band at the two adjacent taps around the lock point, and the difference dc of the two counts sets
+the pump code: the code whose (code + 1) dc / N lies nearest, in ratio, to the target that puts the
+predicted crossover at the window's centre. The pump's unit current and the tap step both scale with
+VDD, so the rule needs no supply. A target that no band reaches inside 0.20 to 0.50 V sets cal_fail,
+and loading it keeps the loop on its last good target. The whole calibration takes about 270,000
+reference cycles (1.1 ms).
 
-- After a tap is selected, the ladder needs at least 2 us to settle on the filter.
-- Lock is four 64-cycle windows in a row with exactly 64 feedback cycles, counted on the reference's
-  falling edge. While locked, the count error is accumulated across windows, and loss of lock is
-  declared when the total reaches 2 either way. A loop 1% off frequency reads 63 or 64 in every
-  window, so a rule on single windows would never see it.
-- The logic watches where the loop settles and keeps a band correction that every retarget applies.
-  A band table made at one supply and temperature goes stale when either moves: at 0.735 V and 125 C
-  the 5.0 GHz point of band 4 moves from 0.355 V to 0.510 V, outside the window.
+A write of N loads P, S, band and code on one reference edge. The ring's gain is negative, so the low
+taps are the fast ones. The rules that the benches found:
+
+- After a tap change the ladder needs up to 3.3 us (ss_hot) to come within 1 mV on the filter, so the
+  logic waits 1000 reference cycles (4 us).
+- Lock is four 64-cycle windows in a row with exactly 64 feedback cycles, counted by a Gray counter on
+  fb and sampled on the reference's falling edge. While locked, the count error is accumulated across
+  windows, and loss of lock is declared when the total reaches 2 either way. A loop 1% off frequency
+  reads 63 or 64 in every window, so a rule on single windows would never see it.
+- While locked, the logic sweeps the ladder's tap into the comparator (the switch onto vctrl open) to
+  find where vctrl settled. Above 0.45 V the band is too fast and a correction of one band down is kept
+  (below 0.25 V, one band up). The next retarget and any loss of lock apply it. A band table made at
+  one supply and temperature goes stale when either moves: with the tt table at ff_hot, N = 20 settles
+  at 0.518 V in band 4, then at 0.481 V in band 3 and 0.421 V in band 2 after two retargets (logic
+  bench, model).
+- Relock over all 72 retargets takes at most 484 ns in the model (ss_hot), with no raised pump code.
+  Raising the code for the first cycles after a retarget made the worst case slower, so the aid
+  (`RELOCK_BOOST`) is built but left off.
+
+| addr | register | bits |
+|---|---|---|
+| 0 | N | [4:0] target N, 16 to 24. Reads the N in force (20 after reset). A write while busy is held and applied once calibration ends. Any other value sets cal_fail and keeps the loop on its target |
+| 1 | CTRL | [0] out_sel (1 selects the /2), [1] debug (clears amp_en), [2] recalibrate (write 1, reads 0), [3] clear loss of lock (write 1, reads 0) |
+| 2 | STATUS | [0] lock, [1] loss of lock (sticky), [2] cal_fail, [3] busy, [4] calibrated, [5] gain fault (some N measured dc of 0 or less and took code 7) |
+| 3 | STATE | [2:0] band in force, [5:3] pump code in force |
+
+The logic's bench (`tb/logic_tb.sv`, run by `benches/logic.py`) closes the logic's loops around
+real-number models of the analog blocks (`model/rnm/`), which take their parameters from the committed
+fits. The pump's charge per event follows its measured currents per code against vctrl, the filter is
+solved exactly between events, and the ring's phase is integrated between divider edges, so the model
+has one event per divider edge.
 
 ## Layout of the project
 
-`netlists/` blocks, `benches/` sign-off benches and their measurement code (`benches/dev/` holds the
-development decks), `model/` loop equations and fits, `signoff/` the configuration, the copied limits
-and the open items, `tests/` unit tests, `doc/` the review table, design notes and plots.
+`netlists/` blocks, `benches/` sign-off benches, their decks and measurement code (`benches/dev/` holds
+the development decks), `rtl/` the logic, `tb/` its benches, `model/` loop equations, fits, noise budget,
+model bench and the real-number models in `model/rnm/`, `signoff/` the configuration, the copied limits
+and the open items, `tests/` unit tests, test inputs (`cases/`) and planted faults (`faults/`), `doc/` the
+review table, design notes and plots.

@@ -85,3 +85,140 @@ selected to be at least 1.5 times the one while the ring is selected.
 
 **Operating point failed at ff_cold.** A search deck started vctrl at 0.20 V while the supply was still
 at 0 V, and gmin and source stepping both failed at time zero. vctrl now ramps from 0 V with the supply.
+
+## Noise and the ring's size
+
+**The ring's bias carried the core's noise.** The first noise estimate gave 28.5 ps rms at tt and 20.9
+to 31.6 ps over the corners (`benches/noise.py`, model from schematic sensitivities, runs
+`build/ring/before/noise`). Of this, 28 ps came from the ring's fixed part. Its diode took a 6x mirror of
+the beta-multiplier core, whose one-fin 100 nm devices at 2 uA left about 1e-14 V^2/Hz of white noise on
+the ibias node, and the ring moves by about -16 GHz/V on that node. A low-pass on the node would need a
+pole under 40 kHz and would then take microseconds to settle. The ring's diode current now comes from a
+resistor (1.4 kohm times res_scale), and the bias term fell to 0.6 ps. The resistor gives 24% more fixed
+current than the core did at ff_cold and 15% less at ss_hot, so fmin at ff_cold rose to 3.73 GHz, still
+under its 4.0 GHz limit.
+
+**Scaling the ring moved the fast bands.** With every device 8 times larger and the fixed capacitor sized
+only for the wire load, band 7 ran 12% faster than the first cut at tt, and the band 6/7 overlap at
+ss_hot fell to 24.6% (`osc`, schematic, `build/ring/after/osc/ss_hot`). The off switches' and the
+devices' fixed parasitics do not scale with the fin count. At 16 times the first cut the fixed capacitor
+is 11 fF and the bank 14 times the first cut's, which keeps every band within 6% of the first cut, and the
+overlap at ss_hot is 42.4% (`build/ring/att3/osc/ss_hot`). An 8x ring with a larger bank met the range
+but gave 2.75 ps at ff_hot, over the 2.5 ps design target, so the ring went to 16x. Ring and buffer now
+draw 0.48 mW at 5.0 GHz at tt.
+
+**Pump flicker counted at the pulse's duty.** The first estimates gated all of the pump's noise by its
+duty d, which gave a 1.8 ps pump term. Flicker is far slower than the reference, so it passes the gate as
+its mean and keeps only d^2 of its power. The pump term is now 0.5 to 0.8 ps.
+
+## Comparator, filter and code rule
+
+**Comparator bias in weak inversion.** The first comparator's tail mirror had one device a side. At
+ff_cold seed 3 the tail ran about six times its design current, the first stage's outputs fell to
+0.33 V, and at 0.50 V the comparator never decided "above" (`benches/dev/vcmp_check.py`, schematic,
+`build/loopcmp/vcmp_v0`). The mirror is now built from 4, 8 and 4 parallel devices, because the mismatch
+is drawn per device. The input pair has 24 devices a side and the second stage 8, and the first stage's
+drop is 0.11 V so that the pair stays saturated at ss_hot with both inputs at 0.50 V. The latch still
+adds up to 12 mV on one seed in ten where the second stage's gain is low, and the worst offset over ten
+seeds at three corners is 10.45 mV.
+
+**Comparator step collapse.** Some seeds stopped with "Timestep too small" on the comparator's bias node
+at a 10 ps step. 10 fF on that node and a 5 ps step (2 ps on a retry) cleared it. A DC run with the clock
+low failed gmin stepping because the latch has two stable states while it evaluates, so DC decks hold
+the clock high.
+
+**Filter for the bandwidth window.** With C1/C2 = 16 the crossover window common to every corner's
+passive spread was 6.23 to 8.46 MHz, narrower than the low codes' steps. At C1/C2 = 40 (C2 = 0.27 pF,
+R C1 kept at 80 ns) it is 6.16 to 9.38 MHz (`python3 model/loop.py window`, model). ss_hot's crossover
+sets the low edge and ff_cold's -3 dB point the high one. The price is about 7.5 dB more reference ripple,
+and the spur bound still keeps 12.6 dB to its limit.
+
+**Thin bandwidth margin at ff_cold.** The code rule on the osc tables of the first ring predicts a -3 dB
+point of 14.61 MHz at ff_cold, N = 23 (`python3 model/loop.py predict`, model). ff_cold needs (code + 1)
+of 2.2 to 2.7, across the 1.5:1 step between codes 1 and 2, so a pump 5% high would miss. A
+code-to-current map with finer low steps would mend it and is not built.
+
+## Logic and the real-number model
+
+**Reset test blind to a missing reset.** Icarus takes the else branch of an `if` whose condition is
+unknown. With the clock running before reset, a register whose reset had been removed picked up a value
+at the first edge, and the reset test read no unknown bit. The test now starts the clock only once reset
+is asserted, and the same mutant reads `unknown_outputs = 12` and fails.
+
+**`$isunknown` on concatenated nets.** Icarus 13 returns 1 from `$isunknown({a, b, c})` for port nets
+that are all known, so the reset test checks each bit alone.
+
+**Loss of lock cannot see a rising-edge sample.** With the Gray count sampled on the rising edge and fb
+dithered around it, each window reads 63, 64 or 65, but the window errors telescope, so the accumulated
+error never passes 1 and loss of lock is never declared. Only the time to lock shows the fault. The
+dithered case as first written (one restart, lock within five windows) passed with the fault applied,
+because one restart still locks within five windows about one time in ten. It now restarts eight times,
+and the faulty logic misses on its first restart.
+
+**Oscillator timer in Icarus.** The model's oscillator first scheduled its count end from a
+`fork ... join_none` inside an automatic task. The forked thread read the task's frame after it had been
+reused, counts ended femtoseconds apart and the loop ran away. The count end is now one named timer that
+a new prediction restarts with `disable`.
+
+**First divider count twice as long.** The X-to-0 step of the toggles between the model's oscillator and
+divider was taken as a count, so the first count held 32 cycles. The blocks now pass counters.
+
+**Ladder settling is longer than recorded.** The fits measure the ladder within 1 mV on the filter after
+2.1 us at tt and 3.3 us at ss_hot, where its source resistance is 36 kohm (`model/fit.py`, schematic),
+against 1.5 us in the first loop's notes. The logic waited 2 us. It now waits 1000 reference cycles
+(4 us).
+
+## Fits
+
+**Tuning ramp too fast.** At 32 V/us the slow bands had too few ring cycles in each 12.5 mV of the fit's
+tuning sweep. The sweep now ramps at 24 V/us inside 0.18 to 0.52 V.
+
+**Ladder tap taken from a fit intercept.** At ss_hot the ladder never came within 1 mV by 5 us, because
+the tap voltage was a fit intercept 1.1 mV off the true tap. The tap is now vctrl at zero current, the
+resistance the slope over +-0.2 uA, and the settling transient runs 8 us.
+
+**Detector deck at ff_cold.** It hit a singular matrix during gmin stepping, from the pump's parked
+mirrors at -40 C. `.options rshunt=1e10` steadies it, as in the pump's static deck.
+
+**Comparator's first decisions.** After power-up the first decision read "above" at -24.6 mV while the
+comparator was still settling. The first two decisions are dropped.
+
+## Lock bench and the model against transistors
+
+**Sign runs read a stale detector.** With the pump parked through the start-up, the detector latches
+`dn` on the first feedback edges. A reference moved 100 ps early then reset that state, and the detector
+read the next feedback edge as almost a whole period early. The lock bench now places one reference edge
+on a feedback edge while the pump is still parked, enables the pump 1 ns later and moves the reference
+from the next edge on. The error before the move is read on that first edge (-0.1 to -0.3 ps at every
+corner).
+
+**Fitted ring folded about its centre.** The first settling run with the fitted ring slipped a cycle: the
+phase error grew from +4 ps to +2 ns in 30 cycles while the charge had the right sign. The frequency was
+written with ngspice's `pow()`, which takes |x| for x < 0, so below the preset vctrl the fitted gain
+changed sign. The polynomial is now written as nested products, and a unit test evaluates the netlist's
+expression on both sides of the centre.
+
+**Fitted run collapsed at ff_cold.** With a 5 ps maximum step the first pass of the fitted loop aborted
+at ff_cold with "Timestep too small" on `ref_clk` as the first fb edge arrived. The bench repeats a
+collapsed run at 3 ps.
+
+**Maximum step moves the ring's period.** A 4 ps maximum step cut a cycle's steps by 25% but moved the
+phase error by up to 4.2 ps in eight cycles, so the whole-loop decks keep 3 ps (`benches/dev/profile_cycle.py`).
+
+**The settling run on transistors takes over 30 minutes.** 56 cycles took 2578 s at tt, so the lock
+bench runs the specification's two-run form by default, and `--settle transistor` gives the
+whole-transistor run.
+
+**The pump's source gives more charge than its DC current on a long pulse.** In the tt sign runs a
+-100 ps error gave +2.36 fC and a +100 ps error -1.08 fC (23.6 and 10.8 uA over the error, against
+14 uA at code 3). Measured alone, a 100 ps dn-only pulse delivers 57% more charge than the DC source
+current predicts at tt (43% at ss_hot), 18% at 73 ps and none under about 50 ps, while up pulses of 200
+to 800 ps deliver within 4% of the DC sink current (`benches/agree.py` runs, transistors). The likely
+cause is the replica servo raising the source's trim while `dn` steers the source away from the idle
+branch. It overshoots the loop to +21 ps at tt, stretches the tail, and is most of the model's 11.6%
+disagreement on the phase step. Not mended yet. A charge-against-width fit in the model, or a servo that
+holds its trim while a pulse is on, would close it.
+
+**Supply ramp kicks vctrl.** The supply ramp kicks vctrl up about 9 mV through the decks' start-up, and
+C1 keeps 0.24 mV of it at tt, so a preset lock starts 0.047% slow. The agree bench starts the model from
+vctrl as the transistors have it at the first reference edge (11.6% against 16.2% from the preset).
