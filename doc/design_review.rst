@@ -27,7 +27,7 @@ run that showed it. No finding eased a limit.
        takes the low taps as fast and uses the gain's magnitude.
      - ``lock_tt`` at tt; ``lock.wrong_sign_cycles`` at every corner; a logic-bench start-up case
        on each corner's fit
-     - Met at tt in the first loop (``lock_tt``, transistors). In the logic bench the start-up at each corner's committed fit leaves no reachable N with cal_fail (``logic``, model with the RTL). The lock bench's sign runs give 0 wrong-sign cycles of 18 to 19 judged at tt, ss_hot, ff_cold and ff_hot (``benches/lock.py`` development runs, transistors); that bench is not in CI yet for its run time (open item).
+     - Met at tt: ``lock_tt`` locks from a 150 ps lead of the feedback with a hold of 0.85 ps, a drift of 2.1 ps and no miscount on the resized ring (``signoff run`` in CI, transistors). In the logic bench the start-up at each corner's committed fit leaves no reachable N with cal_fail (``logic``, model with the RTL). The lock bench's sign runs give 0 wrong-sign cycles of 18 to 19 judged at tt, ss_hot, ff_cold and ff_hot (``benches/lock.py`` development runs, transistors); that bench is not in CI yet for its run time (open item).
    * - DR2
      - With C1/C2 = 16 and the sampling lag, the closed-loop -3 dB point is 1.4 to 1.9 times the
        crossover, so a loop budgeted on the crossover misses ``loop_bw_max``.
@@ -35,7 +35,7 @@ run that showed it. No finding eased a limit.
      - Both definitions are held at every corner and N, with the crossover aimed at 7.5 MHz.
      - model bench ``bw_min``, ``bw_max``, ``pm_min``; ``tests/test_loop.py`` checks crossover,
        margin and -3 dB point against the closed forms of a second-order loop
-     - Both definitions are held. The model bench prints ``bw_min_mhz``, ``bw_max_mhz`` and ``pm_min_deg`` over N at every corner, from the logic's band and code in the real-number model's calibration, the measured pump current and the true local gain (``model``, ``signoff run``; figures in the README).
+     - Both definitions are held. The model bench prints ``bw_min_mhz``, ``bw_max_mhz`` and ``pm_min_deg`` over N from the logic's band and code in the real-number model's calibration, the measured pump current and the true local gain: 7.33, 12.77 and 64.3 at tt, 6.71, 12.23 and 66.2 at ss_hot, 8.03, 13.57 and 59.4 at ff_cold (``model/bench.py`` development runs, model from schematic fits). ff_hot was not run unpatched, and the bench is not in CI yet (open items).
    * - DR3
      - Eight bands of 12% cover 1.7 to 1.8:1 at one corner, but the ring's speed moves by about
        1.9 between ss_hot and ff_cold, so 4.0 or 6.0 GHz is lost at a corner.
@@ -44,7 +44,7 @@ run that showed it. No finding eased a limit.
        e^s (1 + 7 (e^0.7s - 1)) >= 1.5 r.
      - ``osc`` at four corners prints ``fmin_ghz``, ``fmax_ghz``, ``overlap_min_pct`` and
        ``corner_ratio``
-     - Met at the four corners with the resized ring: fmin 2.56, 1.88, 3.73 and 3.62 GHz, fmax 9.75, 6.81, 14.10 and 11.71 GHz, overlap at least 42.4% (``osc``, schematic, development runs before CI; the CI figures are in the README). The corner ratio is no longer printed, because no row uses it. The crossings are not run yet.
+     - Met at the four corners with the resized ring: fmin 2.56, 1.88, 3.73 and 3.62 GHz, fmax 9.75, 6.81, 14.10 and 11.71 GHz, overlap at least 42.4% (``osc``, ``signoff run`` in CI, schematic). The corner ratio is no longer printed, because no row uses it. The crossings are not run yet.
    * - DR4
      - A beta-multiplier unit current makes I0 R go as 1/(mobility Cox R), which moves the bandwidth
        out of its rows at ss_hot or ff_cold. The code formula had an off-by-one.
@@ -107,13 +107,13 @@ run that showed it. No finding eased a limit.
      - R C1 stays near 80 ns, the loop gain no longer follows the corner, and the stored codes
        include the lock tap for a preset.
      - ``model.relock_max_ns`` over all 72 retargets at every corner
-     - R C1 is kept at 80 ns. The real-number model times every one of the 72 retargets at every corner (``model.relock_max_ns``, ``signoff run``), and on stale tables: 296, 484, 248 and 284 ns at tt, ss_hot, ff_cold and ff_hot on the committed fits before the final refit (``model/rnm/run.py relock``).
+     - R C1 is kept at 80 ns. The real-number model times all 72 retargets: 296, 484, 248 and 284 ns at tt, ss_hot, ff_cold and ff_hot on the committed fits before the final refit (``model/rnm/run.py relock``), and 420 ns on the tt table moved by DR13's drift (``model/bench.py``). The drifted case at ss_hot does not settle (open item ``relock``).
    * - DR12
      - Whole-deck runs of about 400 BSIM-CMG devices at 1 ps may pass CI's 30-minute aim.
      - margin risk
      - Time a 20 ns slice at tt, print each bench's wall time, preset vctrl from the fit.
      - ``make slice``; every bench prints ``wall_s`` into the CI log
-     - A whole-deck reference cycle is 1346 steps at the 3 ps maximum step, 3.5 to 4 Newton iterations a step, and 34 to 35 s of one core at tt, ss_hot and ff_cold (``benches/dev/profile_cycle.py``, 584 transistors). The comparator takes the top to 686 transistors and the cycle to about 40 s. Every bench prints ``wall_s``, and the README gives CI's total.
+     - A whole-deck reference cycle is 1346 steps at the 3 ps maximum step, 3.5 to 4 Newton iterations a step, and 34 to 35 s of one core at tt, ss_hot and ff_cold (``benches/dev/profile_cycle.py``, 584 transistors). The comparator takes the top to 686 transistors; ``lock_tt``'s 61 cycles and two start-ups took 2476 s in CI. Every bench prints ``wall_s``, and the README gives CI's total.
    * - DR13
      - The band table is measured at one supply and temperature. When the supply rises or the ring
        warms, the header needs a higher vctrl for the same frequency, so a stored band can put the
@@ -139,7 +139,7 @@ run that showed it. No finding eased a limit.
      - misses random_jitter
      - Build the noise budget first and size the ring from it: at most 2.5 ps estimated at the worst corner, within 1.5 mW.
      - ``model.rj_ps`` at four corners; phase noise by source (``doc/phase_noise_tt.png``)
-     - Met by estimate. The first cut gave 28.5, 20.9, 31.6 and 25.4 ps at tt, ss_hot, ff_cold and ff_hot, 28 ps of it from the ring's bias mirror. With the ring at 16 times the first cut and its fixed current from a resistor the estimate is 2.22, 2.18, 2.24 and 2.39 ps (``benches/noise.py``, model from schematic sensitivities), and ring and buffer draw 0.48 mW at tt. ``model.rj_ps`` in CI is in the README.
+     - Met by estimate. The first cut gave 28.5, 20.9, 31.6 and 25.4 ps at tt, ss_hot, ff_cold and ff_hot, 28 ps of it from the ring's bias mirror. With the ring at 16 times the first cut and its fixed current from a resistor the estimate is 2.22, 2.18, 2.24 and 2.39 ps (``benches/noise.py``, model from schematic sensitivities), and ring and buffer draw 0.48 mW at tt. The model bench, which prints ``model.rj_ps``, is not in CI yet (open item).
    * - DR16
      - In lock the count is 64 wherever vctrl sits, so band tracking had no signal.
      - blocks band tracking
@@ -157,7 +157,7 @@ run that showed it. No finding eased a limit.
      - the rows prove nothing
      - The model takes the logic's band and code, and the true local gain from the corner's own tuning table at the settled vctrl.
      - a unit test with stored and true gain 8% apart
-     - Met. ``loop.bandwidth_over_n`` and the model bench take the gain from the corner's table at the vctrl where the real-number model settles, with the pump's measured current (``tests/test_loop.py``, ``tests/test_model_bench.py``).
+     - Met. ``loop.bandwidth_over_n`` takes the gain from the corner's table at the settled vctrl, and the model bench does the same at the vctrl where the real-number model settles, with the pump's measured current and the divider's delay (``tests/test_loop.py``, ``tests/test_model_bench.py``). The model bench is not in CI yet (open items).
    * - DR19
      - The ladder needs 1.5 us and more on the filter, so it cannot preset a retarget within 600 ns.
      - misses relock
@@ -169,7 +169,7 @@ run that showed it. No finding eased a limit.
      - a lock bench proves less than it says
      - Lock runs go on to a cycle bound and print the drift over the last eight cycles, which must be under 5 ps.
      - ``drift_ps`` of ``lock_tt`` and the lock bench
-     - Built. The drift is the change of the mean between the last two groups of eight cycles. ``lock_tt`` runs 60 cycles and the lock bench 64, and both fail at 5 ps or more. The tt settling run on transistors drifted 2.1 ps at 56 cycles (``benches/lock.py``); ``lock_tt``'s figure is in the README.
+     - Built. The drift is the change of the mean between the last two groups of eight cycles. ``lock_tt`` runs 60 cycles and the lock bench 64, and both fail at 5 ps or more. ``lock_tt`` drifted 2.08 ps over its last cycles (``signoff run`` in CI, transistors), and the lock bench's tt settling run on transistors 2.12 ps at 56 cycles (``benches/lock.py``).
    * - DR21
      - A whole-deck reference cycle costs about 34 s of one core, and the lock and agree benches hold about 140 such cycles a corner.
      - margin risk against CI's limit

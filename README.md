@@ -42,7 +42,24 @@ in SIGNOFF OPEN.
 
 | row | limit | tt | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-@@CI_TABLE@@
+| lowest frequency, lowest band (GHz) | at most 4.0 | 2.56 | 1.88 | 3.73 | 3.62 | `signoff run`, osc, transistors |
+| highest frequency, highest band (GHz) | at least 6.0 | 9.75 | 6.81 | 14.10 | 11.71 | `signoff run`, osc, transistors |
+| smallest band overlap (%) | at least 30 | 62.8 | 42.4 | 73.6 | 65.0 | `signoff run`, osc, transistors |
+| divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, div, transistors |
+| /2 miscount at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, out, transistors |
+| shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 100.0 | 100.0 | 100.0 | 100.0 | `signoff run`, out, transistors |
+| lock at N = 20: phase error at the start (ps) | at least 100 | 150.3 | | | | `signoff run`, lock_tt, transistors |
+| lock at N = 20: hold over the last eight cycles (ps) | at most 30 | 0.85 | | | | `signoff run`, lock_tt, transistors |
+| lock at N = 20: miscount over the last eight cycles (cycles) | 0 | 0 | | | | `signoff run`, lock_tt, transistors |
+| power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.64 | | | | `signoff run`, lock_tt, transistors |
+| logic bench: failed cases | 0 | 0 | | | | `signoff run`, logic, model with the RTL |
+| logic bench: cases run | at least 12 | 59 | | | | `signoff run`, logic, model with the RTL |
+| reset test: unknown outputs | 0 | 0 | | | | `signoff run`, logic, Icarus |
+
+`lock_tt` starts 150 ps off, overshoots to +31 ps after 60 ns, and its drift over the last eight of its
+61 cycles is 2.1 ps, under the 5 ps that marks a settled loop (`doc/lock_tt.png`). The ring's first
+reference period runs 1.2% slower than the tt fit gives for its preset band and vctrl (0.77% with the
+first ring). The cause is not traced yet, and the loop takes the difference out as part of its start.
 
 These rows are met outside CI, because their benches do not yet fit CI's time budget (transistors,
 development runs with `python3 benches/lock.py --corner X` and `python3 benches/agree.py --corner X`):
@@ -115,7 +132,19 @@ corner, `make -j4 fit` runs them at once), `make constants` regenerates the code
 `make behavioural` closes the loop on behavioural blocks around the real filter, and `make plots`
 redraws the plots in `doc/` from the last runs.
 
-@@CI_TIME@@
+CI (`.ci/run`, which calls `make test`) took 3626 s on 8 cores from a clean clone: 269 unit tests, then
+`signoff run` (spec 2940 s, the logic fault's rerun 661 s). Each bench prints its `wall_s`:
+
+| bench | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| osc | 331 s | 333 s | 375 s | 401 s |
+| div | 612 s | 837 s | 462 s | 501 s |
+| out | 330 s | 356 s | 434 s | 339 s |
+| lock_tt | 2476 s | | | |
+| logic | 699 s | | | |
+
+The lock, agree and model benches are not in CI yet. With them, and with their faults rerun at every
+corner, CI would need about 19 core-hours, against the 8 that 60 minutes on 8 cores give.
 
 ## Calibration and lock
 

@@ -222,3 +222,23 @@ holds its trim while a pulse is on, would close it.
 **Supply ramp kicks vctrl.** The supply ramp kicks vctrl up about 9 mV through the decks' start-up, and
 C1 keeps 0.24 mV of it at tt, so a preset lock starts 0.047% slow. The agree bench starts the model from
 vctrl as the transistors have it at the first reference edge (11.6% against 16.2% from the preset).
+
+## Model bench
+
+**Stale pump code after a band correction.** On the tt table moved by +155 mV (the drift of the
+design-review finding DR13), the loop at N = 24 ends in band 4 with the code that calibration chose for
+band 5. Band 4's gain at 0.364 V is 30% lower, and the crossover falls to 4.8 MHz (`model/bench.py`,
+model, run `build/model/tt`, drifted case). The band correction should also pick the pump code again for
+the new band. Not mended yet.
+
+**Drifted relock at ss_hot does not settle.** With the ss_hot table moved by -155 mV, N = 21 needs about
+0.11 V, under the lowest ladder tap, and band 7 is the last band the correction can reach, so the
+relock runs to the model's cycle limit (`build/model/signoff_ss_hot`, stopped after 10.5 minutes). The
+-155 mV direction is DR13's measured drift taken backwards toward the cold end, which nobody has
+measured, so the drifted case needs the real shift at each corner before it can be judged. The model
+bench stays out of CI until then.
+
+**The beta-multiplier fault is caught by a thin margin.** With the pump's unit current mirrored from the
+beta-multiplier core, the pump runs 21% high at ff_hot and 18% at ss_hot, and `bw_max_mhz` at ff_hot
+rises from 12.95 to 15.99 MHz (`build/model/fault_ff_hot`), over the 15 MHz row. The first review's
+arithmetic had expected the largest swing at ss_hot, where the row still holds (14.88 MHz).
