@@ -42,9 +42,9 @@ run that showed it. No finding eased a limit.
      - blocks fmin or fmax
      - Bands of about 25% span, sized from the measured corner ratio r by
        e^s (1 + 7 (e^0.7s - 1)) >= 1.5 r.
-     - ``osc`` at four corners prints ``fmin_ghz``, ``fmax_ghz``, ``overlap_min_pct`` and
-       ``corner_ratio``
-     - Met at the four corners with the resized ring: fmin 2.56, 1.88, 3.73 and 3.62 GHz, fmax 9.75, 6.81, 14.10 and 11.71 GHz, overlap at least 42.4% (``osc``, ``signoff run`` in CI, schematic). The corner ratio is no longer printed, because no row uses it. The crossings are not run yet.
+     - ``osc`` at four corners prints ``fmin_ghz``, ``fmax_ghz`` and ``overlap_min_pct`` (the
+       corner ratio, 1.88 on the first ring, is no longer printed)
+     - Met at the four corners with the resized ring: fmin 2.56, 1.88, 3.73 and 3.62 GHz, fmax 9.75, 6.81, 14.10 and 11.71 GHz, overlap at least 42.4% (``osc``, ``signoff run`` in CI, schematic). The crossings are not run yet.
    * - DR4
      - A beta-multiplier unit current makes I0 R go as 1/(mobility Cox R), which moves the bandwidth
        out of its rows at ss_hot or ff_cold. The code formula had an off-by-one.
