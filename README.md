@@ -133,7 +133,8 @@ corner, `make -j4 fit` runs them at once), `make constants` regenerates the code
 redraws the plots in `doc/` from the last runs.
 
 CI (`.ci/run`, which calls `make test`) took 3626 s on 8 cores from a clean clone: 269 unit tests, then
-`signoff run` (spec 2940 s, the logic fault's rerun 661 s). Each bench prints its `wall_s`:
+`signoff run` (spec 2940 s, the logic fault's rerun 661 s). That is 26 s over the 60-minute budget,
+most of it `lock_tt`'s 61 whole-deck cycles, which now run alone at the end of the spec check. Each bench prints its `wall_s`:
 
 | bench | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
