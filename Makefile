@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/snalp.toml
 export MPLBACKEND := Agg
 
-.PHONY: test unit signoff pending lock osc fit constants noise lockbench agree model behavioural plots slice wires2x clean
+.PHONY: test unit signoff pending lock osc fit constants noise lockbench agree model behavioural plots wires2x clean
 
 test: unit signoff pending
 
@@ -58,10 +58,6 @@ model:
 
 behavioural:
 	$(PYTHON) benches/dev/loop_behavioural.py
-
-# run time of a 20 ns whole-deck slice at tt
-slice:
-	$(PYTHON) benches/lock_tt.py --slice-ns 20
 
 plots:
 	$(PYTHON) doc/plots/tuning.py build/dev/osc/tt/tuning.csv doc/tuning_tt.png

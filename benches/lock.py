@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -36,6 +37,7 @@ FIT_SPAN = 0.1
 SIGN_MOVE_PS = 100.0
 SIGN_CYCLES = 10
 SIGN_MARGIN_PS = 5.0
+CHECK_CYCLES = 2           # a sign run is judged after this many moved cycles, and ends there if wrong
 START_MOVE_PS = 110.0       # the settling run's reference is moved this much later: fb then leads
 SETTLE_CYCLES = 64          # the loop with the fitted ring at tt drifts 0.2 ps by then
 HOLD_CYCLES = 8
@@ -181,10 +183,11 @@ def run_params(preset, vdd, tpre, tref, tpump, tstop, max_step=MAX_STEP):
     return "".join(f".param {name}={value:.9g}\n" for name, value in values.items())
 
 
-def run_lock(context, name, params, top=None):
+def run_lock(context, name, params, top=None, check_at=None, checkpoint=None, cancel=None):
     """One run of lock.sp in its own folder; returns the folder and the log.
 
-    top replaces the transistor top (snalp_analog.sp) by the given netlist text.
+    top replaces the transistor top (snalp_analog.sp) by the given netlist text. With check_at, the run
+    stops there, writes its waveforms so far and asks checkpoint whether to go on.
     """
     folder = context["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -197,8 +200,21 @@ def run_lock(context, name, params, top=None):
         cells += '.include "top.sp"\n'
     (folder / "cells.sp").write_text(cells)
     (folder / "run.sp").write_text(params)
-    log = snalp_sim.run_deck(DECK.read_text(), folder, "lock")
+    deck = DECK.read_text()
+    if check_at is not None:
+        deck = checkpoint_deck(deck, check_at)
+    log = snalp_sim.run_deck(deck, folder, "lock", checkpoint=checkpoint, cancel=cancel)
     return folder, log
+
+
+def checkpoint_deck(text, at):
+    """lock.sp with a breakpoint at time at, where the waveforms so far are written before going on."""
+    write = next((line for line in text.splitlines() if line.startswith("wrdata lock.txt")), None)
+    if write is None or "\nrun\n" not in text:
+        raise snalp_sim.SimulationError("lock.sp has no run and wrdata lock.txt lines to place a checkpoint around")
+    # delete clears the breakpoint, which would stop every later step
+    stop = f"stop when time > {at:.6e}\nrun\nset wr_singlescale\nset wr_vecnames\n{write}\nshell touch checkpoint.done\ndelete all\nresume\n"
+    return text.replace("\nrun\n", "\n" + stop, 1)
 
 
 def waveforms(folder):
@@ -209,11 +225,11 @@ def beyond(tstop):
     return tstop + 10 * PERIOD
 
 
-def first_pass(context, preset, max_step=MAX_STEP, options="", name="phase", top=None):
+def first_pass(context, preset, max_step=MAX_STEP, options="", name="phase", top=None, cancel=None):
     """Pump parked and no reference: the first two feedback edges after the start-up."""
     stop = SETTLE_NS * 1e-9 + 2.25 * PERIOD
     params = run_params(preset, context["vdd"], beyond(stop), beyond(stop), beyond(stop), stop, max_step)
-    folder, _ = run_lock(context, name, params + options, top)
+    folder, _ = run_lock(context, name, params + options, top, cancel=cancel)
     wave = waveforms(folder)
     fb = measure.edge_times(wave["time"], wave["v(fb)"], context["vdd"] / 2)
     fb = fb[fb > SETTLE_NS * 1e-9]
@@ -223,17 +239,20 @@ def first_pass(context, preset, max_step=MAX_STEP, options="", name="phase", top
     return float(fb[0]), float(fb[1])
 
 
-def moved_run(context, preset, name, fb_edges, move, cycles, max_step=MAX_STEP, options="", top=None):
+def moved_run(context, preset, name, fb_edges, move, cycles, max_step=MAX_STEP, options="", top=None,
+              checkpoint=None, cancel=None):
     """Reference on the first feedback edge, pump enabled, then from the next edge on moved by move.
 
     The pump stays parked through the first reference edge, which clears the detector's stale state,
-    so the first moved edge meets an idle detector. Until then the run is the first pass's.
+    so the first moved edge meets an idle detector. Until then the run is the first pass's. With
+    checkpoint, the run is judged after CHECK_CYCLES moved cycles.
     """
     tpre = fb_edges[0]
     tref = fb_edges[1] + move
     tstop = tref + (cycles - 0.5) * PERIOD + 50e-12
+    check_at = None if checkpoint is None else tref + (CHECK_CYCLES + 0.5) * PERIOD + 100e-12
     params = run_params(preset, context["vdd"], tpre, tref, tpre + PUMP_DELAY, tstop, max_step)
-    folder, log = run_lock(context, name, params + options, top)
+    folder, log = run_lock(context, name, params + options, top, check_at, checkpoint, cancel)
     return folder, log, tpre, tref
 
 
@@ -252,8 +271,11 @@ def cycle_errors(wave, vdd, tfirst):
 
 # figures
 
-def sign_figures(folder, vdd, tpre, c1, c2):
-    """Phase error and net pump charge per reference cycle after the move, and the error before it."""
+def sign_figures(folder, vdd, tpre, c1, c2, count=True):
+    """Phase error and net pump charge per reference cycle after the move, and the error before it.
+
+    count is False for a run cut short at its checkpoint, which holds too few cycles to count.
+    """
     wave = waveforms(folder)
     t = wave["time"]
     times, error = cycle_errors(wave, vdd, tpre)
@@ -268,10 +290,11 @@ def sign_figures(folder, vdd, tpre, c1, c2):
             raise measure.MeasureError(f"{pulse} is active at a charge instant")
     charge = measure.net_charge(t, wave["v(xpll.xlpf.nz)"], wave["v(xpll.vctrl)"], c1, c2, instants)
     wrong, judged = measure.sign_check(error, charge, before, SIGN_MARGIN_PS * 1e-12)
-    osc_edges = measure.edge_times(t, wave["v(xpll.vco)"], vdd / 2)
-    count = measure.count_error(osc_edges, times, N, HOLD_CYCLES)
-    return {"times": times, "error": error, "before": before, "charge": charge, "wrong": wrong, "judged": judged,
-            "count_err": count}
+    result = {"times": times, "error": error, "before": before, "charge": charge, "wrong": wrong, "judged": judged}
+    if count:
+        osc_edges = measure.edge_times(t, wave["v(xpll.vco)"], vdd / 2)
+        result["count_err"] = measure.count_error(osc_edges, times, N, HOLD_CYCLES)
+    return result
 
 
 def settle_figures(folder, vdd, tref, count=True):
@@ -306,6 +329,40 @@ def write_errors(path, times, error, extra=None):
             handle.write(f"{instant * 1e9:.4f},{value * 1e12:.3f}{tail}\n")
 
 
+def settle(context, preset, tuned, fb_edges, vdd, args, cancel=None):
+    """The settling run from START_MOVE_PS; returns its folder, log, figures and a line naming its form."""
+    move = START_MOVE_PS * 1e-12
+    if args.settle == "transistor":
+        folder, log, _, tref = moved_run(context, preset, "settle", fb_edges, move, args.settle_cycles,
+                                         cancel=cancel)
+        return folder, log, settle_figures(folder, vdd, tref), "* settling run, count included: transistors (settle)"
+    coefficients, fit_err = ring_fit(tuned["curve"], preset["vctrl"])
+    top = behavioural_top(coefficients, preset["vctrl"])
+    snalp_sim.print_figure("ring_fit_err_pct", fit_err * 100)
+
+    # The longer step can collapse on the reference node as the first behavioural fb edge arrives
+    # (seen at ff_cold), so a collapsed run is repeated at the transistor deck's step.
+    for step in (BEHAVIOURAL_STEP, MAX_STEP):
+        stage = "phase_rnm"
+        try:
+            rnm_edges = first_pass(context, preset, step, name=stage, top=top, cancel=cancel)
+            stage = "settle_rnm"
+            folder, log, _, tref = moved_run(context, preset, stage, rnm_edges, move, args.settle_cycles,
+                                             step, top=top, cancel=cancel)
+            break
+        except snalp_sim.Cancelled:
+            raise
+        except snalp_sim.SimulationError:
+            failed_log = (context["dir"] / stage / "lock.log").read_text().lower()
+            if step == MAX_STEP or "timestep too small" not in failed_log:
+                raise
+            print(f"* {stage}: step collapsed at {step * 1e12:.0f} ps, repeated at {MAX_STEP * 1e12:.0f} ps")
+    snalp_sim.print_figure("settle_max_step_ps", step * 1e12)
+    return (folder, log, settle_figures(folder, vdd, tref, count=False),
+            "* settling run: ring and dividers behavioural, fitted to this corner's tuning, other blocks "
+            "transistors (settle_rnm); count: the ten-cycle transistor sign runs")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -334,67 +391,80 @@ def main():
     print(f"* feedback edges at {fb_edges[0] * 1e9:.4f} and {fb_edges[1] * 1e9:.4f} ns")
     snalp_sim.print_figure("preset_freq_err_pct", (N / (fb_edges[1] - fb_edges[0]) / (TARGET_GHZ * 1e9) - 1) * 100)
 
-    # sign runs on transistors: the reference moved later (fb leads, the charge must be positive) and earlier
-    sign_start = time.time()
-    moves = {"sign_later": SIGN_MOVE_PS * 1e-12, "sign_earlier": -SIGN_MOVE_PS * 1e-12}
-    with ThreadPoolExecutor(max_workers=min(2, args.jobs)) as pool:
-        runs = dict(zip(moves, pool.map(
-            lambda item: moved_run(context, preset, item[0], fb_edges, item[1], SIGN_CYCLES), moves.items())))
-    wrong = judged = sign_count = 0
-    for name, (folder, _, tpre, _) in runs.items():
+    # The sign runs and the settling run go side by side. A sign run is judged at its checkpoint, and a
+    # wrong sign there ends every run: the bench then stops with the figures it has.
+    cancel = threading.Event()
+    early = {}
+
+    def sign_run(name, move):
+        def judge(folder):
+            partial = sign_figures(folder, vdd, fb_edges[0], c1, c2, count=False)
+            if partial["wrong"]:
+                early[name] = partial
+                cancel.set()
+                return False
+            return True
+        folder, _, tpre, _ = moved_run(context, preset, name, fb_edges, move, SIGN_CYCLES,
+                                       checkpoint=judge, cancel=cancel)
+        if name in early:
+            return early[name]
         result = sign_figures(folder, vdd, tpre, c1, c2)
         write_errors(folder / "sign.csv", result["times"], result["error"], ("charge_fc", result["charge"] * 1e15))
+        return result
+
+    def settle_run():
+        return settle(context, preset, tuned, fb_edges, vdd, args, cancel)
+
+    def guarded(job, *values):
+        # a failed run ends the others too, so that the bench fails without waiting for them
+        try:
+            return job(*values)
+        except snalp_sim.Cancelled:
+            return None
+        except Exception:
+            cancel.set()
+            raise
+
+    moves = {"sign_later": SIGN_MOVE_PS * 1e-12, "sign_earlier": -SIGN_MOVE_PS * 1e-12}
+    runs_start = time.time()
+    with ThreadPoolExecutor(max_workers=max(1, min(3, args.jobs))) as pool:
+        sign_jobs = {name: pool.submit(guarded, sign_run, name, move) for name, move in moves.items()}
+        settle_job = pool.submit(guarded, settle_run)
+        signs = {name: job.result() for name, job in sign_jobs.items()}
+        settled = settle_job.result()
+
+    wrong = judged = sign_count = 0
+    for name, result in signs.items():
+        if result is None:
+            print(f"* {name}: stopped before its checkpoint by a wrong sign in another run")
+            continue
+        cut = "count_err" not in result
+        count_text = "not counted, run ended at its checkpoint" if cut else f"{result['count_err']}"
         print(f"* {name}: error before the move {result['before'] * 1e12:.2f} ps, "
-              f"count error over the last {HOLD_CYCLES} cycles {result['count_err']}")
+              f"count error over the last {HOLD_CYCLES} cycles {count_text}")
         for instant, value, charge in zip(result["times"], result["error"], result["charge"]):
             print(f"* {name}: t = {instant * 1e9:7.2f} ns  error {value * 1e12:8.2f} ps  charge {charge * 1e15:8.3f} fC")
         wrong += result["wrong"]
         judged += result["judged"]
-        sign_count = max(sign_count, result["count_err"])
+        if not cut:
+            sign_count = max(sign_count, result["count_err"])
     print("* sign runs: transistors, sign_later and sign_earlier")
     snalp_sim.print_figure("wrong_sign_cycles", wrong)
     snalp_sim.print_figure("judged_cycles", judged)
-    snalp_sim.print_figure("sign_wall_s", time.time() - sign_start)
     # Stop here, but exit 0: signoff judges lock_sign on the figures of a command that exits 0, while a
     # non-zero exit leaves every row unmeasured, which a fault run takes for a crash.
     if wrong:
-        print(f"lock: {wrong} of {judged} judged cycles drive the pump the wrong way; settling run not started",
+        print(f"lock: {wrong} of {judged} judged cycles drive the pump the wrong way; the runs were ended",
               file=sys.stderr)
         snalp_sim.print_figure("wall_s", time.time() - started)
         return
+    if settled is None:
+        raise BenchFailure("the settling run was cancelled with no wrong sign to end it")
 
-    # settling run
-    settle_start = time.time()
-    move = START_MOVE_PS * 1e-12
-    if args.settle == "transistor":
-        folder, log, _, tref = moved_run(context, preset, "settle", fb_edges, move, args.settle_cycles)
-        result = settle_figures(folder, vdd, tref)
-        print("* settling run, count included: transistors (settle)")
-    else:
-        coefficients, fit_err = ring_fit(tuned["curve"], preset["vctrl"])
-        top = behavioural_top(coefficients, preset["vctrl"])
-        snalp_sim.print_figure("ring_fit_err_pct", fit_err * 100)
-
-        # The longer step can collapse on the reference node as the first behavioural fb edge arrives
-        # (seen at ff_cold), so a collapsed run is repeated at the transistor deck's step.
-        for step in (BEHAVIOURAL_STEP, MAX_STEP):
-            stage = "phase_rnm"
-            try:
-                rnm_edges = first_pass(context, preset, step, name=stage, top=top)
-                stage = "settle_rnm"
-                folder, log, _, tref = moved_run(context, preset, stage, rnm_edges, move, args.settle_cycles,
-                                                 step, top=top)
-                break
-            except snalp_sim.SimulationError:
-                failed_log = (context["dir"] / stage / "lock.log").read_text().lower()
-                if step == MAX_STEP or "timestep too small" not in failed_log:
-                    raise
-                print(f"* {stage}: step collapsed at {step * 1e12:.0f} ps, repeated at {MAX_STEP * 1e12:.0f} ps")
-        snalp_sim.print_figure("settle_max_step_ps", step * 1e12)
-        result = settle_figures(folder, vdd, tref, count=False)
+    folder, log, result, form = settled
+    if "count_err" not in result:
         result["count_err"] = sign_count
-        print("* settling run: ring and dividers behavioural, fitted to this corner's tuning, other blocks "
-              "transistors (settle_rnm); count: the ten-cycle transistor sign runs")
+    print(form)
     write_errors(folder / "settle.csv", result["times"], result["error"], ("vctrl", result["vctrl"]))
     for instant, value in list(zip(result["times"], result["error"]))[::4]:
         print(f"* settle: t = {instant * 1e9:7.1f} ns  phase error = {value * 1e12:8.2f} ps")
@@ -403,7 +473,7 @@ def main():
             print(f"* {line.strip()}")
     for name in ("start_err_ps", "settled_err_ps", "phase_hold_ps", "count_err", "drift_ps", "cycles"):
         snalp_sim.print_figure(name, result[name])
-    snalp_sim.print_figure("settle_wall_s", time.time() - settle_start)
+    snalp_sim.print_figure("runs_wall_s", time.time() - runs_start)
     snalp_sim.print_figure("wall_s", time.time() - started)
     if result["drift_ps"] >= DRIFT_LIMIT_PS:
         raise BenchFailure(f"not settled: the mean phase error moved {result['drift_ps']:.2f} ps between the last "

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -17,7 +18,7 @@ MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 FATAL_PATTERNS = [
     r"timestep too small",
     r"\baborted\b",
-    r"doAnalyses:",
+    r"doanalyses:",
     r"simulation\(s\) aborted",
     r"\berror\b",
     r"\bfailed\b",
@@ -28,7 +29,14 @@ FATAL_PATTERNS = [
 ]
 
 
+POLL_S = 1.0
+
+
 class SimulationError(RuntimeError):
+    pass
+
+
+class Cancelled(SimulationError):
     pass
 
 
@@ -108,38 +116,72 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(text)
 
 
-def check_log(text, name="ngspice"):
+def check_log(text, name="ngspice", breakpoints=False):
     for line in text.splitlines():
         lowered = line.lower()
         # model-card noise that the kit's cards always raise
         if "unrecognized parameter" in lowered or "model issue" in lowered:
+            continue
+        # a breakpoint's stop
+        if breakpoints and "pause requested" in lowered:
             continue
         for pattern in FATAL_PATTERNS:
             if re.search(pattern, lowered):
                 raise SimulationError(f"{name}: {line.strip()}")
 
 
-def run_deck(deck_text, folder, name, timeout=3600):
-    """Run one deck in batch mode; return the log text, or raise on any sign of failure."""
+def run_deck(deck_text, folder, name, timeout=3600, checkpoint=None, cancel=None):
+    """Run one deck in batch mode; return the log text, or raise on any sign of failure.
+
+    A deck that stops at a breakpoint and touches checkpoint.done there has checkpoint(folder) called;
+    a false answer ends the run at that point. Setting cancel (a threading.Event) ends it too, with
+    Cancelled raised.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=folder, capture_output=True, text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: timed out after {timeout} s") from exc
+    marker = folder / "checkpoint.done"
+    marker.unlink(missing_ok=True)
+    started = time.time()
+    stopped = False
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT, text=True)
+        try:
+            while True:
+                try:
+                    process.wait(timeout=POLL_S)
+                    break
+                except subprocess.TimeoutExpired:
+                    pass
+                if time.time() - started > timeout:
+                    raise SimulationError(f"{name}: timed out after {timeout} s")
+                if cancel is not None and cancel.is_set():
+                    raise Cancelled(f"{name}: cancelled")
+                if checkpoint is not None and marker.exists():
+                    marker.unlink()
+                    if not checkpoint(folder):
+                        stopped = True
+                        break
+            # a short run can pass its checkpoint between two polls
+            if checkpoint is not None and marker.exists() and not stopped:
+                marker.unlink()
+                stopped = not checkpoint(folder)
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     # batch-mode progress lines carry no information
-    text = re.sub(r" ?Reference value : +[-+0-9.e]+\r?", "", result.stdout + result.stderr)
+    text = re.sub(r" ?Reference value : +[-+0-9.e]+\r?", "", log.read_text(errors="replace"))
     log.write_text(text)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
-    check_log(text, name)
+    if stopped:
+        return text
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {process.returncode}, see {log}")
+    check_log(text, name, checkpoint is not None)
     return text
 
 

@@ -107,12 +107,12 @@ run that showed it. No finding eased a limit.
      - R C1 stays near 80 ns, the loop gain no longer follows the corner, and the stored codes
        include the lock tap for a preset.
      - ``model.relock_max_ns`` over all 72 retargets at every corner
-     - R C1 is kept at 80 ns. The real-number model times all 72 retargets: 296, 484, 248 and 284 ns at tt, ss_hot, ff_cold and ff_hot on the committed fits before the final refit (``model/rnm/run.py relock``), and 420 ns on the tt table moved by DR13's drift (``model/bench.py``). The drifted case at ss_hot does not settle (open item ``relock``).
+     - Met in the model. R C1 is kept at 80 ns, and the model bench times all 72 retargets on each corner's own table and on that table moved by the drift measured at the far supply and temperature (``model.relock_max_ns``, figures in the README).
    * - DR12
      - Whole-deck runs of about 400 BSIM-CMG devices at 1 ps may pass CI's 30-minute aim.
      - margin risk
      - Time a 20 ns slice at tt, print each bench's wall time, preset vctrl from the fit.
-     - ``make slice``; every bench prints ``wall_s`` into the CI log
+     - ``benches/dev/profile_cycle.py``; every bench prints ``wall_s`` into the CI log
      - A whole-deck reference cycle is 1346 steps at the 3 ps maximum step, 3.5 to 4 Newton iterations a step, and 34 to 35 s of one core at tt, ss_hot and ff_cold (``benches/dev/profile_cycle.py``, 584 transistors). The comparator takes the top to 686 transistors; ``lock_tt``'s 61 cycles and two start-ups took 2476 s in CI. Every bench prints ``wall_s``, and the README gives CI's total.
    * - DR13
      - The band table is measured at one supply and temperature. When the supply rises or the ring
@@ -125,7 +125,7 @@ run that showed it. No finding eased a limit.
        and temperature.
      - oscillator run at tt across supply and temperature (the vctrl shift of one band at 5.0 GHz);
        relock on a table from the opposite corner
-     - Met in the model: with the tt table run at ff_hot, N = 20 settles in band 4 at 0.518 V, then in band 3 at 0.481 V and in band 2 at 0.421 V after two retargets (``logic``, stale-table case). The same-process pair (ff_cold and ff_hot) keeps N = 20 inside the window. A recalibration takes about 1.1 ms.
+     - Met in the model. Measured on the ring, the 5.0 GHz point moves +97, +125, -189 and -130 mV from tt, ss_hot, ff_cold and ff_hot to the far supply and temperature (transistors, run by the model bench at its corner). The logic learns the drift in lock and moves an N that leaves the window to the band nearest mid-window: with the tt table run at ff_hot, N = 20 leaves band 4 at 0.519 V in one retarget (``logic``, stale-table case), and every retarget on the drifted tables settles (``model.relock_max_ns``). A recalibration takes about 1.1 ms.
    * - DR14
      - A loop that sits 1% off frequency with vctrl at a rail reads 63 or 64 in every 64-cycle
        window, so a rule of "a window off by 2 or more" never reports the loss of lock.
@@ -145,7 +145,7 @@ run that showed it. No finding eased a limit.
      - blocks band tracking
      - A clocked comparator with gate-only inputs compares vctrl with the ladder's selected tap, and the logic steps the tap to find vctrl and moves a band correction when it leaves 0.25 to 0.45 V.
      - logic-bench stale-table cases; the comparator's offset over ten seeds
-     - Built. ``vcmp.sp`` has at most 10.45 mV offset over ten seeds at tt, ss_hot and ff_cold across 0.20 to 0.50 V, 0.30 uV of kickback at 250 MHz and 6.4 pA into vctrl at ff_hot, and draws 3.2 uW (``benches/dev/vcmp_check.py``, schematic). The stale-table cases move the band as DR13 describes (``logic``).
+     - Built. ``vcmp.sp`` has at most 10.45 mV offset over ten seeds at tt, ss_hot and ff_cold across 0.20 to 0.50 V, 0.30 uV of kickback at 250 MHz and 6.4 pA into vctrl at ff_hot, and draws 3.2 uW (``benches/dev/vcmp_check.py``, schematic). The tracker reads where vctrl sits to one tap, and the stale-table cases pass (``logic``).
    * - DR17
      - With C1/C2 = 16 the crossover window common to every corner was 6.0 to 8.45 MHz, narrower than the low codes' steps.
      - misses loop_bw_min or loop_bw_max
@@ -163,13 +163,13 @@ run that showed it. No finding eased a limit.
      - misses relock
      - Relock designed from the time-domain model with the RTL in it: band choice, band correction, and a raised code for the first cycles where it helps.
      - ``model.relock_max_ns`` over all 72 retargets at every corner and on a stale table
-     - Met in the model without a preset: at most 484 ns (ss_hot) on the committed fits and 332 to 484 ns on stale tables (``model/rnm/run.py relock``). A raised code made the worst case slower (488 to 500 ns at ss_hot), so ``RELOCK_BOOST`` is built and left at 0.
+     - Met in the model without a preset (``model.relock_max_ns`` at every corner, own and drifted tables, figures in the README). The band choice uses every band's own lock tap, because a band's step in vctrl ranges from 140 to 240 mV at ss_hot to far less at ff. A raised code made the worst case slower (488 to 500 ns at ss_hot), so ``RELOCK_BOOST`` is built and left at 0.
    * - DR20
      - lock_tt took the settled value as the mean of the last eight cycles, so a loop still drifting passed.
      - a lock bench proves less than it says
      - Lock runs go on to a cycle bound and print the drift over the last eight cycles, which must be under 5 ps.
      - ``drift_ps`` of ``lock_tt`` and the lock bench
-     - Built. The drift is the change of the mean between the last two groups of eight cycles. ``lock_tt`` runs 60 cycles and the lock bench 64, and both fail at 5 ps or more. ``lock_tt`` drifted 2.08 ps over its last cycles (``signoff run`` in CI, transistors), and the lock bench's tt settling run on transistors 2.12 ps at 56 cycles (``benches/lock.py``).
+     - Met. The drift is the change of the mean between the last two groups of eight cycles, and the settling runs of ``lock_tt`` and the lock bench run 64 cycles and fail at 5 ps or more. The whole-transistor settling run at tt drifted 2.08 ps over 61 cycles (``lock_tt`` before its two-run form, CI) and 2.12 ps over 56 (``benches/lock.py --settle transistor``). The drifts of the CI runs are in the README.
    * - DR21
      - A whole-deck reference cycle costs about 34 s of one core, and the lock and agree benches hold about 140 such cycles a corner.
      - margin risk against CI's limit

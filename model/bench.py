@@ -3,9 +3,11 @@
 
 import argparse
 import copy
+import dataclasses
 import importlib.util
 import json
 import os
+import re
 import sys
 import threading
 import time
@@ -39,9 +41,11 @@ FitTextError = rnm.fittext.FitError
 
 GENERATED_BY = "model/fit.py for the model bench, from block measurements at this run's corner"
 N_NOISE = 20
-# DR13: the 5.0 GHz point of band 4 moved by this much from 0.70 V, 25 C to 0.735 V, 125 C
-DRIFT_V = 0.155
+# the drifted table comes from the far end of the supply and temperature ranges
+SUPPLY_V = (0.665, 0.735)
+TEMP_C = (-40.0, 125.0)
 HOT_C = 85.0
+DRIFT_TARGET_GHZ = 5.0
 EXTRAPOLATION_FLOOR = 0.5
 
 
@@ -127,9 +131,52 @@ def worst_rows(per_n):
 
 # drifted table
 
-def drift_shift(temp):
-    """Toward the other temperature: a hot corner's table run cold, any other run hot."""
-    return -DRIFT_V if temp >= HOT_C else DRIFT_V
+def opposite(vdd, temp):
+    """The far supply and temperature from a corner. Typical goes to high supply and hot."""
+    supply = SUPPLY_V[0] if vdd > sum(SUPPLY_V) / 2 + 1e-6 else SUPPLY_V[1]
+    return supply, (TEMP_C[0] if temp >= HOT_C else TEMP_C[1])
+
+
+def opposite_header(text, vdd, temp):
+    """A corner header with its supply and temperature lines replaced."""
+    for pattern in (r"^\.temp\s", r"^\.param vdd\s*="):
+        if not re.search(pattern, text, re.M):
+            raise ModelError(f"corner header has no line matching {pattern}")
+    text = re.sub(r"^\.temp\s.*$", f".temp {temp:g}", text, flags=re.M)
+    return re.sub(r"^\.param vdd\s*=.*$", f".param vdd={vdd:g}", text, flags=re.M)
+
+
+def header_text(context):
+    """The corner header's lines, read through signoff's include where there is one."""
+    match = re.fullmatch(r'\s*\.include\s+"([^"]+)"\s*', context.header)
+    return Path(match.group(1)).read_text() if match else context.header
+
+
+def point_at(points, target_ghz):
+    """vctrl where a tuning curve ([vctrl, GHz] pairs, falling with vctrl) passes target_ghz."""
+    volts = np.array([point[0] for point in points], dtype=float)
+    ghz = np.array([point[1] for point in points], dtype=float)
+    if volts.size < 2 or np.any(np.diff(volts) <= 0):
+        raise ModelError("tuning curve has too few points or unsorted vctrl")
+    above = ghz >= target_ghz
+    crossings = np.flatnonzero(above[:-1] & ~above[1:])
+    if crossings.size == 0:
+        raise ModelError(f"the curve ({ghz.min():.3f} to {ghz.max():.3f} GHz) never falls through {target_ghz} GHz")
+    k = crossings[0]
+    return float(volts[k] + (ghz[k] - target_ghz) / (ghz[k] - ghz[k + 1]) * (volts[k + 1] - volts[k]))
+
+
+def measure_drift(context, data, folder):
+    """The shift in vctrl of the 5.0 GHz point at the far supply and temperature, on its band at the corner.
+
+    Returns the shift (positive: lock points move up), the band and the far condition."""
+    band, _ = tuning(data).lock_point(DRIFT_TARGET_GHZ * 1e9)
+    here = point_at(data["bands"][str(band)], DRIFT_TARGET_GHZ)
+    vdd, temp = opposite(context.vdd, context.temp)
+    far = dataclasses.replace(context, header=opposite_header(header_text(context), vdd, temp), vdd=vdd, temp=temp,
+                              folder=Path(folder) / "drift")
+    there = point_at(fit_blocks.measure_band(far, band), DRIFT_TARGET_GHZ)
+    return there - here, band, (vdd, temp)
 
 
 def drifted(data, shift):
@@ -226,10 +273,13 @@ def main():
         folder = fit_path.parent
         split["measurement"] = time.time() - started
 
-        shift = drift_shift(context.temp)
+        stage = time.time()
+        shift, band, (far_vdd, far_temp) = measure_drift(context, data, folder)
+        split["drift"] = time.time() - stage
         drift_path = folder / "fit_drift.json"
         drift_path.write_text(fit.dump(drifted(data, shift)))
-        print(f"# drift case: calibrated at the fit, run with its tuning moved {shift * 1e3:+.0f} mV in vctrl")
+        print(f"# drift case: at {far_vdd:g} V and {far_temp:g} C the {DRIFT_TARGET_GHZ} GHz point of band {band} "
+              f"moves {shift * 1e3:+.0f} mV in vctrl (transistors); calibrated at the fit, run with every band so moved")
         stage = time.time()
         relocks, relock_walls = run_relocks(fit_path, drift_path, folder)
         split["relock"] = time.time() - stage

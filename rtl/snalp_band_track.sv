@@ -1,11 +1,9 @@
 // Band tracking: finds where the locked vctrl sits by sweeping the comparator's tap.
 // Each sweep steps the tap from 0 to 12, holds every tap for TAP_CYCLES and counts the taps
-// that vctrl is above, which places vctrl to one tap. A sweep that ends with vctrl above tap
-// HIGH_TAP or below tap LOW_TAP reports it, and the level above moves the band correction.
+// that vctrl is above, which places vctrl to one tap. The count is given as position, with swept
+// high for one cycle, at the end of every sweep.
 module snalp_band_track #(
-  parameter int unsigned TAP_CYCLES = 8,
-  parameter int unsigned LOW_TAP    = 2,
-  parameter int unsigned HIGH_TAP   = 10
+  parameter int unsigned TAP_CYCLES = 8
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -13,8 +11,8 @@ module snalp_band_track #(
   input  logic       above,
   input  logic [3:0] idle_tap,
   output logic [3:0] tap,
-  output logic       vctrl_high,
-  output logic       vctrl_low
+  output logic [3:0] position,
+  output logic       swept
 );
 
   localparam int unsigned LAST_TAP    = 12;
@@ -44,11 +42,10 @@ module snalp_band_track #(
       sweep_tap  <= '0;
       timer      <= '0;
       taps_below <= '0;
-      vctrl_high <= 1'b0;
-      vctrl_low  <= 1'b0;
+      position   <= '0;
+      swept      <= 1'b0;
     end else begin
-      vctrl_high <= 1'b0;
-      vctrl_low  <= 1'b0;
+      swept <= 1'b0;
       if (!enable) begin
         sweeping   <= 1'b0;
         sweep_tap  <= '0;
@@ -63,8 +60,8 @@ module snalp_band_track #(
           if (sweep_tap == 4'(LAST_TAP)) begin
             sweep_tap  <= '0;
             taps_below <= '0;
-            vctrl_high <= sweep_total > 4'(HIGH_TAP);
-            vctrl_low  <= sweep_total <= 4'(LOW_TAP);
+            position   <= sweep_total;
+            swept      <= 1'b1;
           end else begin
             sweep_tap  <= sweep_tap + 1'b1;
             taps_below <= sweep_total;

@@ -2,7 +2,9 @@
 // With the pump parked, the ladder on vctrl and the divider at 16, we count the feedback at two
 // taps in every band and predict, for each N, where every band would lock. Each N takes the band
 // whose lock point is nearest tap 6, then that band is counted again at the two taps around the
-// lock point, and the difference of those counts sets the pump code.
+// lock point, and the difference of those counts sets the pump code. The lock tap that every band
+// would take for each N, up to the high search tap, is kept too, so that a drifted loop can move to
+// the band nearest mid-window.
 module snalp_calibrate #(
   parameter int unsigned BIAS_WAIT_CYCLES = 5000,
   parameter int unsigned SETTLE_CYCLES    = 1000,
@@ -23,7 +25,9 @@ module snalp_calibrate #(
   output logic        entry_valid,
   output logic [2:0]  entry_band,
   output logic [2:0]  entry_code,
-  output logic [3:0]  entry_tap
+  output logic [3:0]  entry_tap,
+  output logic [7:0]  entry_reach,
+  output logic [31:0] entry_band_taps
 );
 
   `include "snalp_loop_constants.svh"
@@ -34,6 +38,7 @@ module snalp_calibrate #(
   localparam int unsigned MID_POSITION  = MID_TAP * 16;
   localparam int unsigned LAST_POSITION = 12 * 16;
   localparam int unsigned LOW_POSITION  = SEARCH_LOW_TAP * 16;
+  localparam int unsigned HIGH_POSITION = SEARCH_HIGH_TAP * 16;
   localparam int unsigned SPAN          = (SEARCH_HIGH_TAP - SEARCH_LOW_TAP) * 16;
   localparam int unsigned DIVIDE_WIDTH  = 26;
   localparam int unsigned TARGET_SHIFT  = COUNT_LOG2 - 4;
@@ -89,6 +94,10 @@ module snalp_calibrate #(
   logic [N_COUNT-1:0]       best_valid;
   logic [N_COUNT-1:0][2:0]  best_band;
   logic [N_COUNT-1:0][7:0]  best_position;
+
+  // lock tap of every band for each N, where it falls on the ladder, at bit (and nibble) 8 N + band
+  logic [N_COUNT*8-1:0]  reach;
+  logic [N_COUNT*32-1:0] reach_tap;
 
   // table
   logic [N_COUNT-1:0]       entry_fail;
@@ -159,6 +168,10 @@ module snalp_calibrate #(
                                                : quotient <= DIVIDE_WIDTH'(LOW_POSITION);
   assign position          = lock_point_higher ? 8'(LOW_POSITION) + quotient[7:0]
                                                : 8'(LOW_POSITION) - quotient[7:0];
+
+  logic [4:0] position_tap;
+
+  assign position_tap = 5'(({1'b0, position} + 9'd8) >> 4);
 
   function automatic logic [7:0] distance_from_mid(logic [7:0] value);
     return (value >= 8'(MID_POSITION)) ? value - 8'(MID_POSITION) : 8'(MID_POSITION) - value;
@@ -251,6 +264,8 @@ module snalp_calibrate #(
       best_valid    <= '0;
       best_band     <= '0;
       best_position <= '0;
+      reach         <= '0;
+      reach_tap     <= '0;
       entry_fail    <= '1;
       table_band    <= '0;
       table_code    <= '0;
@@ -284,6 +299,7 @@ module snalp_calibrate #(
         // band search
         S_SEARCH_BEGIN: begin
           best_valid    <= '0;
+          reach         <= '0;
           cache_valid   <= '0;
           gain_fault    <= 1'b0;
           band          <= '0;
@@ -325,6 +341,10 @@ module snalp_calibrate #(
 
         S_PREDICT_WAIT: begin
           if (divide_done) begin
+            // Above the high search tap the chord is extrapolated where the ring's curve flattens, and
+            // a band kept there may never reach the target, so such a point serves no drifted loop.
+            reach[{n_index, band}]               <= position_valid && position <= 8'(HIGH_POSITION);
+            reach_tap[{n_index, band, 2'b00} +: 4] <= (position_tap > 5'd12) ? 4'd12 : position_tap[3:0];
             if (better) begin
               best_valid[n_index]    <= 1'b1;
               best_band[n_index]     <= band;
@@ -435,5 +455,7 @@ module snalp_calibrate #(
   assign entry_band      = lookup_in_range ? table_band[lookup_index[3:0]] : '0;
   assign entry_code      = lookup_in_range ? table_code[lookup_index[3:0]] : '0;
   assign entry_tap       = lookup_in_range ? table_tap[lookup_index[3:0]] : '0;
+  assign entry_reach     = lookup_in_range ? reach[{lookup_index[3:0], 3'b000} +: 8] : '0;
+  assign entry_band_taps = lookup_in_range ? reach_tap[{lookup_index[3:0], 5'b00000} +: 32] : '0;
 
 endmodule

@@ -1,8 +1,9 @@
 // SNALP control logic on the reference clock.
 // After reset the calibrator waits for the bias and builds the table of band, pump code and lock
 // tap for every N. A write of N then retargets the loop on one edge, the lock detector watches the
-// feedback count, and while locked the band tracker finds vctrl through the comparator and keeps a
-// band correction that the next retarget and any loss of lock apply.
+// feedback count, and while locked the band tracker finds vctrl through the comparator. How far vctrl
+// sits from the lock tap that calibration predicted is kept as a drift, and a retarget or loss of lock
+// whose stored lock tap plus that drift leaves the window takes the band nearest mid-window instead.
 module snalp_ctrl #(
   parameter int unsigned RESET_N             = 20,
   parameter int unsigned BIAS_WAIT_CYCLES    = 5000,
@@ -12,6 +13,8 @@ module snalp_ctrl #(
   parameter int unsigned SEARCH_LOW_TAP      = 3,
   parameter int unsigned SEARCH_HIGH_TAP     = 9,
   parameter int unsigned TRACK_TAP_CYCLES    = 8,
+  parameter int unsigned TRACK_LOW           = 2,
+  parameter int unsigned TRACK_HIGH          = 10,
   parameter int unsigned RELOCK_BOOST        = 0,
   parameter int unsigned RELOCK_BOOST_CYCLES = 0
 ) (
@@ -88,6 +91,8 @@ module snalp_ctrl #(
   logic [2:0] entry_band;
   logic [2:0] entry_code;
   logic [3:0] entry_tap;
+  logic [7:0] entry_reach;
+  logic [31:0] entry_band_taps;
 
   snalp_calibrate #(
     .BIAS_WAIT_CYCLES(BIAS_WAIT_CYCLES),
@@ -109,7 +114,9 @@ module snalp_ctrl #(
     .entry_valid(entry_valid),
     .entry_band (entry_band),
     .entry_code (entry_code),
-    .entry_tap  (entry_tap)
+    .entry_tap  (entry_tap),
+    .entry_reach(entry_reach),
+    .entry_band_taps(entry_band_taps)
   );
 
   // registers
@@ -134,18 +141,20 @@ module snalp_ctrl #(
   logic [4:0]        n_force;
   logic [2:0]        band_force;
   logic [2:0]        table_band_force;
+  logic [7:0]        reach_force;
+  logic [31:0]       taps_force;
   logic [2:0]        code_force;
   logic [3:0]        tap_force;
   logic [BOOST_WIDTH-1:0] boost_timer;
-  logic signed [3:0] correction;
+  logic signed [5:0] drift;
 
   // lock and tracking
   logic       lock;
   logic       loss;
   logic       running;
   logic [3:0] track_tap;
-  logic       vctrl_high;
-  logic       vctrl_low;
+  logic [3:0] track_position;
+  logic       track_swept;
 
   assign running = !cal_busy && have_target;
 
@@ -157,22 +166,45 @@ module snalp_ctrl #(
   assign lookup_n = write_n ? (n_out_of_range ? 5'd0 : reg_wdata[4:0])
                   : (cal_done && held_valid) ? held_n : n_force;
 
-  // stored band moved by the correction, held inside 0..7
-  logic signed [4:0] corrected_band;
+  // The sweep's position counts the taps below vctrl, so at calibration's own condition it reads a
+  // band's lock tap or one more. A stored band whose lock tap plus the drift stays above TRACK_LOW and
+  // at most TRACK_HIGH is kept. Otherwise the N takes the band whose lock tap plus the drift lies
+  // nearest the park tap, among the bands whose lock point calibration found on the ladder. Bands
+  // move the lock point by 140 to 240 mV at ss_hot and by far less at ff, so one band's step is not
+  // assumed.
+  logic signed [6:0] predicted;
+  logic              stored_kept;
+  logic [6:0]        stored_distance;
   logic [2:0]        applied_band;
 
-  assign corrected_band = $signed({2'b00, entry_band}) + 5'(correction);
-  assign applied_band   = corrected_band[4] ? 3'd0 : (corrected_band > 5'sd7) ? 3'd7 : corrected_band[2:0];
+  assign predicted       = $signed({3'b000, entry_tap}) + 7'(drift);
+  assign stored_kept     = predicted > $signed(7'(TRACK_LOW)) && predicted <= $signed(7'(TRACK_HIGH));
+  assign stored_distance = (predicted < $signed(7'(PARK_TAP))) ? 7'($signed(7'(PARK_TAP)) - predicted)
+                                                              : 7'(predicted - $signed(7'(PARK_TAP)));
 
-  // The correction is taken one band away from the band in force, not from the last correction,
-  // so sweeps that keep seeing the same drift do not walk it further.
-  logic signed [3:0] slower_correction;
-  logic signed [3:0] faster_correction;
+  // nearest band, chained from band 0 up with the stored band as the first choice
+  logic [8:0][2:0] chain_band;
+  logic [7:0][6:0] chain_distance;
 
-  assign slower_correction = $signed({1'b0, (band_force == 3'd0) ? 3'd0 : band_force - 3'd1})
-                             - $signed({1'b0, table_band_force});
-  assign faster_correction = $signed({1'b0, (band_force == 3'd7) ? 3'd7 : band_force + 3'd1})
-                             - $signed({1'b0, table_band_force});
+  assign chain_band[0]     = entry_band;
+  assign chain_distance[0] = stored_distance;
+
+  for (genvar b = 0; b < 8; b++) begin : g_nearest
+    logic signed [6:0] moved;
+    logic [6:0]        distance;
+    logic              nearer;
+
+    assign moved    = $signed({3'b000, entry_band_taps[b*4 +: 4]}) + 7'(drift);
+    assign distance = (moved < $signed(7'(PARK_TAP))) ? 7'($signed(7'(PARK_TAP)) - moved)
+                                                      : 7'(moved - $signed(7'(PARK_TAP)));
+    assign nearer   = entry_reach[b] && distance < chain_distance[b];
+    assign chain_band[b + 1] = nearer ? 3'(b) : chain_band[b];
+    if (b < 7) begin : g_next
+      assign chain_distance[b + 1] = nearer ? distance : chain_distance[b];
+    end
+  end
+
+  assign applied_band = stored_kept ? entry_band : chain_band[8];
 
   always_ff @(posedge ref_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
@@ -187,10 +219,12 @@ module snalp_ctrl #(
       n_force          <= 5'(RESET_N);
       band_force       <= '0;
       table_band_force <= '0;
+      reach_force      <= '0;
+      taps_force       <= '0;
       code_force       <= '0;
       tap_force        <= PARK_TAP;
       boost_timer      <= '0;
-      correction       <= '0;
+      drift            <= '0;
     end else begin
       // control register
       if (write_ctrl) begin
@@ -204,7 +238,7 @@ module snalp_ctrl #(
       // calibration start and end
       if (cal_start) begin
         calibrated <= 1'b0;
-        correction <= '0;
+        drift      <= '0;
       end
       if (cal_done) begin
         calibrated <= 1'b1;
@@ -226,6 +260,8 @@ module snalp_ctrl #(
           n_force          <= lookup_n;
           band_force       <= applied_band;
           table_band_force <= entry_band;
+          reach_force      <= entry_reach;
+          taps_force       <= entry_band_taps;
           code_force       <= entry_code;
           tap_force        <= entry_tap;
           boost_timer      <= BOOST_WIDTH'(RELOCK_BOOST_CYCLES);
@@ -233,10 +269,11 @@ module snalp_ctrl #(
         end else begin
           cal_fail <= 1'b1;
         end
-      end else if (running && vctrl_high) begin
-        correction <= slower_correction;
-      end else if (running && vctrl_low) begin
-        correction <= faster_correction;
+      end else if (running && track_swept && band_force == table_band_force) begin
+        drift <= $signed({2'b00, track_position}) - $signed({2'b00, tap_force});
+      end else if (running && track_swept && reach_force[band_force]) begin
+        // another band whose lock tap calibration kept for this N
+        drift <= $signed({2'b00, track_position}) - $signed({2'b00, taps_force[{band_force, 2'b00} +: 4]});
       end
     end
   end
@@ -254,9 +291,7 @@ module snalp_ctrl #(
   );
 
   snalp_band_track #(
-    .TAP_CYCLES(TRACK_TAP_CYCLES),
-    .LOW_TAP   (2),
-    .HIGH_TAP  (10)
+    .TAP_CYCLES(TRACK_TAP_CYCLES)
   ) band_track (
     .ref_clk   (ref_clk),
     .rst_n     (rst_sync_n),
@@ -264,8 +299,8 @@ module snalp_ctrl #(
     .above     (above),
     .idle_tap  (tap_force),
     .tap       (track_tap),
-    .vctrl_high(vctrl_high),
-    .vctrl_low (vctrl_low)
+    .position  (track_position),
+    .swept     (track_swept)
   );
 
   // pump code, raised for the first cycles after a retarget when RELOCK_BOOST is set

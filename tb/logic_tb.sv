@@ -448,8 +448,8 @@ module logic_tb;
     verdict("known_gain_codes", ok, {"stored/expected", detail});
   endtask
 
-  // A table made at one condition, run at another: the band correction must bring vctrl back into the
-  // window. The correction moves one band from the band in force, so a large drift takes a retarget a band.
+  // A table made at one condition, run at another: the drift learnt in lock must bring vctrl back into
+  // the window at the next retarget, by one band either way.
   task automatic stale_table_case();
     bit ok, locked;
     int took, rounds, stale_band;

@@ -94,6 +94,38 @@ class TestSignFigures:
             lock.sign_figures(tmp_path, VDD, TPRE, C1, C2)
 
 
+class TestCheckpoint:
+    AT = TREF + (lock.CHECK_CYCLES + 0.5) * PERIOD + 100e-12
+
+    def test_partial_run_is_judged_without_a_count(self, tmp_path):
+        errors = np.array([-100, -90, -85, -80, -70, -60, -50, -45, -40, -38]) * 1e-12
+        write_wave(tmp_path, errors, errors * 1e-3, cut=int(self.AT / 2e-12))
+        result = lock.sign_figures(tmp_path, VDD, TPRE, C1, C2, count=False)
+        assert (result["wrong"], result["judged"]) == (3, 3)
+        assert "count_err" not in result
+        with pytest.raises(MeasureError):
+            lock.sign_figures(tmp_path, VDD, TPRE, C1, C2)
+
+    def test_right_sign_passes_the_checkpoint(self, tmp_path):
+        errors = np.array([100, 80, 60, 40, 20, 8, 3, 1, 0, 0]) * 1e-12
+        write_wave(tmp_path, errors, -errors * 1e-3, cut=int(self.AT / 2e-12))
+        result = lock.sign_figures(tmp_path, VDD, TPRE, C1, C2, count=False)
+        assert (result["wrong"], result["judged"]) == (0, 3)
+
+    def test_deck_stops_writes_and_resumes(self):
+        text = lock.DECK.read_text()
+        deck = lock.checkpoint_deck(text, 31.5e-9)
+        lines = deck.splitlines()
+        first = lines.index("stop when time > 3.150000e-08")
+        assert lines[first + 1] == "run"
+        write = next(k for k, line in enumerate(lines) if line.startswith("wrdata lock.txt"))
+        touch = lines.index("shell touch checkpoint.done")
+        assert first < write < touch < lines.index("delete all") < lines.index("resume")
+        assert deck.count("\nrun\n") == 1
+        with pytest.raises(SimulationError):
+            lock.checkpoint_deck(text.replace("\nrun\n", "\ntran\n"), 31.5e-9)
+
+
 class TestSettleFigures:
     def test_settled_loop(self, tmp_path):
         errors = np.concatenate((-130e-12 * np.exp(-np.arange(24) / 4), np.tile([2e-12, -2e-12], 8)))

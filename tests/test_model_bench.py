@@ -149,10 +149,32 @@ def test_drift_moves_the_lock_point_by_the_shift():
     assert moved["pump"] == data["pump"]
 
 
-def test_drift_direction_follows_the_temperature():
-    assert bench.drift_shift(125) == pytest.approx(-0.155)
-    assert bench.drift_shift(25) == pytest.approx(0.155)
-    assert bench.drift_shift(-40) == pytest.approx(0.155)
+def test_far_condition_of_each_corner():
+    assert bench.opposite(0.70, 25) == (0.735, 125)
+    assert bench.opposite(0.665, 125) == (0.735, -40)
+    assert bench.opposite(0.735, -40) == (0.665, 125)
+    assert bench.opposite(0.735, 125) == (0.665, -40)
+
+
+def test_far_header_replaces_supply_and_temperature():
+    header = "* ss_hot\n.include models.pm\n.temp 125\n.param vdd=0.665\n.param res_scale=1.2\n"
+    text = bench.opposite_header(header, 0.735, -40)
+    assert ".temp -40\n" in text and ".param vdd=0.735\n" in text
+    assert ".temp 125" not in text and "vdd=0.665" not in text and ".param res_scale=1.2" in text
+    with pytest.raises(bench.ModelError):
+        bench.opposite_header("* tt\n.param vdd=0.7\n", 0.735, 125)
+
+
+def test_point_on_a_falling_curve():
+    points = [[0.0, 7.0], [0.2, 6.0], [0.4, 5.0], [0.6, 4.0]]
+    assert bench.point_at(points, 5.5) == pytest.approx(0.3)
+    assert bench.point_at(points, 6.8) == pytest.approx(0.04)
+    with pytest.raises(bench.ModelError):
+        bench.point_at(points, 3.0)
+    with pytest.raises(bench.ModelError):
+        bench.point_at([[0.0, 7.0]], 5.0)
+    with pytest.raises(bench.ModelError):
+        bench.point_at([[0.2, 6.0], [0.0, 7.0]], 6.5)
 
 
 def test_unsettled_retargets_are_listed():

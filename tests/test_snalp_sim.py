@@ -40,3 +40,51 @@ def test_wrdata_columns_and_missing_ones(tmp_path):
         snalp_sim.read_wrdata(path, ["v(c)"])
     with pytest.raises(SimulationError):
         snalp_sim.read_wrdata(tmp_path / "none.txt", ["time"])
+
+
+RC_DECK = """* rc with a checkpoint
+v1 a 0 pulse(0 1 0 10p 10p 1n 2n)
+r1 a b 1k
+c1 b 0 1p
+.tran 1p 4n 0 10p
+.control
+stop when time > 1e-9
+run
+set wr_singlescale
+wrdata part.txt v(b)
+shell touch checkpoint.done
+delete all
+resume
+wrdata whole.txt v(b)
+.endc
+.end
+"""
+
+
+class TestCheckpoint:
+    def test_going_on_finishes_the_run(self, tmp_path):
+        seen = []
+        snalp_sim.run_deck(RC_DECK, tmp_path, "rc", checkpoint=lambda folder: seen.append(folder) or True)
+        assert seen == [tmp_path]
+        assert (tmp_path / "whole.txt").exists()
+        ends = [float(line.split()[0]) for line in (tmp_path / "part.txt").read_text().splitlines()[-1:]]
+        assert ends[0] == pytest.approx(1e-9, abs=20e-12)
+
+    def test_a_false_answer_ends_the_run_there(self, tmp_path, monkeypatch):
+        monkeypatch.setattr(snalp_sim, "POLL_S", 0.02)
+        slow = RC_DECK.replace("4n 0 10p", "2000n 0 1p")
+        snalp_sim.run_deck(slow, tmp_path, "rc", checkpoint=lambda folder: False)
+        assert (tmp_path / "part.txt").exists()
+        assert not (tmp_path / "whole.txt").exists()
+
+    def test_cancel_raises(self, tmp_path):
+        import threading
+        cancel = threading.Event()
+        cancel.set()
+        with pytest.raises(snalp_sim.Cancelled):
+            snalp_sim.run_deck(RC_DECK.replace("4n 0 10p", "400n 0 1p"), tmp_path, "rc", cancel=cancel)
+
+    def test_pause_is_fatal_without_a_checkpoint(self):
+        with pytest.raises(SimulationError):
+            snalp_sim.check_log("doAnalyses: pause requested\n")
+        snalp_sim.check_log("doAnalyses: pause requested\n", breakpoints=True)

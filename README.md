@@ -108,7 +108,7 @@ Each block is one hand-written ngspice subcircuit in `netlists/`, on the kit's B
 | top | `snalp_analog.sp` | ref_clk fb above band0..2 icp0..2 p0 p1 s0 s1 amp_en pump_en cal_en tap0..3 out_sel clk_out vdd vss |
 
 The logic is synthesisable SystemVerilog in `rtl/`, with `snalp_ctrl` at the top. It synthesises
-in Yosys to 3136 cells with 662 flip-flops and no latch.
+in Yosys to 5455 cells with 1067 flip-flops and no latch.
 
 ## Using it
 
@@ -171,14 +171,20 @@ taps are the fast ones. The rules that the benches found:
   windows, and loss of lock is declared when the total reaches 2 either way. A loop 1% off frequency
   reads 63 or 64 in every window, so a rule on single windows would never see it.
 - While locked, the logic sweeps the ladder's tap into the comparator (the switch onto vctrl open) to
-  find where vctrl settled. Above 0.45 V the band is too fast and a correction of one band down is kept
-  (below 0.25 V, one band up). The next retarget and any loss of lock apply it. A band table made at
-  one supply and temperature goes stale when either moves: with the tt table at ff_hot, N = 20 settles
-  at 0.518 V in band 4, then at 0.481 V in band 3 and 0.421 V in band 2 after two retargets (logic
-  bench, model).
-- Relock over all 72 retargets takes at most 484 ns in the model (ss_hot), with no raised pump code.
-  Raising the code for the first cycles after a retarget made the worst case slower, so the aid
-  (`RELOCK_BOOST`) is built but left off.
+  find where vctrl settled, and keeps the distance from the lock tap that calibration predicted for
+  the band in force as a drift, in taps. Calibration keeps that predicted lock tap for every band and
+  N that lands on the ladder at or below tap 9, the highest tap it counts at (beyond it the chord is
+  extrapolated where the ring's curve flattens). At the next retarget, and at any loss of lock, an N whose stored lock tap
+  plus the drift stays between taps 2 and 10 (0.25 to 0.45 V at 0.70 V) keeps its stored band, and any
+  other takes the band whose lock tap plus the drift lies nearest tap 6. A band table made at one
+  supply and temperature goes stale when either moves. Measured on the ring, the 5.0 GHz point moves
+  +97 mV from tt to 0.735 V and 125 C, +125 mV from ss_hot to 0.735 V and -40 C, -189 mV from ff_cold
+  to 0.665 V and 125 C, and -130 mV from ff_hot to 0.665 V and -40 C (transistors). One band moves the
+  lock point by 140 to 240 mV at ss_hot and by far less at ff, which is why the choice uses every
+  band's own lock tap rather than a fixed step.
+- Relock over all 72 retargets is timed in the model on each corner's table and on that table moved
+  by the measured drift (figures in the results). Raising the pump code for the first cycles after a
+  retarget made the worst case slower, so the aid (`RELOCK_BOOST`) is built but left off.
 
 | addr | register | bits |
 |---|---|---|

@@ -207,7 +207,25 @@ phase error by up to 4.2 ps in eight cycles, so the whole-loop decks keep 3 ps (
 
 **The settling run on transistors takes over 30 minutes.** 56 cycles took 2578 s at tt, so the lock
 bench runs the specification's two-run form by default, and `--settle transistor` gives the
-whole-transistor run.
+whole-transistor run. `lock_tt` followed: its 61 whole-deck cycles took 2476 s in CI and set CI's
+critical path, so it now runs ten transistor cycles in lock (count and power) beside the fitted settling
+run, and keeps `--settle transistor` for the whole-transistor run outside CI.
+
+**A fault run of the lock bench ran every sign cycle.** With the pump swapped the first judged cycle is
+already wrong, but both sign runs went on to their tenth cycle, and the fault reruns the bench at every
+corner. The sign runs now stop at a breakpoint two moved cycles in, write their waveforms, and a wrong
+sign there ends every run of the bench. The settling run goes beside the sign runs instead of after them.
+
+**A start-up cannot be shared between runs.** Each whole-deck run spends 16 ns (a third of a sign run) on
+the bias start-up before its first reference edge. ngspice's `snsave` and `snload` would let the runs
+start from one saved state, but with the OSDI devices `snload` reports "Some error in the CKT setup
+fncts!" and replays the run from 0 s (a test deck of three BSIM-CMG inverters in a ring, not kept), so
+every run still starts from 0 V.
+
+**The log check missed ngspice's analysis messages.** The runner lowers each line before matching, but
+one pattern was written `doAnalyses:` with capitals and never matched. The aborts met so far also print
+"timestep too small" or "aborted", which were caught. The pattern is lower case now, with a test, and a
+breakpoint's "pause requested" passes only in a run that sets a checkpoint.
 
 **The pump's source gives more charge than its DC current on a long pulse.** In the tt sign runs a
 -100 ps error gave +2.36 fC and a +100 ps error -1.08 fC (23.6 and 10.8 uA over the error, against
@@ -231,12 +249,30 @@ band 5. Band 4's gain at 0.364 V is 30% lower, and the crossover falls to 4.8 MH
 model, run `build/model/tt`, drifted case). The band correction should also pick the pump code again for
 the new band. Not mended yet.
 
-**Drifted relock at ss_hot does not settle.** With the ss_hot table moved by -155 mV, N = 21 needs about
-0.11 V, under the lowest ladder tap, and band 7 is the last band the correction can reach, so the
-relock runs to the model's cycle limit (`build/model/signoff_ss_hot`, stopped after 10.5 minutes). The
--155 mV direction is DR13's measured drift taken backwards toward the cold end, which nobody has
-measured, so the drifted case needs the real shift at each corner before it can be judged. The model
-bench stays out of CI until then.
+**The drifted table moved the wrong way at two corners.** The model bench first moved every band by the
+155 mV of DR13 (the first ring, from 0.70 V and 25 C to 0.735 V and 125 C), reversed toward the cold end
+at the hot corners. At ss_hot that asked for 0.11 V in band 7, which no band correction reaches, and the
+relock ran to the model's cycle limit. Measured on the present ring at the far end of both ranges, the
+5.0 GHz point moves +97 mV at tt (0.735 V, 125 C), +125 mV at ss_hot (0.735 V, -40 C), -189 mV at
+ff_cold (0.665 V, 125 C) and -130 mV at ff_hot (0.665 V, -40 C), so the supply sets the direction and
+the temperature only adds to it (transistors, `build/dev/driftshift`). The model bench now measures the
+shift in every run, on the band that holds 5.0 GHz at its corner, and moves every band by it.
+
+**One band correction for every N.** The logic kept a single band correction and applied it to every
+N's stored band. On the ss_hot table moved by the measured +125 mV, a correction learnt at an N whose
+lock point had left the top of the window also moved N = 21, whose point had stayed inside, to band 5
+at 0.13 V, and its relock took 828 ns (`model/rnm/run.py relock`, model). A drift in taps added to
+each N's own lock tap moved only the N that leave the window, but one band down then put N = 24 at
+0.214 V, farther from mid-window than 0.452 V in its stored band (604 ns), because at ss_hot a band
+moves the lock point by 140 to 240 mV. Calibration now keeps the lock tap of every band for every N,
+and an N that the drift takes out of the window moves to the band whose lock tap plus the drift lies
+nearest tap 6. The logic grows from 3136 to 5455 cells in Yosys (662 to 1067 flip-flops).
+
+**Extrapolated lock taps sent the loop to a rail.** On the ff_cold table moved by -189 mV, N = 17 moved
+to band 2 and vctrl ran to 0.732 V, unsettled after 8000 cycles. Band 2 never reaches 4.25 GHz at
+ff_cold, but its lock tap came from the chord between taps 3 and 9 carried past tap 9, where the ring's
+curve flattens. Only lock taps up to the high search tap are kept for the choice now, while a band's
+own stored tap still measures the drift.
 
 **The beta-multiplier fault is caught by a thin margin.** With the pump's unit current mirrored from the
 beta-multiplier core, the pump runs 21% high at ff_hot and 18% at ss_hot, and `bw_max_mhz` at ff_hot
