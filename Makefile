@@ -17,7 +17,7 @@ pending:
 	@echo "== signoff/pending: open items"
 	@cat signoff/pending
 
-# closed loop at tt on transistors, printing its figures
+# closed loop at tt, two-run form: ten transistor cycles in lock and the fitted settling run
 lock:
 	signoff sim $(CONFIG) lock_tt --corner tt
 
@@ -45,8 +45,8 @@ constants:
 noise:
 	$(PYTHON) benches/noise.py --corner $(or $(CORNER),tt) --tuning model/params/$(or $(CORNER),tt).json --workers 2
 
-# benches that run outside CI for now: lock at one corner (sign runs, then the settling run), and the
-# model against the transistors
+# one bench at one corner outside signoff: lock (sign runs beside the settling run), the model against
+# the transistors (kept out of CI for its run time), and the model
 lockbench:
 	$(PYTHON) benches/lock.py --corner $(or $(CORNER),tt)
 
@@ -61,7 +61,7 @@ behavioural:
 
 plots:
 	$(PYTHON) doc/plots/tuning.py build/dev/osc/tt/tuning.csv doc/tuning_tt.png
-	$(PYTHON) doc/plots/lock.py build/dev/lock_tt/tt/lock_tt.csv doc/lock_tt.png
+	$(PYTHON) doc/plots/lock_corners.py doc/lock_corners.png $(foreach c,tt ss_hot ff_cold ff_hot,$(c)=build/dev/lock/$(c)/settle_rnm/settle.csv)
 	$(PYTHON) doc/plots/phase_noise.py doc/phase_noise_tt.png build/dev/noise/tt/noise.json build/dev/noise/ss_hot/noise.json build/dev/noise/ff_cold/noise.json build/dev/noise/ff_hot/noise.json
 
 wires2x:

@@ -27,7 +27,7 @@ run that showed it. No finding eased a limit.
        takes the low taps as fast and uses the gain's magnitude.
      - ``lock_tt`` at tt; ``lock.wrong_sign_cycles`` at every corner; a logic-bench start-up case
        on each corner's fit
-     - Met at tt: ``lock_tt`` locks from a 150 ps lead of the feedback with a hold of 0.85 ps, a drift of 2.1 ps and no miscount on the resized ring (``signoff run`` in CI, transistors). In the logic bench the start-up at each corner's committed fit leaves no reachable N with cal_fail (``logic``, model with the RTL). The lock bench's sign runs give 0 wrong-sign cycles of 18 to 19 judged at tt, ss_hot, ff_cold and ff_hot (``benches/lock.py`` development runs, transistors); that bench is not in CI yet for its run time (open item).
+     - Met. On transistors at tt the loop locked from a 150 ps lead of the feedback with a hold of 0.85 ps, a drift of 2.1 ps and no miscount (``lock_tt`` as a whole-transistor run, CI of commit 904c670). In CI the lock bench's sign runs give 0 wrong-sign cycles of 18 to 19 judged, and the settling runs hold within 0.9 ps, at every corner (``lock``, two-run form). In the logic bench the start-up at each corner's committed fit leaves no reachable N with cal_fail (``logic``, model with the RTL).
    * - DR2
      - With C1/C2 = 16 and the sampling lag, the closed-loop -3 dB point is 1.4 to 1.9 times the
        crossover, so a loop budgeted on the crossover misses ``loop_bw_max``.
@@ -35,7 +35,7 @@ run that showed it. No finding eased a limit.
      - Both definitions are held at every corner and N, with the crossover aimed at 7.5 MHz.
      - model bench ``bw_min``, ``bw_max``, ``pm_min``; ``tests/test_loop.py`` checks crossover,
        margin and -3 dB point against the closed forms of a second-order loop
-     - Both definitions are held. The model bench prints ``bw_min_mhz``, ``bw_max_mhz`` and ``pm_min_deg`` over N from the logic's band and code in the real-number model's calibration, the measured pump current and the true local gain: 7.33, 12.77 and 64.3 at tt, 6.71, 12.23 and 66.2 at ss_hot, 8.03, 13.57 and 59.4 at ff_cold (``model/bench.py`` development runs, model from schematic fits). ff_hot was not run unpatched, and the bench is not in CI yet (open items).
+     - Both definitions are held. The model bench prints ``bw_min_mhz``, ``bw_max_mhz`` and ``pm_min_deg`` over N from the logic's band and code in the real-number model's calibration, the measured pump current and the true local gain: 7.33, 12.77 and 64.3 at tt, 6.71, 12.23 and 66.2 at ss_hot, 8.03, 13.57 and 59.4 at ff_cold (``model/bench.py``, model from schematic fits), and 7.04, 12.95 and 63.7 at ff_hot, now in CI at every corner.
    * - DR3
      - Eight bands of 12% cover 1.7 to 1.8:1 at one corner, but the ring's speed moves by about
        1.9 between ss_hot and ff_cold, so 4.0 or 6.0 GHz is lost at a corner.
@@ -139,7 +139,7 @@ run that showed it. No finding eased a limit.
      - misses random_jitter
      - Build the noise budget first and size the ring from it: at most 2.5 ps estimated at the worst corner, within 1.5 mW.
      - ``model.rj_ps`` at four corners; phase noise by source (``doc/phase_noise_tt.png``)
-     - Met by estimate. The first cut gave 28.5, 20.9, 31.6 and 25.4 ps at tt, ss_hot, ff_cold and ff_hot, 28 ps of it from the ring's bias mirror. With the ring at 16 times the first cut and its fixed current from a resistor the estimate is 2.22, 2.18, 2.24 and 2.39 ps (``benches/noise.py``, model from schematic sensitivities), and ring and buffer draw 0.48 mW at tt. The model bench, which prints ``model.rj_ps``, is not in CI yet (open item).
+     - Met by estimate. The first cut gave 28.5, 20.9, 31.6 and 25.4 ps at tt, ss_hot, ff_cold and ff_hot, 28 ps of it from the ring's bias mirror. With the ring at 16 times the first cut and its fixed current from a resistor the estimate is 2.22, 2.18, 2.24 and 2.39 ps (``benches/noise.py``, model from schematic sensitivities), and ring and buffer draw 0.48 mW at tt. In CI the model bench gives 2.16, 2.12, 2.06 and 2.35 ps (``model.rj_ps``, estimate).
    * - DR16
      - In lock the count is 64 wherever vctrl sits, so band tracking had no signal.
      - blocks band tracking
@@ -151,13 +151,13 @@ run that showed it. No finding eased a limit.
      - misses loop_bw_min or loop_bw_max
      - C1/C2 toward 40 with R C1 kept, the target at the window's geometric centre, the code by where its predicted crossover falls, the gain at adjacent taps over 8192 cycles.
      - ``model.bw_min_mhz`` and ``bw_max_mhz`` over every corner and N; unit tests of the code rule at the window's edges
-     - Built. C2 is 0.27 pF (C1/C2 = 40), and the window is 6.16 to 9.38 MHz (``python3 model/loop.py window``, model). The rule's prediction on the first ring's tables has its thinnest margin at ff_cold, N = 23 (-3 dB point 14.61 MHz), so finer low code steps would add margin. The model bench's figures are in the README.
+     - Built. C2 is 0.27 pF (C1/C2 = 40), and the window is 6.16 to 9.38 MHz (``python3 model/loop.py window``, model). The rule's prediction on the first ring's tables has its thinnest margin at ff_cold, N = 23 (-3 dB point 14.61 MHz), so finer low code steps would add margin. In CI the model gives 6.71 to 13.57 MHz over every corner and N, with at least 59.4 degrees (``model``).
    * - DR18
      - The bandwidth rows would reprint the gain the logic stored.
      - the rows prove nothing
      - The model takes the logic's band and code, and the true local gain from the corner's own tuning table at the settled vctrl.
      - a unit test with stored and true gain 8% apart
-     - Met. ``loop.bandwidth_over_n`` takes the gain from the corner's table at the settled vctrl, and the model bench does the same at the vctrl where the real-number model settles, with the pump's measured current and the divider's delay (``tests/test_loop.py``, ``tests/test_model_bench.py``). The model bench is not in CI yet (open items).
+     - Met. ``loop.bandwidth_over_n`` takes the gain from the corner's table at the settled vctrl, and the model bench does the same at the vctrl where the real-number model settles, with the pump's measured current and the divider's delay (``tests/test_loop.py``, ``tests/test_model_bench.py``). The model bench runs in CI at every corner.
    * - DR19
      - The ladder needs 1.5 us and more on the filter, so it cannot preset a retarget within 600 ns.
      - misses relock
@@ -175,7 +175,7 @@ run that showed it. No finding eased a limit.
      - margin risk against CI's limit
      - Profile a cycle and make it cheaper where that costs no accuracy, run the sign runs first so a wrong sign ends the bench, drop the oscillator bench's reruns of other corners, and keep CI within 60 minutes on 8 cores.
      - ``wall_s`` per bench; CI's total in the README
-     - Open. The profile found no cheaper deck of equal accuracy: a 4 ps step moved the phase error by 4.2 ps, and KLU saved about 3%. The oscillator bench's reruns are dropped, and the sign runs come first. The lock bench (35 to 47 minutes a corner) and the agree bench (about 40) are kept out of CI for now (open items), and CI's total is in the README.
+     - Open. The profile found no cheaper deck of equal accuracy: a 4 ps step moved the phase error by 4.2 ps, KLU saved about 3%, and ngspice's ``snload`` cannot restore a state with OSDI devices, so runs cannot share a start-up. The oscillator bench's reruns are dropped, the sign runs stop at a checkpoint two cycles in when the sign is wrong, the settling run goes beside them, and ``lock_tt`` takes the two-run form. With the lock and model benches and both their faults in it, CI took 5858 s (spec 3634 s, faults 2196 s), 38 minutes over budget. The agree bench (40 to 49 minutes a corner) stays out of CI (open items ``model_phase_step``, ``model_n_step``, ``ci-run-time``).
    * - DR22
      - The divider and /2 are counted only at the ring's fastest, but calibration clocks them at band 0 with vctrl near VDD.
      - blocks calibration

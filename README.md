@@ -48,35 +48,49 @@ in SIGNOFF OPEN.
 | divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, div, transistors |
 | /2 miscount at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, out, transistors |
 | shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 100.0 | 100.0 | 100.0 | 100.0 | `signoff run`, out, transistors |
-| lock at N = 20: phase error at the start (ps) | at least 100 | 150.3 | | | | `signoff run`, lock_tt, transistors |
-| lock at N = 20: hold over the last eight cycles (ps) | at most 30 | 0.85 | | | | `signoff run`, lock_tt, transistors |
-| lock at N = 20: miscount over the last eight cycles (cycles) | 0 | 0 | | | | `signoff run`, lock_tt, transistors |
+| lowest loop bandwidth over N (MHz) | at least 6 | 7.33 | 6.71 | 8.03 | 7.04 | `signoff run`, model |
+| highest loop bandwidth over N (MHz) | at most 15 | 12.77 | 12.22 | 13.57 | 12.95 | `signoff run`, model |
+| lowest phase margin over N (deg) | at least 50 | 64.3 | 66.2 | 59.4 | 63.7 | `signoff run`, model |
+| slowest relock over 72 retargets, own and drifted table (ns) | at most 600 | 404 | 528 | 252 | 296 | `signoff run`, model |
+| random jitter at 5.0 GHz, estimate (ps rms) | at most 5.0 | 2.16 | 2.12 | 2.06 | 2.35 | `signoff run`, model from schematic sensitivities |
+| sign runs: wrong-sign cycles (judged cycles) | 0 (at least 6) | 0 (18) | 0 (18) | 0 (19) | 0 (19) | `signoff run`, lock, transistors |
+| count over eight cycles (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, lock, transistors (sign runs) |
+| settling run: start, hold, drift (ps) | at least 100, at most 30, under 5 | 110.3, 0.12, 0.35 | 110.2, 0.56, 1.63 | 110.4, 0.005, 0.014 | 110.4, 0.88, 2.48 | `signoff run`, lock, fitted ring and dividers |
+| lock at N = 20: start, hold (ps) | at least 100, at most 30 | 110.3, 0.12 | | | | `signoff run`, lock_tt, fitted ring and dividers |
+| lock at N = 20: miscount over eight cycles (cycles) | 0 | 0 | | | | `signoff run`, lock_tt, transistors |
 | power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.64 | | | | `signoff run`, lock_tt, transistors |
 | logic bench: failed cases | 0 | 0 | | | | `signoff run`, logic, model with the RTL |
 | logic bench: cases run | at least 12 | 59 | | | | `signoff run`, logic, model with the RTL |
 | reset test: unknown outputs | 0 | 0 | | | | `signoff run`, logic, Icarus |
 
-`lock_tt` starts 150 ps off, overshoots to +31 ps after 60 ns, and its drift over the last eight of its
-61 cycles is 2.1 ps, under the 5 ps that marks a settled loop (`doc/lock_tt.png`). The ring's first
-reference period runs 1.2% slower than the tt fit gives for its preset band and vctrl (0.77% with the
-first ring). The cause is not traced yet, and the loop takes the difference out as part of its start.
+The lock benches run the specification's two-run form, because a settling run on transistors takes
+over 30 minutes. Ten reference cycles on transistors, started in lock, give the count and the sign (and
+`lock_tt`'s power), and the settling run uses a ring and dividers fitted to the bench's own tuning
+sweep at that corner, with every other block on transistors. The settling runs are plotted in
+`doc/lock_corners.png`. The whole-transistor settling run at tt, last run as `lock_tt` in the CI run of
+commit 904c670, started 150 ps off, overshot to +31 ps after 60 ns and drifted 2.1 ps over the last
+eight of its 61 cycles (`doc/lock_tt.png`). That bench took its preset from the committed tt fit and
+read the ring's frequency over a first period in which the pump was already correcting 150 ps through
+the filter resistor, which gave its 1.2% offset. Read with the pump parked, as the benches now do, the
+preset is 0.05% slow at tt and within 0.1% at every corner.
 
-These rows are met outside CI, because their benches do not yet fit CI's time budget (transistors,
-development runs with `python3 benches/lock.py --corner X` and `python3 benches/agree.py --corner X`):
+The model's figures come from block fits that the model bench measures at its own corner. Its relock
+covers all 72 retargets on the corner's table and on that table moved by the drift measured on the ring
+at the far supply and temperature (+97, +125, -189 and -130 mV of the 5.0 GHz point at tt, ss_hot,
+ff_cold and ff_hot).
+
+These rows are met outside CI, because the agree bench's two 40-cycle whole-deck runs do not fit CI's
+time budget beside the lock and model benches (transistors against the model,
+`python3 benches/agree.py --corner X`):
 
 | row | limit | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| sign runs: wrong-sign cycles (judged cycles) | 0 (at least 6) | 0 (18) | 0 (18) | 0 (19) | 0 (19) |
-| count over eight cycles on transistors (cycles) | 0 | 0 | 0 | 0 | 0 |
-| settling run: start, hold, drift (ps) | at least 100, at most 30, under 5 | 110.0, 0.82, 2.12 | 110.2, 0.56, 1.63 | 110.4, 0.005, 0.014 | 110.4, 0.88, 2.48 |
-| model against transistors, phase step (%) | at most 20 | 11.6 | 10.9 | | |
-| model against transistors, N step (%) | at most 20 | 3.3 | 3.0 | | |
+| model against transistors, phase step (%) | at most 20 | 11.6 | 10.9 | 13.3 | 7.8 |
+| model against transistors, N step (%) | at most 20 | 3.3 | 3.0 | 2.6 | 1.3 |
 
-The settling run at tt is on transistors (56 cycles, 43 minutes). At the other corners it is the
-specification's two-run form: the ten-cycle sign runs on transistors give the count and the sign, and
-the settling run uses a ring and dividers fitted at that corner. The agree figure at tt was recomputed
-from that run's saved waveforms after the model's start point was moved to the transistors' first
-reference edge.
+The tt figures were recomputed from an earlier run's saved waveforms after the model's start point was
+moved to the transistors' first reference edge. Each corner's run takes 40 to 49 minutes on a loaded
+machine.
 
 The ring was resized from the noise budget. Its fixed current came from a mirror of the beta
 multiplier, whose noise alone gave 28 ps, and its devices were small. It now takes its fixed current
@@ -120,7 +134,7 @@ means that everything that failed is on the list of open items in `signoff/pendi
 
 ```
 make test    # the unit tests, the whole signoff run, and the open items
-make lock    # the closed loop at tt on transistors, printing its figures
+make lock    # the closed loop at tt (lock_tt), printing its figures
 make logic   # the logic's bench on the real-number model, and the reset test
 ```
 
@@ -128,24 +142,35 @@ Other targets: `make osc CORNER=ss_hot` runs the oscillator bench at one corner,
 the blocks at the four CI corners and writes `model/params/CORNER.json` (about 9 minutes of one core a
 corner, `make -j4 fit` runs them at once), `make constants` regenerates the code rule's target in
 `rtl/snalp_loop_constants.svh` from the filter, `make noise CORNER=X` runs the noise estimate,
-`make lockbench CORNER=X` and `make agree CORNER=X` run the lock and agreement benches outside CI,
+`make lockbench CORNER=X`, `make model CORNER=X` and `make agree CORNER=X` run the lock, model and
+agreement benches at one corner outside signoff,
 `make behavioural` closes the loop on behavioural blocks around the real filter, and `make plots`
 redraws the plots in `doc/` from the last runs.
 
-CI (`.ci/run`, which calls `make test`) took 3626 s on 8 cores from a clean clone: 269 unit tests, then
-`signoff run` (spec 2940 s, the logic fault's rerun 661 s). That is 26 s over the 60-minute budget,
-most of it `lock_tt`'s 61 whole-deck cycles, which now run alone at the end of the spec check. Each bench prints its `wall_s`:
+CI (`.ci/run`, which calls `make test`) took 5858 s (98 minutes) on 8 cores from a clean clone of
+commit a827148: 277 unit tests, then `signoff run` with the spec check in 3634 s and the three fault
+reruns in 2196 s. That is 38 minutes over the 60-minute budget (CI's own limit is 120), and it stays
+an open item (`ci-run-time` in `signoff/pending`). The spec check runs about 20 ngspice processes on
+the 8 cores for most of its hour, and signoff reruns each fault two corners at a time, so the swapped
+pump's four lock benches (15 to 20 minutes each, up to their checkpoints) and the beta-multiplier
+fault's four model benches take two rounds each. Each bench prints its `wall_s`:
 
 | bench | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| osc | 331 s | 333 s | 375 s | 401 s |
-| div | 612 s | 837 s | 462 s | 501 s |
-| out | 330 s | 356 s | 434 s | 339 s |
-| lock_tt | 2476 s | | | |
-| logic | 699 s | | | |
+| osc | 338 s | 332 s | 379 s | 354 s |
+| div | 570 s | 948 s | 492 s | 470 s |
+| out | 284 s | 355 s | 542 s | 359 s |
+| model | 1227 s | 1193 s | 1359 s | 1495 s |
+| lock_tt | 1999 s | | | |
+| lock | 1999 s | 2146 s | 2667 s | 1942 s |
+| logic | 1435 s | | | |
+| fault-swapped-pump (lock, to the checkpoint) | 1081 s | 1213 s | 935 s | 922 s |
+| fault-beta-unit-current (model) | 1255 s | 1269 s | 935 s | 921 s |
+| fault-lock-sample-edge (logic) | 1192 s | | | |
 
-The lock, agree and model benches are not in CI yet. With them, and with their faults rerun at every
-corner, CI would need about 19 core-hours, against the 8 that 60 minutes on 8 cores give.
+The faults are caught as planned: the swapped pump gives 3 wrong-sign cycles of 3 at every corner's
+checkpoint, the beta-multiplier unit current lifts `bw_max_mhz` to 15.99 MHz at ff_hot (14.88 at
+ss_hot, 13.50 at tt, 11.72 at ff_cold), and the rising-edge sample fails the logic bench.
 
 ## Calibration and lock
 

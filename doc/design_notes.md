@@ -216,6 +216,12 @@ already wrong, but both sign runs went on to their tenth cycle, and the fault re
 corner. The sign runs now stop at a breakpoint two moved cycles in, write their waveforms, and a wrong
 sign there ends every run of the bench. The settling run goes beside the sign runs instead of after them.
 
+**Fault reruns go two corners at a time.** signoff reruns a fault's row with two jobs, so the swapped
+pump's four lock benches ran in two rounds of 15 to 20 minutes and the beta-multiplier fault's four
+model benches in two rounds of 15 to 21 minutes (CI run of commit a827148, 2196 s for the faults). The
+tuning sweep and the first pass take about half of a lock bench's time up to its checkpoint, so a cheaper
+preset would shorten the fault reruns most.
+
 **A start-up cannot be shared between runs.** Each whole-deck run spends 16 ns (a third of a sign run) on
 the bias start-up before its first reference edge. ngspice's `snsave` and `snload` would let the runs
 start from one saved state, but with the OSDI devices `snload` reports "Some error in the CKT setup
