@@ -228,6 +228,15 @@ start from one saved state, but with the OSDI devices `snload` reports "Some err
 fncts!" and replays the run from 0 s (a test deck of three BSIM-CMG inverters in a ring, not kept), so
 every run still starts from 0 V.
 
+**CI's run time after three attempts.** A whole-deck reference cycle costs 30 to 40 s of one core, 90%
+of it in the devices' load. The attempts to make CI fit its 60 minutes on 8 cores were: a cheaper step
+(4 ps cut the steps by 25% but moved the phase error by 4.2 ps, and KLU saved about 3%), a start-up
+shared through `snsave` and `snload` (refused with the OSDI devices), and a bench structure that
+spends fewer whole-deck cycles (sign runs stopped at a checkpoint on a wrong sign, the settling run
+beside them, `lock_tt` in the two-run form). With the lock and model benches and both their faults in
+CI, the best total is 5858 s (CI run of commit a827148), 38 minutes over, and the agree bench's 80
+whole-deck cycles a corner stay out of CI. Both stay open items.
+
 **The log check missed ngspice's analysis messages.** The runner lowers each line before matching, but
 one pattern was written `doAnalyses:` with capitals and never matched. The aborts met so far also print
 "timestep too small" or "aborted", which were caught. The pattern is lower case now, with a test, and a
