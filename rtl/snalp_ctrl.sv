@@ -169,9 +169,9 @@ module snalp_ctrl #(
   // The sweep's position counts the taps below vctrl, so at calibration's own condition it reads a
   // band's lock tap or one more. A stored band whose lock tap plus the drift stays above TRACK_LOW and
   // at most TRACK_HIGH is kept. Otherwise the N takes the band whose lock tap plus the drift lies
-  // nearest the park tap, among the bands whose lock point calibration found on the ladder. Bands
-  // move the lock point by 140 to 240 mV at ss_hot and by far less at ff, so one band's step is not
-  // assumed.
+  // nearest the park tap, among the bands whose lock point calibration found on the ladder at or
+  // below its high search tap. Bands move the lock point by 140 to 240 mV at ss_hot and by far less
+  // at ff, so one band's step is not assumed.
   logic signed [6:0] predicted;
   logic              stored_kept;
   logic [6:0]        stored_distance;

@@ -204,7 +204,8 @@ taps are the fast ones. The rules that the benches found:
   other takes the band whose lock tap plus the drift lies nearest tap 6. A band table made at one
   supply and temperature goes stale when either moves. Measured on the ring, the 5.0 GHz point moves
   +97 mV from tt to 0.735 V and 125 C, +125 mV from ss_hot to 0.735 V and -40 C, -189 mV from ff_cold
-  to 0.665 V and 125 C, and -130 mV from ff_hot to 0.665 V and -40 C (transistors). One band moves the
+  to 0.665 V and 125 C, and -130 mV from ff_hot to 0.665 V and -40 C (transistors, measured by the model
+  bench in CI). One band moves the
   lock point by 140 to 240 mV at ss_hot and by far less at ff, which is why the choice uses every
   band's own lock tap rather than a fixed step.
 - Relock over all 72 retargets is timed in the model on each corner's table and on that table moved

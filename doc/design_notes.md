@@ -270,7 +270,7 @@ at the hot corners. At ss_hot that asked for 0.11 V in band 7, which no band cor
 relock ran to the model's cycle limit. Measured on the present ring at the far end of both ranges, the
 5.0 GHz point moves +97 mV at tt (0.735 V, 125 C), +125 mV at ss_hot (0.735 V, -40 C), -189 mV at
 ff_cold (0.665 V, 125 C) and -130 mV at ff_hot (0.665 V, -40 C), so the supply sets the direction and
-the temperature only adds to it (transistors, `build/dev/driftshift`). The model bench now measures the
+the temperature only adds to it (transistors, the model bench in the CI run of commit a827148). The model bench now measures the
 shift in every run, on the band that holds 5.0 GHz at its corner, and moves every band by it.
 
 **One band correction for every N.** The logic kept a single band correction and applied it to every
@@ -286,8 +286,8 @@ nearest tap 6. The logic grows from 3136 to 5455 cells in Yosys (662 to 1067 fli
 **Extrapolated lock taps sent the loop to a rail.** On the ff_cold table moved by -189 mV, N = 17 moved
 to band 2 and vctrl ran to 0.732 V, unsettled after 8000 cycles. Band 2 never reaches 4.25 GHz at
 ff_cold, but its lock tap came from the chord between taps 3 and 9 carried past tap 9, where the ring's
-curve flattens. Only lock taps up to the high search tap are kept for the choice now, while a band's
-own stored tap still measures the drift.
+curve flattens (`model/rnm/run.py relock` on the committed ff_cold fit, model). Only lock taps up to
+the high search tap are kept for the choice now, while a band's own stored tap still measures the drift.
 
 **The beta-multiplier fault is caught by a thin margin.** With the pump's unit current mirrored from the
 beta-multiplier core, the pump runs 21% high at ff_hot and 18% at ss_hot, and `bw_max_mhz` at ff_hot
