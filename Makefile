@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/snalp.toml
 export MPLBACKEND := Agg
 
-.PHONY: test unit signoff pending lock osc fit constants noise lockbench agree model behavioural plots wires2x clean
+.PHONY: test unit signoff pending lock osc fit constants noise lockbench agree model spe spur divends behavioural plots wires2x crossings clean
 
 test: unit signoff pending
 
@@ -56,8 +56,23 @@ agree:
 model:
 	$(PYTHON) model/bench.py --corner $(or $(CORNER),tt) --jobs 2
 
+# the divider at both ends of the ring's range, outside CI: the slow end's count takes 30 to 60 minutes a corner
+divends:
+	SIGNOFF_CORNER=$(or $(CORNER),tt) $(PYTHON) benches/div.py --ends fast slow
+
+# static phase error and reference spur over ten mismatch seeds, at one corner outside signoff
+spe:
+	$(PYTHON) benches/spe.py --corner $(or $(CORNER),tt) --jobs 2
+
+spur:
+	$(PYTHON) benches/spur.py --corner $(or $(CORNER),tt) --jobs 2
+
 behavioural:
 	$(PYTHON) benches/dev/loop_behavioural.py
+
+# the short benches at the crossing corners of benches/crossings.toml, outside CI, tabled in build/crossings/results.md
+crossings:
+	$(PYTHON) benches/crossings.py --jobs 3
 
 plots:
 	$(PYTHON) doc/plots/tuning.py build/dev/osc/tt/tuning.csv doc/tuning_tt.png

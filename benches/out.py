@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Output /2 count with the ring at its fastest, and select changes either way with the ring at 6.0 GHz."""
+"""Output /2 count with the ring at its fastest and at its slowest, and select changes either way with the ring at 6.0 GHz."""
 
 import sys
+import threading
 import time
 
 import numpy as np
 
+import div
 import div_measure
 import measure
 import osc_measure
@@ -15,10 +17,10 @@ TIE_OHMS = 10e3
 VCTRL_OHMS = 1e3
 STEP = "1p"
 
-# /2 count at the fastest
-FASTEST_BAND = 7
+# /2 count at both ends, over a whole number of the ring's own periods
 COUNT_START_NS = 2.0
-COUNT_STOP_NS = 7.5
+COUNT_CYCLES = 56
+MIN_COUNTED = 20
 
 # band and vctrl search
 TARGET_GHZ = 6.0
@@ -44,11 +46,26 @@ NEAR_NS = (-0.2, 1.4)
 STEADY_GAP_NS = (1.4, 0.25)     # steady windows start and end this far from a change
 
 
+PRINTING = threading.Lock()
+
+
+def say(line):
+    with PRINTING:
+        print(line, flush=True)
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{instant:.4f}n {level:.5g}" for instant, level in points) + ")"
 
 
-def deck(context, title, band, vctrl_points, switches, stop_ns, outfile, vectors):
+def vctrl_drive(vctrl):
+    """A PWL source through VCTRL_OHMS for a list of (ns, V) points, or a tie to a rail by name."""
+    if isinstance(vctrl, str):
+        return f"rvctrl {vctrl} vctrl {VCTRL_OHMS:g}"
+    return f"vvctrl vctrlsrc 0 {pwl(vctrl)}\nrvctrl vctrlsrc vctrl {VCTRL_OHMS:g}"
+
+
+def deck(context, title, band, vctrl, switches, stop_ns, outfile, vectors):
     vdd = context["vdd"]
     bands = "\n".join(f"rband{k} {'hi' if (band >> k) & 1 else 'lo'} band{k} {TIE_OHMS:g}" for k in range(3))
     select = [(0, 0)]
@@ -64,8 +81,7 @@ def deck(context, title, band, vctrl_points, switches, stop_ns, outfile, vectors
 
 * vctrl ramps with the supply: vctrl above a dead supply fails gmin stepping at ff_cold
 {snalp_sim.ramped_supplies(vdd)}{bands}
-vvctrl vctrlsrc 0 {pwl(vctrl_points)}
-rvctrl vctrlsrc vctrl {VCTRL_OHMS:g}
+{vctrl_drive(vctrl)}
 vsel selsrc 0 {pwl(select)}
 rsel selsrc sel {TIE_OHMS:g}
 
@@ -88,7 +104,7 @@ rref lo ref {TIE_OHMS:g}
 xpfd ref fb up upb dn dnb vdd 0 pfd
 
 .option method=trap
-.tran 0.5p {stop_ns}n 0 {STEP}
+.tran 0.5p {stop_ns:.6g}n 0 {STEP}
 .control
 run
 set wr_singlescale
@@ -99,12 +115,12 @@ wrdata {outfile} {' '.join(vectors)}
 """
 
 
-def run(context, name, band, vctrl_points, switches, stop_ns, vectors, title):
-    folder = context["dir"] / "out"
+def run(context, name, band, vctrl, switches, stop_ns, vectors, title, folder=None):
+    folder = folder or context["dir"] / "out"
     started = time.time()
-    snalp_sim.run_deck(deck(context, title, band, vctrl_points, switches, stop_ns, f"{name}.txt", vectors),
-                       folder, name)
-    print(f"* {name}: {time.time() - started:.0f} s")
+    snalp_sim.run_deck(deck(context, title, band, vctrl, switches, stop_ns, f"{name}.txt", vectors),
+                       folder, name, cancel=context.get("cancel"))
+    say(f"* {name}: {time.time() - started:.0f} s")
     return snalp_sim.read_wrdata(folder / f"{name}.txt", ["time"] + vectors)
 
 
@@ -122,7 +138,7 @@ def plateau_frequencies(context, band, levels, name):
         freqs.append(osc_measure.mean_frequency(wave["time"], wave["v(osc)"], context["vdd"] / 2,
                                                 (begin + PLATEAU_SETTLE_NS) * 1e-9,
                                                 (begin + PLATEAU_NS - 0.01) * 1e-9) / 1e9)
-    print(f"* band {band}: " + " ".join(f"{v:.4f} V {f:.4f} GHz" for v, f in zip(levels, freqs)))
+    say(f"* band {band}: " + " ".join(f"{v:.4f} V {f:.4f} GHz" for v, f in zip(levels, freqs)))
     return freqs
 
 
@@ -168,15 +184,29 @@ def find_setting(context):
     raise measure.MeasureError(f"band {band}: vctrl for {TARGET_GHZ} GHz not found in {REFINE_RUNS} steps")
 
 
-def count_figures(context):
-    wave = run(context, "fastest", FASTEST_BAND, [(0, 0), (COUNT_STOP_NS, 0)], [], COUNT_STOP_NS,
-               ["v(osc)", "v(half)"], "output /2 with the ring at its fastest")
-    t = wave["time"]
+def count_stop_ns(period):
+    """End of the count run: COUNT_CYCLES of the ring's periods after start-up."""
+    if not (np.isfinite(period) and period > 0):
+        raise measure.MeasureError(f"ring period {period!r} is not positive")
+    return COUNT_START_NS + COUNT_CYCLES * period * 1e9
+
+
+def count_figures(context, end):
+    """The ring's period at this end, then the /2 count over COUNT_CYCLES of it."""
+    folder = context["dir"] / "out" / end.name
     vdd = context["vdd"]
+    title = f"output /2 with the ring at its {end.name}est"
+    wave = run(context, f"ring_{end.name}", end.band, end.rail, [], COUNT_START_NS + end.ring_ns, ["v(osc)"],
+               title, folder)
+    period = div.ring_period(measure.edge_times(wave["time"], wave["v(osc)"], vdd / 2), COUNT_START_NS * 1e-9 / 2)
+
+    stop_ns = count_stop_ns(period)
+    wave = run(context, f"count_{end.name}", end.band, end.rail, [], stop_ns, ["v(osc)", "v(half)"], title, folder)
+    t = wave["time"]
     counts = div_measure.divided_counts(t, wave["v(osc)"], wave["v(half)"], vdd / 2, settle=COUNT_START_NS * 1e-9)
-    if counts.size < 20:
-        raise measure.MeasureError(f"only {counts.size} /2 cycles counted")
-    ring = osc_measure.mean_frequency(t, wave["v(osc)"], vdd / 2, COUNT_START_NS * 1e-9, COUNT_STOP_NS * 1e-9)
+    if counts.size < MIN_COUNTED:
+        raise measure.MeasureError(f"{end.name}: only {counts.size} /2 cycles counted")
+    ring = osc_measure.mean_frequency(t, wave["v(osc)"], vdd / 2, COUNT_START_NS * 1e-9, stop_ns * 1e-9)
     return {"ring_ghz": ring / 1e9, "div2_err": div_measure.count_error(counts, 2)}
 
 
@@ -195,8 +225,8 @@ def glitch_figures(context, band, vctrl):
     bounds = [GLITCH_START_NS - STEADY_GAP_NS[0]] + SWITCH_NS + [GLITCH_STOP_NS]
     steady = [div_measure.shortest_pulse(t, wave["v(clk_out)"], vdd / 2, (a + STEADY_GAP_NS[0]) * 1e-9,
                                          (b - STEADY_GAP_NS[1]) * 1e-9) for a, b in zip(bounds[:-1], bounds[1:])]
-    print(f"* pulses near changes (ps): {' '.join(f'{x * 1e12:.1f}' for x in near)}")
-    print(f"* steady pulses (ps): {' '.join(f'{x * 1e12:.1f}' for x in steady)}")
+    say(f"* pulses near changes (ps): {' '.join(f'{x * 1e12:.1f}' for x in near)}")
+    say(f"* steady pulses (ps): {' '.join(f'{x * 1e12:.1f}' for x in steady)}")
 
     # A mux that never switches would pass at 100%, so the /2 must show in every other window.
     if min(steady[1::2]) < 1.5 * max(steady[0::2]):
@@ -207,11 +237,29 @@ def glitch_figures(context, band, vctrl):
 def main():
     started = time.time()
     context = snalp_sim.bench_context("out")
-    figures = count_figures(context)
-    band, vctrl = find_setting(context)
-    print(f"* {TARGET_GHZ} GHz at band {band}, vctrl {vctrl:.4f} V")
-    figures.update(glitch_figures(context, band, vctrl))
-    figures.update({"glitch_band": band, "glitch_vctrl_v": vctrl})
+
+    # The fast end's thread goes on to the select runs once its count is done, so the bench
+    # never has more than two ngspice runs at once.
+    def task(end, cancel):
+        own = {**context, "cancel": cancel}
+        figures = count_figures(own, end)
+        if end is div.FAST:
+            band, vctrl = find_setting(own)
+            say(f"* {TARGET_GHZ} GHz at band {band}, vctrl {vctrl:.4f} V")
+            figures.update(glitch_figures(own, band, vctrl))
+            figures.update({"glitch_band": band, "glitch_vctrl_v": vctrl})
+        return figures
+
+    fast, slow = div.side_by_side(task, div.ENDS)
+    figures = {
+        "ring_ghz": fast["ring_ghz"],
+        "ring_slow_ghz": slow["ring_ghz"],
+        "div2_err_fast": fast["div2_err"],
+        "div2_err_slow": slow["div2_err"],
+        "div2_err": div.worst({"fast": fast["div2_err"], "slow": slow["div2_err"]}),
+    }
+    figures.update({name: fast[name] for name in ("glitch_ring_ghz", "glitch_ratio_pct", "glitch_band",
+                                                   "glitch_vctrl_v")})
     for name, value in figures.items():
         snalp_sim.print_figure(name, value)
     snalp_sim.print_figure("wall_s", time.time() - started)

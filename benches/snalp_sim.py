@@ -12,6 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "snalp.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # ngspice prints these and may still exit 0
@@ -47,10 +48,20 @@ def pdk_root():
     return Path(root)
 
 
-def corners():
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
-    return {entry["name"]: entry for entry in table["corner"]}
+def corner_entries(path):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle).get("corner", [])
+
+
+def corners(limits=LIMITS, crossings=CROSSINGS):
+    """The limits' corners, then the project's crossing corners."""
+    table = {}
+    for path in (limits, crossings):
+        for entry in corner_entries(path):
+            if entry["name"] in table:
+                raise SimulationError(f"{Path(path).name}: corner {entry['name']} is already defined")
+            table[entry["name"]] = entry
+    return table
 
 
 def corner_header(name, wires="1x", seed=1):

@@ -181,4 +181,4 @@ run that showed it. No finding eased a limit.
      - blocks calibration
      - The div and out benches also count at the ring's slowest.
      - ``div.count_err`` and ``out.div2_err`` at both ends of the ring's range
-     - Not built yet.
+     - Built. ``out`` counts the /2 at both ends in CI. ``div`` counts N = 16 to 24 at the slow end only outside CI (``make divends``), because that count takes 30 to 60 minutes a corner at a 1 ps step: no miscount at ff_hot (ring at 3.12 GHz) or ss_hot (1.79 GHz), and the /2 none at either end there (development runs, transistors). The divider's slow end stays to be made cheap enough for CI.

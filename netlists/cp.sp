@@ -78,16 +78,17 @@ Nd1 yn iunit sn1 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 Nd2 sn1 iunit sn2 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 Nd3 sn2 iunit vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 
-* Cascode gate levels: a cascode-type diode over ibias times 55 kohm, so the stacks sit near 110 mV
+* Cascode gates: each divided down from its own stack's diode, so a threshold spread moves the
+* gate with the stack it sits on. The first cut took them from the bias block's 2 uA through three
+* single-device mirrors, and 15 mV of mismatch moved vbnc from 0.12 to 0.64 V over ten seeds.
+* The dividers take about 1.5% of I0 from the unit diode.
+Rvn1 iunit vbnc {0.9meg*res_scale}      ; vbnc at 0.89 of the unit diode, about 0.37 V at tt
+Rvn2 vbnc vss {7.1meg*res_scale}
+Rvp1 vdd vbpc {6.6meg*res_scale}        ; vbpc 0.82 of the source diode's drop below VDD
+Rvp2 vbpc vbp {1.4meg*res_scale}
+
+* The bias block's amplifier current ends in a diode: no level is taken from it now
 Nib ibias ibias vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
-Nnm vbnc_in ibias vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
-Npm vbnc_in vbnc_in vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
-Npo vbnc vbnc_in vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
-Nbc vbnc vbnc zn vss nmos_slvt l=40n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
-Rzn zn vss {55k*res_scale}
-Nbp vbpc ibias vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
-Npc vbpc vbpc zp vdd pmos_slvt l=40n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
-Rzp vdd zp {55k*res_scale}
 
 * Source bias: two sink units into four cascoded copies of the fixed stack, I0/2 each
 Xr1 vbp iunit vbnc vss cp_sink_unit
@@ -223,12 +224,9 @@ Cw_icp2b icp2b vss {cwire}
 Cw_amp_enb amp_enb vss {cwire}
 Cw_pump_dis pump_dis vss {cwire}
 Cw_vbnc vbnc vss {cwire}
-Cw_vbnc_in vbnc_in vss {cwire}
 Cw_yn yn vss {cwire}
 Cw_sn1 sn1 vss {cwire}
 Cw_sn2 sn2 vss {cwire}
-Cw_zn zn vss {cwire}
-Cw_zp zp vss {cwire}
 Cw_vbpc vbpc vss {cwire}
 Cw_vbp vbp vss {cwire}
 Cw_ap1 ap1 vss {cwire}

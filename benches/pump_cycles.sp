@@ -1,0 +1,52 @@
+* Detector and pump with their real drive and load, cycle by cycle at a set control voltage
+* Run from a folder holding header.sp (corner and seed), cells.sp (the blocks) and case.sp (mismatch
+* sigma, .param code0 code1 code2 vstart tstop tmax, and the ref, fb, amp_en, vhold and grid sources),
+* which benches/spe.py and benches/spur.py write.
+.include header.sp
+.include cells.sp
+.include case.sp
+
+vsup vdd 0 pwl(0 0 100p {vdd})
+vhi hi 0 pwl(0 0 100p {vdd})
+
+* reference and feedback through the reference's source resistance
+rref ref_src ref 1k
+rfb fb_src fb 1k
+
+* The filter's ground end rides on vhold, which sets the control voltage. Every charge that the
+* pump puts on vctrl returns through vhold, so i(vhold) is the pump's current into vctrl. The ladder's
+* open switch (under 1 nA at ff_hot) and the comparator's kickback (a few uV on the filter, back within
+* the cycle) move the charge per cycle by under 0.01 fC, 1 ps at code 3, so they are left out: with the
+* comparator's latch in the deck a run takes twice as long.
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb vctrl icp0 icp1 icp2 amp_en pump_en iunit ibias_amp vdd 0 cp
+xlpf vctrl vhold lpf
+xbias ibias_vco ibias_amp iunit vdd 0 bias
+* the ring's diode on its bias output
+Nring ibias_vco ibias_vco vdd vdd pmos_rvt l=40n nfin=2
+
+* static controls through 10 kohm
+vc0 c0 0 pwl(0 0 100p {code0*vdd})
+vc1 c1 0 pwl(0 0 100p {code1*vdd})
+vc2 c2 0 pwl(0 0 100p {code2*vdd})
+ricp0 c0 icp0 10k
+ricp1 c1 icp1 10k
+ricp2 c2 icp2 10k
+ramp_en amp_src amp_en 10k
+rpump_en hi pump_en 10k
+rgrid grid 0 1meg
+Cw_ref ref 0 {cwire}
+Cw_fb fb 0 {cwire}
+
+* vhold is in the list so that the filter starts uncharged: uic takes a node without one as 0 V
+.ic v(vctrl)={vstart} v(xlpf.nz)={vstart} v(xcp.idle)={vstart} v(vhold)={vstart}
+.options rshunt=1e10
+.option method=trap
+.tran 1p {tstop} 0 {tmax} uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata cycles.txt v(ref) v(fb) i(vhold) v(vctrl) v(vhold) v(xcp.idle) v(xcp.vtrim)
+.endc
+.end

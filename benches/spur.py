@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Reference spur at 5.0 GHz: detector, pump and filter held in steady lock over ten mismatch seeds, no trim."""
+
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import lock
+import measure
+import pump_measure
+import snalp_sim
+import spe
+
+SEARCH_SETTLE = {"servo": 3, "debug": 1}
+STEADY_SETTLE = {"servo": 3, "debug": 2}
+MEASURE_CYCLES = 2
+
+
+def steady_plan(vctrl, offsets, settle=STEADY_SETTLE):
+    """Each mode held at its own zero-charge offset: settling cycles, then the measured ones."""
+    cycles = []
+    for index, mode in enumerate(offsets):
+        lead = spe.START_CYCLES if index == 0 else spe.SWITCH_CYCLES
+        cycles += [spe.Cycle(mode, vctrl, offsets[mode], False)] * (lead + settle[mode])
+        cycles += [spe.Cycle(mode, vctrl, offsets[mode], True)] * MEASURE_CYCLES
+    return cycles
+
+
+def ripples(wave, cycles, vdd):
+    """Ripple amplitude at the reference over each mode's measured cycles."""
+    t = wave["time"]
+    ref, _, _ = spe.cycle_table(wave, cycles, vdd)
+    result = {}
+    for mode in dict.fromkeys(c.mode for c in cycles):
+        pick = [k for k, c in enumerate(cycles) if c.measured and c.mode == mode]
+        if pick != list(range(pick[0], pick[0] + len(pick))):
+            raise measure.MeasureError(f"{mode}: measured cycles are not consecutive")
+        result[mode] = pump_measure.ripple_amplitude(t, wave["v(vctrl)"], ref[pick[0]] - spe.PERIOD / 2,
+                                                     spe.PERIOD, len(pick))
+    return result
+
+
+def main():
+    args = spe.bench_arguments()
+    started = time.time()
+    context = snalp_sim.bench_context("spur", args.corner)
+    vdd = context["vdd"]
+
+    # the ring's gain at 5.0 GHz at this corner, and the code the logic gives it
+    tuned = lock.tune(context, args.jobs)
+    code = lock.pump_code(tuned["kvco"], vdd)
+    vctrl = round(tuned["vctrl"], 4)
+    print(f"* band {tuned['band']}, vctrl {vctrl:.4f} V, gain {tuned['kvco'] / 1e9:.2f} GHz/V, code {code}")
+    folder = context["dir"] / "spur"
+
+    def one(seed):
+        local = dict(context, dir=folder / f"seed{seed}")
+        search = spe.plan([vctrl], spe.OFFSETS, SEARCH_SETTLE)
+        wave = spe.run_cycles(local, "search", search, seed, code)
+        _, offsets, charges = spe.cycle_table(wave, search, vdd)
+        zeros = {mode: value for (mode, _), value in spe.zero_offsets(search, offsets, charges).items()}
+        steady = steady_plan(vctrl, zeros)
+        wave = spe.run_cycles(local, "steady", steady, seed, code)
+        amplitude = ripples(wave, steady, vdd)
+        spurs = {mode: pump_measure.spur_dbc(amplitude[mode], tuned["kvco"], 1 / spe.PERIOD) for mode in amplitude}
+        return seed, zeros, amplitude, spurs
+
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = list(pool.map(one, spe.SEEDS))
+
+    per_mode = {}
+    for seed, zeros, amplitude, spurs in results:
+        print(f"* seed {seed}: " + "  ".join(
+            f"{mode} offset {zeros[mode] * 1e12:+.2f} ps ripple {amplitude[mode] * 1e6:.3f} uV spur {spurs[mode]:.1f} dBc"
+            for mode in spurs))
+        for mode, value in spurs.items():
+            per_mode.setdefault(mode, []).append(value)
+    snalp_sim.print_figure("spur_dbc", pump_measure.highest(per_mode["servo"]))
+    snalp_sim.print_figure("debug_spur_dbc", pump_measure.highest(per_mode["debug"]))
+    snalp_sim.print_figure("kvco_ghz_per_v", tuned["kvco"] / 1e9)
+    snalp_sim.print_figure("code", code)
+    snalp_sim.print_figure("wall_s", time.time() - started)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (snalp_sim.SimulationError, measure.MeasureError, lock.BenchFailure) as error:
+        print(f"spur: {error}", file=sys.stderr)
+        sys.exit(1)

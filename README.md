@@ -46,8 +46,9 @@ in SIGNOFF OPEN.
 | highest frequency, highest band (GHz) | at least 6.0 | 9.75 | 6.81 | 14.10 | 11.71 | `signoff run`, osc, transistors |
 | smallest band overlap (%) | at least 30 | 62.8 | 42.4 | 73.6 | 65.0 | `signoff run`, osc, transistors |
 | divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, div, transistors |
-| /2 miscount at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, out, transistors |
+| /2 miscount at the ring's fastest and slowest (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, out, transistors |
 | shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 100.0 | 100.0 | 100.0 | 100.0 | `signoff run`, out, transistors |
+| reference spur at 5.0 GHz, worst of ten seeds, no trim (dBc) | at most -35 (stretch -38) | -67.1 | -65.0 | -55.7 | -65.4 | `make spur`, transistors with the ring's measured gain |
 | lowest loop bandwidth over N (MHz) | at least 6 | 7.33 | 6.71 | 8.03 | 7.04 | `signoff run`, model |
 | highest loop bandwidth over N (MHz) | at most 15 | 12.77 | 12.22 | 13.57 | 12.95 | `signoff run`, model |
 | lowest phase margin over N (deg) | at least 50 | 64.3 | 66.2 | 59.4 | 63.7 | `signoff run`, model |
@@ -91,6 +92,26 @@ time budget beside the lock and model benches (transistors against the model,
 The tt figures were recomputed from an earlier run's saved waveforms after the model's start point was
 moved to the transistors' first reference edge. Each corner's run takes 40 to 49 minutes on a loaded
 machine.
+
+The pump's matching is judged over ten mismatch seeds at 15 mV on every transistor, drawn by the
+benches, with no trim. The spur bench finds each seed's static offset at the lock point for 5.0 GHz,
+holds the detector there for a few cycles with the pump driving the filter at the lock voltage, and
+turns the control node's ripple at 250 MHz into a sideband through the ring's gain, which it measures
+at that corner. The spur
+is 20 dB or more under its limit at every corner, and under the stretch row too. In debug mode
+(`amp_en` low, no servo) it is -61.9, -60.7, -49.3 and -49.0 dBc (tt, ss_hot, ff_cold, ff_hot).
+
+The static phase error is not met yet. Over the window (0.20, 0.35 and 0.50 V, code 3) the spe bench
+gives 46.7 ps at tt and 57.2 ps at ff_hot, against 25 ps, and 147 and 293 ps in debug mode. Seven seeds of
+ten stay within 19 ps, but in the others the replica amplifier's input offset holds the idle branch up
+to 100 mV off the control node, and each switch turn shares charge across that offset. The design notes
+give the cause and the attempts. The spe bench stays out of CI until it is mended (`make spe CORNER=X`,
+about 15 core-minutes a corner).
+
+The divider and the /2 also count with the ring at its slowest (band 0, vctrl at VDD), where the
+dynamic nodes hold longest. The /2 does so in CI. The divider's count at the slow end takes 30 to
+60 minutes a corner at the 1 ps step, so it runs outside CI (`make divends CORNER=X`): no miscount at
+ff_hot (3.12 GHz) or ss_hot (1.79 GHz).
 
 The ring was resized from the noise budget. Its fixed current came from a mirror of the beta
 multiplier, whose noise alone gave 28 ps, and its devices were small. It now takes its fixed current

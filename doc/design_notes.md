@@ -57,6 +57,55 @@ mismatch at code 7. Not mended yet.
 seeds at code 5 runs the trim to its bound at 0.35 V (9.1% mismatch). The shared trim reference and
 centre are single instances, so their mismatch is not averaged. Not mended yet.
 
+**Cascode gates under mismatch.** The first static phase error runs at 15 mV found the pump dead in
+three seeds of ten at tt. The cascode gates vbnc and vbpc came from the bias block's 2 uA through three
+single-device mirrors in weak inversion, and over seeds 1 to 10 the spread moved vbnc from 0.12 to
+0.64 V (operating points of the detector-and-pump deck), so in seeds 1, 7 and 10 the unit diode's
+cascode starved and iunit sat at VDD. Each cascode gate is now divided from its own stack's diode (vbnc
+at 0.89 of iunit, vbpc at 0.82 of the source diode's drop below VDD, 8 Mohm each). Over the same seeds
+vbnc stays within 0.31 to 0.40 V, and the nominal sink and source currents move by under 3% at the four
+corners, codes 0 and 7, with the matching unchanged (pump sweeps of `fit_pump.sp`, transistors). The
+`ibias` input now only ends in a diode.
+
+**A second seed option is ignored.** ngspice keeps the first `.option seed` of a deck, and signoff's
+corner header already holds one, so a seed set after it drew the same mismatch in every run. The spe and
+spur benches write the header with its seed line replaced.
+
+**Steps at the edges.** With a 20 ps or longer step limit, the detector-and-pump deck stops with
+"timestep too small" just after a reference edge (trouble at the node ref), and no smaller step recovers
+it. At 5 ps everywhere a reference cycle takes about 10 s of one core. Breakpoints every 5 ps for 100 ps
+after each rising edge (20 ps further out, to 300 ps, which covers the pump's switching at ss_hot), every
+10 ps near each falling edge, and up to 80 ps between edges make it about twice as cheap. A run
+that still collapses is repeated at 5 ps. The same grid at 10 ps spacing in the whole-loop settling run
+(behavioural ring) still collapsed 34 ps after a reference edge at tt, so the lock benches keep 5 ps.
+
+**The servo at code 0.** At code 0 the idle node gets a quarter of code 3's current, so the servo takes
+about four times as long to settle after a control-voltage step, and a measured cycle drifted by up to
+0.07 fC (20 ps of offset). The static phase error bench runs at code 3, settles five cycles after each
+0.15 V step, and brackets the zero with the offsets -15, +15 and -15 ps, so a steady drift moves both
+sides alike. Against a run at a 1 ps step, the charge per cycle of the grid run agreed within 0.03 fC,
+about 2 ps at code 3.
+
+**The servo's offset sets the static phase error.** The spe bench at 15 mV over ten seeds (code 3,
+0.20, 0.35 and 0.50 V, five settling cycles at the first point and three at the others) gave 46.7 ps at
+tt and 57.2 ps at ff_hot, against 25 ps. Most seeds stay within 12 ps, but three reach 30 to 57 ps at
+every control voltage. At ff_hot in the worst seed the idle branch sat 103 mV above vctrl. With the
+pump's own mismatch taken out of that run the idle error fell to 3 mV and the static phase error to
+2 ps, and with the detector's taken out instead, to -3 ps. The replica amplifier's two pairs are folded
+through single-device mirrors in weak inversion, so each mirror adds about 14 mV of input offset, and
+every switch turn then shares the charge of the sink and source sum nodes (a few fF) across that offset.
+Not mended yet. The attempts so far:
+
+- Each mirror device as a stack of three (the same devices in series): the worst seed fell to 20.4 ps at
+  tt and 17.5 ps at ff_hot, with the idle error within 53 mV. The pump's DC sweep (`fit_pump.sp`) then
+  fails to converge at ff_hot, code 7, vctrl 0.33 V (gmin and source stepping fail, and the transient
+  operating point did not finish in 11 minutes), so the model bench could not measure it. Not adopted
+  until the sweep converges.
+- Stacked mirrors and input pairs of four single-fin devices: one seed of ten held the idle branch
+  295 mV below vctrl at 0.50 V, and the bracket no longer fell with the offset. Dropped.
+- Tails of twice the width (a wider trim range): no change, 34 and 63 ps in the same seed, so the trim's
+  range is not the limit.
+
 **Ladder settling.** The ladder's source resistance (about 28 kohm, of which the low-leakage switch is
 16 kohm) adds to the filter's R in series with C1, so the ladder reaches its tap within 1 mV only after
 1.5 us at tt. A wider switch breaks the 1 nA leakage limit at ff_hot. The sequencer must wait at least
