@@ -175,7 +175,7 @@ run that showed it. No finding eased a limit.
      - margin risk against CI's limit
      - Profile a cycle and make it cheaper where that costs no accuracy, run the sign runs first so a wrong sign ends the bench, drop the oscillator bench's reruns of other corners, and keep CI within 60 minutes on 8 cores.
      - ``wall_s`` per bench; CI's total in the README
-     - Open. The profile found no cheaper deck of equal accuracy: a 4 ps step moved the phase error by 4.2 ps, KLU saved about 3%, and ngspice's ``snload`` cannot restore a state with OSDI devices, so runs cannot share a start-up. The oscillator bench's reruns are dropped, the sign runs stop at a checkpoint two cycles in when the sign is wrong, the settling run goes beside them, and ``lock_tt`` takes the two-run form. With the lock and model benches and both their faults in it, CI took 5858 s (spec 3634 s, faults 2196 s), 38 minutes over budget. The agree bench (40 to 49 minutes a corner) stays out of CI (open items ``model_phase_step``, ``model_n_step``, ``ci-run-time``).
+     - Open. The profile found no cheaper deck of equal accuracy: a 4 ps step moved the phase error by 4.2 ps, KLU saved about 3%, and ngspice's ``snload`` cannot restore a state with OSDI devices, so runs cannot share a start-up. The oscillator bench's reruns are dropped, the sign runs stop at a checkpoint two cycles in when the sign is wrong, the settling run goes beside them, and ``lock_tt`` takes the two-run form. With the lock and model benches and both their faults in it, CI took 5858 s (spec 3634 s, faults 2196 s), 38 minutes over budget. The agree bench (40 to 49 minutes a corner) stays out of CI (open items ``model_phase_step``, ``model_n_step``, ``ci-run-time``). With the spur bench added, the CI run of c2f5a23 took 5838 s for the spec check alone and passed 120 minutes, so the spur bench runs outside CI until it is cheaper (open item ``ref_spur``).
    * - DR22
      - The divider and /2 are counted only at the ring's fastest, but calibration clocks them at band 0 with vctrl near VDD.
      - blocks calibration

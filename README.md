@@ -48,18 +48,18 @@ in SIGNOFF OPEN.
 | divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, div, transistors |
 | /2 miscount at the ring's fastest and slowest (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, out, transistors |
 | shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 100.0 | 100.0 | 100.0 | 100.0 | `signoff run`, out, transistors |
-| reference spur at 5.0 GHz, worst of ten seeds, no trim (dBc) | at most -35 (stretch -38) | -67.1 | -65.0 | -55.7 | -65.4 | `make spur`, transistors with the ring's measured gain |
-| lowest loop bandwidth over N (MHz) | at least 6 | 7.33 | 6.71 | 8.03 | 7.04 | `signoff run`, model |
-| highest loop bandwidth over N (MHz) | at most 15 | 12.77 | 12.22 | 13.57 | 12.95 | `signoff run`, model |
-| lowest phase margin over N (deg) | at least 50 | 64.3 | 66.2 | 59.4 | 63.7 | `signoff run`, model |
-| slowest relock over 72 retargets, own and drifted table (ns) | at most 600 | 404 | 528 | 252 | 296 | `signoff run`, model |
-| random jitter at 5.0 GHz, estimate (ps rms) | at most 5.0 | 2.16 | 2.12 | 2.06 | 2.35 | `signoff run`, model from schematic sensitivities |
-| sign runs: wrong-sign cycles (judged cycles) | 0 (at least 6) | 0 (18) | 0 (18) | 0 (19) | 0 (19) | `signoff run`, lock, transistors |
+| reference spur at 5.0 GHz, worst of ten seeds, no trim (dBc) | at most -35 (stretch -38) | -67.1 | -65.0 | -55.7 | -65.4 | CI run of c2f5a23 (now `make spur`), transistors with the ring's measured gain |
+| lowest loop bandwidth over N (MHz) | at least 6 | 7.23 | 6.60 | 7.95 | 6.91 | `signoff run`, model |
+| highest loop bandwidth over N (MHz) | at most 15 | 12.56 | 11.92 | 13.43 | 12.64 | `signoff run`, model |
+| lowest phase margin over N (deg) | at least 50 | 64.2 | 66.3 | 59.3 | 63.6 | `signoff run`, model |
+| slowest relock over 72 retargets, own and drifted table (ns) | at most 600 | 408 | 524 | 256 | 296 | `signoff run`, model |
+| random jitter at 5.0 GHz, estimate (ps rms) | at most 5.0 | 2.15 | 2.11 | 2.05 | 2.32 | `signoff run`, model from schematic sensitivities |
+| sign runs: wrong-sign cycles (judged cycles) | 0 (at least 6) | 0 (19) | 0 (17) | 0 (19) | 0 (19) | `signoff run`, lock, transistors |
 | count over eight cycles (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, lock, transistors (sign runs) |
-| settling run: start, hold, drift (ps) | at least 100, at most 30, under 5 | 110.3, 0.12, 0.35 | 110.2, 0.56, 1.63 | 110.4, 0.005, 0.014 | 110.4, 0.88, 2.48 | `signoff run`, lock, fitted ring and dividers |
-| lock at N = 20: start, hold (ps) | at least 100, at most 30 | 110.3, 0.12 | | | | `signoff run`, lock_tt, fitted ring and dividers |
+| settling run: start, hold, drift (ps) | at least 100, at most 30, under 5 | 110.3, 0.11, 0.36 | 110.2, 0.68, 1.82 | 110.4, 0.006, 0.018 | 110.4, 1.33, 2.38 | `signoff run`, lock, fitted ring and dividers |
+| lock at N = 20: start, hold (ps) | at least 100, at most 30 | 110.3, 0.11 | | | | `signoff run`, lock_tt, fitted ring and dividers |
 | lock at N = 20: miscount over eight cycles (cycles) | 0 | 0 | | | | `signoff run`, lock_tt, transistors |
-| power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.64 | | | | `signoff run`, lock_tt, transistors |
+| power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.63 | | | | `signoff run`, lock_tt, transistors |
 | logic bench: failed cases | 0 | 0 | | | | `signoff run`, logic, model with the RTL |
 | logic bench: cases run | at least 12 | 59 | | | | `signoff run`, logic, model with the RTL |
 | reset test: unknown outputs | 0 | 0 | | | | `signoff run`, logic, Icarus |
@@ -164,32 +164,37 @@ the blocks at the four CI corners and writes `model/params/CORNER.json` (about 9
 corner, `make -j4 fit` runs them at once), `make constants` regenerates the code rule's target in
 `rtl/snalp_loop_constants.svh` from the filter, `make noise CORNER=X` runs the noise estimate,
 `make lockbench CORNER=X`, `make model CORNER=X` and `make agree CORNER=X` run the lock, model and
-agreement benches at one corner outside signoff,
+agreement benches at one corner outside signoff, `make spe CORNER=X` and `make spur CORNER=X` the
+static phase error and spur benches, `make divends CORNER=X` the divider at both ends of the ring's
+range, `make crossings` each block's shortest bench at the crossing corners of `benches/crossings.toml`
+(tabled in `build/crossings/results.md`),
 `make behavioural` closes the loop on behavioural blocks around the real filter, and `make plots`
 redraws the plots in `doc/` from the last runs.
 
-CI (`.ci/run`, which calls `make test`) took 5858 s (98 minutes) on 8 cores from a clean clone of
-commit a827148: 277 unit tests, then `signoff run` with the spec check in 3634 s and the three fault
-reruns in 2196 s. That is 38 minutes over the 60-minute budget (CI's own limit is 120), and it stays
-an open item (`ci-run-time` in `signoff/pending`). The spec check runs about 20 ngspice processes on
-the 8 cores for most of its hour, and signoff reruns each fault two corners at a time, so the swapped
-pump's four lock benches (15 to 20 minutes each, up to their checkpoints) and the beta-multiplier
-fault's four model benches take two rounds each. Each bench prints its `wall_s`:
+The CI figures in the results table come from the CI run (`.ci/run`, which calls `make test`) of
+commit c2f5a23 from a clean clone on 8 cores: 339 unit tests, then `signoff run`, whose spec check passed 24 of 31 items in
+5838 s with everything that failed in `signoff/pending`. That run held the spur bench, which took 1351
+to 1834 s a corner and delayed the lock benches, so the spec check alone took 97 minutes and the whole
+run passed CI's 120-minute limit. The spur bench is outside CI again (`make spur`), and CI's run time
+stays an open item (`ci-run-time`). The commit after it, which only moves the spur bench out and
+updates the documents, has not had a CI run. Each bench prints its `wall_s` (CI run of c2f5a23; the
+fault rows are from the CI run of a827148):
 
 | bench | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| osc | 338 s | 332 s | 379 s | 354 s |
-| div | 570 s | 948 s | 492 s | 470 s |
-| out | 284 s | 355 s | 542 s | 359 s |
-| model | 1227 s | 1193 s | 1359 s | 1495 s |
-| lock_tt | 1999 s | | | |
-| lock | 1999 s | 2146 s | 2667 s | 1942 s |
-| logic | 1435 s | | | |
+| osc | 655 s | 649 s | 733 s | 704 s |
+| div | 1202 s | 1715 s | 906 s | 1006 s |
+| out (both ends of the ring) | 794 s | 1025 s | 1056 s | 779 s |
+| spur (outside CI now) | 1351 s | 1662 s | 1834 s | 1746 s |
+| model | 1819 s | 1806 s | 1887 s | 1829 s |
+| lock_tt | 2279 s | | | |
+| lock | 2194 s | 2224 s | 2640 s | 2147 s |
+| logic | 1528 s | | | |
 | fault-swapped-pump (lock, to the checkpoint) | 1081 s | 1213 s | 935 s | 922 s |
 | fault-beta-unit-current (model) | 1255 s | 1269 s | 935 s | 921 s |
 | fault-lock-sample-edge (logic) | 1192 s | | | |
 
-The faults are caught as planned: the swapped pump gives 3 wrong-sign cycles of 3 at every corner's
+In the CI run of a827148 the faults were caught as planned: the swapped pump gives 3 wrong-sign cycles of 3 at every corner's
 checkpoint, the beta-multiplier unit current lifts `bw_max_mhz` to 15.99 MHz at ff_hot (14.88 at
 ss_hot, 13.50 at tt, 11.72 at ff_cold), and the rising-edge sample fails the logic bench.
 

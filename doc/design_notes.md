@@ -286,6 +286,13 @@ beside them, `lock_tt` in the two-run form). With the lock and model benches and
 CI, the best total is 5858 s (CI run of commit a827148), 38 minutes over, and the agree bench's 80
 whole-deck cycles a corner stay out of CI. Both stay open items.
 
+**The spur bench pushed CI past its limit.** In the CI run of commit c2f5a23 the spur bench took 1351
+to 1834 s a corner at two processes (556 to 894 s on a quieter machine). signoff starts the benches in
+the order of the limits' rows, so the spur runs came ahead of the model and lock benches, which then
+started about 50 minutes into the run, and the whole run went past 120 minutes. The spur bench is met at
+every corner but runs outside CI (`make spur`) until it is cheaper: its tuning sweep repeats the lock
+bench's, and each seed runs twenty detector-and-pump cycles.
+
 **The log check missed ngspice's analysis messages.** The runner lowers each line before matching, but
 one pattern was written `doAnalyses:` with capitals and never matched. The aborts met so far also print
 "timestep too small" or "aborted", which were caught. The pattern is lower case now, with a test, and a
