@@ -349,3 +349,18 @@ the high search tap are kept for the choice now, while a band's own stored tap s
 beta-multiplier core, the pump runs 21% high at ff_hot and 18% at ss_hot, and `bw_max_mhz` at ff_hot
 rises from 12.95 to 15.99 MHz (`build/model/fault_ff_hot`), over the 15 MHz row. The first review's
 arithmetic had expected the largest swing at ss_hot, where the row still holds (14.88 MHz).
+
+## Crossings
+
+**First crossing run, not complete.** `make crossings` was started on commit c2f5a23's netlists and
+stopped short of its end by the CI run that followed, so its table is not written and these are the
+runs that had finished (transistors, `build/crossings/CORNER/BENCH`):
+
+- ss_cold: the oscillator bench stops with "fewer than four samples near vctrl = 0.4875 V", so its rows
+  are not measured there. Not looked into yet.
+- ff_cold_rc_high: the pump's DC sweep (`fit_pump.sp`, code 5) fails to converge at vctrl = 0.24 V
+  (gmin and source stepping and the transient operating point all fail, trouble at the code inverter's
+  output), so the block fit stops. Not looked into yet.
+- ss_hot_rc_low: smallest band overlap 34.3%, against at least 30.
+- The divider and the /2 count without a miss at every crossing run so far, the divider at both ends at
+  ss_cold (8.80 and 1.66 GHz), and the select change keeps its shortest pulse at 100% of the steady one.
