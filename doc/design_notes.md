@@ -352,9 +352,9 @@ arithmetic had expected the largest swing at ss_hot, where the row still holds (
 
 ## Crossings
 
-**First crossing run, not complete.** `make crossings` was started on commit c2f5a23's netlists and
-stopped short of its end by the CI run that followed, so its table is not written and these are the
-runs that had finished (transistors, `build/crossings/CORNER/BENCH`):
+**First crossing run, not complete.** `make crossings` was started on commit c2f5a23's netlists and then
+ran at the lowest priority beside that commit's CI run, so it had not finished and written its table
+when this was written. These are the runs that had finished (transistors, `build/crossings/CORNER/BENCH`):
 
 - ss_cold: the oscillator bench stops with "fewer than four samples near vctrl = 0.4875 V", so its rows
   are not measured there. Not looked into yet.
