@@ -352,15 +352,17 @@ arithmetic had expected the largest swing at ss_hot, where the row still holds (
 
 ## Crossings
 
-**First crossing run, not complete.** `make crossings` was started on commit c2f5a23's netlists and then
-ran at the lowest priority beside that commit's CI run, so it had not finished and written its table
-when this was written. These are the runs that had finished (transistors, `build/crossings/CORNER/BENCH`):
+**First crossing run.** `make crossings` ran once on commit c2f5a23's netlists in 7808 s (its table is
+`build/crossings/results.md`, transistors). The divider, the /2 and the select change met their rows at
+all four crossing corners, the divider at both ends of the ring only at ss_cold (8.80 and 1.66 GHz),
+because the runner had been started before the divider's slow end became an option and counted the
+fast end alone at the other three. Two runs failed and one row is close:
 
-- ss_cold: the oscillator bench stops with "fewer than four samples near vctrl = 0.4875 V", so its rows
-  are not measured there. Not looked into yet.
+- ss_cold: the oscillator bench stops with "fewer than four samples near vctrl = 0.4875 V". The ring
+  runs, but band 0 makes only 1.66 GHz at 0.50 V, and the bench's sweep of 16 mV/ns then leaves about
+  10 mV a ring cycle, so too few cycles fall near the top grid point. The bench's sweep rate must follow
+  the ring's speed. Not mended yet.
 - ff_cold_rc_high: the pump's DC sweep (`fit_pump.sp`, code 5) fails to converge at vctrl = 0.24 V
   (gmin and source stepping and the transient operating point all fail, trouble at the code inverter's
   output), so the block fit stops. Not looked into yet.
-- ss_hot_rc_low: smallest band overlap 34.3%, against at least 30.
-- The divider and the /2 count without a miss at every crossing run so far, the divider at both ends at
-  ss_cold (8.80 and 1.66 GHz), and the select change keeps its shortest pulse at 100% of the steady one.
+- ss_hot_rc_low: the smallest band overlap is 34.3%, 4.3 points over its 30%.
