@@ -113,6 +113,12 @@ dynamic nodes hold longest. The /2 does so in CI. The divider's count at the slo
 60 minutes a corner at the 1 ps step, so it runs outside CI (`make divends CORNER=X`): no miscount at
 ff_hot (3.12 GHz) or ss_hot (1.79 GHz).
 
+The first run of `make crossings` (ss_cold, ff at the low supply and hot, and the passives against the
+transistors both ways) met the divider, /2 and select-change rows at all four crossing corners. The
+oscillator bench failed to measure at ss_cold, the pump's fit failed to converge at ff_cold_rc_high, and
+the band overlap came to 34.3% at ss_hot_rc_low. Both failures are open items, and the design notes give
+the details.
+
 The ring was resized from the noise budget. Its fixed current came from a mirror of the beta
 multiplier, whose noise alone gave 28 ps, and its devices were small. It now takes its fixed current
 from a resistor and has 16 times the devices of the first cut, which brings the jitter estimate from
