@@ -179,12 +179,12 @@ redraws the plots in `doc/` from the last runs.
 
 The CI figures in the results table come from the CI run (`.ci/run`, which calls `make test`) of
 commit c2f5a23 from a clean clone on 8 cores: 339 unit tests, then `signoff run`, whose spec check passed 24 of 31 items in
-5838 s with everything that failed in `signoff/pending`. That run held the spur bench, which took 1351
-to 1834 s a corner and delayed the lock benches, so the spec check alone took 97 minutes and the whole
-run passed CI's 120-minute limit. The spur bench is outside CI again (`make spur`), and CI's run time
+5838 s with everything that failed in `signoff/pending`, and the three faults were caught (1738 s). The
+verdict was SIGNOFF OPEN, but the run took 7609 s (127 minutes), past CI's 120-minute limit. It held
+the spur bench, which took 1351 to 1834 s a corner and delayed the lock benches, so the spec check alone
+took 97 minutes. The spur bench is outside CI again (`make spur`), and CI's run time
 stays an open item (`ci-run-time`). The commit after it, which only moves the spur bench out and
-updates the documents, has not had a CI run. Each bench prints its `wall_s` (CI run of c2f5a23; the
-fault rows are from the CI run of a827148):
+updates the documents, has not had a CI run. Each bench prints its `wall_s` (CI run of c2f5a23):
 
 | bench | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
@@ -196,13 +196,14 @@ fault rows are from the CI run of a827148):
 | lock_tt | 2279 s | | | |
 | lock | 2194 s | 2224 s | 2640 s | 2147 s |
 | logic | 1528 s | | | |
-| fault-swapped-pump (lock, to the checkpoint) | 1081 s | 1213 s | 935 s | 922 s |
-| fault-beta-unit-current (model) | 1255 s | 1269 s | 935 s | 921 s |
-| fault-lock-sample-edge (logic) | 1192 s | | | |
+| fault-swapped-pump (lock, to the checkpoint) | 894 s | 1010 s | 723 s | 664 s |
+| fault-beta-unit-current (model) | 1020 s | 1005 s | 727 s | 689 s |
+| fault-lock-sample-edge (logic) | 976 s | | | |
 
-In the CI run of a827148 the faults were caught as planned: the swapped pump gives 3 wrong-sign cycles of 3 at every corner's
-checkpoint, the beta-multiplier unit current lifts `bw_max_mhz` to 15.99 MHz at ff_hot (14.88 at
-ss_hot, 13.50 at tt, 11.72 at ff_cold), and the rising-edge sample fails the logic bench.
+In the CI run of c2f5a23 the faults were caught as planned: the swapped pump gives 3 wrong-sign cycles of
+3 at every corner's checkpoint, the beta-multiplier unit current lifts `bw_max_mhz` to 15.58 MHz at
+ff_hot (14.65 at ss_hot, 13.31 at tt, 11.54 at ff_cold), and the rising-edge sample fails the logic
+bench.
 
 ## Calibration and lock
 

@@ -289,7 +289,7 @@ whole-deck cycles a corner stay out of CI. Both stay open items.
 **The spur bench pushed CI past its limit.** In the CI run of commit c2f5a23 the spur bench took 1351
 to 1834 s a corner at two processes (556 to 894 s on a quieter machine). signoff starts the benches in
 the order of the limits' rows, so the spur runs came ahead of the model and lock benches, which then
-started about 50 minutes into the run, and the whole run went past 120 minutes. The spur bench is met at
+started about 50 minutes into the run, and the whole run took 7609 s, past 120 minutes. The spur bench is met at
 every corner but runs outside CI (`make spur`) until it is cheaper: its tuning sweep repeats the lock
 bench's, and each seed runs twenty detector-and-pump cycles.
 
