@@ -183,8 +183,8 @@ commit c2f5a23 from a clean clone on 8 cores: 339 unit tests, then `signoff run`
 verdict was SIGNOFF OPEN, but the run took 7609 s (127 minutes), past CI's 120-minute limit. It held
 the spur bench, which took 1351 to 1834 s a corner and delayed the lock benches, so the spec check alone
 took 97 minutes. The spur bench is outside CI again (`make spur`), and CI's run time
-stays an open item (`ci-run-time`). The commit after it, which only moves the spur bench out and
-updates the documents, has not had a CI run. Each bench prints its `wall_s` (CI run of c2f5a23):
+stays an open item (`ci-run-time`). The commits after it, which only move the spur bench out and
+update the documents and open items, have not had a CI run. Each bench prints its `wall_s` (CI run of c2f5a23):
 
 | bench | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
