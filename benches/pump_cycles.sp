@@ -16,8 +16,8 @@ rfb fb_src fb 1k
 * The filter's ground end rides on vhold, which sets the control voltage. Every charge that the
 * pump puts on vctrl returns through vhold, so i(vhold) is the pump's current into vctrl. The ladder's
 * open switch (under 1 nA at ff_hot) and the comparator's kickback (a few uV on the filter, back within
-* the cycle) move the charge per cycle by under 0.01 fC, 1 ps at code 3, so they are left out: with the
-* comparator's latch in the deck a run takes twice as long.
+* the cycle) move the charge per cycle by under 0.01 fC, 1 ps at code 3, so they are left out: the
+* comparator's latch alone added about a quarter to a run's time.
 xpfd ref fb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb vctrl icp0 icp1 icp2 amp_en pump_en iunit ibias_amp vdd 0 cp
 xlpf vctrl vhold lpf

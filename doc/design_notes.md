@@ -75,7 +75,7 @@ spur benches write the header with its seed line replaced.
 "timestep too small" just after a reference edge (trouble at the node ref), and no smaller step recovers
 it. At 5 ps everywhere a reference cycle takes about 10 s of one core. Breakpoints every 5 ps for 100 ps
 after each rising edge (20 ps further out, to 300 ps, which covers the pump's switching at ss_hot), every
-10 ps near each falling edge, and up to 80 ps between edges make it about twice as cheap. A run
+10 ps near each falling edge, and up to 80 ps between edges take about half the time points (390 a cycle against 830). A run
 that still collapses is repeated at 5 ps. The same grid at 10 ps spacing in the whole-loop settling run
 (behavioural ring) still collapsed 34 ps after a reference edge at tt, so the lock benches keep 5 ps.
 
