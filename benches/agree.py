@@ -413,7 +413,7 @@ def main():
     print("* transistors: the whole loop (phase_step, n_step); model: the real-number blocks on this run's fit")
     for name, value in figures.items():
         snalp_sim.print_figure(name, value)
-    snalp_sim.print_figure("wall_s", time.time() - started)
+    snalp_sim.print_run_time(started)
 
 
 if __name__ == "__main__":

@@ -229,7 +229,7 @@ def main():
         snalp_sim.print_figure("count_err_slow", ends["slow"]["count_err"])
     snalp_sim.print_figure("count_err", worst({name: figures["count_err"] for name, figures in ends.items()},
                                               args.ends))
-    snalp_sim.print_figure("wall_s", time.time() - started)
+    snalp_sim.print_run_time(started)
 
 
 if __name__ == "__main__":

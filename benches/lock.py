@@ -456,7 +456,7 @@ def main():
     if wrong:
         print(f"lock: {wrong} of {judged} judged cycles drive the pump the wrong way; the runs were ended",
               file=sys.stderr)
-        snalp_sim.print_figure("wall_s", time.time() - started)
+        snalp_sim.print_run_time(started)
         return
     if settled is None:
         raise BenchFailure("the settling run was cancelled with no wrong sign to end it")
@@ -474,7 +474,7 @@ def main():
     for name in ("start_err_ps", "settled_err_ps", "phase_hold_ps", "count_err", "drift_ps", "cycles"):
         snalp_sim.print_figure(name, result[name])
     snalp_sim.print_figure("runs_wall_s", time.time() - runs_start)
-    snalp_sim.print_figure("wall_s", time.time() - started)
+    snalp_sim.print_run_time(started)
     if result["drift_ps"] >= DRIFT_LIMIT_PS:
         raise BenchFailure(f"not settled: the mean phase error moved {result['drift_ps']:.2f} ps between the last "
                            f"two groups of {HOLD_CYCLES} cycles (limit {DRIFT_LIMIT_PS} ps)")

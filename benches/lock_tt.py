@@ -95,7 +95,7 @@ def main():
         snalp_sim.print_figure(name, result[name])
     for name in ("count_err", "power_mw"):
         snalp_sim.print_figure(name, held[name])
-    snalp_sim.print_figure("wall_s", time.time() - started)
+    snalp_sim.print_run_time(started)
     if result["drift_ps"] >= DRIFT_LIMIT_PS:
         raise lock.BenchFailure(f"not settled: the mean phase error moved {result['drift_ps']:.2f} ps between the "
                                 f"last two groups of {lock.HOLD_CYCLES} cycles (limit {DRIFT_LIMIT_PS} ps)")

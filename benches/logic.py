@@ -14,10 +14,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "model" / "rnm"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
 import fittext  # noqa: E402
+import snalp_sim  # noqa: E402
 import loop  # noqa: E402
 import oscfit  # noqa: E402
 import run  # noqa: E402
@@ -156,7 +158,7 @@ def main(argv=None):
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"unknown_outputs = {unknown}")
-    print(f"wall_s = {time.time() - start:.0f}")
+    snalp_sim.print_run_time(start)
     return 0
 
 

@@ -143,7 +143,7 @@ def main():
     snalp_sim.print_figure("gain_ratio_max", worst)
     snalp_sim.print_figure("kvco_ghz_per_v", kvco)
     print(f"# kvco taken in band {kvco_band} at vctrl = {kvco_point:.4f} V")
-    snalp_sim.print_figure("wall_s", time.time() - started)
+    snalp_sim.print_run_time(started)
 
 
 if __name__ == "__main__":

@@ -262,7 +262,7 @@ def main():
                                                    "glitch_vctrl_v")})
     for name, value in figures.items():
         snalp_sim.print_figure(name, value)
-    snalp_sim.print_figure("wall_s", time.time() - started)
+    snalp_sim.print_run_time(started)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -221,3 +222,18 @@ def print_figure(name, value, unit_note=""):
         raise SimulationError(f"figure {name} is not a number")
     print(f"{name} = {value:.6g}{unit_note}")
     sys.stdout.flush()
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def print_run_time(started):
+    """The bench's cost: cpu_s beside wall_s, since ngspice's own analysis time is wall time here."""
+    print_figure("cpu_s", cpu_seconds())
+    print_figure("wall_s", time.time() - started)

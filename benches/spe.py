@@ -195,7 +195,7 @@ def main():
     snalp_sim.print_figure("spe_ps", abs(pump_measure.worst_magnitude(worst["servo"])) * 1e12)
     snalp_sim.print_figure("spe_signed_ps", pump_measure.worst_magnitude(worst["servo"]) * 1e12)
     snalp_sim.print_figure("debug_spe_ps", abs(pump_measure.worst_magnitude(worst["debug"])) * 1e12)
-    snalp_sim.print_figure("wall_s", time.time() - started)
+    snalp_sim.print_run_time(started)
 
 
 if __name__ == "__main__":

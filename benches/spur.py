@@ -79,7 +79,7 @@ def main():
     snalp_sim.print_figure("debug_spur_dbc", pump_measure.highest(per_mode["debug"]))
     snalp_sim.print_figure("kvco_ghz_per_v", tuned["kvco"] / 1e9)
     snalp_sim.print_figure("code", code)
-    snalp_sim.print_figure("wall_s", time.time() - started)
+    snalp_sim.print_run_time(started)
 
 
 if __name__ == "__main__":

@@ -327,7 +327,7 @@ def main():
         for source, value in sorted(jitter["jitter_ps"].items(), key=lambda item: -item[1]):
             print(f"# rj estimate by source: {source} {value:.2f} ps")
 
-        snalp_sim.print_figure("wall_s", time.time() - started)
+        snalp_sim.print_run_time(started)
         print("# wall split: " + ", ".join(f"{name} {value:.0f} s" for name, value in split.items()))
     except (snalp_sim.SimulationError, MeasureError, fit.FitFileError, oscfit.FitError, FitTextError, rnm.RunError,
             noise.NoiseError, ModelError, OSError, KeyError, ValueError) as error:

@@ -1,3 +1,5 @@
+import sys
+
 import pytest
 
 import snalp_sim
@@ -88,3 +90,20 @@ class TestCheckpoint:
         with pytest.raises(SimulationError):
             snalp_sim.check_log("doAnalyses: pause requested\n")
         snalp_sim.check_log("doAnalyses: pause requested\n", breakpoints=True)
+
+
+def test_cpu_seconds_counts_children():
+    import subprocess
+    before = snalp_sim.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "x = 0\nfor i in range(3_000_000): x += i"], check=True)
+    spent = snalp_sim.cpu_seconds() - before
+    assert 0.05 < spent < 30
+
+
+def test_run_time_prints_both(capsys):
+    import time
+    snalp_sim.print_run_time(time.time() - 2.0)
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].startswith("cpu_s = ")
+    assert out[1].startswith("wall_s = ")
+    assert 1.9 < float(out[1].split("=")[1]) < 10
