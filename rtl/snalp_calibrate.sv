@@ -1,10 +1,10 @@
 // Calibration sequencer and the per-N table of band, pump code and lock tap.
 // With the pump parked, the ladder on vctrl and the divider at 16, we count the feedback at two
-// taps in every band and predict, for each N, where every band would lock. Each N takes the band
-// whose lock point is nearest tap 6, then that band is counted again at the two taps around the
-// lock point, and the difference of those counts sets the pump code. The lock tap that every band
-// would take for each N, up to the high search tap, is kept too, so that a drifted loop can move to
-// the band nearest mid-window.
+// taps in every band and predict, for each N, where every band would lock and which code its chord
+// gain asks for. Each N then takes the band whose lock point is nearest tap 6 and counts it at two
+// adjacent taps, stepping a tap at a time until the two counts bracket the target; their difference
+// sets that band's code. A band that never brackets or shows no gain gives way to the next nearest,
+// and the N fails only when none is left.
 module snalp_calibrate #(
   parameter int unsigned BIAS_WAIT_CYCLES = 5000,
   parameter int unsigned SETTLE_CYCLES    = 1000,
@@ -24,10 +24,10 @@ module snalp_calibrate #(
   input  logic [4:0]  lookup_n,
   output logic        entry_valid,
   output logic [2:0]  entry_band,
-  output logic [2:0]  entry_code,
   output logic [3:0]  entry_tap,
   output logic [7:0]  entry_reach,
-  output logic [31:0] entry_band_taps
+  output logic [31:0] entry_band_taps,
+  output logic [23:0] entry_band_codes
 );
 
   `include "snalp_loop_constants.svh"
@@ -35,11 +35,13 @@ module snalp_calibrate #(
   localparam int unsigned N_MIN         = 16;
   localparam int unsigned N_COUNT       = 9;
   localparam int unsigned MID_TAP       = 6;
+  localparam int unsigned LAST_TAP      = 12;
   localparam int unsigned MID_POSITION  = MID_TAP * 16;
-  localparam int unsigned LAST_POSITION = 12 * 16;
+  localparam int unsigned LAST_POSITION = LAST_TAP * 16;
   localparam int unsigned LOW_POSITION  = SEARCH_LOW_TAP * 16;
   localparam int unsigned HIGH_POSITION = SEARCH_HIGH_TAP * 16;
-  localparam int unsigned SPAN          = (SEARCH_HIGH_TAP - SEARCH_LOW_TAP) * 16;
+  localparam int unsigned SPAN_TAPS     = SEARCH_HIGH_TAP - SEARCH_LOW_TAP;
+  localparam int unsigned SPAN          = SPAN_TAPS * 16;
   localparam int unsigned DIVIDE_WIDTH  = 26;
   localparam int unsigned TARGET_SHIFT  = COUNT_LOG2 - 4;
   localparam int unsigned SCALE_SHIFT   = 16 + 2 * (13 - COUNT_LOG2);
@@ -76,6 +78,8 @@ module snalp_calibrate #(
     S_GAIN_UPPER_WAIT,
     S_GAIN_LOWER_REQ,
     S_GAIN_LOWER_WAIT,
+    S_GAIN_CHECK,
+    S_GAIN_NEXT,
     S_GAIN_STORE,
     S_DONE
   } state_t;
@@ -88,24 +92,26 @@ module snalp_calibrate #(
   logic [15:0]            count_upper;
   logic [15:0]            count_lower;
   logic [3:0]             lower_tap;
-  logic [3:0]             lock_tap;
+  logic [7:0]             tried;
 
   // best band so far for each N
   logic [N_COUNT-1:0]       best_valid;
   logic [N_COUNT-1:0][2:0]  best_band;
   logic [N_COUNT-1:0][7:0]  best_position;
 
-  // lock tap of every band for each N, where it falls on the ladder, at bit (and nibble) 8 N + band
+  // every band for each N, at bit, nibble or 3-bit field 8 N + band: a lock point on the ladder
+  // (candidate), one at or below the high search tap (reach), its tap and the band's code
+  logic [N_COUNT*8-1:0]  candidate;
   logic [N_COUNT*8-1:0]  reach;
   logic [N_COUNT*32-1:0] reach_tap;
+  logic [N_COUNT*24-1:0] band_code;
 
   // table
   logic [N_COUNT-1:0]       entry_fail;
   logic [N_COUNT-1:0][2:0]  table_band;
-  logic [N_COUNT-1:0][2:0]  table_code;
   logic [N_COUNT-1:0][3:0]  table_tap;
 
-  // last two counts, reused when neighbouring N share a band and a tap
+  // last two counts, reused when neighbouring N or a tap step share a band and a tap
   logic [1:0]               cache_valid;
   logic [1:0][2:0]          cache_band;
   logic [1:0][3:0]          cache_tap;
@@ -182,19 +188,9 @@ module snalp_calibrate #(
                   (!best_valid[n_index] ||
                    distance_from_mid(position) < distance_from_mid(best_position[n_index]));
 
-  // pump code from the gain
-  logic signed [16:0]          dc;
-  logic [15:0]                 dc_magnitude;
-  logic                        dc_positive;
-  logic [2:0]                  code;
-
-  assign dc           = $signed({1'b0, count_lower}) - $signed({1'b0, count_upper});
-  assign dc_positive  = !dc[16] && (dc != '0);
-  assign dc_magnitude = dc[15:0];
-
+  // code limits for this N
   logic [N_COUNT-1:0][6:0][16:0] limit_table;
   logic [6:0][16:0]              limits;
-  logic [6:0]                    steps_earned;
 
   for (genvar n = 0; n < int'(N_COUNT); n++) begin : g_code_n
     for (genvar c = 0; c < 7; c++) begin : g_code_step
@@ -205,27 +201,57 @@ module snalp_calibrate #(
 
   assign limits = limit_table[n_index];
 
+  // Code from the chord between the search taps, for a band that only a band correction would
+  // use. The chord spans SPAN_TAPS taps, so it earns step c when chord / SPAN_TAPS <= limit.
+  logic [6:0] chord_steps;
+  logic [2:0] chord_code;
+
+  for (genvar c = 0; c < 7; c++) begin : g_chord_compare
+    assign chord_steps[c] = {3'b000, chord[16:0]} < 20'(SPAN_TAPS) * ({3'b000, limits[c]} + 20'd1);
+  end
+
+  always_comb begin
+    chord_code = 3'd0;
+    for (int c = 0; c < 7; c++) chord_code = chord_code + 3'(chord_steps[c]);
+  end
+
+  // pump code from the gain at the lock point
+  logic signed [16:0] dc;
+  logic [15:0]        dc_magnitude;
+  logic               dc_positive;
+  logic [6:0]         steps_earned;
+  logic [2:0]         code;
+
+  assign dc           = $signed({1'b0, count_lower}) - $signed({1'b0, count_upper});
+  assign dc_positive  = !dc[16] && (dc != '0);
+  assign dc_magnitude = dc[15:0];
+
   for (genvar c = 0; c < 7; c++) begin : g_code_compare
     assign steps_earned[c] = {1'b0, dc_magnitude} <= limits[c];
   end
 
-  // A gain of zero or of the wrong sign gets the largest code and raises gain_fault.
   always_comb begin
-    code = 3'd7;
-    if (dc_positive) begin
-      code = 3'd0;
-      for (int c = 0; c < 7; c++) code = code + 3'(steps_earned[c]);
-    end
+    code = 3'd0;
+    for (int c = 0; c < 7; c++) code = code + 3'(steps_earned[c]);
   end
 
+  // The counts bracket the target when the lower tap counts at or above it and the upper tap at or
+  // below it. Both above means the lock point lies higher on the ladder, both below lower.
+  logic point_above;
+  logic point_below;
+  logic lower_nearer;
+
+  assign point_above  = count_upper > target_count;
+  assign point_below  = count_lower < target_count;
+  assign lower_nearer = (count_lower - target_count) <= (target_count - count_upper);
+
   // cache lookup
-  logic [3:0] wanted_tap;
-  logic       cache_hit;
+  logic [3:0]  wanted_tap;
+  logic [1:0]  cache_match;
+  logic        cache_hit;
   logic [15:0] cache_hit_count;
 
   assign wanted_tap = (state == S_GAIN_UPPER_REQ) ? lower_tap + 1'b1 : lower_tap;
-
-  logic [1:0] cache_match;
 
   for (genvar i = 0; i < 2; i++) begin : g_cache_match
     assign cache_match[i] = cache_valid[i] && cache_band[i] == band && cache_tap[i] == wanted_tap;
@@ -236,10 +262,37 @@ module snalp_calibrate #(
 
   // gain taps around the predicted lock point
   logic [7:0] chosen_position;
-  logic [4:0] nearest_tap;
 
   assign chosen_position = best_position[n_index];
-  assign nearest_tap     = 5'(({1'b0, chosen_position} + 9'd8) >> 4);
+
+  // next band to try for this N: the untried candidate whose lock tap lies nearest mid-window
+  logic [7:0]       row_candidate;
+  logic [31:0]      row_taps;
+  logic [8:0]       next_found;
+  logic [8:0][2:0]  next_band;
+  logic [8:0][3:0]  next_distance;
+  logic [3:0]       next_tap;
+
+  assign row_candidate    = candidate[{n_index, 3'b000} +: 8];
+  assign row_taps         = reach_tap[{n_index, 5'b00000} +: 32];
+  assign next_found[0]    = 1'b0;
+  assign next_band[0]     = '0;
+  assign next_distance[0] = '0;
+
+  for (genvar b = 0; b < 8; b++) begin : g_next_band
+    logic [3:0] band_tap;
+    logic [3:0] distance;
+    logic       take;
+
+    assign band_tap = row_taps[b*4 +: 4];
+    assign distance = (band_tap >= 4'(MID_TAP)) ? band_tap - 4'(MID_TAP) : 4'(MID_TAP) - band_tap;
+    assign take     = row_candidate[b] && !tried[b] && (!next_found[b] || distance < next_distance[b]);
+    assign next_found[b + 1]    = next_found[b] || take;
+    assign next_band[b + 1]     = take ? 3'(b) : next_band[b];
+    assign next_distance[b + 1] = take ? distance : next_distance[b];
+  end
+
+  assign next_tap = row_taps[{next_band[8], 2'b00} +: 4];
 
   logic last_n;
   logic last_band;
@@ -260,15 +313,16 @@ module snalp_calibrate #(
       count_upper   <= '0;
       count_lower   <= '0;
       lower_tap     <= '0;
-      lock_tap      <= '0;
+      tried         <= '0;
       best_valid    <= '0;
       best_band     <= '0;
       best_position <= '0;
+      candidate     <= '0;
       reach         <= '0;
       reach_tap     <= '0;
+      band_code     <= '0;
       entry_fail    <= '1;
       table_band    <= '0;
-      table_code    <= '0;
       table_tap     <= '0;
       cache_valid   <= '0;
       cache_band    <= '0;
@@ -299,7 +353,9 @@ module snalp_calibrate #(
         // band search
         S_SEARCH_BEGIN: begin
           best_valid    <= '0;
+          candidate     <= '0;
           reach         <= '0;
+          entry_fail    <= '1;
           cache_valid   <= '0;
           gain_fault    <= 1'b0;
           band          <= '0;
@@ -343,8 +399,10 @@ module snalp_calibrate #(
           if (divide_done) begin
             // Above the high search tap the chord is extrapolated where the ring's curve flattens, and
             // a band kept there may never reach the target, so such a point serves no drifted loop.
-            reach[{n_index, band}]               <= position_valid && position <= 8'(HIGH_POSITION);
-            reach_tap[{n_index, band, 2'b00} +: 4] <= (position_tap > 5'd12) ? 4'd12 : position_tap[3:0];
+            candidate[{n_index, band}]             <= position_valid;
+            reach[{n_index, band}]                 <= position_valid && position <= 8'(HIGH_POSITION);
+            reach_tap[{n_index, band, 2'b00} +: 4] <= (position_tap > 5'(LAST_TAP)) ? 4'(LAST_TAP) : position_tap[3:0];
+            band_code[{n_index, band} * 3 +: 3]    <= chord_code;
             if (better) begin
               best_valid[n_index]    <= 1'b1;
               best_band[n_index]     <= band;
@@ -365,20 +423,18 @@ module snalp_calibrate #(
           end
         end
 
-        // gain and code for each N
+        // gain and code for each N, from the band nearest mid-window outwards
         S_GAIN_SELECT: begin
+          tried <= '0;
           if (best_valid[n_index]) begin
+            tried     <= 8'(1) << best_band[n_index];
             band      <= best_band[n_index];
-            lower_tap <= (chosen_position[7:4] > 4'd11) ? 4'd11 : chosen_position[7:4];
-            lock_tap  <= (nearest_tap > 5'd12) ? 4'd12 : nearest_tap[3:0];
+            lower_tap <= (chosen_position[7:4] > 4'(LAST_TAP - 1)) ? 4'(LAST_TAP - 1) : chosen_position[7:4];
             state     <= S_GAIN_UPPER_REQ;
+          end else if (last_n) begin
+            state <= S_DONE;
           end else begin
-            entry_fail[n_index] <= 1'b1;
-            if (last_n) begin
-              state <= S_DONE;
-            end else begin
-              n_index <= n_index + 1'b1;
-            end
+            n_index <= n_index + 1'b1;
           end
         end
 
@@ -403,7 +459,7 @@ module snalp_calibrate #(
         S_GAIN_LOWER_REQ: begin
           if (cache_hit) begin
             count_lower <= cache_hit_count;
-            state       <= S_GAIN_STORE;
+            state       <= S_GAIN_CHECK;
           end else begin
             tap           <= wanted_tap;
             measure_start <= 1'b1;
@@ -414,16 +470,56 @@ module snalp_calibrate #(
         S_GAIN_LOWER_WAIT: begin
           if (measure_done) begin
             count_lower <= measure_count;
-            state       <= S_GAIN_STORE;
+            state       <= S_GAIN_CHECK;
+          end
+        end
+
+        // The step only ever continues one way, because the count kept from the last pair stays on
+        // the same side of the target, so a band ends within twelve steps.
+        S_GAIN_CHECK: begin
+          if (!dc_positive) begin
+            gain_fault <= 1'b1;
+            state      <= S_GAIN_NEXT;
+          end else if (point_above) begin
+            if (lower_tap == 4'(LAST_TAP - 1)) begin
+              state <= S_GAIN_NEXT;
+            end else begin
+              lower_tap <= lower_tap + 1'b1;
+              state     <= S_GAIN_UPPER_REQ;
+            end
+          end else if (point_below) begin
+            if (lower_tap == '0) begin
+              state <= S_GAIN_NEXT;
+            end else begin
+              lower_tap <= lower_tap - 1'b1;
+              state     <= S_GAIN_UPPER_REQ;
+            end
+          end else begin
+            state <= S_GAIN_STORE;
+          end
+        end
+
+        S_GAIN_NEXT: begin
+          if (next_found[8]) begin
+            tried[next_band[8]] <= 1'b1;
+            band      <= next_band[8];
+            lower_tap <= (next_tap == '0) ? '0 : (next_tap > 4'(LAST_TAP - 1)) ? 4'(LAST_TAP - 1) : next_tap - 1'b1;
+            state     <= S_GAIN_UPPER_REQ;
+          end else if (last_n) begin
+            state <= S_DONE;
+          end else begin
+            n_index <= n_index + 1'b1;
+            state   <= S_GAIN_SELECT;
           end
         end
 
         S_GAIN_STORE: begin
           entry_fail[n_index] <= 1'b0;
           table_band[n_index] <= band;
-          table_code[n_index] <= code;
-          table_tap[n_index]  <= lock_tap;
-          if (!dc_positive) gain_fault <= 1'b1;
+          table_tap[n_index]  <= lower_nearer ? lower_tap : lower_tap + 1'b1;
+          band_code[{n_index, band} * 3 +: 3]    <= code;
+          reach_tap[{n_index, band, 2'b00} +: 4] <= lower_nearer ? lower_tap : lower_tap + 1'b1;
+          reach[{n_index, band}] <= (lower_nearer ? lower_tap : lower_tap + 1'b1) <= 4'(SEARCH_HIGH_TAP);
           if (last_n) begin
             state <= S_DONE;
           end else begin
@@ -449,13 +545,13 @@ module snalp_calibrate #(
   logic [4:0] lookup_index;
   logic       lookup_in_range;
 
-  assign lookup_index    = lookup_n - 5'(N_MIN);
-  assign lookup_in_range = lookup_n >= 5'(N_MIN) && lookup_index < 5'(N_COUNT);
-  assign entry_valid     = lookup_in_range && !entry_fail[lookup_index[3:0]];
-  assign entry_band      = lookup_in_range ? table_band[lookup_index[3:0]] : '0;
-  assign entry_code      = lookup_in_range ? table_code[lookup_index[3:0]] : '0;
-  assign entry_tap       = lookup_in_range ? table_tap[lookup_index[3:0]] : '0;
-  assign entry_reach     = lookup_in_range ? reach[{lookup_index[3:0], 3'b000} +: 8] : '0;
-  assign entry_band_taps = lookup_in_range ? reach_tap[{lookup_index[3:0], 5'b00000} +: 32] : '0;
+  assign lookup_index     = lookup_n - 5'(N_MIN);
+  assign lookup_in_range  = lookup_n >= 5'(N_MIN) && lookup_index < 5'(N_COUNT);
+  assign entry_valid      = lookup_in_range && !entry_fail[lookup_index[3:0]];
+  assign entry_band       = lookup_in_range ? table_band[lookup_index[3:0]] : '0;
+  assign entry_tap        = lookup_in_range ? table_tap[lookup_index[3:0]] : '0;
+  assign entry_reach      = lookup_in_range ? reach[{lookup_index[3:0], 3'b000} +: 8] : '0;
+  assign entry_band_taps  = lookup_in_range ? reach_tap[{lookup_index[3:0], 5'b00000} +: 32] : '0;
+  assign entry_band_codes = lookup_in_range ? band_code[lookup_index[3:0] * 24 +: 24] : '0;
 
 endmodule

@@ -1,9 +1,10 @@
 // SNALP control logic on the reference clock.
 // After reset the calibrator waits for the bias and builds the table of band, pump code and lock
-// tap for every N. A write of N then retargets the loop on one edge, the lock detector watches the
-// feedback count, and while locked the band tracker finds vctrl through the comparator. How far vctrl
-// sits from the lock tap that calibration predicted is kept as a drift, and a retarget or loss of lock
-// whose stored lock tap plus that drift leaves the window takes the band nearest mid-window instead.
+// tap for every N, with a code for every band. A write of N then retargets the loop on one edge, the
+// lock detector watches the feedback count, and while locked the band tracker finds vctrl through the
+// comparator. How far vctrl sits from the stored lock tap is kept as a drift, and a retarget or loss
+// of lock whose lock tap plus that drift leaves the window takes the band nearest mid-window instead,
+// with that band's own code.
 module snalp_ctrl #(
   parameter int unsigned RESET_N             = 20,
   parameter int unsigned BIAS_WAIT_CYCLES    = 5000,
@@ -23,7 +24,7 @@ module snalp_ctrl #(
   input  logic       fb,
   input  logic       above,
   input  logic       reg_wr,
-  input  logic [1:0] reg_addr,
+  input  logic [2:0] reg_addr,
   input  logic [7:0] reg_wdata,
   output logic [7:0] reg_rdata,
   output logic [2:0] band,
@@ -37,10 +38,11 @@ module snalp_ctrl #(
   output logic       out_sel
 );
 
-  localparam logic [1:0] ADDR_N      = 2'd0;
-  localparam logic [1:0] ADDR_CTRL   = 2'd1;
-  localparam logic [1:0] ADDR_STATUS = 2'd2;
-  localparam logic [1:0] ADDR_STATE  = 2'd3;
+  localparam logic [2:0] ADDR_N       = 3'd0;
+  localparam logic [2:0] ADDR_CTRL    = 3'd1;
+  localparam logic [2:0] ADDR_STATUS  = 3'd2;
+  localparam logic [2:0] ADDR_STATE   = 3'd3;
+  localparam logic [2:0] ADDR_COMMAND = 3'd4;
   localparam logic [3:0] PARK_TAP    = 4'd6;
   localparam int unsigned BOOST_WIDTH = 16;
 
@@ -89,10 +91,10 @@ module snalp_ctrl #(
   logic [4:0] lookup_n;
   logic       entry_valid;
   logic [2:0] entry_band;
-  logic [2:0] entry_code;
   logic [3:0] entry_tap;
   logic [7:0] entry_reach;
   logic [31:0] entry_band_taps;
+  logic [23:0] entry_band_codes;
 
   snalp_calibrate #(
     .BIAS_WAIT_CYCLES(BIAS_WAIT_CYCLES),
@@ -113,15 +115,16 @@ module snalp_ctrl #(
     .lookup_n   (lookup_n),
     .entry_valid(entry_valid),
     .entry_band (entry_band),
-    .entry_code (entry_code),
     .entry_tap  (entry_tap),
     .entry_reach(entry_reach),
-    .entry_band_taps(entry_band_taps)
+    .entry_band_taps (entry_band_taps),
+    .entry_band_codes(entry_band_codes)
   );
 
   // registers
   logic       write_n;
   logic       write_ctrl;
+  logic       write_command;
   logic       out_sel_bit;
   logic       debug;
   logic       loss_of_lock;
@@ -133,8 +136,9 @@ module snalp_ctrl #(
 
   assign write_n        = reg_wr && reg_addr == ADDR_N;
   assign write_ctrl     = reg_wr && reg_addr == ADDR_CTRL;
+  assign write_command  = reg_wr && reg_addr == ADDR_COMMAND;
   assign n_out_of_range = reg_wdata[7:5] != 3'b000;
-  assign cal_start      = write_ctrl && reg_wdata[2] && !cal_busy;
+  assign cal_start      = write_command && reg_wdata[0] && !cal_busy;
 
   // target in force
   logic              have_target;
@@ -144,6 +148,7 @@ module snalp_ctrl #(
   logic [7:0]        reach_force;
   logic [31:0]       taps_force;
   logic [2:0]        code_force;
+  logic              reload;
   logic [3:0]        tap_force;
   logic [BOOST_WIDTH-1:0] boost_timer;
   logic signed [5:0] drift;
@@ -156,15 +161,25 @@ module snalp_ctrl #(
   logic [3:0] track_position;
   logic       track_swept;
 
-  assign running = !cal_busy && have_target;
+  assign running = !cal_busy && !reload && have_target;
+
+  // A sweep that ends on the edge that starts a calibration must not overwrite the drift's clear.
+  logic track_update;
+
+  assign track_update = running && track_swept && !cal_start;
 
   // A write of N on the edge that ends calibration is taken as the target at once. An N above
   // 31 is looked up as 0, so that it fails like any other N outside 16..24.
+  // When the N held through a calibration fails, reload takes the N in force from the new table on
+  // the next edge, with the outputs still parked, so that no band, code or lock tap of the old table
+  // outlives it. An N in force that the new table lacks drops the target and parks the loop.
   logic apply;
+  logic reload_force;
 
-  assign apply    = (write_n && !cal_busy) || cal_done || loss;
-  assign lookup_n = write_n ? (n_out_of_range ? 5'd0 : reg_wdata[4:0])
-                  : (cal_done && held_valid) ? held_n : n_force;
+  assign apply        = (write_n && !cal_busy) || cal_done || reload || loss;
+  assign reload_force = reload && !write_n;
+  assign lookup_n     = write_n ? (n_out_of_range ? 5'd0 : reg_wdata[4:0])
+                      : (cal_done && held_valid) ? held_n : n_force;
 
   // The sweep's position counts the taps below vctrl, so at calibration's own condition it reads a
   // band's lock tap or one more. A stored band whose lock tap plus the drift stays above TRACK_LOW and
@@ -222,16 +237,17 @@ module snalp_ctrl #(
       reach_force      <= '0;
       taps_force       <= '0;
       code_force       <= '0;
+      reload           <= 1'b0;
       tap_force        <= PARK_TAP;
       boost_timer      <= '0;
       drift            <= '0;
     end else begin
-      // control register
+      // control and command registers
       if (write_ctrl) begin
         out_sel_bit <= reg_wdata[0];
         debug       <= reg_wdata[1];
-        if (reg_wdata[3]) loss_of_lock <= 1'b0;
       end
+      if (write_command && reg_wdata[1]) loss_of_lock <= 1'b0;
 
       if (loss) loss_of_lock <= 1'b1;
 
@@ -255,6 +271,7 @@ module snalp_ctrl #(
 
       // retarget
       if (apply) begin
+        reload <= 1'b0;
         if (entry_valid) begin
           have_target      <= 1'b1;
           n_force          <= lookup_n;
@@ -262,16 +279,18 @@ module snalp_ctrl #(
           table_band_force <= entry_band;
           reach_force      <= entry_reach;
           taps_force       <= entry_band_taps;
-          code_force       <= entry_code;
+          code_force       <= entry_band_codes[5'(applied_band) * 5'd3 +: 3];
           tap_force        <= entry_tap;
           boost_timer      <= BOOST_WIDTH'(RELOCK_BOOST_CYCLES);
-          cal_fail         <= 1'b0;
+          if (!reload_force) cal_fail <= 1'b0;
         end else begin
           cal_fail <= 1'b1;
+          if ((cal_done || reload) && (write_n || held_valid)) reload <= 1'b1;
+          else if (cal_done || reload) have_target <= 1'b0;
         end
-      end else if (running && track_swept && band_force == table_band_force) begin
+      end else if (track_update && band_force == table_band_force) begin
         drift <= $signed({2'b00, track_position}) - $signed({2'b00, tap_force});
-      end else if (running && track_swept && reach_force[band_force]) begin
+      end else if (track_update && reach_force[band_force]) begin
         // another band whose lock tap calibration kept for this N
         drift <= $signed({2'b00, track_position}) - $signed({2'b00, taps_force[{band_force, 2'b00} +: 4]});
       end
@@ -325,7 +344,7 @@ module snalp_ctrl #(
     end else begin
       amp_en  <= !debug;
       out_sel <= out_sel_bit;
-      if (cal_busy) begin
+      if (cal_busy || reload) begin
         band    <= cal_band;
         icp     <= '0;
         p       <= '0;
@@ -358,7 +377,7 @@ module snalp_ctrl #(
     case (reg_addr)
       ADDR_N:      reg_rdata = {3'b000, n_force};
       ADDR_CTRL:   reg_rdata = {6'b000000, debug, out_sel_bit};
-      ADDR_STATUS: reg_rdata = {2'b00, gain_fault, calibrated, cal_busy, cal_fail, loss_of_lock, lock};
+      ADDR_STATUS: reg_rdata = {2'b00, gain_fault, calibrated, cal_busy || reload, cal_fail, loss_of_lock, lock};
       ADDR_STATE:  reg_rdata = {2'b00, icp, band};
       default:     reg_rdata = '0;
     endcase

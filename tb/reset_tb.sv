@@ -10,7 +10,7 @@ module reset_tb;
   logic       fb = 1'b0;
   logic       above = 1'b0;
   logic       reg_wr = 1'b0;
-  logic [1:0] reg_addr = 2'd0;
+  logic [2:0] reg_addr = 3'd0;
   logic [7:0] reg_wdata = 8'd0;
 
   logic [7:0] rdata_slow;
@@ -106,21 +106,21 @@ module reset_tb;
 
   bit [17:0]      bad_outputs_slow;
   bit [17:0]      bad_outputs_fast;
-  bit [31:0]      bad_reads_slow;
-  bit [31:0]      bad_reads_fast;
+  bit [39:0]      bad_reads_slow;
+  bit [39:0]      bad_reads_fast;
   bit             checking = 1'b0;
 
   // outputs and every register, read in the second half of each cycle
   always @(negedge ref_clk) begin
     if (checking) begin
-      logic [1:0] addr_saved;
+      logic [2:0] addr_saved;
       for (int i = 0; i < 18; i++) begin
         if (bit_unknown(outputs_slow[i])) bad_outputs_slow[i] = 1'b1;
         if (bit_unknown(outputs_fast[i])) bad_outputs_fast[i] = 1'b1;
       end
       addr_saved = reg_addr;
-      for (int a = 0; a < 4; a++) begin
-        reg_addr = 2'(a);
+      for (int a = 0; a < 5; a++) begin
+        reg_addr = 3'(a);
         #1;
         for (int i = 0; i < 8; i++) begin
           if (bit_unknown(rdata_slow[i])) bad_reads_slow[8 * a + i] = 1'b1;
@@ -131,7 +131,7 @@ module reset_tb;
     end
   end
 
-  task automatic write_reg(input logic [1:0] addr, input logic [7:0] data);
+  task automatic write_reg(input logic [2:0] addr, input logic [7:0] data);
     @(posedge ref_clk);
     #500;
     reg_wr    = 1'b1;
@@ -157,13 +157,13 @@ module reset_tb;
 
     // writes that reach the held N, the retarget, recalibration and the sticky-bit clear
     repeat (200) @(posedge ref_clk);
-    write_reg(2'd0, 8'd18);
+    write_reg(3'd0, 8'd18);
     repeat (5300) @(posedge ref_clk);
-    write_reg(2'd0, 8'd22);
-    write_reg(2'd1, 8'h03);
+    write_reg(3'd0, 8'd22);
+    write_reg(3'd1, 8'h03);
     repeat (300) @(posedge ref_clk);
-    write_reg(2'd0, 8'd30);
-    write_reg(2'd1, 8'h0C);
+    write_reg(3'd0, 8'd30);
+    write_reg(3'd4, 8'h03);
     repeat (CHECK_CYCLES - 5808) @(posedge ref_clk);
   endtask
 
@@ -176,7 +176,7 @@ module reset_tb;
 
     unknown_outputs = 0;
     for (int i = 0; i < 18; i++) unknown_outputs += int'(bad_outputs_slow[i]) + int'(bad_outputs_fast[i]);
-    for (int i = 0; i < 32; i++) unknown_outputs += int'(bad_reads_slow[i]) + int'(bad_reads_fast[i]);
+    for (int i = 0; i < 40; i++) unknown_outputs += int'(bad_reads_slow[i]) + int'(bad_reads_fast[i]);
 
     $display("unknown_outputs = %0d", unknown_outputs);
     if (unknown_outputs > 0) $fatal(1);
