@@ -34,6 +34,11 @@ REF_HZ = 1 / loop.REF_PERIOD
 # Tables made at one supply and temperature, run at another: the same process at both ends of the
 # temperature range, and typical against 0.735 V and 125 C.
 STALE_PAIRS = [("ff_cold", "ff_hot"), ("ff_hot", "ff_cold"), ("tt", "ff_hot")]
+# entries that a strict bracket alone would lose (DR33): N = 20 at ss_hot crosses at tap 5.06 against a
+# predicted 4.95, and N = 21 at ff_hot likewise
+WATCHED = {"ss_hot": 20, "ff_hot": 21}
+# the recalibration case runs the tt table at this corner's condition, so that the new table differs
+RECAL_CONDITION = "ff_hot"
 
 
 class BenchError(RuntimeError):
@@ -68,6 +73,130 @@ def expected_codes(fit_json):
         band, _ = fit.lock_point(n * REF_HZ)
         digits += str(loop.code_for_gain(float(gains[str(band)]), n, data["vdd"], q8))
     return digits
+
+
+# calibration as the logic does it, worked from the fit's own curves
+SEARCH_TAPS = (3, 9)
+MID_TAP = 6
+LAST_TAP = 12
+# A count in the model can sit a count or so off the fit's frequency (the window's quantisation and
+# the ladder's residual settling), so each decision is also taken on counts moved by up to
+# COUNT_NOISE, and every outcome reached is accepted.
+COUNT_NOISE = 2
+NOISE_TRIALS = 200
+NOISE_SEED = 7
+
+
+def code_for_dc(dc, n):
+    """The pump code for a count difference dc (one tap, 8192 cycles): 7 for no gain."""
+    return 7 if dc <= 0 else loop.code_for_counts(int(dc), n)
+
+
+def table_from_counts(counts, n):
+    """One N's calibration from the counts of every band at every tap (counts[band][tap], integers).
+
+    Returns (band or None, lock tap or None, {band: code}) with the RTL's integer rule: positions in
+    sixteenths of a tap from the search taps' chord, the band nearest tap 6 first, a tap step until
+    the counts bracket the target, the next band nearest mid-window when one fails."""
+    low_tap, high_tap = SEARCH_TAPS
+    span = (high_tap - low_tap) * 16
+    target = 512 * n
+    codes, tap_of = {}, {}
+    best = None
+    for band in range(8):
+        low, high = counts[band][low_tap], counts[band][high_tap]
+        chord = low - high
+        if chord <= 0:
+            continue
+        quotient = abs(low - target) * span // chord
+        if low >= target:
+            if quotient > LAST_TAP * 16 - low_tap * 16:
+                continue
+            position = low_tap * 16 + quotient
+        else:
+            if quotient > low_tap * 16:
+                continue
+            position = low_tap * 16 - quotient
+        codes[band] = code_for_dc(chord // (high_tap - low_tap), n)
+        tap_of[band] = min((position + 8) >> 4, LAST_TAP)
+        if best is None or abs(position - 16 * MID_TAP) < abs(best[1] - 16 * MID_TAP):
+            best = (band, position)
+    if best is None:
+        return None, None, codes
+    band, lower = best[0], min(best[1] >> 4, LAST_TAP - 1)
+    tried = {band}
+    while True:
+        upper_count, lower_count = counts[band][lower + 1], counts[band][lower]
+        step = 0
+        if lower_count - upper_count <= 0:
+            step = None
+        elif upper_count > target:
+            step = 1 if lower < LAST_TAP - 1 else None
+        elif lower_count < target:
+            step = -1 if lower > 0 else None
+        if step == 0:
+            codes[band] = code_for_dc(lower_count - upper_count, n)
+            lock_tap = lower if lower_count - target <= target - upper_count else lower + 1
+            return band, lock_tap, codes
+        if step is not None:
+            lower += step
+            continue
+        left = [b for b in sorted(tap_of) if b not in tried]
+        if not left:
+            return None, None, codes
+        band = min(left, key=lambda b: abs(tap_of[b] - MID_TAP))
+        tried.add(band)
+        tap = tap_of[band]
+        lower = 0 if tap == 0 else min(tap - 1, LAST_TAP - 1)
+
+
+def expected_table(fit_json):
+    """What calibration must store for every N, from the fit's curves, independent of the RTL.
+
+    Returns {n: {"good": bool, "fail": bool, "bands": set, "codes": {band: set}, "taps": set}}: the
+    outcomes reached on the exact counts and on counts moved by up to COUNT_NOISE."""
+    fit = fittext.load(fit_json)
+    curves = oscfit.OscFit(fit["bands"])
+    exact = np.array([[loop.COUNTS_PER_HZ * curves.frequency(band, v) for v in fit["taps"]] for band in range(8)])
+    if exact.shape != (8, LAST_TAP + 1) or not np.all(np.isfinite(exact)):
+        raise BenchError(f"{fit_json}: counts not defined at every band and tap")
+    rng = np.random.default_rng(NOISE_SEED)
+    trials = [np.rint(exact).astype(int)]
+    trials += [np.rint(exact + rng.uniform(-COUNT_NOISE, COUNT_NOISE, exact.shape)).astype(int)
+               for _ in range(NOISE_TRIALS)]
+    table = {}
+    for n in range(16, 25):
+        entry = {"good": False, "fail": False, "bands": set(), "codes": {b: set() for b in range(8)}, "taps": set()}
+        for counts in trials:
+            band, tap, codes = table_from_counts(counts.tolist(), n)
+            if band is None:
+                entry["fail"] = True
+            else:
+                entry["good"] = True
+                entry["bands"].add(band)
+                entry["taps"].add(tap)
+            for b, code in codes.items():
+                entry["codes"][b].add(code)
+        table[n] = entry
+    return table
+
+
+def table_text(table):
+    """The table as the bench reads it: N, outcome (1 good, 2 fail, 3 either), stored bands and each band's codes as masks."""
+    lines = []
+    for n in range(16, 25):
+        entry = table[n]
+        outcome = int(entry["good"]) | (int(entry["fail"]) << 1)
+        bands = sum(1 << b for b in entry["bands"])
+        codes = [sum(1 << c for c in entry["codes"][b]) for b in range(8)]
+        lines.append(" ".join([str(n), str(outcome), f"{bands:x}"] + [f"{mask:x}" for mask in codes]))
+    return "\n".join(lines) + "\n"
+
+
+def write_expected(fit_json, folder, name):
+    path = Path(folder).resolve() / f"expected_{name}.txt"
+    path.write_text(table_text(expected_table(fit_json)))
+    return path
 
 
 def reset_test(folder):
@@ -106,32 +235,42 @@ def committed_fits(folder=PARAMS):
 
 
 def jobs_for(image, folder, fits):
+    """Every scenario, longest first, so that two processes end near together."""
     text = {corner: run.convert(path, folder) for corner, path in fits.items()}
+    expect = {corner: write_expected(path, folder, corner) for corner, path in fits.items()}
     short = run.convert(SHORT_FIT, folder)
     gain = run.convert(GAIN_FIT, folder)
     jobs = []
     for corner in CORNERS:
         reachable, unreachable = reach_masks(fits[corner])
         scenario = "main" if corner == "tt" else "startup"
-        jobs.append((image, scenario, text[corner], folder, corner,
-                     {"reachable": f"{reachable:x}", "unreachable": f"{unreachable:x}"}))
+        plusargs = {"reachable": f"{reachable:x}", "unreachable": f"{unreachable:x}", "expect": expect[corner]}
+        if corner in WATCHED:
+            plusargs["watch"] = WATCHED[corner]
+        jobs.append((image, scenario, text[corner], folder, corner, plusargs))
+    for when in ("first", "middle", "last", "settle"):
+        jobs.append((image, f"held_{when}", text["tt"], folder, "tt", {"expect": expect["tt"]}))
+    jobs.append((image, "recal", text["tt"], folder, f"tt_on_{RECAL_CONDITION}",
+                 {"expect": expect["tt"], "other": text[RECAL_CONDITION], "other_expect": expect[RECAL_CONDITION]}))
+    for made, ran in STALE_PAIRS:
+        jobs.append((image, "stale", text[made], folder, f"{made}_on_{ran}", {"other": text[ran], "expect": expect[made]}))
     reachable, unreachable = reach_masks(SHORT_FIT)
     if not unreachable:
         raise BenchError(f"{SHORT_FIT}: every N is reachable, so it tests no cal_fail")
     jobs.append((image, "unreachable", short, folder, "short_bands",
-                 {"reachable": f"{reachable:x}", "unreachable": f"{unreachable:x}"}))
-    jobs.append((image, "known_gain", gain, folder, "known_gain", {"codes": expected_codes(GAIN_FIT)}))
-    for when in ("first", "middle", "last", "settle"):
-        jobs.append((image, f"held_{when}", text["tt"], folder, "tt", {}))
-    for made, ran in STALE_PAIRS:
-        jobs.append((image, "stale", text[made], folder, f"{made}_on_{ran}", {"other": text[ran]}))
+                 {"reachable": f"{reachable:x}", "unreachable": f"{unreachable:x}",
+                  "expect": write_expected(SHORT_FIT, folder, "short_bands")}))
+    jobs.append((image, "known_gain", gain, folder, "known_gain",
+                 {"codes": expected_codes(GAIN_FIT), "expect": write_expected(GAIN_FIT, folder, "known_gain")}))
     return jobs
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("SNALP_LOGIC_JOBS", "4")),
-                        help="Icarus runs at once")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("SNALP_LOGIC_JOBS", "2")),
+                        help="simulator processes at once")
+    parser.add_argument("--simulator", choices=run.SIMULATORS, default=run.DEFAULT_SIMULATOR,
+                        help="for the scenarios; the reset test always runs in Icarus")
     parser.add_argument("--params", default=PARAMS, help="folder of the corner fits (default: the committed ones)")
     args = parser.parse_args(argv)
     start = time.time()
@@ -141,20 +280,26 @@ def main(argv=None):
         for tool in ("iverilog", "vvp"):
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} not found on PATH")
-        image = run.build(folder)
-        jobs = jobs_for(image, folder, committed_fits(args.params))
-        results = run.run_all(jobs, args.jobs)
         unknown = reset_test(folder)
+        image = run.build(folder, simulator=args.simulator)
+        jobs = jobs_for(image, folder, committed_fits(args.params))
+        results = run.run_all(jobs, args.jobs, stop_at_failure=True)
     except (BenchError, run.RunError, fittext.FitError, oscfit.FitError) as exc:
         print(f"logic bench: {exc}", file=sys.stderr)
         return 1
 
     failures = cases = 0
+    stopped = []
     for (_, scenario, _, _, corner, _), result in zip(jobs, results):
+        if result is None:
+            stopped.append(f"{scenario} {corner}")
+            continue
         for name, verdict, detail in result["case_lines"]:
             print(f"{scenario:12s} {corner:16s} {name:28s} {verdict:4s} {detail}")
         failures += result["failures"]
         cases += result["cases"]
+    if stopped:
+        print(f"ended after the first failure, not run to the end: {', '.join(stopped)}")
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"unknown_outputs = {unknown}")

@@ -12,27 +12,31 @@ module logic_tb;
   localparam int  CAL_LIMIT = 400000;         // reference cycles allowed for a calibration
   localparam int  MAX_RECORD = 8000;
 
-  localparam logic [1:0] ADDR_N = 0;
-  localparam logic [1:0] ADDR_CTRL = 1;
-  localparam logic [1:0] ADDR_STATUS = 2;
-  localparam logic [1:0] ADDR_STATE = 3;
+  localparam logic [2:0] ADDR_N = 0;
+  localparam logic [2:0] ADDR_CTRL = 1;
+  localparam logic [2:0] ADDR_STATUS = 2;
+  localparam logic [2:0] ADDR_STATE = 3;
+  localparam logic [2:0] ADDR_COMMAND = 4;
+  localparam logic [7:0] RECALIBRATE = 8'b0000_0001;
+  localparam logic [7:0] CLEAR_LOSS = 8'b0000_0010;
 
   logic       ref_clk = 0;
   logic       rst_n = 0;
   logic       reg_wr = 0;
-  logic [1:0] reg_addr = ADDR_STATUS;
+  logic [2:0] reg_addr = ADDR_STATUS;
   logic [7:0] reg_wdata = 0;
   wire  [7:0] reg_rdata;
   real        freq_scale = 1.0;
   real        dither_ps = 0.0;
   logic       pump_open = 0;
+  logic       fb_stop = 0;
 
   snalp_rnm #(
     .RELOCK_BOOST(RELOCK_BOOST),
     .RELOCK_BOOST_CYCLES(RELOCK_BOOST_CYCLES)
   ) dut (
     .ref_clk, .rst_n, .reg_wr, .reg_addr, .reg_wdata, .reg_rdata,
-    .freq_scale, .fb_dither_ps(dither_ps), .pump_open
+    .freq_scale, .fb_dither_ps(dither_ps), .pump_open, .fb_stop
   );
 
   always #(PERIOD_PS / 2) ref_clk = ~ref_clk;
@@ -50,18 +54,27 @@ module logic_tb;
     fb_edges++;
   end
 
-  // verdicts
+  // verdicts; the first miss ends the run, since it already fails the bench
   int cases = 0;
   int failures = 0;
+
+  function automatic void summary();
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+  endfunction
 
   function automatic void verdict(string name, bit ok, string detail);
     cases++;
     if (!ok) failures++;
     $display("case %s: %s  %s", name, ok ? "pass" : "MISS", detail);
+    if (!ok) begin
+      summary();
+      $finish;
+    end
   endfunction
 
   // register bus, driven on the falling edge so that the logic samples it on the rising one
-  task automatic write_reg(logic [1:0] addr, logic [7:0] data);
+  task automatic write_reg(logic [2:0] addr, logic [7:0] data);
     @(negedge ref_clk);
     reg_addr = addr;
     reg_wdata = data;
@@ -71,8 +84,8 @@ module logic_tb;
     reg_addr = ADDR_STATUS;
   endtask
 
-  task automatic read_reg(logic [1:0] addr, output logic [7:0] value);
-    logic [1:0] kept;
+  task automatic read_reg(logic [2:0] addr, output logic [7:0] value);
+    logic [2:0] kept;
     kept = reg_addr;
     reg_addr = addr;
     #1;
@@ -137,6 +150,46 @@ module logic_tb;
     return 4 * (4 + (p > 2 ? 2 : p)) + s;
   endfunction
 
+  // The model's own table, worked out from the fit by benches/logic.py: for each N whether the entry
+  // may be good or failed, the bands it may store and the codes each band may carry.
+  int expect_outcome [16:24];
+  int expect_bands   [16:24];
+  int expect_codes   [16:24][0:7];
+
+  task automatic read_expected(string path);
+    int fd, n, outcome, bands, code_mask;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "cannot open %s", path);
+    for (int row = 16; row <= 24; row++) begin
+      if ($fscanf(fd, "%d %d %h", n, outcome, bands) != 3 || n != row) $fatal(1, "%s: row for N %0d garbled", path, row);
+      expect_outcome[n] = outcome;
+      expect_bands[n] = bands;
+      for (int b = 0; b < 8; b++) begin
+        if ($fscanf(fd, "%h", code_mask) != 1) $fatal(1, "%s: codes for N %0d garbled", path, row);
+        expect_codes[n][b] = code_mask;
+      end
+    end
+    $fclose(fd);
+  endtask
+
+  // band and code on the logic's output pins against the table: the stored band, or with moved
+  // set any band that a band correction may take, and in both cases that band's own code
+  function automatic bit pins_match(int n, bit moved);
+    int band, code;
+    band = dut.band;
+    code = dut.icp;
+    if (n < 16 || n > 24) return 0;
+    if (!moved && !((expect_bands[n] >> band) & 1)) return 0;
+    return (expect_codes[n][band] >> code) & 1;
+  endfunction
+
+  function automatic string expected_text(int n);
+    string text;
+    text = $sformatf("expected band mask %02h, codes", expect_bands[n]);
+    for (int b = 0; b < 8; b++) if (expect_codes[n][b] != 0) text = {text, $sformatf(" b%0d:%02h", b, expect_codes[n][b])};
+    return text;
+  endfunction
+
   // retarget and check that the loop locks on the new N with the stored band and code
   task automatic retarget_case(string name, int n, bit out_sel);
     bit ok;
@@ -152,9 +205,10 @@ module logic_tb;
     read_reg(ADDR_CTRL, ctrl);
     status(flags);
     verdict(name, ok && flags[0] && !flags[2] && n_read == n && count == 256 && dut.out_sel == out_sel
-                  && ctrl[0] == out_sel && ratio_of(dut.p, dut.s) == n && state == {2'b00, dut.icp, dut.band},
-            $sformatf("N %0d out_sel %0d: lock after %0d cycles, fb %0d in 256, band %0d code %0d, vctrl %.3f V, phase %.1f ps, status %b",
-                      n, out_sel, took, count, dut.band, dut.icp, dut.vctrl_now(), phase_ps, flags));
+                  && ctrl[0] == out_sel && ratio_of(dut.p, dut.s) == n && state == {2'b00, dut.icp, dut.band}
+                  && pins_match(n, 0),
+            $sformatf("N %0d out_sel %0d: lock after %0d cycles, fb %0d in 256, band %0d code %0d (%s), vctrl %.3f V, phase %.1f ps, status %b",
+                      n, out_sel, took, count, dut.band, dut.icp, expected_text(n), dut.vctrl_now(), phase_ps, flags));
   endtask
 
   // table held by the calibrator, read through the hierarchy to compare two runs
@@ -163,12 +217,30 @@ module logic_tb;
   logic [3:0] table_tap  [16:24];
   logic       table_fail [16:24];
 
+  function automatic int stored_band(int n);
+    return dut.ctrl.calibrate.table_band[n - 16];
+  endfunction
+
+  function automatic int stored_code(int n);
+    logic [23:0] row;
+    row = dut.ctrl.calibrate.band_code[(n - 16) * 24 +: 24];
+    return row[stored_band(n) * 3 +: 3];
+  endfunction
+
+  function automatic int stored_tap(int n);
+    return dut.ctrl.calibrate.table_tap[n - 16];
+  endfunction
+
+  function automatic bit stored_fail(int n);
+    return dut.ctrl.calibrate.entry_fail[n - 16];
+  endfunction
+
   task automatic take_table();
     for (int n = 16; n <= 24; n++) begin
-      table_band[n] = dut.ctrl.calibrate.table_band[n - 16];
-      table_code[n] = dut.ctrl.calibrate.table_code[n - 16];
-      table_tap[n] = dut.ctrl.calibrate.table_tap[n - 16];
-      table_fail[n] = dut.ctrl.calibrate.entry_fail[n - 16];
+      table_band[n] = 4'(stored_band(n));
+      table_code[n] = 4'(stored_code(n));
+      table_tap[n] = 4'(stored_tap(n));
+      table_fail[n] = stored_fail(n);
     end
   endtask
 
@@ -176,24 +248,37 @@ module logic_tb;
     string text;
     text = "";
     for (int n = 16; n <= 24; n++)
-      if (dut.ctrl.calibrate.entry_fail[n - 16]) text = {text, $sformatf(" %0d:fail", n)};
-      else text = {text, $sformatf(" %0d:b%0dc%0dt%0d", n, dut.ctrl.calibrate.table_band[n - 16],
-                                   dut.ctrl.calibrate.table_code[n - 16], dut.ctrl.calibrate.table_tap[n - 16])};
+      if (stored_fail(n)) text = {text, $sformatf(" %0d:fail", n)};
+      else text = {text, $sformatf(" %0d:b%0dc%0dt%0d", n, stored_band(n), stored_code(n), stored_tap(n))};
     return text;
   endfunction
 
   function automatic bit table_same();
     for (int n = 16; n <= 24; n++) begin
-      if (table_fail[n] != dut.ctrl.calibrate.entry_fail[n - 16]) return 0;
-      if (!table_fail[n] && (table_band[n] != dut.ctrl.calibrate.table_band[n - 16]
-                             || table_code[n] != dut.ctrl.calibrate.table_code[n - 16]
-                             || table_tap[n] != dut.ctrl.calibrate.table_tap[n - 16])) return 0;
+      if (table_fail[n] != stored_fail(n)) return 0;
+      if (!table_fail[n] && (table_band[n] != 4'(stored_band(n)) || table_code[n] != 4'(stored_code(n))
+                             || table_tap[n] != 4'(stored_tap(n)))) return 0;
     end
     return 1;
   endfunction
 
+  // the stored table against the model's own: outcome, band and that band's code
+  function automatic string table_misses();
+    string text;
+    text = "";
+    for (int n = 16; n <= 24; n++) begin
+      if (stored_fail(n)) begin
+        if (!(expect_outcome[n] & 2)) text = {text, $sformatf(" %0d:fail", n)};
+      end else if (!(expect_outcome[n] & 1) || !((expect_bands[n] >> stored_band(n)) & 1)
+                   || !((expect_codes[n][stored_band(n)] >> stored_code(n)) & 1)) begin
+        text = {text, $sformatf(" %0d:b%0dc%0d", n, stored_band(n), stored_code(n))};
+      end
+    end
+    return text;
+  endfunction
+
   // scenario inputs
-  string scenario, fit_file, other_fit, corner;
+  string scenario, fit_file, other_fit, corner, expect_file, other_expect_file;
   int    reachable = 'h1ff;
   int    unreachable = 0;
 
@@ -213,11 +298,14 @@ module logic_tb;
                       took, n_read, lock_took, flags, table_text()));
     missing = "";
     for (int n = 16; n <= 24; n++) begin
-      if ((reachable >> (n - 16)) & 1 && dut.ctrl.calibrate.entry_fail[n - 16]) missing = {missing, $sformatf(" %0d", n)};
-      if ((unreachable >> (n - 16)) & 1 && !dut.ctrl.calibrate.entry_fail[n - 16]) missing = {missing, $sformatf(" %0d(stored)", n)};
+      if ((reachable >> (n - 16)) & 1 && stored_fail(n)) missing = {missing, $sformatf(" %0d", n)};
+      if ((unreachable >> (n - 16)) & 1 && !stored_fail(n)) missing = {missing, $sformatf(" %0d(stored)", n)};
     end
     if (missing == "") verdict({"table_", corner}, 1, "every reachable N has a band, no unreachable N has one");
     else verdict({"table_", corner}, 0, {"wrong entries:", missing});
+    missing = table_misses();
+    verdict({"table_model_", corner}, missing == "",
+            missing == "" ? "every entry, band and code as the model's own table" : {"entries off the model's table:", missing});
   endtask
 
   // every N in both output modes, and the long retargets
@@ -226,6 +314,25 @@ module logic_tb;
     for (int n = 24; n >= 16; n--) retarget_case($sformatf("lock_n%0d_out1", n), n, 1);
     retarget_case("retarget_up_16_24", 24, 0);
     retarget_case("retarget_down_24_16", 16, 0);
+  endtask
+
+  // every N once at a corner's fit, after its start-up
+  task automatic corner_sweep_cases();
+    for (int n = 16; n <= 24; n++) retarget_case($sformatf("lock_%s_n%0d", corner, n), n, 0);
+  endtask
+
+  // an entry that the review singled out: stored, on the model's band and code, and in force on the pins
+  task automatic entry_case(int n);
+    bit ok, locked;
+    int took;
+    logic [7:0] flags;
+    write_reg(ADDR_N, n[7:0]);
+    wait_lock(LOCK_LIMIT, locked, took);
+    status(flags);
+    ok = !stored_fail(n) && locked && !flags[2] && pins_match(n, 0) && dut.band == stored_band(n);
+    verdict($sformatf("entry_%s_n%0d", corner, n), ok,
+            $sformatf("stored b%0dc%0dt%0d, pins band %0d code %0d (%s), locked %0d, status %b",
+                      stored_band(n), stored_code(n), stored_tap(n), dut.band, dut.icp, expected_text(n), locked, flags));
   endtask
 
   task automatic register_cases();
@@ -247,12 +354,79 @@ module logic_tb;
     read_reg(ADDR_STATE, state);
     status(flags);
     ok = value == 21 && state == {2'b00, dut.icp, dut.band} && !flags[3] && flags[4];
-    write_reg(ADDR_CTRL, 8'b0000_1000);
+    write_reg(ADDR_COMMAND, CLEAR_LOSS);
     cycles(2);
-    read_reg(ADDR_CTRL, value);
-    ok &= value[3:2] == 2'b00;
-    verdict("registers", ok, $sformatf("N reads 21, STATE %b against band %0d code %0d, status %b, CTRL reads %b",
+    read_reg(ADDR_COMMAND, value);
+    ok &= value == 8'h00;
+    verdict("registers", ok, $sformatf("N reads 21, STATE %b against band %0d code %0d, status %b, COMMAND reads %b",
                                        state, dut.band, dut.icp, flags, value));
+
+    // the old strobe positions in CTRL start and clear nothing
+    write_reg(ADDR_CTRL, 8'b0000_1100);
+    cycles(4);
+    status(flags);
+    read_reg(ADDR_CTRL, value);
+    ok = !flags[3] && flags[4] && value == 8'b0000_0000 && !dut.ctrl.calibrate.busy;
+    write_reg(ADDR_CTRL, 8'b0000_0000);
+    verdict("ctrl_starts_nothing", ok, $sformatf("CTRL written 00001100: status %b, CTRL reads %b", flags, value));
+  endtask
+
+  // a loss of lock in the /2 mode, cleared by its strobe: the mode and the debug bit stay as written
+  task automatic loss_clear_half_case();
+    bit ok, locked, lost;
+    int took, windows;
+    logic [7:0] flags, ctrl;
+    write_reg(ADDR_CTRL, 8'b0000_0011);
+    write_reg(ADDR_N, 8'd20);
+    wait_lock(LOCK_LIMIT, locked, took);
+    pump_open = 1;
+    freq_scale = 1.01;
+    lost = 0;
+    for (windows = 0; windows < 40 && !lost; windows++) begin
+      cycles(64);
+      status(flags);
+      lost = flags[1];
+    end
+    pump_open = 0;
+    freq_scale = 1.0;
+    write_reg(ADDR_COMMAND, CLEAR_LOSS);
+    cycles(2);
+    status(flags);
+    read_reg(ADDR_CTRL, ctrl);
+    ok = locked && lost && !flags[1] && ctrl == 8'b0000_0011 && dut.out_sel && !dut.amp_en;
+    wait_lock(LOCK_LIMIT, locked, took);
+    verdict("loss_clear_half_rate", ok && locked,
+            $sformatf("loss of lock after %0d windows, cleared: status %b, CTRL reads %b, out_sel %0d, amp_en %0d, relocked %0d",
+                      windows, flags, ctrl, dut.out_sel, dut.amp_en, locked));
+    write_reg(ADDR_CTRL, 8'b0000_0000);
+  endtask
+
+  // fb stops while locked: loss of lock, no unknown output, and a relock once it runs again
+  task automatic stopped_fb_case();
+    bit locked, lost, relocked;
+    int took, windows;
+    real v_release;
+    logic [7:0] flags, flags_stopped;
+    write_reg(ADDR_N, 8'd20);
+    wait_lock(LOCK_LIMIT, locked, took);
+    write_reg(ADDR_COMMAND, CLEAR_LOSS);
+    fb_stop = 1;
+    lost = 0;
+    for (windows = 0; windows < 10 && !lost; windows++) begin
+      cycles(64);
+      status(flags);
+      lost = flags[1] && !flags[0];
+    end
+    cycles(2000);
+    status(flags_stopped);
+    v_release = dut.vctrl_now();
+    fb_stop = 0;
+    write_reg(ADDR_COMMAND, CLEAR_LOSS);
+    wait_lock(LOCK_LIMIT, relocked, took);
+    status(flags);
+    verdict("stopped_fb", locked && lost && !flags_stopped[0] && flags_stopped[1] && relocked && pins_match(20, 0),
+            $sformatf("loss of lock %0d windows after fb stopped, status %b 2000 cycles on (vctrl %.3f V at release), relocked %0d after %0d cycles, band %0d code %0d, status %b",
+                      windows, flags_stopped, v_release, relocked, took, dut.band, dut.icp, flags));
   endtask
 
   // DR14: a constant 1% frequency error with the pump cut off must be declared
@@ -262,7 +436,7 @@ module logic_tb;
     logic [7:0] flags;
     write_reg(ADDR_N, 8'd20);
     wait_lock(LOCK_LIMIT, locked, took);
-    write_reg(ADDR_CTRL, 8'b0000_1000);
+    write_reg(ADDR_COMMAND, CLEAR_LOSS);
     pump_open = 1;
     freq_scale = 1.01;
     ok = 0;
@@ -277,7 +451,7 @@ module logic_tb;
     verdict("drift_1pc_loss_of_lock", locked && ok,
             $sformatf("locked %0d, loss of lock after %0d windows with the ring 1%% fast and the pump cut off, status %b",
                       locked, windows, flags));
-    write_reg(ADDR_CTRL, 8'b0000_1000);
+    write_reg(ADDR_COMMAND, CLEAR_LOSS);
     write_reg(ADDR_N, 8'd20);
     wait_lock(LOCK_LIMIT, locked, took);
     status(flags);
@@ -294,7 +468,7 @@ module logic_tb;
     logic [7:0] flags;
     write_reg(ADDR_N, 8'd20);
     wait_lock(LOCK_LIMIT, locked, took);
-    write_reg(ADDR_CTRL, 8'b0000_1000);
+    write_reg(ADDR_COMMAND, CLEAR_LOSS);
     final_scale = 1.01 * 20.0 / (PERIOD_PS * 1e-12) / ring_hz(dut.band, vdd);
     ok = 0;
     for (int k = 1; k <= 40 * 64 && !ok; k++) begin
@@ -315,7 +489,7 @@ module logic_tb;
     verdict("drift_1pc_at_rail", locked && ok,
             $sformatf("locked %0d, ring sped up by %.3f over 40 windows, loss of lock %0d windows after the ramp, vctrl %.3f V, status %b",
                       locked, final_scale, windows, v_rail, flags));
-    write_reg(ADDR_CTRL, 8'b0000_1000);
+    write_reg(ADDR_COMMAND, CLEAR_LOSS);
   endtask
 
   // DR8: fb scattered +-40 ps around the reference edge; lock within five windows, then held for 100.
@@ -364,14 +538,14 @@ module logic_tb;
     string point;
     write_reg(ADDR_N, 8'd20);
     wait_lock(LOCK_LIMIT, locked, took);
-    write_reg(ADDR_CTRL, 8'b0000_0100);
+    write_reg(ADDR_COMMAND, RECALIBRATE);
     wait_calibrated(ok, took);
     take_table();
     write_reg(ADDR_N, 8'd20);
     wait_lock(LOCK_LIMIT, locked, took);
 
     // the second recalibration, with N = 23 written into its third count
-    write_reg(ADDR_CTRL, 8'b0000_0100);
+    write_reg(ADDR_COMMAND, RECALIBRATE);
     count_number = 0;
     while (count_number < 3) begin
       @(posedge ref_clk);
@@ -404,6 +578,63 @@ module logic_tb;
             $sformatf("written at %s, N read %0d while busy; table%s %s; applied %0d times; now N %0d, locked %0d",
                       point, n_read, table_text(), table_same() ? "equals the uninterrupted run" : "DIFFERS",
                       applies, ratio_of(dut.p, dut.s), locked));
+  endtask
+
+  // Recalibration at another condition (DR27a, b and d): the loop is locked on the first fit's table
+  // and running at the second, so the drift is not zero. The strobe lands on the edge where a
+  // tracking sweep ends, N = 30 is written while busy, and the /2 mode and debug bit are set. After
+  // it, the drift must be clear, cal_fail set, the N in force reloaded from the new table, and the
+  // mode and debug bit as written.
+  task automatic recal_case();
+    bit ok, locked, drifted, on_edge, strobed;
+    int took;
+    logic [7:0] flags, ctrl, n_read;
+    power_up(ok, took);
+    write_reg(ADDR_CTRL, 8'b0000_0011);
+    write_reg(ADDR_N, 8'd20);
+    wait_lock(LOCK_LIMIT, locked, took);
+    load(other_fit);
+    read_expected(other_expect_file);
+    drifted = 0;
+    for (int k = 0; k < 40 * 104 && !drifted; k++) begin
+      @(posedge ref_clk);
+      drifted = dut.ctrl.drift != 0;
+    end
+
+    // strobe written in the cycle where a sweep ends, so that its drift update meets the clear
+    on_edge = 0;
+    strobed = 0;
+    for (int k = 0; k < 400 && !strobed; k++) begin
+      @(negedge ref_clk);
+      if (dut.ctrl.running && dut.ctrl.band_track.sweep_tap == 4'd12 && dut.ctrl.band_track.timer == 0) begin
+        @(negedge ref_clk);
+        reg_addr = ADDR_COMMAND;
+        reg_wdata = RECALIBRATE;
+        reg_wr = 1;
+        #1;
+        on_edge = dut.ctrl.band_track.swept && dut.ctrl.cal_start && dut.ctrl.running;
+        @(negedge ref_clk);
+        reg_wr = 0;
+        reg_addr = ADDR_STATUS;
+        strobed = 1;
+      end
+    end
+    cycles(10);
+    write_reg(ADDR_N, 8'd30);
+    read_reg(ADDR_N, n_read);
+    wait_calibrated(ok, took);
+    cycles(4);
+    status(flags);
+    read_reg(ADDR_CTRL, ctrl);
+    verdict("recal_on_sweep_end", on_edge && drifted && dut.ctrl.drift == 0,
+            $sformatf("drift before %0d, strobe on the sweep's last edge %0d, drift after %0d", drifted, on_edge, dut.ctrl.drift));
+    verdict("recal_held_invalid_n", ok && flags[2] && !flags[3] && n_read == 20 && pins_match(20, 0) && ratio_of(dut.p, dut.s) == 20,
+            $sformatf("N 30 written while busy: status %b, N reads %0d, pins band %0d code %0d (%s at %s)",
+                      flags, n_read, dut.band, dut.icp, expected_text(20), other_fit));
+    wait_lock(LOCK_LIMIT, locked, took);
+    verdict("recal_keeps_mode", ctrl == 8'b0000_0011 && dut.out_sel && !dut.amp_en && locked,
+            $sformatf("CTRL reads %b, out_sel %0d, amp_en %0d, relocked %0d after %0d cycles", ctrl, dut.out_sel, dut.amp_en,
+                      locked, took));
   endtask
 
   // a target that no band reaches sets cal_fail and keeps the loop where it was
@@ -442,8 +673,8 @@ module logic_tb;
     if (!$value$plusargs("codes=%d", expected)) $fatal(1, "known_gain needs +codes=");
     for (int n = 16; n <= 24; n++) begin
       code = (expected / (10 ** (24 - n))) % 10;
-      detail = {detail, $sformatf(" N%0d:%0d/%0d", n, dut.ctrl.calibrate.table_code[n - 16], code)};
-      if (dut.ctrl.calibrate.entry_fail[n - 16] || dut.ctrl.calibrate.table_code[n - 16] != code) ok = 0;
+      detail = {detail, $sformatf(" N%0d:%0d/%0d", n, stored_code(n), code)};
+      if (stored_fail(n) || stored_code(n) != code) ok = 0;
     end
     verdict("known_gain_codes", ok, {"stored/expected", detail});
   endtask
@@ -451,7 +682,7 @@ module logic_tb;
   // A table made at one condition, run at another: the drift learnt in lock must bring vctrl back into
   // the window at the next retarget, by one band either way.
   task automatic stale_table_case();
-    bit ok, locked;
+    bit ok, locked, codes_ok;
     int took, rounds, stale_band;
     real v_stale, v_now;
     string trail;
@@ -461,6 +692,7 @@ module logic_tb;
     wait_lock(LOCK_LIMIT, locked, took);
     load(other_fit);
     trail = "";
+    codes_ok = 1;
     for (rounds = 0; rounds < 4; rounds++) begin
       wait_lock(LOCK_LIMIT, locked, took);
       cycles(4 * 120);
@@ -469,15 +701,17 @@ module logic_tb;
         v_stale = v_now;
         stale_band = dut.band;
       end
-      trail = {trail, $sformatf(" band %0d at %.3f V%0s;", dut.band, v_now, locked ? "" : " (not locked)")};
+      codes_ok &= pins_match(20, 1);
+      trail = {trail, $sformatf(" band %0d code %0d at %.3f V%0s;", dut.band, dut.icp, v_now, locked ? "" : " (not locked)")};
       if (!locked || (v_now >= 0.25 && v_now <= 0.45)) break;
-      write_reg(ADDR_CTRL, 8'b0000_1000);
+      write_reg(ADDR_COMMAND, CLEAR_LOSS);
       write_reg(ADDR_N, 8'd20);
     end
     status(flags);
-    verdict("stale_table", ok && locked && v_now >= 0.25 && v_now <= 0.45,
-            $sformatf("N 20, table from %s run at %s:%s %0d retargets, table band %0d, status %b",
-                      fit_file, other_fit, trail, rounds, dut.ctrl.calibrate.table_band[4], flags));
+    verdict("stale_table", ok && locked && v_now >= 0.25 && v_now <= 0.45 && codes_ok,
+            $sformatf("N 20, table from %s run at %s:%s %0d retargets, table band %0d, codes %s (%s), status %b",
+                      fit_file, other_fit, trail, rounds, stored_band(20), codes_ok ? "each band's own" : "WRONG",
+                      expected_text(20), flags));
   endtask
 
   // relock over a sequence of retargets, timed to the first eight cycles in a row within 30 ps of the settled error
@@ -557,20 +791,28 @@ module logic_tb;
   // scenarios
   initial begin
     bit ok;
-    int took;
+    int took, watch;
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no +scenario=");
     if (!$value$plusargs("fit=%s", fit_file)) $fatal(1, "no +fit=");
     if (!$value$plusargs("other=%s", other_fit)) other_fit = "";
     if (!$value$plusargs("corner=%s", corner)) corner = "fit";
+    if (!$value$plusargs("watch=%d", watch)) watch = 0;
     void'($value$plusargs("reachable=%h", reachable));
     void'($value$plusargs("unreachable=%h", unreachable));
     load(fit_file);
+
+    // every scenario but the relock timing checks band and code against the model's table
+    if ($value$plusargs("expect=%s", expect_file)) read_expected(expect_file);
+    else if (scenario != "relock") $fatal(1, "no +expect=");
+    if (!$value$plusargs("other_expect=%s", other_expect_file)) other_expect_file = "";
 
     // Icarus mishandles a case statement on a string, so the scenarios are told apart with if
     if (scenario == "main") begin
       startup_cases();
       sweep_cases();
       register_cases();
+      loss_clear_half_case();
+      stopped_fb_case();
       dither_case();
       rail_drift_case();
       drift_case();
@@ -579,6 +821,11 @@ module logic_tb;
       rail_drift_case();
     end else if (scenario == "startup") begin
       startup_cases();
+      if (watch != 0) entry_case(watch);
+      corner_sweep_cases();
+    end else if (scenario == "recal") begin
+      if (other_fit == "" || other_expect_file == "") $fatal(1, "recal needs +other= and +other_expect=");
+      recal_case();
     end else if (scenario == "unreachable") begin
       startup_cases();
       unreachable_case();
@@ -598,8 +845,7 @@ module logic_tb;
 
     verdict({"assertions_", scenario, "_", corner}, dut.assertion_failures == 0,
             $sformatf("%0d assertion failures", dut.assertion_failures));
-    $display("failures = %0d", failures);
-    $display("cases = %0d", cases);
+    summary();
     $finish;
   end
 

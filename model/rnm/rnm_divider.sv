@@ -17,7 +17,16 @@ module rnm_divider
   output integer     ratio_loaded
 );
 
-  integer seed = SEED;
+  // Dither from a xorshift generator rather than $dist_uniform, whose seed update Verilator 5.046
+  // drops here, so that both simulators give a fresh value for every edge.
+  logic [31:0] dither_state = 32'(SEED) ^ 32'h9E37_79B9;
+
+  function automatic real next_uniform();
+    dither_state = dither_state ^ (dither_state << 13);
+    dither_state = dither_state ^ (dither_state >> 17);
+    dither_state = dither_state ^ (dither_state << 5);
+    return real'(dither_state) / 2147483648.0 - 1.0;
+  endfunction
 
   // P = 4 + p, where p = 3 also gives 6
   function automatic int ratio(logic [1:0] p_code, logic [1:0] s_code);
@@ -31,13 +40,37 @@ module rnm_divider
     count_loads++;
   endtask
 
+`ifdef VERILATOR
+  // Intra-assignment delays hold the calling process in Verilator, so one process makes each
+  // pulse. A count always outlasts a pulse.
+  real  pulse_offset = 0.0;
+  real  pulse_start = 0.0;
+  bit   pulse_busy = 0;
+  event pulse_due;
+
+  always begin
+    @(pulse_due);
+    pulse_busy = 1;
+    pulse_start = $realtime;
+    #(pulse_offset) fb <= 1'b1;
+    #(FB_HIGH_PS) fb <= 1'b0;
+    pulse_busy = 0;
+  end
+`endif
+
   // The dither is added on top of a mean of dither_ps, so that no edge is scheduled before its count ends.
   task automatic output_edge();
     real offset;
     offset = divider_delay_ps;
-    if (dither_ps > 0.0) offset += dither_ps * (1.0 + $dist_uniform(seed, -100000, 100000) / 100000.0);
+    if (dither_ps > 0.0) offset += dither_ps * (1.0 + next_uniform());
+`ifdef VERILATOR
+    if (pulse_busy) $fatal(1, "divider: fb edge requested %.1f ps into the last pulse", $realtime - pulse_start);
+    pulse_offset = offset;
+    -> pulse_due;
+`else
     fb <= #(offset) 1'b1;
     fb <= #(offset + FB_HIGH_PS) 1'b0;
+`endif
   endtask
 
   initial begin

@@ -155,6 +155,34 @@ module rnm_oscillator
     schedule(T);
   endtask
 
+`ifdef VERILATOR
+  // A block cannot be disabled from outside it in Verilator, so a new prediction wakes the wait through an
+  // event, and a wait that a newer prediction has replaced ends without a count.
+  event        retimed;
+  int unsigned predictions = 0;
+
+  task automatic schedule(real T);
+    wake_ps = $realtime + T * 1e12;
+    armed = 1;
+    predictions++;
+    -> retimed;
+  endtask
+
+  always begin : timer
+    int unsigned mine;
+    wait (armed);
+    mine = predictions;
+    fork
+      #(wake_ps - $realtime);
+      @(retimed);
+    join_any
+    disable fork;
+    if (armed && predictions == mine) begin
+      armed = 0;
+      finish_count();
+    end
+  end
+`else
   task automatic schedule(real T);
     wake_ps = $realtime + T * 1e12;
     armed = 1;
@@ -168,6 +196,7 @@ module rnm_oscillator
     armed = 0;
     finish_count();
   end
+`endif
 
   task automatic finish_count();
     advance();

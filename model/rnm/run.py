@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Builds the logic with the real-number loop model in Icarus and runs its scenarios, relock among them."""
+"""Builds the logic with the real-number loop model (Verilator or Icarus) and runs its scenarios, relock among them."""
 
 import argparse
+import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,14 +22,20 @@ MODELS = ["snalp_fit_pkg.sv", "rnm_detector_pump.sv", "rnm_filter.sv", "rnm_osci
           "rnm_ladder.sv", "rnm_comparator.sv", "snalp_rnm.sv"]
 BENCH = ROOT / "tb" / "logic_tb.sv"
 N_VALUES = range(16, 25)
+SIMULATORS = ("verilator", "icarus")
+DEFAULT_SIMULATOR = os.environ.get("SNALP_RNM_SIMULATOR", "verilator")
+# C++ compile jobs for a Verilator build; the logic bench runs at most two processes at once
+BUILD_JOBS = 2
 
 
 class RunError(RuntimeError):
     pass
 
 
-def need_tools():
-    for tool in ("iverilog", "vvp"):
+def need_tools(simulator="icarus"):
+    if simulator not in SIMULATORS:
+        raise RunError(f"unknown simulator {simulator!r}, use one of {', '.join(SIMULATORS)}")
+    for tool in ("iverilog", "vvp") if simulator == "icarus" else ("verilator", "make"):
         if shutil.which(tool) is None:
             raise RunError(f"{tool} not found on PATH")
 
@@ -41,18 +50,37 @@ def sources():
     return files
 
 
-def build(folder, boost=0, boost_cycles=0):
-    """Compiles the bench; returns the vvp image."""
-    need_tools()
+def build(folder, boost=0, boost_cycles=0, simulator=None):
+    """Compiles the bench; returns the image to run (a vvp file for Icarus, an executable for Verilator)."""
+    simulator = simulator or DEFAULT_SIMULATOR
+    need_tools(simulator)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / f"logic_tb_b{boost}_c{boost_cycles}.vvp"
-    command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), f"-Plogic_tb.RELOCK_BOOST={boost}",
-               f"-Plogic_tb.RELOCK_BOOST_CYCLES={boost_cycles}", "-o", str(image)] + [str(f) for f in sources()]
+    name = f"logic_tb_b{boost}_c{boost_cycles}"
+    if simulator == "icarus":
+        image = folder / f"{name}.vvp"
+        command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), f"-Plogic_tb.RELOCK_BOOST={boost}",
+                   f"-Plogic_tb.RELOCK_BOOST_CYCLES={boost_cycles}", "-o", str(image)] + [str(f) for f in sources()]
+    else:
+        work = folder / f"{name}_verilator"
+        image = work / name
+        # The models and bench race nothing that the order of same-time events decides, but the RTL
+        # files carry no timescale of their own, so they take the bench's.
+        command = ["verilator", "--binary", "--timing", "-O2", "--x-assign", "unique", "--x-initial", "unique",
+                   "-Wno-fatal", "-Wno-lint", "-Wno-style", "--timescale", "1ps/1fs", "--top-module", "logic_tb",
+                   "-I" + str(ROOT / "rtl"), f"-GRELOCK_BOOST={boost}", f"-GRELOCK_BOOST_CYCLES={boost_cycles}",
+                   "--Mdir", str(work), "-o", name, "-j", str(BUILD_JOBS), "-CFLAGS", "-O1"] + [str(f) for f in sources()]
+        if image.exists():
+            image.unlink()
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not image.exists():
-        raise RunError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+        raise RunError(f"{command[0]} failed:\n{result.stdout[-4000:]}{result.stderr[-4000:]}")
     return image
+
+
+def command_for(image):
+    image = Path(image)
+    return ["vvp", "-n", str(image)] if image.suffix == ".vvp" else [str(image)]
 
 
 def convert(fit_json, folder):
@@ -93,29 +121,96 @@ def parse(text):
     return figures
 
 
-def run(image, scenario, fit_text, folder, corner="fit", **plusargs):
+class Stopped(Exception):
+    """A scenario ended, or never started, because another one had already failed."""
+
+
+class Runner:
+    """Runs scenarios, and once asked to stop, ends the ones still running and starts no more."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.stopping = False
+        self.processes = set()
+
+    def stop(self):
+        with self.lock:
+            self.stopping = True
+            for process in self.processes:
+                try:
+                    os.killpg(process.pid, signal.SIGTERM)
+                except ProcessLookupError:
+                    pass
+
+    def run(self, command, folder):
+        with self.lock:
+            if self.stopping:
+                raise Stopped()
+            # each in a session of its own, so that stopping it also stops anything it started
+            process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=folder,
+                                       start_new_session=True)
+            self.processes.add(process)
+        try:
+            stdout, stderr = process.communicate()
+        finally:
+            with self.lock:
+                self.processes.discard(process)
+        with self.lock:
+            if self.stopping and process.returncode != 0:
+                raise Stopped()
+        return process.returncode, stdout, stderr
+
+
+def run(image, scenario, fit_text, folder, corner="fit", runner=None, **plusargs):
     """One scenario; returns its parsed figures. A crash, a fatal or a missing count fails."""
     folder = Path(folder).resolve()
     log = folder / f"{scenario}_{corner}.log"
-    command = ["vvp", "-n", str(image), f"+scenario={scenario}", f"+fit={fit_text}", f"+corner={corner}"]
+    command = command_for(image) + [f"+scenario={scenario}", f"+fit={fit_text}", f"+corner={corner}"]
     command += [f"+{key}={value}" for key, value in plusargs.items()]
-    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RunError(f"{scenario} at {corner}: vvp exit {result.returncode}, see {log}")
-    if re.search(r"^(FATAL|ERROR|FIT ERROR)", result.stdout + result.stderr, re.M):
+    returncode, stdout, stderr = (runner or Runner()).run(command, folder)
+    log.write_text(stdout + stderr)
+    if returncode != 0:
+        raise RunError(f"{scenario} at {corner}: simulator exit {returncode}, see {log}")
+    if re.search(r"^(FATAL|ERROR|FIT ERROR|%Error|%Fatal)", stdout + stderr, re.M):
         raise RunError(f"{scenario} at {corner}: error in {log}")
-    figures = parse(result.stdout)
+    figures = parse(stdout)
     figures["log"] = log
     return figures
 
 
-def run_all(jobs, parallel=4):
-    """jobs: list of (image, scenario, fit_text, folder, corner, plusargs); results in the same order."""
+def run_all(jobs, parallel=4, stop_at_failure=False):
+    """jobs: list of (image, scenario, fit_text, folder, corner, plusargs); results in the same order.
+
+    With stop_at_failure, the first scenario that fails a case or cannot run ends the others, and
+    every scenario that was ended or never started gives None in place of its figures."""
+    runner = Runner()
+
+    def one(job):
+        image, scenario, fit_text, folder, corner, plusargs = job
+        try:
+            figures = run(image, scenario, fit_text, folder, corner, runner=runner, **plusargs)
+        except Stopped:
+            return None
+        except Exception:
+            if stop_at_failure:
+                runner.stop()
+            raise
+        if stop_at_failure and figures["failures"]:
+            runner.stop()
+        return figures
+
     with ThreadPoolExecutor(max_workers=parallel) as pool:
-        futures = [pool.submit(run, image, scenario, fit_text, folder, corner, **plusargs)
-                   for image, scenario, fit_text, folder, corner, plusargs in jobs]
-        return [future.result() for future in futures]
+        futures = [pool.submit(one, job) for job in jobs]
+        results, errors = [], []
+        for future in futures:
+            try:
+                results.append(future.result())
+            except Exception as error:  # noqa: BLE001 - the first is raised below, after every job ends
+                results.append(None)
+                errors.append(error)
+    if errors:
+        raise errors[0]
+    return results
 
 
 def retarget_sequence(values=N_VALUES):
@@ -132,13 +227,13 @@ def retarget_sequence(values=N_VALUES):
     return walk[::-1]
 
 
-def relock(fit_json, other_json=None, boost=0, boost_cycles=0, folder=None, corner=None):
+def relock(fit_json, other_json=None, boost=0, boost_cycles=0, folder=None, corner=None, simulator=None):
     """Calibrates at fit_json (running at other_json if given) and times all 72 retargets.
 
     Returns relock_max_ns, the slowest pair, every pair's time and the log."""
     folder = Path(folder or ROOT / "build" / "rnm" / "relock").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    image = build(folder, boost, boost_cycles)
+    image = build(folder, boost, boost_cycles, simulator)
     fit_text = convert(fit_json, folder)
     plusargs = {}
     if other_json:
@@ -169,9 +264,11 @@ def main(argv=None):
     one.add_argument("--boost", type=int, default=0)
     one.add_argument("--boost-cycles", type=int, default=0)
     one.add_argument("--folder")
+    one.add_argument("--simulator", choices=SIMULATORS, default=None,
+                     help=f"default {DEFAULT_SIMULATOR} (SNALP_RNM_SIMULATOR)")
     args = parser.parse_args(argv)
     try:
-        result = relock(args.fit, args.other, args.boost, args.boost_cycles, args.folder)
+        result = relock(args.fit, args.other, args.boost, args.boost_cycles, args.folder, simulator=args.simulator)
     except (RunError, fittext.FitError) as exc:
         raise SystemExit(f"run.py: {exc}") from exc
     print(f"relock_max_ns = {result['relock_max_ns']:.1f}")

@@ -12,15 +12,16 @@ module snalp_rnm
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic       reg_wr,
-  input  logic [1:0] reg_addr,
+  input  logic [2:0] reg_addr,
   input  logic [7:0] reg_wdata,
   output logic [7:0] reg_rdata,
   input  real        freq_scale,
   input  real        fb_dither_ps,
-  input  logic       pump_open
+  input  logic       pump_open,
+  input  logic       fb_stop
 );
 
-  logic       fb, above, up, dn;
+  logic       fb, fb_divider, above, up, dn;
   logic [2:0] band, icp;
   logic [1:0] p, s;
   logic       amp_en, pump_en, cal_en, out_sel;
@@ -57,8 +58,11 @@ module snalp_rnm
   );
 
   rnm_divider #(.SEED(SEED)) divider (
-    .p, .s, .count_ends, .dither_ps(fb_dither_ps), .count_length, .count_loads, .fb, .ratio_loaded
+    .p, .s, .count_ends, .dither_ps(fb_dither_ps), .count_length, .count_loads, .fb(fb_divider), .ratio_loaded
   );
+
+  // bench knob: the feedback held low, as from a stalled divider
+  assign fb = fb_divider && !fb_stop;
 
   rnm_ladder ladder (.cal_en, .tap, .v_tap, .g_ladder);
 
