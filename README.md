@@ -211,16 +211,31 @@ The logic runs on the reference clock and owns the band, pump code, P, S, the la
 enable. After reset it waits 20 us for the bias, then calibrates with the pump parked, the ladder
 switched onto vctrl and the divider at 16. In every band it counts the feedback over 8192 reference
 cycles at taps 3 and 9 (0.275 and 0.425 V at 0.70 V). From those counts it predicts where each band
-would lock for each N and keeps the band whose lock point lies nearest tap 6 (0.35 V). It then counts
-that band at the two adjacent taps around the lock point, and the difference dc of the two counts sets
-the pump code: the code whose (code + 1) dc / N lies nearest, in ratio, to the target that puts the
-predicted crossover at the window's centre. The pump's unit current and the tap step both scale with
-VDD, so the rule needs no supply. A target that no band reaches inside 0.20 to 0.50 V sets cal_fail,
-and loading it keeps the loop on its last good target. The whole calibration takes about 270,000
-reference cycles (1.1 ms).
+would lock for each N and starts with the band whose lock point lies nearest tap 6 (0.35 V). It counts
+that band at the two adjacent taps around the predicted point and keeps the entry only when the two
+counts bracket the target and the lower tap counts more than the upper one (the gain is positive).
+When both counts fall on one side, we step one tap that way and count again. For example, at ss_hot
+the chord predicts tap 4.95 for N = 20 in band 6, but the curve crosses at tap 5.06, so the logic counts
+taps 4 and 5, finds both fast, and brackets at taps 5 and 6. A band that reaches the window's end
+(tap 0 or 12) without a bracket, or shows no gain, gives way to the next band nearest mid-window, and
+the N fails only when no band is left. The stored lock tap is the nearer of the two bracketing taps.
 
-A write of N loads P, S, band and code on one reference edge. The ring's gain is negative, so the low
-taps are the fast ones. The rules that the benches found:
+The difference dc of the two bracketing counts sets the pump code: the code whose (code + 1) dc / N
+lies nearest, in ratio, to the target that puts the predicted crossover at the window's centre. Every
+other band that can hold the N keeps a code of its own, taken the same way from its chord between
+taps 3 and 9 (divided by the six taps), so a band correction always loads a code made for its band.
+The pump's unit current and the tap step both scale with VDD, so the rule needs no supply. A target
+that no band reaches inside 0.20 to 0.50 V sets cal_fail, and loading it keeps the loop on its last
+good target. The whole calibration takes about 270,000 reference cycles (1.1 ms).
+
+A write of N loads P, S, band and code on one reference edge. While the logic calibrates it owns the
+loop, reads busy, and holds a written N until the end. The held N is then looked up in the new table.
+If it fails, cal_fail is set and the N in force is loaded again from the new table on the next edge,
+so no band, code or lock tap of the old table outlives a recalibration. If the new table lacks the N in
+force as well, the loop is parked (pump off, ladder at tap 6) until a good N is written. Note that
+clk_out is not valid while busy, since calibration drives the band and the divider itself.
+
+The ring's gain is negative, so the low taps are the fast ones. The rules that the benches found:
 
 - After a tap change the ladder needs up to 3.3 us (ss_hot) to come within 1 mV on the filter, so the
   logic waits 1000 reference cycles (4 us).
@@ -229,34 +244,40 @@ taps are the fast ones. The rules that the benches found:
   windows, and loss of lock is declared when the total reaches 2 either way. A loop 1% off frequency
   reads 63 or 64 in every window, so a rule on single windows would never see it.
 - While locked, the logic sweeps the ladder's tap into the comparator (the switch onto vctrl open) to
-  find where vctrl settled, and keeps the distance from the lock tap that calibration predicted for
-  the band in force as a drift, in taps. Calibration keeps that predicted lock tap for every band and
-  N that lands on the ladder at or below tap 9, the highest tap it counts at (beyond it the chord is
-  extrapolated where the ring's curve flattens). At the next retarget, and at any loss of lock, an N whose stored lock tap
-  plus the drift stays between taps 2 and 10 (0.25 to 0.45 V at 0.70 V) keeps its stored band, and any
-  other takes the band whose lock tap plus the drift lies nearest tap 6. A band table made at one
-  supply and temperature goes stale when either moves. Measured on the ring, the 5.0 GHz point moves
-  +97 mV from tt to 0.735 V and 125 C, +125 mV from ss_hot to 0.735 V and -40 C, -189 mV from ff_cold
-  to 0.665 V and 125 C, and -130 mV from ff_hot to 0.665 V and -40 C (transistors, measured by the model
-  bench in CI). One band moves the
-  lock point by 140 to 240 mV at ss_hot and by far less at ff, which is why the choice uses every
-  band's own lock tap rather than a fixed step.
+  find where vctrl settled, and keeps the distance from the lock tap of the band in force as a drift,
+  in taps. Calibration keeps a lock tap for every band and N that lands on the ladder at or below
+  tap 9, the highest tap it counts at (beyond it the chord is extrapolated where the ring's curve
+  flattens). At the next retarget, and at any loss of lock, an N whose stored lock tap plus the drift
+  stays between taps 2 and 10 (0.25 to 0.45 V at 0.70 V) keeps its stored band, and any other takes
+  the band whose lock tap plus the drift lies nearest tap 6, with that band's code. A recalibration
+  clears the drift, and the clear wins over a sweep that ends on the same edge. A band table made at
+  one supply and temperature goes stale when either moves. Measured on the ring, the 5.0 GHz point
+  moves +97 mV from tt to 0.735 V and 125 C, +125 mV from ss_hot to 0.735 V and -40 C, -189 mV from
+  ff_cold to 0.665 V and 125 C, and -130 mV from ff_hot to 0.665 V and -40 C (transistors, measured by
+  the model bench in CI). One band moves the lock point by 140 to 240 mV at ss_hot and by far less at
+  ff, which is why the choice uses every band's own lock tap rather than a fixed step.
 - Relock over all 72 retargets is timed in the model on each corner's table and on that table moved
   by the measured drift (figures in the results). Raising the pump code for the first cycles after a
   retarget made the worst case slower, so the aid (`RELOCK_BOOST`) is built but left off.
 
-| addr | register | bits |
-|---|---|---|
-| 0 | N | [4:0] target N, 16 to 24. Reads the N in force (20 after reset). A write while busy is held and applied once calibration ends. Any other value sets cal_fail and keeps the loop on its target |
-| 1 | CTRL | [0] out_sel (1 selects the /2), [1] debug (clears amp_en), [2] recalibrate (write 1, reads 0), [3] clear loss of lock (write 1, reads 0) |
-| 2 | STATUS | [0] lock, [1] loss of lock (sticky), [2] cal_fail, [3] busy, [4] calibrated, [5] gain fault (some N measured dc of 0 or less and took code 7) |
-| 3 | STATE | [2:0] band in force, [5:3] pump code in force |
+The register bus has a 3-bit address. A strobe has its own register, so writing one never touches
+out_sel or the debug bit.
+
+| addr | register | access | bits |
+|---|---|---|---|
+| 0 | N | read, write | [4:0] target N, 16 to 24. Reads the N in force (20 after reset). A write while busy is held and applied once calibration ends. Any other value sets cal_fail and keeps the loop on its target |
+| 1 | CTRL | read, write | [0] out_sel (1 selects the /2), [1] debug (clears amp_en) |
+| 2 | STATUS | read | [0] lock, [1] loss of lock (sticky), [2] cal_fail, [3] busy (clk_out not valid), [4] calibrated, [5] gain fault (some band showed no gain at its lock point and was passed over) |
+| 3 | STATE | read | [2:0] band in force, [5:3] pump code in force |
+| 4 | COMMAND | write one, reads 0 | [0] recalibrate (ignored while busy), [1] clear loss of lock |
 
 The logic's bench (`tb/logic_tb.sv`, run by `benches/logic.py`) closes the logic's loops around
 real-number models of the analog blocks (`model/rnm/`), which take their parameters from the committed
 fits. The pump's charge per event follows its measured currents per code against vctrl, the filter is
 solved exactly between events, and the ring's phase is integrated between divider edges, so the model
-has one event per divider edge.
+has one event per divider edge. The bench works out the table that calibration must store from each
+fit's curves on its own (in Python, on counts moved by up to two to cover the model's quantisation),
+and checks the band and code on the logic's output pins against it after every retarget.
 
 ## Layout of the project
 
