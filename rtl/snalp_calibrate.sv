@@ -188,26 +188,31 @@ module snalp_calibrate #(
                   (!best_valid[n_index] ||
                    distance_from_mid(position) < distance_from_mid(best_position[n_index]));
 
-  // code limits for this N
+  // Code limits for this N. The chord between the search taps spans SPAN_TAPS taps, so it earns
+  // step c when chord / SPAN_TAPS <= limit, that is chord < SPAN_TAPS (limit + 1).
   logic [N_COUNT-1:0][6:0][16:0] limit_table;
+  logic [N_COUNT-1:0][6:0][19:0] chord_limit_table;
   logic [6:0][16:0]              limits;
+  logic [6:0][19:0]              chord_limits;
 
   for (genvar n = 0; n < int'(N_COUNT); n++) begin : g_code_n
     for (genvar c = 0; c < 7; c++) begin : g_code_step
       localparam int unsigned LIMIT = dc_limit(N_MIN + n, c);
-      assign limit_table[n][c] = (LIMIT > 32'h1FFFF) ? 17'h1FFFF : 17'(LIMIT);
+      localparam int unsigned CHORD_LIMIT = SPAN_TAPS * (LIMIT + 1);
+      assign limit_table[n][c]       = (LIMIT > 32'h1FFFF) ? 17'h1FFFF : 17'(LIMIT);
+      assign chord_limit_table[n][c] = (CHORD_LIMIT > 32'hFFFFF) ? 20'hFFFFF : 20'(CHORD_LIMIT);
     end
   end
 
-  assign limits = limit_table[n_index];
+  assign limits       = limit_table[n_index];
+  assign chord_limits = chord_limit_table[n_index];
 
-  // Code from the chord between the search taps, for a band that only a band correction would
-  // use. The chord spans SPAN_TAPS taps, so it earns step c when chord / SPAN_TAPS <= limit.
+  // code from the chord, for a band that only a band correction would use
   logic [6:0] chord_steps;
   logic [2:0] chord_code;
 
   for (genvar c = 0; c < 7; c++) begin : g_chord_compare
-    assign chord_steps[c] = {3'b000, chord[16:0]} < 20'(SPAN_TAPS) * ({3'b000, limits[c]} + 20'd1);
+    assign chord_steps[c] = {3'b000, chord[16:0]} < chord_limits[c];
   end
 
   always_comb begin
@@ -260,17 +265,17 @@ module snalp_calibrate #(
   assign cache_hit       = |cache_match;
   assign cache_hit_count = cache_match[0] ? cache_count[0] : cache_count[1];
 
-  // gain taps around the predicted lock point
-  logic [7:0] chosen_position;
+  // lower of the two taps around the predicted lock point
+  logic [3:0] chosen_tap;
 
-  assign chosen_position = best_position[n_index];
+  assign chosen_tap = 4'(best_position[n_index] >> 4);
 
   // next band to try for this N: the untried candidate whose lock tap lies nearest mid-window
   logic [7:0]       row_candidate;
   logic [31:0]      row_taps;
   logic [8:0]       next_found;
   logic [8:0][2:0]  next_band;
-  logic [8:0][3:0]  next_distance;
+  logic [7:0][3:0]  next_distance;
   logic [3:0]       next_tap;
 
   assign row_candidate    = candidate[{n_index, 3'b000} +: 8];
@@ -287,9 +292,11 @@ module snalp_calibrate #(
     assign band_tap = row_taps[b*4 +: 4];
     assign distance = (band_tap >= 4'(MID_TAP)) ? band_tap - 4'(MID_TAP) : 4'(MID_TAP) - band_tap;
     assign take     = row_candidate[b] && !tried[b] && (!next_found[b] || distance < next_distance[b]);
-    assign next_found[b + 1]    = next_found[b] || take;
-    assign next_band[b + 1]     = take ? 3'(b) : next_band[b];
-    assign next_distance[b + 1] = take ? distance : next_distance[b];
+    assign next_found[b + 1] = next_found[b] || take;
+    assign next_band[b + 1]  = take ? 3'(b) : next_band[b];
+    if (b < 7) begin : g_next
+      assign next_distance[b + 1] = take ? distance : next_distance[b];
+    end
   end
 
   assign next_tap = row_taps[{next_band[8], 2'b00} +: 4];
@@ -429,7 +436,7 @@ module snalp_calibrate #(
           if (best_valid[n_index]) begin
             tried     <= 8'(1) << best_band[n_index];
             band      <= best_band[n_index];
-            lower_tap <= (chosen_position[7:4] > 4'(LAST_TAP - 1)) ? 4'(LAST_TAP - 1) : chosen_position[7:4];
+            lower_tap <= (chosen_tap > 4'(LAST_TAP - 1)) ? 4'(LAST_TAP - 1) : chosen_tap;
             state     <= S_GAIN_UPPER_REQ;
           end else if (last_n) begin
             state <= S_DONE;
@@ -517,9 +524,7 @@ module snalp_calibrate #(
           entry_fail[n_index] <= 1'b0;
           table_band[n_index] <= band;
           table_tap[n_index]  <= lower_nearer ? lower_tap : lower_tap + 1'b1;
-          band_code[{n_index, band} * 3 +: 3]    <= code;
-          reach_tap[{n_index, band, 2'b00} +: 4] <= lower_nearer ? lower_tap : lower_tap + 1'b1;
-          reach[{n_index, band}] <= (lower_nearer ? lower_tap : lower_tap + 1'b1) <= 4'(SEARCH_HIGH_TAP);
+          band_code[{n_index, band} * 3 +: 3] <= code;
           if (last_n) begin
             state <= S_DONE;
           end else begin

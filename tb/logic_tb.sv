@@ -304,8 +304,8 @@ module logic_tb;
     if (missing == "") verdict({"table_", corner}, 1, "every reachable N has a band, no unreachable N has one");
     else verdict({"table_", corner}, 0, {"wrong entries:", missing});
     missing = table_misses();
-    verdict({"table_model_", corner}, missing == "",
-            missing == "" ? "every entry, band and code as the model's own table" : {"entries off the model's table:", missing});
+    if (missing == "") verdict({"table_model_", corner}, 1, "every entry, band and code as the model's own table");
+    else verdict({"table_model_", corner}, 0, {"entries off the model's table:", missing});
   endtask
 
   // every N in both output modes, and the long retargets

@@ -78,6 +78,22 @@ def build(folder, boost=0, boost_cycles=0, simulator=None):
     return image
 
 
+_shared_images = {}
+_shared_lock = threading.Lock()
+
+
+def shared_build(folder, boost=0, boost_cycles=0, simulator=None):
+    """build() once per process for each folder and setting, for callers that run scenarios side by side.
+
+    The first caller builds and later ones wait for it and take the same image; nothing is kept
+    between processes, since the image is rebuilt on its first use in each."""
+    key = (str(Path(folder).resolve()), boost, boost_cycles, simulator or DEFAULT_SIMULATOR)
+    with _shared_lock:
+        if key not in _shared_images:
+            _shared_images[key] = build(folder, boost, boost_cycles, simulator)
+        return _shared_images[key]
+
+
 def command_for(image):
     image = Path(image)
     return ["vvp", "-n", str(image)] if image.suffix == ".vvp" else [str(image)]
@@ -233,7 +249,8 @@ def relock(fit_json, other_json=None, boost=0, boost_cycles=0, folder=None, corn
     Returns relock_max_ns, the slowest pair, every pair's time and the log."""
     folder = Path(folder or ROOT / "build" / "rnm" / "relock").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    image = build(folder, boost, boost_cycles, simulator)
+    # relocks of one bench run side by side in threads, and share one build in their parent folder
+    image = shared_build(folder.parent / "relock_image", boost, boost_cycles, simulator)
     fit_text = convert(fit_json, folder)
     plusargs = {}
     if other_json:
