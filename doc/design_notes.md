@@ -366,3 +366,86 @@ fast end alone at the other three. Two runs failed and one row is close:
   (gmin and source stepping and the transient operating point all fail, trouble at the code inverter's
   output), so the block fit stops. Not looked into yet.
 - ss_hot_rc_low: the smallest band overlap is 34.3%, 4.3 points over its 30%.
+
+## Logic repairs
+
+**Entries kept without a bracket.** Calibration stored each N's band with the lock tap that the chord
+between taps 3 and 9 predicted, and took the code from the counts at the two taps around that point
+whether or not they bracketed the target. A flat or reversed band was kept with cal_fail low. Keeping
+only bracketing entries lost N = 20 at ss_hot, where band 6 predicts tap 4.95 but crosses at tap 5.06,
+so taps 4 and 5 both count fast (295 and 17 counts over the target, worked from the committed fit), and
+N = 21 at ff_hot (predicted 6.96, both counts fast at taps 6 and 7). Calibration now steps one tap
+toward the crossing and counts again until the two counts bracket the target with a positive
+difference, and only a band that reaches tap 0 or 12 first, or shows no gain, gives way to the next band
+nearest mid-window. The stored lock tap is the nearer bracketing tap. In the logic bench both entries
+are now good and as the model's table has them: ss_hot N = 20 in band 6, code 5, tap 5, and ff_hot
+N = 21 in band 2, code 3, tap 7 (`python3 benches/logic.py --jobs 2`, model with the RTL).
+
+**A held N that failed left the old table in force.** When the N written during a recalibration had
+no entry, the logic set cal_fail and kept the band, code and lock tap it had loaded from the old table,
+and the next drift was measured against them. The N in force is now reloaded from the new table on the
+next edge, with the outputs held in the calibration state for that cycle, and an N in force that the
+new table also lacks parks the loop. The bench's recalibration case locks N = 20 on the tt table, runs
+the model at ff_hot so that the drift is not zero, starts the recalibration on the edge where a
+tracking sweep ends and writes N = 30 while busy. The loop comes back in band 1 with code 3, the ff_hot
+table's entry, and not in the tt table's band 4.
+
+**The drift update overrode the clear.** On the edge where a sweep ended, the drift update came after
+the recalibration's clear in the same process and won. The update is now gated with the start of
+calibration. The same recalibration case checks that the drift reads 0 afterwards.
+
+**Strobes rewrote the control register.** The recalibrate and clear-loss-of-lock strobes shared CTRL
+with out_sel and debug, so a strobe written as a single bit set the tile back to 4.0 to 6.0 GHz and
+enabled the amplifier. The strobes now sit in a write-one COMMAND register at address 4, and the bus
+address grows to 3 bits. The bench clears a loss of lock in the /2 mode with debug set and checks that
+both bits stay, and writes the old strobe positions into CTRL to check that they start nothing.
+
+**Stale pump code after a band correction, mended.** Each band now keeps a code for every N that it can
+hold. The stored band's code comes from its bracketing counts, and every other band's from its chord
+between taps 3 and 9 divided by the six taps, which is the gain near tap 6, where a band correction
+aims. In the bench's stale-table case (the tt table run at ff_hot) the correction moves N = 20 from
+band 4 with code 3 to band 2 with code 4, band 2's own code. The model's relock on that case moved from
+304 to 320 ns, and on the tt table itself stayed at 296 ns (`model/rnm/run.py relock`, model, the
+logic before and after this change).
+
+**The bench compared the logic with itself.** The STATE register was checked against the output flops
+it reads, so a wrong band or code passed every case. The bench now works out each fit's table on its
+own in Python from the fit's curves (counts over 8192 cycles at the ladder's taps, the same integer
+rule, and 200 draws of the counts moved by up to 2 to cover the model's quantisation) and checks the
+band and code on the output pins after every retarget at every corner. As a development check, a copy of
+the RTL in which a retarget loads the previous N's code (not kept as a fault) failed the bench at
+`lock_ss_hot_n17`, code 5 for 6, after 6 cases (`python3 benches/logic.py --jobs 2` on the copy). The tt
+cases could not see it, because every tt entry has code 3.
+
+**Larger logic.** The per-band codes, the tap steps and the band fallback take snalp_ctrl from 5455 to
+8312 cells and from 1067 to 1333 flip-flops in Yosys (read_slang, `synth -flatten`), with no latch.
+
+## Logic bench run time
+
+**The logic bench on Verilator.** The bench took 1463.9 cpu_s and 755.0 wall_s with `--jobs 2` in
+Icarus (59 cases, the commit before these changes), and 1528 s on one process in CI. Twenty-one
+calibrations of 270,000 reference cycles each cost about 60 s apiece in Icarus. The scenarios now run on
+Verilator 5 (`--binary --timing`, C++ at -O1), where a calibration takes 3.4 s. The bench with 100 cases
+took 127.6 cpu_s and 85.0 wall_s (`python3 benches/logic.py --jobs 2`), and 148.4 cpu_s and 100.2 wall_s
+through `signoff sim signoff/snalp.toml logic --corner tt`. The build costs about 97 cpu_s of that (at
+-O0 it costs 30 cpu_s, but a calibration then takes 7 times as long). The reset test stays in Icarus.
+Three things in the models needed changes for Verilator, each inside `ifdef VERILATOR` so that the
+Icarus runs are unchanged:
+
+- Verilator cannot disable a named block from outside it, so the oscillator's timer waits on the
+  prediction or on an event that a newer prediction raises, and a replaced wait ends without a count.
+- An intra-assignment delay (`fb <= #(offset) 1'b1`) holds the calling process in Verilator, so the
+  divider's pulses come from a process of their own.
+- Verilator 5.046 dropped the seed update of `$dist_uniform` in the divider, so every dithered edge
+  had the same offset and the dithered-lock case saw fb exactly on the reference. The dither now comes
+  from a xorshift generator in both simulators.
+
+**First failure ends the bench.** A failed case now ends its scenario, and the runner stops the other
+scenarios and starts no more, printing the failures and the cases run. The lock-sample-edge fault run
+fails `dither_40ps_lock` after 43 cases in 106.6 cpu_s and 82.0 wall_s, against 976 s in CI.
+
+**Relock on Verilator.** `model/rnm/run.py` now runs the model bench's relocks on Verilator too, and
+the bench's two relocks share one build. All 72 retargets gave the same times, bands, codes and vctrl
+as Icarus on the tt table and on the tt table run at ff_hot. The model bench's relock stage
+(`run_relocks`, tt with the ff_hot fit in place of the drifted table) took 169.3 cpu_s and 86.0 wall_s
+in Icarus and 83.3 cpu_s and 64.7 wall_s on Verilator.
