@@ -86,3 +86,61 @@ def test_expected_codes_need_the_gains(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(logic.BenchError, match="gain_hz_per_v"):
         logic.expected_codes(path)
+
+
+def test_verilator_error_line_fails(tmp_path):
+    image = tmp_path / "sim"
+    image.write_text("#!/bin/sh\necho '%Error: logic_tb.sv:1: something broke'\necho 'failures = 0'\necho 'cases = 0'\n")
+    image.chmod(0o755)
+    with pytest.raises(run.RunError, match="error in"):
+        run.run(image, "main", "fit.txt", tmp_path, "tt")
+
+
+def test_command_for_each_simulator(tmp_path):
+    assert run.command_for(tmp_path / "x.vvp") == ["vvp", "-n", str(tmp_path / "x.vvp")]
+    assert run.command_for(tmp_path / "x") == [str(tmp_path / "x")]
+    with pytest.raises(run.RunError, match="unknown simulator"):
+        run.need_tools("xsim")
+
+
+def test_jobs_cover_the_review_cases(tmp_path):
+    jobs = logic.jobs_for(tmp_path / "image", tmp_path, logic.committed_fits())
+    names = [(scenario, corner) for _, scenario, _, _, corner, _ in jobs]
+    assert ("recal", "tt_on_ff_hot") in names and ("main", "tt") in names
+    watched = {corner: plusargs.get("watch") for _, scenario, _, _, corner, plusargs in jobs if scenario == "startup"}
+    assert watched == {"ss_hot": 20, "ff_cold": None, "ff_hot": 21}
+    for _, scenario, _, _, corner, plusargs in jobs:
+        assert Path(plusargs["expect"]).exists(), (scenario, corner)
+    recal = [plusargs for _, scenario, _, _, _, plusargs in jobs if scenario == "recal"][0]
+    assert Path(recal["other_expect"]).name == "expected_ff_hot.txt"
+
+
+@pytest.fixture(scope="module")
+def icarus_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bench")
+    image = run.build(folder, simulator="icarus")
+    fit_text = run.convert(ROOT / "tests" / "cases" / "rnm_synthetic_tt.json", folder)
+    return folder, image, fit_text
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "garbled"])
+def test_bench_fails_on_a_bad_expected_table(icarus_bench, damage):
+    folder, image, fit_text = icarus_bench
+    good = logic.write_expected(ROOT / "tests" / "cases" / "rnm_synthetic_tt.json", folder, "good")
+    path = folder / f"expected_{damage}.txt"
+    lines = good.read_text().splitlines()
+    if damage == "short":
+        path.write_text("\n".join(lines[:5]) + "\n")
+    elif damage == "garbled":
+        path.write_text("\n".join(lines[:3] + [lines[3].replace(" ", " x", 1)] + lines[4:]) + "\n")
+    with pytest.raises(run.RunError):
+        run.run(image, "known_gain", fit_text, folder, damage, expect=path, codes="012345677")
+    log = (folder / f"known_gain_{damage}.log").read_text()
+    assert ("cannot open" if damage == "missing" else "garbled") in log
+
+
+def test_bench_needs_an_expected_table(icarus_bench):
+    folder, image, fit_text = icarus_bench
+    with pytest.raises(run.RunError):
+        run.run(image, "known_gain", fit_text, folder, "none", codes="012345677")
+    assert "no +expect=" in (folder / "known_gain_none.log").read_text()

@@ -271,9 +271,9 @@ out_sel or the debug bit.
 | 3 | STATE | read | [2:0] band in force, [5:3] pump code in force |
 | 4 | COMMAND | write one, reads 0 | [0] recalibrate (ignored while busy), [1] clear loss of lock |
 
-The logic's bench (`tb/logic_tb.sv`, run by `benches/logic.py`) closes the logic's loops around
-real-number models of the analog blocks (`model/rnm/`), which take their parameters from the committed
-fits. The pump's charge per event follows its measured currents per code against vctrl, the filter is
+The logic's bench (`tb/logic_tb.sv`, run by `benches/logic.py` on Verilator 5, with the reset test in
+Icarus) closes the logic's loops around real-number models of the analog blocks (`model/rnm/`), which
+take their parameters from the committed fits. The pump's charge per event follows its measured currents per code against vctrl, the filter is
 solved exactly between events, and the ring's phase is integrated between divider edges, so the model
 has one event per divider edge. The bench works out the table that calibration must store from each
 fit's curves on its own (in Python, on counts moved by up to two to cover the model's quantisation),

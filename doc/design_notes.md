@@ -424,7 +424,7 @@ cases could not see it, because every tt entry has code 3.
 
 **The logic bench on Verilator.** The bench took 1463.9 cpu_s and 755.0 wall_s with `--jobs 2` in
 Icarus (59 cases, the commit before these changes), and 1528 s on one process in CI. Twenty-one
-calibrations of 270,000 reference cycles each cost about 60 s apiece in Icarus. The scenarios now run on
+calibrations of 270,000 reference cycles cost 60 to 80 s apiece in Icarus. The scenarios now run on
 Verilator 5 (`--binary --timing`, C++ at -O1), where a calibration takes 3.4 s. The bench with 100 cases
 took 127.6 cpu_s and 85.0 wall_s (`python3 benches/logic.py --jobs 2`), and 148.4 cpu_s and 100.2 wall_s
 through `signoff sim signoff/snalp.toml logic --corner tt`. The build costs about 97 cpu_s of that (at
