@@ -29,6 +29,8 @@ PARAMS = ROOT / "model" / "params"
 CASES = ROOT / "tests" / "cases"
 SHORT_FIT = CASES / "rnm_synthetic_short.json"
 GAIN_FIT = CASES / "logic_known_gain.json"
+# band 4 runs backwards where N = 20 would lock in it, so that entry must come from another band
+REVERSED_FIT = CASES / "logic_reversed_band.json"
 RESET_TB = ROOT / "tb" / "reset_tb.sv"
 REF_HZ = 1 / loop.REF_PERIOD
 # Tables made at one supply and temperature, run at another: the same process at both ends of the
@@ -262,6 +264,10 @@ def jobs_for(image, folder, fits):
                   "expect": write_expected(SHORT_FIT, folder, "short_bands")}))
     jobs.append((image, "known_gain", gain, folder, "known_gain",
                  {"codes": expected_codes(GAIN_FIT), "expect": write_expected(GAIN_FIT, folder, "known_gain")}))
+    reachable, unreachable = reach_masks(REVERSED_FIT)
+    jobs.append((image, "startup", run.convert(REVERSED_FIT, folder), folder, "reversed_band",
+                 {"reachable": f"{reachable:x}", "unreachable": f"{unreachable:x}", "watch": 20, "gain_fault": 1,
+                  "expect": write_expected(REVERSED_FIT, folder, "reversed_band")}))
     return jobs
 
 

@@ -281,6 +281,7 @@ module logic_tb;
   string scenario, fit_file, other_fit, corner, expect_file, other_expect_file;
   int    reachable = 'h1ff;
   int    unreachable = 0;
+  int    gain_fault_expected = 0;
 
   // start-up at a corner's fit, and what the table says of every N
   task automatic startup_cases();
@@ -306,6 +307,9 @@ module logic_tb;
     missing = table_misses();
     if (missing == "") verdict({"table_model_", corner}, 1, "every entry, band and code as the model's own table");
     else verdict({"table_model_", corner}, 0, {"entries off the model's table:", missing});
+    verdict({"gain_fault_", corner}, flags[5] == gain_fault_expected[0],
+            $sformatf("STATUS[5] reads %0d, a band with no gain at a lock point %0s", flags[5],
+                      gain_fault_expected ? "is expected" : "is not expected"));
   endtask
 
   // every N in both output modes, and the long retargets
@@ -799,6 +803,7 @@ module logic_tb;
     if (!$value$plusargs("watch=%d", watch)) watch = 0;
     void'($value$plusargs("reachable=%h", reachable));
     void'($value$plusargs("unreachable=%h", unreachable));
+    void'($value$plusargs("gain_fault=%d", gain_fault_expected));
     load(fit_file);
 
     // every scenario but the relock timing checks band and code against the model's table

@@ -108,7 +108,7 @@ def test_jobs_cover_the_review_cases(tmp_path):
     names = [(scenario, corner) for _, scenario, _, _, corner, _ in jobs]
     assert ("recal", "tt_on_ff_hot") in names and ("main", "tt") in names
     watched = {corner: plusargs.get("watch") for _, scenario, _, _, corner, plusargs in jobs if scenario == "startup"}
-    assert watched == {"ss_hot": 20, "ff_cold": None, "ff_hot": 21}
+    assert watched == {"ss_hot": 20, "ff_cold": None, "ff_hot": 21, "reversed_band": 20}
     for _, scenario, _, _, corner, plusargs in jobs:
         assert Path(plusargs["expect"]).exists(), (scenario, corner)
     recal = [plusargs for _, scenario, _, _, _, plusargs in jobs if scenario == "recal"][0]

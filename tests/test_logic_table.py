@@ -179,3 +179,11 @@ def test_a_scenario_that_crashes_fails_the_run(tmp_path):
     crash.chmod(crash.stat().st_mode | stat.S_IEXEC)
     with pytest.raises(run.RunError, match="exit 3"):
         run.run_all([(crash, "s", "fit.txt", tmp_path, "crash", {})], parallel=1, stop_at_failure=True)
+
+
+def test_reversed_band_gives_n20_to_another_band():
+    table = logic.expected_table(CASES / "logic_reversed_band.json")
+    assert table[20]["good"] and not table[20]["fail"]
+    assert 4 not in table[20]["bands"]
+    plain = logic.expected_table(CASES / "rnm_synthetic_tt.json")
+    assert plain[20]["bands"] == {4}
