@@ -2,9 +2,9 @@
 // With the pump parked, the ladder on vctrl and the divider at 16, we count the feedback at two
 // taps in every band and predict, for each N, where every band would lock and which code its chord
 // gain asks for. Each N then takes the band whose lock point is nearest tap 6 and counts it at two
-// adjacent taps, stepping a tap at a time until the two counts bracket the target; their difference
-// sets that band's code. A band that never brackets or shows no gain gives way to the next nearest,
-// and the N fails only when none is left.
+// adjacent taps, stepping a tap at a time until the two counts bracket the target, and their
+// difference sets that band's code. A band that never brackets or shows no gain gives way to the
+// next nearest, and the N fails only when none is left.
 module snalp_calibrate #(
   parameter int unsigned BIAS_WAIT_CYCLES = 5000,
   parameter int unsigned SETTLE_CYCLES    = 1000,
