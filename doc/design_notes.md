@@ -379,7 +379,9 @@ toward the crossing and counts again until the two counts bracket the target wit
 difference, and only a band that reaches tap 0 or 12 first, or shows no gain, gives way to the next band
 nearest mid-window. The stored lock tap is the nearer bracketing tap. In the logic bench both entries
 are now good and as the model's table has them: ss_hot N = 20 in band 6, code 5, tap 5, and ff_hot
-N = 21 in band 2, code 3, tap 7 (`python3 benches/logic.py --jobs 2`, model with the RTL).
+N = 21 in band 2, code 3, tap 7 (`python3 benches/logic.py --jobs 2`, model with the RTL). A synthetic
+fit whose band 4 rises from 4.95 to 5.05 GHz between 0.35 and 0.375 V (`tests/cases`) now gives N = 20
+to band 3 with code 4 and sets the gain fault bit, where the old rule kept band 4 with code 7.
 
 **A held N that failed left the old table in force.** When the N written during a recalibration had
 no entry, the logic set cal_fail and kept the band, code and lock tap it had loaded from the old table,
@@ -425,9 +427,9 @@ cases could not see it, because every tt entry has code 3.
 **The logic bench on Verilator.** The bench took 1463.9 cpu_s and 755.0 wall_s with `--jobs 2` in
 Icarus (59 cases, the commit before these changes), and 1528 s on one process in CI. Twenty-one
 calibrations of 270,000 reference cycles cost 60 to 80 s apiece in Icarus. The scenarios now run on
-Verilator 5 (`--binary --timing`, C++ at -O1), where a calibration takes 3.4 s. The bench with 100 cases
-took 127.6 cpu_s and 85.0 wall_s (`python3 benches/logic.py --jobs 2`), and 148.4 cpu_s and 100.2 wall_s
-through `signoff sim signoff/snalp.toml logic --corner tt`. The build costs about 97 cpu_s of that (at
+Verilator 5 (`--binary --timing`, C++ at -O1), where a calibration takes 3.4 s. The bench, now with 120 cases,
+took 133.2 cpu_s and 90.9 wall_s (`python3 benches/logic.py --jobs 2`), and 136.4 cpu_s and 92.7 wall_s
+through `signoff sim signoff/snalp.toml logic --corner tt` with two jobs. The build costs about 97 cpu_s of that (at
 -O0 it costs 30 cpu_s, but a calibration then takes 7 times as long). The reset test stays in Icarus.
 Three things in the models needed changes for Verilator, each inside `ifdef VERILATOR` so that the
 Icarus runs are unchanged:
@@ -442,7 +444,7 @@ Icarus runs are unchanged:
 
 **First failure ends the bench.** A failed case now ends its scenario, and the runner stops the other
 scenarios and starts no more, printing the failures and the cases run. The lock-sample-edge fault run
-fails `dither_40ps_lock` after 43 cases in 106.6 cpu_s and 82.0 wall_s, against 976 s in CI.
+fails `dither_40ps_lock` after 45 cases in 83.0 cpu_s and 62.2 wall_s, against 976 s in CI.
 
 **Relock on Verilator.** `model/rnm/run.py` now runs the model bench's relocks on Verilator too, and
 the bench's two relocks share one build. All 72 retargets gave the same times, bands, codes and vctrl
