@@ -381,7 +381,8 @@ nearest mid-window. The stored lock tap is the nearer bracketing tap. In the log
 are now good and as the model's table has them: ss_hot N = 20 in band 6, code 5, tap 5, and ff_hot
 N = 21 in band 2, code 3, tap 7 (`python3 benches/logic.py --jobs 2`, model with the RTL). A synthetic
 fit whose band 4 rises from 4.95 to 5.05 GHz between 0.35 and 0.375 V (`tests/cases`) now gives N = 20
-to band 3 with code 4 and sets the gain fault bit, where the old rule kept band 4 with code 7.
+to band 3 with code 4 and sets the gain fault bit, where the logic before this change kept band 4
+with code 7 and cal_fail low (its start-up scenario in Icarus on the same fit).
 
 **A held N that failed left the old table in force.** When the N written during a recalibration had
 no entry, the logic set cal_fail and kept the band, code and lock tap it had loaded from the old table,
