@@ -98,13 +98,12 @@ def table_from_counts(counts, n):
     """One N's calibration from the counts of every band at every tap (counts[band][tap], integers).
 
     Returns (band or None, lock tap or None, {band: code}) with the RTL's integer rule: positions in
-    sixteenths of a tap from the search taps' chord, the band nearest tap 6 first, a tap step until
-    the counts bracket the target, the next band nearest mid-window when one fails."""
+    sixteenths of a tap from the search taps' chord, the band nearest tap 6 first and the second
+    nearest if it fails, a tap step until the counts bracket the target."""
     low_tap, high_tap = SEARCH_TAPS
     span = (high_tap - low_tap) * 16
     target = 512 * n
-    codes, tap_of = {}, {}
-    best = None
+    codes, positions = {}, {}
     for band in range(8):
         low, high = counts[band][low_tap], counts[band][high_tap]
         chord = low - high
@@ -114,42 +113,33 @@ def table_from_counts(counts, n):
         if low >= target:
             if quotient > LAST_TAP * 16 - low_tap * 16:
                 continue
-            position = low_tap * 16 + quotient
+            positions[band] = low_tap * 16 + quotient
         else:
             if quotient > low_tap * 16:
                 continue
-            position = low_tap * 16 - quotient
+            positions[band] = low_tap * 16 - quotient
         codes[band] = code_for_dc(chord // (high_tap - low_tap), n)
-        tap_of[band] = min((position + 8) >> 4, LAST_TAP)
-        if best is None or abs(position - 16 * MID_TAP) < abs(best[1] - 16 * MID_TAP):
-            best = (band, position)
-    if best is None:
-        return None, None, codes
-    band, lower = best[0], min(best[1] >> 4, LAST_TAP - 1)
-    tried = {band}
-    while True:
-        upper_count, lower_count = counts[band][lower + 1], counts[band][lower]
-        step = 0
-        if lower_count - upper_count <= 0:
-            step = None
-        elif upper_count > target:
-            step = 1 if lower < LAST_TAP - 1 else None
-        elif lower_count < target:
-            step = -1 if lower > 0 else None
-        if step == 0:
-            codes[band] = code_for_dc(lower_count - upper_count, n)
-            lock_tap = lower if lower_count - target <= target - upper_count else lower + 1
-            return band, lock_tap, codes
-        if step is not None:
-            lower += step
-            continue
-        left = [b for b in sorted(tap_of) if b not in tried]
-        if not left:
-            return None, None, codes
-        band = min(left, key=lambda b: abs(tap_of[b] - MID_TAP))
-        tried.add(band)
-        tap = tap_of[band]
-        lower = 0 if tap == 0 else min(tap - 1, LAST_TAP - 1)
+    # a stable sort keeps the lower band first among equal distances, as the RTL's strict comparisons do
+    choices = sorted(positions, key=lambda band: abs(positions[band] - 16 * MID_TAP))[:2]
+    for band in choices:
+        lower = min(positions[band] >> 4, LAST_TAP - 1)
+        while True:
+            upper_count, lower_count = counts[band][lower + 1], counts[band][lower]
+            if lower_count - upper_count <= 0:
+                break
+            if upper_count > target:
+                if lower == LAST_TAP - 1:
+                    break
+                lower += 1
+            elif lower_count < target:
+                if lower == 0:
+                    break
+                lower -= 1
+            else:
+                codes[band] = code_for_dc(lower_count - upper_count, n)
+                lock_tap = lower if lower_count - target <= target - upper_count else lower + 1
+                return band, lock_tap, codes
+    return None, None, codes
 
 
 def expected_table(fit_json):

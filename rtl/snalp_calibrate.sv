@@ -4,7 +4,7 @@
 // gain asks for. Each N then takes the band whose lock point is nearest tap 6 and counts it at two
 // adjacent taps, stepping a tap at a time until the two counts bracket the target, and their
 // difference sets that band's code. A band that never brackets or shows no gain gives way to the
-// next nearest, and the N fails only when none is left.
+// second nearest, and the N fails when that one does too.
 module snalp_calibrate #(
   parameter int unsigned BIAS_WAIT_CYCLES = 5000,
   parameter int unsigned SETTLE_CYCLES    = 1000,
@@ -92,16 +92,18 @@ module snalp_calibrate #(
   logic [15:0]            count_upper;
   logic [15:0]            count_lower;
   logic [3:0]             lower_tap;
-  logic [7:0]             tried;
+  logic                   second_try;
 
-  // best band so far for each N
+  // best and second best band so far for each N
   logic [N_COUNT-1:0]       best_valid;
   logic [N_COUNT-1:0][2:0]  best_band;
   logic [N_COUNT-1:0][7:0]  best_position;
+  logic [N_COUNT-1:0]       second_valid;
+  logic [N_COUNT-1:0][2:0]  second_band;
+  logic [N_COUNT-1:0][7:0]  second_position;
 
-  // every band for each N, at bit, nibble or 3-bit field 8 N + band: a lock point on the ladder
-  // (candidate), one at or below the high search tap (reach), its tap and the band's code
-  logic [N_COUNT*8-1:0]  candidate;
+  // every band for each N, at bit, nibble or 3-bit field 8 N + band: a lock point at or below the
+  // high search tap (reach), its tap and the band's code
   logic [N_COUNT*8-1:0]  reach;
   logic [N_COUNT*32-1:0] reach_tap;
   logic [N_COUNT*24-1:0] band_code;
@@ -184,9 +186,14 @@ module snalp_calibrate #(
   endfunction
 
   logic better;
-  assign better = position_valid &&
-                  (!best_valid[n_index] ||
-                   distance_from_mid(position) < distance_from_mid(best_position[n_index]));
+  logic second_better;
+
+  assign better        = position_valid &&
+                         (!best_valid[n_index] ||
+                          distance_from_mid(position) < distance_from_mid(best_position[n_index]));
+  assign second_better = position_valid &&
+                         (!second_valid[n_index] ||
+                          distance_from_mid(position) < distance_from_mid(second_position[n_index]));
 
   // Code limits for this N. The chord between the search taps spans SPAN_TAPS taps, so it earns
   // step c when chord / SPAN_TAPS <= limit, that is chord < SPAN_TAPS (limit + 1).
@@ -265,41 +272,12 @@ module snalp_calibrate #(
   assign cache_hit       = |cache_match;
   assign cache_hit_count = cache_match[0] ? cache_count[0] : cache_count[1];
 
-  // lower of the two taps around the predicted lock point
-  logic [3:0] chosen_tap;
+  // lower of the two taps around the predicted lock point of each choice
+  logic [3:0] best_tap;
+  logic [3:0] second_tap;
 
-  assign chosen_tap = 4'(best_position[n_index] >> 4);
-
-  // next band to try for this N: the untried candidate whose lock tap lies nearest mid-window
-  logic [7:0]       row_candidate;
-  logic [31:0]      row_taps;
-  logic [8:0]       next_found;
-  logic [8:0][2:0]  next_band;
-  logic [7:0][3:0]  next_distance;
-  logic [3:0]       next_tap;
-
-  assign row_candidate    = candidate[{n_index, 3'b000} +: 8];
-  assign row_taps         = reach_tap[{n_index, 5'b00000} +: 32];
-  assign next_found[0]    = 1'b0;
-  assign next_band[0]     = '0;
-  assign next_distance[0] = '0;
-
-  for (genvar b = 0; b < 8; b++) begin : g_next_band
-    logic [3:0] band_tap;
-    logic [3:0] distance;
-    logic       take;
-
-    assign band_tap = row_taps[b*4 +: 4];
-    assign distance = (band_tap >= 4'(MID_TAP)) ? band_tap - 4'(MID_TAP) : 4'(MID_TAP) - band_tap;
-    assign take     = row_candidate[b] && !tried[b] && (!next_found[b] || distance < next_distance[b]);
-    assign next_found[b + 1] = next_found[b] || take;
-    assign next_band[b + 1]  = take ? 3'(b) : next_band[b];
-    if (b < 7) begin : g_next
-      assign next_distance[b + 1] = take ? distance : next_distance[b];
-    end
-  end
-
-  assign next_tap = row_taps[{next_band[8], 2'b00} +: 4];
+  assign best_tap   = 4'(best_position[n_index] >> 4);
+  assign second_tap = 4'(second_position[n_index] >> 4);
 
   logic last_n;
   logic last_band;
@@ -320,11 +298,13 @@ module snalp_calibrate #(
       count_upper   <= '0;
       count_lower   <= '0;
       lower_tap     <= '0;
-      tried         <= '0;
-      best_valid    <= '0;
-      best_band     <= '0;
-      best_position <= '0;
-      candidate     <= '0;
+      second_try      <= 1'b0;
+      best_valid      <= '0;
+      best_band       <= '0;
+      best_position   <= '0;
+      second_valid    <= '0;
+      second_band     <= '0;
+      second_position <= '0;
       reach         <= '0;
       reach_tap     <= '0;
       band_code     <= '0;
@@ -360,7 +340,7 @@ module snalp_calibrate #(
         // band search
         S_SEARCH_BEGIN: begin
           best_valid    <= '0;
-          candidate     <= '0;
+          second_valid  <= '0;
           reach         <= '0;
           entry_fail    <= '1;
           cache_valid   <= '0;
@@ -406,14 +386,20 @@ module snalp_calibrate #(
           if (divide_done) begin
             // Above the high search tap the chord is extrapolated where the ring's curve flattens, and
             // a band kept there may never reach the target, so such a point serves no drifted loop.
-            candidate[{n_index, band}]             <= position_valid;
             reach[{n_index, band}]                 <= position_valid && position <= 8'(HIGH_POSITION);
             reach_tap[{n_index, band, 2'b00} +: 4] <= (position_tap > 5'(LAST_TAP)) ? 4'(LAST_TAP) : position_tap[3:0];
             band_code[{n_index, band} * 3 +: 3]    <= chord_code;
             if (better) begin
-              best_valid[n_index]    <= 1'b1;
-              best_band[n_index]     <= band;
-              best_position[n_index] <= position;
+              best_valid[n_index]      <= 1'b1;
+              best_band[n_index]       <= band;
+              best_position[n_index]   <= position;
+              second_valid[n_index]    <= best_valid[n_index];
+              second_band[n_index]     <= best_band[n_index];
+              second_position[n_index] <= best_position[n_index];
+            end else if (second_better) begin
+              second_valid[n_index]    <= 1'b1;
+              second_band[n_index]     <= band;
+              second_position[n_index] <= position;
             end
             if (!last_n) begin
               n_index <= n_index + 1'b1;
@@ -432,11 +418,10 @@ module snalp_calibrate #(
 
         // gain and code for each N, from the band nearest mid-window outwards
         S_GAIN_SELECT: begin
-          tried <= '0;
+          second_try <= 1'b0;
           if (best_valid[n_index]) begin
-            tried     <= 8'(1) << best_band[n_index];
             band      <= best_band[n_index];
-            lower_tap <= (chosen_tap > 4'(LAST_TAP - 1)) ? 4'(LAST_TAP - 1) : chosen_tap;
+            lower_tap <= (best_tap > 4'(LAST_TAP - 1)) ? 4'(LAST_TAP - 1) : best_tap;
             state     <= S_GAIN_UPPER_REQ;
           end else if (last_n) begin
             state <= S_DONE;
@@ -507,11 +492,11 @@ module snalp_calibrate #(
         end
 
         S_GAIN_NEXT: begin
-          if (next_found[8]) begin
-            tried[next_band[8]] <= 1'b1;
-            band      <= next_band[8];
-            lower_tap <= (next_tap == '0) ? '0 : (next_tap > 4'(LAST_TAP - 1)) ? 4'(LAST_TAP - 1) : next_tap - 1'b1;
-            state     <= S_GAIN_UPPER_REQ;
+          if (!second_try && second_valid[n_index]) begin
+            second_try <= 1'b1;
+            band       <= second_band[n_index];
+            lower_tap  <= (second_tap > 4'(LAST_TAP - 1)) ? 4'(LAST_TAP - 1) : second_tap;
+            state      <= S_GAIN_UPPER_REQ;
           end else if (last_n) begin
             state <= S_DONE;
           end else begin

@@ -187,3 +187,12 @@ def test_reversed_band_gives_n20_to_another_band():
     assert 4 not in table[20]["bands"]
     plain = logic.expected_table(CASES / "rnm_synthetic_tt.json")
     assert plain[20]["bands"] == {4}
+
+
+def test_only_the_two_nearest_bands_are_tried():
+    counts = straight_counts({3: 6.2, 5: 7.0, 1: 2.0}, {3: 300, 5: 300, 1: 300})
+    counts[3][7] = counts[3][6]
+    counts[5][8] = counts[5][7]
+    assert logic.table_from_counts(counts, N)[0] is None
+    counts[5][8] = counts[5][7] - 300
+    assert logic.table_from_counts(counts, N)[0] == 5

@@ -217,8 +217,9 @@ counts bracket the target and the lower tap counts more than the upper one (the 
 When both counts fall on one side, we step one tap that way and count again. For example, at ss_hot
 the chord predicts tap 4.95 for N = 20 in band 6, but the curve crosses at tap 5.06, so the logic counts
 taps 4 and 5, finds both fast, and brackets at taps 5 and 6. A band that reaches the window's end
-(tap 0 or 12) without a bracket, or shows no gain, gives way to the next band nearest mid-window, and
-the N fails only when no band is left. The stored lock tap is the nearer of the two bracketing taps.
+(tap 0 or 12) without a bracket, or shows no gain, gives way to the band whose predicted lock point
+lies second nearest mid-window, and the N fails if that band fails too. The stored lock tap is the
+nearer of the two bracketing taps.
 
 The difference dc of the two bracketing counts sets the pump code: the code whose (code + 1) dc / N
 lies nearest, in ratio, to the target that puts the predicted crossover at the window's centre. Every

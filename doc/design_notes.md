@@ -376,8 +376,9 @@ only bracketing entries lost N = 20 at ss_hot, where band 6 predicts tap 4.95 bu
 so taps 4 and 5 both count fast (295 and 17 counts over the target, worked from the committed fit), and
 N = 21 at ff_hot (predicted 6.96, both counts fast at taps 6 and 7). Calibration now steps one tap
 toward the crossing and counts again until the two counts bracket the target with a positive
-difference, and only a band that reaches tap 0 or 12 first, or shows no gain, gives way to the next band
-nearest mid-window. The stored lock tap is the nearer bracketing tap. In the logic bench both entries
+difference. A band that reaches tap 0 or 12 first, or shows no gain, gives way to the band second
+nearest mid-window, and the entry fails if that one fails too. The stored lock tap is the nearer
+bracketing tap. In the logic bench both entries
 are now good and as the model's table has them: ss_hot N = 20 in band 6, code 5, tap 5, and ff_hot
 N = 21 in band 2, code 3, tap 7 (`python3 benches/logic.py --jobs 2`, model with the RTL). A synthetic
 fit whose band 4 rises from 4.95 to 5.05 GHz between 0.35 and 0.375 V (`tests/cases`) now gives N = 20
@@ -421,7 +422,10 @@ the RTL in which a retarget loads the previous N's code (not kept as a fault) fa
 cases could not see it, because every tt entry has code 3.
 
 **Larger logic.** The per-band codes, the tap steps and the band fallback take snalp_ctrl from 5455 to
-8312 cells and from 1067 to 1333 flip-flops in Yosys (read_slang, `synth -flatten`), with no latch.
+7586 cells and from 1067 to 1362 flip-flops in Yosys (read_slang, `synth -flatten`), with no latch. A
+first fallback that tried every band in turn, nearest mid-window first, came to 8312 cells, of which
+the search for the next band took about 1300. Since a third band has never been needed on the fits, the
+logic keeps the second nearest band from the prediction instead.
 
 ## Logic bench run time
 
