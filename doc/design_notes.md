@@ -424,8 +424,9 @@ cases could not see it, because every tt entry has code 3.
 **Larger logic.** The per-band codes, the tap steps and the band fallback take snalp_ctrl from 5455 to
 7586 cells and from 1067 to 1362 flip-flops in Yosys (read_slang, `synth -flatten`), with no latch. A
 first fallback that tried every band in turn, nearest mid-window first, came to 8312 cells, of which
-the search for the next band took about 1300. Since a third band has never been needed on the fits, the
-logic keeps the second nearest band from the prediction instead.
+the search for the next band took about 1300. No entry of the committed fits needs a fallback, and the
+reversed-band case needs only the second band, so the logic keeps the second nearest band from the
+prediction instead.
 
 ## Logic bench run time
 
