@@ -434,8 +434,10 @@ prediction instead.
 Icarus (59 cases, the commit before these changes), and 1528 s on one process in CI. Twenty-one
 calibrations of 270,000 reference cycles cost 60 to 80 s apiece in Icarus. The scenarios now run on
 Verilator 5 (`--binary --timing`, C++ at -O1), where a calibration takes 3.4 s. The bench, now with 120 cases,
-took 133.2 cpu_s and 90.9 wall_s (`python3 benches/logic.py --jobs 2`), and 136.4 cpu_s and 92.7 wall_s
-through `signoff sim signoff/snalp.toml logic --corner tt` with two jobs. The build costs about 97 cpu_s of that (at
+took 146.8 cpu_s and 100.7 wall_s (`python3 benches/logic.py --jobs 2`, commit baf5c8f's logic), and
+168.6 cpu_s and 116.2 wall_s through `signoff sim signoff/snalp.toml logic --corner tt` with two jobs.
+Other work shared the machine, and the same runs of the logic before the second-band fallback gave 133.2
+and 136.4 cpu_s. The build costs about 97 cpu_s of that (at
 -O0 it costs 30 cpu_s, but a calibration then takes 7 times as long). The reset test stays in Icarus.
 Three things in the models needed changes for Verilator, each inside `ifdef VERILATOR` so that the
 Icarus runs are unchanged:
@@ -450,7 +452,7 @@ Icarus runs are unchanged:
 
 **First failure ends the bench.** A failed case now ends its scenario, and the runner stops the other
 scenarios and starts no more, printing the failures and the cases run. The lock-sample-edge fault run
-fails `dither_40ps_lock` after 45 cases in 83.0 cpu_s and 62.2 wall_s, against 976 s in CI.
+fails `dither_40ps_lock` after 45 cases in 108.3 cpu_s and 82.4 wall_s, against 976 s in CI.
 
 **Relock on Verilator.** `model/rnm/run.py` now runs the model bench's relocks on Verilator too, and
 the bench's two relocks share one build. All 72 retargets gave the same times, bands, codes and vctrl
