@@ -64,8 +64,7 @@ def build(folder, boost=0, boost_cycles=0, simulator=None):
     else:
         work = folder / f"{name}_verilator"
         image = work / name
-        # The models and bench race nothing that the order of same-time events decides, but the RTL
-        # files carry no timescale of their own, so they take the bench's.
+        # the RTL files carry no timescale of their own, so they take the bench's
         command = ["verilator", "--binary", "--timing", "-O2", "--x-assign", "unique", "--x-initial", "unique",
                    "-Wno-fatal", "-Wno-lint", "-Wno-style", "--timescale", "1ps/1fs", "--top-module", "logic_tb",
                    "-I" + str(ROOT / "rtl"), f"-GRELOCK_BOOST={boost}", f"-GRELOCK_BOOST_CYCLES={boost_cycles}",
