@@ -63,15 +63,17 @@ module logic_tb;
     $display("cases = %0d", cases);
   endfunction
 
-  function automatic void verdict(string name, bit ok, string detail);
+  // In Verilator the run ends only at the end of the time step, so the caller waits here until then.
+  task automatic verdict(string name, bit ok, string detail);
     cases++;
     if (!ok) failures++;
     $display("case %s: %s  %s", name, ok ? "pass" : "MISS", detail);
     if (!ok) begin
       summary();
       $finish;
+      forever #(PERIOD_PS);
     end
-  endfunction
+  endtask
 
   // register bus, driven on the falling edge so that the logic samples it on the rising one
   task automatic write_reg(logic [2:0] addr, logic [7:0] data);

@@ -396,7 +396,9 @@ table's entry, and not in the tt table's band 4.
 
 **The drift update overrode the clear.** On the edge where a sweep ended, the drift update came after
 the recalibration's clear in the same process and won. The update is now gated with the start of
-calibration. The same recalibration case checks that the drift reads 0 afterwards.
+calibration. The same recalibration case checks that the drift reads 0 afterwards. On a copy of the
+logic without the gate (not kept as a fault) the case read a drift of 7 taps after the recalibration
+and failed (`recal` scenario alone, Verilator).
 
 **Strobes rewrote the control register.** The recalibrate and clear-loss-of-lock strobes shared CTRL
 with out_sel and debug, so a strobe written as a single bit set the tile back to 4.0 to 6.0 GHz and
@@ -434,10 +436,9 @@ prediction instead.
 Icarus (59 cases, the commit before these changes), and 1528 s on one process in CI. Twenty-one
 calibrations of 270,000 reference cycles cost 60 to 80 s apiece in Icarus. The scenarios now run on
 Verilator 5 (`--binary --timing`, C++ at -O1), where a calibration takes 3.4 s. The bench, now with 120 cases,
-took 146.8 cpu_s and 100.7 wall_s (`python3 benches/logic.py --jobs 2`, commit baf5c8f's logic), and
-168.6 cpu_s and 116.2 wall_s through `signoff sim signoff/snalp.toml logic --corner tt` with two jobs.
-Other work shared the machine, and the same runs of the logic before the second-band fallback gave 133.2
-and 136.4 cpu_s. The build costs about 97 cpu_s of that (at
+took 153.7 cpu_s and 108.7 wall_s (`python3 benches/logic.py --jobs 2`), and 168.6 cpu_s and 116.2
+wall_s through `signoff sim signoff/snalp.toml logic --corner tt` with two jobs. Other work shared the
+machine (load near 6.5 on 8 cores), and earlier runs of the same bench gave 127.6 to 146.8 cpu_s. The build costs about 97 cpu_s of that (at
 -O0 it costs 30 cpu_s, but a calibration then takes 7 times as long). The reset test stays in Icarus.
 Three things in the models needed changes for Verilator, each inside `ifdef VERILATOR` so that the
 Icarus runs are unchanged:
@@ -452,7 +453,9 @@ Icarus runs are unchanged:
 
 **First failure ends the bench.** A failed case now ends its scenario, and the runner stops the other
 scenarios and starts no more, printing the failures and the cases run. The lock-sample-edge fault run
-fails `dither_40ps_lock` after 45 cases in 108.3 cpu_s and 82.4 wall_s, against 976 s in CI.
+fails `dither_40ps_lock` after 30 to 45 cases (how far the other scenario got) in 95.0 to 108.3 cpu_s
+and 74.8 to 82.4 wall_s, against 976 s in CI. A failed case waits out its time step, because Verilator
+ends a run only there, so that exactly one summary is printed.
 
 **Relock on Verilator.** `model/rnm/run.py` now runs the model bench's relocks on Verilator too, and
 the bench's two relocks share one build. All 72 retargets gave the same times, bands, codes and vctrl
