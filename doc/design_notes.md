@@ -436,7 +436,7 @@ prediction instead.
 Icarus (59 cases, the commit before these changes), and 1528 s on one process in CI. Twenty-one
 calibrations of 270,000 reference cycles cost 60 to 80 s apiece in Icarus. The scenarios now run on
 Verilator 5 (`--binary --timing`, C++ at -O1), where a calibration takes 3.4 s. The bench, now with 120 cases,
-took 153.7 cpu_s and 108.7 wall_s (`python3 benches/logic.py --jobs 2`), and 168.6 cpu_s and 116.2
+took 153.7 cpu_s and 108.7 wall_s (`python3 benches/logic.py --jobs 2`), and 148.3 cpu_s and 100.4
 wall_s through `signoff sim signoff/snalp.toml logic --corner tt` with two jobs. Other work shared the
 machine (load near 6.5 on 8 cores), and earlier runs of the same bench gave 127.6 to 146.8 cpu_s. The build costs about 97 cpu_s of that (at
 -O0 it costs 30 cpu_s, but a calibration then takes 7 times as long). The reset test stays in Icarus.
