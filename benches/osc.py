@@ -7,15 +7,17 @@ import time
 
 import numpy as np
 
+import plateau
 import snalp_sim
 from measure import MeasureError
 import osc_measure
 
 WINDOW = (0.20, 0.50)
+LEVELS = np.round(np.arange(WINDOW[0], WINDOW[1] + 0.025, 0.05), 6)
 GRID_STEP = 0.0125
-RAMP_RATE = 16e6            # V/s on vctrl: 3 to 6 mV a cycle
-SETTLE = 3e-9               # supply ramp, bias start-up and ring start before the sweep
-RAMP_MARGIN = 0.02
+START = 0.5e-9              # supply ramp and ring start before the first plateau
+# band 7 comes first, with no faster band to size its plateaus from
+FIRST_BAND_GHZ = 4.0
 MAX_STEP = "3p"
 RETRY_STEP = "1.5p"
 TARGET_GHZ = 5.0
@@ -38,10 +40,10 @@ def loads():
 
 def deck(header, cells, vdd, band, vctrl_source, stop, max_step=MAX_STEP):
     bits = [(band >> k) & 1 for k in range(3)]
-    band_sources = "\n".join(f"vb{k} band{k} 0 pwl(0 0 1n {bits[k] * vdd})" for k in range(3))
+    band_sources = "\n".join(f"vb{k} band{k} 0 pwl(0 0 100p {bits[k] * vdd})" for k in range(3))
     return f"""* osc bench, band {band}
 {header}{cells}
-vdd vdd 0 pwl(0 0 1n {vdd})
+vdd vdd 0 pwl(0 0 100p {vdd})
 {vctrl_source}
 {band_sources}
 xbias ibias_vco ibias_amp iunit vdd 0 bias
@@ -61,59 +63,76 @@ Cw_ibias ibias_vco 0 {{cwire}}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata band{band}.txt v(out) v(vctrl) i(vdd)
+wrdata band{band}.txt v(out)
 .endc
 .end
 """
 
 
-def run_with_retry(make_deck, folder, name):
+def run_with_retry(make_deck, folder, name, max_step=MAX_STEP):
     """Run at the normal step; on a collapsed step, once more at a finer one."""
     try:
-        return snalp_sim.run_deck(make_deck(MAX_STEP), folder, name)
+        return snalp_sim.run_deck(make_deck(max_step), folder, name)
     except snalp_sim.SimulationError as exc:
         if "timestep too small" not in str(exc).lower():
             raise
-        print(f"# {name}: step collapsed at {MAX_STEP}, rerun at {RETRY_STEP}")
+        print(f"# {name}: step collapsed at {max_step}, rerun at {RETRY_STEP}")
         return snalp_sim.run_deck(make_deck(RETRY_STEP), folder, name)
 
 
-def sweep_band(ctx, band):
-    """One transient: vctrl ramps slowly across the window; every cycle gives a frequency sample."""
-    low = WINDOW[0] - RAMP_MARGIN
-    high = WINDOW[1] + RAMP_MARGIN
-    ramp = (high - low) / RAMP_RATE
-    stop = SETTLE + ramp
-    source = f"vc vctrl 0 pwl(0 0 1n {low} {SETTLE:.4e} {low} {stop:.4e} {high})"
-    run_with_retry(lambda step: deck(ctx["header"], ctx["cells"], ctx["vdd"], band, source, stop, step),
-                   ctx["dir"], f"osc_band{band}")
-    wave = snalp_sim.read_wrdata(ctx["dir"] / f"band{band}.txt", ["time", "v(out)", "v(vctrl)"])
-    t = wave["time"]
-    keep = t >= SETTLE
-    mid, freq = osc_measure.period_frequencies(t[keep], wave["v(out)"][keep], ctx["vdd"] / 2)
-    vctrl = np.interp(mid, t, wave["v(vctrl)"])
-    grid = np.round(np.arange(WINDOW[0], WINDOW[1] + GRID_STEP / 2, GRID_STEP), 6)
-    return grid, osc_measure.resample(vctrl, freq, grid, 1.5 * GRID_STEP) / 1e9
+def measure_band(ctx, band, periods, max_step=MAX_STEP):
+    """The ring's frequency (Hz) on a plateau at each level; a plateau too short is run once more at
+    twice the length."""
+    for attempt in range(2):
+        plateaus = plateau.plan(LEVELS, periods * 2 ** attempt, START)
+        stop = plateau.stop_time(plateaus)
+        run_with_retry(lambda step: deck(ctx["header"], ctx["cells"], ctx["vdd"], band, plateau.pwl(plateaus),
+                                         stop, step),
+                       ctx["dir"], f"osc_band{band}", max_step)
+        wave = snalp_sim.read_wrdata(ctx["dir"] / f"band{band}.txt", ["time", "v(out)"])
+        try:
+            return plateau.frequencies(wave["time"], wave["v(out)"], ctx["vdd"] / 2, plateaus)
+        except plateau.ShortPlateau as error:
+            if attempt:
+                raise
+            print(f"# band {band}: {error}, rerun with plateaus twice as long")
+
+
+def sweep_bands(ctx, max_step=MAX_STEP):
+    """Bands from the fastest down, each band's plateaus sized from the band above."""
+    periods = np.full(LEVELS.size, 1e-9 / FIRST_BAND_GHZ)
+    plateaus = {}
+    for band in range(7, -1, -1):
+        plateaus[band] = measure_band(ctx, band, periods, max_step)
+        periods = plateau.periods_below(plateaus[band])
+    return plateaus
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--max-step", default=MAX_STEP, help="the deck's largest step, for the convergence check")
     args = parser.parse_args()
     started = time.time()
     ctx = snalp_sim.bench_context("osc", args.corner)
 
-    curves = {}
-    for band in range(8):
-        curves[band] = sweep_band(ctx, band)
+    plateaus = sweep_bands(ctx, args.max_step)
+    grid = np.round(np.arange(WINDOW[0], WINDOW[1] + GRID_STEP / 2, GRID_STEP), 6)
+    curves = {band: (grid, plateau.curve(LEVELS, plateaus[band], grid) / 1e9) for band in range(8)}
 
+    with open(ctx["dir"] / "plateaus.csv", "w") as handle:
+        handle.write("band,vctrl,f_ghz\n")
+        for band in range(8):
+            for v, f in zip(LEVELS, plateaus[band]):
+                handle.write(f"{band},{v:.4f},{f / 1e9:.6f}\n")
     with open(ctx["dir"] / "tuning.csv", "w") as handle:
         handle.write("band,vctrl,f_ghz\n")
         for band, (grid, freq) in curves.items():
             for v, f in zip(grid, freq):
                 handle.write(f"{band},{v:.4f},{f:.6f}\n")
 
-    bands = [curves[band][1] for band in range(8)]
+    # the window's ends are plateaus, and the curve is monotonic between them
+    bands = [plateaus[band] / 1e9 for band in range(8)]
     fmin = float(np.min(bands[0]))
     fmax = float(np.max(bands[7]))
     overlap = osc_measure.overlap_min_pct(bands)
