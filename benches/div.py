@@ -16,14 +16,19 @@ import measure
 import snalp_sim
 
 N_VALUES = list(range(16, 25))
-FRAMES_PER_N = 3.4             # a frame straddling the code change, then two counted frames
-START_NS = 2.0                 # ring start-up before the first count
+# A frame straddling the code change, then one counted frame. Every frame of one N repeats the same
+# states at the same ring phase, so a second frame decides nothing new.
+FRAMES_PER_N = 2.4
+COUNTED_FRAMES = 1
+# the power-up frame can run on past the start-up, so the first N gets one frame more
+FIRST_EXTRA_FRAMES = 1.0
+START_NS = 1.0                 # ring start-up before the first count; the ring settles within 0.3 ns
 CODE_EDGE_PS = 20
 TIE_OHMS = 10e3
 VCTRL_OHMS = 1e3
 STEPS_PER_CYCLE = 50
-MAX_STEP = 1e-12
-RING_EDGES = 10
+MAX_STEP = 2e-12
+RING_EDGES = 6
 
 
 @dataclass(frozen=True)
@@ -34,9 +39,9 @@ class End:
     ring_ns: float             # length of the period run after start-up
 
 
-# The slow end's period run is longer, so that it still holds RING_EDGES edges at 1.8 GHz (ss_hot).
-FAST = End("fast", band=7, rail="0", ring_ns=1.0)
-SLOW = End("slow", band=0, rail="hi", ring_ns=8.0)
+# The slow end's period run is longer, so that it still holds RING_EDGES edges at 1.5 GHz.
+FAST = End("fast", band=7, rail="0", ring_ns=0.8)
+SLOW = End("slow", band=0, rail="hi", ring_ns=3.5)
 ENDS = (FAST, SLOW)
 
 
@@ -118,7 +123,7 @@ def frame_plan(period):
     if not (np.isfinite(period) and period > 0):
         raise measure.MeasureError(f"ring period {period!r} is not positive")
     changes = [0.0]
-    instant = START_NS * 1e-9
+    instant = START_NS * 1e-9 + FIRST_EXTRA_FRAMES * N_VALUES[0] * period
     for n in N_VALUES[:-1]:
         instant += FRAMES_PER_N * n * period
         changes.append(instant)
@@ -138,7 +143,7 @@ def frame_counts(osc, fb, changes, stop):
         edges = fb[(fb > start) & (fb <= end)]
         if n == N_VALUES[0]:
             edges = edges[edges > START_NS * 1e-9]
-        if edges.size < 3:
+        if edges.size < COUNTED_FRAMES + 1:
             raise measure.MeasureError(f"N = {n}: {max(edges.size - 1, 0)} whole frames counted")
         counts[n] = div_measure.counts_between(osc, edges)
     return counts
@@ -178,7 +183,7 @@ def side_by_side(task, ends):
 
 # runs
 
-def count_end(context, end, cancel=None):
+def count_end(context, end, cancel=None, max_step=MAX_STEP):
     """The ring's period at this end, then the count over every N; returns figures and log lines."""
     folder = context["dir"] / "div" / end.name
     vdd = context["vdd"]
@@ -192,7 +197,7 @@ def count_end(context, end, cancel=None):
     # No wall-clock limit here: the slow end's count takes about an hour at ss_hot, and its
     # length is already bounded by the frame plan and the step.
     changes, stop = frame_plan(period)
-    step = min(MAX_STEP, period / STEPS_PER_CYCLE)
+    step = min(max_step, period / STEPS_PER_CYCLE)
     snalp_sim.run_deck(deck(context, end, changes, stop, "count.txt", step), folder, "count",
                        timeout=math.inf, cancel=cancel)
     wave = snalp_sim.read_wrdata(folder / "count.txt", ["time", "v(osc)", "v(fb)"])
@@ -212,11 +217,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ends", nargs="+", choices=[end.name for end in ENDS], default=["fast"],
                         help="the ring's ends to count at; the slow end's count takes 30 to 60 minutes a corner")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP,
+                        help="the count's largest step in seconds, for the convergence check")
     args = parser.parse_args()
     started = time.time()
     context = snalp_sim.bench_context("div")
     chosen = tuple(end for end in ENDS if end.name in args.ends)
-    results = side_by_side(lambda end, cancel: count_end(context, end, cancel), chosen)
+    results = side_by_side(lambda end, cancel: count_end(context, end, cancel, args.max_step), chosen)
     ends = {end.name: figures for end, (figures, _) in zip(chosen, results)}
     for _, lines in results:
         print("\n".join(lines))

@@ -37,16 +37,18 @@ class TestFrames:
         counts = div.frame_counts(osc, fb, changes, stop)
         assert list(counts) == div.N_VALUES
         for n, values in counts.items():
-            assert values.size >= 2
+            assert values.size >= div.COUNTED_FRAMES
             assert set(values) == {n}
 
-    def test_planted_miscount_is_found(self):
+    @pytest.mark.parametrize("planted", [(20, 0, 21), (16, 1, 15), (24, 0, 25)])
+    def test_planted_miscount_is_found(self, planted):
+        n, _, wrong = planted
         changes, stop = div.frame_plan(PERIOD)
-        osc, fb = divider_edges(changes, stop, planted=(20, 1, 21))
+        osc, fb = divider_edges(changes, stop, planted=planted)
         counts = div.frame_counts(osc, fb, changes, stop)
-        assert 21 in counts[20]
+        assert wrong in counts[n]
         errors = {n: div.div_measure.count_error(values, n) for n, values in counts.items()}
-        assert errors[20] == 1
+        assert errors[n] == 1
         assert max(errors.values()) == 1
 
     def test_plan_scales_with_the_period(self):
@@ -55,7 +57,8 @@ class TestFrames:
         assert len(fast) == len(div.N_VALUES)
         start = div.START_NS * 1e-9
         assert slow_stop - start == pytest.approx(4 * (fast_stop - start))
-        assert fast_stop - start == pytest.approx(div.FRAMES_PER_N * sum(div.N_VALUES) * PERIOD)
+        frames = div.FRAMES_PER_N * sum(div.N_VALUES) + div.FIRST_EXTRA_FRAMES * div.N_VALUES[0]
+        assert fast_stop - start == pytest.approx(frames * PERIOD)
 
     def test_rejects_missing_or_garbled_input(self):
         changes, stop = div.frame_plan(PERIOD)
@@ -77,7 +80,7 @@ class TestRingPeriod:
 
     def test_too_few_or_garbled_edges(self):
         with pytest.raises(MeasureError):
-            div.ring_period(np.arange(9) * 1e-10 + 1e-9, 0.5e-9)
+            div.ring_period(np.arange(div.RING_EDGES - 1) * 1e-10 + 1e-9, 0.5e-9)
         with pytest.raises(MeasureError):
             div.ring_period(np.array([1e-9, np.nan] + [2e-9 + k * 1e-10 for k in range(12)]), 0.5e-9)
         with pytest.raises(MeasureError):
