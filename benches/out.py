@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Output /2 count with the ring at its fastest and at its slowest, and select changes either way with the ring at 6.0 GHz."""
 
+import argparse
 import sys
 import threading
 import time
@@ -15,12 +16,13 @@ import snalp_sim
 
 TIE_OHMS = 10e3
 VCTRL_OHMS = 1e3
-STEP = "1p"
+STEP = 2e-12
 
-# /2 count at both ends, over a whole number of the ring's own periods
-COUNT_START_NS = 2.0
-COUNT_CYCLES = 56
-MIN_COUNTED = 20
+# /2 count at both ends, over a whole number of the ring's own periods. Every /2 cycle repeats the
+# same states, so ten of them decide the count.
+COUNT_START_NS = 1.0
+COUNT_CYCLES = 24
+MIN_COUNTED = 10
 
 # band and vctrl search
 TARGET_GHZ = 6.0
@@ -28,17 +30,17 @@ TOLERANCE = 0.015
 WINDOW = (0.20, 0.50)
 FIRST_BAND = 5
 BAND_RATIO = 1.15               # typical frequency step from one band to the next
-STARTUP_NS = 1.5
-PLATEAU_NS = 1.2
-PLATEAU_SETTLE_NS = 0.25
+STARTUP_NS = 0.6
+PLATEAU_NS = 1.0
+PLATEAU_SETTLE_NS = 0.15
 REFINE_SPAN = 0.05              # stop once the bracket's ends are this close in frequency
 REFINE_CLOSE = 0.003            # or once a measured point is this close to the target
 REFINE_RUNS = 3
 
 # select changes
-GLITCH_START_NS = 1.5
+GLITCH_START_NS = 0.5
 # 14.25 cycles of the 6.0 GHz ring apart, so each change meets the ring a quarter cycle later
-SWITCH_NS = [2.513 + k * 14.25 / TARGET_GHZ for k in range(4)]
+SWITCH_NS = [1.513 + k * 14.25 / TARGET_GHZ for k in range(4)]
 GLITCH_STOP_NS = SWITCH_NS[-1] + 14.25 / TARGET_GHZ
 # At 6 GHz the handover ends within about 0.95 ns of a change, and the near window must
 # also hold the first whole pulse of the new clock, which ends near 1.1 ns.
@@ -65,7 +67,7 @@ def vctrl_drive(vctrl):
     return f"vvctrl vctrlsrc 0 {pwl(vctrl)}\nrvctrl vctrlsrc vctrl {VCTRL_OHMS:g}"
 
 
-def deck(context, title, band, vctrl, switches, stop_ns, outfile, vectors):
+def deck(context, title, band, vctrl, switches, stop_ns, outfile, vectors, step=STEP):
     vdd = context["vdd"]
     bands = "\n".join(f"rband{k} {'hi' if (band >> k) & 1 else 'lo'} band{k} {TIE_OHMS:g}" for k in range(3))
     select = [(0, 0)]
@@ -104,7 +106,7 @@ rref lo ref {TIE_OHMS:g}
 xpfd ref fb up upb dn dnb vdd 0 pfd
 
 .option method=trap
-.tran 0.5p {stop_ns:.6g}n 0 {STEP}
+.tran {step / 2:.3e} {stop_ns:.6g}n 0 {step:.3e}
 .control
 run
 set wr_singlescale
@@ -115,10 +117,11 @@ wrdata {outfile} {' '.join(vectors)}
 """
 
 
-def run(context, name, band, vctrl, switches, stop_ns, vectors, title, folder=None):
+def run(context, name, band, vctrl, switches, stop_ns, vectors, title, folder=None, step=None):
     folder = folder or context["dir"] / "out"
     started = time.time()
-    snalp_sim.run_deck(deck(context, title, band, vctrl, switches, stop_ns, f"{name}.txt", vectors),
+    step = step or context.get("step", STEP)
+    snalp_sim.run_deck(deck(context, title, band, vctrl, switches, stop_ns, f"{name}.txt", vectors, step),
                        folder, name, cancel=context.get("cancel"))
     say(f"* {name}: {time.time() - started:.0f} s")
     return snalp_sim.read_wrdata(folder / f"{name}.txt", ["time"] + vectors)
@@ -201,7 +204,9 @@ def count_figures(context, end):
     period = div.ring_period(measure.edge_times(wave["time"], wave["v(osc)"], vdd / 2), COUNT_START_NS * 1e-9 / 2)
 
     stop_ns = count_stop_ns(period)
-    wave = run(context, f"count_{end.name}", end.band, end.rail, [], stop_ns, ["v(osc)", "v(half)"], title, folder)
+    step = min(context.get("step", STEP), period / div.STEPS_PER_CYCLE)
+    wave = run(context, f"count_{end.name}", end.band, end.rail, [], stop_ns, ["v(osc)", "v(half)"], title, folder,
+               step)
     t = wave["time"]
     counts = div_measure.divided_counts(t, wave["v(osc)"], wave["v(half)"], vdd / 2, settle=COUNT_START_NS * 1e-9)
     if counts.size < MIN_COUNTED:
@@ -235,8 +240,12 @@ def glitch_figures(context, band, vctrl):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--max-step", type=float, default=STEP,
+                        help="every run's largest step in seconds, for the convergence check")
+    args = parser.parse_args()
     started = time.time()
-    context = snalp_sim.bench_context("out")
+    context = {**snalp_sim.bench_context("out"), "step": args.max_step}
 
     # The fast end's thread goes on to the select runs once its count is done, so the bench
     # never has more than two ngspice runs at once.

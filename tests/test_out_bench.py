@@ -30,4 +30,4 @@ def test_slow_deck_ties_vctrl_to_the_ramped_rail():
     assert "rvctrl hi vctrl 1000" in text
     assert "vvctrl" not in text
     assert all(f"rband{k} lo band{k}" in text for k in range(3))
-    assert ".tran 0.5p 30n 0 1p" in text
+    assert ".tran 1.000e-12 30n 0 2.000e-12" in text
