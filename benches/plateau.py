@@ -8,7 +8,8 @@ from scipy.interpolate import CubicSpline
 from measure import MeasureError, edge_times
 
 EDGE = 20e-12
-SETTLE_CYCLES = 1.0
+# the ring takes up a new vctrl within its next cycle
+SETTLE_CYCLES = 0.5
 COUNT_CYCLES = 4.0
 MIN_CYCLES = 3
 # adjacent bands differ by at most 1.24 in frequency over the corners, so a band's frequencies over

@@ -30,7 +30,7 @@ class TestPlan:
     def test_lengths_follow_the_periods(self):
         plan = plateau.plan([0.2, 0.3], [100e-12, 300e-12], 0.5e-9)
         assert plan[0].begin == pytest.approx(0.5e-9)
-        assert plan[0].count_from - plan[0].begin == pytest.approx(plateau.EDGE + 100e-12)
+        assert plan[0].count_from - plan[0].begin == pytest.approx(plateau.EDGE + plateau.SETTLE_CYCLES * 100e-12)
         assert plan[0].end - plan[0].count_from == pytest.approx(plateau.COUNT_CYCLES * 100e-12)
         assert plan[1].begin == pytest.approx(plan[0].end)
         assert plan[1].end - plan[1].count_from == pytest.approx(plateau.COUNT_CYCLES * 300e-12)
