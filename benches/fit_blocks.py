@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-import osc_measure
+import plateau
 import snalp_sim
 from measure import MeasureError, edge_times
 
@@ -23,11 +23,16 @@ WINDOW = (0.20, 0.50)
 GRID_STEP = 0.0125
 OUTSIDE_LOW = (0.0, 0.05, 0.10, 0.15)
 OUTSIDE_HIGH = (0.55, 0.60, 0.65)
-OUTSIDE_HALF_WIDTH = 0.06
-INSIDE_HALF_WIDTHS = (1.5, 2.0, 2.5)
+PLATEAU_STEP = 0.05
+# outside the window only the slews pass, so fewer plateaus serve there
+PLATEAUS_LOW = (0.0, 0.10)
+PLATEAUS_HIGH = (0.60,)
 
-TUNING_START = 3e-9
-TUNING_SLOW_RATE = 24e6
+TUNING_START = 0.5e-9
+# band 7 at its slowest corner; lower bands are sized from the band above
+FIRST_BAND_GHZ = 4.0
+# the far supply and temperature move a band's frequency by up to about 35%
+NEAR_RATIO = 1.6
 TUNING_STEP = "3p"
 TUNING_RETRY_STEP = "1.5p"
 PUMP_POINTS = 71
@@ -155,48 +160,22 @@ def tuning_grid(vdd):
     return np.array(OUTSIDE_LOW), inside, np.array(high)
 
 
-def window_resample(vctrl, freq, grid):
-    """Frequency on the window's grid from a quadratic fit to the nearby samples.
-
-    A slow band gives fewer cycles a millivolt, so where fewer than four samples lie within 1.5 grid
-    steps the fit reaches out to 2 and then 2.5 steps."""
-    out = []
-    for point in grid:
-        for reach in INSIDE_HALF_WIDTHS:
-            near = np.abs(vctrl - point) <= reach * GRID_STEP
-            if np.count_nonzero(near) >= 4:
-                break
-        else:
-            raise MeasureError(f"fewer than four samples within {reach * GRID_STEP * 1e3:.1f} mV of {point:.4f} V")
-        out.append(np.polyfit(vctrl[near] - point, freq[near], 2)[-1])
-    return np.array(out)
+def plateau_levels(vdd):
+    """vctrl of every plateau: the window every PLATEAU_STEP, and a few points outside it."""
+    inside = np.round(np.arange(WINDOW[0], WINDOW[1] + PLATEAU_STEP / 2, PLATEAU_STEP), 6)
+    return np.concatenate([PLATEAUS_LOW, inside, PLATEAUS_HIGH, [vdd]])
 
 
-def linear_resample(vctrl, freq, grid, half_width):
-    """Frequency on a coarse grid from a straight-line fit to the samples within half_width."""
-    out = []
-    for point in grid:
-        near = np.abs(vctrl - point) <= half_width
-        if np.count_nonzero(near) < 3:
-            raise MeasureError(f"fewer than three samples near vctrl = {point:.4f} V")
-        out.append(np.polyfit(vctrl[near] - point, freq[near], 1)[-1])
-    return np.array(out)
-
-
-def tuning_curve(time, out, vctrl, vdd, start=TUNING_START):
-    """[vctrl, f_ghz] pairs from 0 V to VDD, from every ring cycle of a slow vctrl sweep."""
-    time = np.asarray(time, dtype=float)
-    keep = time >= start
-    mid, freq = osc_measure.period_frequencies(time[keep], np.asarray(out)[keep], vdd / 2)
-    volts = np.interp(mid, time, vctrl)
-    low, inside, high = tuning_grid(vdd)
-    parts = [
-        (low, linear_resample(volts, freq, low, OUTSIDE_HALF_WIDTH)),
-        (inside, window_resample(volts, freq, inside)),
-        (high, linear_resample(volts, freq, high, OUTSIDE_HALF_WIDTH)),
-    ]
-    grid = np.concatenate([part[0] for part in parts])
-    ghz = np.concatenate([part[1] for part in parts]) / 1e9
+def tuning_curve(levels, freqs, vdd):
+    """[vctrl, f_ghz] pairs on the fit's grid from 0 V to VDD, from a spline through the plateaus."""
+    levels = np.asarray(levels, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    expected = plateau_levels(vdd)
+    if levels.shape != expected.shape or freqs.shape != expected.shape or \
+            not np.allclose(levels, expected, rtol=0, atol=1e-9):
+        raise MeasureError("plateaus do not match the fit's levels")
+    grid = np.concatenate(tuning_grid(vdd))
+    ghz = plateau.curve(levels, freqs, grid) / 1e9
     if not np.all(np.isfinite(ghz)) or np.any(ghz <= 0):
         raise MeasureError("tuning curve holds a non-positive frequency")
     return [[round(float(v), 5), round(float(f), 6)] for v, f in zip(grid, ghz)]
@@ -320,22 +299,56 @@ def comparator_offset(time, clk, vctrl, vtap, above, vdd, first_fall, period):
 
 # measurements
 
-def measure_band(context, band):
+def band_plateaus(context, band, periods):
+    """The ring's frequency (Hz) on each plateau; a plateau too short is run once more at twice the length."""
     b = bits(band, 3)
+    levels = plateau_levels(context.vdd)
+    for attempt in range(2):
+        plateaus = plateau.plan(levels, np.asarray(periods) * 2 ** attempt, TUNING_START)
 
-    def attempt(step):
-        params = (f".param band0={b[0]} band1={b[1]} band2={b[2]}\n"
-                  f".param slow_rate={TUNING_SLOW_RATE:.6g} max_step={step}\n")
-        return run_case(context, "fit_tuning.sp", f"tuning_b{band}", params)
+        def run(step):
+            params = (f".param band0={b[0]} band1={b[1]} band2={b[2]}\n"
+                      f".param max_step={step} t_stop={plateau.stop_time(plateaus):.6e}\n"
+                      f"{plateau.pwl(plateaus)}\n")
+            return run_case(context, "fit_tuning.sp", f"tuning_b{band}", params)
 
-    try:
-        folder, _ = attempt(TUNING_STEP)
-    except snalp_sim.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        folder, _ = attempt(TUNING_RETRY_STEP)
-    wave = snalp_sim.read_wrdata(folder / "tuning.txt", ["time", "v(out)", "v(vctrl)"])
-    return tuning_curve(wave["time"], wave["v(out)"], wave["v(vctrl)"], context.vdd)
+        try:
+            folder, _ = run(TUNING_STEP)
+        except snalp_sim.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            folder, _ = run(TUNING_RETRY_STEP)
+        wave = snalp_sim.read_wrdata(folder / "tuning.txt", ["time", "v(out)"])
+        try:
+            return levels, plateau.frequencies(wave["time"], wave["v(out)"], context.vdd / 2, plateaus)
+        except plateau.ShortPlateau:
+            if attempt:
+                raise
+
+
+def measure_band(context, band, near=None):
+    """One band's tuning curve. near is a curve of [vctrl, f_ghz] pairs that the band runs within
+    NEAR_RATIO of; without it the plateaus are sized for band 7 at its slowest and the band steps."""
+    levels = plateau_levels(context.vdd)
+    if near is None:
+        freqs = np.full(levels.size, FIRST_BAND_GHZ * 1e9 / plateau.BAND_STEP_BOUND ** (7 - band))
+    else:
+        near = np.asarray(near, dtype=float)
+        freqs = np.interp(levels, near[:, 0], near[:, 1]) * 1e9 / NEAR_RATIO
+    levels, freqs = band_plateaus(context, band, plateau.periods_below(freqs, 1.0))
+    return tuning_curve(levels, freqs, context.vdd)
+
+
+def measure_bands(context):
+    """Every band from the fastest down, each band's plateaus sized from the band above."""
+    levels = plateau_levels(context.vdd)
+    periods = np.full(levels.size, 1e-9 / FIRST_BAND_GHZ)
+    curves = {}
+    for band in range(BANDS - 1, -1, -1):
+        levels, freqs = band_plateaus(context, band, periods)
+        curves[band] = tuning_curve(levels, freqs, context.vdd)
+        periods = plateau.periods_below(freqs)
+    return curves
 
 
 def measure_pump(context, code):
@@ -392,7 +405,7 @@ def measure_comparator(context):
 
 def measure_corner(context, jobs=1, log=print):
     """Every block measurement at the corner; returns the results and each run's wall time."""
-    tasks = {f"tuning_b{band}": (measure_band, band) for band in range(BANDS)}
+    tasks = {"tuning": (measure_bands,)}
     tasks["comparator"] = (measure_comparator,)
     tasks["divider"] = (measure_divider,)
     tasks["pfd"] = (measure_pfd,)
@@ -417,5 +430,6 @@ def measure_corner(context, jobs=1, log=print):
         raise failed[0].exception()
     done = [future.result() for future in futures]
     results = {name: result for name, result, _ in done}
+    results.update({f"tuning_b{band}": points for band, points in results.pop("tuning").items()})
     walls = {name: wall for name, _, wall in done}
     return results, walls

@@ -4,9 +4,10 @@
 .include cells.sp
 .include case.sp
 
-* vctrl rises by rise a cycle, from vtap - span to vtap + span
+* vctrl rises by rise a cycle, from vtap - span to vtap + span. The fit's seed sits within 2.5 mV at
+* the four corners, so 15 mV either way leaves room and a ramp that misses fails the fit.
 .param period=4n edge=20p
-.param vtap_dc=0.35 span=25m rise=1m
+.param vtap_dc=0.35 span=15m rise=1m
 .param t_first=2n t_ramp={t_first + 2*period}
 .param cycles={2*span/rise}
 .param t_stop={t_ramp + (cycles + 0.5)*period}

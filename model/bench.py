@@ -175,7 +175,7 @@ def measure_drift(context, data, folder):
     vdd, temp = opposite(context.vdd, context.temp)
     far = dataclasses.replace(context, header=opposite_header(header_text(context), vdd, temp), vdd=vdd, temp=temp,
                               folder=Path(folder) / "drift")
-    there = point_at(fit_blocks.measure_band(far, band), DRIFT_TARGET_GHZ)
+    there = point_at(fit_blocks.measure_band(far, band, near=data["bands"][str(band)]), DRIFT_TARGET_GHZ)
     return there - here, band, (vdd, temp)
 
 

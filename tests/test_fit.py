@@ -160,27 +160,35 @@ def ring_frequency(v):
     return 7.0e9 - 9.0e9 * v + 4.0e9 * v * v
 
 
-def test_tuning_curve_from_a_sweep():
-    t_up = fit_blocks.TUNING_START + 0.3e-9
-    t_lo = t_up + 0.18 / 60e6
-    t_hi = t_lo + 0.34 / fit_blocks.TUNING_SLOW_RATE
-    t_top = t_hi + (VDD - 0.52) / 40e6
-    time = np.arange(0, t_top + 0.6e-9, 0.5e-12)
-    vctrl = np.interp(time, [0, t_up, t_lo, t_hi, t_top], [0, 0, 0.18, 0.52, VDD])
+def test_tuning_curve_from_plateaus():
+    levels = fit_blocks.plateau_levels(VDD)
+    assert levels[0] == 0.0 and levels[-1] == pytest.approx(VDD)
+    assert 0.2 in levels and 0.5 in levels
+    plan = fit_blocks.plateau.plan(levels, 1.0 / ring_frequency(levels), fit_blocks.TUNING_START)
+    time = np.arange(0, plan[-1].end + 0.1e-9, 0.5e-12)
+    vctrl = np.full(time.size, levels[0])
+    for plateau in plan:
+        vctrl[time >= plateau.begin] = plateau.level
     phase = np.concatenate([[0], np.cumsum(ring_frequency(vctrl[:-1]) * np.diff(time))])
     out = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
-    points = np.array(fit_blocks.tuning_curve(time, out, vctrl, VDD))
+    freqs = fit_blocks.plateau.frequencies(time, out, VDD / 2, plan)
+    points = np.array(fit_blocks.tuning_curve(levels, freqs, VDD))
     assert points[0, 0] == 0.0 and points[-1, 0] == pytest.approx(VDD)
     inside = points[(points[:, 0] >= 0.2) & (points[:, 0] <= 0.5)]
     assert len(inside) == 25 and np.allclose(np.diff(inside[:, 0]), 0.0125)
-    assert np.allclose(points[:, 1], ring_frequency(points[:, 0]) / 1e9, rtol=3e-3)
-    assert np.allclose(inside[:, 1], ring_frequency(inside[:, 0]) / 1e9, rtol=1e-3)
+    assert np.allclose(points[:, 1], ring_frequency(points[:, 0]) / 1e9, rtol=1e-3)
 
 
-def test_tuning_curve_fails_without_cycles():
-    time = np.linspace(0, 30e-9, 3001)
+def test_tuning_curve_fails_on_other_levels():
+    levels = fit_blocks.plateau_levels(VDD)
     with pytest.raises(MeasureError):
-        fit_blocks.tuning_curve(time, np.zeros_like(time), np.linspace(0, VDD, time.size), VDD)
+        fit_blocks.tuning_curve(levels[:-1], ring_frequency(levels[:-1]), VDD)
+    with pytest.raises(MeasureError):
+        fit_blocks.tuning_curve(levels + 0.01, ring_frequency(levels), VDD)
+    freqs = ring_frequency(levels)
+    freqs[3] = np.nan
+    with pytest.raises(MeasureError):
+        fit_blocks.tuning_curve(levels, freqs, VDD)
 
 
 def test_pump_curves_signs_and_order():
