@@ -31,7 +31,9 @@ WINDOW = (0.20, 0.50)
 FIRST_BAND = 5
 BAND_RATIO = 1.15               # typical frequency step from one band to the next
 STARTUP_NS = 0.6
-PLATEAU_NS = 1.0
+# a band's plateaus may run near 2.5 GHz; the refining plateaus sit near the target
+PLATEAU_NS = 1.2
+REFINE_PLATEAU_NS = 0.8
 PLATEAU_SETTLE_NS = 0.15
 REFINE_SPAN = 0.05              # stop once the bracket's ends are this close in frequency
 REFINE_CLOSE = 0.003            # or once a measured point is this close to the target
@@ -127,20 +129,20 @@ def run(context, name, band, vctrl, switches, stop_ns, vectors, title, folder=No
     return snalp_sim.read_wrdata(folder / f"{name}.txt", ["time"] + vectors)
 
 
-def plateau_frequencies(context, band, levels, name):
+def plateau_frequencies(context, band, levels, name, length=PLATEAU_NS):
     """Ring frequency in GHz at each vctrl level, from one transient that steps through them."""
     points = [(0, 0), (0.1, levels[0])]
     for k, level in enumerate(levels):
-        begin = STARTUP_NS + k * PLATEAU_NS
-        points += [(begin, level), (begin + PLATEAU_NS - 0.01, level)]
-    stop = STARTUP_NS + len(levels) * PLATEAU_NS
+        begin = STARTUP_NS + k * length
+        points += [(begin, level), (begin + length - 0.01, level)]
+    stop = STARTUP_NS + len(levels) * length
     wave = run(context, name, band, points, [], stop, ["v(osc)"], f"ring at band {band}, vctrl steps")
     freqs = []
     for k in range(len(levels)):
-        begin = STARTUP_NS + k * PLATEAU_NS
+        begin = STARTUP_NS + k * length
         freqs.append(osc_measure.mean_frequency(wave["time"], wave["v(osc)"], context["vdd"] / 2,
                                                 (begin + PLATEAU_SETTLE_NS) * 1e-9,
-                                                (begin + PLATEAU_NS - 0.01) * 1e-9) / 1e9)
+                                                (begin + length - 0.01) * 1e-9) / 1e9)
     say(f"* band {band}: " + " ".join(f"{v:.4f} V {f:.4f} GHz" for v, f in zip(levels, freqs)))
     return freqs
 
@@ -181,7 +183,7 @@ def find_setting(context):
         # a small step either side of the estimate, so the next bracket holds it
         half = max(min((high - low) / 12, point - low, high - point), 0.003)
         levels = [point - half, point + half]
-        freqs = plateau_frequencies(context, band, levels, f"search{runs}")
+        freqs = plateau_frequencies(context, band, levels, f"search{runs}", REFINE_PLATEAU_NS)
         runs += 1
         curve.update(zip(levels, freqs))
     raise measure.MeasureError(f"band {band}: vctrl for {TARGET_GHZ} GHz not found in {REFINE_RUNS} steps")
