@@ -22,6 +22,11 @@ MAX_STEP = "3p"
 RETRY_STEP = "1.5p"
 TARGET_GHZ = 5.0
 
+# the slow sweep that the lock bench still takes its tuning from
+RAMP_RATE = 16e6            # V/s on vctrl: 3 to 6 mV a cycle
+SETTLE = 3e-9               # supply ramp, bias start-up and ring start before the sweep
+RAMP_MARGIN = 0.02
+
 
 def loads():
     """The ring's next stages: the prescaler's clock, the output /2 and the output mux into the tile load."""
@@ -38,12 +43,12 @@ def loads():
     ])
 
 
-def deck(header, cells, vdd, band, vctrl_source, stop, max_step=MAX_STEP):
+def deck(header, cells, vdd, band, vctrl_source, stop, max_step=MAX_STEP, ramp="1n"):
     bits = [(band >> k) & 1 for k in range(3)]
-    band_sources = "\n".join(f"vb{k} band{k} 0 pwl(0 0 100p {bits[k] * vdd})" for k in range(3))
+    band_sources = "\n".join(f"vb{k} band{k} 0 pwl(0 0 {ramp} {bits[k] * vdd})" for k in range(3))
     return f"""* osc bench, band {band}
 {header}{cells}
-vdd vdd 0 pwl(0 0 100p {vdd})
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
 {vctrl_source}
 {band_sources}
 xbias ibias_vco ibias_amp iunit vdd 0 bias
@@ -63,7 +68,7 @@ Cw_ibias ibias_vco 0 {{cwire}}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata band{band}.txt v(out)
+wrdata band{band}.txt v(out) v(vctrl) i(vdd)
 .endc
 .end
 """
@@ -87,7 +92,7 @@ def measure_band(ctx, band, periods, max_step=MAX_STEP):
         plateaus = plateau.plan(LEVELS, periods * 2 ** attempt, START)
         stop = plateau.stop_time(plateaus)
         run_with_retry(lambda step: deck(ctx["header"], ctx["cells"], ctx["vdd"], band, plateau.pwl(plateaus),
-                                         stop, step),
+                                         stop, step, ramp="100p"),
                        ctx["dir"], f"osc_band{band}", max_step)
         wave = snalp_sim.read_wrdata(ctx["dir"] / f"band{band}.txt", ["time", "v(out)"])
         try:
@@ -96,6 +101,24 @@ def measure_band(ctx, band, periods, max_step=MAX_STEP):
             if attempt:
                 raise
             print(f"# band {band}: {error}, rerun with plateaus twice as long")
+
+
+def sweep_band(ctx, band):
+    """One transient: vctrl ramps slowly across the window; every cycle gives a frequency sample."""
+    low = WINDOW[0] - RAMP_MARGIN
+    high = WINDOW[1] + RAMP_MARGIN
+    ramp = (high - low) / RAMP_RATE
+    stop = SETTLE + ramp
+    source = f"vc vctrl 0 pwl(0 0 1n {low} {SETTLE:.4e} {low} {stop:.4e} {high})"
+    run_with_retry(lambda step: deck(ctx["header"], ctx["cells"], ctx["vdd"], band, source, stop, step),
+                   ctx["dir"], f"osc_band{band}")
+    wave = snalp_sim.read_wrdata(ctx["dir"] / f"band{band}.txt", ["time", "v(out)", "v(vctrl)"])
+    t = wave["time"]
+    keep = t >= SETTLE
+    mid, freq = osc_measure.period_frequencies(t[keep], wave["v(out)"][keep], ctx["vdd"] / 2)
+    vctrl = np.interp(mid, t, wave["v(vctrl)"])
+    grid = np.round(np.arange(WINDOW[0], WINDOW[1] + GRID_STEP / 2, GRID_STEP), 6)
+    return grid, osc_measure.resample(vctrl, freq, grid, 1.5 * GRID_STEP) / 1e9
 
 
 def sweep_bands(ctx, max_step=MAX_STEP):
