@@ -31,8 +31,8 @@ WINDOW = (0.20, 0.50)
 FIRST_BAND = 5
 BAND_RATIO = 1.15               # typical frequency step from one band to the next
 STARTUP_NS = 0.6
-# a band's plateaus may run near 2.5 GHz; the refining plateaus sit near the target
-PLATEAU_NS = 1.2
+# three edges on a band's plateau down to 2.4 GHz; the refining plateaus sit near the target
+PLATEAU_NS = 1.4
 REFINE_PLATEAU_NS = 0.8
 PLATEAU_SETTLE_NS = 0.15
 REFINE_SPAN = 0.05              # stop once the bracket's ends are this close in frequency
