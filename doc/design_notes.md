@@ -366,3 +366,121 @@ fast end alone at the other three. Two runs failed and one row is close:
   (gmin and source stepping and the transient operating point all fail, trouble at the code inverter's
   output), so the block fit stops. Not looked into yet.
 - ss_hot_rc_low: the smallest band overlap is 34.3%, 4.3 points over its 30%.
+
+## Block benches' run time
+
+The figures in this section are from `signoff sim signoff/snalp.toml BENCH --corner X` on a shared
+machine with other runs beside it, so cpu_s moves by about 10% from run to run. "Before" is commit
+8a87134 run in a copy of the worktree, "after" is this worktree.
+
+**The ring's tuning from plateaus.** The osc bench swept vctrl at 16 mV/ns across the window, 24 ns
+a band after 3 ns of start-up, and about 3 ps a time point made the cost follow the simulated time.
+vctrl now holds at seven plateaus a band (0.20 to 0.50 V every 50 mV). A plateau waits half a cycle
+and counts four, at a period sized from the band above divided by 1.3 (adjacent bands differ by at most
+1.24 at any corner), and band 7 is sized from 4 GHz. A plateau that still holds fewer than three
+cycles reruns its band at twice the length. The ring takes up a new vctrl within its next cycle
+(the first whole cycle after a 50 mV step reads within 0.1% of the settled ones), and the supply ramps in
+100 ps, since the ring is steady 0.3 ns after it. The window's ends are plateaus, and the 12.5 mV table
+between them is a cubic spline through the plateaus. The bench also writes the plateaus themselves
+(`plateaus.csv`).
+
+| osc, transistors | fmin_ghz | fmax_ghz | overlap_min_pct | kvco_ghz_per_v | cpu_s | wall_s |
+|---|---|---|---|---|---|---|
+| tt, before | 2.5637 | 9.7532 | 62.795 | -9.366 | 269.8 | 322.9 |
+| tt, after | 2.5643 | 9.7509 | 62.736 | -9.235 | 90.1 | 89.6 |
+| ss_hot, before | 1.8827 | 6.8058 | 42.428 | -5.933 | 237.5 | 252.1 |
+| ss_hot, after | 1.8837 | 6.8063 | 42.564 | -6.100 | 142.7 | 155.2 |
+
+The rows' figures move by at most 0.05% and 0.14 points of overlap. kvco and the local-to-two-point
+gain ratio were noisy in the sweep (the ratio read 1.027 at tt and 1.061 at ss_hot, and now reads 1.010
+at both), because each sample was one period with the prescaler's and the /2's load pattern on it
+(about 0.3% from cycle to cycle at a fixed vctrl). At ss_hot the ring is about 1.4 times slower than at tt,
+so its plateaus are longer.
+
+The first crossing run's failure at ss_cold came from the sweep's fixed rate against a slow ring.
+Sized from the band above, the plateaus follow the ring's speed, and the bench now measures there:
+fmin_ghz 1.664, fmax_ghz 7.441 and overlap_min_pct 63.09 (`SIGNOFF_CORNER=ss_cold python3
+benches/osc.py --corner ss_cold`, transistors, cpu_s 116.4).
+
+**The osc bench's step.** The same bench at tt with a maximum step of 2, 3 and 4 ps:
+
+| step | fmin_ghz | fmax_ghz | overlap_min_pct | kvco_ghz_per_v | cpu_s |
+|---|---|---|---|---|---|
+| 2 ps | 2.5644 | 9.7610 | 62.841 | -9.397 | 170.9 |
+| 3 ps | 2.5643 | 9.7536 | 62.854 | -9.370 | 110.7 |
+| 4 ps | 2.5642 | 9.7322 | 62.709 | -9.331 | 95.2 |
+
+3 ps stays within 0.08% of 2 ps on every row's figure, and 4 ps moves fmax by 0.3% for a 14% saving,
+so the bench keeps 3 ps. These runs had a full cycle of settling a plateau.
+
+**The block fit's tuning from plateaus.** The fit's sweep ran 0 V to VDD in about 26 ns a band (fast
+outside 0.18 to 0.52 V, 24 mV/ns inside). It now holds eleven plateaus a band: 0 and 0.10 V, the
+window every 50 mV, 0.60 V and VDD. The bands run from the fastest down in one task, each sized from
+the band above as in the osc bench, and a spline through the plateaus gives the file's grid (0 to
+0.15 V every 50 mV, the window every 12.5 mV, 0.55 to 0.65 V and VDD), so the fit file keeps its form.
+The drift case's one band at the far supply and temperature is sized from the same band at the
+corner, divided by 1.6. Against the sweep at tt (`model/fit.py --corner tt --jobs 1`), every window
+point agrees within 0.14%, the points outside within 0.7% (0.55 V, where the old straight-line fit over
+120 mV leaned on the bend), and 25 mV chords of the two tables differ by 1.3% rms. The comparator's
+ramp now spans 15 mV either side of the tap instead of 25 mV, because the fit's seed sits within
+2.5 mV at the four corners, so its run is 40% shorter at the same 1 mV resolution.
+
+| model/fit.py, tt, transistors | tuning (s) | comparator (s) | cpu_s |
+|---|---|---|---|
+| before | 337 | 81 | 427.5 |
+| after | 168 | 53 | 263.0 |
+
+The tuning and comparator columns are the wall times of single runs on a loaded machine, and an
+earlier run of the same tuning took 133 s.
+
+**The model's rows after the fit's change.** The model bench at tt gave bw_min_mhz 7.232, bw_max_mhz
+12.559, pm_min_deg 64.21, relock_max_ns 408 and rj_ps 2.151 before (cpu_s 769.6, wall_s 467.8), and
+7.044, 12.230, 64.09, 408 and 2.170 after (cpu_s 581.2, wall_s 388.5). The bandwidth rows moved
+because the sweep's local gain carried the noise described above. Measured directly with five 40-cycle
+plateaus 10 mV apart at a 2 ps step, band 5's gain at tt is -10.28 GHz/V at 0.309 V (N = 24, the
+lowest bandwidth) and -10.67 GHz/V at 0.356 V (N = 22). The sweep's table gave -10.70 and -11.25, and
+the plateau table gives -10.38 and -10.69, so the new figures are the closer ones. At ss_hot the rows read
+6.479, 11.670, 66.32, 528 and 2.121 (cpu_s 623.3, wall_s 438.3), against 6.60, 11.92, 66.3, 524 and
+2.11 in the CI run of commit c2f5a23, where the sweep's 25 mV chords scatter by up to 6% from the
+plateau table's. The fit at ss_hot takes 244.5 s of CPU (tuning 164 s, comparator 41 s), and its
+window points agree with the committed sweep fit within 0.11%.
+
+**Divider count.** The divider counted a straddling frame and two whole frames at every N after 2 ns
+of start-up, at a 1 ps step. Every frame of one N repeats the same states at the same ring phase, so
+one counted frame decides the count. The frame plan is now 2.4 frames an N, with one frame more at
+N = 16 because the power-up frame can run past the start-up, and the start-up is 1 ns. The step is
+the smaller of 2 ps and a fiftieth of the ring's period. At tt (period 90 ps):
+
+| div, fast end, tt, transistors | step | ring_ghz | count_err | cpu_s | wall_s |
+|---|---|---|---|---|---|
+| before | 1 ps | 11.084 | 0 | 415.6 | 469.8 |
+| after | 1 ps | 11.084 | 0 | 270.9 | 271.5 |
+| after | 1.80 ps | 11.0838 | 0 | 223.9 | 224.8 |
+
+Every N counted right at both steps. At ss_hot the bench gave ring_ghz 7.613 and count_err 0 in
+237.0 s of CPU (2 ps step, 245.0 s of wall time).
+
+**/2 count and select changes.** The out bench's period runs took 2 ns of start-up plus 1 ns (fast)
+or 8 ns (slow), and its counts 56 ring cycles, all at 1 ps. The start-ups are now 1 ns (0.6 ns for the
+band search), the period runs need six edges (0.8 and 3.5 ns), ten /2 cycles are counted at each end,
+and the select run starts 1 ns earlier at the same ring phase. The first two "after" runs below had
+search plateaus of 1.0 ns (see the failure below). At tt:
+
+| out, tt, transistors | step | ring_ghz | ring_slow_ghz | div2_err | glitch_ratio_pct | glitch_vctrl_v | cpu_s | wall_s |
+|---|---|---|---|---|---|---|---|---|
+| before | 1 ps | 11.091 | 2.4704 | 0 | 99.999 | 0.30961 | 435.5 | 225.2 |
+| after | 1 ps | 11.089 | 2.4704 | 0 | 99.720 | 0.30961 | 275.6 | 177.7 |
+| after | 2 ps | 11.081 | 2.4703 | 0 | 99.881 | 0.30951 | 173.2 | 126.6 |
+| after, 1.4 ns search plateaus | 2 ps | 11.081 | 2.4703 | 0 | 99.756 | 0.30971 | 156.1 | 105.7 |
+
+The glitch ratio moves by 0.3% between runs at one step (a 0.2 ps difference in a 71.6 ps pulse), so
+2 ps is within its measurement error, and the bench now runs at 2 ps, with the count runs also held
+to a fiftieth of the ring's period.
+
+The first ss_hot run of the shorter bench failed: band 5 ran at 3.30 GHz at 0.50 V, and a search
+plateau of 1.0 ns left two edges to count. The band search's plateaus are now 1.4 ns, which holds
+three edges down to 2.4 GHz (the old 1.2 ns with 0.25 ns of settling held them down to 3.2 GHz), and
+only the plateaus that refine vctrl near 6.0 GHz are 0.8 ns. With 1.2 ns plateaus, ss_hot gave ring_ghz 7.620, ring_slow_ghz 1.7855, div2_err 0 and
+glitch_ratio_pct 99.66 at band 7 and 0.327 V, in cpu_s 127.7 (wall_s 76.8), and with 1.4 ns the
+same figures (99.67 at 0.327 V) in cpu_s 184.7 (wall_s 127.9) on a busier machine. The /2 at the slow
+end counted 70 s against 38 s in the first run, at the same length.
