@@ -109,3 +109,44 @@ def test_next_band_periods_are_longer():
     assert periods == pytest.approx([plateau.BAND_STEP_BOUND / 5e9, plateau.BAND_STEP_BOUND / 4e9])
     with pytest.raises(MeasureError):
         plateau.periods_below([5e9, 0.0])
+
+
+def test_osc_sizes_each_band_from_the_band_above(monkeypatch):
+    import osc
+
+    seen = {}
+
+    def fake(ctx, band, periods, max_step):
+        seen[band] = np.array(periods)
+        return np.full(osc.LEVELS.size, 1e9 * (2.0 + band))
+
+    monkeypatch.setattr(osc, "measure_band", fake)
+    result = osc.sweep_bands({})
+    assert sorted(result) == list(range(8))
+    assert seen[7] == pytest.approx(np.full(osc.LEVELS.size, 1e-9 / osc.FIRST_BAND_GHZ))
+    for band in range(7):
+        assert seen[band] == pytest.approx(plateau.BAND_STEP_BOUND / (1e9 * (3.0 + band)))
+
+
+def test_fit_sizes_each_band_from_the_band_above(monkeypatch):
+    import fit_blocks
+
+    class Context:
+        vdd = 0.7
+
+    seen = {}
+    levels = fit_blocks.plateau_levels(0.7)
+
+    def fake(context, band, periods):
+        seen[band] = np.array(periods)
+        return levels, 1e9 * (2.0 + band) * (1.5 - levels)
+
+    monkeypatch.setattr(fit_blocks, "band_plateaus", fake)
+    curves = fit_blocks.measure_bands(Context())
+    assert sorted(curves) == list(range(8))
+    for band in range(7):
+        assert seen[band] == pytest.approx(plateau.BAND_STEP_BOUND / (1e9 * (3.0 + band) * (1.5 - levels)))
+    # a single band sized from a nearby curve
+    near = [[v, 4.0] for v in (0.0, 0.7)]
+    fit_blocks.measure_band(Context(), 3, near=near)
+    assert seen[3] == pytest.approx(np.full(levels.size, fit_blocks.NEAR_RATIO / 4e9))

@@ -457,8 +457,10 @@ the smaller of 2 ps and a fiftieth of the ring's period. At tt (period 90 ps):
 | after | 1 ps | 11.084 | 0 | 270.9 | 271.5 |
 | after | 1.80 ps | 11.0838 | 0 | 223.9 | 224.8 |
 
-Every N counted right at both steps. At ss_hot the bench gave ring_ghz 7.613 and count_err 0 in
-237.0 s of CPU (2 ps step, 245.0 s of wall time).
+Every N counted right at both steps. At ss_hot (period 131 ps) the bench gave ring_ghz 7.613 and
+count_err 0 at both 2 ps (cpu_s 237.0, wall_s 245.0) and 1 ps (cpu_s 361.9, wall_s 380.1). A slow-end
+count at tt with the step let up to a fiftieth of its 405 ps period (8 ps) stopped with "Timestep too
+small" on band0 at 0.3 ns, as the supplies came up, so the 2 ps cap stays for both ends.
 
 **/2 count and select changes.** The out bench's period runs took 2 ns of start-up plus 1 ns (fast)
 or 8 ns (slow), and its counts 56 ring cycles, all at 1 ps. The start-ups are now 1 ns (0.6 ns for the
