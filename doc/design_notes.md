@@ -460,7 +460,12 @@ the smaller of 2 ps and a fiftieth of the ring's period. At tt (period 90 ps):
 Every N counted right at both steps. At ss_hot (period 131 ps) the bench gave ring_ghz 7.613 and
 count_err 0 at both 2 ps (cpu_s 237.0, wall_s 245.0) and 1 ps (cpu_s 361.9, wall_s 380.1). A slow-end
 count at tt with the step let up to a fiftieth of its 405 ps period (8 ps) stopped with "Timestep too
-small" on band0 at 0.3 ns, as the supplies came up, so the 2 ps cap stays for both ends.
+small" on band0 at 0.3 ns, as the supplies came up, so the 2 ps cap stays for both ends. At 2 ps the
+slow end at tt (`python3 benches/div.py --ends slow`, ring 2.471 GHz, 182 ns) counted every N right in
+cpu_s 562.0, against 30 to 60 minutes a corner before. With the fast end that is about 790 core-s a
+corner, over the divider's 600, so the slow end stays a make target (`make divends`). Placing each
+code change just after a predicted fb edge would drop the straddling frame and about 40% of the run,
+but it rests on the period run's estimate over 180 cycles and is not built.
 
 **/2 count and select changes.** The out bench's period runs took 2 ns of start-up plus 1 ns (fast)
 or 8 ns (slow), and its counts 56 ring cycles, all at 1 ps. The start-ups are now 1 ns (0.6 ns for the
