@@ -216,7 +216,7 @@ def count_end(context, end, cancel=None, max_step=MAX_STEP):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ends", nargs="+", choices=[end.name for end in ENDS], default=["fast"],
-                        help="the ring's ends to count at; the slow end's count takes 30 to 60 minutes a corner")
+                        help="the ring's ends to count at; the slow end's count takes about 10 minutes at tt")
     parser.add_argument("--max-step", type=float, default=MAX_STEP,
                         help="the count's largest step in seconds, for the convergence check")
     args = parser.parse_args()
