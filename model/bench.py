@@ -210,7 +210,7 @@ def drifted(data, shift):
 # stages
 
 def run_relocks(fit_path, drift_path, folder):
-    """The relock at the fit and on the drifted table, two Icarus runs at once."""
+    """The relock at the fit and on the drifted table, two runs of one Verilator build at once."""
     results, errors, walls = {}, {}, {}
 
     def one(name, other):
@@ -263,7 +263,7 @@ def print_rows(tag, per_n):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="used only outside signoff")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (and Icarus runs for relock)")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (and relock runs)")
     parser.add_argument("--folder", help="run folder outside signoff (default build/dev/model/CORNER)")
     args = parser.parse_args()
     started = time.time()
