@@ -128,8 +128,18 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(text)
 
 
-def check_log(text, name="ngspice", breakpoints=False):
-    for line in text.splitlines():
+OP_STEPS_FAILED = ("dynamic gmin stepping failed", "true gmin stepping failed")
+OP_STEPS_DONE = ("dynamic gmin stepping completed", "true gmin stepping completed", "source stepping completed")
+
+
+def check_log(text, name="ngspice", breakpoints=False, stepped_op=False):
+    """Raise on any sign of failure in an ngspice log.
+
+    With stepped_op, a failed gmin stepping passes when a later stepping method completed the
+    operating point, as it often does for the whole deck.
+    """
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
         lowered = line.lower()
         # model-card noise that the kit's cards always raise
         if "unrecognized parameter" in lowered or "model issue" in lowered:
@@ -137,12 +147,15 @@ def check_log(text, name="ngspice", breakpoints=False):
         # a breakpoint's stop
         if breakpoints and "pause requested" in lowered:
             continue
+        if stepped_op and any(failed in lowered for failed in OP_STEPS_FAILED):
+            if any(done in later.lower() for later in lines[number + 1:] for done in OP_STEPS_DONE):
+                continue
         for pattern in FATAL_PATTERNS:
             if re.search(pattern, lowered):
                 raise SimulationError(f"{name}: {line.strip()}")
 
 
-def run_deck(deck_text, folder, name, timeout=3600, checkpoint=None, cancel=None):
+def run_deck(deck_text, folder, name, timeout=3600, checkpoint=None, cancel=None, stepped_op=False):
     """Run one deck in batch mode; return the log text, or raise on any sign of failure.
 
     A deck that stops at a breakpoint and touches checkpoint.done there has checkpoint(folder) called;
@@ -193,7 +206,7 @@ def run_deck(deck_text, folder, name, timeout=3600, checkpoint=None, cancel=None
         return text
     if process.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {process.returncode}, see {log}")
-    check_log(text, name, checkpoint is not None)
+    check_log(text, name, checkpoint is not None, stepped_op)
     return text
 
 

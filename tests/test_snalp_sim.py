@@ -107,3 +107,19 @@ def test_run_time_prints_both(capsys):
     assert out[0].startswith("cpu_s = ")
     assert out[1].startswith("wall_s = ")
     assert 1.9 < float(out[1].split("=")[1]) < 10
+
+
+STEPPED = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\n")
+
+
+def test_stepped_operating_point_passes_only_once_completed():
+    completed = STEPPED + "Note: Source stepping completed\nNo. of Data Rows : 10\n"
+    snalp_sim.check_log(completed, stepped_op=True)
+    with pytest.raises(SimulationError):
+        snalp_sim.check_log(completed)
+    with pytest.raises(SimulationError):
+        snalp_sim.check_log(STEPPED + "Warning: source stepping failed\n", stepped_op=True)
+    # a completion before the failure does not cover it
+    with pytest.raises(SimulationError):
+        snalp_sim.check_log("Note: Dynamic gmin stepping completed\n" + STEPPED, stepped_op=True)
