@@ -2,6 +2,7 @@
 """Lock bench at one corner: sign runs on the whole transistor loop, then the settling run, from its own presets."""
 
 import argparse
+import re
 import sys
 import threading
 import time
@@ -26,11 +27,12 @@ TARGET_GHZ = N / PERIOD / 1e9
 BANDS = 8
 WINDOW_CENTRE = 0.35
 
-SETTLE_NS = 16.0            # bias start-up with the pump parked
+START_NS = 1.5              # ring start after the operating point, before the first feedback edge used
 PUMP_DELAY = 1e-9           # pump enabled this long after the edge that clears the detector
 RAMP = 100e-12
 EDGE = 20e-12
 MAX_STEP = 3e-12
+FIRST_COUNT_TOLERANCE = 0.02  # the preset is within 0.1%, so more means a miscount after the start
 BEHAVIOURAL_STEP = 5e-12
 FIT_SPAN = 0.1
 
@@ -109,6 +111,140 @@ def tune(context, workers=WORKERS, first=(3, 4, 5)):
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "curve": curves[band]}
 
 
+SEARCH_LEVELS = (0.30, 0.40)    # vctrl of the band scan, V
+SEARCH_STEP = 1.5e-9            # each level held this long
+SEARCH_SETTLE = 0.5e-9          # and read after this
+SEARCH_START = 2e-9             # supply ramp and bias start-up of the ring deck
+SEARCH_POINTS = 9               # levels across the chosen band, FIT_SPAN either side of its predicted point
+
+SEARCH_DECK = """* parked-pump search: ring, bias and the ring's loads, with the band and vctrl stepped
+{header}{cells}
+vdd vdd 0 pwl(0 0 100p {vdd})
+vc vctrl 0 pwl({vctrl})
+vb0 band0 0 pwl({band0})
+vb1 band1 0 pwl({band1})
+vb2 band2 0 pwl({band2})
+xbias ibias_vco ibias_amp iunit vdd 0 bias
+xvco vctrl band0 band1 band2 ibias_vco out vdd 0 vco
+{loads}
+* the pump's diodes on the bias outputs
+Namp ibias_amp ibias_amp 0 0 nmos_rvt l=40n nfin=2
+Nunit iunit iunit 0 0 nmos_rvt l=40n nfin=2
+Cw_band0 band0 0 {{cwire}}
+Cw_band1 band1 0 {{cwire}}
+Cw_band2 band2 0 {{cwire}}
+Cw_vctrl vctrl 0 {{cwire}}
+Cw_ibias ibias_vco 0 {{cwire}}
+.option method=trap
+.tran 1p {stop:.6e} 0 {max_step:.3e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata search.txt v(out) v(vctrl)
+.endc
+.end
+"""
+
+
+def staircase(levels, step=SEARCH_STEP, start=SEARCH_START, edge=EDGE):
+    """PWL points holding each level for step from start on; the first level is held from 0."""
+    points = [(0.0, levels[0])]
+    for k, level in enumerate(levels[1:], 1):
+        at = start + k * step
+        points += [(at - edge, levels[k - 1]), (at, level)]
+    return " ".join(f"{instant:.6e} {value:.6g}" for instant, value in points)
+
+
+def search_run(context, name, steps, max_step=MAX_STEP):
+    """One ring transient through (band, vctrl) steps; returns each step's frequency in GHz.
+
+    A step with fewer than three ring edges in its window reads nan, which no band choice takes.
+    """
+    folder = context["dir"] / "search" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = context["vdd"]
+    bands = [band for band, _ in steps]
+    stop = SEARCH_START + len(steps) * SEARCH_STEP
+    deck = SEARCH_DECK.format(
+        header=context["header"], cells=context["cells"], vdd=vdd, loads=osc.loads(), stop=stop,
+        max_step=max_step, vctrl=staircase([level for _, level in steps]),
+        **{f"band{k}": staircase([vdd * ((band >> k) & 1) for band in bands]) for k in range(3)})
+    snalp_sim.run_deck(deck, folder, "search")
+    wave = snalp_sim.read_wrdata(folder / "search.txt", ["time", "v(out)", "v(vctrl)"])
+    freq = []
+    for k in range(len(steps)):
+        begin = SEARCH_START + k * SEARCH_STEP
+        try:
+            freq.append(osc_measure.mean_frequency(wave["time"], wave["v(out)"], vdd / 2,
+                                                   begin + SEARCH_SETTLE, begin + SEARCH_STEP) / 1e9)
+        except measure.MeasureError:
+            freq.append(np.nan)
+    return np.array(freq)
+
+
+def predicted_points(scan, target_ghz=TARGET_GHZ, levels=SEARCH_LEVELS):
+    """Each band's target point from the chord between the scan's two levels, or None where it has none."""
+    points = {}
+    for band, (low, high) in scan.items():
+        slope = (high - low) / (levels[1] - levels[0])
+        if not (np.isfinite(low) and np.isfinite(high)) or slope >= 0:
+            points[band] = None
+            continue
+        points[band] = levels[0] + (target_ghz - low) / slope
+    return points
+
+
+def choose_band(points, centre=WINDOW_CENTRE, window=(0.20, 0.50)):
+    """The band whose predicted point lies inside the window and nearest its centre."""
+    inside = [(abs(point - centre), band) for band, point in points.items()
+              if point is not None and window[0] <= point <= window[1]]
+    if not inside:
+        raise BenchFailure(f"no band is predicted to reach {TARGET_GHZ:.2f} GHz inside the control window")
+    return min(inside)[1]
+
+
+def target_point(curve, guess, target_ghz=TARGET_GHZ, span=FIT_SPAN):
+    """vctrl and local gain (Hz/V) where the cubic through the band's points meets the target."""
+    coefficients, _ = ring_fit(curve, guess, span)
+    offset = 0.0
+    for _ in range(20):
+        value = np.polyval(coefficients, offset) - target_ghz * 1e9
+        slope = np.polyval(np.polyder(coefficients), offset)
+        if slope >= 0:
+            raise BenchFailure(f"the band's fitted gain is not negative near {guess + offset:.3f} V")
+        offset -= value / slope
+        if abs(offset) > span:
+            raise BenchFailure(f"the band's fit meets {target_ghz:.2f} GHz beyond {span} V of {guess:.3f} V")
+    return guess + offset, float(np.polyval(np.polyder(coefficients), offset))
+
+
+def search(context):
+    """Band, vctrl and local gain for the target with the pump parked, and the band's curve (V, GHz).
+
+    A scan of every band at two levels predicts each band's point, and the band nearest mid-window is
+    then stepped across FIT_SPAN either side of its prediction, which places the point and fits the ring.
+    """
+    steps = [(band, level) for band in range(BANDS) for level in SEARCH_LEVELS]
+    freq = search_run(context, "scan", steps)
+    scan = {band: (freq[2 * band], freq[2 * band + 1]) for band in range(BANDS)}
+    points = predicted_points(scan)
+    band = choose_band(points)
+    guess = points[band]
+
+    grid = np.round(guess + np.linspace(-FIT_SPAN, FIT_SPAN, SEARCH_POINTS), 6)
+    freq = search_run(context, "band", [(band, level) for level in grid])
+    if not np.all(np.isfinite(freq)):
+        raise BenchFailure(f"band {band}: a level of the search gave no frequency")
+    vctrl, kvco = target_point((grid, freq), guess)
+    with open(context["dir"] / "search.csv", "w") as handle:
+        handle.write("band,vctrl,f_ghz\n")
+        for scanned, (low, high) in scan.items():
+            handle.write(f"{scanned},{SEARCH_LEVELS[0]:.4f},{low:.6f}\n{scanned},{SEARCH_LEVELS[1]:.4f},{high:.6f}\n")
+        handle.writelines(f"{band},{v:.4f},{f:.6f}\n" for v, f in zip(grid, freq))
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "curve": (grid, freq), "guess": guess}
+
+
 def pump_code(kvco, vdd):
     return int(loop.code_for_gain(kvco, N, vdd))
 
@@ -183,7 +319,126 @@ def run_params(preset, vdd, tpre, tref, tpump, tstop, max_step=MAX_STEP):
     return "".join(f".param {name}={value:.9g}\n" for name, value in values.items())
 
 
-def run_lock(context, name, params, top=None, check_at=None, checkpoint=None, cancel=None):
+# start
+
+PARKED_BLOCKS = ("xbias", "xcp", "xlpf", "xvcal", "xvcmp", "xvco")
+RING_NODE = "xpll.xvco.n1"  # held at VDD through the operating point, then released to start the ring
+
+OP_DECK = """* SNALP analog blocks with the pump parked: operating point
+.include corner.sp
+.include cells.sp
+.include run.sp
+vsup vdd 0 {supply}
+* comparator clock held high: with it low the latch has two stable states and gmin stepping fails
+vclk ref_clk 0 {supply}
+vband0 band0 0 {band0*supply}
+vband1 band1 0 {band1*supply}
+vband2 band2 0 {band2*supply}
+vicp0 icp0 0 {icp0*supply}
+vicp1 icp1 0 {icp1*supply}
+vicp2 icp2 0 {icp2*supply}
+vamp amp_en 0 {supply}
+vpump pump_en 0 0
+vcal_en cal_en 0 0
+vtap0 tap0 0 0
+vtap1 tap1 0 0
+vtap2 tap2 0 0
+vtap3 tap3 0 0
+Cw_above above 0 {cwire}
+xpll ref_clk fb above band0 band1 band2 icp0 icp1 icp2 p0 p1 s0 s1
++ amp_en pump_en cal_en tap0 tap1 tap2 tap3 out_sel clk_out vdd 0 snalp_parked
+.control
+op
+print all
+.endc
+.end
+"""
+
+
+def parked_top(source=None):
+    """snalp_analog with its TSPC blocks left out, the detector's outputs idle and vctrl held."""
+    text = Path(source or snalp_sim.ROOT / "netlists" / "snalp_analog.sp").read_text()
+    lines = text.replace("\n+", " ").splitlines()
+    header = next((line for line in lines if line.lower().startswith(".subckt snalp_analog")), None)
+    if header is None:
+        raise BenchFailure("snalp_analog.sp holds no .subckt snalp_analog line")
+    body = [line for line in lines if line.split() and line.split()[0].lower() in PARKED_BLOCKS]
+    missing = set(PARKED_BLOCKS) - {line.split()[0].lower() for line in body}
+    if missing:
+        raise BenchFailure(f"snalp_analog.sp has no instance {', '.join(sorted(missing))}")
+    return "\n".join([
+        "* SNALP analog blocks with the pump parked, for the whole deck's start",
+        header.replace("snalp_analog", "snalp_parked", 1),
+        *body,
+        "vup up vss 0", "vupb upb vdd 0", "vdn dn vss 0", "vdnb dnb vdd 0",
+        "vhold vctrl vss {vctrl0}",
+        ".ends",
+        "",
+    ])
+
+
+def parse_print_all(text, prefix="xpll."):
+    """Node voltages under prefix from an ngspice 'print all'; device-internal nodes are left out."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match and match.group(1).lower().startswith(prefix):
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def start_conditions(nodes, solved, vctrl0, vdd, behavioural=False):
+    """.ic lines that pin every node of the top through the whole deck's operating point.
+
+    The analog blocks take their solved values and the filter its preset. The TSPC stages have no
+    DC operating point that ngspice finds, so their nodes start at 0 V and settle within the first
+    ring cycles. The transistor ring would otherwise sit at its metastable point, so one of its
+    stages starts at VDD; the behavioural ring's phase starts from 0.
+    """
+    for name in ("xpll.iunit", "xpll.ibias_amp", "xpll.vctrl"):
+        if name not in solved:
+            raise BenchFailure(f"the operating point has no {name}")
+    values = {name: solved.get(name, 0.0) for name in nodes}
+    values["xpll.vctrl"] = values["xpll.xlpf.nz"] = vctrl0
+    kick = "xpll.vco" if behavioural else RING_NODE
+    if kick not in values:
+        raise BenchFailure(f"the whole deck has no node {kick}")
+    values[kick] = 0.0 if behavioural else vdd
+    return "".join(f".ic v({name})={value:.9g}\n" for name, value in sorted(values.items()))
+
+
+def deck_nodes(context, preset, name, top=None):
+    """Every node under the top instance, listed by a 1 ps run of the whole deck."""
+    deck = DECK.read_text()
+    lines = [line for line in deck.splitlines() if line.startswith((".tran", ".save"))]
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    deck = deck.replace(control, ".control\nrun\ndisplay\n")
+    for line in lines:
+        deck = deck.replace(line, ".tran 1p 1p 0 1p uic" if line.startswith(".tran") else "")
+    params = run_params(preset, context["vdd"], 1.0, 1.0, 1.0, 1e-12)
+    _, log = run_lock(context, name, params, top, ic="", deck=deck)
+    nodes = sorted({match.lower() for match in re.findall(r"^\s*(xpll\.[\w.]+)\s*:\s*voltage", log, re.M | re.I)})
+    if not nodes:
+        raise BenchFailure(f"{name}: the listing run printed no node of the top")
+    return nodes
+
+
+def start_for(context, preset, top=None, name="start"):
+    """The .ic lines for runs of the whole deck (or the behavioural top) at this preset."""
+    folder = context["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.sp").write_text(context["header"])
+    (folder / "top.sp").write_text(parked_top())
+    (folder / "cells.sp").write_text(context["cells"] + '.include "top.sp"\n')
+    (folder / "run.sp").write_text(run_params(preset, context["vdd"], 1.0, 1.0, 1.0, 1e-9))
+    solved = parse_print_all(snalp_sim.run_deck(OP_DECK, folder, "op", timeout=600))
+    nodes = deck_nodes(context, preset, f"{name}_nodes", top)
+    ic = start_conditions(nodes, solved, preset["vctrl"], context["vdd"], top is not None)
+    (folder / "ic.sp").write_text(ic)
+    return ic
+
+
+def run_lock(context, name, params, top=None, check_at=None, checkpoint=None, cancel=None, ic=None, deck=None):
     """One run of lock.sp in its own folder; returns the folder and the log.
 
     top replaces the transistor top (snalp_analog.sp) by the given netlist text. With check_at, the run
@@ -200,10 +455,16 @@ def run_lock(context, name, params, top=None, check_at=None, checkpoint=None, ca
         cells += '.include "top.sp"\n'
     (folder / "cells.sp").write_text(cells)
     (folder / "run.sp").write_text(params)
-    deck = DECK.read_text()
+    if ic is None:
+        raise BenchFailure(f"{name}: no start conditions")
+    (folder / "ic.sp").write_text(ic)
+    deck = deck or DECK.read_text()
     if check_at is not None:
         deck = checkpoint_deck(deck, check_at)
-    log = snalp_sim.run_deck(deck, folder, "lock", checkpoint=checkpoint, cancel=cancel)
+    log = snalp_sim.run_deck(deck, folder, "lock", checkpoint=checkpoint, cancel=cancel, stepped_op=True)
+    # ngspice only warns of an .ic on a missing node, and the ring would then start from its metastable point
+    if "non-existent node" in log.lower():
+        raise snalp_sim.SimulationError(f"{name}: an initial condition names a node that the deck lacks")
     return folder, log
 
 
@@ -225,21 +486,29 @@ def beyond(tstop):
     return tstop + 10 * PERIOD
 
 
-def first_pass(context, preset, max_step=MAX_STEP, options="", name="phase", top=None, cancel=None):
+def first_pass(context, preset, ic, max_step=MAX_STEP, options="", name="phase", top=None, cancel=None):
     """Pump parked and no reference: the first two feedback edges after the start-up."""
-    stop = SETTLE_NS * 1e-9 + 2.25 * PERIOD
+    stop = START_NS * 1e-9 + 2.25 * PERIOD
     params = run_params(preset, context["vdd"], beyond(stop), beyond(stop), beyond(stop), stop, max_step)
-    folder, _ = run_lock(context, name, params + options, top, cancel=cancel)
+    folder, _ = run_lock(context, name, params + options, top, cancel=cancel, ic=ic)
     wave = waveforms(folder)
-    fb = measure.edge_times(wave["time"], wave["v(fb)"], context["vdd"] / 2)
-    fb = fb[fb > SETTLE_NS * 1e-9]
+    return first_edges(measure.edge_times(wave["time"], wave["v(fb)"], context["vdd"] / 2))
+
+
+def first_edges(fb, start=START_NS * 1e-9):
+    """The first two feedback edges after start, which must be about a reference period apart."""
+    fb = np.asarray(fb, dtype=float)
+    fb = fb[fb > start]
     if fb.size < 2:
-        raise BenchFailure(f"the divider gave {fb.size} feedback edges between {SETTLE_NS} ns and "
-                           f"{stop * 1e9:.1f} ns, where two were expected")
+        raise BenchFailure(f"the divider gave {fb.size} feedback edges after {start * 1e9:.1f} ns, where two "
+                           "were expected")
+    if abs(fb[1] - fb[0] - PERIOD) > FIRST_COUNT_TOLERANCE * PERIOD:
+        raise BenchFailure(f"the first count after the start took {(fb[1] - fb[0]) * 1e9:.3f} ns, not about "
+                           f"{PERIOD * 1e9:.1f} ns")
     return float(fb[0]), float(fb[1])
 
 
-def moved_run(context, preset, name, fb_edges, move, cycles, max_step=MAX_STEP, options="", top=None,
+def moved_run(context, preset, ic, name, fb_edges, move, cycles, max_step=MAX_STEP, options="", top=None,
               checkpoint=None, cancel=None):
     """Reference on the first feedback edge, pump enabled, then from the next edge on moved by move.
 
@@ -252,7 +521,7 @@ def moved_run(context, preset, name, fb_edges, move, cycles, max_step=MAX_STEP, 
     tstop = tref + (cycles - 0.5) * PERIOD + 50e-12
     check_at = None if checkpoint is None else tref + (CHECK_CYCLES + 0.5) * PERIOD + 100e-12
     params = run_params(preset, context["vdd"], tpre, tref, tpre + PUMP_DELAY, tstop, max_step)
-    folder, log = run_lock(context, name, params + options, top, check_at, checkpoint, cancel)
+    folder, log = run_lock(context, name, params + options, top, check_at, checkpoint, cancel, ic)
     return folder, log, tpre, tref
 
 
@@ -329,25 +598,26 @@ def write_errors(path, times, error, extra=None):
             handle.write(f"{instant * 1e9:.4f},{value * 1e12:.3f}{tail}\n")
 
 
-def settle(context, preset, tuned, fb_edges, vdd, args, cancel=None):
+def settle(context, preset, tuned, ic, fb_edges, vdd, args, cancel=None):
     """The settling run from START_MOVE_PS; returns its folder, log, figures and a line naming its form."""
     move = START_MOVE_PS * 1e-12
     if args.settle == "transistor":
-        folder, log, _, tref = moved_run(context, preset, "settle", fb_edges, move, args.settle_cycles,
+        folder, log, _, tref = moved_run(context, preset, ic, "settle", fb_edges, move, args.settle_cycles,
                                          cancel=cancel)
         return folder, log, settle_figures(folder, vdd, tref), "* settling run, count included: transistors (settle)"
     coefficients, fit_err = ring_fit(tuned["curve"], preset["vctrl"])
     top = behavioural_top(coefficients, preset["vctrl"])
     snalp_sim.print_figure("ring_fit_err_pct", fit_err * 100)
+    rnm_ic = start_for(context, preset, top, "start_rnm")
 
     # The longer step can collapse on the reference node as the first behavioural fb edge arrives
     # (seen at ff_cold), so a collapsed run is repeated at the transistor deck's step.
     for step in (BEHAVIOURAL_STEP, MAX_STEP):
         stage = "phase_rnm"
         try:
-            rnm_edges = first_pass(context, preset, step, name=stage, top=top, cancel=cancel)
+            rnm_edges = first_pass(context, preset, rnm_ic, step, name=stage, top=top, cancel=cancel)
             stage = "settle_rnm"
-            folder, log, _, tref = moved_run(context, preset, stage, rnm_edges, move, args.settle_cycles,
+            folder, log, _, tref = moved_run(context, preset, rnm_ic, stage, rnm_edges, move, args.settle_cycles,
                                              step, top=top, cancel=cancel)
             break
         except snalp_sim.Cancelled:
@@ -359,8 +629,39 @@ def settle(context, preset, tuned, fb_edges, vdd, args, cancel=None):
             print(f"* {stage}: step collapsed at {step * 1e12:.0f} ps, repeated at {MAX_STEP * 1e12:.0f} ps")
     snalp_sim.print_figure("settle_max_step_ps", step * 1e12)
     return (folder, log, settle_figures(folder, vdd, tref, count=False),
-            "* settling run: ring and dividers behavioural, fitted to this corner's tuning, other blocks "
-            "transistors (settle_rnm); count: the ten-cycle transistor sign runs")
+            "* settling run: ring and dividers behavioural, fitted to this corner's parked search, other "
+            "blocks transistors (settle_rnm); count: the ten-cycle transistor sign runs")
+
+
+def presets(context, vdd):
+    """Band, vctrl and pump code from the parked search, the search's result, and the start there."""
+    tuned = search(context)
+    preset = {"band": tuned["band"], "vctrl": tuned["vctrl"], "code": pump_code(tuned["kvco"], vdd)}
+    return tuned, preset, start_for(context, preset)
+
+
+def print_presets(tuned, preset, label=""):
+    print(f"* {label}band {preset['band']}, vctrl {preset['vctrl']:.4f} V (scan predicted {tuned['guess']:.4f} V), "
+          f"gain {tuned['kvco'] / 1e9:.2f} GHz/V, code {preset['code']}")
+    snalp_sim.print_figure("preset_vctrl_v", preset["vctrl"])
+    snalp_sim.print_figure("preset_kvco_ghz_per_v", tuned["kvco"] / 1e9)
+    snalp_sim.print_figure("preset_code", preset["code"])
+
+
+def sign_totals(signs):
+    """wrong_sign_cycles, judged_cycles and count_err over the sign runs.
+
+    A run is None when another run's wrong sign stopped it, and holds no count_err when its own
+    checkpoint cut it. With no wrong sign, both runs must have run their ten cycles and been counted.
+    """
+    wrong = sum(result["wrong"] for result in signs.values() if result is not None)
+    judged = sum(result["judged"] for result in signs.values() if result is not None)
+    if wrong:
+        return wrong, judged, None
+    missing = [name for name, result in signs.items() if result is None or "count_err" not in result]
+    if missing or not signs:
+        raise BenchFailure(f"no count from {', '.join(missing) or 'any sign run'} with no wrong sign to end it")
+    return wrong, judged, max(result["count_err"] for result in signs.values())
 
 
 def main():
@@ -377,23 +678,19 @@ def main():
     res_scale, cap_scale = corner_spreads(corner)
     _, c1, c2 = loop.filter_values(res_scale=res_scale, cap_scale=cap_scale)
 
-    # presets from the corner's own ring
-    tuned = tune(context, args.jobs)
-    preset = {"band": tuned["band"], "vctrl": tuned["vctrl"], "code": pump_code(tuned["kvco"], vdd)}
-    print(f"* {corner}: band {preset['band']}, vctrl {preset['vctrl']:.4f} V, "
-          f"gain {tuned['kvco'] / 1e9:.2f} GHz/V, code {preset['code']}")
-    snalp_sim.print_figure("preset_vctrl_v", preset["vctrl"])
-    snalp_sim.print_figure("preset_kvco_ghz_per_v", tuned["kvco"] / 1e9)
-    snalp_sim.print_figure("preset_code", preset["code"])
-    snalp_sim.print_figure("tune_wall_s", time.time() - started)
+    # presets and start from the corner's own ring
+    tuned, preset, ic = presets(context, vdd)
+    print_presets(tuned, preset, f"{corner}: ")
+    snalp_sim.print_figure("preset_cpu_s", snalp_sim.cpu_seconds())
 
-    fb_edges = first_pass(context, preset)
+    fb_edges = first_pass(context, preset, ic)
     print(f"* feedback edges at {fb_edges[0] * 1e9:.4f} and {fb_edges[1] * 1e9:.4f} ns")
     snalp_sim.print_figure("preset_freq_err_pct", (N / (fb_edges[1] - fb_edges[0]) / (TARGET_GHZ * 1e9) - 1) * 100)
 
-    # The sign runs and the settling run go side by side. A sign run is judged at its checkpoint, and a
-    # wrong sign there ends every run: the bench then stops with the figures it has.
+    # The settling run waits until both sign runs have passed their checkpoint, and a wrong sign there
+    # ends every run: the bench then stops with the figures it has.
     cancel = threading.Event()
+    passed = {name: threading.Event() for name in ("sign_later", "sign_earlier")}
     early = {}
 
     def sign_run(name, move):
@@ -403,8 +700,9 @@ def main():
                 early[name] = partial
                 cancel.set()
                 return False
+            passed[name].set()
             return True
-        folder, _, tpre, _ = moved_run(context, preset, name, fb_edges, move, SIGN_CYCLES,
+        folder, _, tpre, _ = moved_run(context, preset, ic, name, fb_edges, move, SIGN_CYCLES,
                                        checkpoint=judge, cancel=cancel)
         if name in early:
             return early[name]
@@ -413,7 +711,10 @@ def main():
         return result
 
     def settle_run():
-        return settle(context, preset, tuned, fb_edges, vdd, args, cancel)
+        while not all(event.is_set() for event in passed.values()):
+            if cancel.wait(snalp_sim.POLL_S):
+                raise snalp_sim.Cancelled("settling run: a sign run ended first")
+        return settle(context, preset, tuned, ic, fb_edges, vdd, args, cancel)
 
     def guarded(job, *values):
         # a failed run ends the others too, so that the bench fails without waiting for them
@@ -433,21 +734,16 @@ def main():
         signs = {name: job.result() for name, job in sign_jobs.items()}
         settled = settle_job.result()
 
-    wrong = judged = sign_count = 0
     for name, result in signs.items():
         if result is None:
             print(f"* {name}: stopped before its checkpoint by a wrong sign in another run")
             continue
-        cut = "count_err" not in result
-        count_text = "not counted, run ended at its checkpoint" if cut else f"{result['count_err']}"
+        count_text = result.get("count_err", "not counted, run ended at its checkpoint")
         print(f"* {name}: error before the move {result['before'] * 1e12:.2f} ps, "
               f"count error over the last {HOLD_CYCLES} cycles {count_text}")
         for instant, value, charge in zip(result["times"], result["error"], result["charge"]):
             print(f"* {name}: t = {instant * 1e9:7.2f} ns  error {value * 1e12:8.2f} ps  charge {charge * 1e15:8.3f} fC")
-        wrong += result["wrong"]
-        judged += result["judged"]
-        if not cut:
-            sign_count = max(sign_count, result["count_err"])
+    wrong, judged, sign_count = sign_totals(signs)
     print("* sign runs: transistors, sign_later and sign_earlier")
     snalp_sim.print_figure("wrong_sign_cycles", wrong)
     snalp_sim.print_figure("judged_cycles", judged)

@@ -53,11 +53,10 @@ def main():
     vdd = context["vdd"]
 
     # presets from the ring at this corner
-    tuned = lock.tune(context, args.jobs)
-    preset = {"band": tuned["band"], "vctrl": tuned["vctrl"], "code": lock.pump_code(tuned["kvco"], vdd)}
-    print(f"* band {preset['band']}, vctrl {preset['vctrl']:.4f} V, gain {tuned['kvco'] / 1e9:.2f} GHz/V, "
-          f"code {preset['code']}, unit current {loop.unit_current(vdd) * 1e6:.2f} uA")
-    fb_edges = lock.first_pass(context, preset)
+    tuned, preset, ic = lock.presets(context, vdd)
+    lock.print_presets(tuned, preset)
+    print(f"* unit current {loop.unit_current(vdd) * 1e6:.2f} uA")
+    fb_edges = lock.first_pass(context, preset, ic)
     snalp_sim.print_figure("preset_freq_err_pct",
                            (N / (fb_edges[1] - fb_edges[0]) / (lock.TARGET_GHZ * 1e9) - 1) * 100)
 
@@ -74,12 +73,12 @@ def main():
             raise
 
     def hold_run():
-        folder, _, _, tref = lock.moved_run(context, preset, "hold", fb_edges, 0.0, HOLD_RUN_CYCLES, cancel=cancel)
+        folder, _, _, tref = lock.moved_run(context, preset, ic, "hold", fb_edges, 0.0, HOLD_RUN_CYCLES, cancel=cancel)
         return hold_figures(folder, vdd, tref)
 
     with ThreadPoolExecutor(max_workers=max(1, min(2, args.jobs))) as pool:
         hold_job = pool.submit(guarded, hold_run)
-        settle_job = pool.submit(guarded, lock.settle, context, preset, tuned, fb_edges, vdd, args, cancel)
+        settle_job = pool.submit(guarded, lock.settle, context, preset, tuned, ic, fb_edges, vdd, args, cancel)
         held = hold_job.result()
         settled = settle_job.result()
     if held is None or settled is None:

@@ -219,3 +219,144 @@ def test_behavioural_ring_follows_the_fit_on_both_sides():
         assert value == pytest.approx(np.polyval(coefficients, vctrl - 0.35), rel=1e-9)
     # clamped outside the fitted span
     assert eval(expression.replace("v(vctrl)", "0.9")) == pytest.approx(np.polyval(coefficients, 0.1), rel=1e-9)
+
+
+class TestSignTotals:
+    @staticmethod
+    def run(wrong=0, judged=9, count=None):
+        result = {"wrong": wrong, "judged": judged}
+        if count is not None:
+            result["count_err"] = count
+        return result
+
+    def test_clean_runs_give_the_worse_count(self):
+        for first, second in ((0, 2), (2, 0)):
+            signs = {"sign_later": self.run(judged=10, count=first), "sign_earlier": self.run(judged=9, count=second)}
+            assert lock.sign_totals(signs) == (0, 19, 2)
+
+    def test_a_cut_run_without_a_wrong_sign_fails(self):
+        # a run cut at its checkpoint has no count, and the bench must not read that as 0
+        signs = {"sign_later": self.run(judged=3), "sign_earlier": self.run(judged=10, count=0)}
+        with pytest.raises(lock.BenchFailure):
+            lock.sign_totals(signs)
+        signs = {"sign_later": None, "sign_earlier": self.run(judged=10, count=0)}
+        with pytest.raises(lock.BenchFailure):
+            lock.sign_totals(signs)
+        with pytest.raises(lock.BenchFailure):
+            lock.sign_totals({})
+
+    def test_a_wrong_sign_ends_without_a_count(self):
+        signs = {"sign_later": self.run(wrong=3, judged=3), "sign_earlier": None}
+        assert lock.sign_totals(signs) == (3, 3, None)
+        signs = {"sign_later": self.run(judged=3), "sign_earlier": self.run(wrong=2, judged=3)}
+        assert lock.sign_totals(signs) == (2, 6, None)
+
+    def test_cut_run_read_from_its_waveforms(self, tmp_path):
+        # the right sign up to the checkpoint, then the run is cut: judged, but no count and no figure
+        errors = np.array([100, 80, 60, 40, 20, 8, 3, 1, 0, 0]) * 1e-12
+        write_wave(tmp_path, errors, -errors * 1e-3, cut=int(TestCheckpoint.AT / 2e-12))
+        cut = lock.sign_figures(tmp_path, VDD, TPRE, C1, C2, count=False)
+        write_wave(tmp_path, -errors, errors * 1e-3)
+        whole = lock.sign_figures(tmp_path, VDD, TPRE, C1, C2)
+        with pytest.raises(lock.BenchFailure):
+            lock.sign_totals({"sign_later": cut, "sign_earlier": whole})
+        assert lock.sign_totals({"sign_later": whole, "sign_earlier": whole}) == (0, 12, 0)
+
+
+class TestSearch:
+    def test_staircase_holds_each_level(self):
+        points = [float(word) for word in lock.staircase([0.3, 0.4, 0.3], step=1e-9, start=2e-9, edge=20e-12).split()]
+        assert points == pytest.approx([0, 0.3, 2.98e-9, 0.3, 3e-9, 0.4, 3.98e-9, 0.4, 4e-9, 0.3])
+
+    def test_points_from_the_chord(self):
+        # 5.3 GHz at 0.30 V and 4.3 GHz at 0.40 V meet 5.0 GHz at 0.33 V
+        points = lock.predicted_points({4: (5.3, 4.3), 5: (6.3, 5.3), 3: (4.6, 3.6)})
+        assert points[4] == pytest.approx(0.33)
+        assert points[5] == pytest.approx(0.43)
+        assert points[3] == pytest.approx(0.26)
+
+    def test_band_nearest_centre_in_both_orders(self):
+        assert lock.choose_band({4: 0.33, 5: 0.43, 3: 0.26}) == 4
+        assert lock.choose_band({5: 0.43, 4: 0.38, 3: 0.30}) == 4
+        assert lock.choose_band({4: 0.39, 3: 0.32}) == 3
+
+    def test_bands_without_a_point_are_passed_over(self):
+        # a band that gave no frequency, or whose chord rises, has no point
+        points = lock.predicted_points({0: (np.nan, 2.0), 1: (4.0, 4.2), 4: (5.2, 4.2)})
+        assert points[0] is None and points[1] is None
+        assert lock.choose_band(points) == 4
+        with pytest.raises(lock.BenchFailure):
+            lock.choose_band({0: None, 7: 0.12, 6: 0.55})
+
+    def test_target_point_of_a_known_cubic(self):
+        grid = np.round(0.33 + np.linspace(-0.1, 0.1, 9), 6)
+        x = grid - 0.35
+        freq = 5.0 - 9.6 * x + 3.0 * x ** 2 + 20.0 * x ** 3
+        vctrl, gain = lock.target_point((grid, freq), 0.33)
+        assert vctrl == pytest.approx(0.35, abs=1e-6)
+        assert gain == pytest.approx(-9.6e9, rel=1e-4)
+        # a curve that never comes near the target within the span
+        with pytest.raises(lock.BenchFailure):
+            lock.target_point((grid, freq + 3.0), 0.33)
+
+
+class TestStart:
+    SOLVED = {"xpll.iunit": 0.42, "xpll.ibias_amp": 0.26, "xpll.vctrl": 0.35, "xpll.xcp.idle": 0.33}
+    NODES = ["xpll.iunit", "xpll.ibias_amp", "xpll.vctrl", "xpll.xlpf.nz", "xpll.xcp.idle", "xpll.xvco.n1",
+             "xpll.xpfd.a"]
+
+    def test_every_node_pinned(self):
+        text = lock.start_conditions(self.NODES, self.SOLVED, 0.3327, 0.7)
+        values = dict(line[len(".ic v("):].split(")=") for line in text.splitlines())
+        assert set(values) == set(self.NODES)
+        assert float(values["xpll.vctrl"]) == float(values["xpll.xlpf.nz"]) == pytest.approx(0.3327)
+        assert float(values["xpll.xcp.idle"]) == pytest.approx(0.33)
+        assert float(values["xpll.xvco.n1"]) == pytest.approx(0.7)
+        assert float(values["xpll.xpfd.a"]) == 0.0
+
+    def test_behavioural_phase_starts_at_zero(self):
+        nodes = [name for name in self.NODES if "xvco" not in name] + ["xpll.vco"]
+        text = lock.start_conditions(nodes, self.SOLVED, 0.3327, 0.7, behavioural=True)
+        assert ".ic v(xpll.vco)=0\n" in text
+        with pytest.raises(lock.BenchFailure):
+            lock.start_conditions(self.NODES[:-2], self.SOLVED, 0.3327, 0.7, behavioural=True)
+
+    def test_missing_solution_or_ring_node_fails(self):
+        with pytest.raises(lock.BenchFailure):
+            lock.start_conditions(self.NODES, {}, 0.3327, 0.7)
+        with pytest.raises(lock.BenchFailure):
+            lock.start_conditions([name for name in self.NODES if "xvco" not in name], self.SOLVED, 0.3327, 0.7)
+
+    def test_print_all_parsed_without_device_nodes(self):
+        text = ("xpll.iunit = 4.19e-01\nn.xpll.xbias.nu#di = 7.0e-01\nxpll.xcp.idle = 3.3e-01\n"
+                "vsup#branch = -2.7e-04\nref_clk = 7.0e-01\nxpll.garbled = abc\n")
+        assert lock.parse_print_all(text) == {"xpll.iunit": 0.419, "xpll.xcp.idle": 0.33}
+        assert lock.parse_print_all("no values here\n") == {}
+
+    def test_parked_top_keeps_ports_and_drops_tspc(self, tmp_path):
+        top = lock.parked_top()
+        lines = [line.split()[0].lower() for line in top.splitlines() if line.strip()]
+        assert {"xbias", "xcp", "xlpf", "xvcal", "xvcmp", "xvco"} <= set(lines)
+        assert not {"xpfd", "xdiv", "xdiv2", "xmux", "xbuf"} & set(lines)
+        header = next(line for line in top.splitlines() if line.startswith(".subckt"))
+        source = (lock.snalp_sim.ROOT / "netlists" / "snalp_analog.sp").read_text().replace("\n+", " ")
+        original = next(line for line in source.splitlines() if line.startswith(".subckt"))
+        assert header.split()[2:] == original.split()[2:]
+        broken = tmp_path / "top.sp"
+        broken.write_text(source.replace("xcp ", "* xcp "))
+        with pytest.raises(lock.BenchFailure):
+            lock.parked_top(broken)
+
+
+class TestFirstEdges:
+    def test_two_edges_a_period_apart(self):
+        fb = [1.2e-9, 5.21e-9, 9.212e-9]
+        assert lock.first_edges(fb) == pytest.approx((5.21e-9, 9.212e-9))
+        assert lock.first_edges(fb, start=1e-9) == pytest.approx((1.2e-9, 5.21e-9))
+
+    def test_too_few_or_miscounted_edges_fail(self):
+        with pytest.raises(lock.BenchFailure):
+            lock.first_edges([1.2e-9, 5.21e-9])
+        # a count cut short by a stray edge
+        with pytest.raises(lock.BenchFailure):
+            lock.first_edges([1.6e-9, 3.6e-9, 7.6e-9])
