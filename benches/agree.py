@@ -2,6 +2,8 @@
 """Agreement bench: the real-number model against the whole transistor loop, on a phase step and an N step."""
 
 import argparse
+import copy
+import json
 import os
 import re
 import shutil
@@ -29,12 +31,16 @@ import snalp_sim  # noqa: E402
 DECK = Path(__file__).resolve().parent / "agree.sp"
 BENCH = ROOT / "tb" / "agree_tb.sv"
 MODELS = ["snalp_fit_pkg.sv", "rnm_detector_pump.sv", "rnm_filter.sv", "rnm_oscillator.sv", "rnm_divider.sv"]
-GENERATED_BY = "benches/agree.py, from block measurements at this run's corner"
+GENERATED_BY = ("benches/agree.py at this run's corner: the preset band's tuning, the preset code's pump, the "
+                "detector and the divider measured here; the other bands and codes, the ladder and the comparator, "
+                "which these runs never read, copied from {committed}")
 
 PERIOD = loop.REF_PERIOD
 N = lock.N
 # N + 1 is tried first because it changes s0 alone, so no P code moves during a count
 STEP_RATIOS = (N + 1, N - 1)
+# The ring's gain is negative and the detector's up (reference early, feedback late) drives the sink. A step
+# to N + 1 makes the feedback late and a reference moved later makes it early, so each run has its side.
 WINDOW = (0.20, 0.50)
 MOVE_PS = 100.0
 CYCLES = 40
@@ -58,19 +64,83 @@ def ratio_codes(n):
     raise BenchFailure(f"N = {n} is outside 16 to 24")
 
 
+# pump sides
+
+def n_step_side(new_ratio, ratio=N):
+    """The pump side that an N step drives first: up (sink) when the feedback falls late."""
+    if new_ratio == ratio:
+        raise BenchFailure(f"an N step from {ratio} to {new_ratio} moves nothing")
+    return "sink" if new_ratio > ratio else "source"
+
+
+def move_side(move):
+    """The pump side that the reference moved by move (s, later when positive) drives first."""
+    if move == 0:
+        raise BenchFailure("a phase step of 0 ps moves nothing")
+    return "source" if move > 0 else "sink"
+
+
+def phase_move(new_ratio, move_ps):
+    """The phase step, in s, of the size asked, on the side that the N step leaves out."""
+    move = abs(move_ps) * 1e-12
+    return move if n_step_side(new_ratio) == "sink" else -move
+
+
 # fit and presets
 
-def measure_fit(context, jobs):
-    """Every block at the corner, written as a checked fit file in the run folder."""
+def measure_fit(context, preset, jobs):
+    """The blocks that these runs read, measured at the corner, in a checked fit file.
+
+    The fit file holds every band and code, the ladder and the comparator. Only the preset's band and
+    code, the detector and the divider are read by the runs, so only they are measured; the rest is
+    taken from the committed fit of the corner and named as such in generated_by.
+    """
     setup = fit_blocks.setup(context["corner"], context["dir"] / "fit")
-    results, walls = fit_blocks.measure_corner(setup, jobs, log=lambda line: None)
-    data = fit.check(fit.assemble(setup, results, GENERATED_BY), f"{setup.corner} fit")
+    committed_path = fit.PARAMS / f"{setup.corner}.json"
+    committed = fit.load_path(committed_path)
+    tasks = {
+        f"tuning_b{preset['band']}": (fit_blocks.measure_band, preset["band"]),
+        f"pump_c{preset['code']}": (fit_blocks.measure_pump, preset["code"]),
+        "pfd": (fit_blocks.measure_pfd,),
+        "divider": (fit_blocks.measure_divider,),
+    }
+
+    def timed(name):
+        function, *values = tasks[name]
+        started = time.time()
+        return name, function(setup, *values), time.time() - started
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        done = list(pool.map(timed, tasks))
+    results = {name: result for name, result, _ in done}
+    walls = {name: wall for name, _, wall in done}
+    data = merged_fit(committed, setup, preset, results,
+                      GENERATED_BY.format(committed=committed_path.relative_to(ROOT)))
+    data = fit.check(data, f"{setup.corner} fit")
     path = context["dir"] / "fit.json"
     path.write_text(fit.dump(data))
     fit.load_path(path)
-    for line in fit.summary(data, results):
-        print(f"* {setup.corner} {line}")
     return path, data, walls
+
+
+def merged_fit(committed, setup, preset, results, generated_by):
+    """The committed fit with the measured parts put in."""
+    data = copy.deepcopy(committed)
+    data.update(generated_by=generated_by, source=fit.SOURCE, corner=setup.corner, vdd=setup.vdd, temp=setup.temp)
+    band, code = str(preset["band"]), str(preset["code"])
+    data["bands"][band] = results[f"tuning_b{band}"]
+    volts, sink_ua, source_ua = results[f"pump_c{code}"]
+    volts = [round(float(v), 6) for v in volts]
+    if volts != data["pump"]["vctrl_v"]:
+        raise BenchFailure("the measured pump sweep's vctrl points differ from the fit file's")
+    data["pump"]["source_ua"][code] = fit.pump_magnitudes(source_ua, f"source code {code}")
+    data["pump"]["sink_ua"][code] = fit.pump_magnitudes(sink_ua, f"sink code {code}")
+    up_s, dn_s = results["pfd"]
+    data["pfd"] = {"reset_ps": round(0.5 * (up_s + dn_s) * 1e12, 3)}
+    data["divider"] = {"delay_ps": round(results["divider"] * 1e12, 3)}
+    r, c1, c2 = loop.filter_values(res_scale=setup.res_scale, cap_scale=setup.cap_scale)
+    data["filter"] = {"r_ohm": float(f"{r:.6g}"), "c1_f": float(f"{c1:.6g}"), "c2_f": float(f"{c2:.6g}")}
+    return json.loads(json.dumps(data))
 
 
 def band_curves(data):
@@ -80,17 +150,6 @@ def band_curves(data):
         inside = [(v, f) for v, f in points if WINDOW[0] - 1e-6 <= v <= WINDOW[1] + 1e-6]
         curves[int(band)] = (np.array([v for v, _ in inside]), np.array([f for _, f in inside]))
     return curves
-
-
-def preset_from_fit(data, vdd):
-    """Band, vctrl and pump code for N = 20 from the fit's tuning, as the lock bench picks them."""
-    best, _ = lock.pick_band(band_curves(data))
-    if best is None:
-        raise BenchFailure(f"no band reaches {lock.TARGET_GHZ:.2f} GHz")
-    band, vctrl, kvco = best
-    if not WINDOW[0] <= vctrl <= WINDOW[1]:
-        raise BenchFailure(f"the {lock.TARGET_GHZ:.2f} GHz point of band {band} lies at {vctrl:.4f} V, outside the window")
-    return {"band": band, "vctrl": float(vctrl), "kvco": float(kvco), "code": int(loop.code_for_gain(kvco, N, vdd))}
 
 
 def step_ratio(data, band):
@@ -116,7 +175,7 @@ def run_params(preset, vdd, tpre, tref, tpump, tstop, tstep, new_ratio):
     return text + "".join(f".param {name}={value:.9g}\n" for name, value in extra.items())
 
 
-def run_agree(context, name, params):
+def run_agree(context, name, params, ic):
     folder = context["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.sp").write_text(context["header"])
@@ -124,8 +183,11 @@ def run_agree(context, name, params):
                                        for level in ("div.sp", "snalp_analog.sp"))
     (folder / "cells.sp").write_text(cells)
     (folder / "run.sp").write_text(params)
+    (folder / "ic.sp").write_text(ic)
     started = time.time()
-    snalp_sim.run_deck(DECK.read_text(), folder, "agree", timeout=RUN_TIMEOUT)
+    log = snalp_sim.run_deck(DECK.read_text(), folder, "agree", timeout=RUN_TIMEOUT, stepped_op=True)
+    if "non-existent node" in log.lower():
+        raise snalp_sim.SimulationError(f"{name}: an initial condition names a node that the deck lacks")
     return folder, time.time() - started
 
 
@@ -136,23 +198,20 @@ def transistor_edges(folder, vdd):
     return ref, fb
 
 
-def first_pass(context, preset):
+def first_pass(context, preset, ic):
     """Pump parked and no reference: the first two feedback edges after the start-up, and vctrl at the first."""
-    stop = lock.SETTLE_NS * 1e-9 + 2.25 * PERIOD
+    stop = lock.START_NS * 1e-9 + 2.25 * PERIOD
     never = lock.beyond(stop)
     params = run_params(preset, context["vdd"], never, never, never, stop, never, N)
-    folder, wall = run_agree(context, "first_pass", params)
+    folder, wall = run_agree(context, "first_pass", params, ic)
     return start_state(folder, context["vdd"]) + (wall,)
 
 
 def start_state(folder, vdd):
     wave = snalp_sim.read_wrdata(folder / "agree.txt", lock.COLUMNS)
-    fb = measure.edge_times(wave["time"], wave["v(fb)"], vdd / 2)
-    fb = fb[fb > lock.SETTLE_NS * 1e-9]
-    if fb.size < 2:
-        raise BenchFailure(f"the divider gave {fb.size} feedback edges after {lock.SETTLE_NS} ns, where two were expected")
+    fb = lock.first_edges(measure.edge_times(wave["time"], wave["v(fb)"], vdd / 2))
     vctrl = float(measure.sample(wave["time"], wave["v(xpll.vctrl)"], [fb[0]])[0])
-    return (float(fb[0]), float(fb[1])), vctrl
+    return fb, vctrl
 
 
 def case_timing(fb_edges, move, step_cycle, cycles):
@@ -173,11 +232,11 @@ def case_timing(fb_edges, move, step_cycle, cycles):
     return tpre, tref, tstep, tstop
 
 
-def transistor_case(context, preset, name, fb_edges, move, step_cycle, new_ratio, cycles):
+def transistor_case(context, preset, ic, name, fb_edges, move, step_cycle, new_ratio, cycles):
     tpre, tref, tstep, tstop = case_timing(fb_edges, move, step_cycle, cycles)
     deck_step = tstep if step_cycle is not None else lock.beyond(tstop)
     params = run_params(preset, context["vdd"], tpre, tref, tpre + lock.PUMP_DELAY, tstop, deck_step, new_ratio)
-    folder, wall = run_agree(context, name, params)
+    folder, wall = run_agree(context, name, params, ic)
     ref, fb = transistor_edges(folder, context["vdd"])
     return {"ref": ref, "fb": fb, "tstep": tstep, "folder": folder, "wall": wall}
 
@@ -372,36 +431,35 @@ def main():
         context["dir"] = ROOT / "build" / "agree" / corner
     context["dir"].mkdir(parents=True, exist_ok=True)
 
-    # block measurements at the corner
-    fit_path, data, walls = measure_fit(context, args.jobs)
-    tuning = sum(wall for name, wall in walls.items() if name.startswith("tuning"))
-    print(f"* fit: every block measured at {corner}, {sum(walls.values()):.0f} s of ngspice "
-          f"({tuning:.0f} s of it the eight bands' tuning), in {fit_path}")
+    # presets from the parked search, then the blocks that the runs read
+    tuned, preset, ic = lock.presets(context, vdd)
+    lock.print_presets(tuned, preset, f"{corner}: ")
+    preset["kvco"] = tuned["kvco"]
+    fit_path, data, walls = measure_fit(context, preset, args.jobs)
+    print(f"* fit: {', '.join(sorted(walls))} measured at {corner}, {sum(walls.values()):.0f} s of ngspice, "
+          f"in {fit_path}")
     snalp_sim.print_figure("fit_wall_s", time.time() - started)
-
-    # presets
-    preset = preset_from_fit(data, vdd)
     new_ratio, new_point = step_ratio(data, preset["band"])
-    print(f"* preset: band {preset['band']}, vctrl {preset['vctrl']:.4f} V, gain {preset['kvco'] / 1e9:.2f} GHz/V, "
-          f"code {preset['code']}; N step {N} to {new_ratio}, lock point {new_point:.4f} V in the same band")
-    snalp_sim.print_figure("preset_vctrl_v", preset["vctrl"])
-    snalp_sim.print_figure("preset_code", preset["code"])
+    move = phase_move(new_ratio, args.move_ps)
+    print(f"* N step {N} to {new_ratio}, lock point {new_point:.4f} V in band {preset['band']}")
+    print(f"* n_step drives the pump's {n_step_side(new_ratio)} and phase_step (reference moved "
+          f"{move * 1e12:+.0f} ps) its {move_side(move)}")
     snalp_sim.print_figure("n_step_to", new_ratio)
+    snalp_sim.print_figure("phase_step_move_ps", move * 1e12)
 
     # transistor runs
     transistor_start = time.time()
-    fb_edges, vstart, first_wall = first_pass(context, preset)
+    fb_edges, vstart, first_wall = first_pass(context, preset, ic)
     print(f"* first pass: feedback edges at {fb_edges[0] * 1e9:.4f} and {fb_edges[1] * 1e9:.4f} ns, "
           f"vctrl {vstart:.5f} V at the first, {first_wall:.0f} s")
-    move = args.move_ps * 1e-12
     cases = {
         "phase_step": {"move": move, "step_cycle": None, "ratio": N},
         "n_step": {"move": 0.0, "step_cycle": 0, "ratio": new_ratio},
     }
     with ThreadPoolExecutor(max_workers=max(1, min(2, args.jobs))) as pool:
         runs = dict(zip(cases, pool.map(
-            lambda item: transistor_case(context, preset, item[0], fb_edges, item[1]["move"], item[1]["step_cycle"],
-                                         item[1]["ratio"], args.cycles), cases.items())))
+            lambda item: transistor_case(context, preset, ic, item[0], fb_edges, item[1]["move"],
+                                         item[1]["step_cycle"], item[1]["ratio"], args.cycles), cases.items())))
     for name, run in runs.items():
         print(f"* transistors {name}: {run['wall']:.0f} s")
     snalp_sim.print_figure("transistor_wall_s", time.time() - transistor_start)
@@ -420,6 +478,6 @@ if __name__ == "__main__":
     try:
         main()
     except (snalp_sim.SimulationError, measure.MeasureError, fit.FitFileError, fittext.FitError, BenchFailure,
-            OSError, ValueError, KeyError) as exc:
+            lock.BenchFailure, OSError, ValueError, KeyError) as exc:
         print(f"agree: {exc}", file=sys.stderr)
         sys.exit(1)

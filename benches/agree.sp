@@ -5,8 +5,8 @@
 .include cells.sp
 .include run.sp
 
-* supplies, ramped from 0 V because the TSPC stages have no DC operating point
-vsup vdd 0 pwl(0 0 {ramp} {supply})
+* supplies at their values from the operating point on
+vsup vdd 0 {supply}
 
 * reference through its source resistance: one edge on the feedback edge (tpre), then the train
 * from tref on, so tref - tpre - period is the move. Both sources sit beyond tstop in a first pass.
@@ -19,17 +19,17 @@ vpump pumpsrc 0 pwl(0 0 {tpump} 0 {tpump + edge} {supply})
 rpump pumpsrc pump_en 10k
 
 * static controls through 10 kohm; P and S step at tstep, half a reference period after an edge
-vband0 band0_src 0 pwl(0 0 {ramp} {band0*supply})
-vband1 band1_src 0 pwl(0 0 {ramp} {band1*supply})
-vband2 band2_src 0 pwl(0 0 {ramp} {band2*supply})
-vicp0 icp0_src 0 pwl(0 0 {ramp} {icp0*supply})
-vicp1 icp1_src 0 pwl(0 0 {ramp} {icp1*supply})
-vicp2 icp2_src 0 pwl(0 0 {ramp} {icp2*supply})
-vp0 p0_src 0 pwl(0 0 {ramp} {p0*supply} {tstep} {p0*supply} {tstep + edge} {p0_new*supply})
-vp1 p1_src 0 pwl(0 0 {ramp} {p1*supply} {tstep} {p1*supply} {tstep + edge} {p1_new*supply})
-vs0 s0_src 0 pwl(0 0 {ramp} {s0*supply} {tstep} {s0*supply} {tstep + edge} {s0_new*supply})
-vs1 s1_src 0 pwl(0 0 {ramp} {s1*supply} {tstep} {s1*supply} {tstep + edge} {s1_new*supply})
-vamp amp_en_src 0 pwl(0 0 {ramp} {supply})
+vband0 band0_src 0 {band0*supply}
+vband1 band1_src 0 {band1*supply}
+vband2 band2_src 0 {band2*supply}
+vicp0 icp0_src 0 {icp0*supply}
+vicp1 icp1_src 0 {icp1*supply}
+vicp2 icp2_src 0 {icp2*supply}
+vp0 p0_src 0 pwl(0 {p0*supply} {tstep} {p0*supply} {tstep + edge} {p0_new*supply})
+vp1 p1_src 0 pwl(0 {p1*supply} {tstep} {p1*supply} {tstep + edge} {p1_new*supply})
+vs0 s0_src 0 pwl(0 {s0*supply} {tstep} {s0*supply} {tstep + edge} {s0_new*supply})
+vs1 s1_src 0 pwl(0 {s1*supply} {tstep} {s1*supply} {tstep + edge} {s1_new*supply})
+vamp amp_en_src 0 {supply}
 rband0 band0_src band0 10k
 rband1 band1_src band1 10k
 rband2 band2_src band2 10k
@@ -55,10 +55,12 @@ cload clk_out 0 20f
 xpll ref_clk fb above band0 band1 band2 icp0 icp1 icp2 p0 p1 s0 s1
 + amp_en pump_en cal_en tap0 tap1 tap2 tap3 out_sel clk_out vdd 0 snalp_analog
 
-.ic v(xpll.vctrl)={vctrl0} v(xpll.xlpf.nz)={vctrl0}
+* ic.sp pins every node of the top through the operating point, as in the lock deck
+.include ic.sp
+.option rshunt=1e10
 .save v(ref_clk) v(fb) v(xpll.vco) v(xpll.vctrl) v(xpll.xlpf.nz) v(xpll.up) v(xpll.dn) i(vsup)
 .option method=trap
-.tran 1p {tstop} 0 {tmax} uic
+.tran 1p {tstop} 0 {tmax}
 .control
 run
 set wr_singlescale

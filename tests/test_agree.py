@@ -1,7 +1,11 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 import agree
+import fit
+import lock
 import loop
 from measure import MeasureError
 from snalp_sim import SimulationError
@@ -183,13 +187,8 @@ def linear_fit(centres_ghz, slope_ghz_per_v=-10.0):
     return {"bands": bands}
 
 
-def test_preset_from_fit():
+def test_step_ratio_up_inside_the_window():
     data = linear_fit([3.0, 3.5, 4.0, 4.5, 5.0, 5.8, 6.6, 7.4])
-    preset = agree.preset_from_fit(data, VDD)
-    assert preset["band"] == 4
-    assert preset["vctrl"] == pytest.approx(0.35, abs=1e-6)
-    assert preset["kvco"] == pytest.approx(-10e9, rel=1e-6)
-    assert preset["code"] == loop.code_for_gain(-10e9, 20, VDD)
     assert agree.step_ratio(data, 4) == (21, pytest.approx(0.325, abs=1e-6))
 
 
@@ -199,10 +198,64 @@ def test_step_ratio_goes_down_when_up_leaves_the_window():
     assert agree.step_ratio(data, 4)[0] == 19
 
 
-def test_preset_outside_every_band_fails():
-    data = linear_fit([1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7])
-    with pytest.raises(agree.BenchFailure):
-        agree.preset_from_fit(data, VDD)
+class TestPumpSides:
+    def test_n_step_up_drives_the_sink(self):
+        # N + 1 needs more ring cycles a reference period, so the feedback falls late: up, the sink
+        assert agree.n_step_side(21) == "sink"
+        assert agree.n_step_side(19) == "source"
+        with pytest.raises(agree.BenchFailure):
+            agree.n_step_side(20)
+
+    def test_reference_later_drives_the_source(self):
+        assert agree.move_side(100e-12) == "source"
+        assert agree.move_side(-100e-12) == "sink"
+        with pytest.raises(agree.BenchFailure):
+            agree.move_side(0.0)
+
+    def test_phase_step_takes_the_other_side(self):
+        for new_ratio, move_ps in ((21, 100.0), (21, -100.0), (19, 100.0), (19, -100.0)):
+            move = agree.phase_move(new_ratio, move_ps)
+            assert abs(move) == pytest.approx(100e-12)
+            assert {agree.move_side(move), agree.n_step_side(new_ratio)} == {"sink", "source"}
+
+
+class TestMergedFit:
+    @staticmethod
+    def setup_for(corner="tt"):
+        table = lock.snalp_sim.corners()[corner]
+        return SimpleNamespace(corner=corner, vdd=table["vdd"], temp=table["temp"],
+                               res_scale=table["params"]["res_scale"], cap_scale=table["params"]["cap_scale"])
+
+    def results(self, committed, band=4, code=3):
+        volts = committed["pump"]["vctrl_v"]
+        return {
+            f"tuning_b{band}": [[v, f + 0.5] for v, f in committed["bands"][str(band)]],
+            f"pump_c{code}": (np.array(volts), np.full(len(volts), 11.0), np.full(len(volts), 12.0)),
+            "pfd": (30e-12, 34e-12),
+            "divider": 55e-12,
+        }
+
+    def test_measured_parts_replace_the_committed_ones(self):
+        committed = fit.load("tt")
+        preset = {"band": 4, "code": 3}
+        data = agree.merged_fit(committed, self.setup_for(), preset, self.results(committed), "test")
+        fit.check(data)
+        assert data["bands"]["4"][0][1] == pytest.approx(committed["bands"]["4"][0][1] + 0.5)
+        assert data["bands"]["3"] == committed["bands"]["3"]
+        assert data["pump"]["sink_ua"]["3"][0] == 11.0 and data["pump"]["source_ua"]["3"][0] == 12.0
+        assert data["pump"]["sink_ua"]["2"] == committed["pump"]["sink_ua"]["2"]
+        assert data["pfd"]["reset_ps"] == pytest.approx(32.0)
+        assert data["divider"]["delay_ps"] == pytest.approx(55.0)
+        assert data["ladder"] == committed["ladder"]
+        assert committed["bands"]["4"] != data["bands"]["4"]
+
+    def test_a_pump_sweep_on_other_points_fails(self):
+        committed = fit.load("tt")
+        results = self.results(committed)
+        volts, sink, source = results["pump_c3"]
+        results["pump_c3"] = (volts * 0.99, sink, source)
+        with pytest.raises(agree.BenchFailure):
+            agree.merged_fit(committed, self.setup_for(), {"band": 4, "code": 3}, results, "test")
 
 
 # transistor waveform
@@ -245,18 +298,18 @@ def write_run(folder, t, columns):
 
 
 def test_start_state(tmp_path):
-    t = np.arange(0, 28e-9, 2e-12)
+    t = np.arange(0, 12e-9, 2e-12)
     columns = {name: np.zeros(t.size) for name in agree.lock.COLUMNS}
     columns["time"] = t
     # an edge inside the start-up is not counted
-    columns["v(fb)"] = edges_wave(t, [14e-9, 18.05e-9, 22.06e-9])
+    columns["v(fb)"] = edges_wave(t, [1.2e-9, 5.05e-9, 9.06e-9])
     columns["v(xpll.vctrl)"] = 0.33 + 1e-3 * t / 20e-9
     write_run(tmp_path / "run", t, columns)
     edges, vctrl = agree.start_state(tmp_path / "run", VDD)
-    assert edges == pytest.approx((18.05e-9, 22.06e-9), abs=1e-13)
-    assert vctrl == pytest.approx(0.33 + 1e-3 * 18.05 / 20, abs=1e-7)
+    assert edges == pytest.approx((5.05e-9, 9.06e-9), abs=1e-13)
+    assert vctrl == pytest.approx(0.33 + 1e-3 * 5.05 / 20, abs=1e-7)
 
-    columns["v(fb)"] = edges_wave(t, [14e-9, 18.05e-9])
+    columns["v(fb)"] = edges_wave(t, [1.2e-9, 5.05e-9])
     write_run(tmp_path / "short", t, columns)
-    with pytest.raises(agree.BenchFailure):
+    with pytest.raises(lock.BenchFailure):
         agree.start_state(tmp_path / "short", VDD)
