@@ -16,14 +16,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent / "model"))
 import numpy as np  # noqa: E402
 
 import lock  # noqa: E402
+import loop  # noqa: E402
 import oscfit  # noqa: E402
 import snalp_sim  # noqa: E402
 
 # each attempt against the present deck: maximum step, and option lines added to run.sp
 ATTEMPTS = {
-    "present": (3e-12, ""),
+    "present": (lock.MAX_STEP, ""),
+    "step2": (2e-12, ""),
+    "step3": (3e-12, ""),
     "step4": (4e-12, ""),
-    "klu": (3e-12, ".option klu\n"),
+    "klu": (lock.MAX_STEP, ".option klu\n"),
     "klu_step4": (4e-12, ".option klu\n"),
 }
 USAGE = {
@@ -81,15 +84,14 @@ def device_count(cells_text, top="snalp_analog"):
     return count(top)
 
 
-def tuned_preset(corner, workers, reuse):
+def tuned_preset(corner, reuse):
     """The lock bench's presets at the corner, kept in preset.json for later attempts."""
     context = snalp_sim.bench_context("profile_cycle", corner)
     saved = context["dir"] / "preset.json"
     if reuse and saved.exists():
         return json.loads(saved.read_text())
-    tuned = lock.tune(context, workers)
-    band, vctrl, kvco = tuned["band"], tuned["vctrl"], tuned["kvco"]
-    preset = {"band": band, "vctrl": vctrl, "code": lock.pump_code(kvco, context["vdd"]), "kvco": kvco}
+    tuned, preset, _ = lock.presets(context, context["vdd"])
+    preset["kvco"] = tuned["kvco"]
     saved.write_text(json.dumps(preset))
     return preset
 
@@ -99,9 +101,10 @@ def profile(corner, attempt, cycles, preset):
     context = snalp_sim.bench_context("profile_cycle", corner)
     context["dir"] = context["dir"] / attempt
     started = time.time()
-    fb_edges = lock.first_pass(context, preset, max_step, options)
+    ic = lock.start_for(context, preset)
+    fb_edges = lock.first_pass(context, preset, ic, max_step, options)
     start = usage((context["dir"] / "phase" / "lock.log").read_text())
-    folder, log, _, tref = lock.moved_run(context, preset, "cycles", fb_edges, lock.START_MOVE_PS * 1e-12,
+    folder, log, _, tref = lock.moved_run(context, preset, ic, "cycles", fb_edges, lock.START_MOVE_PS * 1e-12,
                                           cycles, max_step, options)
     full = usage(log)
     wave = lock.waveforms(folder)
@@ -134,14 +137,42 @@ def profile(corner, attempt, cycles, preset):
     }
 
 
+def sign_figures(corner, attempt, preset, workers):
+    """The lock bench's sign runs at one attempt's step: its printed figures and the phase errors."""
+    max_step, options = ATTEMPTS[attempt]
+    context = snalp_sim.bench_context("profile_cycle", corner)
+    context["dir"] = context["dir"] / f"sign_{attempt}"
+    res_scale, cap_scale = lock.corner_spreads(corner)
+    _, c1, c2 = loop.filter_values(res_scale=res_scale, cap_scale=cap_scale)
+    ic = lock.start_for(context, preset)
+    fb_edges = lock.first_pass(context, preset, ic, max_step, options)
+    moves = {"sign_later": lock.SIGN_MOVE_PS * 1e-12, "sign_earlier": -lock.SIGN_MOVE_PS * 1e-12}
+
+    def run(item):
+        name, move = item
+        folder, _, tpre, _ = lock.moved_run(context, preset, ic, name, fb_edges, move, lock.SIGN_CYCLES,
+                                            max_step, options)
+        return name, lock.sign_figures(folder, context["vdd"], tpre, c1, c2)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        signs = dict(pool.map(run, moves.items()))
+    wrong, judged, count = lock.sign_totals(signs)
+    return {"wrong_sign_cycles": wrong, "judged_cycles": judged, "count_err": count,
+            "errors_ps": np.concatenate([signs[name]["error"] for name in moves]) * 1e12,
+            "margins_ps": np.concatenate([np.abs(signs[name]["error"] - signs[name]["before"]) for name in moves])
+            * 1e12}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", action="append", help="corner to time (repeatable); default tt")
     parser.add_argument("--attempt", action="append", choices=sorted(ATTEMPTS), help="default: present")
     parser.add_argument("--cycles", type=int, default=8, help="reference cycles after the move")
     parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--preset", choices=["tune", "saved", "fit"], default="tune",
-                        help="tune: the lock bench's own band sweep at each corner; saved: the last one's result")
+    parser.add_argument("--preset", choices=["search", "saved", "fit"], default="search",
+                        help="search: the lock bench's parked search at each corner; saved: the last one's result")
+    parser.add_argument("--sign", action="store_true",
+                        help="run the lock bench's two sign runs at each attempt and print its figures")
     args = parser.parse_args()
     corners = args.corner or ["tt"]
     attempts = args.attempt or ["present"]
@@ -152,8 +183,26 @@ def main():
         band, vctrl = fit.lock_point(lock.N / lock.PERIOD)
         presets = {corner: {"band": band, "vctrl": vctrl, "code": 3} for corner in corners}
     else:
-        presets = {corner: tuned_preset(corner, args.jobs, args.preset == "saved") for corner in corners}
+        presets = {corner: tuned_preset(corner, args.preset == "saved") for corner in corners}
     jobs = [(corner, attempt) for corner in corners for attempt in attempts]
+
+    if args.sign:
+        # an attempt's runs go one after another, so no more runs go at once than --jobs
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            figures = list(pool.map(lambda job: sign_figures(job[0], job[1], presets[job[0]], 1), jobs))
+        for (corner, attempt), result in zip(jobs, figures):
+            print(f"* {corner} {attempt} ({ATTEMPTS[attempt][0] * 1e12:.0f} ps): wrong_sign_cycles "
+                  f"{result['wrong_sign_cycles']}, judged_cycles {result['judged_cycles']}, count_err "
+                  f"{result['count_err']}, smallest margin over the 5 ps bar "
+                  f"{np.min(np.abs(result['margins_ps'] - lock.SIGN_MARGIN_PS)):.2f} ps")
+        for corner in corners:
+            base = {attempt: result for (where, attempt), result in zip(jobs, figures) if where == corner}
+            if "step2" in base:
+                for attempt, result in base.items():
+                    change = np.max(np.abs(result["errors_ps"] - base["step2"]["errors_ps"]))
+                    print(f"* {corner} {attempt}: largest phase error change against 2 ps {change:.3f} ps")
+        return
+
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: profile(job[0], job[1], args.cycles, presets[job[0]]), jobs))
 
