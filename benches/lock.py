@@ -31,7 +31,8 @@ START_NS = 1.5              # ring start after the operating point, before the f
 PUMP_DELAY = 1e-9           # pump enabled this long after the edge that clears the detector
 RAMP = 100e-12
 EDGE = 20e-12
-MAX_STEP = 3e-12
+MAX_STEP = 4e-12             # the sign runs' figures hold from 2 to 4 ps (design notes, whole-deck run time)
+RETRY_STEP = 3e-12
 FIRST_COUNT_TOLERANCE = 0.02  # the preset is within 0.1%, so more means a miscount after the start
 BEHAVIOURAL_STEP = 5e-12
 FIT_SPAN = 0.1
@@ -112,10 +113,10 @@ def tune(context, workers=WORKERS, first=(3, 4, 5)):
 
 
 SEARCH_LEVELS = (0.30, 0.40)    # vctrl of the band scan, V
-SEARCH_STEP = 1.5e-9            # each level held this long
-SEARCH_SETTLE = 0.5e-9          # and read after this
-SEARCH_START = 2e-9             # supply ramp and bias start-up of the ring deck
-SEARCH_POINTS = 9               # levels across the chosen band, FIT_SPAN either side of its predicted point
+SEARCH_STEP = 1.0e-9            # each level held this long
+SEARCH_SETTLE = 0.3e-9          # and read after this
+SEARCH_START = 1.5e-9           # supply ramp and bias start-up of the ring deck
+SEARCH_REACH = FIT_SPAN + 0.025  # the chosen band's ramp, either side of its predicted point
 
 SEARCH_DECK = """* parked-pump search: ring, bias and the ring's loads, with the band and vctrl stepped
 {header}{cells}
@@ -156,7 +157,7 @@ def staircase(levels, step=SEARCH_STEP, start=SEARCH_START, edge=EDGE):
     return " ".join(f"{instant:.6e} {value:.6g}" for instant, value in points)
 
 
-def search_run(context, name, steps, max_step=MAX_STEP):
+def search_run(context, name, steps, max_step=RETRY_STEP):
     """One ring transient through (band, vctrl) steps; returns each step's frequency in GHz.
 
     A step with fewer than three ring edges in its window reads nan, which no band choice takes.
@@ -204,26 +205,33 @@ def choose_band(points, centre=WINDOW_CENTRE, window=(0.20, 0.50)):
     return min(inside)[1]
 
 
-def target_point(curve, guess, target_ghz=TARGET_GHZ, span=FIT_SPAN):
-    """vctrl and local gain (Hz/V) where the cubic through the band's points meets the target."""
-    coefficients, _ = ring_fit(curve, guess, span)
-    offset = 0.0
-    for _ in range(20):
-        value = np.polyval(coefficients, offset) - target_ghz * 1e9
-        slope = np.polyval(np.polyder(coefficients), offset)
-        if slope >= 0:
-            raise BenchFailure(f"the band's fitted gain is not negative near {guess + offset:.3f} V")
-        offset -= value / slope
-        if abs(offset) > span:
-            raise BenchFailure(f"the band's fit meets {target_ghz:.2f} GHz beyond {span} V of {guess:.3f} V")
-    return guess + offset, float(np.polyval(np.polyder(coefficients), offset))
+def band_ramp(context, band, guess, reach=SEARCH_REACH):
+    """The band's curve (V, GHz) on the window's grid within reach of guess, from one slow vctrl ramp.
+
+    A ramp, as in the oscillator bench, rather than steps: after a step the bank's floating capacitors
+    take many cycles to settle, which left 0.1% of noise on each level.
+    """
+    low, high = guess - reach, guess + reach
+    stop = osc.SETTLE + (high - low) / osc.RAMP_RATE
+    source = f"vc vctrl 0 pwl(0 0 1n {low:.6f} {osc.SETTLE:.4e} {low:.6f} {stop:.4e} {high:.6f})"
+    folder = context["dir"] / "search" / "band"
+    osc.run_with_retry(lambda step: osc.deck(context["header"], context["cells"], context["vdd"], band, source,
+                                             stop, step), folder, f"osc_band{band}")
+    wave = snalp_sim.read_wrdata(folder / f"band{band}.txt", ["time", "v(out)", "v(vctrl)"])
+    keep = wave["time"] >= osc.SETTLE
+    mid, freq = osc_measure.period_frequencies(wave["time"][keep], wave["v(out)"][keep], context["vdd"] / 2)
+    vctrl = np.interp(mid, wave["time"], wave["v(vctrl)"])
+    first = np.ceil((low + osc.GRID_STEP - osc.WINDOW[0]) / osc.GRID_STEP)
+    last = np.floor((high - osc.GRID_STEP - osc.WINDOW[0]) / osc.GRID_STEP)
+    grid = np.round(osc.WINDOW[0] + np.arange(first, last + 1) * osc.GRID_STEP, 6)
+    return grid, osc_measure.resample(vctrl, freq, grid, 1.5 * osc.GRID_STEP) / 1e9
 
 
 def search(context):
     """Band, vctrl and local gain for the target with the pump parked, and the band's curve (V, GHz).
 
     A scan of every band at two levels predicts each band's point, and the band nearest mid-window is
-    then stepped across FIT_SPAN either side of its prediction, which places the point and fits the ring.
+    then swept across FIT_SPAN either side of its prediction, which places the point and fits the ring.
     """
     steps = [(band, level) for band in range(BANDS) for level in SEARCH_LEVELS]
     freq = search_run(context, "scan", steps)
@@ -232,11 +240,12 @@ def search(context):
     band = choose_band(points)
     guess = points[band]
 
-    grid = np.round(guess + np.linspace(-FIT_SPAN, FIT_SPAN, SEARCH_POINTS), 6)
-    freq = search_run(context, "band", [(band, level) for level in grid])
-    if not np.all(np.isfinite(freq)):
-        raise BenchFailure(f"band {band}: a level of the search gave no frequency")
-    vctrl, kvco = target_point((grid, freq), guess)
+    grid, freq = band_ramp(context, band, guess)
+    try:
+        vctrl, kvco = osc_measure.gain_at_frequency(grid, freq, TARGET_GHZ)
+    except measure.MeasureError as exc:
+        raise BenchFailure(f"band {band} around {guess:.3f} V: {exc}") from exc
+    kvco *= 1e9
     with open(context["dir"] / "search.csv", "w") as handle:
         handle.write("band,vctrl,f_ghz\n")
         for scanned, (low, high) in scan.items():
@@ -611,8 +620,8 @@ def settle(context, preset, tuned, ic, fb_edges, vdd, args, cancel=None):
     rnm_ic = start_for(context, preset, top, "start_rnm")
 
     # The longer step can collapse on the reference node as the first behavioural fb edge arrives
-    # (seen at ff_cold), so a collapsed run is repeated at the transistor deck's step.
-    for step in (BEHAVIOURAL_STEP, MAX_STEP):
+    # (seen at ff_cold), so a collapsed run is repeated at 3 ps.
+    for step in (BEHAVIOURAL_STEP, RETRY_STEP):
         stage = "phase_rnm"
         try:
             rnm_edges = first_pass(context, preset, rnm_ic, step, name=stage, top=top, cancel=cancel)
@@ -624,9 +633,9 @@ def settle(context, preset, tuned, ic, fb_edges, vdd, args, cancel=None):
             raise
         except snalp_sim.SimulationError:
             failed_log = (context["dir"] / stage / "lock.log").read_text().lower()
-            if step == MAX_STEP or "timestep too small" not in failed_log:
+            if step == RETRY_STEP or "timestep too small" not in failed_log:
                 raise
-            print(f"* {stage}: step collapsed at {step * 1e12:.0f} ps, repeated at {MAX_STEP * 1e12:.0f} ps")
+            print(f"* {stage}: step collapsed at {step * 1e12:.0f} ps, repeated at {RETRY_STEP * 1e12:.0f} ps")
     snalp_sim.print_figure("settle_max_step_ps", step * 1e12)
     return (folder, log, settle_figures(folder, vdd, tref, count=False),
             "* settling run: ring and dividers behavioural, fitted to this corner's parked search, other "

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -288,16 +291,28 @@ class TestSearch:
         with pytest.raises(lock.BenchFailure):
             lock.choose_band({0: None, 7: 0.12, 6: 0.55})
 
-    def test_target_point_of_a_known_cubic(self):
-        grid = np.round(0.33 + np.linspace(-0.1, 0.1, 9), 6)
-        x = grid - 0.35
-        freq = 5.0 - 9.6 * x + 3.0 * x ** 2 + 20.0 * x ** 3
-        vctrl, gain = lock.target_point((grid, freq), 0.33)
-        assert vctrl == pytest.approx(0.35, abs=1e-6)
-        assert gain == pytest.approx(-9.6e9, rel=1e-4)
-        # a curve that never comes near the target within the span
-        with pytest.raises(lock.BenchFailure):
-            lock.target_point((grid, freq + 3.0), 0.33)
+    def test_band_ramp_grid_stays_inside_the_sweep(self, monkeypatch, tmp_path):
+        # a ramp of a known linear band: 5.0 GHz at 0.35 V, -10 GHz/V
+        def fake_run(make_deck, folder, name):
+            text = make_deck("3p")
+            low, high = (float(v) for v in re.findall(r"pwl\(0 0 1n (\S+) \S+ \S+ \S+ (\S+)\)", text)[0])
+            stop = float(re.search(r"\.tran 1p (\S+)", text).group(1))
+            t = np.arange(0, stop, 1e-12)
+            vctrl = np.interp(t, [0, lock.osc.SETTLE, stop], [low, low, high])
+            phase = np.cumsum((5e9 - 10e9 * (vctrl - 0.35)) * 1e-12)
+            out = 0.7 * (np.mod(phase, 1.0) < 0.5)
+            Path(folder).mkdir(parents=True, exist_ok=True)
+            np.savetxt(Path(folder) / "band4.txt", np.column_stack((t, out, vctrl)), header="time v(out) v(vctrl)",
+                       comments="")
+        monkeypatch.setattr(lock.osc, "run_with_retry", fake_run)
+        context = {"header": "", "cells": "", "vdd": 0.7, "dir": tmp_path}
+        grid, freq = lock.band_ramp(context, 4, 0.33)
+        assert grid[0] >= 0.33 - lock.SEARCH_REACH and grid[-1] <= 0.33 + lock.SEARCH_REACH
+        assert np.all(np.abs(np.diff(grid) - 0.0125) < 1e-9)
+        assert freq == pytest.approx(5.0 - 10.0 * (grid - 0.35), rel=2e-3)
+        point, gain = lock.osc_measure.gain_at_frequency(grid, freq, 5.0)
+        assert point == pytest.approx(0.35, abs=1e-3)
+        assert gain == pytest.approx(-10.0, rel=0.02)
 
 
 class TestStart:
