@@ -366,3 +366,70 @@ fast end alone at the other three. Two runs failed and one row is close:
   (gmin and source stepping and the transient operating point all fail, trouble at the code inverter's
   output), so the block fit stops. Not looked into yet.
 - ss_hot_rc_low: the smallest band overlap is 34.3%, 4.3 points over its 30%.
+
+## Whole-deck run time
+
+**The old start-up left the pump's servo unsettled.** Every whole-deck run started from a supply ramp and
+waited 16 ns with the pump parked. That settles the bias, but not the pump's replica servo: in a parked
+run from the ramp at tt (band 4, vctrl 0.333 V) the idle node was at 0.20 V and the trim at 0.06 V when
+the sign runs enabled the pump at 19 ns, against 0.33 V and 0.33 V at the operating point, and both were
+still moving at 24 ns. So the sign runs drove a pump whose trim was still slewing. That is why a
+-100 ps error gave +2.40 fC and a +100 ps error -1.07 fC in the tt sign runs, which we had put down to
+the source's charge on long pulses (see the entry on it above). From a settled start the same runs give
++1.46 fC and -1.42 fC (lock bench at tt, transistors). The agree bench's tt figures came from runs with
+the same start and should be measured again.
+
+**Start from a pinned operating point.** ngspice cannot reload a saved state with the OSDI devices, so
+each bench now solves its start. Two first attempts failed:
+
+- The analog blocks alone (bias, parked pump, filter, ladder, comparator with its clock high, ring)
+  solve in about 3 s. Given to the whole deck as `.ic` with `uic`, they did not hold. ngspice ignores an
+  `.ic` on a device's internal node, so the BSIM-CMG internal nodes start at 0 V, and the charge they
+  draw in the first step kicked vctrl up 8 mV and pulled iunit from 0.42 to 0.10 V. The bias took 14 ns
+  to come back, so nothing was saved.
+- The whole deck without `uic`, with `.option rshunt=1e10` and one ring node held at VDD by `.ic`, found
+  its operating point at tt and ff_cold, but gmin and source stepping both failed at ss_hot and ff_hot.
+
+The start that works pins every node of the top with `.ic` and leaves `uic` off. The analog nodes take
+the values solved for the analog blocks at the preset, the filter takes its preset, one ring stage starts
+at VDD, and the TSPC nodes start at 0 V. A 1 ps run of the whole deck lists its node names. ngspice then
+only has to solve the devices' internal nodes, which it did at all four corners (by source stepping at
+tt, so the lock decks' runner passes a failed gmin stepping when a later stepping completes). The bias
+holds its value from 0 s (iunit moves under 0.2 mV in 10 ns at ss_hot and ff_hot), vctrl dips 0.1 to
+0.3 mV as the ring starts and is back within 4 ns, and the first feedback edge comes at 1.9 ns with the
+next one a reference period later. Runs now use the first feedback edge after 1.5 ns instead of the
+first after 16 ns. The parked preset came out 0.019% fast at tt, against 0.052% slow before. The
+behavioural settling run gets the same start, with the ring's phase pinned at 0.
+
+**Presets from a parked search.** The lock benches swept three or more bands across the whole window
+(24 ns of the ring deck each) to find the band and vctrl for 5.0 GHz. They now scan every band at 0.30
+and 0.40 V in one run (1 ns a level), predict each band's 5.0 GHz point from that chord, and ramp only
+the chosen band over its prediction plus and minus 0.125 V. The ramp gives the point, the gain and the
+fitted ring. A first version stepped the chosen band through nine levels instead of ramping it. After
+each step the bank's floating capacitors take many cycles to settle, which left about 0.1% of noise on
+each level and put the preset 0.05% fast, so the chosen band is ramped as in the oscillator bench. At
+tt the three band sweeps took 75 core-s and the search with the start's operating point takes 63 core-s.
+
+**Maximum step from the printed figures.** The whole-deck decks kept a 3 ps step because 4 ps moved the
+raw phase error by 4.2 ps over eight cycles. The check is now made on the figures that the lock bench
+prints, with both sign runs from the new start at tt (`benches/dev/profile_cycle.py --sign`,
+transistors):
+
+| maximum step | wrong-sign cycles | judged cycles | count error | largest phase change against 2 ps | Newton iterations a sign run |
+|---|---|---|---|---|---|
+| 2 ps | 0 | 18 | 0 | | 77,800 |
+| 3 ps | 0 | 19 | 0 | 3.5 ps | 55,400 |
+| 4 ps | 0 | 17 | 0 | 8.5 ps | 44,500 |
+
+Every figure holds its row at 4 ps. The judged count moves by one or two cycles between any two steps,
+because a few cycles sit within 1 ps of the 5 ps bar. The whole-deck runs now use 4 ps. The behavioural
+settling run keeps 5 ps with its repeat at 3 ps.
+
+**The settling run waits for the checkpoint.** A fault run of the lock bench (the swapped pump) paid for
+the tuning, a first pass and part of a settling run before its sign runs reached their checkpoint. The
+settling run now starts only once both sign runs have passed the checkpoint two moved cycles in, so a
+wrong sign costs only the search, a first pass and two runs to the checkpoint.
+
+**A sign run without its count.** `lock_count` took the larger count of the sign runs that had one and
+fell back to 0, so a run cut at its checkpoint counted as no miscount. The bench now fails when a sign run
+lacks its count and no wrong sign ended it (`sign_totals`, with a unit test on a cut run).
