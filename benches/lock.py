@@ -29,9 +29,8 @@ WINDOW_CENTRE = 0.35
 
 START_NS = 1.5              # ring start after the operating point, before the first feedback edge used
 PUMP_DELAY = 1e-9           # pump enabled this long after the edge that clears the detector
-RAMP = 100e-12
 EDGE = 20e-12
-MAX_STEP = 4e-12             # the sign runs' figures hold from 2 to 4 ps (design notes, whole-deck run time)
+MAX_STEP = 4e-12            # the sign runs' figures hold from 2 to 4 ps (design notes, whole-deck run time)
 RETRY_STEP = 3e-12
 FIRST_COUNT_TOLERANCE = 0.02  # the preset is within 0.1%, so more means a miscount after the start
 BEHAVIOURAL_STEP = 5e-12
@@ -318,7 +317,7 @@ def run_params(preset, vdd, tpre, tref, tpump, tstop, max_step=MAX_STEP):
     code = bits(preset["code"], 3)
     p_bits, s_bits = bits(P_CODE, 2), bits(S_CODE, 2)
     values = {
-        "supply": vdd, "ramp": RAMP, "edge": EDGE, "period": PERIOD,
+        "supply": vdd, "edge": EDGE, "period": PERIOD,
         "band0": band[0], "band1": band[1], "band2": band[2],
         "icp0": code[0], "icp1": code[1], "icp2": code[2],
         "p0": p_bits[0], "p1": p_bits[1], "s0": s_bits[0], "s1": s_bits[1],
