@@ -439,7 +439,7 @@ def start_for(context, preset, top=None, name="start"):
     (folder / "top.sp").write_text(parked_top())
     (folder / "cells.sp").write_text(context["cells"] + '.include "top.sp"\n')
     (folder / "run.sp").write_text(run_params(preset, context["vdd"], 1.0, 1.0, 1.0, 1e-9))
-    solved = parse_print_all(snalp_sim.run_deck(OP_DECK, folder, "op", timeout=600))
+    solved = parse_print_all(snalp_sim.run_deck(OP_DECK, folder, "op", timeout=600, stepped_op=True))
     nodes = deck_nodes(context, preset, f"{name}_nodes", top)
     ic = start_conditions(nodes, solved, preset["vctrl"], context["vdd"], top is not None)
     (folder / "ic.sp").write_text(ic)

@@ -128,15 +128,16 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(text)
 
 
-OP_STEPS_FAILED = ("dynamic gmin stepping failed", "true gmin stepping failed")
-OP_STEPS_DONE = ("dynamic gmin stepping completed", "true gmin stepping completed", "source stepping completed")
+OP_STEPS_FAILED = ("dynamic gmin stepping failed", "true gmin stepping failed", "source stepping failed")
+OP_STEPS_DONE = ("dynamic gmin stepping completed", "true gmin stepping completed", "source stepping completed",
+                 "transient op finished successfully")
 
 
 def check_log(text, name="ngspice", breakpoints=False, stepped_op=False):
     """Raise on any sign of failure in an ngspice log.
 
-    With stepped_op, a failed gmin stepping passes when a later stepping method completed the
-    operating point, as it often does for the whole deck.
+    With stepped_op, a failed stepping method passes when a later one completed the operating point,
+    as it often does for the whole deck.
     """
     lines = text.splitlines()
     for number, line in enumerate(lines):

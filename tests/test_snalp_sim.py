@@ -120,6 +120,10 @@ def test_stepped_operating_point_passes_only_once_completed():
         snalp_sim.check_log(completed)
     with pytest.raises(SimulationError):
         snalp_sim.check_log(STEPPED + "Warning: source stepping failed\n", stepped_op=True)
+    pseudo = STEPPED + "Warning: source stepping failed\nNote: Transient op started\n"
+    snalp_sim.check_log(pseudo + "Note: Transient op finished successfully\n", stepped_op=True)
+    with pytest.raises(SimulationError):
+        snalp_sim.check_log(pseudo + "Error: Transient op failed, timestep too small\n", stepped_op=True)
     # a completion before the failure does not cover it
     with pytest.raises(SimulationError):
         snalp_sim.check_log("Note: Dynamic gmin stepping completed\n" + STEPPED, stepped_op=True)
