@@ -433,3 +433,31 @@ wrong sign costs only the search, a first pass and two runs to the checkpoint.
 **A sign run without its count.** `lock_count` took the larger count of the sign runs that had one and
 fell back to 0, so a run cut at its checkpoint counted as no miscount. The bench now fails when a sign run
 lacks its count and no wrong sign ended it (`sign_totals`, with a unit test on a cut run).
+
+**Measured saving.** The lock bench before these changes (commit 8a87134, `python3 benches/lock.py
+--corner tt --jobs 2`) and after (`signoff sim signoff/snalp.toml lock`, three runs at once), with the
+ss_hot figures of the CI run of c2f5a23 (same netlists and bench) for comparison. All figures are from
+transistors, the settling run's from the fitted ring and dividers.
+
+| run | cpu_s | wall_s | wrong-sign (judged) | count | start, hold, drift (ps) | preset frequency |
+|---|---|---|---|---|---|---|
+| lock tt, before | 1568 | 1183 | 0 (19) | 0 | 110.30, 0.11, 0.36 | -0.052% |
+| lock tt, after | 890 | 566 | 0 (17) | 0 | 110.32, 0.11, 0.36 | +0.019% |
+| lock ss_hot, CI run of c2f5a23 | | 2224 | 0 (17) | 0 | 110.2, 0.68, 1.82 | |
+| lock ss_hot, after | 902 | 574 | 0 (19) | 0 | 110.29, 0.72, 1.90 | +0.049% |
+| lock_tt, after | 693 | 491 | | 0 | 110.32, 0.11, 0.36 | +0.019% |
+
+lock_tt after the change prints 0.631 mW, where the CI run of c2f5a23 printed 0.63 mW. At tt a sign run
+now takes 44,500 Newton iterations against 75,600, the first pass 10,400 against 31,200, and the
+preset 63 core-s against 75. The settling run with the fitted ring (about 120,000 iterations) is now the
+largest part of the bench.
+
+The swapped-pump fault (`tests/faults/swapped-pump.patch` on a copy, `--corner tt --jobs 1`) ends at
+the first sign run's checkpoint with 3 wrong-sign cycles of 3 in both versions. It took 454 core-s
+(452 s) before and 234 core-s (250 s) after.
+
+The agree bench now measures only the preset band's tuning, the preset code's pump, the detector and
+the divider (63 s of ngspice at tt, where the full fit took about 350 core-s), and takes the rest of the
+fit file from the committed fit, which its runs never read. Its N step goes to N + 1 where that lock
+point lies in the window, which drives the sink, and its phase step then moves the reference 100 ps
+later, which drives the source. Where the step has to go to N - 1 the phase step moves the other way.
