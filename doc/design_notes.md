@@ -457,7 +457,8 @@ the first sign run's checkpoint with 3 wrong-sign cycles of 3 in both versions. 
 (452 s) before and 234 core-s (250 s) after.
 
 The agree bench now measures only the preset band's tuning, the preset code's pump, the detector and
-the divider (63 s of ngspice at tt, where the full fit took about 350 core-s), and takes the rest of the
-fit file from the committed fit, which its runs never read. Its N step goes to N + 1 where that lock
-point lies in the window, which drives the sink, and its phase step then moves the reference 100 ps
-later, which drives the source. Where the step has to go to N - 1 the phase step moves the other way.
+the divider (63 s of ngspice at tt, where the full fit takes about 9 minutes of one core a corner), and
+takes the rest of the fit file from the committed fit, which its runs never read. Its N step goes to
+N + 1 where that lock point lies in the window, which drives the sink, and its phase step then moves the
+reference 100 ps later, which drives the source. Where the step has to go to N - 1 the phase step moves
+the other way.
