@@ -117,7 +117,7 @@ SEARCH_SETTLE = 0.3e-9          # and read after this
 SEARCH_START = 1.5e-9           # supply ramp and bias start-up of the ring deck
 SEARCH_REACH = FIT_SPAN + 0.025  # the chosen band's ramp, either side of its predicted point
 
-SEARCH_DECK = """* parked-pump search: ring, bias and the ring's loads, with the band and vctrl stepped
+SEARCH_DECK = """* band search: ring, bias and the ring's loads, with the band and vctrl stepped
 {header}{cells}
 vdd vdd 0 pwl(0 0 100p {vdd})
 vc vctrl 0 pwl({vctrl})
