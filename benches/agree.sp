@@ -1,6 +1,6 @@
 * SNALP whole loop on transistors with a divide-ratio step, for the agreement bench
 * The lock deck's circuit, with P and S moving from one code to another at tstep. The folder holds
-* corner.sp, cells.sp and run.sp, written by benches/agree.py.
+* corner.sp, cells.sp, run.sp and ic.sp, written by benches/agree.py.
 .include corner.sp
 .include cells.sp
 .include run.sp

@@ -1,6 +1,6 @@
 * SNALP whole loop on transistors at N = 20
 * Run from a folder holding corner.sp (models, temperature, spreads), cells.sp (the blocks, div.sp and
-* snalp_analog.sp) and run.sp (the .param lines below). benches/lock.py writes all three.
+* snalp_analog.sp), run.sp (the .param lines below) and ic.sp (the start). benches/lock.py writes all four.
 .include corner.sp
 .include cells.sp
 .include run.sp
@@ -55,8 +55,8 @@ cload clk_out 0 20f
 xpll ref_clk fb above band0 band1 band2 icp0 icp1 icp2 p0 p1 s0 s1
 + amp_en pump_en cal_en tap0 tap1 tap2 tap3 out_sel clk_out vdd 0 snalp_analog
 
-* ic.sp pins every node of the top through the operating point (benches/lock.py, start_conditions).
-* rshunt gives any node left floating by the TSPC stages a DC path.
+* ic.sp pins every node of the top through the operating point, so only the devices' internal nodes are
+* solved there. rshunt gives any node left floating by the TSPC stages a DC path.
 .include ic.sp
 .option rshunt=1e10
 .save v(ref_clk) v(fb) v(xpll.vco) v(xpll.vctrl) v(xpll.xlpf.nz) v(xpll.up) v(xpll.dn) i(vsup)
