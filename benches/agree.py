@@ -199,19 +199,28 @@ def transistor_edges(folder, vdd):
 
 
 def first_pass(context, preset, ic):
-    """Pump parked and no reference: the first two feedback edges after the start-up, and vctrl at the first."""
+    """Pump parked and no reference: the first two feedback edges after the start-up, and the filter's
+    voltage at the first."""
     stop = lock.START_NS * 1e-9 + 2.25 * PERIOD
     never = lock.beyond(stop)
     params = run_params(preset, context["vdd"], never, never, never, stop, never, N)
     folder, wall = run_agree(context, "first_pass", params, ic)
-    return start_state(folder, context["vdd"]) + (wall,)
+    res_scale, cap_scale = lock.corner_spreads(context["corner"])
+    _, c1, c2 = loop.filter_values(res_scale=res_scale, cap_scale=cap_scale)
+    return start_state(folder, context["vdd"], c1, c2) + (wall,)
 
 
-def start_state(folder, vdd):
+def start_state(folder, vdd, c1, c2):
+    """The first two feedback edges, and the voltage that the filter's charge at the first one gives.
+
+    The ring's start dips vctrl by a fraction of a millivolt on C2, which C1 then takes back, so the
+    model starts from the two capacitors' shared voltage rather than from vctrl.
+    """
     wave = snalp_sim.read_wrdata(folder / "agree.txt", lock.COLUMNS)
     fb = lock.first_edges(measure.edge_times(wave["time"], wave["v(fb)"], vdd / 2))
-    vctrl = float(measure.sample(wave["time"], wave["v(xpll.vctrl)"], [fb[0]])[0])
-    return fb, vctrl
+    vctrl, v_zero = (float(measure.sample(wave["time"], wave[name], [fb[0]])[0])
+                     for name in ("v(xpll.vctrl)", "v(xpll.xlpf.nz)"))
+    return fb, (c1 * v_zero + c2 * vctrl) / (c1 + c2)
 
 
 def case_timing(fb_edges, move, step_cycle, cycles):
@@ -386,9 +395,8 @@ def compare(name, run, model, cycles, print_cycles=True):
 def model_stage(context, fit_path, preset, fb_edges, vstart, runs, cases, cycles):
     """The model from the transistors' start, compared cycle by cycle; returns the figures.
 
-    The supply ramp kicks vctrl, and the filter keeps a fraction of a millivolt of it, so the model
-    starts from vctrl as the first pass has it at the first reference edge. The same runs from the
-    preset vctrl are printed beside them for reading.
+    The model starts from the filter's voltage as the first pass has it at the first reference edge.
+    The same runs from the preset vctrl are printed beside them for reading.
     """
     folder = context["dir"] / "model"
     folder.mkdir(parents=True, exist_ok=True)
@@ -451,7 +459,7 @@ def main():
     transistor_start = time.time()
     fb_edges, vstart, first_wall = first_pass(context, preset, ic)
     print(f"* first pass: feedback edges at {fb_edges[0] * 1e9:.4f} and {fb_edges[1] * 1e9:.4f} ns, "
-          f"vctrl {vstart:.5f} V at the first, {first_wall:.0f} s")
+          f"filter at {vstart:.5f} V at the first, {first_wall:.0f} s")
     cases = {
         "phase_step": {"move": move, "step_cycle": None, "ratio": N},
         "n_step": {"move": 0.0, "step_cycle": 0, "ratio": new_ratio},

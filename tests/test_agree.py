@@ -303,13 +303,17 @@ def test_start_state(tmp_path):
     columns["time"] = t
     # an edge inside the start-up is not counted
     columns["v(fb)"] = edges_wave(t, [1.2e-9, 5.05e-9, 9.06e-9])
-    columns["v(xpll.vctrl)"] = 0.33 + 1e-3 * t / 20e-9
+    # vctrl 0.3 mV under C1's 0.3320 V at the first edge: the charge shares out to 0.3320 - 0.3/41 mV
+    columns["v(xpll.vctrl)"] = np.full(t.size, 0.3317)
+    columns["v(xpll.xlpf.nz)"] = np.full(t.size, 0.3320)
     write_run(tmp_path / "run", t, columns)
-    edges, vctrl = agree.start_state(tmp_path / "run", VDD)
+    edges, vstart = agree.start_state(tmp_path / "run", VDD, 40e-12, 1e-12)
     assert edges == pytest.approx((5.05e-9, 9.06e-9), abs=1e-13)
-    assert vctrl == pytest.approx(0.33 + 1e-3 * 5.05 / 20, abs=1e-7)
+    assert vstart == pytest.approx(0.3320 - 0.3e-3 / 41, abs=1e-8)
+    # C1 and C2 taken the other way round lands near vctrl instead
+    assert agree.start_state(tmp_path / "run", VDD, 1e-12, 40e-12)[1] == pytest.approx(0.3317 + 0.3e-3 / 41, abs=1e-8)
 
     columns["v(fb)"] = edges_wave(t, [1.2e-9, 5.05e-9])
     write_run(tmp_path / "short", t, columns)
     with pytest.raises(lock.BenchFailure):
-        agree.start_state(tmp_path / "short", VDD)
+        agree.start_state(tmp_path / "short", VDD, 40e-12, 1e-12)
