@@ -462,3 +462,14 @@ takes the rest of the fit file from the committed fit, which its runs never read
 N + 1 where that lock point lies in the window, which drives the sink, and its phase step then moves the
 reference 100 ps later, which drives the source. Where the step has to go to N - 1 the phase step moves
 the other way.
+
+**The agree bench from the new start.** A run at tt (`python3 benches/agree.py --corner tt --jobs 2`,
+transistors against the model) took 1988 core-s and 1067 s: 63 core-s of parked search, 63 s of block
+fit, a 51 s first pass and two 40-cycle runs of 166,000 and 171,000 Newton iterations (892 and 923 s).
+The N step went to 21 and drove the sink, and the phase step moved the reference 100 ps later and drove
+the source. It printed 12.5% for the phase step and 2.2% for the N step, because the model still started
+from vctrl at the first reference edge, which the ring's start leaves 0.2 mV under the filter's
+preset for a few nanoseconds. The model now starts from C1 and C2's shared voltage at that edge. Rerun
+on the same transistor waveforms (the model side only), that gives 6.7% and 2.7%, with the model's
+feedback 0.006% off the transistors' before the step, where the runs of the old start gave 11.6% and
+3.3% at tt.
