@@ -445,9 +445,10 @@ transistors, the settling run's from the fitted ring and dividers.
 | lock tt, after | 890 | 566 | 0 (17) | 0 | 110.32, 0.11, 0.36 | +0.019% |
 | lock ss_hot, CI run of c2f5a23 | | 2224 | 0 (17) | 0 | 110.2, 0.68, 1.82 | |
 | lock ss_hot, after | 902 | 574 | 0 (19) | 0 | 110.29, 0.72, 1.90 | +0.049% |
-| lock_tt, after | 693 | 491 | | 0 | 110.32, 0.11, 0.36 | +0.019% |
+| lock_tt tt, before (`--jobs 1`) | 1088 | 1085 | | 0 | 110.30, 0.11, 0.36 | -0.052% |
+| lock_tt tt, after | 693 | 491 | | 0 | 110.32, 0.11, 0.36 | +0.019% |
 
-lock_tt after the change prints 0.631 mW, where the CI run of c2f5a23 printed 0.63 mW. At tt a sign run
+lock_tt prints 0.631 mW for the power both before and after. At tt a sign run
 now takes 44,500 Newton iterations against 75,600, the first pass 10,400 against 31,200, and the
 preset 63 core-s against 75. The settling run with the fitted ring (about 120,000 iterations) is now the
 largest part of the bench.
