@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/snalp.toml
 export MPLBACKEND := Agg
 
-.PHONY: test unit signoff pending lock osc fit constants noise lockbench agree model spe spur divends behavioural plots wires2x crossings clean
+.PHONY: test unit signoff pending lock osc fit constants noise lockbench agree model pump spe spur divends behavioural plots wires2x crossings clean
 
 test: unit signoff pending
 
@@ -59,6 +59,10 @@ model:
 # the divider at both ends of the ring's range, outside CI: the slow end's count takes 30 to 60 minutes a corner
 divends:
 	SIGNOFF_CORNER=$(or $(CORNER),tt) $(PYTHON) benches/div.py --ends fast slow
+
+# each side's charge on single pulses and trains against its DC current times the width
+pump:
+	signoff sim $(CONFIG) pump --corner $(or $(CORNER),tt)
 
 # static phase error and reference spur over ten mismatch seeds, at one corner outside signoff
 spe:

@@ -1,0 +1,47 @@
+* Pump sink and source DC currents by operating points, one instance with its own mismatch
+* Needs header.sp (corner and seed), cells.sp, and steps.sp (mismatch sigma and the .control steps)
+* that benches/pump_seeds.py writes.
+.include header.sp
+.include cells.sp
+
+vsup vdd 0 {vdd}
+vhi hi 0 {vdd}
+
+* switch pins through 2 kohm, as from a gate; the steps alter the sources
+vup up_src 0 0
+vupb upb_src 0 {vdd}
+vdn dn_src 0 0
+vdnb dnb_src 0 {vdd}
+rup up_src up 2k
+rupb upb_src upb 2k
+rdn dn_src dn 2k
+rdnb dnb_src dnb 2k
+
+* code pins
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+ricp0 c0 icp0 2k
+ricp1 c1 icp1 2k
+ricp2 c2 icp2 2k
+ramp_en hi amp_en 2k
+rpump_en hi pump_en 2k
+
+* i(vctrl) is the current from vctrl into the pump's output
+vctrl vctrl 0 0.35
+xcp up upb dn dnb vctrl icp0 icp1 icp2 amp_en pump_en iunit ibias_amp vdd 0 cp
+xbias ibias_vco ibias_amp iunit vdd 0 bias
+Nring ibias_vco ibias_vco vdd vdd pmos_rvt l=40n nfin=2
+
+* While one side is steered, the trim is held where the parked pump put it and the idle node at
+* vctrl, because a held switch leaves the idle node with one current and the servo runs away. The
+* holds are open (1e15 ohm) for the parked point and 1 ohm for the steered ones.
+vtrim_hold trim_hold 0 0
+rtrim_hold trim_hold xcp.vtrim 1e15
+Eidle_hold idle_hold 0 vctrl 0 1
+ridle_hold idle_hold xcp.idle 1e15
+
+* parked mirrors carry only leakage at -40 C: 10 Gohm a node steadies the solver
+.options rshunt=1e10
+.include steps.sp
+.end
