@@ -366,3 +366,45 @@ fast end alone at the other three. Two runs failed and one row is close:
   (gmin and source stepping and the transient operating point all fail, trouble at the code inverter's
   output), so the block fit stops. Not looked into yet.
 - ss_hot_rc_low: the smallest band overlap is 34.3%, 4.3 points over its 30%.
+
+## Pump under mismatch and on long pulses
+
+**Pump bench.** `benches/pump.py` drives the pump with its filter through real edges (1 kohm and two of
+the pump's own inverters a pin), one side at a time, with seven single pulses from 50 ps to 4 ns and
+trains of four pulses at 25%, 50%, 75% and 95% of the reference period. Each pulse's charge into vctrl
+is compared with the nominal pump's DC current (operating points at code 3 from 0.15 to 0.55 V)
+integrated over the pulse at the vctrl that the filter gives it, which is what the model charges. The
+sink starts at 0.45 V and the source at 0.25 V, because the filter resistor alone moves vctrl by about
+0.1 V during a pulse at code 3. A first cut compared against the DC current at the start voltage and
+read -4.9% on the sink's 95% train, which was its own drift below the sink's headroom and not the pump.
+
+| run (transistors, code 3) | sink, worst (%) | source, worst single (%) | source, worst train (%) | cpu_s | wall_s |
+|---|---|---|---|---|---|
+| tt, commit 8a87134's pump | 1.95 | +56.3 | +61.1 | 72 | 43 |
+| ff_hot, commit 8a87134's pump | 2.16 | +58.3 | +63.8 | 91 | 50 |
+| ss_hot, commit 8a87134's pump (`signoff sim ... pump`) | 2.27 | | 47.7 (worst of both) | 89 | 55 |
+
+The source's error grows with the width (+0.1% at 100 ps, +15% at 500 ps, +56% at 4 ns at tt) and
+is largest on the first pulses of a train, which is the servo raising the trim while `dn` takes the
+source away from the idle node (design review DR25 and DR34).
+
+**Pump current over the seeds.** The model bench now measures the pump's DC sink and source currents
+at every code and at 0.20, 0.35 and 0.50 V over the spe bench's ten seeds at 15 mV, by operating
+points on one pump with its bias (`benches/pump_dc.sp`). The parked point is swept first, and each side
+is then steered with the parked trim held and the idle node tied to vctrl. The loop rows are then
+evaluated at each seed's current with the logic's band and code and the table's gain. An operating
+point from scratch spent 0.5 s in gmin stepping, so the parked pump and the sink are swept (one solve
+from scratch and continuation for the rest), which cut a seed from 104 to about 15 core-s at tt. At
+some seeds dynamic and true gmin stepping fail and source stepping completes the point, and the bench
+accepts only that case.
+
+| run (model bench, tt, commit 8a87134's pump) | figure |
+|---|---|
+| pump current over the seeds | -33.2% to +68.3% of nominal |
+| `bw_min_seeds_mhz` | 5.38 (seed 7, N = 24) |
+| `bw_max_seeds_mhz` | 22.90 (seed 2, N = 22) |
+| `pm_min_seeds_deg` | 62.0 |
+| cpu_s, wall_s of the whole model bench | 1030, 610 (seeds 152 s wall) |
+
+Three seeds run 30% to 68% high at every code and four run 15% to 33% low, so the spread is in the
+unit current that every code shares rather than in single units.
