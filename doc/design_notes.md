@@ -408,3 +408,32 @@ accepts only that case.
 
 Three seeds run 30% to 68% high at every code and four run 15% to 33% low, so the spread is in the
 unit current that every code shares rather than in single units.
+
+**Unit current from copies of the sink unit.** The unit current was set by a PMOS pass device holding
+VDD/2 across the filter-kind resistor, and a copy of that pass device fed the pump's diode. Both sit
+in weak inversion at 3.5 uA, so their 21 mV of threshold difference alone moved I0 by tens of %. The
+bias amplifier now drives iunit itself, through the pass device into the pump's diode, until four
+copies of the pump's sink unit (cascode gate divided from iunit as in the pump) draw VDD/2 across
+25 kohm. I0 is then held to those copies, and the pass device's own current no longer matters. We
+chose topology over measuring the pump's current in calibration, because the calibration logic is
+not part of the pump and the copies cost no run time outside the bias block. The amplifier's pair and
+loads are two instances each. What is left is the threshold spread of the units' three-device stacks
+against the copies', in moderate inversion. The change adds 22 transistors to the whole deck (about
+550 core-s of CI). One copy and a single-device amplifier (6 transistors) gave -27.4% to +30.1%.
+
+| run (operating points, tt, ten seeds at 15 mV, every code, 0.20 to 0.50 V) | pump current against nominal |
+|---|---|
+| commit 8a87134's bias | -33.2% to +68.3% |
+| one copy of the sink unit, single-device amplifier | -27.4% to +30.1% |
+| four copies, amplifier devices in pairs | -22.1% to +18.8% |
+
+The nominal current rises by 3% (13.57 to 13.97 uA at code 3 and 0.35 V, tt), because the copies'
+drains sit at VDD/2 where the old diode sat at its own gate. This moves the pump tables of the
+committed fits in model/params, which were not regenerated.
+
+**Unit current start-up.** With the new bias the spe bench's seed 4 at tt ran with no pump current.
+The supply ramp couples the amplifier's output to VDD, and at that seed the beta-multiplier core runs
+at 0.35 uA a branch, so the pair took about 100 ns to pull the output down while iunit decayed to
+0 V. A skewed inverter on iunit now turns on a pull-down on the amplifier's output while iunit is under
+about 0.25 V, and iunit settles within 20 ns at that seed (3 transistors).
+
