@@ -437,3 +437,31 @@ at 0.35 uA a branch, so the pair took about 100 ns to pull the output down while
 0 V. A skewed inverter on iunit now turns on a pull-down on the amplifier's output while iunit is under
 about 0.25 V, and iunit settles within 20 ns at that seed (3 transistors).
 
+**Replica servo and idle buffer.** The source's extra charge on long pulses came from the shared trim
+moving while a pulse was on, first because `dn` left the idle node with the sink alone and the servo
+saw it collapse, and second because the servo followed vctrl through the filter resistor's step of
+about 0.1 V during the pulse. The servo now compares a replica (one sink unit and one source unit,
+always on) with vctrl, and a unity-gain follower of vctrl holds the idle node, with complementary
+halves whose tails carry about 16 I0. With the idle node held and the replica at 0.125 pF (Cidle's
+share at code 3) the source still read +31% on a 4 ns pulse and -21% to +23% on trains, because the
+replica's node had to follow the resistor's step and the units driving vctrl took (code + 1) times
+that charge through the trim. The servo now sees vctrl through a 100 ns low-pass (1 Mohm, 0.1 pF) and
+the replica's capacitor is 30 fF. The change adds 26 transistors to the whole deck (about 650 core-s
+of CI).
+
+| run (pump bench, code 3, transistors) | sink worst (%) | source worst (%) | cpu_s | wall_s |
+|---|---|---|---|---|
+| tt, replica at 0.125 pF, servo on vctrl | 2.4 | 31.2 | 126 | 79 |
+| tt, replica at 30 fF, servo through the low-pass | 1.8 | 2.1 | 77 | 42 |
+| ff_hot, the same | 1.2 | 2.2 | 67 | 36 |
+| ss_hot, the same | 2.1 | 3.3 | 80 | 43 |
+
+The low-pass needs the servo's view of vctrl to start at the control voltage, so the
+detector-and-pump deck sets it in its initial conditions, and the spe bench runs each control voltage
+as a run of its own instead of stepping vctrl by 0.15 V within one run (with the step, Cavg drew
+about 150 nA through 1 Mohm for the next 20 ns, read as -70 to -100 ps).
+
+**Static phase error with the new pump.** The spe bench at tt (code 3, its own code for N = 20 at tt,
+each control voltage a run of nine cycles, ten seeds) gives 12.1 ps, against 46.7 ps before. The idle
+node sits within 57 mV of vctrl (the follower's offset, single devices), and the worst seeds are
+those whose idle error is largest. The run took 712 cpu_s and 376 wall_s.
