@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/snalp.toml
 export MPLBACKEND := Agg
 
-.PHONY: test unit signoff pending lock osc fit constants noise lockbench agree model pump spe spur divends behavioural plots wires2x crossings clean
+.PHONY: test unit signoff pending lock osc fit constants noise lockbench agree model pump spe spur spe-debug spur-debug divends behavioural plots wires2x crossings clean
 
 test: unit signoff pending
 
@@ -70,6 +70,13 @@ spe:
 
 spur:
 	$(PYTHON) benches/spur.py --corner $(or $(CORNER),tt) --jobs 2
+
+# the same in debug mode (amp_en low), each point held for 100 reference cycles, with the idle node's error
+spe-debug:
+	$(PYTHON) benches/spe.py --corner $(or $(CORNER),tt) --jobs 2 --debug
+
+spur-debug:
+	$(PYTHON) benches/spur.py --corner $(or $(CORNER),tt) --jobs 2 --debug
 
 behavioural:
 	$(PYTHON) benches/dev/loop_behavioural.py

@@ -33,14 +33,6 @@ xcp up upb dn dnb vctrl icp0 icp1 icp2 amp_en pump_en iunit ibias_amp vdd 0 cp
 xbias ibias_vco ibias_amp iunit vdd 0 bias
 Nring ibias_vco ibias_vco vdd vdd pmos_rvt l=40n nfin=2
 
-* While one side is steered, the trim is held where the parked pump put it and the idle node at
-* vctrl, because a held switch leaves the idle node with one current and the servo runs away. The
-* holds are open (1e15 ohm) for the parked point and 1 ohm for the steered ones.
-vtrim_hold trim_hold 0 0
-rtrim_hold trim_hold xcp.vtrim 1e15
-Eidle_hold idle_hold 0 vctrl 0 1
-ridle_hold idle_hold xcp.idle 1e15
-
 * parked mirrors carry only leakage at -40 C: 10 Gohm a node steadies the solver
 .options rshunt=1e10
 .include steps.sp

@@ -15,8 +15,6 @@ MM_SIGMA = 0.015
 CODES = range(8)
 POINTS = (0.20, 0.35, 0.50)  # the window's ends and middle
 NOMINAL = 0                   # the run with no mismatch
-OPEN_OHM = 1e15
-HOLD_OHM = 1.0
 
 ROW = re.compile(r"^\s*(park|sink|source)\s+(\d+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)(?:\s+([-+0-9.eE]+))?\s*$")
 
@@ -30,42 +28,26 @@ def seeded_header(header, seed):
 
 
 def steps_text(vdd, sigma, codes=CODES, points=POINTS):
-    """Mismatch and the control steps. At each code the parked pump and the steered sink are swept over
-    the points, and the source is steered at each point with that point's parked trim held."""
+    """Mismatch and the control steps: at each code the parked pump, the sink and the source are each
+    swept over the points."""
     step = (points[-1] - points[0]) / (len(points) - 1)
     if not np.allclose(np.diff(points), step):
         raise MeasureError("the points must be evenly spaced for the sweeps")
     sweep = f"dc vctrl {points[0]:g} {points[-1] + step / 2:g} {step:g}"
+    pins = {"park": (0, vdd, 0, vdd), "sink": (vdd, 0, 0, vdd), "source": (0, vdd, vdd, 0)}
     lines = [f".param mm_sigma={sigma:g}", ".control"]
     for code in codes:
         for bit in range(3):
             lines.append(f"alter vc{bit} dc = {((code >> bit) & 1) * vdd:g}")
-        lines += [
-            f"alter rtrim_hold = {OPEN_OHM:g}",
-            f"alter ridle_hold = {OPEN_OHM:g}",
-            "alter vup dc = 0", f"alter vupb dc = {vdd:g}", "alter vdn dc = 0", f"alter vdnb dc = {vdd:g}",
-            sweep,
-        ]
-        for k, vctrl in enumerate(points):
-            lines += [f"let trim = v(xcp.vtrim)[{k}]", f"let idle = v(xcp.idle)[{k}]", f'set trim{k} = "$&trim"',
-                      f'echo "park {code} {vctrl:g} $&trim $&idle"']
-        lines += [
-            "alter vtrim_hold dc = $trim0",
-            f"alter rtrim_hold = {HOLD_OHM:g}",
-            f"alter ridle_hold = {HOLD_OHM:g}",
-            f"alter vup dc = {vdd:g}", "alter vupb dc = 0",
-            sweep,
-        ]
-        for k, vctrl in enumerate(points):
-            lines += [f"let sink = i(vctrl)[{k}]", f'echo "sink {code} {vctrl:g} $&sink"']
-        lines += ["alter vup dc = 0", f"alter vupb dc = {vdd:g}", f"alter vdn dc = {vdd:g}", "alter vdnb dc = 0"]
-        for k, vctrl in enumerate(points):
-            lines += [
-                f"alter vctrl dc = {vctrl:g}",
-                f"alter vtrim_hold dc = $trim{k}",
-                "op",
-                f'echo "source {code} {vctrl:g} $&i(vctrl)"',
-            ]
+        for kind, levels in pins.items():
+            lines += [f"alter v{pin} dc = {level:g}" for pin, level in zip(("up", "upb", "dn", "dnb"), levels)]
+            lines.append(sweep)
+            for k, vctrl in enumerate(points):
+                if kind == "park":
+                    lines += [f"let trim = v(xcp.vtrim)[{k}]", f"let idle = v(xcp.idle)[{k}]",
+                              f'echo "park {code} {vctrl:g} $&trim $&idle"']
+                else:
+                    lines += [f"let current = i(vctrl)[{k}]", f'echo "{kind} {code} {vctrl:g} $&current"']
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -129,16 +111,16 @@ def run_seed(context, seed, sigma, folder, codes=CODES, points=POINTS, timeout=1
 
 
 def recovered(text):
-    """The log with each failed gmin stepping taken out where source stepping then completed the same
-    operating point; anything else that failed stays in for the log check."""
+    """The log with each failed gmin or source stepping taken out where source stepping or ngspice's own
+    transient operating point then completed the same point; anything else that failed stays in."""
     lines = text.splitlines()
     kept, pending = [], []
     for line in lines:
         lowered = line.lower()
-        if "gmin stepping failed" in lowered:
+        if "gmin stepping failed" in lowered or "source stepping failed" in lowered:
             pending.append(line)
             continue
-        if "source stepping completed" in lowered:
+        if "source stepping completed" in lowered or "transient op finished successfully" in lowered:
             pending = []
         elif pending and ("no. of data rows" in lowered or "doing analysis" in lowered):
             kept += pending

@@ -52,13 +52,17 @@ def test_garbled_or_reversed_current_fails():
                               CODES, POINTS)
 
 
-def test_steps_sweep_park_and_sink_then_each_source_point():
+def test_steps_sweep_park_sink_and_source():
     text = pump_seeds.steps_text(0.7, 0.015, codes=[5], points=POINTS)
     assert ".param mm_sigma=0.015" in text
     assert "alter vc0 dc = 0.7" in text and "alter vc1 dc = 0\n" in text and "alter vc2 dc = 0.7" in text
-    assert text.count("dc vctrl 0.2 ") == 2
-    assert text.count("\nop\n") == len(POINTS)
-    assert "alter vtrim_hold dc = $trim2" in text
+    assert text.count("dc vctrl 0.2 ") == 3
+    sweeps = text.split("dc vctrl")
+    # parked, then up steering the sink, then dn steering the source
+    assert "alter vup dc = 0\nalter vupb dc = 0.7\nalter vdn dc = 0\nalter vdnb dc = 0.7" in sweeps[0]
+    assert "alter vup dc = 0.7\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = 0.7" in sweeps[1]
+    assert "alter vup dc = 0\nalter vupb dc = 0.7\nalter vdn dc = 0.7\nalter vdnb dc = 0" in sweeps[2]
+    assert 'echo "source 5 0.5 $&current"' in sweeps[3]
     with pytest.raises(MeasureError):
         pump_seeds.steps_text(0.7, 0.015, points=(0.2, 0.3, 0.5))
 
@@ -106,3 +110,10 @@ def test_current_outside_points_fails():
     with pytest.raises(MeasureError):
         pump_seeds.current(table(3.5, 3.5), 3, 0.55, POINTS)
     assert pump_seeds.current(table(3.5, 3.7), 3, 0.3, POINTS) == pytest.approx(14.4e-6)
+
+
+def test_transient_operating_point_recovers_a_failed_stepping():
+    text = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+            "Note: Transient op started\nNote: Transient op finished successfully\nNo. of Data Rows : 1\n")
+    assert "failed" not in pump_seeds.recovered(text)
+    assert "failed" in pump_seeds.recovered(text.replace("finished successfully", "stopped"))
