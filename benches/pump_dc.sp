@@ -7,11 +7,12 @@
 vsup vdd 0 {vdd}
 vhi hi 0 {vdd}
 
-* switch pins through 2 kohm, as from a gate; the steps alter the sources
+* Switch pins through 2 kohm, as from a gate. Each complement follows its pin, so one source sweeps a
+* side from parked to steered and every point starts from the one before.
 vup up_src 0 0
-vupb upb_src 0 {vdd}
+Eupb upb_src 0 vdd up_src 1
 vdn dn_src 0 0
-vdnb dnb_src 0 {vdd}
+Ednb dnb_src 0 vdd dn_src 1
 rup up_src up 2k
 rupb upb_src upb 2k
 rdn dn_src dn 2k

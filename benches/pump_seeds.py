@@ -27,21 +27,19 @@ def seeded_header(header, seed):
     return f".option seed={seed}\n" + "\n".join(lines) + "\n"
 
 
+STEER_STEPS = 4               # pin steps from parked to steered in the slow form
+
+
 def steps_text(vdd, sigma, codes=CODES, points=POINTS):
     """Mismatch and the control steps: at each code the parked pump, the sink and the source are each
-    swept over the points."""
-    step = (points[-1] - points[0]) / (len(points) - 1)
-    if not np.allclose(np.diff(points), step):
-        raise MeasureError("the points must be evenly spaced for the sweeps")
-    sweep = f"dc vctrl {points[0]:g} {points[-1] + step / 2:g} {step:g}"
-    pins = {"park": (0, vdd, 0, vdd), "sink": (vdd, 0, 0, vdd), "source": (0, vdd, vdd, 0)}
+    swept over the points. Each sweep solves its first point from scratch."""
+    sweep = vctrl_sweep(points)
+    pins = {"park": (0, 0), "sink": (vdd, 0), "source": (0, vdd)}
     lines = [f".param mm_sigma={sigma:g}", ".control"]
     for code in codes:
-        for bit in range(3):
-            lines.append(f"alter vc{bit} dc = {((code >> bit) & 1) * vdd:g}")
-        for kind, levels in pins.items():
-            lines += [f"alter v{pin} dc = {level:g}" for pin, level in zip(("up", "upb", "dn", "dnb"), levels)]
-            lines.append(sweep)
+        lines += code_lines(code, vdd)
+        for kind, (up, dn) in pins.items():
+            lines += [f"alter vup dc = {up:g}", f"alter vdn dc = {dn:g}", sweep]
             for k, vctrl in enumerate(points):
                 if kind == "park":
                     lines += [f"let trim = v(xcp.vtrim)[{k}]", f"let idle = v(xcp.idle)[{k}]",
@@ -50,6 +48,40 @@ def steps_text(vdd, sigma, codes=CODES, points=POINTS):
                     lines += [f"let current = i(vctrl)[{k}]", f'echo "{kind} {code} {vctrl:g} $&current"']
     lines.append(".endc")
     return "\n".join(lines) + "\n"
+
+
+def slow_steps_text(vdd, sigma, codes=CODES, points=POINTS):
+    """The same rows where a sweep's first point does not converge: at each control voltage one side's
+    pin is swept from parked to steered, so that every point but the first starts from its neighbour.
+    It takes about ten times as long."""
+    step = (points[-1] - points[0]) / (len(points) - 1)
+    inner = STEER_STEPS + 1
+    lines = [f".param mm_sigma={sigma:g}", ".control"]
+    for code in codes:
+        lines += code_lines(code, vdd)
+        for kind, pin, other in (("sink", "vup", "vdn"), ("source", "vdn", "vup")):
+            lines.append(f"alter {other} dc = 0")
+            lines.append(f"dc {pin} 0 {vdd * (1 + 0.5 / STEER_STEPS):g} {vdd / STEER_STEPS:g} "
+                         f"vctrl {points[0]:g} {points[-1] + step / 2:g} {step:g}")
+            for k, vctrl in enumerate(points):
+                if kind == "sink":
+                    lines += [f"let trim = v(xcp.vtrim)[{k * inner}]", f"let idle = v(xcp.idle)[{k * inner}]",
+                              f'echo "park {code} {vctrl:g} $&trim $&idle"']
+                lines += [f"let current = i(vctrl)[{k * inner + STEER_STEPS}]",
+                          f'echo "{kind} {code} {vctrl:g} $&current"']
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def vctrl_sweep(points):
+    step = (points[-1] - points[0]) / (len(points) - 1)
+    if not np.allclose(np.diff(points), step):
+        raise MeasureError("the points must be evenly spaced for the sweeps")
+    return f"dc vctrl {points[0]:g} {points[-1] + step / 2:g} {step:g}"
+
+
+def code_lines(code, vdd):
+    return [f"alter vc{bit} dc = {((code >> bit) & 1) * vdd:g}" for bit in range(3)]
 
 
 def parse_rows(text, codes=CODES, points=POINTS):
@@ -98,16 +130,23 @@ def run_seed(context, seed, sigma, folder, codes=CODES, points=POINTS, timeout=1
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.sp").write_text(seeded_header(context["header"], max(seed, 1)))
     (folder / "cells.sp").write_text(context["cells"])
-    (folder / "steps.sp").write_text(steps_text(context["vdd"], sigma, codes, points))
-    try:
-        text = snalp_sim.run_deck(DECK.read_text(), folder, "pump_dc", timeout=timeout)
-    except snalp_sim.SimulationError as error:
-        log = folder / "pump_dc.log"
-        if "ngspice exit" in str(error) or not log.exists():
-            raise
-        text = log.read_text(errors="replace")
-        snalp_sim.check_log(recovered(text), "pump_dc")
-    return parse_rows(text, codes, points)
+    for form in (steps_text, slow_steps_text):
+        (folder / "steps.sp").write_text(form(context["vdd"], sigma, codes, points))
+        try:
+            text = snalp_sim.run_deck(DECK.read_text(), folder, "pump_dc", timeout=timeout)
+        except snalp_sim.SimulationError as error:
+            log = folder / "pump_dc.log"
+            if "ngspice exit" in str(error) or not log.exists():
+                raise
+            text = log.read_text(errors="replace")
+            try:
+                snalp_sim.check_log(recovered(text), "pump_dc")
+            except snalp_sim.SimulationError:
+                if form is slow_steps_text:
+                    raise
+                print(f"* seed {seed}: an operating point failed, repeated with the pins swept")
+                continue
+        return parse_rows(text, codes, points)
 
 
 def recovered(text):

@@ -59,12 +59,21 @@ def test_steps_sweep_park_sink_and_source():
     assert text.count("dc vctrl 0.2 ") == 3
     sweeps = text.split("dc vctrl")
     # parked, then up steering the sink, then dn steering the source
-    assert "alter vup dc = 0\nalter vupb dc = 0.7\nalter vdn dc = 0\nalter vdnb dc = 0.7" in sweeps[0]
-    assert "alter vup dc = 0.7\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = 0.7" in sweeps[1]
-    assert "alter vup dc = 0\nalter vupb dc = 0.7\nalter vdn dc = 0.7\nalter vdnb dc = 0" in sweeps[2]
+    assert sweeps[0].endswith("alter vup dc = 0\nalter vdn dc = 0\n")
+    assert sweeps[1].endswith("alter vup dc = 0.7\nalter vdn dc = 0\n")
+    assert sweeps[2].endswith("alter vup dc = 0\nalter vdn dc = 0.7\n")
     assert 'echo "source 5 0.5 $&current"' in sweeps[3]
     with pytest.raises(MeasureError):
         pump_seeds.steps_text(0.7, 0.015, points=(0.2, 0.3, 0.5))
+
+
+def test_slow_steps_take_the_steered_end_of_each_pin_sweep():
+    text = pump_seeds.slow_steps_text(0.7, 0.015, codes=[3], points=POINTS)
+    inner = pump_seeds.STEER_STEPS + 1
+    assert text.count("dc vup 0 ") == 1 and text.count("dc vdn 0 ") == 1
+    assert f"let current = i(vctrl)[{2 * inner + pump_seeds.STEER_STEPS}]" in text
+    assert f"let trim = v(xcp.vtrim)[{inner}]" in text
+    assert text.index("dc vup") < text.index('echo "sink 3 0.2') < text.index("dc vdn")
 
 
 def test_spread_in_both_orders():
