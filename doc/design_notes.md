@@ -452,9 +452,11 @@ of CI).
 | run (pump bench, code 3, transistors) | sink worst (%) | source worst (%) | cpu_s | wall_s |
 |---|---|---|---|---|
 | tt, replica at 0.125 pF, servo on vctrl | 2.4 | 31.2 | 126 | 79 |
-| tt, replica at 30 fF, servo through the low-pass | 1.8 | 2.1 | 77 | 42 |
+| tt, replica at 30 fF, servo through the low-pass, before the start-up on iunit | 1.8 | 2.1 | 77 | 42 |
 | ff_hot, the same | 1.2 | 2.2 | 67 | 36 |
 | ss_hot, the same | 2.1 | 3.3 | 80 | 43 |
+| tt, commit bde5084 | 1.8 | 2.1 | 106 | 57 |
+| ff_hot, commit bde5084 | 1.2 | 2.2 | 78 | 42 |
 
 The low-pass needs the servo's view of vctrl to start at the control voltage, so the
 detector-and-pump deck sets it in its initial conditions, and the spe bench runs each control voltage
@@ -465,3 +467,35 @@ about 150 nA through 1 Mohm for the next 20 ns, read as -70 to -100 ps).
 each control voltage a run of nine cycles, ten seeds) gives 12.1 ps, against 46.7 ps before. The idle
 node sits within 57 mV of vctrl (the follower's offset, single devices), and the worst seeds are
 those whose idle error is largest. The run took 712 cpu_s and 376 wall_s.
+
+**Pump fit at VDD.** With the new pump the fit's DC sweep (`fit_pump.sp`) read -12.6 nA from the
+source's copy at vctrl = VDD (tt, code 0), over the fit file's 10 nA allowance for leakage. The idle
+follower runs out of range above about 0.55 V, and the off sink switch then leaks from vctrl into the
+idle node with 0.14 V across it. Halving the follower's input pairs changed nothing. The fit's steered
+copies now have their idle nodes held at vctrl, as the first fit deck did, and read 1.5 nA there. The
+leak is real at a rail but lies outside the control window.
+
+**Seeds' operating points.** At tt, seed 7, code 5, the source sweep's first point failed in gmin
+stepping, source stepping and ngspice's transient operating point alike, and the model bench stopped.
+A seed whose deck fails is now run again with each side's pin swept from parked to steered at every
+control voltage, so each point starts from its neighbour. That form converged for seed 7 but took
+218 cpu_s against about 35, so it only serves as the fallback.
+
+**Model rows with the new pump.** The model bench at tt on commit bde5084 (transistor block fits, the
+seeds by operating points):
+
+| figure | commit 8a87134 | commit bde5084 |
+|---|---|---|
+| pump current over the seeds | -33.2% to +68.3% | -38.6% to +21.7% |
+| `bw_min_seeds_mhz` | 5.38 (seed 7, N = 24) | 5.81 (seed 8, N = 24) |
+| `bw_max_seeds_mhz` | 22.90 (seed 2, N = 22) | 14.55 (seed 3, N = 22) |
+| `pm_min_seeds_deg` | 62.0 | 62.7 |
+| `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg` | 7.23, 12.56, 64.2 | 7.44, 12.97, 64.3 |
+| `relock_max_ns` | 408 | 400 |
+| cpu_s, wall_s | 1030, 610 | 1140, 668 |
+
+The low end is now set by the source alone. At seed 8 the source runs 34% under the sink (9.2 against
+11.9 uA at code 3), because the servo matches the source to the sink only on its replica, and that
+seed's replica and units differ. `bw_min_seeds_mhz` still misses 6 MHz by 0.19 MHz. A replica of
+several units a side, or source units with more devices in the trim stack, would narrow it at the
+cost of run time in the whole deck.
