@@ -499,3 +499,11 @@ The low end is now set by the source alone. At seed 8 the source runs 34% under 
 seed's replica and units differ. `bw_min_seeds_mhz` still misses 6 MHz by 0.19 MHz. A replica of
 several units a side, or source units with more devices in the trim stack, would narrow it at the
 cost of run time in the whole deck.
+
+**The beta-multiplier fault on the new bias.** The old patch copied the core into the pump's diode in
+place of the pass device's copy, which no longer exists. The fault is now the same slip on the new
+bias: the copies of the sink unit draw a current mirrored from the core (eight fins on its PMOS
+diode) instead of VDD/2 across 25 kohm. At ff_hot it runs code 3 at 14.6 uA against 11.9 uA, and
+`bw_max_mhz` reads 15.47 MHz (N = 23), over the 15 MHz row (model bench on a patched copy of commit
+bcf0c38, 1330 cpu_s, 779 wall_s). The margin stays thin, as with the old fault, and the clean ff_hot
+model bench was not run on the new pump.
