@@ -695,3 +695,144 @@ preset for a few nanoseconds. The model now starts from C1 and C2's shared volta
 on the same transistor waveforms (the model side only), that gives 6.7% and 2.7%, with the model's
 feedback 0.006% off the transistors' before the step, where the runs of the old start gave 11.6% and
 3.3% at tt.
+
+## Pump under mismatch and on long pulses
+
+**Pump bench.** `benches/pump.py` drives the pump with its filter through real edges (1 kohm and two of
+the pump's own inverters a pin), one side at a time, with seven single pulses from 50 ps to 4 ns and
+trains of four pulses at 25%, 50%, 75% and 95% of the reference period. Each pulse's charge into vctrl
+is compared with the nominal pump's DC current (operating points at code 3 from 0.15 to 0.55 V)
+integrated over the pulse at the vctrl that the filter gives it, which is what the model charges. The
+sink starts at 0.45 V and the source at 0.25 V, because the filter resistor alone moves vctrl by about
+0.1 V during a pulse at code 3. A first cut compared against the DC current at the start voltage and
+read -4.9% on the sink's 95% train, which was its own drift below the sink's headroom and not the pump.
+
+| run (transistors, code 3) | sink, worst (%) | source, worst single (%) | source, worst train (%) | cpu_s | wall_s |
+|---|---|---|---|---|---|
+| tt, commit 8a87134's pump | 1.95 | +56.3 | +61.1 | 72 | 43 |
+| ff_hot, commit 8a87134's pump | 2.16 | +58.3 | +63.8 | 91 | 50 |
+| ss_hot, commit 8a87134's pump (`signoff sim ... pump`) | 2.27 | | 47.7 (worst of both) | 89 | 55 |
+
+The source's error grows with the width (+0.1% at 100 ps, +15% at 500 ps, +56% at 4 ns at tt) and
+is largest on the first pulses of a train, which is the servo raising the trim while `dn` takes the
+source away from the idle node (design review DR25 and DR34).
+
+**Pump current over the seeds.** The model bench now measures the pump's DC sink and source currents
+at every code and at 0.20, 0.35 and 0.50 V over the spe bench's ten seeds at 15 mV, by operating
+points on one pump with its bias (`benches/pump_dc.sp`). The parked point is swept first, and each side
+is then steered with the parked trim held and the idle node tied to vctrl. The loop rows are then
+evaluated at each seed's current with the logic's band and code and the table's gain. An operating
+point from scratch spent 0.5 s in gmin stepping, so the parked pump and the sink are swept (one solve
+from scratch and continuation for the rest), which cut a seed from 104 to about 15 core-s at tt. At
+some seeds dynamic and true gmin stepping fail and source stepping completes the point, and the bench
+accepts only that case.
+
+| run (model bench, tt, commit 8a87134's pump) | figure |
+|---|---|
+| pump current over the seeds | -33.2% to +68.3% of nominal |
+| `bw_min_seeds_mhz` | 5.38 (seed 7, N = 24) |
+| `bw_max_seeds_mhz` | 22.90 (seed 2, N = 22) |
+| `pm_min_seeds_deg` | 62.0 |
+| cpu_s, wall_s of the whole model bench | 1030, 610 (seeds 152 s wall) |
+
+Three seeds run 30% to 68% high at every code and four run 15% to 33% low, so the spread is in the
+unit current that every code shares rather than in single units.
+
+**Unit current from copies of the sink unit.** The unit current was set by a PMOS pass device holding
+VDD/2 across the filter-kind resistor, and a copy of that pass device fed the pump's diode. Both sit
+in weak inversion at 3.5 uA, so their 21 mV of threshold difference alone moved I0 by tens of %. The
+bias amplifier now drives iunit itself, through the pass device into the pump's diode, until four
+copies of the pump's sink unit (cascode gate divided from iunit as in the pump) draw VDD/2 across
+25 kohm. I0 is then held to those copies, and the pass device's own current no longer matters. We
+chose topology over measuring the pump's current in calibration, because the calibration logic is
+not part of the pump and the copies cost no run time outside the bias block. The amplifier's pair and
+loads are two instances each. What is left is the threshold spread of the units' three-device stacks
+against the copies', in moderate inversion. The change adds 22 transistors to the whole deck (about
+550 core-s of CI). One copy and a single-device amplifier (6 transistors) gave -27.4% to +30.1%.
+
+| run (operating points, tt, ten seeds at 15 mV, every code, 0.20 to 0.50 V) | pump current against nominal |
+|---|---|
+| commit 8a87134's bias | -33.2% to +68.3% |
+| one copy of the sink unit, single-device amplifier | -27.4% to +30.1% |
+| four copies, amplifier devices in pairs | -22.1% to +18.8% |
+
+The nominal current rises by 3% (13.57 to 13.97 uA at code 3 and 0.35 V, tt), because the copies'
+drains sit at VDD/2 where the old diode sat at its own gate. This moves the pump tables of the
+committed fits in model/params, which were not regenerated.
+
+**Unit current start-up.** With the new bias the spe bench's seed 4 at tt ran with no pump current.
+The supply ramp couples the amplifier's output to VDD, and at that seed the beta-multiplier core runs
+at 0.35 uA a branch, so the pair took about 100 ns to pull the output down while iunit decayed to
+0 V. A skewed inverter on iunit now turns on a pull-down on the amplifier's output while iunit is under
+about 0.25 V, and iunit settles within 20 ns at that seed (3 transistors).
+
+**Replica servo and idle buffer.** The source's extra charge on long pulses came from the shared trim
+moving while a pulse was on, first because `dn` left the idle node with the sink alone and the servo
+saw it collapse, and second because the servo followed vctrl through the filter resistor's step of
+about 0.1 V during the pulse. The servo now compares a replica (one sink unit and one source unit,
+always on) with vctrl, and a unity-gain follower of vctrl holds the idle node, with complementary
+halves whose tails carry about 16 I0. With the idle node held and the replica at 0.125 pF (Cidle's
+share at code 3) the source still read +31% on a 4 ns pulse and -21% to +23% on trains, because the
+replica's node had to follow the resistor's step and the units driving vctrl took (code + 1) times
+that charge through the trim. The servo now sees vctrl through a 100 ns low-pass (1 Mohm, 0.1 pF) and
+the replica's capacitor is 30 fF. The change adds 26 transistors to the whole deck (about 650 core-s
+of CI).
+
+| run (pump bench, code 3, transistors) | sink worst (%) | source worst (%) | cpu_s | wall_s |
+|---|---|---|---|---|
+| tt, replica at 0.125 pF, servo on vctrl | 2.4 | 31.2 | 126 | 79 |
+| tt, replica at 30 fF, servo through the low-pass, before the start-up on iunit | 1.8 | 2.1 | 77 | 42 |
+| ff_hot, the same | 1.2 | 2.2 | 67 | 36 |
+| ss_hot, the same | 2.1 | 3.3 | 80 | 43 |
+| tt, commit bde5084 | 1.8 | 2.1 | 106 | 57 |
+| ff_hot, commit bde5084 | 1.2 | 2.2 | 78 | 42 |
+
+The low-pass needs the servo's view of vctrl to start at the control voltage, so the
+detector-and-pump deck sets it in its initial conditions, and the spe bench runs each control voltage
+as a run of its own instead of stepping vctrl by 0.15 V within one run (with the step, Cavg drew
+about 150 nA through 1 Mohm for the next 20 ns, read as -70 to -100 ps).
+
+**Static phase error with the new pump.** The spe bench at tt (code 3, its own code for N = 20 at tt,
+each control voltage a run of nine cycles, ten seeds) gives 12.1 ps, against 46.7 ps before. The idle
+node sits within 57 mV of vctrl (the follower's offset, single devices), and the worst seeds are
+those whose idle error is largest. The run took 712 cpu_s and 376 wall_s.
+
+**Pump fit at VDD.** With the new pump the fit's DC sweep (`fit_pump.sp`) read -12.6 nA from the
+source's copy at vctrl = VDD (tt, code 0), over the fit file's 10 nA allowance for leakage. The idle
+follower runs out of range above about 0.55 V, and the off sink switch then leaks from vctrl into the
+idle node with 0.14 V across it. Halving the follower's input pairs changed nothing. The fit's steered
+copies now have their idle nodes held at vctrl, as the first fit deck did, and read 1.5 nA there. The
+leak is real at a rail but lies outside the control window.
+
+**Seeds' operating points.** At tt, seed 7, code 5, the source sweep's first point failed in gmin
+stepping, source stepping and ngspice's transient operating point alike, and the model bench stopped.
+A seed whose deck fails is now run again with each side's pin swept from parked to steered at every
+control voltage, so each point starts from its neighbour. That form converged for seed 7 but took
+218 cpu_s against about 35, so it only serves as the fallback.
+
+**Model rows with the new pump.** The model bench at tt on commit bde5084 (transistor block fits, the
+seeds by operating points):
+
+| figure | commit 8a87134 | commit bde5084 |
+|---|---|---|
+| pump current over the seeds | -33.2% to +68.3% | -38.6% to +21.7% |
+| `bw_min_seeds_mhz` | 5.38 (seed 7, N = 24) | 5.81 (seed 8, N = 24) |
+| `bw_max_seeds_mhz` | 22.90 (seed 2, N = 22) | 14.55 (seed 3, N = 22) |
+| `pm_min_seeds_deg` | 62.0 | 62.7 |
+| `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg` | 7.23, 12.56, 64.2 | 7.44, 12.97, 64.3 |
+| `relock_max_ns` | 408 | 400 |
+| cpu_s, wall_s | 1030, 610 | 1140, 668 |
+
+The low end is now set by the source alone. At seed 8 the source runs 34% under the sink (9.2 against
+11.9 uA at code 3), because the servo matches the source to the sink only on its replica, and that
+seed's replica and units differ. `bw_min_seeds_mhz` still misses 6 MHz by 0.19 MHz. A replica of
+several units a side, or source units with more devices in the trim stack, would narrow it at the
+cost of run time in the whole deck.
+
+**The beta-multiplier fault on the new bias.** The old patch copied the core into the pump's diode in
+place of the pass device's copy, which no longer exists. The fault is now the same slip on the new
+bias: the copies of the sink unit draw a current mirrored from the core (eight fins on its PMOS
+diode) instead of VDD/2 across 25 kohm. At ff_hot it runs code 3 at 14.6 uA against 11.9 uA, and
+`bw_max_mhz` reads 15.47 MHz (N = 23), over the 15 MHz row (model bench on a patched copy of commit
+bcf0c38, 1330 cpu_s, 779 wall_s). The margin stays thin, as with the old fault, and the clean ff_hot
+model bench was not run on the new pump.
