@@ -421,9 +421,15 @@ transistors):
 | 3 ps | 0 | 19 | 0 | 3.5 ps | 55,400 |
 | 4 ps | 0 | 17 | 0 | 8.5 ps | 44,500 |
 
-Every figure holds its row at 4 ps. The judged count moves by one or two cycles between any two steps,
-because a few cycles sit within 1 ps of the 5 ps bar. The whole-deck runs now use 4 ps. The behavioural
-settling run keeps 5 ps with its repeat at 3 ps.
+Every figure holds its row at 4 ps at tt. The judged count moves by one or two cycles between any two
+steps, because a few cycles sit within 1 ps of the 5 ps bar. The whole-deck runs were then set to 4 ps,
+but the lock bench at ff_cold (`signoff sim signoff/snalp.toml lock --corner ff_cold`) read one
+wrong-sign cycle of 17: in `sign_earlier` the cycle at +5.40 ps (5.51 ps from the error before the move)
+gave +0.009 fC. The same two sign runs at 3 ps give 0 of 16, with that cycle at +3.81 ps and not judged
+(`profile_cycle.py --sign --corner ff_cold --attempt step3`). So 4 ps does not hold `lock_sign`, and the
+whole-deck runs are back at 3 ps. The behavioural settling run keeps 5 ps with its repeat at 3 ps. Note
+that this cycle and its neighbours carry under 0.1 fC, so the sign of cycles just past the 5 ps bar
+rests on the pump's static offset at ff_cold.
 
 **The settling run waits for the checkpoint.** A fault run of the lock bench (the swapped pump) paid for
 the tuning, a first pass and part of a settling run before its sign runs reached their checkpoint. The
@@ -437,7 +443,10 @@ lacks its count and no wrong sign ended it (`sign_totals`, with a unit test on a
 **Measured saving.** The lock bench before these changes (commit 8a87134, `python3 benches/lock.py
 --corner tt --jobs 2`) and after (`signoff sim signoff/snalp.toml lock`, three runs at once), with the
 ss_hot figures of the CI run of c2f5a23 (same netlists and bench) for comparison. All figures are from
-transistors, the settling run's from the fitted ring and dividers.
+transistors, the settling run's from the fitted ring and dividers. The runs after the change used the
+4 ps step. At the 3 ps step now kept, a sign run takes about 25% more iterations (55,400 against
+44,500 at tt), which adds about 100 core-s to the lock bench and 50 to lock_tt at tt (estimated, not
+rerun).
 
 | run | cpu_s | wall_s | wrong-sign (judged) | count | start, hold, drift (ps) | preset frequency |
 |---|---|---|---|---|---|---|
@@ -445,6 +454,7 @@ transistors, the settling run's from the fitted ring and dividers.
 | lock tt, after | 890 | 566 | 0 (17) | 0 | 110.32, 0.11, 0.36 | +0.019% |
 | lock ss_hot, CI run of c2f5a23 | | 2224 | 0 (17) | 0 | 110.2, 0.68, 1.82 | |
 | lock ss_hot, after | 902 | 574 | 0 (19) | 0 | 110.29, 0.72, 1.90 | +0.049% |
+| lock ff_cold, after at 4 ps | 1162 | 798 | 1 (17) | | ended at the wrong sign | +0.007% |
 | lock_tt tt, before (`--jobs 1`) | 1088 | 1085 | | 0 | 110.30, 0.11, 0.36 | -0.052% |
 | lock_tt tt, after | 693 | 491 | | 0 | 110.32, 0.11, 0.36 | +0.019% |
 
