@@ -466,7 +466,9 @@ about 150 nA through 1 Mohm for the next 20 ns, read as -70 to -100 ps).
 **Static phase error with the new pump.** The spe bench at tt (code 3, its own code for N = 20 at tt,
 each control voltage a run of nine cycles, ten seeds) gives 12.1 ps, against 46.7 ps before. The idle
 node sits within 57 mV of vctrl (the follower's offset, single devices), and the worst seeds are
-those whose idle error is largest. The run took 712 cpu_s and 376 wall_s.
+those whose idle error is largest. The run took 712 cpu_s and 376 wall_s. At ff_hot (code 3, band 1)
+the same bench gives 18.2 ps against 57.2 ps before, with the idle node within 61 mV, in 777 cpu_s
+and 443 wall_s. ss_hot and ff_cold were not run.
 
 **Pump fit at VDD.** With the new pump the fit's DC sweep (`fit_pump.sp`) read -12.6 nA from the
 source's copy at vctrl = VDD (tt, code 0), over the fit file's 10 nA allowance for leakage. The idle
