@@ -56,7 +56,7 @@ agree:
 model:
 	$(PYTHON) model/bench.py --corner $(or $(CORNER),tt) --jobs 2
 
-# the divider at both ends of the ring's range, outside CI: the slow end's count takes 30 to 60 minutes a corner
+# the divider at both ends of the ring's range, outside CI: the slow end's count adds about 560 core-s a corner at tt
 divends:
 	SIGNOFF_CORNER=$(or $(CORNER),tt) $(PYTHON) benches/div.py --ends fast slow
 

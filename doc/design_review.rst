@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any design work, by working concrete cases through it with reading and
 arithmetic, and each fault that could be shown was kept with its failing case. DR1 to DR12 come
-from the first review of the plan, DR13 and DR14 from a second one, and DR15 to DR22 from a review of
-the first loop and the revised plan. The table keeps each failing case,
+from the first review of the plan, DR13 and DR14 from a second one, DR15 to DR22 from a review of
+the first loop and the revised plan, and DR23 to DR34 from a review of the calibrated loop. The table keeps each failing case,
 its severity, the fix, the test or run that covers it, and where that stands now. A status names the
 run that showed it. No finding eased a limit.
 
@@ -182,3 +182,111 @@ run that showed it. No finding eased a limit.
      - The div and out benches also count at the ring's slowest.
      - ``div.count_err`` and ``out.div2_err`` at both ends of the ring's range
      - Built. ``out`` counts the /2 at both ends in CI. ``div`` counts N = 16 to 24 at the slow end only outside CI (``make divends``), because that count takes 30 to 60 minutes a corner at a 1 ps step: no miscount at ff_hot (ring at 3.12 GHz) or ss_hot (1.79 GHz), and the /2 none at either end there (development runs, transistors). The divider's slow end stays to be made cheap enough for CI.
+
+   * - DR23
+     - A whole-deck reference cycle costs 32 to 38 core-s and the 16 ns bias start-up as much per ns,
+       so every row in CI with its faults needed about 58,000 core-s, and runs repeated one another.
+     - blocks the release
+     - A core-second budget for each bench, printed as ``cpu_s`` beside ``wall_s``: the whole deck
+       started from a pinned operating point, presets from a parked search, ring curves from
+       plateaus, the logic and the relocks on Verilator, debug-mode figures as make targets, a
+       fault's logic run ended at its first failed case, and the limits' rows longest bench first.
+     - ``cpu_s`` and ``wall_s`` of every bench; CI's total in the README
+     - Built, with each saving measured at tt in development runs: lock 1568 to 890 core-s, lock_tt
+       1088 to 693, osc 270 to 90, div 416 to 224, out 436 to 156, the model bench 770 to 581 before
+       the seeds' currents were added, the logic bench 1464 to 154 with twice the cases, the swapped-pump
+       fault 454 to 234. CI's total is in the README.
+   * - DR24
+     - The pump's current spreads -26% to +90% over ten seeds at 15 mV, and calibration measures only
+       the ring's gain.
+     - misses bw rows on many parts
+     - The unit current is set by four copies of the pump's own sink unit held at VDD/2 across a
+       filter-kind resistor, so no near-threshold copy sets it. The model bench measures the pump's
+       current at every code over the ten seeds.
+     - model bench ``icp_spread_pct``, ``bw_min_seeds_mhz``, ``bw_max_seeds_mhz``, ``pm_min_seeds_deg``
+       (the project's own rows)
+     - Open. At tt the spread went from -33% to +68% to -39% to +22%, ``bw_max_seeds_mhz`` from 22.9
+       to 14.6 MHz and ``bw_min_seeds_mhz`` from 5.38 to 5.81 MHz, still under 6 (model bench,
+       development run, transistor operating points). The low seed's source runs 34% under its sink,
+       because it is matched on a replica of one unit.
+   * - DR25
+     - The source gives 57% more charge than its DC current on a 100 ps dn pulse, while the model
+       and agree assume DC current times width, and agree only steps N up.
+     - relock and model_n_step prove less
+     - The servo matches the source on an always-on replica and sees vctrl through a 100 ns
+       low-pass, and a follower holds the idle node. Agree's N step drives the sink and its phase
+       step the source.
+     - pump bench ``sink_charge_err_pct``, ``source_charge_err_pct`` at four corners; agree
+     - Built. The source's worst error went from 61% to 2.1% at tt and from 64% to 2.2% at ff_hot,
+       the sink's stays under 2.4% (pump bench, transistors, development runs). The old sign runs
+       also started with the servo unsettled, which is part of what the old charge figures showed
+       (design notes, whole-deck run time).
+   * - DR26
+     - Single-device mirrors in the servo hold the idle node up to 100 mV off vctrl, so the static
+       phase error is 46.7 ps at tt and 57.2 ps at ff_hot.
+     - misses static_phase_error
+     - The idle node is held by a follower and the matching kept on the replica. Each control voltage
+       is its own run, at the corner's own code.
+     - ``spe`` at four corners
+     - Built. 12.1 ps at tt and 18.2 ps at ff_hot (spe, transistors, development runs). The
+       follower's devices are still single, and the idle node sits up to 61 mV off vctrl.
+   * - DR27
+     - Six faults in the logic, one of which turns a tile in the /2 mode into a 4.0 to 6.0 GHz tile.
+     - misses bw and relock after an error; an overclock
+     - The held N that fails reloads the N in force, the drift clear wins over a sweep, entries only
+       where two counts bracket the target, strobes in a command register of their own, a code for
+       every band and N, and the bench checks band and code against a table it works out from each fit.
+     - logic bench cases; a retarget that loads the previous N's code must fail it
+     - Met. 120 cases, 0 failures (logic bench on Verilator, development run on the committed fits).
+       A throwaway copy that loads the previous N's code failed ``lock_ss_hot_n17`` (design notes).
+   * - DR28
+     - The ring moves about 19 MHz per mV of supply, twice its tuning gain.
+     - no row binds it
+     - The datasheet gives the pushing and the supply noise the ring needs.
+     - osc bench ``kvdd_mhz_per_mv``; the model's step response
+     - Open, with the datasheet.
+   * - DR29
+     - The debug-mode figures came from runs too short for a mode without a servo.
+     - the datasheet's debug figures mislead
+     - Debug-mode runs hold each point for at least 100 cycles and print the idle node's voltage, as
+       make targets outside CI.
+     - ``make spe-debug``, ``make spur-debug``
+     - Built, not run yet.
+   * - DR30
+     - The bench shares did not add up to the budget, and a fifth fault leaves each rerun one core.
+     - misses the 90-minute bar
+     - Shares restated from measured runs, four faults, steps by a convergence check on the printed
+       figure.
+     - CI's wall time and ``cpu_s`` table
+     - See the README's run-time table. Steps checked: osc 3 ps, div min(2 ps, period/50), out 2 ps,
+       whole deck 3 ps (4 ps gave one wrong-sign cycle at ff_cold).
+   * - DR31
+     - Averaging the pump's current with parallel instances costs about 25 core-s of CI a transistor.
+     - blocks the seed rows or the budget
+     - Topology first: the sink unit's own copies set the unit current. The beta-multiplier fault is
+       kept as the same slip on the new bias.
+     - model bench seed rows; ``fault-beta-unit-current``
+     - Built. The bias and pump grew by 48 transistors. The fault lifts ``bw_max_mhz`` to 15.47 MHz at
+       ff_hot (model bench, development run), a thin catch.
+   * - DR32
+     - ``lock_count`` read 0 when a sign run was cut before its count.
+     - a row proves nothing
+     - Both sign runs go to ten cycles in a clean run, and a missing count fails the bench.
+     - ``tests/test_lock.py`` with a cut run
+     - Met (unit test).
+   * - DR33
+     - Keeping only bracketing entries drops ss_hot N = 20 and ff_hot N = 21.
+     - blocks logic_failures
+     - Step one tap towards the crossing and count again, failing only at the window's ends.
+     - logic bench cases on the ss_hot and ff_hot fits
+     - Met. ss_hot N = 20 gets band 6, code 5, tap 5, and ff_hot N = 21 band 2, code 3, tap 7 on the
+       fits of commit 8a87134 (logic bench, development run).
+   * - DR34
+     - Holding the trim while a switch is on leaves the idle node floating, and trains of long dn
+       pulses then give up to +190% charge.
+     - relock and the model's source side prove less
+     - A unity-gain follower holds the idle node at vctrl through every pulse, and the matching servo
+       works on a replica of its own.
+     - pump bench with single pulses and trains at 25% to 95% of the period
+     - Built. Trains and single pulses within 2.2% at tt and ff_hot and 3.3% at ss_hot (pump bench,
+       development runs).

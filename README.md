@@ -5,11 +5,14 @@ SNALP is a per-tile integer-N charge-pump PLL for ASAP7. From a 250 MHz referenc
 manager retargets it whenever it changes a tile's voltage and frequency. The supply is 0.665 to 0.735 V
 and the temperature -40 to 125 C.
 
-Its charge pump is a cascode current-steering pump with a replica amplifier. When neither switch is on,
-both currents meet in an idle branch, and the amplifier holds that branch at the control voltage by
-trimming the source. The source therefore matches the sink at whatever voltage the loop settles to, and
-no charge is shared when a switch turns. The trim has a bounded range around a fixed cascode bias, so
-the pump keeps its fixed currents when the control node sits at a rail.
+Its charge pump is a cascode current-steering pump with a unity-gain replica amplifier. When neither
+switch is on, both currents meet in an idle branch, and a follower holds that branch at the control
+voltage through every pulse, so no charge is shared when a switch turns. The matching is kept apart
+from it: a servo compares an always-on replica of one sink unit and one source unit with a 100 ns
+low-pass of the control voltage and trims every source unit, so the source matches the sink at
+whatever voltage the loop settles to. The trim has a bounded range around a fixed cascode bias, so the
+pump keeps its fixed currents when the control node sits at a rail. The unit current is set by four
+copies of the pump's own sink unit held at VDD/2 across a filter-kind resistor.
 
 ## Block diagram
 
@@ -149,12 +152,12 @@ Each block is one hand-written ngspice subcircuit in `netlists/`, on the kit's B
 | top | `snalp_analog.sp` | ref_clk fb above band0..2 icp0..2 p0 p1 s0 s1 amp_en pump_en cal_en tap0..3 out_sel clk_out vdd vss |
 
 The logic is synthesisable SystemVerilog in `rtl/`, with `snalp_ctrl` at the top. It synthesises
-in Yosys to 5455 cells with 1067 flip-flops and no latch.
+in Yosys to 7586 cells with 1362 flip-flops and no latch.
 
 ## Using it
 
 The project needs ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under `$PDK_ROOT`, Icarus
-Verilog, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed
+Verilog, Verilator 5 with a C++ compiler, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed
 on the design machines. `signoff run signoff/snalp.toml` runs every bench at every corner and judges each
 figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items in `signoff/pending`.
