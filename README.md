@@ -83,44 +83,50 @@ covers all 72 retargets on the corner's table and on that table moved by the dri
 at the far supply and temperature (+97, +125, -189 and -130 mV of the 5.0 GHz point at tt, ss_hot,
 ff_cold and ff_hot).
 
-These rows are met outside CI, because the agree bench's two 40-cycle whole-deck runs do not fit CI's
-time budget beside the lock and model benches (transistors against the model,
-`python3 benches/agree.py --corner X`):
-
-| row | limit | tt | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| model against transistors, phase step (%) | at most 20 | 11.6 | 10.9 | 13.3 | 7.8 |
-| model against transistors, N step (%) | at most 20 | 3.3 | 3.0 | 2.6 | 1.3 |
-
-The tt figures were recomputed from an earlier run's saved waveforms after the model's start point was
-moved to the transistors' first reference edge. Each corner's run takes 40 to 49 minutes on a loaded
-machine.
+The agree bench compares the model with the whole transistor deck from a preset lock, over 40
+reference cycles after each of two steps. Its N step goes to N + 1 where that lock point lies in the
+window, which drives the pump's sink, and its phase step then moves the reference 100 ps later, which
+drives the source. It measures only the blocks that its model reads (the preset band's tuning, the
+preset code's pump, the detector and the divider) and takes the rest of the fit file from the committed
+fit.
 
 The pump's matching is judged over ten mismatch seeds at 15 mV on every transistor, drawn by the
-benches, with no trim. The spur bench finds each seed's static offset at the lock point for 5.0 GHz,
-holds the detector there for a few cycles with the pump driving the filter at the lock voltage, and
-turns the control node's ripple at 250 MHz into a sideband through the ring's gain, which it measures
-at that corner. The spur
-is 20 dB or more under its limit at every corner, and under the stretch row too. In debug mode
-(`amp_en` low, no servo) it is -61.9, -60.7, -49.3 and -49.0 dBc (tt, ss_hot, ff_cold, ff_hot).
+benches, with no trim. The spe bench runs each control voltage (0.20, 0.35 and 0.50 V) as a run of its
+own at the corner's own code for N = 20, finds the offset at which the net charge per cycle is zero,
+and takes the worst over the seeds. The spur bench finds each seed's static offset at the lock point
+for 5.0 GHz, holds the detector there with the pump driving the filter at the lock voltage, and turns
+the control node's ripple at 250 MHz into a sideband through the ring's gain, which it measures at that
+corner. The pump bench drives each side alone with single pulses from 50 ps to 4 ns and with trains
+at 25% to 95% of the reference period, and compares each pulse's charge with the side's DC current
+times its width, which is what the model charges.
 
-The static phase error is not met yet. Over the window (0.20, 0.35 and 0.50 V, code 3) the spe bench
-gives 46.7 ps at tt and 57.2 ps at ff_hot, against 25 ps, and 147 and 293 ps in debug mode. Seven seeds of
-ten stay within 19 ps, but in the others the replica amplifier's input offset holds the idle branch up
-to 100 mV off the control node, and each switch turn shares charge across that offset. The design notes
-give the cause and the attempts. The spe bench stays out of CI until it is mended (`make spe CORNER=X`,
-about 15 core-minutes a corner).
+The first pump's servo trimmed the source from the idle node itself. Its single-device mirrors held the
+idle node up to 100 mV off vctrl, which gave 46.7 ps of static phase error at tt, and while `dn` took the
+source away from the idle node the servo raised the trim, which gave up to 61% more charge than the
+DC current on a long dn pulse. The replica servo and the idle follower bring the static phase error to
+12.1, 21.4, 15.7 and 18.2 ps (tt, ss_hot, ff_cold, ff_hot) and the worst charge error of either side to
+2.1, 3.3, 4.6 and 2.2% (spe and pump benches, development runs on transistors). Debug-mode figures
+(`amp_en` low) are make targets that hold each point for 100 cycles (`make spe-debug CORNER=X`,
+`make spur-debug CORNER=X`) and have not been run on the replica pump.
+
+The model bench also measures the pump's DC current at every code over the same ten seeds, by
+operating points, and evaluates the loop at each seed's current with the logic's band and code. The
+unit current now comes from four copies of the pump's own sink unit, which narrowed its spread from
+-33% to +68% to -39% to +22% at tt, but the bandwidth at the seeds' currents still leaves the
+specification's window at three corners on the low side and at ff_cold on the high side (open items).
 
 The divider and the /2 also count with the ring at its slowest (band 0, vctrl at VDD), where the
-dynamic nodes hold longest. The /2 does so in CI. The divider's count at the slow end takes 30 to
-60 minutes a corner at the 1 ps step, so it runs outside CI (`make divends CORNER=X`): no miscount at
-ff_hot (3.12 GHz) or ss_hot (1.79 GHz).
+dynamic nodes hold longest. The /2 does so in CI. The divider's count at the slow end costs about
+560 core-s a corner at tt at its 2 ps step, which would take the div bench over its share, so it runs
+outside CI (`make divends CORNER=X`): no miscount at ff_hot (3.12 GHz) or ss_hot (1.79 GHz) in earlier
+development runs.
 
 The first run of `make crossings` (ss_cold, ff at the low supply and hot, and the passives against the
 transistors both ways) met the divider, /2 and select-change rows at all four crossing corners. The
 oscillator bench failed to measure at ss_cold, the pump's fit failed to converge at ff_cold_rc_high, and
-the band overlap came to 34.3% at ss_hot_rc_low. Both failures are open items, and the design notes give
-the details.
+the band overlap came to 34.3% at ss_hot_rc_low. The oscillator bench now measures from plateaus and
+gives 1.66 to 7.44 GHz with 63.1% overlap at ss_cold (development run, transistors). The pump fit at
+ff_cold_rc_high has not been rerun on the replica pump and stays an open item.
 
 The ring was resized from the noise budget. Its fixed current came from a mirror of the beta
 multiplier, whose noise alone gave 28 ps, and its devices were small. It now takes its fixed current

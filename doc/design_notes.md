@@ -848,3 +848,31 @@ diode) instead of VDD/2 across 25 kohm. At ff_hot it runs code 3 at 14.6 uA agai
 `bw_max_mhz` reads 15.47 MHz (N = 23), over the 15 MHz row (model bench on a patched copy of commit
 bcf0c38, 1330 cpu_s, 779 wall_s). The margin stays thin, as with the old fault, and the clean ff_hot
 model bench was not run on the new pump.
+
+## The replica pump in the loop
+
+The replica pump, the new bias and the plateau tuning sweep all move the block fits, so the committed
+fits were measured again (`make -j2 fit`, 261 to 283 s a corner) and the logic bench rerun on them:
+120 cases, no failure, 143 cpu_s on Verilator. Before the sign-off run we ran the benches whose rows the
+pump could move, one corner each where CI had not yet seen it (development runs, transistors unless
+marked):
+
+| run | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| spe, worst of ten seeds (ps) | 12.1 | 21.4 (code 5) | 15.7 (code 2) | 18.2 |
+| pump bench, sink and source worst (%) | 1.8, 2.1 | 2.1, 3.3 | 2.9, 4.6 | 1.2, 2.2 |
+| model: bw_min, bw_max (MHz), pm (deg) | 7.24, 12.63, 64.2 | 6.70, 12.00, 66.2 | 8.06, 13.47, 59.4 | 7.08, 12.05, 63.7 |
+| model at the seeds' currents: bw_min, bw_max (MHz), pm (deg) | 5.66, 14.15, 62.5 | 5.27, 13.23, 65.9 | 6.27, 15.53, 56.3 | 5.43, 13.57, 61.5 |
+| model: spread of the seeds' pump current (%) | 38.6 | 34.7 | 41.7 | 38.3 |
+| spur, worst of ten seeds (dBc) | -70.0 | | | |
+| lock: wrong-sign cycles (judged), hold, drift (ps) | | | 0 (17), 1.53, 0.73 | |
+
+The model rows are from the model bench, the seeds' currents from transistor operating points. The
+lock run at ff_cold is the first on the replica pump with the pinned start, whose operating point now
+holds the replica's node and the servo's low-pass at vctrl as well. The ff_cold source error of 4.6% is
+on a train at 25% of the period, the first pulses of which come before the low-pass has caught the
+filter resistor's step.
+
+The seed rows stay open. The low seed at every corner is seed 8, whose source runs about a third under
+its sink, and matching the source on a replica of one unit cannot see that. A replica of several units
+a side, or the pump's current measured in calibration, are the two ways left.
