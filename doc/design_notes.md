@@ -876,3 +876,26 @@ filter resistor's step.
 The seed rows stay open. The low seed at every corner is seed 8, whose source runs about a third under
 its sink, and matching the source on a replica of one unit cannot see that. A replica of several units
 a side, or the pump's current measured in calibration, are the two ways left.
+
+**The replica pump failed lock_sign at ff_hot, and was taken back out.** The whole sign-off run of
+commit 9fea1b9 (clean clone, 8 cores, 3021 s with the three faults) met every row it had met before but
+one: at ff_hot the earlier-reference sign run's last cycle sat at +5.90 ps against -0.51 ps before the
+move, and carried +0.018 fC, so `lock_sign` read 1 wrong cycle of 19 (transistors). The sign runs take
+the error before the move from the first pass, with the pump parked, so they judge from the preset's
+phase rather than from the loop's own static error. Over the last cycles of both sign runs at ff_hot
+the charge crosses zero near +5 to +7 ps, which is the replica pump's nominal static error there (the
+charge per cycle is 0.0125 fC/ps, so an offset of about 0.08 fC). The 100 ns low-pass is not the
+cause: with 10 Mohm and 10 fF in place of 1 Mohm and 0.1 pF the same run gave +0.021 fC at +5.62 ps
+(development run, transistors). Since a row once met may not be missed, the first pump, its bias, its
+fit deck and its spe and spur benches are back as they were, the committed fits are those of commit
+e961f0b, and the replica pump's netlists and benches stay in the history (commits 0f309ed to bde5084).
+Two things must be mended before it comes back: its static error at the fast corners (the follower's
+systematic offset is the first suspect), and the sign runs' reference, which should be the loop's
+settled error with the pump on rather than the preset's phase.
+
+The rest of that run, for the record (CI run of 9fea1b9, replica pump, transistors unless marked):
+agree 2.8, 5.7, 6.3 and 6.6% on the phase step and 2.1, 1.8, 5.2 and 2.7% on the N step (tt, ss_hot,
+ff_cold, ff_hot; model against transistors), 1499 to 1575 cpu_s a corner; spe 12.1, 21.4, 15.7 and
+18.2 ps at 470 to 551 cpu_s; spur -70.0, -69.5, -49.1 and -58.1 dBc at 328 to 406 cpu_s; lock 0 wrong
+cycles at tt, ss_hot and ff_cold at 696 to 941 cpu_s; the swapped-pump fault could catch nothing there,
+since the row failed without it.
