@@ -195,7 +195,9 @@ run that showed it. No finding eased a limit.
      - Built, with each saving measured at tt in development runs: lock 1568 to 890 core-s, lock_tt
        1088 to 693, osc 270 to 90, div 416 to 224, out 436 to 156, the model bench 770 to 581 before
        the seeds' currents were added, the logic bench 1464 to 154 with twice the cases, the swapped-pump
-       fault 454 to 234. CI's total is in the README.
+       fault 454 to 234. The CI of commit 6f0b9fe took 1907 s with agree in it (spec 1450 s, faults
+       443 s, 13,106 core-s as the benches print them); spe and spur stay outside it with the first
+       pump. The table is in the README.
    * - DR24
      - The pump's current spreads -26% to +90% over ten seeds at 15 mV, and calibration measures only
        the ring's gain.

@@ -42,27 +42,30 @@ in SIGNOFF OPEN.
 
 | row | limit | tt | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| lowest frequency, lowest band (GHz) | at most 4.0 | 2.56 | 1.88 | 3.73 | 3.62 | `signoff run`, osc, transistors |
-| highest frequency, highest band (GHz) | at least 6.0 | 9.75 | 6.81 | 14.10 | 11.71 | `signoff run`, osc, transistors |
-| smallest band overlap (%) | at least 30 | 62.8 | 42.4 | 73.6 | 65.0 | `signoff run`, osc, transistors |
-| divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, div, transistors |
-| /2 miscount at the ring's fastest and slowest (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, out, transistors |
-| shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 100.0 | 100.0 | 100.0 | 100.0 | `signoff run`, out, transistors |
+| lowest frequency, lowest band (GHz) | at most 4.0 | 2.56 | 1.88 | 3.73 | 3.62 | CI of 6f0b9fe, osc, transistors |
+| highest frequency, highest band (GHz) | at least 6.0 | 9.75 | 6.81 | 14.08 | 11.70 | CI of 6f0b9fe, osc, transistors |
+| smallest band overlap (%) | at least 30 | 62.7 | 42.6 | 73.3 | 64.9 | CI of 6f0b9fe, osc, transistors |
+| divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 6f0b9fe, div, transistors |
+| /2 miscount at the ring's fastest and slowest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 6f0b9fe, out, transistors |
+| shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 99.8 | 99.7 | 99.8 | 99.8 | CI of 6f0b9fe, out, transistors |
 | reference spur at 5.0 GHz, worst of ten seeds, no trim (dBc) | at most -35 (stretch -38) | -67.1 | -65.0 | -55.7 | -65.4 | CI run of c2f5a23 (now `make spur`), transistors with the ring's measured gain |
-| lowest loop bandwidth over N (MHz) | at least 6 | 7.23 | 6.60 | 7.95 | 6.91 | `signoff run`, model |
-| highest loop bandwidth over N (MHz) | at most 15 | 12.56 | 11.92 | 13.43 | 12.64 | `signoff run`, model |
-| lowest phase margin over N (deg) | at least 50 | 64.2 | 66.3 | 59.3 | 63.6 | `signoff run`, model |
-| slowest relock over 72 retargets, own and drifted table (ns) | at most 600 | 408 | 524 | 256 | 296 | `signoff run`, model |
-| random jitter at 5.0 GHz, estimate (ps rms) | at most 5.0 | 2.15 | 2.11 | 2.05 | 2.32 | `signoff run`, model from schematic sensitivities |
-| sign runs: wrong-sign cycles (judged cycles) | 0 (at least 6) | 0 (19) | 0 (17) | 0 (19) | 0 (19) | `signoff run`, lock, transistors |
-| count over eight cycles (cycles) | 0 | 0 | 0 | 0 | 0 | `signoff run`, lock, transistors (sign runs) |
-| settling run: start, hold, drift (ps) | at least 100, at most 30, under 5 | 110.3, 0.11, 0.36 | 110.2, 0.68, 1.82 | 110.4, 0.006, 0.018 | 110.4, 1.33, 2.38 | `signoff run`, lock, fitted ring and dividers |
-| lock at N = 20: start, hold (ps) | at least 100, at most 30 | 110.3, 0.11 | | | | `signoff run`, lock_tt, fitted ring and dividers |
-| lock at N = 20: miscount over eight cycles (cycles) | 0 | 0 | | | | `signoff run`, lock_tt, transistors |
-| power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.63 | | | | `signoff run`, lock_tt, transistors |
-| logic bench: failed cases | 0 | 0 | | | | `signoff run`, logic, model with the RTL |
-| logic bench: cases run | at least 12 | 59 | | | | `signoff run`, logic, model with the RTL |
-| reset test: unknown outputs | 0 | 0 | | | | `signoff run`, logic, Icarus |
+| static phase error, worst of ten seeds, no trim (ps) | at most 25 | 46.7 | | | 57.2 | `make spe`, transistors (missed, open item) |
+| lowest loop bandwidth over N (MHz) | at least 6 | 7.04 | 6.48 | 7.88 | 7.21 | CI of 6f0b9fe, model |
+| highest loop bandwidth over N (MHz) | at most 15 | 12.23 | 11.64 | 13.15 | 12.32 | CI of 6f0b9fe, model |
+| lowest phase margin over N (deg) | at least 50 | 64.1 | 66.3 | 59.2 | 63.8 | CI of 6f0b9fe, model |
+| slowest relock over 72 retargets, own and drifted table (ns) | at most 600 | 312 | 528 | 256 | 296 | CI of 6f0b9fe, model |
+| random jitter at 5.0 GHz, estimate (ps rms) | at most 5.0 | 2.17 | 2.26 | 2.05 | 2.32 | CI of 6f0b9fe, model from schematic sensitivities |
+| model against transistors, phase step (%) | at most 20 | 3.0 | 5.2 | 4.4 | 6.2 | CI of 6f0b9fe, agree, model and transistors |
+| model against transistors, N step (%) | at most 20 | 2.9 | 3.4 | 2.9 | 1.4 | CI of 6f0b9fe, agree, model and transistors |
+| sign runs: wrong-sign cycles (judged cycles) | 0 (at least 6) | 0 (17) | 0 (19) | 0 (16) | 0 (17) | CI of 6f0b9fe, lock, transistors |
+| count over eight cycles (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 6f0b9fe, lock, transistors (sign runs) |
+| settling run: start, hold, drift (ps) | at least 100, at most 30, under 5 | 110.3, 0.11, 0.36 | 110.3, 0.72, 1.90 | 110.4, 0.006, 0.017 | 110.4, 1.36, 2.36 | CI of 6f0b9fe, lock, fitted ring and dividers |
+| lock at N = 20: start, hold (ps) | at least 100, at most 30 | 110.3, 0.11 | | | | CI of 6f0b9fe, lock_tt, fitted ring and dividers |
+| lock at N = 20: miscount over eight cycles (cycles) | 0 | 0 | | | | CI of 6f0b9fe, lock_tt, transistors |
+| power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.63 | | | | CI of 6f0b9fe, lock_tt, transistors |
+| logic bench: failed cases | 0 | 0 | | | | CI of 6f0b9fe, logic, model with the RTL |
+| logic bench: cases run | at least 12 | 120 | | | | CI of 6f0b9fe, logic, model with the RTL |
+| reset test: unknown outputs | 0 | 0 | | | | CI of 6f0b9fe, logic, Icarus |
 
 The lock benches run the specification's two-run form, because a settling run on transistors takes
 over 30 minutes. Ten reference cycles on transistors, started in lock, give the count and the sign (and
@@ -72,8 +75,9 @@ sweep at that corner, with every other block on transistors. The settling runs a
 commit 904c670, started 150 ps off, overshot to +31 ps after 60 ns and drifted 2.1 ps over the last
 eight of its 61 cycles (`doc/lock_tt.png`). That bench took its preset from the committed tt fit and
 read the ring's frequency over a first period in which the pump was already correcting 150 ps through
-the filter resistor, which gave its 1.2% offset. Read with the pump parked, as the benches now do, the
-preset is 0.05% slow at tt and within 0.1% at every corner.
+the filter resistor, which gave its 1.2% offset. The benches now start the whole deck from a pinned
+operating point and take the preset from a parked scan of every band and a short ramp of the chosen one,
+which puts the ring within 0.05% of 5.0 GHz at tt, ff_cold and ff_hot and 0.09% at ss_hot (CI of 6f0b9fe, lock).
 
 The model's figures come from block fits that the model bench measures at its own corner. Its relock
 covers all 72 retargets on the corner's table and on that table moved by the drift measured on the ring
@@ -119,7 +123,7 @@ transistors both ways) met the divider, /2 and select-change rows at all four cr
 oscillator bench failed to measure at ss_cold, the pump's fit failed to converge at ff_cold_rc_high, and
 the band overlap came to 34.3% at ss_hot_rc_low. The oscillator bench now measures from plateaus and
 gives 1.66 to 7.44 GHz with 63.1% overlap at ss_cold (development run, transistors). The pump fit at
-ff_cold_rc_high has not been rerun on the replica pump and stays an open item.
+ff_cold_rc_high has not been looked into yet and stays an open item.
 
 The ring was resized from the noise budget. Its fixed current came from a mirror of the beta
 multiplier, whose noise alone gave 28 ps, and its devices were small. It now takes its fixed current
@@ -179,33 +183,37 @@ range, `make crossings` each block's shortest bench at the crossing corners of `
 `make behavioural` closes the loop on behavioural blocks around the real filter, and `make plots`
 redraws the plots in `doc/` from the last runs.
 
-The CI figures in the results table come from the CI run (`.ci/run`, which calls `make test`) of
-commit c2f5a23 from a clean clone on 8 cores: 339 unit tests, then `signoff run`, whose spec check passed 24 of 31 items in
-5838 s with everything that failed in `signoff/pending`, and the three faults were caught (1738 s). The
-verdict was SIGNOFF OPEN, but the run took 7609 s (127 minutes), past CI's 120-minute limit. It held
-the spur bench, which took 1351 to 1834 s a corner and delayed the lock benches, so the spec check alone
-took 97 minutes. The spur bench is outside CI again (`make spur`), and CI's run time
-stays an open item (`ci-run-time`). The commits after it, which only move the spur bench out and
-update the documents and open items, have not had a CI run. Each bench prints its `wall_s` (CI run of c2f5a23):
+The CI figures in the results table ("CI of 6f0b9fe") come from `.ci/run`, which calls `make test`,
+on a clean clone of commit 6f0b9fe on 8 cores with an empty HOME: 410 unit tests, then `signoff run`,
+whose spec check passed 25 of 31 items in 1450 s with everything that failed in `signoff/pending`.
+The faults took 443 s. The beta-multiplier unit current lifts `bw_max_mhz` to 15.16 MHz at ff_hot
+(14.36 at ss_hot, 12.95 at tt, 11.32 at ff_cold), a thin catch, and the rising-edge sample fails the
+logic bench at its first case of 30. The swapped pump gives 3, 3 and 6 wrong-sign cycles of as many
+judged at tt, ss_hot and ff_hot, but at ff_cold the lock bench's start could not solve its operating
+point with the fault in, so that fault is an open item. That run ended in SIGNOFF FAIL for it, and the
+commit after it lists it in `signoff/pending` and changes only documents. The whole CI took 1907 s.
+
+Every bench prints `cpu_s`, the user and system time of the bench and of every process it started,
+beside `wall_s` (CI of 6f0b9fe, cpu_s / wall_s):
 
 | bench | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| osc | 655 s | 649 s | 733 s | 704 s |
-| div | 1202 s | 1715 s | 906 s | 1006 s |
-| out (both ends of the ring) | 794 s | 1025 s | 1056 s | 779 s |
-| spur (outside CI now) | 1351 s | 1662 s | 1834 s | 1746 s |
-| model | 1819 s | 1806 s | 1887 s | 1829 s |
-| lock_tt | 2279 s | | | |
-| lock | 2194 s | 2224 s | 2640 s | 2147 s |
-| logic | 1528 s | | | |
-| fault-swapped-pump (lock, to the checkpoint) | 894 s | 1010 s | 723 s | 664 s |
-| fault-beta-unit-current (model) | 1020 s | 1005 s | 727 s | 689 s |
-| fault-lock-sample-edge (logic) | 976 s | | | |
+| agree | 1406 / 1286 | 1395 / 1288 | 1465 / 1344 | 1421 / 1325 |
+| lock_tt | 480 / 544 | | | |
+| lock | 653 / 620 | 663 / 661 | 819 / 948 | 643 / 623 |
+| model | 304 / 391 | 321 / 423 | 295 / 306 | 288 / 314 |
+| div | 112 / 184 | 139 / 206 | 119 / 140 | 116 / 133 |
+| out | 86 / 68 | 105 / 80 | 98 / 84 | 83 / 65 |
+| osc | 59 / 67 | 74 / 77 | 49 / 50 | 48 / 48 |
+| logic | 96 / 76 | | | |
+| fault-beta-unit-current (model) | 288 / 216 | 313 / 239 | 287 / 202 | 280 / 201 |
+| fault-swapped-pump (lock, to the checkpoint) | 184 / 128 | 182 / 124 | failed at the start | 175 / 120 |
+| fault-lock-sample-edge (logic) | 62 / 47 | | | |
 
-In the CI run of c2f5a23 the faults were caught as planned: the swapped pump gives 3 wrong-sign cycles of
-3 at every corner's checkpoint, the beta-multiplier unit current lifts `bw_max_mhz` to 15.58 MHz at
-ff_hot (14.65 at ss_hot, 13.31 at tt, 11.54 at ff_cold), and the rising-edge sample fails the logic
-bench.
+The spec check's benches add up to 11,336 core-s and the faults to 1,770, against a budget of
+36,000. The whole sign-off run of commit 9fea1b9, with the replica pump and with the spe and spur
+benches in it as well, took 3021 s (spec 2194 s, faults 815 s); its spe benches took 470 to 551 cpu_s a
+corner and its spur benches 328 to 406.
 
 ## Calibration and lock
 

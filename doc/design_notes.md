@@ -899,3 +899,18 @@ ff_cold, ff_hot; model against transistors), 1499 to 1575 cpu_s a corner; spe 12
 18.2 ps at 470 to 551 cpu_s; spur -70.0, -69.5, -49.1 and -58.1 dBc at 328 to 406 cpu_s; lock 0 wrong
 cycles at tt, ss_hot and ff_cold at 696 to 941 cpu_s; the swapped-pump fault could catch nothing there,
 since the row failed without it.
+
+**The pinned start fails under the swapped-pump fault at ff_cold.** In the CI of commit 6f0b9fe the
+swapped-pump fault was caught at tt, ss_hot and ff_hot, but at ff_cold the analog blocks' operating
+point that the lock bench solves for its start came back with every node at nan (ngspice exit 1), so
+the bench exited non-zero and `lock_sign` had no value there. The parked pump is the same circuit in DC
+with and without the fault, so the failure is the solver's path through a reordered matrix, not the
+fault's physics. The fault stays listed as uncaught. The start needs a fallback where the operating point
+fails (the supply ramp of the old start, or a second solve from other initial values), which was not
+built in this run.
+
+**Sign runs judged from the preset's phase.** With the first pump at ff_hot the settling run settles at
++5.4 ps, and in the earlier-reference sign run the cycle at +8.45 ps carried only -0.015 fC (CI of
+6f0b9fe, transistors), so `lock_sign` holds there with little to spare. The sign runs start from the
+preset's phase with the pump enabled a cycle before the move, so a pump's static error eats into the
+5 ps bar at the fast corners whichever pump is in. This is what failed the replica pump.
