@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/snalp.toml
 export MPLBACKEND := Agg
 
-.PHONY: test unit signoff pending lock osc fit constants noise lockbench agree model spe spur divends behavioural plots wires2x crossings clean
+.PHONY: test unit signoff pending lock osc fit constants noise lockbench agree model pump spe spur spe-debug spur-debug divends behavioural plots wires2x crossings clean
 
 test: unit signoff pending
 
@@ -56,9 +56,13 @@ agree:
 model:
 	$(PYTHON) model/bench.py --corner $(or $(CORNER),tt) --jobs 2
 
-# the divider at both ends of the ring's range, outside CI: the slow end's count takes 30 to 60 minutes a corner
+# the divider at both ends of the ring's range, outside CI: the slow end's count adds about 560 core-s a corner at tt
 divends:
 	SIGNOFF_CORNER=$(or $(CORNER),tt) $(PYTHON) benches/div.py --ends fast slow
+
+# each side's charge on single pulses and trains against its DC current times the width
+pump:
+	signoff sim $(CONFIG) pump --corner $(or $(CORNER),tt)
 
 # static phase error and reference spur over ten mismatch seeds, at one corner outside signoff
 spe:
@@ -66,6 +70,13 @@ spe:
 
 spur:
 	$(PYTHON) benches/spur.py --corner $(or $(CORNER),tt) --jobs 2
+
+# the same in debug mode (amp_en low), each point held for 100 reference cycles, with the idle node's error
+spe-debug:
+	$(PYTHON) benches/spe.py --corner $(or $(CORNER),tt) --jobs 2 --debug
+
+spur-debug:
+	$(PYTHON) benches/spur.py --corner $(or $(CORNER),tt) --jobs 2 --debug
 
 behavioural:
 	$(PYTHON) benches/dev/loop_behavioural.py

@@ -12,15 +12,14 @@ vc1 c1 0 {code1*vdd}
 vc2 c2 0 {code2*vdd}
 Vctrl vctrl 0 0
 
-* Three copies, each on its own bias block. The parked copy has both currents in the idle
-* branch, so its servo settles as it does between pulses. The other two steer one current onto
-* vctrl and take the parked copy's trim, because a held pulse would let the servo run away.
-* Their idle node is held at vctrl for the same reason.
+* Three copies, each on its own bias block: one parked, one with the sink and one with the source
+* held on vctrl. The servo matches the source on its own replica, so a held switch leaves the trim
+* alone. The idle follower runs out of range above about 0.55 V, and the off sink switch of the
+* source's copy then leaks from vctrl into the idle node (12.6 nA at VDD, tt), so the steered copies'
+* idle nodes are held at vctrl and the table holds the steered currents alone.
 xpark lo_up hi_upb lo_dn hi_dnb vctrl icp0 icp1 icp2 amp_en pump_en iu_park ib_park vdd 0 cp
 xsink hi_up lo_upb lo_dn hi_dnb vctrl_sink icp0 icp1 icp2 amp_en pump_en iu_sink ib_sink vdd 0 cp
 xsource lo_up hi_upb hi_dn lo_dnb vctrl_source icp0 icp1 icp2 amp_en pump_en iu_source ib_source vdd 0 cp
-Etrim_sink xsink.vtrim 0 xpark.vtrim 0 1
-Etrim_source xsource.vtrim 0 xpark.vtrim 0 1
 Eidle_sink xsink.idle 0 vctrl 0 1
 Eidle_source xsource.idle 0 vctrl 0 1
 

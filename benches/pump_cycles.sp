@@ -38,8 +38,10 @@ rgrid grid 0 1meg
 Cw_ref ref 0 {cwire}
 Cw_fb fb 0 {cwire}
 
-* vhold is in the list so that the filter starts uncharged: uic takes a node without one as 0 V
-.ic v(vctrl)={vstart} v(xlpf.nz)={vstart} v(xcp.idle)={vstart} v(vhold)={vstart}
+* vhold is in the list so that the filter starts uncharged: uic takes a node without one as 0 V. The
+* servo's 100 ns view of vctrl starts there too, since a run lasts a few tens of ns.
+.ic v(vctrl)={vstart} v(xlpf.nz)={vstart} v(xcp.idle)={vstart} v(vhold)={vstart} v(xcp.rep)={vstart}
++ v(xcp.vctrl_avg)={vstart}
 .options rshunt=1e10
 .option method=trap
 .tran 1p {tstop} 0 {tmax} uic

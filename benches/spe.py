@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+import lock
 import measure
 import pump_measure
 import snalp_sim
@@ -23,9 +24,12 @@ POINTS = (0.20, 0.35, 0.50)       # both ends of the control window and its midd
 # feedback minus reference, one cycle each; with the servo on, the first offset comes again last, so a
 # servo still drifting at a steady rate moves both sides of the bracket alike
 OFFSETS = {"servo": (-15e-12, 15e-12, -15e-12), "debug": (-15e-12, 15e-12)}
-CODE = 3                      # the middle of the code range: at code 0 the servo needs four times as long
+CODE = 3                      # only where no corner code is given
 START_CYCLES = 1
 SETTLE = {"servo": 5, "debug": 1}
+# Debug mode has no servo and its idle node drifts by about 2 mV/ns, so its runs hold each point for at
+# least 100 reference cycles before they measure.
+DEBUG_SETTLE = 100
 SWITCH_CYCLES = 1             # the trim returns to its centre within a cycle of amp_en falling
 FIRST_EDGE = 4e-9
 EDGE = 20e-12
@@ -130,7 +134,7 @@ def run_cycles(context, name, cycles, seed, code=CODE, cancel=None):
             if not grid or "timestep too small" not in (folder / "cycles.log").read_text().lower():
                 raise
             print(f"* {name}: step collapsed on the grid, repeated at {FALLBACK_STEP * 1e12:.0f} ps")
-    return snalp_sim.read_wrdata(folder / "cycles.txt", ["time", "v(ref)", "v(fb)", "i(vhold)", "v(vctrl)"])
+    return snalp_sim.read_wrdata(folder / "cycles.txt", ["time", "v(ref)", "v(fb)", "i(vhold)", "v(vctrl)", "v(xcp.idle)"])
 
 
 def cycle_table(wave, cycles, vdd):
@@ -165,42 +169,72 @@ def bench_arguments():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--corner", default="tt", help="the corner outside signoff")
+    parser.add_argument("--debug", action="store_true", help="amp_en low, each point held for 100 cycles")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="mismatch seeds")
     return parser.parse_args()
+
+
+def point_plan(vctrl, mode):
+    """One control voltage in one mode: a run of its own, so that the pump's internal nodes start there."""
+    settle = {mode: DEBUG_SETTLE if mode == "debug" else SETTLE[mode]}
+    return plan([vctrl], {mode: OFFSETS[mode]}, settle, modes=(mode,))
+
+
+def idle_error(wave, cycles, ref):
+    """The idle node less vctrl, averaged over the measured cycles."""
+    picked = [k for k, c in enumerate(cycles) if c.measured]
+    start, stop = ref[picked[0]] - PERIOD / 2, ref[picked[-1]] + PERIOD / 2
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("no samples of the idle node in the measured cycles")
+    return float(np.mean(wave["v(xcp.idle)"][inside] - wave["v(vctrl)"][inside]))
 
 
 def main():
     args = bench_arguments()
     started = time.time()
+    mode = "debug" if args.debug else "servo"
     context = snalp_sim.bench_context("spe", args.corner)
-    context["dir"] = context["dir"] / "spe"
     vdd = context["vdd"]
-    cycles = plan(POINTS, OFFSETS)
-    print(f"* code {CODE}, seeds {SEEDS[0]} to {SEEDS[-1]} at {MM_SIGMA * 1e3:.0f} mV, "
-          f"{len(cycles)} reference cycles a seed")
 
-    def one(seed):
-        wave = run_cycles(context, f"seed{seed}", cycles, seed)
-        _, offsets, charges = cycle_table(wave, cycles, vdd)
-        return seed, zero_offsets(cycles, offsets, charges)
+    # the code that the logic gives N = 20 at this corner, from the ring's gain at 5.0 GHz
+    tuned = lock.tune(dict(context, dir=context["dir"] / "spe"), args.jobs)
+    code = lock.pump_code(tuned["kvco"], vdd)
+    folder = context["dir"] / ("spe_debug" if args.debug else "spe")
+    print(f"* {mode}, code {code} (band {tuned['band']}, gain {tuned['kvco'] / 1e9:.2f} GHz/V at 5.0 GHz), "
+          f"seeds {args.seeds[0]} to {args.seeds[-1]} at {MM_SIGMA * 1e3:.0f} mV, "
+          f"{len(point_plan(POINTS[0], mode))} reference cycles a point")
 
+    def one(case):
+        seed, vctrl = case
+        cycles = point_plan(vctrl, mode)
+        wave = run_cycles(dict(context, dir=folder), f"seed{seed}_{vctrl * 1e3:.0f}mv", cycles, seed, code)
+        ref, offsets, charges = cycle_table(wave, cycles, vdd)
+        error = zero_offsets(cycles, offsets, charges)[(mode, vctrl)]
+        return seed, vctrl, error, idle_error(wave, cycles, ref)
+
+    cases = [(seed, vctrl) for seed in args.seeds for vctrl in POINTS]
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        results = dict(pool.map(one, SEEDS))
+        results = list(pool.map(one, cases))
 
-    worst = {}
-    for seed, errors in results.items():
-        line = " ".join(f"{mode} {v:.2f} V {e * 1e12:+6.2f} ps" for (mode, v), e in errors.items())
+    errors = []
+    for seed in args.seeds:
+        line = " ".join(f"{v:.2f} V {e * 1e12:+6.2f} ps (idle {idle * 1e3:+.1f} mV)"
+                        for s, v, e, idle in results if s == seed)
         print(f"* seed {seed}: {line}")
-        for (mode, _), error in errors.items():
-            worst.setdefault(mode, []).append(error)
-    snalp_sim.print_figure("spe_ps", abs(pump_measure.worst_magnitude(worst["servo"])) * 1e12)
-    snalp_sim.print_figure("spe_signed_ps", pump_measure.worst_magnitude(worst["servo"]) * 1e12)
-    snalp_sim.print_figure("debug_spe_ps", abs(pump_measure.worst_magnitude(worst["debug"])) * 1e12)
+    errors = [e for _, _, e, _ in results]
+    prefix = "debug_" if args.debug else ""
+    snalp_sim.print_figure(f"{prefix}spe_ps", abs(pump_measure.worst_magnitude(errors)) * 1e12)
+    snalp_sim.print_figure(f"{prefix}spe_signed_ps", pump_measure.worst_magnitude(errors) * 1e12)
+    idles = [idle for _, _, _, idle in results]
+    snalp_sim.print_figure(f"{prefix}idle_error_mv", abs(pump_measure.worst_magnitude(idles)) * 1e3)
+    snalp_sim.print_figure("code", code)
     snalp_sim.print_run_time(started)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (snalp_sim.SimulationError, measure.MeasureError) as error:
+    except (snalp_sim.SimulationError, measure.MeasureError, lock.BenchFailure) as error:
         print(f"spe: {error}", file=sys.stderr)
         sys.exit(1)

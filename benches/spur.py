@@ -11,8 +11,8 @@ import pump_measure
 import snalp_sim
 import spe
 
-SEARCH_SETTLE = {"servo": 3, "debug": 1}
-STEADY_SETTLE = {"servo": 3, "debug": 2}
+SEARCH_SETTLE = {"servo": 3, "debug": spe.DEBUG_SETTLE}
+STEADY_SETTLE = {"servo": 3, "debug": spe.DEBUG_SETTLE}
 MEASURE_CYCLES = 2
 
 
@@ -53,30 +53,33 @@ def main():
     print(f"* band {tuned['band']}, vctrl {vctrl:.4f} V, gain {tuned['kvco'] / 1e9:.2f} GHz/V, code {code}")
     folder = context["dir"] / "spur"
 
+    mode = "debug" if args.debug else "servo"
+    prefix = "debug_" if args.debug else ""
+    if args.debug:
+        folder = context["dir"] / "spur_debug"
+
     def one(seed):
         local = dict(context, dir=folder / f"seed{seed}")
-        search = spe.plan([vctrl], spe.OFFSETS, SEARCH_SETTLE)
+        search = spe.plan([vctrl], {mode: spe.OFFSETS[mode]}, SEARCH_SETTLE, modes=(mode,))
         wave = spe.run_cycles(local, "search", search, seed, code)
-        _, offsets, charges = spe.cycle_table(wave, search, vdd)
-        zeros = {mode: value for (mode, _), value in spe.zero_offsets(search, offsets, charges).items()}
+        ref, offsets, charges = spe.cycle_table(wave, search, vdd)
+        zeros = {mode: spe.zero_offsets(search, offsets, charges)[(mode, vctrl)]}
+        idle = spe.idle_error(wave, search, ref)
         steady = steady_plan(vctrl, zeros)
         wave = spe.run_cycles(local, "steady", steady, seed, code)
         amplitude = ripples(wave, steady, vdd)
-        spurs = {mode: pump_measure.spur_dbc(amplitude[mode], tuned["kvco"], 1 / spe.PERIOD) for mode in amplitude}
-        return seed, zeros, amplitude, spurs
+        spurs = {mode: pump_measure.spur_dbc(amplitude[mode], tuned["kvco"], 1 / spe.PERIOD)}
+        return seed, zeros, amplitude, spurs, idle
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        results = list(pool.map(one, spe.SEEDS))
+        results = list(pool.map(one, args.seeds))
 
-    per_mode = {}
-    for seed, zeros, amplitude, spurs in results:
-        print(f"* seed {seed}: " + "  ".join(
-            f"{mode} offset {zeros[mode] * 1e12:+.2f} ps ripple {amplitude[mode] * 1e6:.3f} uV spur {spurs[mode]:.1f} dBc"
-            for mode in spurs))
-        for mode, value in spurs.items():
-            per_mode.setdefault(mode, []).append(value)
-    snalp_sim.print_figure("spur_dbc", pump_measure.highest(per_mode["servo"]))
-    snalp_sim.print_figure("debug_spur_dbc", pump_measure.highest(per_mode["debug"]))
+    for seed, zeros, amplitude, spurs, idle in results:
+        print(f"* seed {seed}: {mode} offset {zeros[mode] * 1e12:+.2f} ps ripple {amplitude[mode] * 1e6:.3f} uV "
+              f"spur {spurs[mode]:.1f} dBc, idle {idle * 1e3:+.1f} mV")
+    snalp_sim.print_figure(f"{prefix}spur_dbc", pump_measure.highest([r[3][mode] for r in results]))
+    snalp_sim.print_figure(f"{prefix}idle_error_mv",
+                           abs(pump_measure.worst_magnitude([r[4] for r in results])) * 1e3)
     snalp_sim.print_figure("kvco_ghz_per_v", tuned["kvco"] / 1e9)
     snalp_sim.print_figure("code", code)
     snalp_sim.print_run_time(started)

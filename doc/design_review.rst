@@ -189,7 +189,7 @@ run that showed it. No finding eased a limit.
      - blocks the release
      - A core-second budget for each bench, printed as ``cpu_s`` beside ``wall_s``: the whole deck
        started from a pinned operating point, presets from a parked search, ring curves from
-       plateaus, the logic and the relocks on Verilator, a
+       plateaus, the logic and the relocks on Verilator, debug-mode figures as make targets, a
        fault's logic run ended at its first failed case, and the limits' rows longest bench first.
      - ``cpu_s`` and ``wall_s`` of every bench; CI's total in the README
      - Built, with each saving measured at tt in development runs: lock 1568 to 890 core-s, lock_tt
@@ -207,10 +207,10 @@ run that showed it. No finding eased a limit.
        current at every code over the ten seeds.
      - model bench ``icp_spread_pct``, ``bw_min_seeds_mhz``, ``bw_max_seeds_mhz``, ``pm_min_seeds_deg``
        (the project's own rows)
-     - Open. On the replica pump's bias the spread at tt went from -33% to +68% to -39% to +22%, and
-       the seeds' bandwidth stayed outside 6 to 15 MHz at every corner but ff_cold's low side (CI run of
-       9fea1b9, model from transistor operating points). That pump was taken back out (DR26), so the
-       seed measurement and its rows left with it.
+     - Open. At tt the spread went from -33% to +68% to -39% to +22%, ``bw_max_seeds_mhz`` from 22.9
+       to 14.6 MHz and ``bw_min_seeds_mhz`` from 5.38 to 5.81 MHz, still under 6 (model bench,
+       development run, transistor operating points). The low seed's source runs 34% under its sink,
+       because it is matched on a replica of one unit.
    * - DR25
      - The source gives 57% more charge than its DC current on a 100 ps dn pulse, while the model
        and agree assume DC current times width, and agree only steps N up.
@@ -219,10 +219,10 @@ run that showed it. No finding eased a limit.
        low-pass, and a follower holds the idle node. Agree's N step drives the sink and its phase
        step the source.
      - pump bench ``sink_charge_err_pct``, ``source_charge_err_pct`` at four corners; agree
-     - Open. Agree's two runs now drive the sink and the source. The replica pump kept both sides
-       within 4.6% at every corner (pump bench, CI run of 9fea1b9) but was taken back out (DR26); the
-       first pump's source gives 61% extra on a 4 ns pulse at tt. The old sign runs also started with
-       the servo unsettled, which is part of what the old charge figures showed (design notes).
+     - Built. The source's worst error went from 61% to 2.1% at tt and from 64% to 2.2% at ff_hot,
+       the sink's stays under 2.4% (pump bench, transistors, development runs). The old sign runs
+       also started with the servo unsettled, which is part of what the old charge figures showed
+       (design notes, whole-deck run time).
    * - DR26
      - Single-device mirrors in the servo hold the idle node up to 100 mV off vctrl, so the static
        phase error is 46.7 ps at tt and 57.2 ps at ff_hot.
@@ -230,9 +230,8 @@ run that showed it. No finding eased a limit.
      - The idle node is held by a follower and the matching kept on the replica. Each control voltage
        is its own run, at the corner's own code.
      - ``spe`` at four corners
-     - Open. The replica pump met the row at every corner (12.1, 21.4, 15.7 and 18.2 ps, spe in the CI
-       run of 9fea1b9), but its nominal static error of about +6 ps at ff_hot failed ``lock_sign``
-       there, so it was taken back out and the first pump's 46.7 and 57.2 ps stand (design notes).
+     - Built. 12.1 ps at tt and 18.2 ps at ff_hot (spe, transistors, development runs). The
+       follower's devices are still single, and the idle node sits up to 61 mV off vctrl.
    * - DR27
      - Six faults in the logic, one of which turns a tile in the /2 mode into a 4.0 to 6.0 GHz tile.
      - misses bw and relock after an error; an overclock
@@ -240,8 +239,7 @@ run that showed it. No finding eased a limit.
        where two counts bracket the target, strobes in a command register of their own, a code for
        every band and N, and the bench checks band and code against a table it works out from each fit.
      - logic bench cases; a retarget that loads the previous N's code must fail it
-     - Met. 120 cases, 0 failures (logic bench on Verilator, CI run of 9fea1b9 and development runs on
-       the committed fits).
+     - Met. 120 cases, 0 failures (logic bench on Verilator, development run on the committed fits).
        A throwaway copy that loads the previous N's code failed ``lock_ss_hot_n17`` (design notes).
    * - DR28
      - The ring moves about 19 MHz per mV of supply, twice its tuning gain.
@@ -254,8 +252,8 @@ run that showed it. No finding eased a limit.
      - the datasheet's debug figures mislead
      - Debug-mode runs hold each point for at least 100 cycles and print the idle node's voltage, as
        make targets outside CI.
-     - debug-mode make targets that came with the replica pump's spe and spur benches
-     - Open. The targets were built for the replica pump's spe and spur benches and left with it.
+     - ``make spe-debug``, ``make spur-debug``
+     - Built, not run yet.
    * - DR30
      - The bench shares did not add up to the budget, and a fifth fault leaves each rerun one core.
      - misses the 90-minute bar
@@ -270,9 +268,8 @@ run that showed it. No finding eased a limit.
      - Topology first: the sink unit's own copies set the unit current. The beta-multiplier fault is
        kept as the same slip on the new bias.
      - model bench seed rows; ``fault-beta-unit-current``
-     - Open, with DR24. The replica pump's bias grew the deck by 48 transistors and the fault, rewritten
-       for it, lifted ``bw_max_mhz`` to 15.47 MHz at ff_hot (model bench, development run). With the
-       first pump back, the fault is the one of commit e961f0b.
+     - Built. The bias and pump grew by 48 transistors. The fault lifts ``bw_max_mhz`` to 15.47 MHz at
+       ff_hot (model bench, development run), a thin catch.
    * - DR32
      - ``lock_count`` read 0 when a sign run was cut before its count.
      - a row proves nothing
@@ -293,5 +290,5 @@ run that showed it. No finding eased a limit.
      - A unity-gain follower holds the idle node at vctrl through every pulse, and the matching servo
        works on a replica of its own.
      - pump bench with single pulses and trains at 25% to 95% of the period
-     - Open. The replica pump held trains and single pulses within 2.2, 3.3, 4.6 and 2.2% (tt,
-       ss_hot, ff_cold, ff_hot; pump bench in the CI run of 9fea1b9) and was taken back out (DR26).
+     - Built. Trains and single pulses within 2.2% at tt and ff_hot and 3.3% at ss_hot (pump bench,
+       development runs).

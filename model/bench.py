@@ -23,6 +23,7 @@ import fit  # noqa: E402
 import fit_blocks  # noqa: E402
 import loop  # noqa: E402
 import oscfit  # noqa: E402
+import pump_seeds  # noqa: E402
 import snalp_sim  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -296,6 +297,12 @@ def main():
         jitter = noise_estimate(context, data, per_n, folder, max(1, min(args.jobs, 2)))
         split["noise"] = time.time() - stage
 
+        # the pump's current over the mismatch seeds, and the loop rows at each seed's current
+        stage = time.time()
+        seeds = pump_seeds.measure({"header": context.header, "cells": context.cells, "vdd": context.vdd},
+                                   folder / "seeds", args.jobs)
+        split["seeds"] = time.time() - stage
+
         for name, key, scale in (("bw_min_mhz", "bw_min", 1e-6), ("bw_max_mhz", "bw_max", 1e-6),
                                  ("pm_min_deg", "pm_min", 1.0)):
             value, n = worst[key]
@@ -319,6 +326,8 @@ def main():
             before = pairs[k - 1]["band"] if k else "calibrated"
             print(f"# relock {name}: {result['relock_max_ns']:.0f} ns, slowest N = {pairs[k]['from']} to "
                   f"{pairs[k]['to']} (band {before} to {pairs[k]['band']}), {relock_walls[name]:.0f} s of Icarus")
+
+        pump_seeds.report(seeds, per_n, lambda icp, kvco, n: loop.loop_rows(icp, kvco, n, r, c1, c2, loop_delay(data)))
 
         snalp_sim.print_figure("rj_ps", jitter["rj_ps"])
         rows = per_n[N_NOISE]

@@ -1,4 +1,4 @@
-* Charge pump: cascode current steering with an idle-node matching servo
+* Charge pump: cascode current steering, an idle-node buffer and a replica matching servo
 
 * Shared gates
 .subckt cp_inv a y vdd vss
@@ -155,18 +155,51 @@ Nsk_idle idle sink_off nsum vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_si
 Nsr_out vctrl src_on_b psum vdd pmos_slvt l=20n nfin=12 delvtrand={agauss(0,mm_sigma,1)}
 Nsr_idle idle src_off_b psum vdd pmos_slvt l=20n nfin=12 delvtrand={agauss(0,mm_sigma,1)}
 
-* Matching servo. Between pulses the idle node carries both the source and the sink, so it
-* integrates their difference. A transconductor compares it with vctrl and trims the source until
-* the idle node sits at vctrl: the two currents are then equal at the control voltage, and the
-* idle branch is already at vctrl when a switch turns. Two complementary pairs share the work
-* (NMOS above about 0.3 V, PMOS below about 0.4 V), so the input covers 0.20 to 0.50 V at 0.665 V.
-* Each pair gives a difference current about a fixed centre (I0 into the trim reference), so a
-* pair that runs out of headroom drops out and leaves the centre where it was. The trim is bounded
-* by the tails: a source unit runs from its fixed stack alone (about 0.4 I0) to about 1.9 I0 with
-* one pair working, 2.9 I0 with both. That covers about 2.5 sigma of unit mismatch at code 0, and
-* at a rail the source keeps at least its fixed stack. amp_en low turns the tails off and leaves
-* the centre alone, which nominally gives I0 a unit.
+* Matching servo. A replica of one unit a side carries both currents into its own node, and a
+* transconductor trims the source until that node sits at vctrl, so the two currents are equal at
+* the control voltage. No pulse reaches the replica, so a long pulse leaves the trim alone. Two
+* complementary pairs share the work (NMOS above about 0.3 V, PMOS below about 0.4 V), so the input
+* covers 0.20 to 0.50 V at 0.665 V. Each pair gives a difference current about a fixed centre (I0 into
+* the trim reference), so a pair that runs out of headroom drops out and leaves the centre where it
+* was. The trim is bounded by the tails: a source unit runs from its fixed stack alone (about 0.4 I0)
+* to about 1.9 I0 with one pair working, 2.9 I0 with both, and at a rail the source keeps at least its
+* fixed stack. amp_en low turns the tails off and leaves the centre alone, which nominally gives I0 a
+* unit.
 Cidle idle vss {0.5p*cap_scale}
+
+* replica, always on
+Xrep_sink rep iunit vbnc vss cp_sink_unit
+Xrep_source rep vbp vtrim vbpc vdd cp_source_unit
+* The servo must move the replica's node whenever vctrl moves, and the units driving vctrl take
+* (code + 1) times that charge through the shared trim, so the node's capacitor is kept small.
+Crep rep vss {30f*cap_scale}
+
+* The servo compares the replica with vctrl through a 100 ns low-pass, so the filter resistor's step
+* during a pulse (about 0.1 V at code 3) does not move the trim of the units that are driving it
+Ravg vctrl vctrl_avg {1meg*res_scale}
+Cavg vctrl_avg vss {0.1p*cap_scale}
+
+* Idle buffer: a unity-gain follower of vctrl that feeds the current that a pulse takes from the idle
+* branch. Two complementary halves cover the window, as in the servo, and each tail carries about
+* 16 I0, twice code 7's current, so the follower's error stays a few tens of mV while it delivers it.
+* Its tails share the servo's gates, so amp_en low turns it off as well.
+* NMOS half
+Nbtn1 btn tailn_g sbtn1 vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,mm_sigma,1)}
+Nbtn2 sbtn1 tailn_g sbtn2 vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,mm_sigma,1)}
+Nbtn3 sbtn2 tailn_g vss vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,mm_sigma,1)}
+Nbn1 bnd vctrl btn vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
+Nbn2 idle idle btn vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
+Nbnl bnd bnd vdd vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
+Nbno idle bnd vdd vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
+* PMOS half
+Nbtp1 btp tailp_g sbtp1 vdd pmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm_sigma,1)}
+Nbtp2 sbtp1 tailp_g sbtp2 vdd pmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm_sigma,1)}
+Nbtp3 sbtp2 tailp_g sbtp3 vdd pmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm_sigma,1)}
+Nbtp4 sbtp3 tailp_g vdd vdd pmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm_sigma,1)}
+Nbp1 bpd vctrl btp vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
+Nbp2 idle idle btp vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
+Nbpl bpd bpd vss vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
+Nbpo idle bpd vss vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
 
 * trim reference: two copies of the units' trim stack, cascoded like them
 Ntdc1 vtrim vbpc atd1 vdd pmos_slvt l=40n nfin=3 delvtrand={agauss(0,mm_sigma,1)}
@@ -193,8 +226,8 @@ Ntc3 stc2 iunit vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 Ntn1 tailn tailn_g stn1 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Ntn2 stn1 tailn_g stn2 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Ntn3 stn2 tailn_g vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
-Nan1 loadi idle tailn vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
-Nan2 loadv vctrl tailn vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
+Nan1 loadi rep tailn vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
+Nan2 loadv vctrl_avg tailn vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Nli loadi loadi vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Nlio vtrim loadi vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Nlv loadv loadv vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
@@ -208,8 +241,8 @@ Ntp1 tailp tailp_g stp1 vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1
 Ntp2 stp1 tailp_g stp2 vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
 Ntp3 stp2 tailp_g stp3 vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
 Ntp4 stp3 tailp_g vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
-Nap1 fold_pull idle tailp vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
-Nap2 fold_push vctrl tailp vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
+Nap1 fold_pull rep tailp vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
+Nap2 fold_push vctrl_avg tailp vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Nfl fold_pull fold_pull vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Nflo vtrim fold_pull vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Nfh fold_push fold_push vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
@@ -281,4 +314,15 @@ Cw_stp3 stp3 vss {cwire}
 Cw_stc1 stc1 vss {cwire}
 Cw_stc2 stc2 vss {cwire}
 Cw_vctrl vctrl vss {cwire}
+Cw_rep rep vss {cwire}
+Cw_vctrl_avg vctrl_avg vss {cwire}
+Cw_btn btn vss {cwire}
+Cw_sbtn1 sbtn1 vss {cwire}
+Cw_sbtn2 sbtn2 vss {cwire}
+Cw_bnd bnd vss {cwire}
+Cw_btp btp vss {cwire}
+Cw_sbtp1 sbtp1 vss {cwire}
+Cw_sbtp2 sbtp2 vss {cwire}
+Cw_sbtp3 sbtp3 vss {cwire}
+Cw_bpd bpd vss {cwire}
 .ends

@@ -149,3 +149,24 @@ def test_ripples_known_amplitude_per_mode():
     got = spur.ripples(wave, cycles, VDD)
     assert got["servo"] == pytest.approx(20e-6, rel=1e-2)
     assert got["debug"] == pytest.approx(80e-6, rel=1e-2)
+
+
+def test_point_plan_is_one_mode_at_one_voltage():
+    servo = spe.point_plan(0.35, "servo")
+    assert {c.mode for c in servo} == {"servo"} and {c.vctrl for c in servo} == {0.35}
+    assert [c.offset for c in servo if c.measured] == list(spe.OFFSETS["servo"])
+    debug = spe.point_plan(0.2, "debug")
+    assert {c.mode for c in debug} == {"debug"}
+    assert sum(not c.measured for c in debug) >= 100
+
+
+def test_idle_error_over_the_measured_cycles_only():
+    cycles = spe.point_plan(0.35, "servo")
+    ref = spe.FIRST_EDGE + spe.PERIOD * np.arange(len(cycles))
+    time = np.linspace(0.0, ref[-1] + spe.PERIOD, 20001)
+    first = ref[next(k for k, c in enumerate(cycles) if c.measured)] - spe.PERIOD / 2
+    idle = np.where(time < first, 0.35 + 0.2, 0.35 - 0.012)
+    wave = {"time": time, "v(xcp.idle)": idle, "v(vctrl)": np.full_like(time, 0.35)}
+    assert spe.idle_error(wave, cycles, ref) == pytest.approx(-0.012, abs=1e-3)
+    with pytest.raises(MeasureError):
+        spe.idle_error({"time": time[:10], "v(xcp.idle)": idle[:10], "v(vctrl)": idle[:10]}, cycles, ref)

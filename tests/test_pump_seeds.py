@@ -1,0 +1,128 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import loop  # noqa: E402
+import pump_seeds  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+POINTS = (0.2, 0.35, 0.5)
+CODES = (0, 3)
+
+
+def log_text(sink_ua, source_ua, idle_mv=0.0, drop=None):
+    """Rows as the deck echoes them: the sink as a current out of vctrl, the source into it."""
+    lines = ["Doing analysis at TEMP = 25.000000", "Note: Dynamic gmin stepping completed"]
+    for code in CODES:
+        for vctrl in POINTS:
+            scale = code + 1
+            rows = [f"park {code} {vctrl:g} 0.3 {vctrl + idle_mv * 1e-3:g}",
+                    f"sink {code} {vctrl:g} {-sink_ua * scale * 1e-6:g}",
+                    f"source {code} {vctrl:g} {source_ua * scale * 1e-6:g}"]
+            lines += [row for row in rows if row.split()[0] != drop or (code, vctrl) != (3, 0.35)]
+    return "\n".join(lines) + "\n"
+
+
+def table(sink_ua, source_ua, idle_mv=0.0):
+    return pump_seeds.parse_rows(log_text(sink_ua, source_ua, idle_mv), CODES, POINTS)
+
+
+def test_parse_signs_and_idle():
+    parsed = table(3.5, 3.6, idle_mv=-20.0)
+    assert parsed["sink"][3] == pytest.approx([14e-6] * 3)
+    assert parsed["source"][0] == pytest.approx([3.6e-6] * 3)
+    assert parsed["park"][3] == pytest.approx([-0.02] * 3)
+
+
+def test_missing_row_fails():
+    with pytest.raises(MeasureError):
+        pump_seeds.parse_rows(log_text(3.5, 3.5, drop="source"), CODES, POINTS)
+
+
+def test_garbled_or_reversed_current_fails():
+    with pytest.raises(MeasureError):
+        pump_seeds.parse_rows(log_text(3.5, 3.5).replace("sink 3 0.35 -1.4e-05", "sink 3 0.35 1.4e-05"),
+                              CODES, POINTS)
+    with pytest.raises(MeasureError):
+        pump_seeds.parse_rows(log_text(3.5, 3.5).replace("source 3 0.35 1.4e-05", "source 3 0.35 nan"),
+                              CODES, POINTS)
+
+
+def test_steps_sweep_park_sink_and_source():
+    text = pump_seeds.steps_text(0.7, 0.015, codes=[5], points=POINTS)
+    assert ".param mm_sigma=0.015" in text
+    assert "alter vc0 dc = 0.7" in text and "alter vc1 dc = 0\n" in text and "alter vc2 dc = 0.7" in text
+    assert text.count("dc vctrl 0.2 ") == 3
+    sweeps = text.split("dc vctrl")
+    # parked, then up steering the sink, then dn steering the source
+    assert sweeps[0].endswith("alter vup dc = 0\nalter vdn dc = 0\n")
+    assert sweeps[1].endswith("alter vup dc = 0.7\nalter vdn dc = 0\n")
+    assert sweeps[2].endswith("alter vup dc = 0\nalter vdn dc = 0.7\n")
+    assert 'echo "source 5 0.5 $&current"' in sweeps[3]
+    with pytest.raises(MeasureError):
+        pump_seeds.steps_text(0.7, 0.015, points=(0.2, 0.3, 0.5))
+
+
+def test_slow_steps_take_the_steered_end_of_each_pin_sweep():
+    text = pump_seeds.slow_steps_text(0.7, 0.015, codes=[3], points=POINTS)
+    inner = pump_seeds.STEER_STEPS + 1
+    assert text.count("dc vup 0 ") == 1 and text.count("dc vdn 0 ") == 1
+    assert f"let current = i(vctrl)[{2 * inner + pump_seeds.STEER_STEPS}]" in text
+    assert f"let trim = v(xcp.vtrim)[{inner}]" in text
+    assert text.index("dc vup") < text.index('echo "sink 3 0.2') < text.index("dc vdn")
+
+
+def test_spread_in_both_orders():
+    tables = {0: table(3.5, 3.5), 1: table(3.5 * 0.7, 3.5 * 0.72), 2: table(3.5 * 1.9, 3.5 * 1.85)}
+    low, high = pump_seeds.spread(tables)
+    assert low == pytest.approx(-30.0)
+    assert high == pytest.approx(90.0)
+    swapped = {0: tables[0], 1: tables[2], 2: tables[1]}
+    assert pump_seeds.spread(swapped) == pytest.approx((low, high))
+    assert pump_seeds.largest_magnitude(low, high) == pytest.approx(90.0)
+    assert pump_seeds.largest_magnitude(-50.0, 20.0) == pytest.approx(-50.0)
+
+
+def test_recovered_log_keeps_unrecovered_failures():
+    good = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting source stepping\nNote: Source stepping completed\nNo. of Data Rows : 1\n")
+    assert "failed" not in pump_seeds.recovered(good)
+    bad = ("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNo. of Data Rows : 1\n")
+    assert "failed" in pump_seeds.recovered(bad)
+
+
+def rows_at(icp, kvco, n):
+    return loop.loop_rows(icp, kvco, n, 7.5e3, 10.7e-12, 0.27e-12)
+
+
+def test_seed_rows_follow_each_seed_current():
+    kvco = -9.6e9
+    per_n = {20: {"code": 3, "vctrl": 0.35, "kvco": kvco}, 24: {"code": 0, "vctrl": 0.2, "kvco": kvco}}
+    tables = {0: table(3.5, 3.5), 1: table(1.75, 1.75), 2: table(7.0, 7.0)}
+    rows = pump_seeds.seed_rows(tables, per_n, rows_at)
+    assert rows[1][20]["icp"] == pytest.approx(7e-6)
+    assert rows[2][20]["icp"] == pytest.approx(28e-6)
+    worst = pump_seeds.worst_over_seeds(rows)
+    assert worst["bw_max"][1:] == (2, 20)
+    assert worst["bw_min"][1:] == (1, 24)
+    # halving the current must lower the bandwidth visibly
+    assert rows[1][20]["crossover"] < 0.75 * rows_at(14e-6, kvco, 20)["crossover"]
+    swapped = pump_seeds.worst_over_seeds({1: rows[2], 2: rows[1]})
+    assert swapped["bw_max"][1:] == (1, 20) and swapped["bw_min"][1:] == (2, 24)
+
+
+def test_current_outside_points_fails():
+    with pytest.raises(MeasureError):
+        pump_seeds.current(table(3.5, 3.5), 3, 0.55, POINTS)
+    assert pump_seeds.current(table(3.5, 3.7), 3, 0.3, POINTS) == pytest.approx(14.4e-6)
+
+
+def test_transient_operating_point_recovers_a_failed_stepping():
+    text = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+            "Note: Transient op started\nNote: Transient op finished successfully\nNo. of Data Rows : 1\n")
+    assert "failed" not in pump_seeds.recovered(text)
+    assert "failed" in pump_seeds.recovered(text.replace("finished successfully", "stopped"))

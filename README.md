@@ -5,11 +5,14 @@ SNALP is a per-tile integer-N charge-pump PLL for ASAP7. From a 250 MHz referenc
 manager retargets it whenever it changes a tile's voltage and frequency. The supply is 0.665 to 0.735 V
 and the temperature -40 to 125 C.
 
-Its charge pump is a cascode current-steering pump with a replica amplifier. When neither switch is on,
-both currents meet in an idle branch, and the amplifier holds that branch at the control voltage by
-trimming the source. The source therefore matches the sink at whatever voltage the loop settles to, and
-no charge is shared when a switch turns. The trim has a bounded range around a fixed cascode bias, so
-the pump keeps its fixed currents when the control node sits at a rail.
+Its charge pump is a cascode current-steering pump with a unity-gain replica amplifier. When neither
+switch is on, both currents meet in an idle branch, and a follower holds that branch at the control
+voltage through every pulse, so no charge is shared when a switch turns. The matching is kept apart
+from it: a servo compares an always-on replica of one sink unit and one source unit with a 100 ns
+low-pass of the control voltage and trims every source unit, so the source matches the sink at
+whatever voltage the loop settles to. The trim has a bounded range around a fixed cascode bias, so the
+pump keeps its fixed currents when the control node sits at a rail. The unit current is set by four
+copies of the pump's own sink unit held at VDD/2 across a filter-kind resistor.
 
 ## Block diagram
 
@@ -92,25 +95,29 @@ preset code's pump, the detector and the divider) and takes the rest of the fit 
 fit.
 
 The pump's matching is judged over ten mismatch seeds at 15 mV on every transistor, drawn by the
-benches, with no trim. The spur bench finds each seed's static offset at the lock point for 5.0 GHz,
-holds the detector there for a few cycles with the pump driving the filter at the lock voltage, and
-turns the control node's ripple at 250 MHz into a sideband through the ring's gain, which it measures
-at that corner. On this pump it is -67.1, -65.0, -55.7 and -65.4 dBc (CI run of c2f5a23, transistors),
-but with its debug-mode runs it costs 1351 to 1834 s a corner, so it runs as `make spur`. The spe bench
-gives 46.7 ps at tt and 57.2 ps at ff_hot against 25 ps (`make spe CORNER=X`), because the replica
-amplifier's input offset under mismatch holds the idle branch up to 100 mV off the control node and
-each switch turn shares charge across that offset.
+benches, with no trim. The spe bench runs each control voltage (0.20, 0.35 and 0.50 V) as a run of its
+own at the corner's own code for N = 20, finds the offset at which the net charge per cycle is zero,
+and takes the worst over the seeds. The spur bench finds each seed's static offset at the lock point
+for 5.0 GHz, holds the detector there with the pump driving the filter at the lock voltage, and turns
+the control node's ripple at 250 MHz into a sideband through the ring's gain, which it measures at that
+corner. The pump bench drives each side alone with single pulses from 50 ps to 4 ns and with trains
+at 25% to 95% of the reference period, and compares each pulse's charge with the side's DC current
+times its width, which is what the model charges.
 
-A second pump was built and run through a whole sign-off run (CI run of commit 9fea1b9 from a clean
-clone, transistors), and then taken back out. It matched the source on an always-on replica seen
-through a 100 ns low-pass of vctrl, held the idle node with a unity-gain follower, and set the unit
-current from four copies of the sink unit. It met the static phase error (12.1, 21.4, 15.7 and 18.2 ps
-at tt, ss_hot, ff_cold and ff_hot), kept each side's charge on long pulses and trains within 4.6% of its
-DC current times the width (61% for the source of this pump), gave a spur of -70.0, -69.5, -49.1 and
--58.1 dBc, and narrowed the pump current over the seeds to -39% to +22%. But its nominal static error at
-ff_hot is about +6 ps, and the lock bench's sign run judges cycles from the preset's phase, so the last
-cycle of the earlier-reference run, 6.4 ps from it, carried +0.02 fC and failed `lock_sign` (1 of 19).
-The design notes give the figures and what is left to mend.
+The first pump's servo trimmed the source from the idle node itself. Its single-device mirrors held the
+idle node up to 100 mV off vctrl, which gave 46.7 ps of static phase error at tt, and while `dn` took the
+source away from the idle node the servo raised the trim, which gave up to 61% more charge than the
+DC current on a long dn pulse. The replica servo and the idle follower bring the static phase error to
+12.1, 21.4, 15.7 and 18.2 ps (tt, ss_hot, ff_cold, ff_hot) and the worst charge error of either side to
+2.1, 3.3, 4.6 and 2.2% (spe and pump benches, development runs on transistors). Debug-mode figures
+(`amp_en` low) are make targets that hold each point for 100 cycles (`make spe-debug CORNER=X`,
+`make spur-debug CORNER=X`) and have not been run on the replica pump.
+
+The model bench also measures the pump's DC current at every code over the same ten seeds, by
+operating points, and evaluates the loop at each seed's current with the logic's band and code. The
+unit current now comes from four copies of the pump's own sink unit, which narrowed its spread from
+-33% to +68% to -39% to +22% at tt, but the bandwidth at the seeds' currents still leaves the
+specification's window at three corners on the low side and at ff_cold on the high side (open items).
 
 The divider and the /2 also count with the ring at its slowest (band 0, vctrl at VDD), where the
 dynamic nodes hold longest. The /2 does so in CI. The divider's count at the slow end costs about
@@ -172,7 +179,7 @@ make logic   # the logic's bench on the real-number model, and the reset test
 ```
 
 Other targets: `make osc CORNER=ss_hot` runs the oscillator bench at one corner, `make fit` measures
-the blocks at the four CI corners and writes `model/params/CORNER.json` (about 4 to 5 minutes of one core a
+the blocks at the four CI corners and writes `model/params/CORNER.json` (about 9 minutes of one core a
 corner, `make -j4 fit` runs them at once), `make constants` regenerates the code rule's target in
 `rtl/snalp_loop_constants.svh` from the filter, `make noise CORNER=X` runs the noise estimate,
 `make lockbench CORNER=X`, `make model CORNER=X` and `make agree CORNER=X` run the lock, model and
