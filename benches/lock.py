@@ -40,6 +40,10 @@ SIGN_MOVE_PS = 100.0
 SIGN_CYCLES = 10
 SIGN_MARGIN_PS = 5.0
 CHECK_CYCLES = 2           # a sign run is judged after this many moved cycles, and ends there if wrong
+# The checkpoint has no settled error yet and judges about the error before the move, so it takes
+# the static phase error's 25 ps on top of the margin: a cycle it judges is then judged about any
+# settled error that the loop may hold.
+CHECK_MARGIN_PS = SIGN_MARGIN_PS + 25.0
 START_MOVE_PS = 110.0       # the settling run's reference is moved this much later: fb then leads
 SETTLE_CYCLES = 64          # the loop with the fitted ring at tt drifts 0.2 ps by then
 HOLD_CYCLES = 8
@@ -355,6 +359,9 @@ vtap3 tap3 0 0
 Cw_above above 0 {cwire}
 xpll ref_clk fb above band0 band1 band2 icp0 icp1 icp2 p0 p1 s0 s1
 + amp_en pump_en cal_en tap0 tap1 tap2 tap3 out_sel clk_out vdd 0 snalp_parked
+* The runs' own shunts. Without them every stepping method failed at ff_cold with the swapped-pump
+* fault, whose parked pump is the same circuit in DC, so the solve hung on the matrix's order.
+.option rshunt=1e10
 .control
 op
 print all
@@ -548,10 +555,12 @@ def cycle_errors(wave, vdd, tfirst):
 
 # figures
 
-def sign_figures(folder, vdd, tpre, c1, c2, count=True):
+def sign_figures(folder, vdd, tpre, c1, c2, count=True, reference=None, margin_ps=SIGN_MARGIN_PS):
     """Phase error and net pump charge per reference cycle after the move, and the error before it.
 
-    count is False for a run cut short at its checkpoint, which holds too few cycles to count.
+    The cycles are judged about reference, the loop's settled error, or about the error before the
+    move where none is given. count is False for a run cut short at its checkpoint, which holds too
+    few cycles to count.
     """
     wave = waveforms(folder)
     t = wave["time"]
@@ -566,12 +575,18 @@ def sign_figures(folder, vdd, tpre, c1, c2, count=True):
         if np.any(level > vdd / 2):
             raise measure.MeasureError(f"{pulse} is active at a charge instant")
     charge = measure.net_charge(t, wave["v(xpll.xlpf.nz)"], wave["v(xpll.vctrl)"], c1, c2, instants)
-    wrong, judged = measure.sign_check(error, charge, before, SIGN_MARGIN_PS * 1e-12)
-    result = {"times": times, "error": error, "before": before, "charge": charge, "wrong": wrong, "judged": judged}
+    result = {"times": times, "error": error, "before": before, "charge": charge}
+    result = judged_about(result, before if reference is None else reference, margin_ps)
     if count:
         osc_edges = measure.edge_times(t, wave["v(xpll.vco)"], vdd / 2)
         result["count_err"] = measure.count_error(osc_edges, times, N, HOLD_CYCLES)
     return result
+
+
+def judged_about(result, reference, margin_ps=SIGN_MARGIN_PS):
+    """A sign run's figures with its cycles judged about reference (s), margin_ps apart at least."""
+    wrong, judged = measure.sign_check(result["error"], result["charge"], reference, margin_ps * 1e-12)
+    return {**result, "wrong": wrong, "judged": judged, "reference": reference, "margin_ps": margin_ps}
 
 
 def settle_figures(folder, vdd, tref, count=True):
@@ -703,7 +718,7 @@ def main():
 
     def sign_run(name, move):
         def judge(folder):
-            partial = sign_figures(folder, vdd, fb_edges[0], c1, c2, count=False)
+            partial = sign_figures(folder, vdd, fb_edges[0], c1, c2, count=False, margin_ps=CHECK_MARGIN_PS)
             if partial["wrong"]:
                 early[name] = partial
                 cancel.set()
@@ -742,6 +757,18 @@ def main():
         signs = {name: job.result() for name, job in sign_jobs.items()}
         settled = settle_job.result()
 
+    # The sign runs are judged about the settling run's settled error, which holds the pump's static
+    # error. A run that a checkpoint ended has no settled error, and keeps its checkpoint's judgement.
+    if early:
+        print(f"* sign runs ended at a checkpoint: judged about the error before the move, at least "
+              f"{CHECK_MARGIN_PS:.0f} ps from it")
+    else:
+        if settled is None:
+            raise BenchFailure("the settling run was cancelled with no wrong sign to end it")
+        reference = settled[2]["settled_err_ps"] * 1e-12
+        signs = {name: None if result is None else judged_about(result, reference) for name, result in signs.items()}
+        print(f"* sign runs judged about the settled error of the settling run, {reference * 1e12:.2f} ps, at "
+              f"least {SIGN_MARGIN_PS:.0f} ps from it")
     for name, result in signs.items():
         if result is None:
             print(f"* {name}: stopped before its checkpoint by a wrong sign in another run")
@@ -758,12 +785,10 @@ def main():
     # Stop here, but exit 0: signoff judges lock_sign on the figures of a command that exits 0, while a
     # non-zero exit leaves every row unmeasured, which a fault run takes for a crash.
     if wrong:
-        print(f"lock: {wrong} of {judged} judged cycles drive the pump the wrong way; the runs were ended",
-              file=sys.stderr)
+        ended = "; the runs were ended at a checkpoint" if early else ""
+        print(f"lock: {wrong} of {judged} judged cycles drive the pump the wrong way{ended}", file=sys.stderr)
         snalp_sim.print_run_time(started)
         return
-    if settled is None:
-        raise BenchFailure("the settling run was cancelled with no wrong sign to end it")
 
     folder, log, result, form = settled
     if "count_err" not in result:

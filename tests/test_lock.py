@@ -78,6 +78,23 @@ class TestSignFigures:
         write_wave(tmp_path, errors, -charges, before=30e-12)
         assert lock.sign_figures(tmp_path, VDD, TPRE, C1, C2)["wrong"] == 5
 
+    def test_judged_about_the_settled_error(self, tmp_path):
+        # the loop settles 6 ps late from a start at 0 ps: at +5.9 ps the charge is about nothing, and
+        # judged about the start it would read wrong, about the settled error it is not judged
+        errors = np.array([-100, -60, -30, -12, -2, 3, 5.2, 5.9, 6.0, 6.0]) * 1e-12
+        charges = -(errors - 6e-12) * 1e-3 + 0.02e-15
+        write_wave(tmp_path, errors, charges)
+        about_start = lock.sign_figures(tmp_path, VDD, TPRE, C1, C2)
+        assert (about_start["wrong"], about_start["judged"]) == (4, 8)
+        about_settled = lock.sign_figures(tmp_path, VDD, TPRE, C1, C2, reference=6e-12)
+        assert (about_settled["wrong"], about_settled["judged"]) == (0, 5)
+        assert lock.judged_about(about_start, 6e-12)["wrong"] == 0
+        # settled early instead: the same cycles against -6 ps
+        write_wave(tmp_path, -errors, -charges)
+        result = lock.sign_figures(tmp_path, VDD, TPRE, C1, C2, reference=-6e-12)
+        assert (result["wrong"], result["judged"]) == (0, 5)
+        assert lock.judged_about(result, 6e-12)["wrong"] > 0
+
     def test_pulse_active_at_a_charge_instant_fails(self, tmp_path):
         errors = np.full(10, 50e-12)
         write_wave(tmp_path, errors, -errors * 1e-3, pulse_at=TREF + PERIOD / 2 - 50e-12)
@@ -108,6 +125,17 @@ class TestCheckpoint:
         assert "count_err" not in result
         with pytest.raises(MeasureError):
             lock.sign_figures(tmp_path, VDD, TPRE, C1, C2)
+
+    def test_checkpoint_margin_holds_the_static_error(self, tmp_path):
+        # wrong charge only within 30 ps of the start: the checkpoint must not judge those cycles
+        errors = np.array([-28, -20, -12, -8, -4, -2, -1, 0, 0, 0]) * 1e-12
+        write_wave(tmp_path, errors, errors * 1e-3, cut=int(self.AT / 2e-12))
+        result = lock.sign_figures(tmp_path, VDD, TPRE, C1, C2, count=False, margin_ps=lock.CHECK_MARGIN_PS)
+        assert (result["wrong"], result["judged"]) == (0, 0)
+        errors = np.array([-100, -90, -85, -80, -70, -60, -50, -45, -40, -38]) * 1e-12
+        write_wave(tmp_path, errors, errors * 1e-3, cut=int(self.AT / 2e-12))
+        result = lock.sign_figures(tmp_path, VDD, TPRE, C1, C2, count=False, margin_ps=lock.CHECK_MARGIN_PS)
+        assert (result["wrong"], result["judged"]) == (3, 3)
 
     def test_right_sign_passes_the_checkpoint(self, tmp_path):
         errors = np.array([100, 80, 60, 40, 20, 8, 3, 1, 0, 0]) * 1e-12
