@@ -914,3 +914,25 @@ built in this run.
 6f0b9fe, transistors), so `lock_sign` holds there with little to spare. The sign runs start from the
 preset's phase with the pump enabled a cycle before the move, so a pump's static error eats into the
 5 ps bar at the fast corners whichever pump is in. This is what failed the replica pump.
+
+## The replica pump back in the loop
+
+**Sign runs judged about the settled error.** The `lock_sign` row counts a cycle as wrong when its
+charge has the wrong sign for the phase error less the settled error. The sign runs now take that
+settled error from the settling run, which has the same transistor detector, pump and filter, and
+judge each cycle about it once both runs have ended. Their checkpoint has no settled error yet, so it
+still judges about the error before the move, but only cycles at least 30 ps from it (the 5 ps margin
+plus the 25 ps that `static_phase_error` allows). A cycle wrong there is wrong about any settled error
+that the loop may hold, and a swapped pump still ends the runs there. With the replica pump back, the
+lock bench at ff_hot settled at +7.02 ps and read 0 wrong-sign cycles of 18 judged. The cycle that had
+failed the sign-off run (+5.88 ps, +0.018 fC) now lies 1.1 ps from the settled error and is not judged
+(development run of commit 04977e0 under `signoff sim`, transistors, 650 cpu_s, 377 wall_s).
+
+**The start's operating point under the swapped-pump fault.** Retrying that point with a transient
+operating point of 30 ns, with gmin at 1e-10, with KLU or Sparse, and from a nodeset that a 20 ns
+supply ramp gave, all failed the same way at ff_cold. The runs themselves carry `rshunt=1e10` in
+`lock.sp`, and the start's operating point did not. With the same shunts the point converged in
+dynamic gmin stepping at every corner, with and without the fault, and the trim voltage moved by
+0.3 mV at ff_cold against the point without shunts. The swapped-pump fault at ff_cold then read 3
+wrong-sign cycles of 3 judged at the checkpoint, in 215 cpu_s (development run on a patched copy of
+commit 04977e0, transistors).
