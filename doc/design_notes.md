@@ -936,3 +936,16 @@ dynamic gmin stepping at every corner, with and without the fault, and the trim 
 0.3 mV at ff_cold against the point without shunts. The swapped-pump fault at ff_cold then read 3
 wrong-sign cycles of 3 judged at the checkpoint, in 215 cpu_s (development run on a patched copy of
 commit 04977e0, transistors).
+
+**Debug mode on the replica pump.** With `amp_en` low the servo and the idle follower are off and the
+pump runs on its fixed cascode bias, so nothing holds the idle node. Each point was held for 103
+reference cycles (development runs at tt, ten seeds at 15 mV, code 3, transistors):
+
+| run | figure | idle node against vctrl, worst | cpu_s | wall_s |
+|---|---|---|---|---|
+| `make spe-debug CORNER=tt` | 63.6 ps (seed 5, 0.20 V) | 311.5 mV | 3155 | 1587 |
+| `make spur-debug CORNER=tt` | -56.2 dBc | 179.5 mV | 3541 | 1784 |
+
+The idle node drifts up to 0.31 V from vctrl, because the source and sink of a seed no longer match and
+nothing servoes them, and the static phase error follows it (the error has the idle error's sign at
+every point). The specification reports these figures and does not bind them.
