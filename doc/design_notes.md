@@ -949,3 +949,81 @@ reference cycles (development runs at tt, ten seeds at 15 mV, code 3, transistor
 The idle node drifts up to 0.31 V from vctrl, because the source and sink of a seed no longer match and
 nothing servoes them, and the static phase error follows it (the error has the idle error's sign at
 every point). The specification reports these figures and does not bind them.
+
+### Pump current over the seeds, third attempt
+
+We tried a replica of two units a side. Each device of `cp_sink_replica` and `cp_source_replica` was
+made a parallel pair of the unit's device on the same nodes, so the replica averages two draws a device
+and adds no node. The servo and Crep were unchanged. This adds 11 transistors (about 275 core-s of CI),
+and the nominal current stays where it was (13.97 uA sink and 13.98 uA source at code 3, 0.35 V, tt).
+The netlist stays on branch `seeds` (commit 3940c1b) and is not in the product, for the reasons below.
+
+**Where the spread came from.** We reran seeds 8, 3, 5 and 10 at tt with the mismatch of one group of
+devices at a time removed, through a scratch driver over `benches/pump_seeds.py` and a scratch copy of
+the netlists where that group's `delvtrand` is multiplied by 0. The draw is still taken, so every other device keeps its own offset (checked on the steering
+switches, which changed nothing). These runs let singular-matrix warnings through and still checked
+every row. The source's lowest figure at seed 8 was -38.6%:
+
+| mismatch removed from | seed 8 sink (%) | seed 8 source (%) | source over the four seeds (%) |
+|---|---|---|---|
+| nothing | -13.7 to +6.9 | -38.6 to -28.7 | -38.6 to +21.7 |
+| replica sink unit | -13.7 to +6.9 | -30.2 to -20.0 | -30.2 to +16.0 |
+| replica source unit | -13.7 to +6.9 | -33.7 to -24.1 | -33.7 to +17.3 |
+| the eight output source units (seed 3 did not converge) | -13.7 to +6.9 | -29.1 to -27.5 | -29.1 to +18.4 |
+| the eight output sink units | -10.8 to -9.0 | -38.6 to -28.7 | -38.6 to +21.7 |
+| every source unit's trim stack (seed 3 did not converge) | -13.7 to +6.9 | -35.4 to -29.9 | -35.4 to +19.1 |
+| every source unit's fixed stack | -13.7 to +6.9 | -38.8 to -30.6 | -38.8 to +21.3 |
+| every sink unit's devices | -10.8 to -9.0 | -28.8 to -18.5 | -28.8 to +16.1 |
+| the bias block's four copies | -7.6 to +13.4 | -34.0 to -23.7 | -34.0 to +22.2 |
+| servo pairs and mirrors, or trim reference | unchanged | unchanged | unchanged |
+
+Each run took 87 to 302 cpu_s. At seed 8 the source is low by about the same amount at every code,
+so the error is common to all units and not in single units. The two replica units give about 8 and
+5 points of it, the copies in the bias block about 5 points on both sides, and the output source units
+only spread it by a few points. The servo, the trim reference and the centre are inside the servo's
+loop, so their offsets cancel. The sink's worst figure (+19.0% at seed 3) is code 0, a single output
+unit against the copies.
+
+**Attempts.** Every added device takes its own draw, so the seeds' offsets past the replica are new
+draws, and the figures of one seed are not comparable across netlists. Ten seeds give the spread.
+
+| run (tt, seeds 1 to 10 at 15 mV, every code, 0.20 to 0.50 V) | sink (%) | source (%) | cpu_s | wall_s |
+|---|---|---|---|---|
+| replica of one unit a side (commit 36c0b2d) | -13.7 to +19.0 | -38.6 to +21.7 | 272 | 142 |
+| replica of two units a side | -14.2 to +22.6 | -24.2 to +24.7 | 300 | 159 |
+| replica of four units a side (33 transistors) | seed 3 failed | | | |
+| two units a side, every unit stack, copy and reference at l=40n | -11.2 to +21.9 (seed 9 failed) | -20.1 to +20.4 | 494 | 335 |
+
+The replica of four units a side failed to converge at seed 3 in both forms of the operating points
+(ngspice exit 1 in the swept form), and seed 8 went to the swept form as well, so we stopped it there.
+Longer stack devices raise the overdrive at the same current (gm/I at 3.5 uA falls from 9.9 to 8.6/V
+for the three-device sink stack), but seed 9 then failed in both forms and the nominal sink at 0.20 V
+fell by 3% on headroom. Neither was kept.
+
+**Checks at tt and ff_cold with two units a side.**
+
+| run | figure | cpu_s | wall_s |
+|---|---|---|---|
+| pump bench, tt (`benches/pump.py`) | sink 1.78%, source 2.46% | 53 | 28 |
+| spe bench, tt, ten seeds (`benches/spe.py --jobs 2`) | 17.9 ps (seed 8 at 0.50 V, idle -53 mV) | 515 | 277 |
+| seeds, ff_cold, nine seeds (seed 7 failed) | sink -15.0 to +23.4%, source -27.4 to +28.1% | 744 | 515 |
+| seeds, ff_cold, commit 36c0b2d's pump (ten seeds) | sink -14.0 to +20.6%, source -41.7 to +23.6% | 492 | 491 |
+
+The spe figure rose from 12.1 ps, and the worst seed is again the one whose idle node sits furthest from
+vctrl. The added draws move the offsets of every device drawn after them, so the spe bench's seeds are
+new draws as well.
+
+**Seed 7 at ff_cold does not converge.** With two units a side, seed 7 at ff_cold failed in both forms
+of the operating points (dynamic gmin, true gmin, source stepping and the transient operating point all
+fail, first on the source at code 0 and 0.35 V), so the model bench would stop there. Raising `itl1` and
+`itl2` to 500 did not help (the first form then failed at its first operating point, 276 cpu_s for that
+seed alone).
+
+The spread still misses the 15% target on both sides, spe at tt rose by 5.8 ps, and the model bench
+would stop at ff_cold, so the pump keeps its replica of one unit a side and the two seed rows stay open
+after three recorded attempts (the bias's single copy, its four copies, and this replica). Code 0 rests on one unit a side. With gm/I of
+9.9/V and 15 mV over three devices in series, one sink unit alone varies by about 9% (one sigma), so a
+ten-seed worst case near 15% needs units of more devices or at a higher overdrive, not only a better
+replica. The copies in the bias block are the next common term. Doubling them as parallel pairs would
+cost 16 transistors and a 12.5 kohm resistor. The model bench and the loop rows were not rerun on this
+netlist.
