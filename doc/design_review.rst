@@ -76,7 +76,7 @@ run that showed it. No finding eased a limit.
      - Two ten-cycle transistor runs with the reference moved by +100 ps and -100 ps, judging only
        cycles at least 5 ps from the settled error, at least six of them.
      - ``lock.wrong_sign_cycles`` and ``lock.judged_cycles`` at every corner; a planted swapped pump
-     - Built in the lock bench: two ten-cycle transistor runs with the reference moved by +100 ps and -100 ps from the preset lock, judged against the error before the move. 0 wrong of 18, 18, 19 and 19 judged at tt, ss_hot, ff_cold and ff_hot, and the planted swapped pump reads 20 wrong of 20 at tt and stops the bench after the sign runs (``benches/lock.py`` development runs, transistors). Not in CI yet for its run time (open items).
+     - Met. Two ten-cycle transistor runs with the reference moved by +100 ps and -100 ps from the preset lock, judged about the settling run's settled error (1.7, 1.1, 0.6 and 7.0 ps). 0 wrong of 17, 20, 16 and 18 judged at tt, ss_hot, ff_cold and ff_hot, and the planted swapped pump reads 3 wrong of 3 at the checkpoint at every corner (``lock`` and its fault, CI of 8055f10, transistors).
    * - DR8
      - In lock, fb sits near the reference edge where the Gray count is sampled, so four exact
        windows in a row come about one time in sixteen.
@@ -175,7 +175,7 @@ run that showed it. No finding eased a limit.
      - margin risk against CI's limit
      - Profile a cycle and make it cheaper where that costs no accuracy, run the sign runs first so a wrong sign ends the bench, drop the oscillator bench's reruns of other corners, and keep CI within 60 minutes on 8 cores.
      - ``wall_s`` per bench; CI's total in the README
-     - Open. The profile found no cheaper deck of equal accuracy: a 4 ps step moved the phase error by 4.2 ps, KLU saved about 3%, and ngspice's ``snload`` cannot restore a state with OSDI devices, so runs cannot share a start-up. The oscillator bench's reruns are dropped, the sign runs stop at a checkpoint two cycles in when the sign is wrong, the settling run goes beside them, and ``lock_tt`` takes the two-run form. With the lock and model benches and both their faults in it, CI took 5858 s (spec 3634 s, faults 2196 s), 38 minutes over budget. The agree bench (40 to 49 minutes a corner) stays out of CI (open items ``model_phase_step``, ``model_n_step``, ``ci-run-time``). With the spur bench added, the CI run of c2f5a23 took 5838 s for the spec check alone and passed 120 minutes, so the spur bench runs outside CI until it is cheaper (open item ``ref_spur``).
+     - Built, with DR23. The profile found no cheaper deck of equal accuracy: a 4 ps step moved the phase error by 4.2 ps, KLU saved about 3%, and ngspice's ``snload`` cannot restore a state with OSDI devices, so runs cannot share a start-up. The oscillator bench's reruns are dropped, the sign runs stop at a checkpoint two cycles in when the sign is wrong, the settling run goes beside them, and ``lock_tt`` takes the two-run form. With the lock and model benches and both their faults in it, CI took 5858 s (spec 3634 s, faults 2196 s), 38 minutes over budget. The agree bench (40 to 49 minutes a corner) stays out of CI (open items ``model_phase_step``, ``model_n_step``, ``ci-run-time``). With the spur bench added, the CI run of c2f5a23 took 5838 s for the spec check alone and passed 120 minutes, so the spur bench runs outside CI until it is cheaper (open item ``ref_spur``). With the whole deck started from a pinned operating point and the other cuts of DR23, the CI of commit 8055f10 held every row but the flow's, agree, spe and spur included, in 3702 s. That is within the 90 minutes of DR23's budget, but over the 60 minutes aimed at here.
    * - DR22
      - The divider and /2 are counted only at the ring's fastest, but calibration clocks them at band 0 with vctrl near VDD.
      - blocks calibration
@@ -195,9 +195,8 @@ run that showed it. No finding eased a limit.
      - Built, with each saving measured at tt in development runs: lock 1568 to 890 core-s, lock_tt
        1088 to 693, osc 270 to 90, div 416 to 224, out 436 to 156, the model bench 770 to 581 before
        the seeds' currents were added, the logic bench 1464 to 154 with twice the cases, the swapped-pump
-       fault 454 to 234. The CI of commit 6f0b9fe took 1907 s with agree in it (spec 1450 s, faults
-       443 s, 13,106 core-s as the benches print them); spe and spur stay outside it with the first
-       pump. The table is in the README.
+       fault 454 to 234. The CI of commit 8055f10, with every row but the flow's in it, took
+       3702 s (spec 2776 s, faults 903 s, 25,674 core-s as the benches print them). The table is in the README.
    * - DR24
      - The pump's current spreads -26% to +90% over ten seeds at 15 mV, and calibration measures only
        the ring's gain.
@@ -207,10 +206,12 @@ run that showed it. No finding eased a limit.
        current at every code over the ten seeds.
      - model bench ``icp_spread_pct``, ``bw_min_seeds_mhz``, ``bw_max_seeds_mhz``, ``pm_min_seeds_deg``
        (the project's own rows)
-     - Open. At tt the spread went from -33% to +68% to -39% to +22%, ``bw_max_seeds_mhz`` from 22.9
-       to 14.6 MHz and ``bw_min_seeds_mhz`` from 5.38 to 5.81 MHz, still under 6 (model bench,
-       development run, transistor operating points). The low seed's source runs 34% under its sink,
-       because it is matched on a replica of one unit.
+     - Open after three recorded attempts. At tt the spread went from -33% to +68% to -39% to +22%.
+       ``bw_min_seeds_mhz`` reads 5.66, 5.27, 6.27 and 5.43 MHz and ``bw_max_seeds_mhz`` 14.15, 13.23,
+       15.53 and 13.57 MHz (tt, ss_hot, ff_cold, ff_hot; CI of 8055f10, model at transistor operating
+       points). The low seed's source comes from the replica's units and the bias block's copies. A
+       replica of two units a side gave -24% to +25% at tt and broke the seeds' operating points at
+       ff_cold, so it was not taken in (design notes).
    * - DR25
      - The source gives 57% more charge than its DC current on a 100 ps dn pulse, while the model
        and agree assume DC current times width, and agree only steps N up.
@@ -219,10 +220,9 @@ run that showed it. No finding eased a limit.
        low-pass, and a follower holds the idle node. Agree's N step drives the sink and its phase
        step the source.
      - pump bench ``sink_charge_err_pct``, ``source_charge_err_pct`` at four corners; agree
-     - Built. The source's worst error went from 61% to 2.1% at tt and from 64% to 2.2% at ff_hot,
-       the sink's stays under 2.4% (pump bench, transistors, development runs). The old sign runs
-       also started with the servo unsettled, which is part of what the old charge figures showed
-       (design notes, whole-deck run time).
+     - Met. Sink and source within 1.8 and 2.1% at tt, 2.1 and 3.3% at ss_hot, 2.9 and 4.6% at
+       ff_cold, 1.2 and 2.2% at ff_hot (pump bench, CI of 8055f10, transistors). Agree's N step drives
+       the sink and its phase step the source, 1.8 to 6.7% (same CI).
    * - DR26
      - Single-device mirrors in the servo hold the idle node up to 100 mV off vctrl, so the static
        phase error is 46.7 ps at tt and 57.2 ps at ff_hot.
@@ -230,8 +230,9 @@ run that showed it. No finding eased a limit.
      - The idle node is held by a follower and the matching kept on the replica. Each control voltage
        is its own run, at the corner's own code.
      - ``spe`` at four corners
-     - Built. 12.1 ps at tt and 18.2 ps at ff_hot (spe, transistors, development runs). The
-       follower's devices are still single, and the idle node sits up to 61 mV off vctrl.
+     - Met. 12.1, 21.4, 15.7 and 18.2 ps (tt, ss_hot, ff_cold, ff_hot; spe, CI of 8055f10,
+       transistors), with the idle node up to 62 mV off vctrl. The sign runs now judge about the
+       settling run's settled error (7.0 ps at ff_hot), as the ``lock_sign`` row defines it.
    * - DR27
      - Six faults in the logic, one of which turns a tile in the /2 mode into a 4.0 to 6.0 GHz tile.
      - misses bw and relock after an error; an overclock
@@ -253,7 +254,8 @@ run that showed it. No finding eased a limit.
      - Debug-mode runs hold each point for at least 100 cycles and print the idle node's voltage, as
        make targets outside CI.
      - ``make spe-debug``, ``make spur-debug``
-     - Built, not run yet.
+     - Run at tt: 63.6 ps and -56.2 dBc, idle node up to 0.31 V off vctrl (development runs,
+       transistors, 3155 and 3541 cpu_s). Not run at the other corners.
    * - DR30
      - The bench shares did not add up to the budget, and a fifth fault leaves each rerun one core.
      - misses the 90-minute bar
@@ -268,8 +270,8 @@ run that showed it. No finding eased a limit.
      - Topology first: the sink unit's own copies set the unit current. The beta-multiplier fault is
        kept as the same slip on the new bias.
      - model bench seed rows; ``fault-beta-unit-current``
-     - Built. The bias and pump grew by 48 transistors. The fault lifts ``bw_max_mhz`` to 15.47 MHz at
-       ff_hot (model bench, development run), a thin catch.
+     - Built. The bias and pump grew by 48 transistors. The fault lifts ``bw_max_mhz`` to
+       16.14 MHz at ss_hot and 15.05 MHz at ff_hot (model bench, CI of 8055f10), a thin catch.
    * - DR32
      - ``lock_count`` read 0 when a sign run was cut before its count.
      - a row proves nothing
@@ -290,5 +292,5 @@ run that showed it. No finding eased a limit.
      - A unity-gain follower holds the idle node at vctrl through every pulse, and the matching servo
        works on a replica of its own.
      - pump bench with single pulses and trains at 25% to 95% of the period
-     - Built. Trains and single pulses within 2.2% at tt and ff_hot and 3.3% at ss_hot (pump bench,
-       development runs).
+     - Met. Trains and single pulses within 2.2% at tt and ff_hot, 3.3% at ss_hot and 4.6% at
+       ff_cold (pump bench, CI of 8055f10, transistors).

@@ -45,42 +45,47 @@ in SIGNOFF OPEN.
 
 | row | limit | tt | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| lowest frequency, lowest band (GHz) | at most 4.0 | 2.56 | 1.88 | 3.73 | 3.62 | CI of 6f0b9fe, osc, transistors |
-| highest frequency, highest band (GHz) | at least 6.0 | 9.75 | 6.81 | 14.08 | 11.70 | CI of 6f0b9fe, osc, transistors |
-| smallest band overlap (%) | at least 30 | 62.7 | 42.6 | 73.3 | 64.9 | CI of 6f0b9fe, osc, transistors |
-| divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 6f0b9fe, div, transistors |
-| /2 miscount at the ring's fastest and slowest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 6f0b9fe, out, transistors |
-| shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 99.8 | 99.7 | 99.8 | 99.8 | CI of 6f0b9fe, out, transistors |
-| reference spur at 5.0 GHz, worst of ten seeds, no trim (dBc) | at most -35 (stretch -38) | -67.1 | -65.0 | -55.7 | -65.4 | CI run of c2f5a23 (now `make spur`), transistors with the ring's measured gain |
-| static phase error, worst of ten seeds, no trim (ps) | at most 25 | 46.7 | | | 57.2 | `make spe`, transistors (missed, open item) |
-| lowest loop bandwidth over N (MHz) | at least 6 | 7.04 | 6.48 | 7.88 | 7.21 | CI of 6f0b9fe, model |
-| highest loop bandwidth over N (MHz) | at most 15 | 12.23 | 11.64 | 13.15 | 12.32 | CI of 6f0b9fe, model |
-| lowest phase margin over N (deg) | at least 50 | 64.1 | 66.3 | 59.2 | 63.8 | CI of 6f0b9fe, model |
-| slowest relock over 72 retargets, own and drifted table (ns) | at most 600 | 312 | 528 | 256 | 296 | CI of 6f0b9fe, model |
-| random jitter at 5.0 GHz, estimate (ps rms) | at most 5.0 | 2.17 | 2.26 | 2.05 | 2.32 | CI of 6f0b9fe, model from schematic sensitivities |
-| model against transistors, phase step (%) | at most 20 | 3.0 | 5.2 | 4.4 | 6.2 | CI of 6f0b9fe, agree, model and transistors |
-| model against transistors, N step (%) | at most 20 | 2.9 | 3.4 | 2.9 | 1.4 | CI of 6f0b9fe, agree, model and transistors |
-| sign runs: wrong-sign cycles (judged cycles) | 0 (at least 6) | 0 (17) | 0 (19) | 0 (16) | 0 (17) | CI of 6f0b9fe, lock, transistors |
-| count over eight cycles (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 6f0b9fe, lock, transistors (sign runs) |
-| settling run: start, hold, drift (ps) | at least 100, at most 30, under 5 | 110.3, 0.11, 0.36 | 110.3, 0.72, 1.90 | 110.4, 0.006, 0.017 | 110.4, 1.36, 2.36 | CI of 6f0b9fe, lock, fitted ring and dividers |
-| lock at N = 20: start, hold (ps) | at least 100, at most 30 | 110.3, 0.11 | | | | CI of 6f0b9fe, lock_tt, fitted ring and dividers |
-| lock at N = 20: miscount over eight cycles (cycles) | 0 | 0 | | | | CI of 6f0b9fe, lock_tt, transistors |
-| power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.63 | | | | CI of 6f0b9fe, lock_tt, transistors |
-| logic bench: failed cases | 0 | 0 | | | | CI of 6f0b9fe, logic, model with the RTL |
-| logic bench: cases run | at least 12 | 120 | | | | CI of 6f0b9fe, logic, model with the RTL |
-| reset test: unknown outputs | 0 | 0 | | | | CI of 6f0b9fe, logic, Icarus |
+| lowest frequency, lowest band (GHz) | at most 4.0 | 2.56 | 1.88 | 3.73 | 3.62 | CI of 8055f10, osc, transistors |
+| highest frequency, highest band (GHz) | at least 6.0 | 9.75 | 6.81 | 14.08 | 11.70 | CI of 8055f10, osc, transistors |
+| smallest band overlap (%) | at least 30 | 62.7 | 42.6 | 73.3 | 64.9 | CI of 8055f10, osc, transistors |
+| divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 8055f10, div, transistors |
+| /2 miscount at the ring's fastest and slowest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 8055f10, out, transistors |
+| shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 99.8 | 99.7 | 99.8 | 99.8 | CI of 8055f10, out, transistors |
+| reference spur at 5.0 GHz, worst of ten seeds, no trim (dBc) | at most -35 (stretch -38) | -70.0 | -69.5 | -49.1 | -58.1 | CI of 8055f10, spur, transistors with the ring's measured gain |
+| static phase error, worst of ten seeds, no trim (ps) | at most 25 | 12.1 | 21.4 | 15.7 | 18.2 | CI of 8055f10, spe, transistors |
+| pump charge against DC current times width, sink and source, worst (%) | at most 5 each | 1.8, 2.1 | 2.1, 3.3 | 2.9, 4.6 | 1.2, 2.2 | CI of 8055f10, pump, transistors |
+| lowest loop bandwidth over N (MHz) | at least 6 | 7.24 | 6.70 | 8.06 | 7.08 | CI of 8055f10, model |
+| highest loop bandwidth over N (MHz) | at most 15 | 12.63 | 12.00 | 13.47 | 12.05 | CI of 8055f10, model |
+| lowest phase margin over N (deg) | at least 50 | 64.2 | 66.2 | 59.4 | 63.7 | CI of 8055f10, model |
+| lowest loop bandwidth at the ten seeds' pump currents (MHz) | at least 6 | 5.66 | 5.27 | 6.27 | 5.43 | CI of 8055f10, model at transistor currents (missed, open item) |
+| highest loop bandwidth at the ten seeds' pump currents (MHz) | at most 15 | 14.15 | 13.23 | 15.53 | 13.57 | CI of 8055f10, model at transistor currents (missed at ff_cold, open item) |
+| lowest phase margin at the ten seeds' pump currents (deg) | at least 50 | 62.5 | 65.9 | 56.3 | 61.5 | CI of 8055f10, model at transistor currents |
+| slowest relock over 72 retargets, own and drifted table (ns) | at most 600 | 316 | 528 | 248 | 292 | CI of 8055f10, model |
+| random jitter at 5.0 GHz, estimate (ps rms) | at most 5.0 | 2.14 | 2.23 | 2.02 | 2.34 | CI of 8055f10, model from schematic sensitivities |
+| model against transistors, phase step (%) | at most 20 | 2.8 | 5.7 | 6.7 | 6.5 | CI of 8055f10, agree, model and transistors |
+| model against transistors, N step (%) | at most 20 | 2.1 | 1.8 | 5.1 | 2.7 | CI of 8055f10, agree, model and transistors |
+| sign runs: wrong-sign cycles (judged cycles) | 0 (at least 6) | 0 (17) | 0 (20) | 0 (16) | 0 (18) | CI of 8055f10, lock, transistors |
+| count over eight cycles (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 8055f10, lock, transistors (sign runs) |
+| settling run: start, hold, drift (ps) | at least 100, at most 30, under 5 | 110.3, 0.11, 0.44 | 110.3, 0.70, 1.72 | 110.4, 1.52, 0.73 | 110.4, 1.25, 1.15 | CI of 8055f10, lock, fitted ring and dividers |
+| lock at N = 20: start, hold (ps) | at least 100, at most 30 | 110.3, 0.11 | | | | CI of 8055f10, lock_tt, fitted ring and dividers |
+| lock at N = 20: miscount over eight cycles (cycles) | 0 | 0 | | | | CI of 8055f10, lock_tt, transistors |
+| power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.69 | | | | CI of 8055f10, lock_tt, transistors |
+| logic bench: failed cases | 0 | 0 | | | | CI of 8055f10, logic, model with the RTL |
+| logic bench: cases run | at least 12 | 120 | | | | CI of 8055f10, logic, model with the RTL |
+| reset test: unknown outputs | 0 | 0 | | | | CI of 8055f10, logic, Icarus |
 
 The lock benches run the specification's two-run form, because a settling run on transistors takes
 over 30 minutes. Ten reference cycles on transistors, started in lock, give the count and the sign (and
 `lock_tt`'s power), and the settling run uses a ring and dividers fitted to the bench's own tuning
-sweep at that corner, with every other block on transistors. The settling runs are plotted in
+sweep at that corner, with every other block on transistors. The sign runs judge each cycle about
+the settling run's settled error, which holds the pump's static error. The settling runs are plotted in
 `doc/lock_corners.png`. The whole-transistor settling run at tt, last run as `lock_tt` in the CI run of
 commit 904c670, started 150 ps off, overshot to +31 ps after 60 ns and drifted 2.1 ps over the last
 eight of its 61 cycles (`doc/lock_tt.png`). That bench took its preset from the committed tt fit and
 read the ring's frequency over a first period in which the pump was already correcting 150 ps through
 the filter resistor, which gave its 1.2% offset. The benches now start the whole deck from a pinned
 operating point and take the preset from a parked scan of every band and a short ramp of the chosen one,
-which puts the ring within 0.05% of 5.0 GHz at tt, ff_cold and ff_hot and 0.09% at ss_hot (CI of 6f0b9fe, lock).
+which puts the ring within 0.05% of 5.0 GHz at tt, ff_cold and ff_hot and 0.09% at ss_hot (CI of 8055f10, lock).
 
 The model's figures come from block fits that the model bench measures at its own corner. Its relock
 covers all 72 retargets on the corner's table and on that table moved by the drift measured on the ring
@@ -109,15 +114,19 @@ idle node up to 100 mV off vctrl, which gave 46.7 ps of static phase error at tt
 source away from the idle node the servo raised the trim, which gave up to 61% more charge than the
 DC current on a long dn pulse. The replica servo and the idle follower bring the static phase error to
 12.1, 21.4, 15.7 and 18.2 ps (tt, ss_hot, ff_cold, ff_hot) and the worst charge error of either side to
-2.1, 3.3, 4.6 and 2.2% (spe and pump benches, development runs on transistors). Debug-mode figures
+2.1, 3.3, 4.6 and 2.2% (spe and pump benches, CI of 8055f10, transistors). In lock the feedback
+settles 1.7, 1.1, 0.6 and 7.0 ps behind the reference (the lock bench's settling runs, same CI). Debug-mode figures
 (`amp_en` low) are make targets that hold each point for 100 cycles (`make spe-debug CORNER=X`,
-`make spur-debug CORNER=X`) and have not been run on the replica pump.
+`make spur-debug CORNER=X`). At tt they give 63.6 ps and -56.2 dBc, with the idle node up to 0.31 V
+off vctrl (development runs, transistors). The specification reports them and does not bind them.
 
 The model bench also measures the pump's DC current at every code over the same ten seeds, by
 operating points, and evaluates the loop at each seed's current with the logic's band and code. The
 unit current now comes from four copies of the pump's own sink unit, which narrowed its spread from
 -33% to +68% to -39% to +22% at tt, but the bandwidth at the seeds' currents still leaves the
 specification's window at three corners on the low side and at ff_cold on the high side (open items).
+A replica of two units a side narrowed the source's spread to -24% to +25% at tt, but not enough, and
+it broke the seeds' operating points at ff_cold, so it was not taken in (design notes).
 
 The divider and the /2 also count with the ring at its slowest (band 0, vctrl at VDD), where the
 dynamic nodes hold longest. The /2 does so in CI. The divider's count at the slow end costs about
@@ -183,44 +192,44 @@ the blocks at the four CI corners and writes `model/params/CORNER.json` (about 9
 corner, `make -j4 fit` runs them at once), `make constants` regenerates the code rule's target in
 `rtl/snalp_loop_constants.svh` from the filter, `make noise CORNER=X` runs the noise estimate,
 `make lockbench CORNER=X`, `make model CORNER=X` and `make agree CORNER=X` run the lock, model and
-agreement benches at one corner outside signoff, `make spe CORNER=X` and `make spur CORNER=X` the
-static phase error and spur benches, `make divends CORNER=X` the divider at both ends of the ring's
+agreement benches at one corner outside signoff, `make spe CORNER=X`, `make spur CORNER=X` and `make pump CORNER=X`
+the static phase error, spur and pump-charge benches, `make divends CORNER=X` the divider at both ends of the ring's
 range, `make crossings` each block's shortest bench at the crossing corners of `benches/crossings.toml`
 (tabled in `build/crossings/results.md`),
 `make behavioural` closes the loop on behavioural blocks around the real filter, and `make plots`
 redraws the plots in `doc/` from the last runs.
 
-The CI figures in the results table ("CI of 6f0b9fe") come from `.ci/run`, which calls `make test`,
-on a clean clone of commit 6f0b9fe on 8 cores with an empty HOME: 410 unit tests, then `signoff run`,
-whose spec check passed 25 of 31 items in 1450 s with everything that failed in `signoff/pending`.
-The faults took 443 s. The beta-multiplier unit current lifts `bw_max_mhz` to 15.16 MHz at ff_hot
-(14.36 at ss_hot, 12.95 at tt, 11.32 at ff_cold), a thin catch, and the rising-edge sample fails the
-logic bench at its first case of 30. The swapped pump gives 3, 3 and 6 wrong-sign cycles of as many
-judged at tt, ss_hot and ff_hot, but at ff_cold the lock bench's start could not solve its operating
-point with the fault in, so that fault is an open item. That run ended in SIGNOFF FAIL for it, and the
-commit after it lists it in `signoff/pending` and changes only documents. The whole CI took 1907 s.
+The CI figures in the results table ("CI of 8055f10") come from `.ci/run`, which calls `make test`,
+on a clean clone of commit 8055f10 on 8 cores with an empty HOME: 433 unit tests, then `signoff run`,
+whose spec check passed 30 of 36 items in 2776 s with everything that failed in `signoff/pending`. The
+faults took 903 s and each was caught. The beta-multiplier unit current lifts `bw_max_mhz` to 16.14 MHz
+at ss_hot (15.05 at ff_hot, 13.66 at tt, 11.60 at ff_cold). The swapped pump gives 3 wrong-sign cycles of
+3 judged at every corner, at the sign runs' checkpoint. The rising-edge sample fails the logic bench at
+its first case of 30. The whole CI took 3702 s and ended in SIGNOFF OPEN.
 
 Every bench prints `cpu_s`, the user and system time of the bench and of every process it started,
-beside `wall_s` (CI of 6f0b9fe, cpu_s / wall_s):
+beside `wall_s` (CI of 8055f10, cpu_s / wall_s):
 
 | bench | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| agree | 1406 / 1286 | 1395 / 1288 | 1465 / 1344 | 1421 / 1325 |
-| lock_tt | 480 / 544 | | | |
-| lock | 653 / 620 | 663 / 661 | 819 / 948 | 643 / 623 |
-| model | 304 / 391 | 321 / 423 | 295 / 306 | 288 / 314 |
-| div | 112 / 184 | 139 / 206 | 119 / 140 | 116 / 133 |
-| out | 86 / 68 | 105 / 80 | 98 / 84 | 83 / 65 |
-| osc | 59 / 67 | 74 / 77 | 49 / 50 | 48 / 48 |
-| logic | 96 / 76 | | | |
-| fault-beta-unit-current (model) | 288 / 216 | 313 / 239 | 287 / 202 | 280 / 201 |
-| fault-swapped-pump (lock, to the checkpoint) | 184 / 128 | 182 / 124 | failed at the start | 175 / 120 |
-| fault-lock-sample-edge (logic) | 62 / 47 | | | |
+| agree | 2046 / 1874 | 2031 / 1901 | 2137 / 2052 | 2063 / 1950 |
+| lock_tt | 702 / 787 | | | |
+| lock | 923 / 909 | 925 / 905 | 1223 / 1487 | 990 / 946 |
+| model | 781 / 892 | 671 / 810 | 945 / 944 | 749 / 803 |
+| spe | 556 / 481 | 600 / 554 | 654 / 614 | 637 / 622 |
+| spur | 397 / 344 | 438 / 452 | 447 / 449 | 440 / 409 |
+| pump | 55 / 40 | 53 / 37 | 60 / 43 | 53 / 36 |
+| div | 147 / 241 | 170 / 234 | 141 / 200 | 137 / 188 |
+| out | 108 / 104 | 125 / 110 | 121 / 117 | 99 / 85 |
+| osc | 71 / 83 | 89 / 102 | 56 / 68 | 57 / 69 |
+| logic | 144 / 118 | | | |
+| fault-beta-unit-current (model) | 653 / 428 | 617 / 428 | 761 / 472 | 640 / 416 |
+| fault-swapped-pump (lock, to the checkpoint) | 225 / 152 | 222 / 152 | 227 / 159 | 218 / 153 |
+| fault-lock-sample-edge (logic) | 69 / 53 | | | |
 
-The spec check's benches add up to 11,336 core-s and the faults to 1,770, against a budget of
-36,000. The whole sign-off run of commit 9fea1b9, with the replica pump and with the spe and spur
-benches in it as well, took 3021 s (spec 2194 s, faults 815 s); its spe benches took 470 to 551 cpu_s a
-corner and its spur benches 328 to 406.
+The spec check's benches add up to 22,041 core-s and the faults to 3,633, 25,674 in all against a
+budget of 36,000. The agree benches take the largest share (8,277 core-s), since each runs 80
+reference cycles of the whole transistor deck.
 
 ## Calibration and lock
 

@@ -937,6 +937,14 @@ dynamic gmin stepping at every corner, with and without the fault, and the trim 
 wrong-sign cycles of 3 judged at the checkpoint, in 215 cpu_s (development run on a patched copy of
 commit 04977e0, transistors).
 
+**The sign-off run with the replica pump back.** The CI of commit 8055f10 (clean clone, 8 cores, empty
+HOME) met every row that it had met before, with spe, spur and the pump bench in it, and took 3702 s
+(spec 2776 s, faults 903 s, 25,674 core-s). Against the CI of commit 9fea1b9 every figure of the
+osc, div, out, model, spe, spur and pump benches came out the same, since their netlists are the same.
+The lock benches settled 1.7, 1.1, 0.6 and 7.0 ps behind the reference and read 0 wrong-sign cycles of
+17, 20, 16 and 18 judged. The swapped-pump fault read 3 wrong of 3 at the checkpoint at every corner,
+ff_cold included. The only misses are the two seed rows, and the flow's rows not yet built.
+
 **Debug mode on the replica pump.** With `amp_en` low the servo and the idle follower are off and the
 pump runs on its fixed cascode bias, so nothing holds the idle node. Each point was held for 103
 reference cycles (development runs at tt, ten seeds at 15 mV, code 3, transistors):
