@@ -940,7 +940,8 @@ commit 04977e0, transistors).
 **The sign-off run with the replica pump back.** The CI of commit 8055f10 (clean clone, 8 cores, empty
 HOME) met every row that it had met before, with spe, spur and the pump bench in it, and took 3702 s
 (spec 2776 s, faults 903 s, 25,674 core-s). Against the CI of commit 9fea1b9 every figure of the
-osc, div, out, model, spe, spur and pump benches came out the same, since their netlists are the same.
+osc, div, out, model, spe, spur and pump benches but their run times came out the same, since their
+netlists are the same.
 The lock benches settled 1.7, 1.1, 0.6 and 7.0 ps behind the reference and read 0 wrong-sign cycles of
 17, 20, 16 and 18 judged. The swapped-pump fault read 3 wrong of 3 at the checkpoint at every corner,
 ff_cold included. The only misses are the two seed rows, and the flow's rows not yet built.
