@@ -555,12 +555,12 @@ def cycle_errors(wave, vdd, tfirst):
 
 # figures
 
-def sign_figures(folder, vdd, tpre, c1, c2, count=True, reference=None, margin_ps=SIGN_MARGIN_PS):
+def sign_figures(folder, vdd, tpre, c1, c2, count=True, margin_ps=SIGN_MARGIN_PS):
     """Phase error and net pump charge per reference cycle after the move, and the error before it.
 
-    The cycles are judged about reference, the loop's settled error, or about the error before the
-    move where none is given. count is False for a run cut short at its checkpoint, which holds too
-    few cycles to count.
+    The cycles are judged about the error before the move, as the checkpoint judges them; the bench
+    judges them again about the settled error once it has one. count is False for a run cut short at
+    its checkpoint, which holds too few cycles to count.
     """
     wave = waveforms(folder)
     t = wave["time"]
@@ -576,7 +576,7 @@ def sign_figures(folder, vdd, tpre, c1, c2, count=True, reference=None, margin_p
             raise measure.MeasureError(f"{pulse} is active at a charge instant")
     charge = measure.net_charge(t, wave["v(xpll.xlpf.nz)"], wave["v(xpll.vctrl)"], c1, c2, instants)
     result = {"times": times, "error": error, "before": before, "charge": charge}
-    result = judged_about(result, before if reference is None else reference, margin_ps)
+    result = judged_about(result, before, margin_ps)
     if count:
         osc_edges = measure.edge_times(t, wave["v(xpll.vco)"], vdd / 2)
         result["count_err"] = measure.count_error(osc_edges, times, N, HOLD_CYCLES)
@@ -758,8 +758,10 @@ def main():
         settled = settle_job.result()
 
     # The sign runs are judged about the settling run's settled error, which holds the pump's static
-    # error. A run that a checkpoint ended has no settled error, and keeps its checkpoint's judgement.
+    # error. When a checkpoint ended the runs there is none, and every run keeps the checkpoint's rule.
     if early:
+        signs = {name: None if result is None else judged_about(result, result["before"], CHECK_MARGIN_PS)
+                 for name, result in signs.items()}
         print(f"* sign runs ended at a checkpoint: judged about the error before the move, at least "
               f"{CHECK_MARGIN_PS:.0f} ps from it")
     else:

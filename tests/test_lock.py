@@ -86,12 +86,11 @@ class TestSignFigures:
         write_wave(tmp_path, errors, charges)
         about_start = lock.sign_figures(tmp_path, VDD, TPRE, C1, C2)
         assert (about_start["wrong"], about_start["judged"]) == (4, 8)
-        about_settled = lock.sign_figures(tmp_path, VDD, TPRE, C1, C2, reference=6e-12)
+        about_settled = lock.judged_about(about_start, 6e-12)
         assert (about_settled["wrong"], about_settled["judged"]) == (0, 5)
-        assert lock.judged_about(about_start, 6e-12)["wrong"] == 0
         # settled early instead: the same cycles against -6 ps
         write_wave(tmp_path, -errors, -charges)
-        result = lock.sign_figures(tmp_path, VDD, TPRE, C1, C2, reference=-6e-12)
+        result = lock.judged_about(lock.sign_figures(tmp_path, VDD, TPRE, C1, C2), -6e-12)
         assert (result["wrong"], result["judged"]) == (0, 5)
         assert lock.judged_about(result, 6e-12)["wrong"] > 0
 

@@ -923,7 +923,8 @@ settled error from the settling run, which has the same transistor detector, pum
 judge each cycle about it once both runs have ended. Their checkpoint has no settled error yet, so it
 still judges about the error before the move, but only cycles at least 30 ps from it (the 5 ps margin
 plus the 25 ps that `static_phase_error` allows). A cycle wrong there is wrong about any settled error
-that the loop may hold, and a swapped pump still ends the runs there. With the replica pump back, the
+that the loop may hold, and a swapped pump still ends the runs there. When it does, the other run is judged by the
+same rule, since there is then no settled error. With the replica pump back, the
 lock bench at ff_hot settled at +7.02 ps and read 0 wrong-sign cycles of 18 judged. The cycle that had
 failed the sign-off run (+5.88 ps, +0.018 fC) now lies 1.1 ps from the settled error and is not judged
 (development run of commit 04977e0 under `signoff sim`, transistors, 650 cpu_s, 377 wall_s).
