@@ -687,6 +687,17 @@ def sign_totals(signs):
     return wrong, judged, max(result["count_err"] for result in signs.values())
 
 
+def fewest_judged(signs):
+    """The smaller of the sign runs' judged counts.
+
+    A run that another run's wrong sign stopped counts as 0, although it may have passed its own
+    checkpoint first, because its figures are not kept.
+    """
+    if not signs:
+        raise BenchFailure("no sign run to count judged cycles from")
+    return min(0 if result is None else result["judged"] for result in signs.values())
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -776,14 +787,16 @@ def main():
             print(f"* {name}: stopped before its checkpoint by a wrong sign in another run")
             continue
         count_text = result.get("count_err", "not counted, run ended at its checkpoint")
-        print(f"* {name}: error before the move {result['before'] * 1e12:.2f} ps, "
-              f"count error over the last {HOLD_CYCLES} cycles {count_text}")
+        print(f"* {name}: error before the move {result['before'] * 1e12:.2f} ps, {result['judged']} of "
+              f"{result['error'].size} cycles judged, count error over the last {HOLD_CYCLES} cycles {count_text}")
         for instant, value, charge in zip(result["times"], result["error"], result["charge"]):
             print(f"* {name}: t = {instant * 1e9:7.2f} ns  error {value * 1e12:8.2f} ps  charge {charge * 1e15:8.3f} fC")
     wrong, judged, sign_count = sign_totals(signs)
     print("* sign runs: transistors, sign_later and sign_earlier")
     snalp_sim.print_figure("wrong_sign_cycles", wrong)
     snalp_sim.print_figure("judged_cycles", judged)
+    # each run must carry its own share: a large settled error can leave one run almost unjudged
+    snalp_sim.print_figure("judged_min_run_cycles", fewest_judged(signs))
     # Stop here, but exit 0: signoff judges lock_sign on the figures of a command that exits 0, while a
     # non-zero exit leaves every row unmeasured, which a fault run takes for a crash.
     if wrong:

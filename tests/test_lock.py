@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -402,3 +403,89 @@ class TestFirstEdges:
         # a count cut short by a stray edge
         with pytest.raises(lock.BenchFailure):
             lock.first_edges([1.6e-9, 3.6e-9, 7.6e-9])
+
+
+def project_row(name):
+    """A row of the configuration or of the limits that it includes."""
+    rows = []
+    for file in ("snalp.toml", "snalp.limits.toml"):
+        rows += tomllib.loads((lock.snalp_sim.ROOT / "signoff" / file).read_text()).get("spec", [])
+    return next(row for row in rows if row["name"] == name)
+
+
+def within(row, value):
+    return row.get("min", -np.inf) <= value <= row.get("max", np.inf)
+
+
+class TestEachRunJudged:
+    @staticmethod
+    def run(judged):
+        return {"wrong": 0, "judged": judged, "count_err": 0}
+
+    @staticmethod
+    def toward(folder, errors, settled):
+        """A whole sign run whose pump drives the error toward the settled error."""
+        folder.mkdir(exist_ok=True)
+        errors = np.asarray(errors) * 1e-12
+        write_wave(folder, errors, -(errors - settled) * 1e-3)
+        return lock.judged_about(lock.sign_figures(folder, VDD, TPRE, C1, C2), settled)
+
+    def test_the_smaller_run_in_both_orders(self):
+        assert lock.fewest_judged({"sign_later": self.run(9), "sign_earlier": self.run(4)}) == 4
+        assert lock.fewest_judged({"sign_later": self.run(4), "sign_earlier": self.run(9)}) == 4
+
+    def test_a_run_judged_once_reads_one(self, tmp_path):
+        later = self.toward(tmp_path / "later", [-100, -60, -25, 5, 30, 45, 53, 57, 59, 60], 60e-12)
+        earlier = self.toward(tmp_path / "earlier", [100, 62, 61, 60.5, 60.2, 60.1, 60, 60, 60, 60], 60e-12)
+        assert (later["judged"], earlier["judged"]) == (7, 1)
+        signs = {"sign_later": later, "sign_earlier": earlier}
+        assert lock.sign_totals(signs) == (0, 8, 0)
+        assert lock.fewest_judged(signs) == 1
+        assert not within(project_row("lock_sign_judged_each"), 1)
+
+    def test_a_large_settled_error_is_caught(self, tmp_path):
+        # settled 60 ps late, the earlier run sits within the margin after two cycles while the later run
+        # alone meets the six judged cycles; settled 60 ps early, the roles swap
+        rising = [-100, -60, -25, 5, 30, 45, 53, 57, 59, 60]
+        falling = [100, 70, 63, 61, 60.5, 60.2, 60.1, 60, 60, 60]
+        for sign, weak, strong in ((1, "sign_earlier", "sign_later"), (-1, "sign_later", "sign_earlier")):
+            settled = sign * 60e-12
+            signs = {strong: self.toward(tmp_path / strong, [sign * e for e in rising], settled),
+                     weak: self.toward(tmp_path / weak, [sign * e for e in falling], settled)}
+            assert (signs[strong]["judged"], signs[weak]["judged"]) == (7, 2)
+            wrong, judged, _ = lock.sign_totals(signs)
+            assert wrong == 0 and within(project_row("lock_sign_judged"), judged)
+            assert lock.fewest_judged(signs) == 2
+            assert not within(project_row("lock_sign_judged_each"), 2)
+
+            tail = np.concatenate((sign * 150e-12 * np.exp(-np.arange(24) / 4) + settled, np.full(16, settled)))
+            write_wave(tmp_path, tail, np.zeros(tail.size))
+            result = lock.settle_figures(tmp_path, VDD, TREF)
+            assert result["settled_err_ps"] == pytest.approx(sign * 60, abs=0.2)
+            assert not within(project_row("lock_settled_err"), result["settled_err_ps"])
+
+    def test_settled_error_row_holds_both_signs(self):
+        row = project_row("lock_settled_err")
+        assert row["figure"] == "lock.settled_err_ps"
+        for value in (1.7, 7.0, -7.0, 24.9, -24.9):
+            assert within(row, value)
+        for value in (25.1, -25.1, 60.0, -60.0):
+            assert not within(row, value)
+        assert project_row("lock_sign_judged_each")["figure"] == "lock.judged_min_run_cycles"
+
+    def test_checkpoint_path(self, tmp_path):
+        # a run stopped before its checkpoint judged nothing; a run cut at its checkpoint keeps its three
+        cut = int(TestCheckpoint.AT / 2e-12)
+        errors = np.array([-100, -90, -85, -80, -70, -60, -50, -45, -40, -38]) * 1e-12
+        write_wave(tmp_path, errors, errors * 1e-3, cut=cut)
+        wrong = lock.judged_about(lock.sign_figures(tmp_path, VDD, TPRE, C1, C2, count=False), 0.0,
+                                  lock.CHECK_MARGIN_PS)
+        for signs in ({"sign_later": wrong, "sign_earlier": None}, {"sign_later": None, "sign_earlier": wrong}):
+            assert lock.sign_totals(signs) == (3, 3, None)
+            assert lock.fewest_judged(signs) == 0
+        right = {**wrong, "wrong": 0}
+        assert lock.fewest_judged({"sign_later": right, "sign_earlier": wrong}) == 3
+
+    def test_no_run_fails(self):
+        with pytest.raises(lock.BenchFailure):
+            lock.fewest_judged({})
