@@ -3,7 +3,15 @@ PYTHON ?= python3
 CONFIG := signoff/snalp.toml
 export MPLBACKEND := Agg
 
-.PHONY: test unit signoff pending lock osc fit constants noise lockbench agree model pump spe spur spe-debug spur-debug divends behavioural plots wires2x crossings clean
+.PHONY: test unit signoff pending lock osc fit constants noise lockbench agree model pump spe spur spe-debug spur-debug debug-corners divends behavioural plots plots-dev datasheet power wires2x crossings clean
+
+CORNERS := tt ss_hot ff_cold ff_hot
+HOLD ?= 100
+
+# runs that the datasheet reads are stamped with the design state they ran on
+STAMP := $(PYTHON) benches/design_state.py run
+REPORT_1X := build/signoff/snalp-1x
+REPORT_2X := build/signoff/snalp-2x
 
 test: unit signoff pending
 
@@ -11,7 +19,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	$(STAMP) $(REPORT_1X) -- signoff run $(CONFIG)
 
 pending:
 	@echo "== signoff/pending: open items"
@@ -25,7 +33,7 @@ osc:
 	signoff sim $(CONFIG) osc --corner $(or $(CORNER),tt)
 
 # block measurements at each CI corner, committed as model/params/CORNER.json; make -j4 fit runs the corners at once
-FIT_CORNERS := tt ss_hot ff_cold ff_hot
+FIT_CORNERS := $(CORNERS)
 
 fit: $(addprefix fit-,$(FIT_CORNERS))
 
@@ -71,27 +79,49 @@ spe:
 spur:
 	$(PYTHON) benches/spur.py --corner $(or $(CORNER),tt) --jobs 2
 
-# the same in debug mode (amp_en low), each point held for 100 reference cycles, with the idle node's error
-spe-debug:
-	$(PYTHON) benches/spe.py --corner $(or $(CORNER),tt) --jobs 2 --debug
+# the same in debug mode (amp_en low), each point held for HOLD reference cycles, with the idle node's error;
+# each corner and hold keeps its own folder under build/debug for the datasheet
+debug_dir = build/debug/$(1)-$(or $(CORNER),tt)-h$(HOLD)
 
-spur-debug:
-	$(PYTHON) benches/spur.py --corner $(or $(CORNER),tt) --jobs 2 --debug
+spe-debug spur-debug: %-debug:
+	rm -rf $(call debug_dir,$*)
+	mkdir -p $(call debug_dir,$*)
+	$(STAMP) $(call debug_dir,$*) --log $(call debug_dir,$*)/stdout.txt -- \
+		$(PYTHON) benches/$*.py --corner $(or $(CORNER),tt) --jobs 2 --debug \
+		--hold-cycles $(HOLD) --summary $(call debug_dir,$*)/summary.json
+
+debug-corners:
+	for corner in $(CORNERS); do $(MAKE) spe-debug spur-debug CORNER=$$corner HOLD=$(HOLD) || exit 1; done
 
 behavioural:
 	$(PYTHON) benches/dev/loop_behavioural.py
 
 # the short benches at the crossing corners of benches/crossings.toml, outside CI, tabled in build/crossings/results.md
 crossings:
-	$(PYTHON) benches/crossings.py --jobs 3
-
-plots:
-	$(PYTHON) doc/plots/tuning.py build/dev/osc/tt/tuning.csv doc/tuning_tt.png
-	$(PYTHON) doc/plots/lock_corners.py doc/lock_corners.png $(foreach c,tt ss_hot ff_cold ff_hot,$(c)=build/dev/lock/$(c)/settle_rnm/settle.csv)
-	$(PYTHON) doc/plots/phase_noise.py doc/phase_noise_tt.png build/dev/noise/tt/noise.json build/dev/noise/ss_hot/noise.json build/dev/noise/ff_cold/noise.json build/dev/noise/ff_hot/noise.json
+	$(STAMP) build/crossings -- $(PYTHON) benches/crossings.py --jobs 3
 
 wires2x:
-	signoff run $(CONFIG) -D wires=2x
+	$(STAMP) $(REPORT_2X) -- signoff run $(CONFIG) -D wires=2x
+
+# the datasheet's plots, from the run folders of the 1x report
+plots:
+	$(PYTHON) doc/plots/tuning_corners.py doc/datasheet/tuning.png $(foreach c,$(CORNERS),$(c)=$(REPORT_1X)/spec/osc/$(c)/tuning.csv)
+	$(PYTHON) doc/plots/lock_corners.py doc/datasheet/lock.png $(foreach c,$(CORNERS),$(c)=$(REPORT_1X)/spec/lock/$(c)/settle_rnm/settle.csv)
+	$(PYTHON) doc/plots/phase_noise.py --worst doc/datasheet/phase_noise.png $(foreach c,$(CORNERS),$(REPORT_1X)/spec/model/$(c)/noise.json)
+
+# the plots of the design notes, from development runs under build/dev
+plots-dev:
+	$(PYTHON) doc/plots/tuning.py build/dev/osc/tt/tuning.csv doc/tuning_tt.png
+	$(PYTHON) doc/plots/lock_corners.py doc/lock_corners.png $(foreach c,$(CORNERS),$(c)=build/dev/lock/$(c)/settle_rnm/settle.csv)
+	$(PYTHON) doc/plots/phase_noise.py doc/phase_noise_tt.png $(foreach c,$(CORNERS),build/dev/noise/$(c)/noise.json)
+
+# the datasheet from the stamped 1x and 2x reports, the crossings and the debug runs; mixed design states are refused
+datasheet: plots
+	$(PYTHON) doc/datasheet.py --signoff $(REPORT_1X) --wires2x $(REPORT_2X) --crossings build/crossings --debug build/debug --out doc/datasheet.md
+
+# supply power by block at tt, 5.0 GHz, in lock, outside CI
+power:
+	$(PYTHON) benches/power_blocks.py --corner tt
 
 clean:
 	rm -rf build

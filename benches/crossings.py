@@ -2,6 +2,7 @@
 """Each block's shortest bench at the crossing corners of benches/crossings.toml, tabled against the limits."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -171,6 +172,18 @@ def results_table(runs, corners, benches, rows, command, wall_s=None):
     return "\n".join(lines) + "\n"
 
 
+def results_record(runs, corners, benches, command, wall_s=None):
+    """results.json: every run's exit, reasons and figures, for the datasheet."""
+    return {
+        "command": command,
+        "wall_s": wall_s,
+        "corners": list(corners),
+        "benches": list(benches),
+        "runs": [{"bench": run.bench, "corner": run.corner, "status": run.status, "wall_s": run.wall_s,
+                  "failed": run.failed, "reasons": run.reasons(), "figures": run.figures} for run in runs],
+    }
+
+
 # running
 
 def cells_netlist():
@@ -306,6 +319,8 @@ def main():
     command_line = shlex.join(["python3"] + sys.argv)
     text = results_table(runs, corners, BENCHES, limit_rows(), command_line, time.time() - started)
     (OUT / "results.md").write_text(text)
+    record = results_record(runs, corners, BENCHES, command_line, time.time() - started)
+    (OUT / "results.json").write_text(json.dumps(record, indent=1) + "\n")
     print(text, end="")
     failed = [run for run in runs if run.failed]
     print(f"crossings: {len(runs) - len(failed)} of {len(runs)} runs gave figures, table in {OUT / 'results.md'}")

@@ -3,6 +3,7 @@
 
 import csv
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -18,6 +19,17 @@ def read(path):
             [float(row["vctrl"]) * 1e3 for row in rows])
 
 
+def run_folder(paths):
+    """The folder that holds every input, relative to the project where it lies inside it."""
+    root = Path(__file__).resolve().parent.parent.parent
+    parents = [Path(path).resolve().parents for path in paths]
+    common = next((folder for folder in parents[0] if all(folder in other for other in parents)), Path("/"))
+    try:
+        return common.relative_to(root).as_posix()
+    except ValueError:
+        return common.as_posix()
+
+
 def main():
     if len(sys.argv) < 3 or any("=" not in item for item in sys.argv[2:]):
         raise SystemExit("usage: lock_corners.py OUT_PNG CORNER=SETTLE_CSV ...")
@@ -31,7 +43,8 @@ def main():
         bottom.plot(t, [value - vctrl[-1] for value in vctrl], linewidth=0.8, label=corner)
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("phase error (ps)")
-    top.set_title("lock bench settling runs, N = 20 (fitted ring and dividers)", fontsize=10)
+    run = run_folder([item.split("=", 1)[1] for item in sys.argv[2:]])
+    top.set_title(f"lock bench settling runs, N = 20 (fitted ring and dividers)\nrun {run}", fontsize=9)
     top.legend(fontsize=8)
     bottom.set_ylabel("vctrl - final (mV)")
     bottom.set_xlabel("time from the first moved edge (ns)")
