@@ -115,13 +115,13 @@ plots-dev:
 	$(PYTHON) doc/plots/lock_corners.py doc/lock_corners.png $(foreach c,$(CORNERS),$(c)=build/dev/lock/$(c)/settle_rnm/settle.csv)
 	$(PYTHON) doc/plots/phase_noise.py doc/phase_noise_tt.png $(foreach c,$(CORNERS),build/dev/noise/$(c)/noise.json)
 
-# the datasheet from the stamped 1x and 2x reports, the crossings and the debug runs; mixed design states are refused
+# the datasheet from the stamped 1x and 2x reports, the crossings, the debug runs and the power run; mixed design states are refused
 datasheet: plots
-	$(PYTHON) doc/datasheet.py --signoff $(REPORT_1X) --wires2x $(REPORT_2X) --crossings build/crossings --debug build/debug --out doc/datasheet.md
+	$(PYTHON) doc/datasheet.py --signoff $(REPORT_1X) --wires2x $(REPORT_2X) --crossings build/crossings --debug build/debug --power build/dev/power/tt --out doc/datasheet.md
 
 # supply power by block at tt, 5.0 GHz, in lock, outside CI
 power:
-	$(PYTHON) benches/power_blocks.py --corner tt
+	$(STAMP) build/dev/power/tt -- $(PYTHON) benches/power_blocks.py --corner tt
 
 clean:
 	rm -rf build

@@ -381,10 +381,11 @@ def logic_pins(path):
 
 
 def runs_table(runs):
-    lines = ["| run | folder | design state | git commit | tree | verdict |", "|---|---|---|---|---|---|"]
+    lines = ["| run | folder | command | design state | git commit | tree | verdict |", "|---|---|---|---|---|---|---|"]
     for label, folder, stamp, verdict in runs:
         clean = {True: "clean", False: "uncommitted changes", None: "unknown"}[stamp.get("git_clean")]
-        lines.append(f"| {label} | `{folder}` | `{stamp['design_state'][:16]}` | "
+        command = f"`{stamp['command']}`" if stamp.get("command") else "not recorded"
+        lines.append(f"| {label} | `{Path(folder).as_posix()}` | {command} | `{stamp['design_state'][:16]}` | "
                      f"{(stamp.get('git_commit') or 'none')[:10]} | {clean} | {verdict} |")
     return lines
 
@@ -395,7 +396,7 @@ def rows_table(run, rows):
         cells = [cell(row_value(run, row, corner)) if corner in row_corners(row) else "" for corner in CORNERS]
         measured = any(not isinstance(row_value(run, row, corner), str) for corner in row_corners(row))
         item = run.items.get(row["name"])
-        judged = item["status"] if item else NOT_IN_RUN
+        judged = item["status"] if item else "not judged in this run" if measured else NOT_IN_RUN
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | {' | '.join(cells)} | "
                      f"{source_of(row['figure']) if measured else ''} | {judged} |")
     return lines
@@ -512,19 +513,35 @@ def supply_section(run):
     return lines + [""]
 
 
+class PowerRun:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        record = load_json(self.folder / "power.json", "power by block")
+        blocks = record.get("blocks")
+        if not isinstance(blocks, dict) or not blocks or any(
+                isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                for value in blocks.values()):
+            raise DatasheetError(f"{self.folder / 'power.json'}: no power by block")
+        if record.get("corner") != "tt":
+            raise DatasheetError(f"{self.folder / 'power.json'}: not a run at tt")
+        self.record = record
+        self.stamp = read_stamp(self.folder)
+
+
 def power_section(power):
     lines = ["## Power by block at tt", ""]
     if power is None:
         return lines + ["Power by block is not in this run set (`make power`). The whole loop's power at 5.0 GHz "
                         "in lock is the row `power` above.", ""]
-    record = load_json(Path(power) / "power.json", "power by block")
-    blocks = record.get("blocks")
-    if not isinstance(blocks, dict) or not blocks:
-        raise DatasheetError(f"{power}/power.json: no blocks")
-    lines += [f"Supply power over {record.get('cycles', '?')} reference cycles in lock at 5.0 GHz, tt "
-              f"(transistors, `{power}`).", "", "| block | power (uW) |", "|---|---|"]
+    record = power.record
+    blocks = record["blocks"]
+    lines += [f"Supply power of each block, averaged over {record.get('cycles', '?')} reference cycles in lock at "
+              f"5.0 GHz and tt, from a 0 V source in each block's vdd (transistors, `{power.folder.as_posix()}`). "
+              f"The filter has no supply pin.", "", "| block | power (uW) |", "|---|---|"]
     lines += [f"| {name} | {value * 1e6:.1f} |" for name, value in sorted(blocks.items(), key=lambda item: -item[1])]
-    lines.append(f"| total | {sum(blocks.values()) * 1e6:.1f} |")
+    lines.append(f"| sum of the blocks | {sum(blocks.values()) * 1e6:.1f} |")
+    if isinstance(record.get("supply_w"), (int, float)):
+        lines.append(f"| whole supply | {record['supply_w'] * 1e6:.1f} |")
     return lines + [""]
 
 
@@ -558,6 +575,7 @@ def datasheet(one, two=None, crossings=None, debug=None, power=None, notes=None,
     named += [("2x wires", two.stamp)] if two is not None else []
     named += [("crossings", crossings.stamp)] if crossings is not None else []
     named += [(f"debug {run.folder.name}", run.stamp) for run in debug or []]
+    named += [("power by block", power.stamp)] if power is not None else []
     state = refuse_mixed(named)
     unknown = [name for name in notes or {} if name not in {row["name"] for row in rows}]
     if unknown:
@@ -572,6 +590,8 @@ def datasheet(one, two=None, crossings=None, debug=None, power=None, notes=None,
     if crossings is not None:
         listed.append(("crossings", crossings.folder, crossings.stamp, "see below"))
     listed += [(f"debug {run.bench} {run.corner} h{run.hold}", run.folder, run.stamp, "see below") for run in debug or []]
+    if power is not None:
+        listed.append(("power by block", power.folder, power.stamp, "see below"))
     absent = [label for label, given in (("2x wires", two), ("crossings", crossings), ("debug mode", debug))
               if given is None]
 
@@ -639,7 +659,8 @@ def main():
     crossings = CrossingsRun(args.crossings) if args.crossings else None
     debug = debug_runs(args.debug) if args.debug else None
     command = "python3 doc/datasheet.py " + " ".join(sys.argv[1:])
-    text = datasheet(one, two, crossings, debug, args.power, read_notes(args.notes), command)
+    power = PowerRun(args.power) if args.power else None
+    text = datasheet(one, two, crossings, debug, power, read_notes(args.notes), command)
     Path(args.out).write_text(text)
     print(f"datasheet: wrote {args.out}")
     return 0

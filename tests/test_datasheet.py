@@ -278,3 +278,30 @@ class TestSources:
     def test_committed_notes_parse(self):
         notes = sheet.read_notes(ROOT / "doc" / "datasheet" / "notes.toml")
         assert all(name in rows_by_name() for name in notes)
+
+
+class TestPower:
+    def folder(self, tmp_path, blocks, state=STATE, corner="tt"):
+        folder = tmp_path / "power"
+        folder.mkdir()
+        (folder / "power.json").write_text(json.dumps({"corner": corner, "cycles": 4, "blocks": blocks,
+                                                       "supply_w": 5.0e-4}))
+        stamp(folder, state)
+        return folder
+
+    def test_section_sorted_by_power(self, tmp_path):
+        one = sheet.SignoffRun(CASES / "made_wires1x", "snalp-1x")
+        power = sheet.PowerRun(self.folder(tmp_path, {"pump": 2e-5, "oscillator": 4.5e-4}))
+        text = sheet.datasheet(one, power=power)
+        assert "| oscillator | 450.0 |\n| pump | 20.0 |\n| sum of the blocks | 470.0 |\n| whole supply | 500.0 |" in text
+
+    @pytest.mark.parametrize("blocks", [{}, {"pump": "1e-5"}, {"pump": float("nan")}])
+    def test_garbled_power_fails(self, tmp_path, blocks):
+        with pytest.raises(sheet.DatasheetError, match="no power by block"):
+            sheet.PowerRun(self.folder(tmp_path, blocks))
+
+    def test_power_of_another_design_is_refused(self, tmp_path):
+        one = sheet.SignoffRun(CASES / "made_wires1x", "snalp-1x")
+        power = sheet.PowerRun(self.folder(tmp_path, {"pump": 2e-5}, state="e" * 64))
+        with pytest.raises(sheet.DatasheetError, match="different designs"):
+            sheet.datasheet(one, power=power)
