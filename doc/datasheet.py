@@ -2,6 +2,7 @@
 """Writes doc/datasheet.md from stamped signoff reports, the crossings and the debug runs."""
 
 import argparse
+import csv
 import json
 import math
 import re
@@ -103,7 +104,7 @@ class DatasheetError(Exception):
 
 # reading the runs
 
-def parse_figures(text, source):
+def parse_figures(text):
     """{name: [values]} of the lines "name = number", as signoff reads them; a garbled value is None."""
     figures = {}
     for line in text.splitlines():
@@ -145,7 +146,7 @@ class Figures:
 
     def __init__(self, log):
         self.log = log
-        self.values = parse_figures(log.read_text(errors="replace"), log)
+        self.values = parse_figures(log.read_text(errors="replace"))
 
     def get(self, name):
         """The values printed under name, or None when none was; a garbled value fails."""
@@ -202,7 +203,6 @@ class SignoffRun:
         path = self.folder / "spec" / "values.csv"
         if not path.exists():
             return
-        import csv
         rows = {row["name"]: row for row in limit_rows()}
         with open(path, newline="") as handle:
             for line in csv.DictReader(handle):

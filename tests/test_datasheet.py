@@ -41,7 +41,7 @@ class TestFigures:
     def test_known_log(self):
         text = ("fmin_ghz = 2.5\n# kvco taken at vctrl = 0.33 V\n* settle: t = 1 ns\n"
                 "rj_ps = 2.14 (estimate from the ISF and .noise)\nFMAX_GHZ = 9\nfmax_ghz = 8\nwrote tuning.csv\n")
-        figures = sheet.parse_figures(text, "log")
+        figures = sheet.parse_figures(text)
         assert figures == {"fmin_ghz": [2.5], "rj_ps": [2.14], "fmax_ghz": [9.0, 8.0]}
 
     @pytest.mark.parametrize("line", ["fmin_ghz = 3.6x", "fmin_ghz = nan", "fmin_ghz ="])
