@@ -88,7 +88,7 @@ spe-debug spur-debug: %-debug:
 	mkdir -p $(call debug_dir,$*)
 	$(STAMP) $(call debug_dir,$*) --log $(call debug_dir,$*)/stdout.txt -- \
 		$(PYTHON) benches/$*.py --corner $(or $(CORNER),tt) --jobs 2 --debug \
-		--hold-cycles $(HOLD) --summary $(call debug_dir,$*)/summary.json
+		--hold $(HOLD) --summary $(call debug_dir,$*)/summary.json
 
 debug-corners:
 	for corner in $(CORNERS); do $(MAKE) spe-debug spur-debug CORNER=$$corner HOLD=$(HOLD) || exit 1; done
@@ -100,8 +100,9 @@ behavioural:
 crossings:
 	$(STAMP) build/crossings -- $(PYTHON) benches/crossings.py --jobs 3
 
+# the spec check again with every wire load doubled; the faults are not rerun
 wires2x:
-	$(STAMP) $(REPORT_2X) -- signoff run $(CONFIG) -D wires=2x
+	$(STAMP) $(REPORT_2X) -- signoff run $(CONFIG) -D wires=2x --only spec
 
 # the datasheet's plots, from the run folders of the 1x report
 plots:
