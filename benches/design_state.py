@@ -110,22 +110,24 @@ def run(folder, command, log=None, root=ROOT):
     return status
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="action", required=True)
     commands.add_parser("show", help="print the stamp of the work tree")
     wrap = commands.add_parser("run", help="run a command and stamp its run folder")
     wrap.add_argument("folder", help="the run folder that the stamp goes into")
     wrap.add_argument("--log", help="copy the command's stdout to this file as well")
-    wrap.add_argument("command", nargs=argparse.REMAINDER, help="-- then the command")
-    args = parser.parse_args()
+    # the command follows "--"; argparse's REMAINDER would also swallow options given before it
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    split = arguments.index("--") if "--" in arguments else len(arguments)
+    args = parser.parse_args(arguments[:split])
     if args.action == "show":
         print(json.dumps(take(), indent=1))
         return 0
-    command = args.command[1:] if args.command[:1] == ["--"] else args.command
+    command = arguments[split + 1:]
     if not command:
         parser.error("run needs a command after --")
-    return run(args.folder, command, args.log)
+    return run(args.folder, command, args.log, root=ROOT)
 
 
 if __name__ == "__main__":

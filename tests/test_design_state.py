@@ -83,6 +83,20 @@ class TestRun:
                          root=root)
         assert (root / "run" / "out.txt").read_text() == "figure = 1\n"
 
+    def test_command_line_with_log(self, tmp_path, monkeypatch):
+        root = self.root(tmp_path)
+        monkeypatch.setattr(design_state, "ROOT", root)
+        (root / "run").mkdir()
+        code = design_state.main(["run", str(root / "run"), "--log", str(root / "run" / "out.txt"), "--",
+                                  sys.executable, "-c", "print('figure = 2')"])
+        assert code == 0
+        assert (root / "run" / "out.txt").read_text() == "figure = 2\n"
+        assert design_state.read(root / "run")["exit"] == 0
+
+    def test_command_line_without_command_fails(self, tmp_path):
+        with pytest.raises(SystemExit):
+            design_state.main(["run", str(tmp_path), "--"])
+
 
 class TestRead:
     def test_missing_stamp_fails(self, tmp_path):
