@@ -47,7 +47,7 @@ class TestHash:
 class TestRun:
     def root(self, tmp_path):
         root = tree(tmp_path / "project", {"netlists/a.sp": "x\n", "rtl/b.sv": "y\n"})
-        (root / "run").mkdir()
+        (root / "run").mkdir(exist_ok=True)
         return root
 
     def test_unchanged_design_is_stamped(self, tmp_path):
@@ -86,7 +86,7 @@ class TestRun:
     def test_command_line_with_log(self, tmp_path, monkeypatch):
         root = self.root(tmp_path)
         monkeypatch.setattr(design_state, "ROOT", root)
-        (root / "run").mkdir()
+        (root / "run").mkdir(exist_ok=True)
         code = design_state.main(["run", str(root / "run"), "--log", str(root / "run" / "out.txt"), "--",
                                   sys.executable, "-c", "print('figure = 2')"])
         assert code == 0
