@@ -1,3 +1,4 @@
+import json
 import shutil
 import subprocess
 from pathlib import Path
@@ -51,7 +52,7 @@ module probe;
   initial begin
     void'($value$plusargs("test=%%s", test));
     void'($value$plusargs("fit=%%s", path));
-    pump_test = test == "pump";
+    pump_test = test == "pump" || test == "long";
     load(path);
     #1000;
     if (test == "filter") begin
@@ -73,6 +74,12 @@ module probe;
       #100 fb_drive = 1;
       #1000 ref_clk = 0;
       fb_drive = 0;
+      #1000;
+    end else if (test == "long") begin
+      code = 7;
+      pump_en = 1;
+      #1000 ref_clk = 1;
+      #4000 fb_drive = 1;
       #1000;
     end
     $finish;
@@ -158,8 +165,58 @@ def test_detector_steers_the_sink_when_the_reference_is_early(probe):
     sink = np.interp(V_START, pump_v, np.array(data["pump"]["sink_ua", 3])) * 1e-6
     # reference at 2 ns, fb 100 ps later: sink alone, then both, then off one reset width after fb
     assert rows[0][0] == pytest.approx(2000) and rows[0][2:] == ("1", "0")
-    assert rows[0][1] == pytest.approx(-sink, rel=1e-6)
+    # the current is taken a few mV ahead, where the table is flat
+    assert rows[0][1] == pytest.approx(-sink, rel=1e-3)
     both = [row for row in rows if row[2:] == ("1", "1")]
     assert both and both[0][0] == pytest.approx(2100)
     off = [row for row in rows if row[2:] == ("0", "0")]
     assert off[0][0] == pytest.approx(2100 + data["reset_ps"]) and off[0][1] == 0.0
+
+
+def steep_fit(folder):
+    """The synthetic fit with both sides' currents falling linearly to 0 A at 0 V and VDD."""
+    data = json.loads(SYNTHETIC.read_text())
+    vctrl = np.array(data["pump"]["vctrl_v"])
+    top = vctrl[-1]
+    for code in data["pump"]["sink_ua"]:
+        full = 4.0 * (int(code) + 1)
+        data["pump"]["sink_ua"][code] = list(full * vctrl / top)
+        data["pump"]["source_ua"][code] = list(full * (1 - vctrl / top))
+    path = folder / "steep.json"
+    path.write_text(json.dumps(data))
+    fittext.convert(path, folder / "steep.txt")
+    return fittext.load(path)
+
+
+def test_long_pulse_follows_vctrl(probe):
+    # 16 uA at code 7 and 0.35 V, falling with vctrl: a 4 ns sink pulse ends near 0.29 V, about 17%
+    # under its starting current
+    data = steep_fit(probe)
+    result = subprocess.run(["vvp", "-n", str(probe / "probe.vvp"), "+test=long", f"+fit={probe / 'steep.txt'}"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = [(float(row[1]) * 1e-12, float(row[2]), row[3]) for row in
+            (line.split() for line in result.stdout.splitlines()) if row and row[0] == "pump"]
+    assert rows, result.stdout
+    sink_alone = [row for row in rows if row[2] == "1"]
+    start, stop = sink_alone[0][0], 6e-9
+    assert start == pytest.approx(2e-9)
+    times = np.array([t for t, _, _ in rows if start <= t < stop - 1e-15] + [stop])
+    currents = np.array([i for t, i, _ in rows if start <= t < stop - 1e-15])
+    charge = float(np.sum(currents * np.diff(times)))
+
+    r, c1, c2 = data["filter"]
+    vctrl, sink = np.array(data["pump_vctrl"]), np.array(data["pump"]["sink_ua", 7]) * 1e-6
+    v2 = v1 = V_START
+    exact_charge, steps = 0.0, 40000
+    dt = (stop - start) / steps
+    for _ in range(steps):
+        i = -np.interp(v2 + 0.5 * dt * (-np.interp(v2, vctrl, sink) - (v2 - v1) / r) / c2, vctrl, sink)
+        v2, v1 = v2 + dt * (i - (v2 - v1) / r) / c2, v1 + dt * (v2 - v1) / (r * c1)
+        exact_charge += i * dt
+    held = -np.interp(V_START, vctrl, sink) * (stop - start)
+    assert v2 < 0.3
+    assert charge == pytest.approx(exact_charge, rel=0.002)
+    assert abs(held / exact_charge - 1) > 0.08
+    # steps shorten where vctrl moves fast: the first nanosecond takes more of them than the last
+    assert np.sum(times[:-1] < start + 1e-9) > np.sum(times[:-1] >= stop - 1e-9)
