@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pump bench: each side's charge on single pulses and trains against its DC current times the width."""
+"""Pump bench: each side's charge on single pulses and trains against its DC current along vctrl."""
 
 import argparse
 import sys
@@ -10,23 +10,49 @@ from pathlib import Path
 
 import numpy as np
 
+import fit_blocks
+import logic
+import loop
 import measure
 import pump_measure
 import pump_seeds
 import snalp_sim
 
 DECK = Path(__file__).resolve().parent / "pump.sp"
+PARAMS = Path(__file__).resolve().parent.parent / "model" / "params"
 PERIOD = 4e-9
 CODE = 3
-# Each side starts where its pulses carry vctrl across the middle of the window: at code 3 the
-# filter resistor alone moves vctrl by about 0.1 V during a pulse.
-VSTART = {"sink": 0.45, "source": 0.25}
-DC_POINTS = (0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55)
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    side: str
+    code: int
+    vstart: float
+    restore: bool
+
+
+# Code 3 starts where its pulses and their drift carry vctrl across the middle of the window (the
+# filter resistor alone moves it by about 0.1 V during a pulse). The corner's highest code starts at
+# each end of the window and drives outward, with vctrl restored after each group.
+def cases(high_code):
+    return [Case("middle", "sink", CODE, 0.45, False), Case("middle", "source", CODE, 0.25, False),
+            Case("end", "sink", high_code, 0.20, True), Case("end", "source", high_code, 0.50, True)]
+
+
+DC_POINTS = tuple(round(0.05 + 0.05 * k, 2) for k in range(13))
 SINGLE_WIDTHS = (50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9, 4e-9)
-SINGLE_GAP = 4e-9             # a reference period between single pulses
+SINGLE_GAP = 4e-9             # a reference period after each single pulse
 TRAIN_DUTIES = (0.25, 0.50, 0.75, 0.95)
-TRAIN_PULSES = 4              # a train at each duty, one after another with no gap
+TRAIN_PULSES = 4              # pulses of a train, one a period with no gap
 SETTLE = 2e-9
+# Between groups the filter's ground end takes back the charge that the DC table predicts for the
+# group, so every group starts near its case's vstart. Without it a code-7 run drifts about 0.11 V
+# and the source's end case runs into VDD.
+RESTORE_DELAY = 2e-9
+RESTORE_RAMP = 0.5e-9
+PREDICT_STEP = 2e-12
 EDGE = 20e-12
 WINDOW_LEAD = 100e-12
 SIDES = {"sink": "up", "source": "dn"}
@@ -44,19 +70,23 @@ class Pulse:
     start: float
     width: float
     duty: float
+    last: bool = True         # the last pulse of its group
 
 
-def schedule(single_widths=SINGLE_WIDTHS, duties=TRAIN_DUTIES, pulses=TRAIN_PULSES):
-    """Single pulses with a period's gap after each, then the trains, one period a pulse."""
+def schedule(single_widths=SINGLE_WIDTHS, duties=TRAIN_DUTIES, pulses=TRAIN_PULSES, train_gap=False):
+    """Single pulses with a period's gap after each, then the trains, one period a pulse, with the
+    same gap after each train when train_gap is set."""
     plan, t = [], SETTLE
     for width in single_widths:
         plan.append(Pulse("single", t, width, width / PERIOD))
         t += width + SINGLE_GAP
     for duty in duties:
-        for _ in range(pulses):
-            plan.append(Pulse("train", t, duty * PERIOD, duty))
+        for k in range(pulses):
+            plan.append(Pulse("train", t, duty * PERIOD, duty, k == pulses - 1))
             t += PERIOD
-    return plan, t + SINGLE_GAP
+        if train_gap:
+            t += SINGLE_GAP - (1 - duty) * PERIOD
+    return plan, (t if train_gap else t + SINGLE_GAP)
 
 
 def pwl(points):
@@ -81,6 +111,53 @@ def grid_times(plan, stop):
     return [k * 1e-13 for k in sorted(ticks) if 0 < k * 1e-13 < stop]
 
 
+def predicted_charges(side, plan, vstart, points, currents, filter_rc):
+    """Charge of each pulse into vctrl from the DC table through the R-C1-C2 filter, each group
+    started at vstart: an estimate for the restore only, never a judgement."""
+    if side not in SIDES:
+        raise ValueError(f"unknown side {side}")
+    sign = {"sink": -1.0, "source": 1.0}[side]
+    r, c1, c2 = filter_rc
+    charges, v2, v1, t = [], vstart, vstart, 0.0
+    for pulse in plan:
+        # zero current up to the pulse: the two capacitors share their charge through R
+        gap = pulse.start - t
+        total = c1 * v1 + c2 * v2
+        settled = total / (c1 + c2)
+        decay = np.exp(-gap * (c1 + c2) / (r * c1 * c2))
+        v2, v1 = settled + (v2 - settled) * decay, settled + (v1 - settled) * decay
+        steps = max(1, int(np.ceil(pulse.width / PREDICT_STEP)))
+        dt = pulse.width / steps
+        charge = 0.0
+        for _ in range(steps):
+            i_start = sign * np.interp(v2, points, currents)
+            half2 = v2 + 0.5 * dt * (i_start - (v2 - v1) / r) / c2
+            half1 = v1 + 0.5 * dt * (v2 - v1) / (r * c1)
+            i_mid = sign * np.interp(half2, points, currents)
+            v2, v1 = v2 + dt * (i_mid - (half2 - half1) / r) / c2, v1 + dt * (half2 - half1) / (r * c1)
+            charge += i_mid * dt
+        charges.append(charge)
+        t = pulse.start + pulse.width
+        if pulse.last:
+            shift = vstart - (c1 * v1 + c2 * v2) / (c1 + c2)
+            v2, v1 = v2 + shift, v1 + shift
+    return np.asarray(charges)
+
+
+def hold_wave(plan, vstart, charges, capacitance):
+    """The filter's ground end: at vstart, stepped back after each group by the group's predicted charge."""
+    points, level, group = [(0.0, vstart)], vstart, 0.0
+    for pulse, charge in zip(plan, charges):
+        group += charge
+        if pulse.last:
+            ramp = pulse.start + pulse.width + RESTORE_DELAY
+            points.append((ramp, level))
+            level -= group / capacitance
+            points.append((ramp + RESTORE_RAMP, level))
+            group = 0.0
+    return pwl(points)
+
+
 def case_text(side, plan, stop, vdd, code=CODE, vstart=0.35, grid=True):
     """Parameters and sources for one side's run of pump.sp: the other side stays parked."""
     if side not in SIDES:
@@ -98,20 +175,26 @@ def case_text(side, plan, stop, vdd, code=CODE, vstart=0.35, grid=True):
     return "\n".join(lines) + "\n"
 
 
-def run_side(context, side, plan, stop, code=CODE):
-    folder = context["dir"] / side
+def hold_text(vstart, hold=None):
+    return f"vhold vhold 0 {hold or vstart}\n"
+
+
+def run_case(context, case, plan, stop, hold):
+    folder = context["dir"] / f"{case.name}_{case.side}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.sp").write_text(pump_seeds.seeded_header(context["header"], 1))
     (folder / "cells.sp").write_text(context["cells"])
+    (folder / "hold.sp").write_text(hold_text(case.vstart, hold))
     for grid in (True, False):
-        (folder / "case.sp").write_text(case_text(side, plan, stop, context["vdd"], code, VSTART[side], grid))
+        (folder / "case.sp").write_text(case_text(case.side, plan, stop, context["vdd"], case.code, case.vstart, grid))
         try:
             snalp_sim.run_deck(DECK.read_text(), folder, "pump", timeout=3000)
             break
         except snalp_sim.SimulationError:
             if not grid or "timestep too small" not in (folder / "pump.log").read_text().lower():
                 raise
-            print(f"* {side}: step collapsed on the grid, repeated at {FALLBACK_STEP * 1e12:.0f} ps")
+            print(f"# {case.name} {case.side}: step collapsed on the grid, repeated at "
+                  f"{FALLBACK_STEP * 1e12:.0f} ps")
     return snalp_sim.read_wrdata(folder / "pump.txt", ["time", "v(up)", "v(dn)", "i(vhold)", "v(vctrl)"])
 
 
@@ -164,11 +247,70 @@ def charge_errors(side, charges, expected):
     return 100.0 * (sign * charges / expected - 1.0)
 
 
-def dc_table(context, code=CODE):
-    """The nominal pump's sink and source DC currents over DC_POINTS at the code, from operating points."""
-    table = pump_seeds.run_seed(context, pump_seeds.NOMINAL, 0.0, context["dir"] / "dc", codes=[code],
-                                points=DC_POINTS)
-    return {side: table[side][code] for side in SIDES}
+def dc_table(context, codes):
+    """The nominal pump's sink and source DC currents over DC_POINTS at each code, from operating points.
+
+    Each code is a deck of its own: at ff_hot codes 3 and 4 in one deck failed to converge in both
+    forms of pump_seeds' operating points."""
+    result = {}
+    for code in sorted(set(codes)):
+        folder = context["dir"] / f"dc_c{code}"
+        try:
+            table = pump_seeds.run_seed(context, pump_seeds.NOMINAL, 0.0, folder, codes=[code], points=DC_POINTS)
+        except snalp_sim.SimulationError as error:
+            log = folder / f"seed{pump_seeds.NOMINAL}" / "pump_dc.log"
+            if "singular matrix" not in str(error) or not log.exists():
+                raise
+            text = log.read_text(errors="replace")
+            snalp_sim.check_log(pump_seeds.recovered(without_resolved_singular(text)), "pump_dc")
+            print(f"# code {code}: a singular matrix in the DC table was resolved by gmin stepping")
+            table = pump_seeds.parse_rows(text, [code], DC_POINTS)
+        result[code] = {side: table[side][code] for side in SIDES}
+    return result
+
+
+def without_resolved_singular(text):
+    """The log without each singular-matrix warning that gmin stepping then resolved, as the block fit
+    accepts them (at ff_hot, code 4, in the DC table's swept form)."""
+    lines = text.splitlines()
+    kept = []
+    for number, line in enumerate(lines):
+        if "singular matrix" in line.lower():
+            notes = [later.lower() for later in lines[number + 1:number + 6] if later.strip()]
+            following = next((note for note in notes if "singular matrix" not in note), "")
+            if "starting dynamic gmin stepping" in following and any("gmin stepping completed" in note
+                                                                     for note in notes):
+                continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def highest_code(fit_json):
+    """(code, N, band): the highest code that the logic's reference table stores for any N."""
+    if not Path(fit_json).exists():
+        raise measure.MeasureError(f"{fit_json} is missing: no table to take the highest code from")
+    best = None
+    for n, entry in logic.expected_table(fit_json).items():
+        for band in sorted(entry["bands"]):
+            for code in entry["codes"][band]:
+                if best is None or code > best[0]:
+                    best = (code, n, band)
+    if best is None:
+        raise measure.MeasureError(f"{fit_json}: the table stores no band for any N")
+    return best
+
+
+def filter_values(corner):
+    spreads = fit_blocks.setup(corner)
+    return loop.filter_values(res_scale=spreads.res_scale, cap_scale=spreads.cap_scale)
+
+
+def judge(case, plan, wave, vdd, stop, dc):
+    """Each pulse's error (%) against the DC current integrated along its own vctrl."""
+    pin = SIDES[case.side]
+    rises, falls, charges = pulse_charges(wave["time"], wave[f"v({pin})"], wave["i(vhold)"], vdd, len(plan), stop)
+    expected = expected_charges(wave["time"], wave["v(vctrl)"], rises, falls, DC_POINTS, dc[case.code][case.side])
+    return falls - rises, charge_errors(case.side, charges, expected)
 
 
 def bench_arguments():
@@ -182,30 +324,55 @@ def main():
     args = bench_arguments()
     started = time.time()
     context = snalp_sim.bench_context("pump", args.corner)
+    corner = context["corner"]
     context["dir"] = context["dir"] / "pump"
     vdd = context["vdd"]
-    plan, stop = schedule()
-    dc = dc_table(context)
+    fit_json = PARAMS / f"{corner}.json"
+    high, high_n, high_band = highest_code(fit_json)
+    print(f"# code {high} at the window's ends: the highest code that the logic's table stores at {corner} "
+          f"(N = {high_n}, band {high_band}, from the committed fit {fit_json.name})")
+    runs = cases(high)
+    plans = {False: schedule(), True: schedule(train_gap=True)}
+    filter_rc = filter_values(corner)
+    dc = dc_table(context, [run.code for run in runs])
     middle = DC_POINTS.index(0.35)
-    print(f"* code {CODE}: DC sink {dc['sink'][middle] * 1e6:.3f} uA, source {dc['source'][middle] * 1e6:.3f} uA "
-          f"at 0.35 V; {len(plan)} pulses a side, {stop * 1e9:.1f} ns, vctrl from "
-          + ", ".join(f"{v:.2f} V ({side})" for side, v in VSTART.items()))
+    for code in sorted(dc):
+        print(f"# code {code}: DC sink {dc[code]['sink'][middle] * 1e6:.3f} uA, source "
+              f"{dc[code]['source'][middle] * 1e6:.3f} uA at 0.35 V; sink {dc[code]['sink'][0] * 1e6:.3f} uA at "
+              f"{DC_POINTS[0]:.2f} V, source {dc[code]['source'][-1] * 1e6:.3f} uA at {DC_POINTS[-1]:.2f} V")
+    print(f"# {len(plans[False][0])} pulses a run, {plans[False][1] * 1e9:.1f} ns, or {plans[True][1] * 1e9:.1f} ns "
+          "with a gap after each train; " + ", ".join(
+              f"{run.name} {run.side} code {run.code} from {run.vstart:.2f} V" for run in runs))
 
+    holds = []
+    for run in runs:
+        plan, _ = plans[run.restore]
+        if run.restore:
+            predicted = predicted_charges(run.side, plan, run.vstart, DC_POINTS, dc[run.code][run.side], filter_rc)
+            holds.append(hold_wave(plan, run.vstart, predicted, filter_rc[1] + filter_rc[2]))
+        else:
+            holds.append(None)
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
-        waves = dict(zip(SIDES, pool.map(lambda side: run_side(context, side, plan, stop), SIDES)))
+        waves = list(pool.map(lambda item: run_case(context, item[0], *plans[item[0].restore], item[1]),
+                              zip(runs, holds)))
 
-    for side, pin in SIDES.items():
-        wave = waves[side]
-        rises, falls, charges = pulse_charges(wave["time"], wave[f"v({pin})"], wave["i(vhold)"], vdd, len(plan), stop)
-        expected = expected_charges(wave["time"], wave["v(vctrl)"], rises, falls, DC_POINTS, dc[side])
-        errors = charge_errors(side, charges, expected)
-        widths = falls - rises
+    worst = {side: [] for side in SIDES}
+    for run, wave in zip(runs, waves):
+        plan, stop = plans[run.restore]
+        widths, errors = judge(run, plan, wave, vdd, stop, dc)
+        label = f"{run.name} {run.side} code {run.code}"
         for pulse, width, error in zip(plan, widths, errors):
-            print(f"* {side} {pulse.kind} duty {pulse.duty:.3f}: width {width * 1e12:7.1f} ps, error {error:+6.2f}%")
+            print(f"# {label} {pulse.kind} duty {pulse.duty:.3f}: width {width * 1e12:7.1f} ps, error {error:+6.2f}%")
         for kind in ("single", "train"):
             picked = [e for p, e in zip(plan, errors) if p.kind == kind]
-            print(f"* {side} worst {kind}: {pump_measure.worst_magnitude(picked):+.2f}%")
-        snalp_sim.print_figure(f"{side}_charge_err_pct", abs(pump_measure.worst_magnitude(errors)))
+            print(f"# {label} worst {kind}: {pump_measure.worst_magnitude(picked):+.2f}%")
+        k = int(np.argmax(np.abs(errors)))
+        low, high_v = float(np.min(wave["v(vctrl)"])), float(np.max(wave["v(vctrl)"]))
+        print(f"# {label} from {run.vstart:.2f} V: worst {errors[k]:+.2f}% on the {plan[k].kind} pulse of "
+              f"{widths[k] * 1e12:.0f} ps (duty {plan[k].duty:.3f}), vctrl {low:.3f} to {high_v:.3f} V")
+        worst[run.side].append(errors[k])
+    for side in SIDES:
+        snalp_sim.print_figure(f"{side}_charge_err_pct", abs(pump_measure.worst_magnitude(worst[side])))
     snalp_sim.print_run_time(started)
 
 

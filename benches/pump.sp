@@ -1,6 +1,6 @@
 * Pump and filter driven by single pulses and trains on one side, for the charge of each pulse
 * Run from a folder holding header.sp, cells.sp and case.sp (.param code0 code1 code2 vstart tstop tmax,
-* and the up, upb, dn, dnb and grid sources), which benches/pump.py writes.
+* and the up, upb, dn, dnb and grid sources) and hold.sp (the vhold source), which benches/pump.py writes.
 .include header.sp
 .include cells.sp
 .include case.sp
@@ -33,10 +33,13 @@ ramp_en hi amp_en 10k
 rpump_en hi pump_en 10k
 rgrid grid 0 1meg
 
-* The filter's ground end sits on vhold, so i(vhold) is the pump's current into vctrl
+* The filter's ground end sits on vhold, so i(vhold) is the pump's current into vctrl. vhold steps
+* back between groups of pulses to return vctrl to its start.
 xcp up upb dn dnb vctrl icp0 icp1 icp2 amp_en pump_en iunit ibias_amp vdd 0 cp
 xlpf vctrl vhold lpf
-vhold vhold 0 {vstart}
+* vhold stays in this place in the deck: moved to case.sp, the reordered matrix went singular in gmin
+* stepping at ss_hot
+.include hold.sp
 xbias ibias_vco ibias_amp iunit vdd 0 bias
 Nring ibias_vco ibias_vco vdd vdd pmos_rvt l=40n nfin=2
 Cw_up_a up_a 0 {cwire}
