@@ -1037,3 +1037,79 @@ ten-seed worst case near 15% needs units of more devices or at a higher overdriv
 replica. The copies in the bias block are the next common term. Doubling them as parallel pairs would
 cost 16 transistors and a 12.5 kohm resistor. The model bench and the loop rows were not rerun on this
 netlist.
+
+## The pump at the window's ends
+
+**Bench.** The pump bench now also drives each corner's highest code from the ends of the window
+outward: the sink from 0.20 V and the source from 0.50 V. The code is the highest that the logic's
+reference table (the logic bench's own computation on the committed fit) stores for any N, and the
+bench prints it with its N and band: code 3 at tt and ff_cold, 4 at ff_hot (N = 23) and 7 at ss_hot
+(N = 21, where count noise can store 6 or 7). The DC table now runs from 0.05 to 0.65 V, one deck a
+code. Every pulse is judged against the DC current integrated along its own measured vctrl. Code 3
+across the middle was already judged that way, so both cases share one rule. At code 7 a run of
+every pulse would drift vctrl by about 0.11 V, so the end cases step the filter's ground end back
+after each single pulse and each train by the charge that the DC table predicts for it, and each
+train is followed by a period's gap for that. The middle cases run as before, and their figures
+came out as in the CI of 8055f10.
+
+On the pump of commit 356c682 at ff_hot, the DC table's swept form at code 4 ends with singular-matrix warnings that dynamic gmin
+stepping then resolves, and every row is there. The bench accepts only that case, as the block fit
+does.
+
+**Results.** Development runs of `benches/pump.py --jobs 2`, transistors. The first column is the
+pump of commit 356c682 in the first two figure columns and the pump with the follower's wider output
+mirror described below in the last two:
+
+| corner | case | sink worst (%), 356c682 | source worst (%), 356c682 | sink worst (%), wider mirror | source worst (%), wider mirror |
+|---|---|---|---|---|---|
+| tt | code 3, middle | +1.77 (single, 50 ps) | -2.06 (train, 95%) | +1.85 (single, 50 ps) | -2.21 (single, 50 ps) |
+| tt | code 3, ends | -4.20 (single, 50 ps) | -7.59 (train, 95%) | -2.92 (single, 50 ps) | -7.58 (train, 95%) |
+| ss_hot | code 3, middle | +2.14 (single, 50 ps) | -3.29 (train, 95%) | +2.24 (single, 50 ps) | -3.30 (train, 95%) |
+| ss_hot | code 7, ends | -3.32 (single, 50 ps) | -9.63 (single, 50 ps) | -1.93 (single, 50 ps) | -9.87 (single, 50 ps) |
+| ff_cold | code 3, middle | -2.90 (train, 25%) | +4.62 (train, 25%) | -3.02 (train, 25%) | +4.78 (train, 25%) |
+| ff_cold | code 3, ends | +5.69 (train, 25%) | -4.58 (train, 75%) | +6.01 (train, 25%) | -4.57 (train, 75%) |
+| ff_hot | code 3, middle | -1.22 (single, 4 ns) | -2.16 (train, 95%) | -1.19 (single, 4 ns) | -2.24 (train, 25%) |
+| ff_hot | code 4, ends | -6.75 (single, 50 ps) | -9.02 (train, 95%) | -4.06 (single, 50 ps) | -9.03 (train, 95%) |
+
+The bench took 98 to 142 cpu_s and 50 to 95 wall_s a corner, against about 55 cpu_s before (the most
+at ff_hot on the pump of commit 356c682, whose DC table fell back to its swept form). The middle cases give the figures of the
+CI of 8055f10. At the window's ends the source misses 5% at tt, ss_hot and ff_hot, and the sink at
+ff_cold (and at ff_hot before the mirror was widened).
+
+**Cause at the sink's end.** Below 0.20 V the idle follower is near the bottom of its range and the
+idle node sits above vctrl (at tt, code 3: 14 mV at 0.20 V, 44 mV at 0.10 V, 71 mV at 0.05 V, parked
+operating points). Every switch then shares the charge of the sink's summing node, which is why the
+50 ps pulses are the worst. With the idle node forced to vctrl by an ideal follower (a development
+probe only), the sink's end case reads -1.3% at tt, -0.8% at ss_hot, -1.3% at ff_hot and +4.9% at
+ff_cold. The PMOS half's output mirror (Nbpl, Nbpo) sat in triode with idle near 0.1 V, so it was
+widened from 4 to 12 fins, which adds no transistor. The idle error at tt fell to 7 mV at 0.20 V and
+26 mV at 0.10 V. The sink at ff_cold still grows through the 25% train (+2.7% to +6.0%) with an
+ideal follower as well, so that part is not the follower, and it was not found.
+
+| run (`make spe`, ten seeds, transistors) | 356c682 (CI of 8055f10) | wider mirror | cpu_s | wall_s |
+|---|---|---|---|---|
+| ss_hot (code 5) | 21.4 ps | 21.9 ps (seed 5 at 0.50 V) | 509 | 292 |
+| ff_cold (code 2) | 15.7 ps | 14.5 ps (seed 1 at 0.50 V) | 557 | 328 |
+
+**Cause at the source's end.** The DC table is taken with the servo settled at each vctrl. During a
+pulse the servo sees vctrl through its 100 ns low-pass, so the trim stays where the start voltage put
+it. Above 0.50 V the source's stack and cascode run out of headroom, which the servo hides in DC by
+trimming harder. At tt, code 3, with the trim held at its value for 0.50 V, the source gives 12.77 uA
+at 0.55 V and 10.21 uA at 0.60 V, against 13.46 and 11.64 uA in the DC table (-5.1% and -12.3%). That
+matches the -5 to -8% of the long pulses, and the ideal follower does not change it (-7.2% at tt,
+-8.3% at ss_hot). The mend needs a source whose current at a fixed trim holds up to about 0.60 V at
+0.665 V, or a model and a table that take the trim from the mean vctrl. Neither is done.
+
+**Real-number model.** The model's pump took each side's current at the start of a pulse and then
+every 250 ps while one side alone was on, which at ss_hot code 7 put a pulse's charge up to 1.8% over
+the current integrated along vctrl. Each step now ends when vctrl has moved about 5 mV (10 to 250 ps),
+and the current for the step is taken at the vctrl predicted for its middle. This comes within 0.3% on
+pulses of 50 ps to 4 ns from either end, with about as many events as before. The logic bench at tt
+(`signoff sim signoff/snalp.toml logic --corner tt`) then passed 120 cases with no failure in 108
+cpu_s and 76 wall_s.
+
+**Pump fit at ff_cold_rc_high.** `model/fit.py` at that crossing, with the crossing's header as
+`benches/crossings.py` writes it, finished every block on the netlists of commit 356c682 (before the
+wider mirror) (pump codes 0
+to 7 in 5 to 6 s each, code 5 at 18.3 uA at 0.346 V), in 182 cpu_s and 181 wall_s with one ngspice run
+at a time. The failure at 0.24 V was on the first pump, and the fit deck needed no change.
