@@ -356,7 +356,7 @@ def main():
         waves = list(pool.map(lambda item: run_case(context, item[0], *plans[item[0].restore], item[1]),
                               zip(runs, holds)))
 
-    worst = {side: [] for side in SIDES}
+    worst = {(name, side): [] for name in ("middle", "end") for side in SIDES}
     for run, wave in zip(runs, waves):
         plan, stop = plans[run.restore]
         widths, errors = judge(run, plan, wave, vdd, stop, dc)
@@ -370,9 +370,12 @@ def main():
         low, high_v = float(np.min(wave["v(vctrl)"])), float(np.max(wave["v(vctrl)"]))
         print(f"# {label} from {run.vstart:.2f} V: worst {errors[k]:+.2f}% on the {plan[k].kind} pulse of "
               f"{widths[k] * 1e12:.0f} ps (duty {plan[k].duty:.3f}), vctrl {low:.3f} to {high_v:.3f} V")
-        worst[run.side].append(errors[k])
-    for side in SIDES:
-        snalp_sim.print_figure(f"{side}_charge_err_pct", abs(pump_measure.worst_magnitude(worst[side])))
+        worst[run.name, run.side].append(errors[k])
+
+    # code 3 across the middle keeps its own rows; the window's ends have rows of their own
+    for (name, side), errors in worst.items():
+        figure = f"{side}_charge_err_pct" if name == "middle" else f"{side}_ends_charge_err_pct"
+        snalp_sim.print_figure(figure, abs(pump_measure.worst_magnitude(errors)))
     snalp_sim.print_run_time(started)
 
 
