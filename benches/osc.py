@@ -22,6 +22,11 @@ MAX_STEP = "3p"
 RETRY_STEP = "1.5p"
 TARGET_GHZ = 5.0
 
+# supply pushing: the whole supply steps while vctrl holds its level to ground
+PUSH_STEP = 0.005
+PUSH_SETTLE_CYCLES = 2.0
+PUSH_COUNT_CYCLES = 16.0
+
 # the slow sweep that the lock bench still takes its tuning from
 RAMP_RATE = 16e6            # V/s on vctrl: 3 to 6 mV a cycle
 SETTLE = 3e-9               # supply ramp, bias start-up and ring start before the sweep
@@ -43,12 +48,15 @@ def loads():
     ])
 
 
-def deck(header, cells, vdd, band, vctrl_source, stop, max_step=MAX_STEP, ramp="1n"):
+def deck(header, cells, vdd, band, vctrl_source, stop, max_step=MAX_STEP, ramp="1n", supply_source=None,
+         wave=None):
     bits = [(band >> k) & 1 for k in range(3)]
     band_sources = "\n".join(f"vb{k} band{k} 0 pwl(0 0 {ramp} {bits[k] * vdd})" for k in range(3))
+    supply_source = supply_source or f"vdd vdd 0 pwl(0 0 {ramp} {vdd})"
+    wave = wave or f"band{band}.txt"
     return f"""* osc bench, band {band}
 {header}{cells}
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
+{supply_source}
 {vctrl_source}
 {band_sources}
 xbias ibias_vco ibias_amp iunit vdd 0 bias
@@ -68,7 +76,7 @@ Cw_ibias ibias_vco 0 {{cwire}}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata band{band}.txt v(out) v(vctrl) i(vdd)
+wrdata {wave} v(out) v(vctrl) i(vdd)
 .endc
 .end
 """
@@ -101,6 +109,24 @@ def measure_band(ctx, band, periods, max_step=MAX_STEP):
             if attempt:
                 raise
             print(f"# band {band}: {error}, rerun with plateaus twice as long")
+
+
+def measure_pushing(ctx, band, vctrl, expected_hz, step=PUSH_STEP, max_step=MAX_STEP):
+    """The ring's frequency change per volt of supply (Hz/V, positive when it speeds up with the supply) and
+    its frequency at the nominal supply, from plateaus at VDD, VDD + step and VDD - step."""
+    vdd = ctx["vdd"]
+    supplies = np.array([vdd, vdd + step, vdd - step])
+    plateaus = plateau.plan(supplies, np.full(supplies.size, 1.0 / expected_hz), START,
+                            PUSH_SETTLE_CYCLES, PUSH_COUNT_CYCLES)
+    name = f"osc_push_b{band}"
+    run_with_retry(lambda max_step: deck(ctx["header"], ctx["cells"], vdd, band, f"vc vctrl 0 pwl(0 0 100p {vctrl:.6g})",
+                                         plateau.stop_time(plateaus), max_step, ramp="100p",
+                                         supply_source=plateau.pwl(plateaus, name="vdd", node="vdd"),
+                                         wave=f"{name}.txt"),
+                   ctx["dir"], name, max_step)
+    wave = snalp_sim.read_wrdata(ctx["dir"] / f"{name}.txt", ["time", "v(out)"])
+    freqs = plateau.frequencies(wave["time"], wave["v(out)"], vdd / 2, plateaus)
+    return osc_measure.supply_slope(supplies[1:], freqs[1:]), float(freqs[0])
 
 
 def sweep_band(ctx, band):
@@ -185,6 +211,13 @@ def main():
     snalp_sim.print_figure("gain_ratio_max", worst)
     snalp_sim.print_figure("kvco_ghz_per_v", kvco)
     print(f"# kvco taken in band {kvco_band} at vctrl = {kvco_point:.4f} V")
+
+    # pushing at the 5.0 GHz point of the kvco band
+    kvdd, nominal = measure_pushing(ctx, kvco_band, kvco_point, TARGET_GHZ * 1e9, max_step=args.max_step)
+    snalp_sim.print_figure("kvdd_mhz_per_mv", kvdd / 1e9)
+    print(f"# kvdd_mhz_per_mv: band {kvco_band}, vctrl held at {kvco_point:.4f} V to ground ({nominal / 1e9:.3f} GHz "
+          f"at {ctx['vdd']:g} V), ring, bias and loads on one supply stepped by +-{PUSH_STEP * 1e3:g} mV; "
+          f"positive when the ring speeds up as the supply rises")
     snalp_sim.print_run_time(started)
 
 

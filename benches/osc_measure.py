@@ -140,3 +140,17 @@ def gain_at_frequency(vctrl, freq, target):
     point = crossing(vctrl, freq, target)
     gain = local_gain(vctrl, freq)
     return point, float(np.interp(point, np.asarray(vctrl, dtype=float), gain))
+
+
+def supply_slope(supplies, freqs):
+    """Frequency change per volt between the lowest and highest supply, in whatever order they came."""
+    supplies = np.asarray(supplies, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if supplies.ndim != 1 or supplies.shape != freqs.shape or supplies.size < 2:
+        raise MeasureError("need two or more supplies with a frequency each")
+    if not (np.all(np.isfinite(supplies)) and np.all(np.isfinite(freqs))) or np.any(freqs <= 0):
+        raise MeasureError("supplies and frequencies must be finite, frequencies positive")
+    low, high = int(np.argmin(supplies)), int(np.argmax(supplies))
+    if supplies[high] - supplies[low] <= 0:
+        raise MeasureError("the supplies do not differ")
+    return float((freqs[high] - freqs[low]) / (supplies[high] - supplies[low]))

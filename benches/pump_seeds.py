@@ -176,12 +176,11 @@ def measure(context, folder, jobs=2, seeds=SEEDS):
     return {run[0]: table for run, table in zip(runs, tables)}
 
 
-def current(table, code, vctrl, points=POINTS):
-    """The mean of sink and source (A) at a code, between the measured points."""
+def sides(table, code, vctrl, points=POINTS):
+    """Sink and source currents (A) at a code, between the measured points."""
     if not points[0] - 1e-9 <= vctrl <= points[-1] + 1e-9:
         raise MeasureError(f"vctrl {vctrl:.3f} V lies outside the seeds' points")
-    sides = [np.interp(vctrl, points, table[side][code]) for side in ("sink", "source")]
-    return 0.5 * (sides[0] + sides[1])
+    return tuple(float(np.interp(vctrl, points, table[side][code])) for side in ("sink", "source"))
 
 
 def spread(tables):
@@ -205,11 +204,28 @@ def largest_magnitude(low, high):
     return high if abs(high) >= abs(low) else low
 
 
-def seed_rows(tables, per_n, loop_rows):
-    """Loop rows at each seed's current, on the logic's band, code and settled vctrl and the table's gain.
+def side_rows(sink, source, rows_at):
+    """Loop rows bounded by the pump's two sides, sink and source in A.
 
-    loop_rows(icp, kvco, n) returns the rows; per_n is the model bench's rows at the fitted current.
-    Returns {seed: {n: rows}}."""
+    In lock the weaker side carries the longer pulse, so its current sets the small-signal gain. The
+    lowest bandwidth and the margin come from the weaker side's current, the highest bandwidth from the
+    stronger side's. rows_at(icp) gives the rows at one current."""
+    if not (np.isfinite(sink) and np.isfinite(source) and sink > 0 and source > 0):
+        raise MeasureError(f"pump sides must be positive, got sink {sink!r} and source {source!r} A")
+    weak_side, strong_side = ("sink", "source") if sink <= source else ("source", "sink")
+    currents = {"sink": float(sink), "source": float(source)}
+    weak, strong = rows_at(currents[weak_side]), rows_at(currents[strong_side])
+    return {"bw_low": weak["bw_low"], "pm": weak["pm"], "bw_high": strong["bw_high"],
+            "icp": currents[weak_side], "icp_strong": currents[strong_side], "sink": currents["sink"],
+            "source": currents["source"], "weak_side": weak_side, "weak": weak, "strong": strong}
+
+
+def seed_rows(tables, per_n, loop_rows):
+    """Loop rows at each seed's currents, on the logic's band, code and settled vctrl and the table's gain.
+
+    Each N is evaluated at both sides' currents: the lowest bandwidth and the margin take the weaker side,
+    the highest bandwidth the stronger. loop_rows(icp, kvco, n) returns the rows at one current; per_n is
+    the model bench's rows at the fitted pump. Returns {seed: {n: rows}}."""
     if not per_n:
         raise MeasureError("no N to evaluate")
     result = {}
@@ -218,8 +234,8 @@ def seed_rows(tables, per_n, loop_rows):
             continue
         result[seed] = {}
         for n, rows in per_n.items():
-            icp = current(table, rows["code"], rows["vctrl"])
-            result[seed][n] = dict(loop_rows(icp, rows["kvco"], n), icp=icp)
+            sink, source = sides(table, rows["code"], rows["vctrl"])
+            result[seed][n] = side_rows(sink, source, lambda icp: loop_rows(icp, rows["kvco"], n))
     if not result:
         raise MeasureError("no mismatch seeds to evaluate")
     return result
@@ -254,9 +270,17 @@ def report(tables, per_n, loop_rows):
     snalp_sim.print_figure("icp_spread_pct", abs(largest_magnitude(low, high)))
     print(f"# icp spread over the seeds: {low:+.1f}% to {high:+.1f}% (sink and source, every code, "
           f"{POINTS[0]:.2f} to {POINTS[-1]:.2f} V)")
-    worst = worst_over_seeds(seed_rows(tables, per_n, loop_rows))
-    for name, key, scale in (("bw_min_seeds_mhz", "bw_min", 1e-6), ("bw_max_seeds_mhz", "bw_max", 1e-6),
-                             ("pm_min_seeds_deg", "pm_min", 1.0)):
+    rows = seed_rows(tables, per_n, loop_rows)
+    worst = worst_over_seeds(rows)
+    for name, key, scale, side in (("bw_min_seeds_mhz", "bw_min", 1e-6, "weaker"),
+                                   ("bw_max_seeds_mhz", "bw_max", 1e-6, "stronger"),
+                                   ("pm_min_seeds_deg", "pm_min", 1.0, "weaker")):
         value, seed, n = worst[key]
+        at = rows[seed][n]
+        current = at["icp"] if side == "weaker" else at["icp_strong"]
         snalp_sim.print_figure(name, value * scale)
-        print(f"# {name} at seed {seed}, N = {n}, code {per_n[n]['code']}")
+        print(f"# {name} at seed {seed}, N = {n}, code {per_n[n]['code']}, at the {side} side's current "
+              f"({current * 1e6:.2f} uA; sink {at['sink'] * 1e6:.2f}, source {at['source'] * 1e6:.2f} uA)")
+    ratio, seed, n = max((values["icp_strong"] / values["icp"], seed, n)
+                         for seed, per_seed in rows.items() for n, values in per_seed.items())
+    print(f"# side ratio, stronger over weaker at the lock points: up to {ratio:.3f} (seed {seed}, N = {n})")

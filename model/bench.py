@@ -22,6 +22,7 @@ sys.path.insert(0, str(MODEL))
 import fit  # noqa: E402
 import fit_blocks  # noqa: E402
 import loop  # noqa: E402
+import osc  # noqa: E402
 import oscfit  # noqa: E402
 import pump_seeds  # noqa: E402
 import snalp_sim  # noqa: E402
@@ -48,6 +49,9 @@ TEMP_C = (-40.0, 125.0)
 HOT_C = 85.0
 DRIFT_TARGET_GHZ = 5.0
 EXTRAPOLATION_FLOOR = 0.5
+N_SUPPLY = 20
+SUPPLY_STEP_V = 0.010
+HOLD_S = 30e-12
 
 
 class ModelError(RuntimeError):
@@ -81,21 +85,21 @@ def tuning(data):
     return oscfit.OscFit({int(band): [tuple(point) for point in points] for band, points in data["bands"].items()})
 
 
-def pump_current(data, code, vctrl):
-    """Measured pump current (A) for a code at vctrl: the mean of source and sink."""
+def pump_sides(data, code, vctrl):
+    """Measured sink and source currents (A) for a code at vctrl."""
     pump = data.get("pump")
     if not isinstance(pump, dict) or not {"vctrl_v", "source_ua", "sink_ua"} <= set(pump):
         raise ModelError("fit has no pump table (vctrl_v, source_ua, sink_ua)")
     volts = np.asarray(pump["vctrl_v"], dtype=float)
     sides = []
-    for side in ("source_ua", "sink_ua"):
+    for side in ("sink_ua", "source_ua"):
         values = pump[side].get(str(code))
         if values is None or len(values) != volts.size:
             raise ModelError(f"pump table has no {side} for code {code}")
-        sides.append(np.interp(vctrl, volts, np.asarray(values, dtype=float)))
+        sides.append(float(np.interp(vctrl, volts, np.asarray(values, dtype=float))) * 1e-6)
     if not volts[0] <= vctrl <= volts[-1]:
         raise ModelError(f"vctrl {vctrl:.3f} V outside the pump table")
-    return 0.5 * (sides[0] + sides[1]) * 1e-6
+    return tuple(sides)
 
 
 def loop_delay(data):
@@ -104,7 +108,8 @@ def loop_delay(data):
 
 
 def rows_over_n(arrivals, data, r, c1, c2):
-    """Loop rows at each N from the logic's band and code, at the measured current and the table's own gain."""
+    """Loop rows at each N from the logic's band and code and the table's own gain, evaluated once at each
+    side's measured current: the lowest bandwidth and the margin at the weaker, the highest at the stronger."""
     if not arrivals:
         raise ModelError("no arrivals from the relock run")
     table = tuning(data)
@@ -112,10 +117,10 @@ def rows_over_n(arrivals, data, r, c1, c2):
     per_n = {}
     for n, arrival in sorted(arrivals.items()):
         band, code, vctrl = arrival["band"], arrival["code"], arrival["vctrl"]
-        icp = pump_current(data, code, vctrl)
+        sink, source = pump_sides(data, code, vctrl)
         kvco = table.gain(band, vctrl)
-        per_n[n] = dict(loop.loop_rows(icp, kvco, n, r, c1, c2, delay), band=band, code=code, vctrl=vctrl,
-                        icp=icp, kvco=kvco)
+        rows = pump_seeds.side_rows(sink, source, lambda icp: loop.loop_rows(icp, kvco, n, r, c1, c2, delay))
+        per_n[n] = dict(rows, band=band, code=code, vctrl=vctrl, kvco=kvco)
     return per_n
 
 
@@ -239,6 +244,15 @@ def unsettled(relocks):
             for pair in result["pairs"] if not pair["settled"]]
 
 
+def measure_pushing(context, per_n, folder):
+    """The ring's pushing (Hz/V) at N_SUPPLY's band and settled vctrl, by the oscillator bench's own measurement."""
+    if N_SUPPLY not in per_n:
+        raise ModelError(f"no arrival at N = {N_SUPPLY}")
+    rows = per_n[N_SUPPLY]
+    ctx = {"header": context.header, "cells": context.cells, "vdd": context.vdd, "dir": Path(folder) / "pushing"}
+    return osc.measure_pushing(ctx, rows["band"], rows["vctrl"], N_SUPPLY / loop.REF_PERIOD)
+
+
 def noise_estimate(context, data, per_n, folder, workers):
     """rj_ps at N = 20 from the ring at the logic's band and settled vctrl; an estimate."""
     if N_NOISE not in per_n:
@@ -256,9 +270,28 @@ def noise_estimate(context, data, per_n, folder, workers):
 
 def print_rows(tag, per_n):
     for n, rows in per_n.items():
+        weak, strong = rows["weak"], rows["strong"]
         print(f"# {tag} N {n}: band {rows['band']} code {rows['code']} vctrl {rows['vctrl']:.3f} V "
-              f"icp {rows['icp'] * 1e6:.2f} uA gain {rows['kvco'] / 1e9:.2f} GHz/V fc {rows['crossover'] / 1e6:.2f} "
-              f"f3db {rows['f3db'] / 1e6:.2f} MHz pm {rows['pm']:.1f}")
+              f"sink {rows['sink'] * 1e6:.2f} source {rows['source'] * 1e6:.2f} uA gain {rows['kvco'] / 1e9:.2f} GHz/V; "
+              f"weaker ({rows['weak_side']}) fc {weak['crossover'] / 1e6:.2f} f3db {weak['f3db'] / 1e6:.2f} MHz "
+              f"pm {weak['pm']:.1f}; stronger fc {strong['crossover'] / 1e6:.2f} f3db {strong['f3db'] / 1e6:.2f} MHz "
+              f"pm {strong['pm']:.1f}")
+
+
+def supply_step(pushing, per_n, data, r, c1, c2, step=SUPPLY_STEP_V):
+    """Peak feedback error (s) at N_SUPPLY for a supply step, from the ring's pushing (Hz/V) at the weaker
+    side's current, and the step that gives the hold allowed in lock."""
+    if N_SUPPLY not in per_n:
+        raise ModelError(f"no arrival at N = {N_SUPPLY}")
+    rows = per_n[N_SUPPLY]
+    try:
+        peak, when = loop.frequency_step_error(pushing * step, rows["icp"], rows["kvco"], N_SUPPLY, r, c1, c2,
+                                               loop_delay(data))
+    except ValueError as error:
+        raise ModelError(f"supply step: {error}") from error
+    if peak == 0:
+        raise ModelError("the supply step gives no error: the ring shows no pushing")
+    return peak, when, step * HOLD_S / abs(peak)
 
 
 def main():
@@ -297,17 +330,25 @@ def main():
         jitter = noise_estimate(context, data, per_n, folder, max(1, min(args.jobs, 2)))
         split["noise"] = time.time() - stage
 
+        stage = time.time()
+        pushing, pushed_hz = measure_pushing(context, per_n, folder)
+        split["pushing"] = time.time() - stage
+
         # the pump's current over the mismatch seeds, and the loop rows at each seed's current
         stage = time.time()
         seeds = pump_seeds.measure({"header": context.header, "cells": context.cells, "vdd": context.vdd},
                                    folder / "seeds", args.jobs)
         split["seeds"] = time.time() - stage
 
-        for name, key, scale in (("bw_min_mhz", "bw_min", 1e-6), ("bw_max_mhz", "bw_max", 1e-6),
-                                 ("pm_min_deg", "pm_min", 1.0)):
+        for name, key, scale, side in (("bw_min_mhz", "bw_min", 1e-6, "weaker"), ("bw_max_mhz", "bw_max", 1e-6, "stronger"),
+                                       ("pm_min_deg", "pm_min", 1.0, "weaker")):
             value, n = worst[key]
+            rows = per_n[n]
+            current = rows["icp"] if side == "weaker" else rows["icp_strong"]
+            chosen = rows["weak_side"] if side == "weaker" else ({"sink", "source"} - {rows["weak_side"]}).pop()
             snalp_sim.print_figure(name, value * scale)
-            print(f"# {name} at N = {n}, band {per_n[n]['band']}, code {per_n[n]['code']}")
+            print(f"# {name} at N = {n}, band {rows['band']}, code {rows['code']}, at the {side} side's current "
+                  f"({chosen}, {current * 1e6:.2f} uA)")
         for name, key in (("bw_min", "bw_min"), ("bw_max", "bw_max"), ("pm_min", "pm_min")):
             value, n = drift_worst[key]
             unit = "deg" if key == "pm_min" else "MHz"
@@ -329,10 +370,25 @@ def main():
 
         pump_seeds.report(seeds, per_n, lambda icp, kvco, n: loop.loop_rows(icp, kvco, n, r, c1, c2, loop_delay(data)))
 
+        peak, when, hold_step = supply_step(pushing, per_n, data, r, c1, c2)
+        rows = per_n[N_SUPPLY]
+        snalp_sim.print_figure("kvdd_mhz_per_mv", pushing / 1e9)
+        print(f"# kvdd_mhz_per_mv: band {rows['band']}, vctrl held at {rows['vctrl']:.4f} V to ground "
+              f"({pushed_hz / 1e9:.3f} GHz), supply +-{osc.PUSH_STEP * 1e3:g} mV (transistors); "
+              f"positive when the ring speeds up as the supply rises")
+        snalp_sim.print_figure("supply_step_peak_ps", abs(peak) * 1e12)
+        snalp_sim.print_figure("supply_step_for_30ps_mv", hold_step * 1e3)
+        print(f"# supply step of {SUPPLY_STEP_V * 1e3:g} mV at N = {N_SUPPLY}: the feedback edge peaks "
+              f"{peak * 1e12:+.1f} ps (positive early) {when * 1e9:.0f} ns after the step, from the loop's response "
+              f"to {pushing * SUPPLY_STEP_V / 1e6:+.1f} MHz at code {rows['code']}, the weaker side's "
+              f"{rows['icp'] * 1e6:.2f} uA and {rows['kvco'] / 1e9:.2f} GHz/V (model); "
+              f"{hold_step * 1e3:.2f} mV gives the {HOLD_S * 1e12:g} ps hold")
+
         snalp_sim.print_figure("rj_ps", jitter["rj_ps"])
         rows = per_n[N_NOISE]
         print(f"# rj_ps is an estimate from the ISF and .noise, not a simulated jitter: N = {N_NOISE}, "
-              f"band {rows['band']}, vctrl {rows['vctrl']:.3f} V, icp {rows['icp'] * 1e6:.2f} uA measured")
+              f"band {rows['band']}, vctrl {rows['vctrl']:.3f} V, icp {rows['icp'] * 1e6:.2f} uA measured "
+              f"({rows['weak_side']}, the weaker side)")
         for source, value in sorted(jitter["jitter_ps"].items(), key=lambda item: -item[1]):
             print(f"# rj estimate by source: {source} {value:.2f} ps")
 

@@ -1,12 +1,14 @@
 """Charge-pump loop equations: open-loop gain, crossover, phase margin, closed-loop bandwidth, pump code."""
 
 import functools
+from math import factorial
 import re
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
+from scipy import signal
 from scipy.optimize import brentq
 
 import oscfit
@@ -120,6 +122,44 @@ def loop_rows(icp, kvco, n, r, c1, c2, delay=REF_PERIOD / 2):
     f3db = closed_loop_3db(icp, kvco, n, r, c1, c2, delay)
     pm = phase_margin(icp, kvco, n, r, c1, c2, delay)
     return {"crossover": fc, "f3db": f3db, "pm": pm, "bw_low": min(fc, f3db), "bw_high": max(fc, f3db)}
+
+
+def frequency_step_error(step_hz, icp, kvco, n, r, c1, c2, delay=REF_PERIOD / 2, pade_order=6, points=20000):
+    """Peak timing error (s) of the feedback edge after a step of step_hz in the ring's frequency, and its time.
+
+    The error is (step / (N f_ref)) times the impulse response of 1 / (s^2 (1 + G(s))), positive when the
+    feedback edge comes early. The delay enters as a Pade approximant. Time is scaled by the loop's natural
+    frequency, so that the polynomials stay well conditioned."""
+    if not all(np.isfinite(value) and value > 0 for value in (icp, abs(kvco), n, r, c1)) or not c2 >= 0:
+        raise ValueError("pump current, gain, N, R and C1 must be positive and C2 not negative")
+    if not np.isfinite(step_hz) or delay < 0:
+        raise ValueError("the step must be finite and the delay not negative")
+    # s^2 G(s) = a (1 + s tz) / (1 + s tp) exp(-s delay)
+    a = icp * abs(kvco) / (n * (c1 + c2))
+    tz, tp = r * c1, r * c1 * c2 / (c1 + c2)
+    w0 = np.sqrt(a)
+    zero, pole, lag = tz * w0, tp * w0, delay * w0
+    # exp(-s delay) as the [m/m] Pade approximant upper / lower, in closed form
+    m = pade_order
+    weights = np.array([factorial(2 * m - k) * factorial(m) / (factorial(2 * m) * factorial(k) * factorial(m - k))
+                        for k in range(m, -1, -1)])
+    powers = lag ** np.arange(m, -1, -1)
+    upper = weights * powers * (-1.0) ** np.arange(m, -1, -1)
+    lower = weights * powers
+
+    # E(p) = (1 + p tp) lower / (p^2 (1 + p tp) lower + (1 + p tz) upper), with p = s / w0
+    numerator = np.trim_zeros(np.polymul([pole, 1.0], lower), "f")
+    denominator = np.trim_zeros(np.polyadd(np.polymul([pole, 1.0, 0.0, 0.0], lower), np.polymul([zero, 1.0], upper)),
+                                "f")
+    if np.any(np.roots(denominator).real >= 0):
+        raise ValueError("the loop is unstable")
+    scaled = np.linspace(0.0, 40.0, points)
+    _, response = signal.impulse(signal.lti(numerator, denominator), T=scaled)
+    k = int(np.argmax(np.abs(response)))
+    if k >= points - points // 10:
+        raise ValueError("the error has not peaked within the time simulated")
+    scale = step_hz / (n / REF_PERIOD) / w0
+    return float(response[k] * scale), float(scaled[k] / w0)
 
 
 def rows_hold(rows):

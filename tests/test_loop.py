@@ -366,3 +366,61 @@ def test_decision_delays_follow_the_falling_edge():
     assert delays.size >= 3
     with pytest.raises(check.CheckError):
         check.decision_delays(t, clk, np.zeros_like(t), 0.7)
+
+
+# supply step: the feedback edge's error after a step in the ring's frequency
+
+def integrated_error(step_hz, icp, kvco, n, r, c1, c2, delay, stop=400e-9, dt=2e-12):
+    """The same loop stepped in time: pump current from the delayed error, the filter's two capacitors."""
+    f_ref = 1 / loop.REF_PERIOD
+    lag = int(round(delay / dt))
+    history = np.zeros(int(stop / dt) + 1)
+    error = v = v1 = 0.0
+    for k in range(1, history.size):
+        current = -icp * f_ref * (history[k - 1 - lag] if k - 1 >= lag else 0.0)
+        error += dt * (abs(kvco) * v + step_hz) / (n * f_ref)
+        v, v1 = v + dt * (current - (v - v1) / r) / c2, v1 + dt * (v - v1) / (r * c1)
+        history[k] = error
+    k = int(np.argmax(np.abs(history)))
+    return history[k], k * dt
+
+
+@pytest.mark.parametrize("r", [6e3, 12e3])
+def test_frequency_step_matches_the_second_order_closed_form(r):
+    a = ICP * abs(KVCO) / (N * C1)
+    wn = np.sqrt(a)
+    zeta = r * C1 * wn / 2
+    assert zeta < 1
+    expected = 19e6 * loop.REF_PERIOD / N / wn * np.exp(-zeta * np.arccos(zeta) / np.sqrt(1 - zeta**2))
+    when = np.arccos(zeta) / (wn * np.sqrt(1 - zeta**2))
+    peak, instant = loop.frequency_step_error(19e6, ICP, KVCO, N, r, C1, 0.0, delay=0)
+    assert peak == pytest.approx(expected, rel=1e-3)
+    assert instant == pytest.approx(when, rel=5e-3)
+
+
+def test_frequency_step_sign_and_scale():
+    up, _ = loop.frequency_step_error(10e6, ICP, KVCO, N, R, C1, C1 / 40)
+    down, _ = loop.frequency_step_error(-20e6, ICP, KVCO, N, R, C1, C1 / 40)
+    assert up > 0
+    assert down == pytest.approx(-2 * up, rel=1e-9)
+    stronger, _ = loop.frequency_step_error(10e6, 2 * ICP, KVCO, N, R, C1, C1 / 40)
+    assert stronger < 0.8 * up
+
+
+def test_frequency_step_with_ripple_pole_and_delay_matches_a_time_stepped_loop():
+    c2, delay = C1 / 20, 3e-9
+    peak, instant = loop.frequency_step_error(15e6, ICP, KVCO, N, R, C1, c2, delay)
+    expected, when = integrated_error(15e6, ICP, KVCO, N, R, C1, c2, delay)
+    assert peak == pytest.approx(expected, rel=0.01)
+    assert instant == pytest.approx(when, rel=0.02)
+    plain, _ = loop.frequency_step_error(15e6, ICP, KVCO, N, R, C1, c2, 0.0)
+    assert peak > plain * 1.01
+
+
+def test_frequency_step_bad_input_fails():
+    with pytest.raises(ValueError):
+        loop.frequency_step_error(10e6, 0.0, KVCO, N, R, C1, 0.0)
+    with pytest.raises(ValueError):
+        loop.frequency_step_error(float("nan"), ICP, KVCO, N, R, C1, 0.0)
+    with pytest.raises(ValueError, match="unstable"):
+        loop.frequency_step_error(10e6, ICP, KVCO, N, R, C1, C1 / 40, delay=400e-9)

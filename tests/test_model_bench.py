@@ -63,11 +63,28 @@ def test_worst_of_nothing_fails():
 
 # measured current and true gain
 
-def test_pump_current_is_the_mean_of_source_and_sink():
+def test_pump_sides_are_read_apart():
     data = straight_fit()
     data["pump"]["sink_ua"]["3"] = [10.0] * 5
     data["pump"]["source_ua"]["3"] = [18.0] * 5
-    assert bench.pump_current(data, 3, 0.35) == pytest.approx(14e-6)
+    assert bench.pump_sides(data, 3, 0.35) == pytest.approx((10e-6, 18e-6))
+
+
+@pytest.mark.parametrize("sink_ua, source_ua", [(10.0, 18.0), (18.0, 10.0)])
+def test_rows_take_the_weaker_side_low_and_the_stronger_high(sink_ua, source_ua):
+    data = straight_fit()
+    data["pump"]["sink_ua"]["3"] = [sink_ua] * 5
+    data["pump"]["source_ua"]["3"] = [source_ua] * 5
+    rows = bench.rows_over_n(arrivals({20: 3}), data, R, C1, C2)[20]
+    weak = loop.loop_rows(10e-6, -8e9, 20, R, C1, C2, loop.REF_PERIOD / 2)
+    strong = loop.loop_rows(18e-6, -8e9, 20, R, C1, C2, loop.REF_PERIOD / 2)
+    assert rows["weak_side"] == ("sink" if sink_ua < source_ua else "source")
+    assert rows["icp"] == pytest.approx(10e-6)
+    assert rows["bw_low"] == pytest.approx(weak["bw_low"], rel=1e-6)
+    assert rows["pm"] == pytest.approx(weak["pm"], rel=1e-6)
+    assert rows["bw_high"] == pytest.approx(strong["bw_high"], rel=1e-6)
+    mean = loop.loop_rows(14e-6, -8e9, 20, R, C1, C2, loop.REF_PERIOD / 2)
+    assert rows["bw_low"] < 0.85 * mean["bw_low"] and rows["bw_high"] > 1.1 * mean["bw_high"]
 
 
 def test_rows_use_the_measured_current_and_the_tables_gain():
@@ -76,7 +93,7 @@ def test_rows_use_the_measured_current_and_the_tables_gain():
     expected = loop.loop_rows(14e-6, -8e9, 20, R, C1, C2, loop.REF_PERIOD / 2)
     assert rows["icp"] == pytest.approx(14e-6)
     assert rows["kvco"] == pytest.approx(-8e9, rel=1e-6)
-    assert rows["crossover"] == pytest.approx(expected["crossover"], rel=1e-6)
+    assert rows["weak"]["crossover"] == pytest.approx(expected["crossover"], rel=1e-6)
     assert rows["pm"] == pytest.approx(expected["pm"], rel=1e-6)
 
 
@@ -85,7 +102,7 @@ def test_doubled_pump_current_raises_the_bandwidth():
     doubled = bench.rows_over_n(arrivals({20: 3}), straight_fit(unit_ua=7.0), R, C1, C2)[20]
     halved = bench.rows_over_n(arrivals({20: 3}), straight_fit(unit_ua=1.75), R, C1, C2)[20]
     assert doubled["icp"] == pytest.approx(2 * nominal["icp"])
-    assert doubled["crossover"] > 1.5 * nominal["crossover"]
+    assert doubled["weak"]["crossover"] > 1.5 * nominal["weak"]["crossover"]
     assert doubled["bw_high"] > 1.5 * nominal["bw_high"]
     assert halved["bw_low"] < nominal["bw_low"] / 1.5
 
@@ -120,17 +137,49 @@ def test_pump_without_the_code_fails():
     data = straight_fit()
     del data["pump"]["sink_ua"]["5"]
     with pytest.raises(bench.ModelError, match="code 5"):
-        bench.pump_current(data, 5, 0.35)
+        bench.pump_sides(data, 5, 0.35)
 
 
 def test_vctrl_outside_the_pump_table_fails():
     with pytest.raises(bench.ModelError, match="outside"):
-        bench.pump_current(straight_fit(), 3, 0.9)
+        bench.pump_sides(straight_fit(), 3, 0.9)
 
 
 def test_no_arrivals_fails():
     with pytest.raises(bench.ModelError):
         bench.rows_over_n({}, straight_fit(), R, C1, C2)
+
+
+# supply step
+
+def test_supply_step_scales_with_the_pushing_and_gives_the_hold_step():
+    data = straight_fit()
+    per_n = bench.rows_over_n(arrivals({20: 3}), data, R, C1, C2)
+    peak, when, hold = bench.supply_step(19e9, per_n, data, R, C1, C2)
+    expected, _ = loop.frequency_step_error(190e6, 14e-6, -8e9, 20, R, C1, C2, bench.loop_delay(data))
+    assert peak == pytest.approx(expected, rel=1e-9) and peak > 0 and when > 0
+    assert hold == pytest.approx(0.010 * 30e-12 / peak, rel=1e-9)
+    falling, _, _ = bench.supply_step(-38e9, per_n, data, R, C1, C2)
+    assert falling == pytest.approx(-2 * peak, rel=1e-9)
+
+
+def test_supply_step_takes_the_weaker_side():
+    data = straight_fit()
+    data["pump"]["source_ua"]["3"] = [7.0] * 5
+    per_n = bench.rows_over_n(arrivals({20: 3}), data, R, C1, C2)
+    peak, _, _ = bench.supply_step(19e9, per_n, data, R, C1, C2)
+    expected, _ = loop.frequency_step_error(190e6, 7e-6, -8e9, 20, R, C1, C2, bench.loop_delay(data))
+    assert peak == pytest.approx(expected, rel=1e-9)
+
+
+def test_supply_step_without_n20_or_pushing_fails():
+    data = straight_fit()
+    with pytest.raises(bench.ModelError):
+        bench.supply_step(19e9, bench.rows_over_n(arrivals({16: 3}), data, R, C1, C2), data, R, C1, C2)
+    with pytest.raises(bench.ModelError):
+        bench.supply_step(0.0, bench.rows_over_n(arrivals({20: 3}), data, R, C1, C2), data, R, C1, C2)
+    with pytest.raises(bench.ModelError):
+        bench.supply_step(float("nan"), bench.rows_over_n(arrivals({20: 3}), data, R, C1, C2), data, R, C1, C2)
 
 
 # drifted table

@@ -127,3 +127,21 @@ def test_gain_at_unreached_frequency_raises():
     vctrl = np.arange(0.2, 0.5001, 0.0125)
     with pytest.raises(MeasureError):
         osc_measure.gain_at_frequency(vctrl, 6.0 - 4.0 * (vctrl - 0.2), 7.0)
+
+
+def test_supply_slope_in_either_order():
+    assert osc_measure.supply_slope([0.705, 0.695], [5.1e9, 4.9e9]) == pytest.approx(20e9)
+    assert osc_measure.supply_slope([0.695, 0.705], [4.9e9, 5.1e9]) == pytest.approx(20e9)
+    assert osc_measure.supply_slope([0.695, 0.705], [5.1e9, 4.9e9]) == pytest.approx(-20e9)
+    assert osc_measure.supply_slope([0.7, 0.705, 0.695], [5.0e9, 5.05e9, 4.98e9]) == pytest.approx(7e9)
+
+
+def test_supply_slope_bad_input_fails():
+    with pytest.raises(MeasureError):
+        osc_measure.supply_slope([0.7, 0.7], [5.0e9, 5.1e9])
+    with pytest.raises(MeasureError):
+        osc_measure.supply_slope([0.705, 0.695], [5.1e9, float("nan")])
+    with pytest.raises(MeasureError):
+        osc_measure.supply_slope([0.705], [5.1e9])
+    with pytest.raises(MeasureError):
+        osc_measure.supply_slope([0.705, 0.695], [5.1e9, 0.0])

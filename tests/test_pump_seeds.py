@@ -99,26 +99,55 @@ def rows_at(icp, kvco, n):
     return loop.loop_rows(icp, kvco, n, 7.5e3, 10.7e-12, 0.27e-12)
 
 
-def test_seed_rows_follow_each_seed_current():
+def test_side_rows_take_the_weaker_side_low_and_the_stronger_high():
+    kvco = -9.6e9
+    at = lambda icp: rows_at(icp, kvco, 20)  # noqa: E731
+    sink_weak = pump_seeds.side_rows(10e-6, 14e-6, at)
+    source_weak = pump_seeds.side_rows(14e-6, 10e-6, at)
+    for rows, weak_side in ((sink_weak, "sink"), (source_weak, "source")):
+        assert rows["weak_side"] == weak_side
+        assert rows["icp"] == pytest.approx(10e-6) and rows["icp_strong"] == pytest.approx(14e-6)
+        assert rows["bw_low"] == pytest.approx(at(10e-6)["bw_low"], rel=1e-9)
+        assert rows["pm"] == pytest.approx(at(10e-6)["pm"], rel=1e-9)
+        assert rows["bw_high"] == pytest.approx(at(14e-6)["bw_high"], rel=1e-9)
+    # the mean would read the low bandwidth about 10% high and the high one about 8% low
+    assert sink_weak["bw_low"] < 0.93 * at(12e-6)["bw_low"]
+    assert sink_weak["bw_high"] > 1.05 * at(12e-6)["bw_high"]
+    assert sink_weak["sink"] == pytest.approx(10e-6) and source_weak["source"] == pytest.approx(10e-6)
+
+
+def test_side_rows_bad_current_fails():
+    at = lambda icp: rows_at(icp, -9.6e9, 20)  # noqa: E731
+    with pytest.raises(MeasureError):
+        pump_seeds.side_rows(0.0, 14e-6, at)
+    with pytest.raises(MeasureError):
+        pump_seeds.side_rows(14e-6, float("nan"), at)
+
+
+def test_seed_rows_follow_each_seed_sides():
     kvco = -9.6e9
     per_n = {20: {"code": 3, "vctrl": 0.35, "kvco": kvco}, 24: {"code": 0, "vctrl": 0.2, "kvco": kvco}}
-    tables = {0: table(3.5, 3.5), 1: table(1.75, 1.75), 2: table(7.0, 7.0)}
+    # seed 1 has the weak sink, seed 2 the weak source
+    tables = {0: table(3.5, 3.5), 1: table(1.75, 2.5), 2: table(7.0, 5.0)}
     rows = pump_seeds.seed_rows(tables, per_n, rows_at)
-    assert rows[1][20]["icp"] == pytest.approx(7e-6)
-    assert rows[2][20]["icp"] == pytest.approx(28e-6)
+    assert rows[1][20]["weak_side"] == "sink" and rows[2][20]["weak_side"] == "source"
+    assert rows[1][20]["icp"] == pytest.approx(7e-6) and rows[1][20]["icp_strong"] == pytest.approx(10e-6)
+    assert rows[2][20]["icp"] == pytest.approx(20e-6) and rows[2][20]["icp_strong"] == pytest.approx(28e-6)
+    assert rows[1][24]["bw_low"] == pytest.approx(rows_at(1.75e-6, kvco, 24)["bw_low"], rel=1e-9)
+    assert rows[2][20]["bw_high"] == pytest.approx(rows_at(28e-6, kvco, 20)["bw_high"], rel=1e-9)
+    assert rows[2][20]["pm"] == pytest.approx(rows_at(20e-6, kvco, 20)["pm"], rel=1e-9)
     worst = pump_seeds.worst_over_seeds(rows)
     assert worst["bw_max"][1:] == (2, 20)
     assert worst["bw_min"][1:] == (1, 24)
-    # halving the current must lower the bandwidth visibly
-    assert rows[1][20]["crossover"] < 0.75 * rows_at(14e-6, kvco, 20)["crossover"]
+    assert worst["bw_min"][0] == pytest.approx(rows_at(1.75e-6, kvco, 24)["bw_low"], rel=1e-9)
     swapped = pump_seeds.worst_over_seeds({1: rows[2], 2: rows[1]})
     assert swapped["bw_max"][1:] == (1, 20) and swapped["bw_min"][1:] == (2, 24)
 
 
-def test_current_outside_points_fails():
+def test_sides_outside_points_fails():
     with pytest.raises(MeasureError):
-        pump_seeds.current(table(3.5, 3.5), 3, 0.55, POINTS)
-    assert pump_seeds.current(table(3.5, 3.7), 3, 0.3, POINTS) == pytest.approx(14.4e-6)
+        pump_seeds.sides(table(3.5, 3.5), 3, 0.55, POINTS)
+    assert pump_seeds.sides(table(3.5, 3.7), 3, 0.3, POINTS) == pytest.approx((14e-6, 14.8e-6))
 
 
 def test_transient_operating_point_recovers_a_failed_stepping():
