@@ -1,4 +1,4 @@
-"""Oscillator measurements: frequency from edges, band tables, overlap and local against two-point gain."""
+"""Oscillator measurements: frequency from edges, band tables, overlap, local against two-point gain, and supply pushing."""
 
 import numpy as np
 

@@ -1037,3 +1037,52 @@ ten-seed worst case near 15% needs units of more devices or at a higher overdriv
 replica. The copies in the bias block are the next common term. Doubling them as parallel pairs would
 cost 16 transistors and a 12.5 kohm resistor. The model bench and the loop rows were not rerun on this
 netlist.
+
+## Weaker pump side and supply pushing
+
+**The seed rows took the mean of the pump's sides.** The model bench evaluated the loop at the mean of
+sink and source, both at each mismatch seed and at the nominal pump. In lock the weaker side carries the
+longer pulse and sets the small-signal gain, so a seed with one weak side read too wide a low bandwidth
+and too narrow a high one. Each N is now evaluated at both sides' currents. The lowest bandwidth and the
+margin take the weaker side and the highest bandwidth takes the stronger, and the printed lines name
+the side. On the same seed simulations the rows move as below (model at transistor currents,
+development runs of `python3 model/bench.py --jobs 1` on commit fc0959a, whose mean reproduces the CI
+of 8055f10).
+
+| row | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| lowest bandwidth at the seeds, mean then sides (MHz) | 5.66, 5.05 | 5.27, 4.74 | 6.27, 5.33 | 5.43, 4.74 |
+| highest bandwidth at the seeds, mean then sides (MHz) | 14.14, 15.13 | 13.24, 13.92 | 15.53, 16.76 | 13.57, 14.58 |
+| lowest margin at the seeds, mean then sides (deg) | 62.5, 61.2 | 65.9, 65.4 | 56.3, 53.5 | 61.5, 59.7 |
+| largest side ratio at the lock points | 1.29 | 1.30 | 1.44 | 1.38 |
+
+The worst low bandwidth at every corner comes from seed 8, whose source runs 33% under nominal at
+code 3 at tt while its sink is 15% under. The side ratios exceed the 1.22 that the crossover window and a
+code step leave (design review, DR45), and the seeds' highest bandwidth now misses at tt as well. The servo
+holds the nominal pump's sides within 2%, so the nominal rows move by 0.06 MHz and 0.03 deg at most.
+
+| nominal row, mean then sides | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| lowest bandwidth (MHz) | 7.25, 7.24 | 6.69, 6.63 | 8.06, 8.06 | 7.08, 7.04 |
+| highest bandwidth (MHz) | 12.62, 12.63 | 12.00, 12.03 | 13.48, 13.47 | 12.05, 12.10 |
+| lowest margin (deg) | 64.2, 64.2 | 66.2, 66.2 | 59.4, 59.4 | 63.7, 63.7 |
+
+**The ring follows the supply.** With vctrl held to ground at the 5.0 GHz lock point, the ring speeds up
+by 15 to 22 MHz per mV of supply, 1.7 to 2.7 times its tuning gain. The cause is that vctrl is referred to
+ground while the tuning header sees VDD - vctrl, and the fixed part's current is (VDD - Vsg)/R. In the
+locked loop at N = 20 a 10 mV supply step gives a peak feedback error of 540 to 640 ps, and about
+0.5 mV alone uses up the 30 ps held in lock. The product therefore needs a clean or regulated supply for
+the ring. Referring the filter and the header to VDD, or taking the fixed current from a
+supply-independent source, would remove most of it. Neither is done yet.
+
+| figure | tt | ss_hot | ff_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| pushing, osc bench (MHz/mV) | 19.36 (band 4) | | | 15.15 (band 1) | transistors |
+| pushing, model bench (MHz/mV) | 19.40 (band 4) | 16.30 (band 6) | 21.60 (band 0) | 15.16 (band 1) | transistors |
+| peak error for a 10 mV step (ps) | 638 | 633 | 631 | 543 | model |
+| step that gives 30 ps (mV) | 0.47 | 0.47 | 0.48 | 0.55 | model |
+
+The runs are the development runs above and `python3 benches/osc.py` at tt and ff_hot on the same
+commit. Band 4 reaches 5.0 GHz inside the control window only at tt, so the osc bench takes the pushing
+in the band where it takes its gain (the band that meets 5.0 GHz nearest mid-window), and the model
+bench in the band and at the settled vctrl of its own lock at N = 20.
