@@ -268,6 +268,14 @@ def noise_estimate(context, data, per_n, folder, workers):
     return result
 
 
+def noise_record(corner, per_n, result):
+    """The noise estimate by source, for the phase-noise plot."""
+    rows = per_n[N_NOISE]
+    return {"note": result["note"], "corner": corner, "n": N_NOISE, "band": rows["band"], "vctrl": rows["vctrl"],
+            "rj_ps": result["rj_ps"], "jitter_ps": result["jitter_ps"], "freq_hz": np.asarray(result["freq"]).tolist(),
+            "l_dbc": {name: np.asarray(curve).tolist() for name, curve in result["l_dbc"].items()}}
+
+
 def print_rows(tag, per_n):
     for n, rows in per_n.items():
         weak, strong = rows["weak"], rows["strong"]
@@ -329,6 +337,7 @@ def main():
         stage = time.time()
         jitter = noise_estimate(context, data, per_n, folder, max(1, min(args.jobs, 2)))
         split["noise"] = time.time() - stage
+        (folder / "noise.json").write_text(json.dumps(noise_record(context.corner, per_n, jitter), indent=1))
 
         stage = time.time()
         pushing, pushed_hz = measure_pushing(context, per_n, folder)

@@ -232,3 +232,20 @@ def test_unsettled_retargets_are_listed():
     assert bench.unsettled(relocks) == ["drift: 24 to 21"]
     relocks["drift"]["pairs"][1]["settled"] = True
     assert bench.unsettled(relocks) == []
+
+
+# noise record for the phase-noise plot
+
+def test_noise_record_carries_each_source():
+    result = {"note": "estimate", "rj_ps": 2.1, "jitter_ps": {"ring": 1.2, "resistor": 1.7},
+              "freq": [1e4, 1e6], "l_dbc": {"ring": [-80.0, -110.0], "resistor": [-90.0, -100.0]}}
+    record = bench.noise_record("ss_hot", {20: {"band": 6, "vctrl": 0.31}}, result)
+    assert record["corner"] == "ss_hot" and record["band"] == 6 and record["rj_ps"] == 2.1
+    assert record["freq_hz"] == [1e4, 1e6] and record["l_dbc"]["resistor"] == [-90.0, -100.0]
+    json.dumps(record)
+
+
+def test_noise_record_without_n20_fails():
+    with pytest.raises(KeyError):
+        bench.noise_record("tt", {16: {"band": 4, "vctrl": 0.3}}, {"note": "", "rj_ps": 1.0, "jitter_ps": {},
+                                                                    "freq": [], "l_dbc": {}})
