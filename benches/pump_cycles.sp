@@ -49,6 +49,6 @@ Cw_fb fb 0 {cwire}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata cycles.txt v(ref) v(fb) i(vhold) v(vctrl) v(vhold) v(xcp.idle) v(xcp.vtrim)
+wrdata cycles.txt v(ref) v(fb) i(vhold) v(vctrl) v(vhold) v(xcp.idle) v(xcp.vtrim) v(xcp.rep)
 .endc
 .end

@@ -2,6 +2,7 @@
 """Static phase error of the detector and pump over the control window and ten mismatch seeds, no trim."""
 
 import argparse
+import json
 import re
 import sys
 import time
@@ -21,19 +22,23 @@ PERIOD = 4e-9
 SEEDS = range(1, 11)
 MM_SIGMA = 0.015              # threshold spread on every transistor, drawn from the seed
 POINTS = (0.20, 0.35, 0.50)       # both ends of the control window and its middle
-# feedback minus reference, one cycle each; with the servo on, the first offset comes again last, so a
-# servo still drifting at a steady rate moves both sides of the bracket alike
-OFFSETS = {"servo": (-15e-12, 15e-12, -15e-12), "debug": (-15e-12, 15e-12)}
 CODE = 3                      # only where no corner code is given
 START_CYCLES = 1
-SETTLE = {"servo": 5, "debug": 1}
-# Debug mode has no servo and its idle node drifts by about 2 mV/ns, so its runs hold each point for at
-# least 100 reference cycles before they measure.
-DEBUG_SETTLE = 100
-SWITCH_CYCLES = 1             # the trim returns to its centre within a cycle of amp_en falling
+SETTLE = {"servo": 5, "debug": 100}
 FIRST_EDGE = 4e-9
 EDGE = 20e-12
 HOLD_RAMP = 200e-12
+
+# Measurement windows. The offsets alternate, and a window of three cycles has its first offset again
+# last, so a trim still drifting at a steady rate moves both sides of the bracket alike. Windows start
+# one cycle apart, so the change between the last two is the figure's change over one reference cycle.
+OFFSET = 15e-12
+WINDOW_CYCLES = 3
+WINDOWS = 2
+# A run whose last two windows differ by more than the floor goes on once for EXTEND_CYCLES more
+# cycles, and then takes its figure from its last window.
+EXTEND_CYCLES = 10
+CHANGE_FLOOR = 0.5e-12
 
 # The kit's cards fail to converge when a step much over 5 ps meets an edge, so breakpoints hold the
 # steps short near every edge and let them grow to MAX_STEP between edges. The pump's switching after a
@@ -43,6 +48,7 @@ FALL_GRID = ((-30e-12, 100e-12, 10e-12),)
 START_GRID = (0.0, 1e-9, 10e-12)
 MAX_STEP = 80e-12
 FALLBACK_STEP = 5e-12         # a run whose step still collapses is repeated without the grid
+COLUMNS = ["time", "v(ref)", "v(fb)", "i(vhold)", "v(vctrl)", "v(xcp.idle)", "v(xcp.rep)"]
 
 
 @dataclass(frozen=True)
@@ -53,17 +59,57 @@ class Cycle:
     measured: bool
 
 
-def plan(points, offsets, settle=SETTLE, start=START_CYCLES, switch=SWITCH_CYCLES, modes=("servo", "debug")):
-    """Reference cycles in order: for each mode and control voltage, settling cycles, then one per offset
-    of that mode."""
-    cycles = []
-    for index, mode in enumerate(modes):
-        lead = start if index == 0 else switch
-        for point_index, vctrl in enumerate(points):
-            count = settle[mode] + (lead if point_index == 0 else 0)
-            cycles += [Cycle(mode, vctrl, 0.0, False)] * count
-            cycles += [Cycle(mode, vctrl, offset, True) for offset in offsets[mode]]
+@dataclass(frozen=True)
+class Settling:
+    figure: float
+    change: float
+    windows: int              # windows measured
+    extended: bool
+    settled: bool
+
+
+class Unsettled(RuntimeError):
+    pass
+
+
+def plan(vctrl, mode, settle, measured, offsets=None, lead=START_CYCLES):
+    """One mode at one control voltage: lead and settling cycles, then the measured ones.
+
+    The measured cycles alternate between -OFFSET and +OFFSET unless offsets gives their cycle."""
+    cycles = [Cycle(mode, vctrl, 0.0, False)] * (lead + settle)
+    for k in range(measured):
+        offset = (-OFFSET if k % 2 == 0 else OFFSET) if offsets is None else offsets[k % len(offsets)]
+        cycles.append(Cycle(mode, vctrl, offset, True))
     return cycles
+
+
+def window_cycles(windows, size=WINDOW_CYCLES):
+    """Measured cycles that hold this many windows, each a cycle after the one before."""
+    return size + windows - 1
+
+
+def point_plan(vctrl, mode, settle=None, extend=EXTEND_CYCLES):
+    """One control voltage in one mode: a run of its own, so that the pump's internal nodes start there.
+
+    The plan holds the extension; the run stops after the base windows unless they moved."""
+    settle = SETTLE[mode] if settle is None else settle
+    return plan(vctrl, mode, settle, window_cycles(WINDOWS) + extend)
+
+
+def base_count(cycles, extend=EXTEND_CYCLES):
+    """Cycles up to the end of the base windows."""
+    return len(cycles) - extend
+
+
+def windows(cycles, size=WINDOW_CYCLES):
+    """Indices of each measurement window, in order."""
+    measured = [k for k, c in enumerate(cycles) if c.measured]
+    return [measured[k:k + size] for k in range(len(measured) - size + 1)]
+
+
+def stop_time(count):
+    """The end of a run of this many cycles: after the last falling edge, before the next rising one."""
+    return FIRST_EDGE + count * PERIOD - PERIOD / 4
 
 
 def pwl(points):
@@ -107,7 +153,7 @@ def case_text(cycles, vdd, code=CODE, sigma=MM_SIGMA, grid=True):
                      (at + PERIOD / 2 + EDGE / 2, 0.0)]
             rises.append(at)
             falls.append(at + PERIOD / 2)
-    stop = FIRST_EDGE + len(cycles) * PERIOD - PERIOD / 4
+    stop = stop_time(len(cycles))
     ticks = grid_times(rises, falls, stop) if grid else []
     bits = [(code >> k) & 1 for k in range(3)]
     return (f".param mm_sigma={sigma:g}\n"
@@ -118,23 +164,63 @@ def case_text(cycles, vdd, code=CODE, sigma=MM_SIGMA, grid=True):
             f"vgrid grid 0 {pwl([(0.0, 0.0)] + [(t, 0.0) for t in ticks]) if ticks else 0}\n")
 
 
-def run_cycles(context, name, cycles, seed, code=CODE, cancel=None):
+def checkpoint_deck(text, at):
+    """pump_cycles.sp with a breakpoint at time at, where the waveforms so far go to base.txt."""
+    write = next((line for line in text.splitlines() if line.startswith("wrdata cycles.txt")), None)
+    if write is None or "\nrun\n" not in text:
+        raise snalp_sim.SimulationError("pump_cycles.sp has no run and wrdata cycles.txt lines to place a checkpoint around")
+    # delete clears the breakpoint, which would stop every later step
+    stop = (f"stop when time > {at:.6e}\nrun\nset wr_singlescale\nset wr_vecnames\n"
+            f"{write.replace('cycles.txt', 'base.txt')}\nshell touch checkpoint.done\ndelete all\nresume\n")
+    return text.replace("\nrun\n", "\n" + stop, 1)
+
+
+def cut(wave, count):
+    """The waveform up to the end of the first count cycles."""
+    keep = wave["time"] <= stop_time(count)
+    return {name: values[keep] for name, values in wave.items()}
+
+
+def run_cycles(context, name, cycles, seed, code=CODE, cancel=None, check=None, check_count=None):
+    """One run of pump_cycles.sp; returns the waveform and the number of planned cycles it holds.
+
+    With check, the run pauses after check_count cycles and goes on only if check(wave) says so."""
     folder = context["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.sp").write_text(seeded_header(context["header"], seed))
     (folder / "cells.sp").write_text(context["cells"])
+    deck = DECK.read_text()
+    if check is not None:
+        deck = checkpoint_deck(deck, stop_time(check_count))
+    decision = {}
+
+    def checkpoint(path):
+        decision["go_on"] = bool(check(cut(snalp_sim.read_wrdata(path / "base.txt", COLUMNS), check_count)))
+        return decision["go_on"]
+
     for grid in (True, False):
         (folder / "case.sp").write_text(case_text(cycles, context["vdd"], code, grid=grid))
+        for stale in ("base.txt", "cycles.txt"):
+            (folder / stale).unlink(missing_ok=True)
+        decision.clear()
         try:
-            snalp_sim.run_deck(DECK.read_text(), folder, "cycles", cancel=cancel)
+            log = snalp_sim.run_deck(deck, folder, "cycles", cancel=cancel,
+                                     checkpoint=checkpoint if check is not None else None)
             break
         except snalp_sim.Cancelled:
             raise
         except snalp_sim.SimulationError:
-            if not grid or "timestep too small" not in (folder / "cycles.log").read_text().lower():
+            log_file = folder / "cycles.log"
+            if not grid or not log_file.exists() or "timestep too small" not in log_file.read_text().lower():
                 raise
             print(f"* {name}: step collapsed on the grid, repeated at {FALLBACK_STEP * 1e12:.0f} ps")
-    return snalp_sim.read_wrdata(folder / "cycles.txt", ["time", "v(ref)", "v(fb)", "i(vhold)", "v(vctrl)", "v(xcp.idle)"])
+    if decision.get("go_on") is False:
+        # run_deck does not read the log of a run that a checkpoint ended
+        snalp_sim.check_log(log, name, breakpoints=True)
+        return cut(snalp_sim.read_wrdata(folder / "base.txt", COLUMNS), check_count), check_count
+    if check is not None and "go_on" not in decision:
+        raise snalp_sim.SimulationError(f"{name}: the run never reached its checkpoint")
+    return snalp_sim.read_wrdata(folder / "cycles.txt", COLUMNS), len(cycles)
 
 
 def cycle_table(wave, cycles, vdd):
@@ -148,20 +234,75 @@ def cycle_table(wave, cycles, vdd):
     return ref, fb - ref, charges
 
 
-def zero_offsets(cycles, offsets, charges):
-    """Static phase error for each mode and control voltage, from its measured cycles.
-
-    The cycles planned at the same offset are averaged, offset and charge alike."""
-    result = {}
-    for key in dict.fromkeys((c.mode, c.vctrl) for c in cycles if c.measured):
+def window_zeros(cycles, offsets, charges):
+    """Static phase error of each window; the cycles planned at the same offset are averaged, offset
+    and charge alike."""
+    result = []
+    for pick in windows(cycles):
         groups = {}
-        for k, c in enumerate(cycles):
-            if c.measured and (c.mode, c.vctrl) == key:
-                groups.setdefault(c.offset, []).append(k)
-        measured = [np.mean(offsets[pick]) for pick in groups.values()]
-        charge = [np.mean(charges[pick]) for pick in groups.values()]
-        result[key] = pump_measure.zero_offset(measured, charge)
+        for k in pick:
+            groups.setdefault(cycles[k].offset, []).append(k)
+        measured = [np.mean(offsets[group]) for group in groups.values()]
+        charge = [np.mean(charges[group]) for group in groups.values()]
+        result.append(pump_measure.zero_offset(measured, charge))
     return result
+
+
+def moved(figures, floor):
+    """Whether the last two windows differ by more than floor."""
+    figures = np.asarray(figures, dtype=float)
+    if figures.ndim != 1 or figures.size < 2 or not np.all(np.isfinite(figures)):
+        raise measure.MeasureError("need at least two finite window figures")
+    return bool(abs(figures[-1] - figures[-2]) > floor)
+
+
+def settling(figures, floor, base=WINDOWS, extend=EXTEND_CYCLES):
+    """The run's figure from its windows: the last base window when it moved by floor or less from
+    the one before, else the last window of the extension, which is settled if it moved by floor or
+    less in turn."""
+    figures = np.asarray(figures, dtype=float)
+    if figures.ndim != 1 or figures.size not in (base, base + extend) or not np.all(np.isfinite(figures)):
+        raise measure.MeasureError(f"{figures.size} window figures where {base} or {base + extend} "
+                                   "finite ones were planned")
+    change = float(figures[base - 1] - figures[base - 2])
+    if abs(change) <= floor:
+        return Settling(float(figures[base - 1]), change, base, False, True)
+    if figures.size == base:
+        raise measure.MeasureError(f"the last two windows differ by {change:.4g} and the run was not extended")
+    change = float(figures[-1] - figures[-2])
+    return Settling(float(figures[-1]), change, int(figures.size), True, abs(change) <= floor)
+
+
+def windowed_run(simulate, figures_of, count, floor):
+    """A run that is judged at its checkpoint after count cycles and goes on only when its last two
+    windows there differ by more than floor.
+
+    simulate(check) runs it and returns the waveform and the number of cycles that it holds, and
+    figures_of(wave, held) gives the figures of the windows in those cycles."""
+    wave, held = simulate(lambda part: moved(figures_of(part, count), floor))
+    return wave, held, settling(figures_of(wave, held), floor)
+
+
+def window_mean(wave, name, ref, pick):
+    """A node's mean over the cycles of one window."""
+    start, stop = ref[pick[0]] - PERIOD / 2, ref[pick[-1]] + PERIOD / 2
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"no samples of {name} in the window")
+    return float(np.mean(wave[name][inside]))
+
+
+def idle_node(wave, ref, pick):
+    """The idle node's level and its error from vctrl over one window, and the replica's level."""
+    level = window_mean(wave, "v(xcp.idle)", ref, pick)
+    return level, level - window_mean(wave, "v(vctrl)", ref, pick), window_mean(wave, "v(xcp.rep)", ref, pick)
+
+
+def check_settled(runs, unit, scale):
+    """Fail the bench when a run still moved after its extension."""
+    moving = [f"{name} ({run.change * scale:+.3g} {unit})" for name, run in runs if not run.settled]
+    if moving:
+        raise Unsettled(f"still moving after {EXTEND_CYCLES} more cycles: " + ", ".join(moving))
 
 
 def bench_arguments():
@@ -169,72 +310,125 @@ def bench_arguments():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--corner", default="tt", help="the corner outside signoff")
-    parser.add_argument("--debug", action="store_true", help="amp_en low, each point held for 100 cycles")
+    parser.add_argument("--debug", action="store_true", help="amp_en low, each point held before it is measured")
+    parser.add_argument("--hold", type=int, default=SETTLE["debug"],
+                        help="reference cycles that debug mode holds each point for (default %(default)s)")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="mismatch seeds")
-    return parser.parse_args()
+    parser.add_argument("--summary", type=Path, help="write the run's figures as JSON to this file")
+    args = parser.parse_args()
+    if args.hold != SETTLE["debug"] and not args.debug:
+        parser.error("--hold sets debug mode's hold and needs --debug")
+    if args.hold < 1:
+        parser.error("--hold must be at least one cycle")
+    if args.summary is not None:
+        args.summary.unlink(missing_ok=True)
+    return args
 
 
-def point_plan(vctrl, mode):
-    """One control voltage in one mode: a run of its own, so that the pump's internal nodes start there."""
-    settle = {mode: DEBUG_SETTLE if mode == "debug" else SETTLE[mode]}
-    return plan([vctrl], {mode: OFFSETS[mode]}, settle, modes=(mode,))
+class Figures:
+    """Printed figures, kept for the summary."""
+
+    def __init__(self):
+        self.values = {}
+
+    def __call__(self, name, value):
+        snalp_sim.print_figure(name, value)
+        self.values[name] = float(value)
+
+    def run_time(self, started):
+        self("cpu_s", snalp_sim.cpu_seconds())
+        self("wall_s", time.time() - started)
 
 
-def idle_error(wave, cycles, ref):
-    """The idle node less vctrl, averaged over the measured cycles."""
-    picked = [k for k, c in enumerate(cycles) if c.measured]
-    start, stop = ref[picked[0]] - PERIOD / 2, ref[picked[-1]] + PERIOD / 2
-    inside = (wave["time"] >= start) & (wave["time"] <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise measure.MeasureError("no samples of the idle node in the measured cycles")
-    return float(np.mean(wave["v(xcp.idle)"][inside] - wave["v(vctrl)"][inside]))
+def write_summary(path, bench, args, mode, hold, figures, seeds, runs, unsettled):
+    """The run as JSON for the datasheet."""
+    if path is None:
+        return
+    summary = {"bench": bench, "corner": args.corner, "mode": mode, "hold_cycles": hold,
+               "seeds": list(args.seeds), "figures": figures.values, "per_seed_worst": seeds,
+               "runs": runs, "settled": not unsettled, "unsettled": unsettled,
+               "cpu_s": figures.values["cpu_s"], "wall_s": figures.values["wall_s"]}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(summary, indent=2) + "\n")
 
 
 def main():
     args = bench_arguments()
     started = time.time()
     mode = "debug" if args.debug else "servo"
+    hold = args.hold if args.debug else SETTLE["servo"]
     context = snalp_sim.bench_context("spe", args.corner)
     vdd = context["vdd"]
 
     # the code that the logic gives N = 20 at this corner, from the ring's gain at 5.0 GHz
-    tuned = lock.tune(dict(context, dir=context["dir"] / "spe"), args.jobs)
+    folder = context["dir"] / (f"spe_debug_hold{hold}" if args.debug else "spe")
+    tuned = lock.tune(dict(context, dir=folder), args.jobs)
     code = lock.pump_code(tuned["kvco"], vdd)
-    folder = context["dir"] / ("spe_debug" if args.debug else "spe")
+    cycles = point_plan(POINTS[0], mode, hold)
+    count = base_count(cycles)
     print(f"* {mode}, code {code} (band {tuned['band']}, gain {tuned['kvco'] / 1e9:.2f} GHz/V at 5.0 GHz), "
           f"seeds {args.seeds[0]} to {args.seeds[-1]} at {MM_SIGMA * 1e3:.0f} mV, "
-          f"{len(point_plan(POINTS[0], mode))} reference cycles a point")
+          f"{count} reference cycles a point ({hold} held), {EXTEND_CYCLES} more if the last two windows "
+          f"differ by over {CHANGE_FLOOR * 1e12:.1f} ps")
 
     def one(case):
         seed, vctrl = case
-        cycles = point_plan(vctrl, mode)
-        wave = run_cycles(dict(context, dir=folder), f"seed{seed}_{vctrl * 1e3:.0f}mv", cycles, seed, code)
-        ref, offsets, charges = cycle_table(wave, cycles, vdd)
-        error = zero_offsets(cycles, offsets, charges)[(mode, vctrl)]
-        return seed, vctrl, error, idle_error(wave, cycles, ref)
+        cycles = point_plan(vctrl, mode, hold)
+
+        def figures_of(wave, held):
+            part = cycles[:held]
+            _, offsets, charges = cycle_table(wave, part, vdd)
+            return window_zeros(part, offsets, charges)
+
+        def simulate(check):
+            return run_cycles(dict(context, dir=folder), f"seed{seed}_{vctrl * 1e3:.0f}mv", cycles, seed, code,
+                              check=check, check_count=count)
+
+        wave, held, result = windowed_run(simulate, figures_of, count, CHANGE_FLOOR)
+        ref, _, _ = cycle_table(wave, cycles[:held], vdd)
+        level, error, replica = idle_node(wave, ref, windows(cycles[:held])[result.windows - 1])
+        return seed, vctrl, result, level, error, replica
 
     cases = [(seed, vctrl) for seed in args.seeds for vctrl in POINTS]
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         results = list(pool.map(one, cases))
 
-    errors = []
     for seed in args.seeds:
-        line = " ".join(f"{v:.2f} V {e * 1e12:+6.2f} ps (idle {idle * 1e3:+.1f} mV)"
-                        for s, v, e, idle in results if s == seed)
+        line = " ".join(f"{v:.2f} V {r.figure * 1e12:+6.2f} ps ({r.change * 1e12:+.2f}{', extended' if r.extended else ''};"
+                        f" idle {error * 1e3:+.1f} mV)" for s, v, r, _, error, _ in results if s == seed)
         print(f"* seed {seed}: {line}")
-    errors = [e for _, _, e, _ in results]
     prefix = "debug_" if args.debug else ""
-    snalp_sim.print_figure(f"{prefix}spe_ps", abs(pump_measure.worst_magnitude(errors)) * 1e12)
-    snalp_sim.print_figure(f"{prefix}spe_signed_ps", pump_measure.worst_magnitude(errors) * 1e12)
-    idles = [idle for _, _, _, idle in results]
-    snalp_sim.print_figure(f"{prefix}idle_error_mv", abs(pump_measure.worst_magnitude(idles)) * 1e3)
-    snalp_sim.print_figure("code", code)
-    snalp_sim.print_run_time(started)
+    figures = Figures()
+    errors = [r.figure for _, _, r, _, _, _ in results]
+    figures(f"{prefix}spe_ps", abs(pump_measure.worst_magnitude(errors)) * 1e12)
+    figures(f"{prefix}spe_signed_ps", pump_measure.worst_magnitude(errors) * 1e12)
+    figures(f"{prefix}spe_change_ps", max(abs(r.change) for _, _, r, _, _, _ in results) * 1e12)
+    figures(f"{prefix}extended_runs", sum(r.extended for _, _, r, _, _, _ in results))
+    figures(f"{prefix}idle_error_mv", abs(pump_measure.worst_magnitude([e for *_, e, _ in results])) * 1e3)
+    figures("code", code)
+    figures.run_time(started)
+
+    runs = [{"seed": seed, "vctrl_v": vctrl, "spe_ps": r.figure * 1e12, "change_ps": r.change * 1e12,
+             "extended": r.extended, "settled": r.settled, "idle_v": level, "idle_error_mv": error * 1e3,
+             "replica_v": replica}
+            for seed, vctrl, r, level, error, replica in results]
+    seeds = {}
+    for seed in args.seeds:
+        mine = [run for run in runs if run["seed"] == seed]
+        seeds[str(seed)] = {
+            "spe_ps": pump_measure.worst_magnitude([run["spe_ps"] for run in mine]),
+            "change_ps": pump_measure.worst_magnitude([run["change_ps"] for run in mine]),
+            "idle_error_mv": pump_measure.worst_magnitude([run["idle_error_mv"] for run in mine]),
+        }
+    named = [(f"seed {seed} at {vctrl:.2f} V", r) for seed, vctrl, r, _, _, _ in results]
+    unsettled = [name for name, r in named if not r.settled]
+    write_summary(args.summary, "spe", args, mode, hold, figures, seeds, runs, unsettled)
+    check_settled(named, "ps", 1e12)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (snalp_sim.SimulationError, measure.MeasureError, lock.BenchFailure) as error:
+    except (snalp_sim.SimulationError, measure.MeasureError, lock.BenchFailure, Unsettled) as error:
         print(f"spe: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,3 +1,4 @@
+import json
 import re
 import sys
 from pathlib import Path
@@ -6,11 +7,12 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import snalp_sim  # noqa: E402
 import spe  # noqa: E402
-import spur  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VDD = 0.7
+SLOPE = 10e-6                 # charge per second of offset, a code-3 pump
 
 
 def pwl_points(text, name):
@@ -24,22 +26,75 @@ def rising(times, values):
                      if v0 < VDD / 2 <= v1])
 
 
-def test_plan_counts_and_order():
-    offsets = {"servo": (-15e-12, 15e-12, -15e-12), "debug": (-15e-12, 15e-12)}
-    cycles = spe.plan((0.2, 0.5), offsets, {"servo": 3, "debug": 1}, start=1, switch=2)
-    servo = [c for c in cycles if c.mode == "servo"]
-    debug = [c for c in cycles if c.mode == "debug"]
-    assert len(servo) == (1 + 3 + 3) + (3 + 3)
-    assert len(debug) == (2 + 1 + 2) + (1 + 2)
-    assert cycles.index(debug[0]) == len(servo)
-    assert [c.offset for c in servo if c.measured][:3] == [-15e-12, 15e-12, -15e-12]
-    assert [c.vctrl for c in servo if c.measured] == [0.2] * 3 + [0.5] * 3
-    assert not any(c.measured for c in servo[:4])
+def synthetic_wave(cycles, charge_of, step=0.5e-12):
+    """Edges as planned and a current that delivers each cycle's charge just after its edge."""
+    ref = spe.FIRST_EDGE + spe.PERIOD * np.arange(len(cycles))
+    time = np.arange(0, spe.stop_time(len(cycles)), step)
+    waves = {"v(ref)": [(0.0, 0.0)], "v(fb)": [(0.0, 0.0)], "i(vhold)": [(0.0, 0.0)]}
+    for k, (c, t) in enumerate(zip(cycles, ref)):
+        for name, at in (("v(ref)", t), ("v(fb)", t + c.offset)):
+            waves[name] += [(at - 10e-12, 0.0), (at + 10e-12, VDD), (at + 1.99e-9, VDD), (at + 2.01e-9, 0.0)]
+        height = charge_of(k, c) / 40e-12
+        waves["i(vhold)"] += [(t + 100e-12, 0.0), (t + 110e-12, height), (t + 140e-12, height), (t + 150e-12, 0.0)]
+    result = {"time": time}
+    for name, points in waves.items():
+        at, level = np.array(points).T
+        result[name] = np.interp(time, at, level)
+    result["v(vctrl)"] = np.full_like(time, cycles[0].vctrl)
+    result["v(xcp.idle)"] = np.full_like(time, cycles[0].vctrl)
+    result["v(xcp.rep)"] = np.full_like(time, cycles[0].vctrl)
+    return result
+
+
+def zero_wave(cycles, zero):
+    """A pump whose zero-charge offset is zero(k) at cycle k."""
+    return synthetic_wave(cycles, lambda k, c: SLOPE * (zero(k) - c.offset))
+
+
+def fake_simulate(wave, count, total, calls=None):
+    """The checkpoint as run_cycles gives it: the part up to count cycles, then all or that part."""
+    def simulate(check):
+        go_on = check(spe.cut(wave, count))
+        if calls is not None:
+            calls.append(go_on)
+        return (wave, total) if go_on else (spe.cut(wave, count), count)
+    return simulate
+
+
+def zeros_of(cycles):
+    def figures_of(wave, held):
+        _, offsets, charges = spe.cycle_table(wave, cycles[:held], VDD)
+        return spe.window_zeros(cycles[:held], offsets, charges)
+    return figures_of
+
+
+def test_point_plan_alternates_and_holds_the_extension():
+    cycles = spe.point_plan(0.35, "servo")
+    lead = spe.START_CYCLES + spe.SETTLE["servo"]
+    assert not any(c.measured for c in cycles[:lead]) and all(c.measured for c in cycles[lead:])
+    assert {c.vctrl for c in cycles} == {0.35} and {c.mode for c in cycles} == {"servo"}
+    assert [c.offset for c in cycles[lead:lead + 4]] == [-15e-12, 15e-12, -15e-12, 15e-12]
+    assert spe.base_count(cycles) == lead + 4
+    assert len(cycles) == lead + 4 + spe.EXTEND_CYCLES
+    debug = spe.point_plan(0.2, "debug", 200)
+    assert sum(not c.measured for c in debug) == spe.START_CYCLES + 200
+    assert spe.base_count(debug) == spe.START_CYCLES + 200 + 4
+
+
+def test_windows_are_symmetric_and_a_cycle_apart():
+    cycles = spe.point_plan(0.35, "servo")
+    groups = spe.windows(cycles[:spe.base_count(cycles)])
+    assert len(groups) == spe.WINDOWS
+    assert groups[1][0] == groups[0][0] + 1
+    for pick in groups:
+        assert len(pick) == 3 and pick == list(range(pick[0], pick[0] + 3))
+        offsets = [cycles[k].offset for k in pick]
+        assert offsets[0] == offsets[2] == -offsets[1]
+    assert len(spe.windows(cycles)) == spe.WINDOWS + spe.EXTEND_CYCLES
 
 
 def test_case_places_edges_hold_steps_and_seed():
-    both = {"servo": (-15e-12, 15e-12), "debug": (-15e-12, 15e-12)}
-    cycles = spe.plan((0.2, 0.3), both, {"servo": 1, "debug": 1}, start=1, switch=1)
+    cycles = spe.plan(0.2, "servo", 1, 2) + spe.plan(0.3, "debug", 1, 2, lead=1)
     text = spe.case_text(cycles, VDD, code=5)
     assert "mm_sigma=0.015" in text
     assert ".param code0=1 code1=0 code2=1" in text
@@ -56,9 +111,10 @@ def test_case_places_edges_hold_steps_and_seed():
     assert np.interp(middle + spe.HOLD_RAMP, times, levels) == pytest.approx(0.3)
     # amp_en falls before the first debug cycle
     times, levels = pwl_points(text, "vamp")
-    switch = ref[next(k for k, c in enumerate(cycles) if c.mode == "debug")]
+    switch = ref[first]
     assert np.interp(switch - spe.PERIOD, times, levels) == pytest.approx(VDD)
     assert np.interp(switch, times, levels) == pytest.approx(0.0)
+    assert f"tstop={spe.stop_time(len(cycles)):.6e}" in text
 
 
 def test_seeded_header_replaces_the_seed(tmp_path):
@@ -82,91 +138,225 @@ def test_grid_is_dense_near_edges_only():
     assert fall.size >= 11 and np.all(np.diff(fall) <= 10.01e-12)
     assert not np.any((grid > 1.01e-9) & (grid < 4.9e-9))
     assert not np.any((grid > 5.31e-9) & (grid < 6.96e-9))
-    text = spe.case_text(spe.plan((0.2,), {"servo": (0.0,), "debug": (0.0,)}, {"servo": 1, "debug": 1}), VDD, grid=False)
+    text = spe.case_text(spe.plan(0.2, "servo", 1, 1), VDD, grid=False)
     assert "vgrid grid 0 0\n" in text and f"tmax={spe.FALLBACK_STEP:.3e}" in text
 
 
-def synthetic_wave(cycles, charge_of, step=0.5e-12):
-    """Edges as planned and a current that delivers each cycle's charge just after its edge."""
-    ref = spe.FIRST_EDGE + spe.PERIOD * np.arange(len(cycles))
-    time = np.arange(0, ref[-1] + spe.PERIOD, step)
-    waves = {"v(ref)": [(0.0, 0.0)], "v(fb)": [(0.0, 0.0)], "i(vhold)": [(0.0, 0.0)]}
-    for k, (c, t) in enumerate(zip(cycles, ref)):
-        for name, at in (("v(ref)", t), ("v(fb)", t + c.offset)):
-            waves[name] += [(at - 10e-12, 0.0), (at + 10e-12, VDD), (at + 1.99e-9, VDD), (at + 2.01e-9, 0.0)]
-        height = charge_of(k, c) / 40e-12
-        waves["i(vhold)"] += [(t + 100e-12, 0.0), (t + 110e-12, height), (t + 140e-12, height), (t + 150e-12, 0.0)]
-    result = {"time": time}
-    for name, points in waves.items():
-        at, level = np.array(points).T
-        result[name] = np.interp(time, at, level)
-    return result
+@pytest.mark.parametrize("zero", [6e-12, -9e-12])
+def test_window_zeros_known_answer_under_a_steady_drift(zero):
+    cycles = spe.point_plan(0.2, "servo")
+    drift = 0.3e-12               # zero's move per cycle
+    found = zeros_of(cycles)(zero_wave(cycles, lambda k: zero + drift * k), len(cycles))
+    # each window reads the zero as it stood at its middle cycle
+    for pick, value in zip(spe.windows(cycles), found):
+        assert value == pytest.approx(zero + drift * pick[1], abs=0.05e-12)
 
 
-def test_zero_offsets_cancel_a_steady_drift():
-    cycles = spe.plan((0.2, 0.4), spe.OFFSETS, {"servo": 2, "debug": 1})
-    zeros = {("servo", 0.2): 6e-12, ("servo", 0.4): -3e-12, ("debug", 0.2): 40e-12, ("debug", 0.4): -20e-12}
-    slope, drift = 10e-6, 0.02e-15
-
-    # only the servo drifts; debug mode has nothing to settle
-    def charge(k, c):
-        return slope * (zeros[(c.mode, c.vctrl)] - c.offset) + (drift * k if c.mode == "servo" else 0.0)
-
-    wave = synthetic_wave(cycles, charge)
-    _, offsets, charges = spe.cycle_table(wave, cycles, VDD)
-    found = spe.zero_offsets(cycles, offsets, charges)
-    # the bracket's two sides see the same drift, so the answer is the zero as it stood at the middle cycle
-    for key, value in zeros.items():
-        middle = [k for k, c in enumerate(cycles) if c.measured and (c.mode, c.vctrl) == key][1]
-        shift = drift * middle / slope if key[0] == "servo" else 0.0
-        assert found[key] == pytest.approx(value + shift, abs=0.2e-12)
+def test_window_zeros_refuse_a_pump_that_corrects_the_wrong_way():
+    cycles = spe.point_plan(0.2, "servo")
+    wave = synthetic_wave(cycles, lambda k, c: SLOPE * c.offset)
+    with pytest.raises(MeasureError):
+        zeros_of(cycles)(wave, len(cycles))
 
 
 def test_cycle_table_missing_edge_fails():
-    cycles = spe.plan((0.2,), {"servo": (-15e-12, 15e-12), "debug": (-15e-12, 15e-12)}, {"servo": 1, "debug": 1})
-    wave = synthetic_wave(cycles, lambda k, c: 0.0)
+    cycles = spe.point_plan(0.2, "servo")
+    wave = zero_wave(cycles, lambda k: 0.0)
     wave["v(fb)"][wave["time"] > spe.FIRST_EDGE + 1.5 * spe.PERIOD] = 0.0
     with pytest.raises(MeasureError):
         spe.cycle_table(wave, cycles, VDD)
 
 
-def test_steady_plan_holds_each_mode_at_its_offset():
-    cycles = spur.steady_plan(0.33, {"servo": 4e-12, "debug": -60e-12})
-    servo = [c for c in cycles if c.mode == "servo"]
-    debug = [c for c in cycles if c.mode == "debug"]
-    assert {c.offset for c in servo} == {4e-12} and {c.offset for c in debug} == {-60e-12}
-    assert sum(c.measured for c in servo) == sum(c.measured for c in debug) == spur.MEASURE_CYCLES
-    assert [c.measured for c in servo][-spur.MEASURE_CYCLES:] == [True] * spur.MEASURE_CYCLES
+def test_cut_keeps_whole_cycles():
+    cycles = spe.point_plan(0.2, "servo")
+    wave = zero_wave(cycles, lambda k: 0.0)
+    part = spe.cut(wave, 8)
+    ref, _, _ = spe.cycle_table(part, cycles[:8], VDD)
+    assert ref.size == 8 and part["time"][-1] <= spe.stop_time(8)
 
 
-def test_ripples_known_amplitude_per_mode():
-    cycles = spur.steady_plan(0.33, {"servo": 0.0, "debug": 0.0})
-    wave = synthetic_wave(cycles, lambda k, c: 0.0)
-    t = wave["time"]
-    debug_start = spe.FIRST_EDGE + spe.PERIOD * next(k for k, c in enumerate(cycles) if c.mode == "debug")
-    amplitude = np.where(t < debug_start - spe.PERIOD / 2, 20e-6, 80e-6)
-    wave["v(vctrl)"] = 0.33 + amplitude * np.sin(2 * np.pi * (t - spe.FIRST_EDGE) / spe.PERIOD)
-    got = spur.ripples(wave, cycles, VDD)
-    assert got["servo"] == pytest.approx(20e-6, rel=1e-2)
-    assert got["debug"] == pytest.approx(80e-6, rel=1e-2)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_rules(sign):
+    floor = 0.5
+    settled = spe.settling([3.0, 3.0 + sign * 0.4], floor, base=2, extend=3)
+    assert settled.figure == 3.0 + sign * 0.4 and settled.change == pytest.approx(sign * 0.4)
+    assert settled.windows == 2 and not settled.extended and settled.settled
+    # a run that overran its checkpoint is still judged at its base windows
+    assert spe.settling([3.0, 3.1, 9.0, 1.0, 5.0], floor, base=2, extend=3).figure == 3.1
+    late = spe.settling([3.0, 3.0 + sign * 2.0, 7.0, 7.8, 7.9], floor, base=2, extend=3)
+    assert late.extended and late.settled and late.figure == 7.9 and late.change == pytest.approx(0.1)
+    moving = spe.settling([3.0, 3.0 + sign * 2.0, 7.0, 7.8, 7.8 + sign * 0.6], floor, base=2, extend=3)
+    assert moving.extended and not moving.settled and moving.change == pytest.approx(sign * 0.6)
+    with pytest.raises(MeasureError):
+        spe.settling([3.0, 3.0 + sign * 2.0], floor, base=2, extend=3)
 
 
-def test_point_plan_is_one_mode_at_one_voltage():
-    servo = spe.point_plan(0.35, "servo")
-    assert {c.mode for c in servo} == {"servo"} and {c.vctrl for c in servo} == {0.35}
-    assert [c.offset for c in servo if c.measured] == list(spe.OFFSETS["servo"])
-    debug = spe.point_plan(0.2, "debug")
-    assert {c.mode for c in debug} == {"debug"}
-    assert sum(not c.measured for c in debug) >= 100
+@pytest.mark.parametrize("figures", [[1.0], [1.0, np.nan], [1.0, 1.0, 1.0], [[1.0, 1.0]]])
+def test_settling_garbled_fails(figures):
+    with pytest.raises(MeasureError):
+        spe.settling(figures, 0.5, base=2, extend=3)
+    if len(figures) != 3:
+        with pytest.raises(MeasureError):
+            spe.moved(figures, 0.5)
 
 
-def test_idle_error_over_the_measured_cycles_only():
+def test_settled_run_stops_at_its_checkpoint():
+    cycles = spe.point_plan(0.35, "servo")
+    count = spe.base_count(cycles)
+    calls = []
+    wave, held, result = spe.windowed_run(fake_simulate(zero_wave(cycles, lambda k: 6e-12), count, len(cycles), calls),
+                                          zeros_of(cycles), count, spe.CHANGE_FLOOR)
+    assert calls == [False] and held == count
+    assert not result.extended and result.settled
+    assert result.figure == pytest.approx(6e-12, abs=0.05e-12) and abs(result.change) < 0.05e-12
+
+
+@pytest.mark.parametrize("drift", [1e-12, -1e-12])
+def test_drifting_run_is_extended_and_then_fails(drift):
+    cycles = spe.point_plan(0.35, "servo")
+    count = spe.base_count(cycles)
+    calls = []
+    _, held, result = spe.windowed_run(fake_simulate(zero_wave(cycles, lambda k: drift * k), count, len(cycles), calls),
+                                       zeros_of(cycles), count, spe.CHANGE_FLOOR)
+    assert calls == [True] and held == len(cycles)
+    assert result.extended and not result.settled
+    assert result.change == pytest.approx(drift, rel=0.05)
+    with pytest.raises(spe.Unsettled, match="seed 4 at 0.35 V"):
+        spe.check_settled([("seed 4 at 0.35 V", result)], "ps", 1e12)
+
+
+def test_run_settling_in_its_extension_takes_the_extended_figure():
+    cycles = spe.point_plan(0.35, "servo")
+    count = spe.base_count(cycles)
+    # the zero steps from 4 to 8 ps on the last base cycle and stays there
+    wave = zero_wave(cycles, lambda k: 4e-12 if k < count - 1 else 8e-12)
+    _, held, result = spe.windowed_run(fake_simulate(wave, count, len(cycles)), zeros_of(cycles), count,
+                                       spe.CHANGE_FLOOR)
+    assert held == len(cycles) and result.extended and result.settled
+    assert result.figure == pytest.approx(8e-12, abs=0.05e-12)
+    spe.check_settled([("seed 1 at 0.35 V", result)], "ps", 1e12)
+
+
+def test_garbled_run_fails():
+    cycles = spe.point_plan(0.35, "servo")
+    count = spe.base_count(cycles)
+    wave = zero_wave(cycles, lambda k: 0.0)
+    wave["v(ref)"][(wave["time"] > spe.FIRST_EDGE + 2.5 * spe.PERIOD) & (wave["time"] < spe.FIRST_EDGE + 3.5 * spe.PERIOD)] = 0.0
+    with pytest.raises(MeasureError):
+        spe.windowed_run(fake_simulate(wave, count, len(cycles)), zeros_of(cycles), count, spe.CHANGE_FLOOR)
+
+
+def write_columns(path, wave):
+    names = spe.COLUMNS
+    data = np.column_stack([wave[name] for name in names])
+    np.savetxt(path, data, header=" ".join(names), comments="")
+
+
+@pytest.mark.parametrize("go_on", [False, True])
+def test_run_cycles_reads_the_part_or_the_whole(tmp_path, monkeypatch, go_on):
+    cycles = spe.point_plan(0.35, "servo")
+    count = spe.base_count(cycles)
+    wave = zero_wave(cycles, lambda k: 0.0)
+    decks = []
+
+    def run_deck(deck, folder, name, cancel=None, checkpoint=None):
+        decks.append(deck)
+        write_columns(folder / "base.txt", wave)
+        if checkpoint(folder):
+            write_columns(folder / "cycles.txt", wave)
+        return ""
+
+    monkeypatch.setattr(snalp_sim, "run_deck", run_deck)
+    context = {"dir": tmp_path, "header": "* corner\n", "cells": "* cells\n", "vdd": VDD}
+    seen = []
+    got, held = spe.run_cycles(context, "run", cycles, 1, check=lambda part: seen.append(part) or go_on,
+                               check_count=count)
+    assert seen[0]["time"][-1] <= spe.stop_time(count)
+    assert held == (len(cycles) if go_on else count)
+    assert spe.cycle_table(got, cycles[:held], VDD)[0].size == held
+    assert f"stop when time > {spe.stop_time(count):.6e}" in decks[0] and "wrdata base.txt" in decks[0]
+
+
+def test_run_cycles_without_its_checkpoint_data_fails(tmp_path, monkeypatch):
+    cycles = spe.point_plan(0.35, "servo")
+
+    def run_deck(deck, folder, name, cancel=None, checkpoint=None):
+        checkpoint(folder)
+        return ""
+
+    monkeypatch.setattr(snalp_sim, "run_deck", run_deck)
+    context = {"dir": tmp_path, "header": "* corner\n", "cells": "* cells\n", "vdd": VDD}
+    with pytest.raises(snalp_sim.SimulationError):
+        spe.run_cycles(context, "run", cycles, 1, check=lambda part: False, check_count=spe.base_count(cycles))
+
+
+def test_run_cycles_that_never_reach_the_checkpoint_fail(tmp_path, monkeypatch):
+    cycles = spe.point_plan(0.35, "servo")
+    wave = zero_wave(cycles, lambda k: 0.0)
+
+    def run_deck(deck, folder, name, cancel=None, checkpoint=None):
+        write_columns(folder / "cycles.txt", wave)
+        return ""
+
+    monkeypatch.setattr(snalp_sim, "run_deck", run_deck)
+    context = {"dir": tmp_path, "header": "* corner\n", "cells": "* cells\n", "vdd": VDD}
+    with pytest.raises(snalp_sim.SimulationError):
+        spe.run_cycles(context, "run", cycles, 1, check=lambda part: True, check_count=spe.base_count(cycles))
+
+
+def test_checkpoint_deck_places_the_stop_before_the_run():
+    text = spe.checkpoint_deck(spe.DECK.read_text(), 50e-9)
+    stop = text.index("stop when time > 5.000000e-08")
+    assert stop < text.index("\nrun\n") < text.index("wrdata base.txt") < text.index("resume") < text.index("wrdata cycles.txt")
+    with pytest.raises(snalp_sim.SimulationError):
+        spe.checkpoint_deck("* no control block\n.end\n", 50e-9)
+
+
+def test_idle_node_over_one_window_only():
     cycles = spe.point_plan(0.35, "servo")
     ref = spe.FIRST_EDGE + spe.PERIOD * np.arange(len(cycles))
     time = np.linspace(0.0, ref[-1] + spe.PERIOD, 20001)
-    first = ref[next(k for k, c in enumerate(cycles) if c.measured)] - spe.PERIOD / 2
-    idle = np.where(time < first, 0.35 + 0.2, 0.35 - 0.012)
-    wave = {"time": time, "v(xcp.idle)": idle, "v(vctrl)": np.full_like(time, 0.35)}
-    assert spe.idle_error(wave, cycles, ref) == pytest.approx(-0.012, abs=1e-3)
+    pick = spe.windows(cycles)[1]
+    start = ref[pick[0]] - spe.PERIOD / 2
+    idle = np.where(time < start, 0.35 + 0.2, 0.35 - 0.012)
+    replica = np.where(time < start, 0.0, 0.69)
+    wave = {"time": time, "v(xcp.idle)": idle, "v(vctrl)": np.full_like(time, 0.35), "v(xcp.rep)": replica}
+    level, error, rep = spe.idle_node(wave, ref, pick)
+    assert error == pytest.approx(-0.012, abs=1e-3) and level == pytest.approx(0.338, abs=1e-3)
+    assert rep == pytest.approx(0.69, abs=1e-3)
     with pytest.raises(MeasureError):
-        spe.idle_error({"time": time[:10], "v(xcp.idle)": idle[:10], "v(vctrl)": idle[:10]}, cycles, ref)
+        spe.idle_node({name: values[:10] for name, values in wave.items()}, ref, pick)
+
+
+def test_arguments_hold_and_summary(tmp_path, monkeypatch, capsys):
+    stale = tmp_path / "summary.json"
+    stale.write_text("{}")
+    monkeypatch.setattr(sys, "argv", ["spe.py", "--debug", "--hold", "200", "--summary", str(stale)])
+    args = spe.bench_arguments()
+    assert args.hold == 200 and args.debug and not stale.exists()
+    monkeypatch.setattr(sys, "argv", ["spe.py", "--debug"])
+    assert spe.bench_arguments().hold == 100
+    for argv in (["spe.py", "--hold", "200"], ["spe.py", "--debug", "--hold", "0"]):
+        monkeypatch.setattr(sys, "argv", argv)
+        with pytest.raises(SystemExit):
+            spe.bench_arguments()
+
+
+def test_summary_holds_every_printed_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["spe.py", "--debug", "--hold", "150", "--corner", "ss_hot", "--seeds", "2", "3"])
+    args = spe.bench_arguments()
+    figures = spe.Figures()
+    figures("debug_spe_ps", 60.5)
+    figures("debug_idle_error_mv", 310.0)
+    figures.run_time(0.0)
+    printed = capsys.readouterr().out
+    path = tmp_path / "out" / "summary.json"
+    spe.write_summary(path, "spe", args, "debug", 150, figures, {"2": {"spe_ps": -60.5}}, [{"seed": 2}], ["seed 3"])
+    summary = json.loads(path.read_text())
+    assert summary["corner"] == "ss_hot" and summary["mode"] == "debug" and summary["hold_cycles"] == 150
+    assert summary["figures"]["debug_spe_ps"] == 60.5 and summary["figures"]["debug_idle_error_mv"] == 310.0
+    assert set(summary["figures"]) == {line.split(" = ")[0] for line in printed.splitlines()}
+    assert summary["cpu_s"] == summary["figures"]["cpu_s"] and summary["wall_s"] > 0
+    assert summary["per_seed_worst"]["2"]["spe_ps"] == -60.5
+    assert summary["settled"] is False and summary["unsettled"] == ["seed 3"] and summary["seeds"] == [2, 3]
+    spe.write_summary(None, "spe", args, "debug", 150, figures, {}, [], [])
