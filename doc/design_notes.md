@@ -1037,3 +1037,40 @@ ten-seed worst case near 15% needs units of more devices or at a higher overdriv
 replica. The copies in the bias block are the next common term. Doubling them as parallel pairs would
 cost 16 transistors and a 12.5 kohm resistor. The model bench and the loop rows were not rerun on this
 netlist.
+
+## Settling of the spe and spur benches
+
+The spe and spur benches start every run with `uic`, and the trim and bias nodes have no initial
+conditions. We now read each figure over windows that start one reference cycle apart (three cycles
+for the static phase error, two for the ripple) and print the change between the last two. A run
+whose change exceeds 0.5 ps (spe) or 0.5 dB (spur) goes on for 10 more cycles and takes its figure
+from its last window, and a run that still moves by more than the floor then fails the bench. The
+deck pauses after the base windows, so a settled run costs one extra cycle over the old plan.
+
+| run (commit 5639550, transistors) | figure | largest change | runs extended, still moving | cpu_s | wall_s |
+|---|---|---|---|---|---|
+| `make spe CORNER=ss_hot` | 21.37 ps | 0.06 ps | 0, 0 | 551 | 310 |
+| `make spe CORNER=ff_cold` | 15.47 ps | 4.70 ps | 9, 5 (bench fails) | 723 | 411 |
+| `make spur CORNER=ff_cold` | -50.9 dBc | 17.4 dB | 8, 5 (bench fails) | 561 | 341 |
+
+**The replica servo oscillates at ff_cold.** The spur check at ff_cold moved by up to 17 dB from one
+window to the next. At seeds 3 and 10 the trim node (`xcp.vtrim`) swings 174 and 160 mV peak to peak
+at 920 and 880 MHz after the start and keeps doing so to the end of the run (70 ns), while the
+replica node sits 57 and 72 mV under vctrl. Seeds 4 and 5 swing 75 and 86 mV, and seed 2 settles
+cleanly. The source current follows the trim, so the charge of each cycle moves with the swing's
+phase, and the spe and spur figures at ff_cold depend on the cycle at which they are read. The
+swing is the same with a 5 ps step on trap (173 mV) and with gear (170 mV), so it is not the
+integration. It is likely that the servo loop (trim, replica source, 30 fF replica node, the two
+folded pairs and back to the trim) has too little phase margin with ff_cold's gains, and the
+start-up kicks it into a limit cycle. It has not been fixed here. The pump netlist belongs to its
+designer, and a fix (a larger replica capacitor or compensation on the trim node) must be checked
+against the pump bench's long-pulse rows, since the small replica node is what lets the trim follow
+vctrl. At ss_hot and tt the changes stay under 0.1 ps.
+
+**Debug mode settles away from the rails.** With `amp_en` low the idle node does not run to a rail.
+It moves towards a level at which one side of the pump leaves saturation and the mismatch current
+balances, with a time constant near 100 ns. At tt, seed 1 at 0.20 V reached 0.422, 0.457 and 0.469 V
+after 200, 300 and 400 ns, and the replica node sat at 0.14 to 0.49 V, whatever vctrl was. Held for
+100 cycles, spe in debug mode gave 63.40 ps with the idle node up to 311 mV from vctrl and a largest
+change of 0.19 ps, and no run was extended (`benches/spe.py --debug --hold 100`, tt, 3313 cpu_s, 1673
+wall_s).
