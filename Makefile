@@ -117,8 +117,11 @@ plots-dev:
 	$(PYTHON) doc/plots/phase_noise.py doc/phase_noise_tt.png $(foreach c,$(CORNERS),build/dev/noise/$(c)/noise.json)
 
 # the datasheet from the stamped 1x and 2x reports, the crossings, the debug runs and the power run; mixed design states are refused
+# A run that is not there yet is left out, and the datasheet says so at its top.
 datasheet: plots
-	$(PYTHON) doc/datasheet.py --signoff $(REPORT_1X) --wires2x $(REPORT_2X) --crossings build/crossings --debug build/debug --power build/dev/power/tt --out doc/datasheet.md
+	$(PYTHON) doc/datasheet.py --signoff $(REPORT_1X) $(if $(wildcard $(REPORT_2X)),--wires2x $(REPORT_2X)) \
+		$(if $(wildcard build/crossings),--crossings build/crossings) $(if $(wildcard build/debug),--debug build/debug) \
+		$(if $(wildcard build/dev/power/tt),--power build/dev/power/tt) --out doc/datasheet.md
 
 # supply power by block at tt, 5.0 GHz, in lock, outside CI
 power:
