@@ -68,10 +68,6 @@ class Settling:
     settled: bool
 
 
-class Unsettled(RuntimeError):
-    pass
-
-
 def plan(vctrl, mode, settle, measured, offsets=None, lead=START_CYCLES):
     """One mode at one control voltage: lead and settling cycles, then the measured ones.
 
@@ -256,10 +252,14 @@ def moved(figures, floor):
     return bool(abs(figures[-1] - figures[-2]) > floor)
 
 
-def settling(figures, floor, base=WINDOWS, extend=EXTEND_CYCLES):
+def larger_magnitude(first, second):
+    return first if abs(first) >= abs(second) else second
+
+
+def settling(figures, floor, base=WINDOWS, extend=EXTEND_CYCLES, worse=larger_magnitude):
     """The run's figure from its windows: the last base window when it moved by floor or less from
     the one before, else the last window of the extension, which is settled if it moved by floor or
-    less in turn."""
+    less in turn. A run still moving takes the worse of its last two windows."""
     figures = np.asarray(figures, dtype=float)
     if figures.ndim != 1 or figures.size not in (base, base + extend) or not np.all(np.isfinite(figures)):
         raise measure.MeasureError(f"{figures.size} window figures where {base} or {base + extend} "
@@ -270,17 +270,19 @@ def settling(figures, floor, base=WINDOWS, extend=EXTEND_CYCLES):
     if figures.size == base:
         raise measure.MeasureError(f"the last two windows differ by {change:.4g} and the run was not extended")
     change = float(figures[-1] - figures[-2])
-    return Settling(float(figures[-1]), change, int(figures.size), True, abs(change) <= floor)
+    if abs(change) <= floor:
+        return Settling(float(figures[-1]), change, int(figures.size), True, True)
+    return Settling(float(worse(figures[-1], figures[-2])), change, int(figures.size), True, False)
 
 
-def windowed_run(simulate, figures_of, count, floor):
+def windowed_run(simulate, figures_of, count, floor, worse=larger_magnitude):
     """A run that is judged at its checkpoint after count cycles and goes on only when its last two
     windows there differ by more than floor.
 
     simulate(check) runs it and returns the waveform and the number of cycles that it holds, and
     figures_of(wave, held) gives the figures of the windows in those cycles."""
     wave, held = simulate(lambda part: moved(figures_of(part, count), floor))
-    return wave, held, settling(figures_of(wave, held), floor)
+    return wave, held, settling(figures_of(wave, held), floor, worse=worse)
 
 
 def window_mean(wave, name, ref, pick):
@@ -298,11 +300,10 @@ def idle_node(wave, ref, pick):
     return level, level - window_mean(wave, "v(vctrl)", ref, pick), window_mean(wave, "v(xcp.rep)", ref, pick)
 
 
-def check_settled(runs, unit, scale):
-    """Fail the bench when a run still moved after its extension."""
-    moving = [f"{name} ({run.change * scale:+.3g} {unit})" for name, run in runs if not run.settled]
-    if moving:
-        raise Unsettled(f"still moving after {EXTEND_CYCLES} more cycles: " + ", ".join(moving))
+def unsettled_runs(runs, unit, scale):
+    """Runs still moving after their extension, named with their last change. The bench prints them,
+    and its change figure then misses the floor that the sign-off row holds it to."""
+    return [f"{name} ({run.change * scale:+.3g} {unit})" for name, run in runs if not run.settled]
 
 
 def bench_arguments():
@@ -423,12 +424,15 @@ def main():
     named = [(f"seed {seed} at {vctrl:.2f} V", r) for seed, vctrl, r, _, _, _ in results]
     unsettled = [name for name, r in named if not r.settled]
     write_summary(args.summary, "spe", args, mode, hold, figures, seeds, runs, unsettled)
-    check_settled(named, "ps", 1e12)
+    moving = unsettled_runs(named, "ps", 1e12)
+    if moving:
+        print(f"# still moving after {EXTEND_CYCLES} more cycles, each taken at the worse of its last two windows: "
+              + ", ".join(moving))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (snalp_sim.SimulationError, measure.MeasureError, lock.BenchFailure, Unsettled) as error:
+    except (snalp_sim.SimulationError, measure.MeasureError, lock.BenchFailure) as error:
         print(f"spe: {error}", file=sys.stderr)
         sys.exit(1)

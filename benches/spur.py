@@ -77,7 +77,7 @@ def main():
         def simulate(check):
             return spe.run_cycles(local, "steady", steady, seed, code, check=check, check_count=count)
 
-        wave, held, result = spe.windowed_run(simulate, figures_of, count, CHANGE_FLOOR_DB)
+        wave, held, result = spe.windowed_run(simulate, figures_of, count, CHANGE_FLOOR_DB, worse=max)
         ref, _, _ = spe.cycle_table(wave, steady[:held], vdd)
         steady_idle = spe.idle_node(wave, ref, spe.windows(steady[:held], WINDOW_CYCLES)[result.windows - 1])
         return seed, zero, result, search_idle, steady_idle
@@ -113,12 +113,15 @@ def main():
     named = [(f"seed {seed}", r) for seed, _, r, _, _ in results]
     unsettled = [name for name, r in named if not r.settled]
     spe.write_summary(args.summary, "spur", args, mode, steady_settle, figures, seeds, runs, unsettled)
-    spe.check_settled(named, "dB", 1.0)
+    moving = spe.unsettled_runs(named, "dB", 1.0)
+    if moving:
+        print(f"# still moving after {spe.EXTEND_CYCLES} more cycles, each taken at the worse of its last two windows: "
+              + ", ".join(moving))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (snalp_sim.SimulationError, measure.MeasureError, lock.BenchFailure, spe.Unsettled) as error:
+    except (snalp_sim.SimulationError, measure.MeasureError, lock.BenchFailure) as error:
         print(f"spur: {error}", file=sys.stderr)
         sys.exit(1)

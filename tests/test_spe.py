@@ -221,8 +221,7 @@ def test_drifting_run_is_extended_and_then_fails(drift):
     assert calls == [True] and held == len(cycles)
     assert result.extended and not result.settled
     assert result.change == pytest.approx(drift, rel=0.05)
-    with pytest.raises(spe.Unsettled, match="seed 4 at 0.35 V"):
-        spe.check_settled([("seed 4 at 0.35 V", result)], "ps", 1e12)
+    assert spe.unsettled_runs([("seed 4 at 0.35 V", result)], "ps", 1e12) == [f"seed 4 at 0.35 V ({drift * 1e12:+.3g} ps)"]
 
 
 def test_run_settling_in_its_extension_takes_the_extended_figure():
@@ -234,7 +233,7 @@ def test_run_settling_in_its_extension_takes_the_extended_figure():
                                        spe.CHANGE_FLOOR)
     assert held == len(cycles) and result.extended and result.settled
     assert result.figure == pytest.approx(8e-12, abs=0.05e-12)
-    spe.check_settled([("seed 1 at 0.35 V", result)], "ps", 1e12)
+    assert spe.unsettled_runs([("seed 1 at 0.35 V", result)], "ps", 1e12) == []
 
 
 def test_garbled_run_fails():
@@ -360,3 +359,14 @@ def test_summary_holds_every_printed_figure(tmp_path, monkeypatch, capsys):
     assert summary["per_seed_worst"]["2"]["spe_ps"] == -60.5
     assert summary["settled"] is False and summary["unsettled"] == ["seed 3"] and summary["seeds"] == [2, 3]
     spe.write_summary(None, "spe", args, "debug", 150, figures, {}, [], [])
+
+
+@pytest.mark.parametrize("last", [[7.0, 9.0], [9.0, 7.0], [-9.0, 7.0], [7.0, -9.0]])
+def test_moving_run_takes_the_worse_of_its_last_two_windows(last):
+    moving = spe.settling([3.0, 5.0, 6.0] + last, 0.5, base=2, extend=3)
+    assert not moving.settled and moving.figure == (9.0 if 9.0 in last else -9.0)
+
+
+def test_moving_run_takes_the_higher_of_its_last_two_windows_when_asked():
+    for last in ([-60.0, -50.0], [-50.0, -60.0]):
+        assert spe.settling([-70.0, -65.0, -62.0] + last, 0.5, base=2, extend=3, worse=max).figure == -50.0

@@ -69,8 +69,7 @@ def test_moving_spur_is_extended_and_then_fails(growth):
                                        spur.CHANGE_FLOOR_DB)
     assert held == len(cycles) and result.extended and not result.settled
     assert result.change == pytest.approx(20 * np.log10(growth), abs=0.05)
-    with pytest.raises(spe.Unsettled):
-        spe.check_settled([("seed 2", result)], "dB", 1.0)
+    assert spe.unsettled_runs([("seed 2", result)], "dB", 1.0) == [f"seed 2 ({result.change:+.3g} dB)"]
 
 
 def test_spur_settling_in_its_extension_takes_the_extended_figure():
