@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work, by working concrete cases through it with reading and
 arithmetic, and each fault that could be shown was kept with its failing case. DR1 to DR12 come
 from the first review of the plan, DR13 and DR14 from a second one, DR15 to DR22 from a review of
-the first loop and the revised plan, and DR23 to DR34 from a review of the calibrated loop. The table keeps each failing case,
+the first loop and the revised plan, DR23 to DR34 from a review of the calibrated loop, and DR35 to DR48 from a review of every row in CI. The table keeps each failing case,
 its severity, the fix, the test or run that covers it, and where that stands now. A status names the
 run that showed it. No finding eased a limit.
 
@@ -247,7 +247,11 @@ run that showed it. No finding eased a limit.
      - no row binds it
      - The datasheet gives the pushing and the supply noise the ring needs.
      - osc bench ``kvdd_mhz_per_mv``; the model's step response
-     - Open, with the datasheet.
+     - Measured, no row binds it. The ring pushes 19.4, 16.3, 21.6 and 15.2 MHz/mV at its lock point
+       for 5.0 GHz (tt, ss_hot, ff_cold, ff_hot), so a 10 mV supply step gives 637, 633, 631 and
+       543 ps of peak phase error at N = 20, and 0.47 to 0.55 mV uses up the 30 ps held in lock (model
+       bench, development runs of commit fc0959a, ring on transistors). The supply must be regulated
+       or the ring referred to VDD, beyond the specification.
    * - DR29
      - The debug-mode figures came from runs too short for a mode without a servo.
      - the datasheet's debug figures mislead
@@ -294,3 +298,109 @@ run that showed it. No finding eased a limit.
      - pump bench with single pulses and trains at 25% to 95% of the period
      - Met. Trains and single pulses within 2.2% at tt and ff_hot, 3.3% at ss_hot and 4.6% at
        ff_cold (pump bench, CI of 8055f10, transistors).
+   * - DR35
+     - The bandwidth at a seed's pump current took the mean of sink and source, while in lock the
+       weaker side's longer pulse sets the gain, so the seed rows read about 15% high.
+     - the seed rows read better than the part
+     - The lowest bandwidth and the margin take the weaker side's current at the lock point, the
+       highest bandwidth the stronger side's, at every seed and at the nominal pump.
+     - ``tests/test_pump_seeds.py`` and ``tests/test_model_bench.py`` with unequal sides in both
+       orders; model bench seed rows
+     - Built. Every N is evaluated at each side's current. On the seeds the lowest bandwidth falls to 5.05, 4.74, 5.33 and 4.74 MHz and the highest rises to 15.13, 13.92, 16.76 and 14.58 MHz (tt, ss_hot, ff_cold, ff_hot), and the nominal rows move by at most 0.07 MHz (model bench, development runs of commit fc0959a, model at transistor currents). The seed rows stay open for the loop's gain on every seed.
+   * - DR36
+     - The pump-charge rows ran code 3 across the middle of the window only, while ss_hot runs code 7
+       at the top of N, where a long pulse carries vctrl near a rail.
+     - relock and agree prove less at the window's ends
+     - The pump bench also runs each corner's highest code from both ends of the window outward, with
+       its DC table from 0.05 to 0.65 V, and the charge rows hold the worst over both codes.
+     - pump bench at four corners
+     - Built. The highest stored codes are 3, 7, 3 and 4 (tt, ss_hot, ff_cold, ff_hot). Code 3 across the middle keeps its rows, and the ends have rows of their own, open: the sink misses at ff_cold (+6.0%) and the source at tt, ss_hot and ff_hot (-7.6, -9.9 and -9.0%) after the idle follower's lower mirror was widened (pump bench, development runs, transistors). The source's trim is held at the start voltage's value during a pulse and runs out of headroom above 0.50 V (design notes).
+   * - DR37
+     - The sign runs were judged about a settled error that nothing bounded, and the six judged cycles
+       could all come from one run.
+     - a row proves less than it says
+     - A project row holds the settled error within 25 ps, and another holds each sign run to at
+       least three judged cycles.
+     - ``tests/test_lock.py`` with a large settled error and a run judged once; lock bench at four
+       corners
+     - Built. ``lock_settled_err`` and ``lock_sign_judged_each`` are project rows. At ff_hot the settled error is +7.02 ps and the weaker sign run judges 8 cycles (lock bench, development run, transistors and fitted ring).
+   * - DR38
+     - The unit current follows VDD, so a part calibrated at one end of the supply runs about 10% off
+       its pump current at the other, and the model's drifted case moved only the tuning.
+     - the bandwidth rows after a drift are unjudged
+     - The drifted case scales the pump with its supply, with the bandwidth rows on the drifted table
+       as project rows.
+     - model bench drifted rows
+     - Open, for the loop's gain on every seed and after drift.
+   * - DR39
+     - In debug mode the idle node floats, so the debug figures may follow the bench's hold length.
+     - the datasheet's debug figures describe the bench
+     - Two hold lengths must agree within 10%, or debug mode parks the idle node at a fixed level.
+     - ``make spe-debug`` and ``make spur-debug`` at two hold lengths at tt
+     - Run at tt and ss_hot as development runs. At tt spe in debug mode gives 63.4 ps at a hold of 100 cycles, and the idle node settles to a seed's own level between 0.18 and 0.52 V with a time constant near 100 ns rather than at a rail. The comparison at 200 cycles is in the design notes. Not run at the other corners on this design.
+   * - DR40
+     - A band that calibration rejected for its gain comes back through the band correction.
+     - misses bw rows after a drift
+     - Clear ``reach`` for that band; a bench case on the reversed-band fit.
+     - logic bench case
+     - Open, with the logic's repairs.
+   * - DR41
+     - A retarget on the edge where the band tracker ends its sweep writes a wrong drift.
+     - relock and bandwidth at the next retarget
+     - Disable the tracker on the edge that applies a valid N; a bench case on that edge.
+     - logic bench case
+     - Open, with the logic's repairs.
+   * - DR42
+     - A loss of lock clears cal_fail, the held-write cases miss the window's edges, two checks cannot
+       fail, and several retargets are not checked against the model's table.
+     - the bench can pass a wrong band or code
+     - cal_fail cleared only by a good N or a finished calibration, offsets from the settle and window
+       lengths, ``pins_match`` after every retarget, and checks that can fail.
+     - logic bench
+     - Open, with the logic's repairs.
+   * - DR43
+     - spe and spur start with ``uic`` and measure after a few cycles, so a slow settling of the trim
+       can read as offset.
+     - spe and spur figures may carry the start-up
+     - Each bench prints its figure's change between its last two windows, extends a run once where
+       it exceeds 0.5 ps or 0.5 dB, and fails a run still moving.
+     - ``tests/test_spe.py``; spe and spur logs in CI
+     - Built. The check found the unit-current servo in the bias block swinging at ff_cold and ff_hot (phase margin -5 and 6 deg), so ``spe_settled`` and ``spur_settled`` are open there. A run still moving takes the worse of its last two windows.
+   * - DR44
+     - A pump gain measured through the filter capacitor's ramp reads Icp / C and brings in the R C
+       spread.
+     - breaks rows met today
+     - A measured gain must read the resistor's step against the taps, through a force input.
+     - a short transistor bench of that sequence; model seed rows
+     - Open, for the loop's gain on every seed and after drift.
+   * - DR45
+     - One code serves both sides, so only the spread that the sides share can be removed by a
+       measurement or a degeneration.
+     - the seed rows stay out of reach by the routes listed
+     - The spread is split into a common part and a side ratio, each budgeted on its own.
+     - model bench common spread and side ratio
+     - Open, for the loop's gain on every seed and after drift.
+   * - DR46
+     - The charge rows extended as first planned cannot be met, because the DC curve under the
+       resistor's step moves a code-7 current by up to 39%.
+     - a row met today would fail for the wrong reason
+     - Each pulse is judged against the DC current integrated along its own vctrl, and the model's
+       pump takes its current at the instantaneous vctrl.
+     - pump bench; ``tests/test_pump_measure.py``
+     - Built. Every pulse is judged against the DC current integrated along its own vctrl (``tests/test_pump_bench.py``), and the model's pump takes each step's current at the vctrl of its middle, within 0.3% of the integral (``tests/test_rnm_models.py``).
+   * - DR47
+     - A 2x run under the configuration's one name empties the 1x report, and a later design change
+       leaves the datasheet mixing designs.
+     - the datasheet mixes designs
+     - The configuration is named after its wire load, every run the datasheet reads carries the
+       state of ``netlists/`` and ``rtl/``, and the generator refuses mixed states.
+     - ``make datasheet`` refusing a mixed set in a unit test
+     - Built. The configuration is ``snalp-$wires``, the stamp is ``benches/design_state.py``, and ``tests/test_datasheet.py`` shows a mixed set refused. The 2x run is not made yet.
+   * - DR48
+     - A set_max_delay between clocks in asynchronous groups is dropped in OpenSTA, and fb runs near
+       990 MHz during acquisition.
+     - the flow's slack rows prove less
+     - No clock groups on the crossing, fb at its fastest, and a flow bench that fails with no timed
+       crossing path.
+     - flow bench
+     - Open, with the flow.
