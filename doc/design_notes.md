@@ -1199,3 +1199,64 @@ after 200, 300 and 400 ns, and the replica node sat at 0.14 to 0.49 V, whatever 
 100 cycles, spe in debug mode gave 63.40 ps with the idle node up to 311 mV from vctrl and a largest
 change of 0.19 ps, and no run was extended (`benches/spe.py --debug --hold 100`, tt, 3313 cpu_s, 1673
 wall_s).
+
+## The trim's swing at the fast corners
+
+**The swing comes from the unit current, not from the replica servo.** Saving more nodes in the spur
+bench's search run at ff_cold shows the whole bias moving at the trim's frequency. At seed 3 `iunit`
+swings 147 mV peak to peak, the bias block's sense node `xbias.x` 278 mV and `vbp` 90 mV, while the
+idle node moves 3 mV. The trim follows because the centre, the pairs' tails and the source bias all
+hang on `iunit`. Two checks clear the replica servo:
+
+- Its loop, broken at the pairs' replica inputs in a parked pump (`.ac` about the operating point),
+  has 80 to 87 degrees of phase margin and 30 dB or more of gain margin at ff_cold (nominal and
+  seeds 1 to 10), ff_hot, tt and ss_hot, with its crossover at 110 to 630 MHz.
+- Four times `Crep` (120 fF) cuts the replica node's ripple fourfold and leaves the swing at 917 and
+  890 MHz and 159 and 147 mV (seeds 3 and 10).
+
+The unit-current servo in `bias.sp` has too little margin. Broken at the gates of its pair's `x` side,
+with no mismatch, it gives the figures below. Its crossover lies where the pump's unit diode at `iunit`
+and the `x` node add their poles. The idle follower's tail gates (48 fins on `tailn_g`) are part of
+the load on `iunit`, but with them taken off the loop still has only 7 degrees at ff_cold. The swing
+is sustained at ff_hot as well, where the trim swings 164 and 117 mV at seeds 3 and 10.
+
+| unit-current servo, nominal | ff_cold | ff_hot | tt | ss_hot |
+|---|---|---|---|---|
+| phase margin (deg) | -5 | 6 | 16 | 42 |
+| crossover (MHz) | 840 | 530 | 530 | 300 |
+
+These are development runs on commit 99792b8 (`.ac` of a parked pump with the bias block, and short
+transients of the spur bench's deck).
+
+**The fix belongs to the bias block, and it is not made here.** The pump netlist is unchanged, since
+nothing in it would fix the bias servo's margin without working round it. We tried these changes to
+the compensation at `ga`:
+
+| compensation at `ga` | ff_cold | ff_hot | tt | ff_cold over seeds 3, 5, 8, 9, 10 | start-up at ff_cold |
+|---|---|---|---|---|---|
+| 50 fF (today) | -5 deg | 6 deg | 16 deg | 0 to 23 deg (seeds 3, 8, 10) | `iunit` up within 1 ns |
+| 300 fF | 50 deg | 67 deg | 75 deg | 54 to 78 deg | `iunit` up at 1.6 to 2 ns, step collapses |
+| 100 fF with 6 kohm in series | 53 deg | 64 deg | 74 deg | 50 to 77 deg | `iunit` held near 0.27 V for several ns |
+
+Both changes stop the swing at seeds 3 and 10 (trim under 5 mV peak to peak over the last 20 ns of a
+short run).
+Each has a problem of its own. With 300 fF the bias comes up after the benches' 10 ps start grid has
+ended, and the step collapses at about 1.6 ns. The benches repeat a collapsed run at 5 ps only when
+it is not checkpointed, so the spe and spur runs then stop with "0 reference and 0 feedback edges".
+With 100 fF and 6 kohm the spe and spur benches at ff_cold settle at nine seeds of ten, but not at
+seed 4 (table below). There `iunit` stays near 0.28 V, against 0.42 to 0.43 V at the other seeds,
+and creeps up by about 1 mV every 10 ns, so the trim drifts and the replica node sits 31 mV under
+vctrl. Seed 4 is slow with today's 50 fF as well, where `iunit` sits at 0.58 to 0.69 V and falls about
+1 mV a ns. The bias servo's slew and start-up at seed 4 must therefore be looked at together with its
+margin.
+
+| run (commit 99792b8 with 100 fF and 6 kohm at `ga`, transistors) | figure | largest change | runs extended, still moving | cpu_s | wall_s |
+|---|---|---|---|---|---|
+| `benches/spe.py --corner ff_cold --jobs 2` | 123.7 ps (seed 4) | 2.64 ps | 3, 3 (bench fails) | 791 | 456 |
+| `benches/spur.py --corner ff_cold --jobs 2` | -60.6 dBc | 0.97 dB | 6, 1 (bench fails) | 601 | 362 |
+
+Without seed 4 the largest static phase error is 14.5 ps with a largest change of 0.40 ps, and the
+spur's largest change is 0.48 dB.
+
+At seeds 3 and 10 the replica node still sits 57 and 72 mV under vctrl once the swing has stopped,
+so that offset is the servo's own and not a product of the swing.
