@@ -1228,6 +1228,13 @@ is sustained at ff_hot as well, where the trim swings 164 and 117 mV at seeds 3 
 These are development runs on commit 99792b8 (`.ac` of a parked pump with the bias block, and short
 transients of the spur bench's deck).
 
+The spur bench at ff_hot fails the same way on this commit, while ss_hot settles:
+
+| run (commit 99792b8, transistors) | figure | largest change | runs extended, still moving | cpu_s | wall_s |
+|---|---|---|---|---|---|
+| `make spur CORNER=ff_hot` | -53.0 dBc | 6.67 dB | 9, 3 (bench fails) | 779 | 484 |
+| `make spe CORNER=ss_hot` | 21.90 ps | 0.07 ps | 0, 0 | 762 | 437 |
+
 **The fix belongs to the bias block, and it is not made here.** The pump netlist is unchanged, since
 nothing in it would fix the bias servo's margin without working round it. We tried these changes to
 the compensation at `ga`:
@@ -1239,12 +1246,11 @@ the compensation at `ga`:
 | 100 fF with 6 kohm in series | 53 deg | 64 deg | 74 deg | 50 to 77 deg | `iunit` held near 0.27 V for several ns |
 
 Both changes stop the swing at seeds 3 and 10 (trim under 5 mV peak to peak over the last 20 ns of a
-short run).
-Each has a problem of its own. With 300 fF the bias comes up after the benches' 10 ps start grid has
+short run). Each has a problem of its own. With 300 fF the bias comes up after the benches' 10 ps start grid has
 ended, and the step collapses at about 1.6 ns. The benches repeat a collapsed run at 5 ps only when
 it is not checkpointed, so the spe and spur runs then stop with "0 reference and 0 feedback edges".
 With 100 fF and 6 kohm the spe and spur benches at ff_cold settle at nine seeds of ten, but not at
-seed 4 (table below). There `iunit` stays near 0.28 V, against 0.42 to 0.43 V at the other seeds,
+seed 4 (table below). There `iunit` stays near 0.28 V, against 0.42 to 0.43 V at seeds 1, 3 and 10,
 and creeps up by about 1 mV every 10 ns, so the trim drifts and the replica node sits 31 mV under
 vctrl. Seed 4 is slow with today's 50 fF as well, where `iunit` sits at 0.58 to 0.69 V and falls about
 1 mV a ns. The bias servo's slew and start-up at seed 4 must therefore be looked at together with its
