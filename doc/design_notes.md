@@ -1235,6 +1235,10 @@ The spur bench at ff_hot fails the same way on this commit, while ss_hot settles
 | `make spur CORNER=ff_hot` | -53.0 dBc | 6.67 dB | 9, 3 (bench fails) | 779 | 484 |
 | `make spe CORNER=ss_hot` | 21.90 ps | 0.07 ps | 0, 0 | 762 | 437 |
 
+The pump bench on the same commit gives 3.02% and 4.78% (sink and source) at ff_cold, with 6.01% and
+4.57% at the window's ends, and 2.24% and 3.30% at ss_hot, with 1.93% and 9.87% at the ends
+(`signoff sim signoff/snalp.toml pump`, 148 and 112 cpu_s, 81 and 58 wall_s).
+
 **The fix belongs to the bias block, and it is not made here.** The pump netlist is unchanged, since
 nothing in it would fix the bias servo's margin without working round it. We tried these changes to
 the compensation at `ga`:
@@ -1260,9 +1264,12 @@ margin.
 |---|---|---|---|---|---|
 | `benches/spe.py --corner ff_cold --jobs 2` | 123.7 ps (seed 4) | 2.64 ps | 3, 3 (bench fails) | 791 | 456 |
 | `benches/spur.py --corner ff_cold --jobs 2` | -60.6 dBc | 0.97 dB | 6, 1 (bench fails) | 601 | 362 |
+| `benches/spur.py --corner ff_hot --jobs 2` | -66.7 dBc | 0.47 dB | 9, 0 | 682 | 414 |
 
 Without seed 4 the largest static phase error is 14.5 ps with a largest change of 0.40 ps, and the
 spur's largest change is 0.48 dB.
+With the same change the pump bench at ff_cold gives 1.28% and 2.15% (sink and source), with 4.14%
+and 5.18% at the ends (`benches/pump.py --jobs 2`, 140 cpu_s, 74 wall_s).
 
 At seeds 3 and 10 the replica node still sits 57 and 72 mV under vctrl once the swing has stopped,
 so that offset is the servo's own and not a product of the swing.
