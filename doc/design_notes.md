@@ -1273,3 +1273,29 @@ and 5.18% at the ends (`benches/pump.py --jobs 2`, 140 cpu_s, 74 wall_s).
 
 At seeds 3 and 10 the replica node still sits 57 and 72 mV under vctrl once the swing has stopped,
 so that offset is the servo's own and not a product of the swing.
+
+## Debug mode and the hold length
+
+In debug mode (`amp_en` low) the servo and the idle follower are off, and the figures could follow the
+bench's hold length (100 cycles by default). We ran each bench at tt at two holds, two ngspice runs at
+a time.
+
+| run (tt, ten seeds, transistors) | figure | idle node off vctrl | largest change | cpu_s | wall_s |
+|---|---|---|---|---|---|
+| `spe.py --debug --hold 100`, commit 5639550 (idle mirror at 4 fins) | 63.40 ps | 311 mV | 0.19 ps | 3313 | 1673 |
+| `spe.py --debug --hold 200`, commit 897cdf7 | 60.47 ps (seed 5 at 0.20 V) | 306 mV | 0.46 ps | 7784 | 4034 |
+| `spur.py --debug --hold 100`, commit 897cdf7 | -58.2 dBc (seed 5) | 186 mV | 0.82 dB (seed 3, -81 dBc) | 2748 | 1396 |
+| `spur.py --debug --hold 200`, commit 897cdf7 | -58.6 dBc (seed 5) | 181 mV | 1.18 dB (seeds 3 and 4, -79 and -70 dBc) | 5739 | 3024 |
+
+The two spur runs agree within 0.3 dB (4% of the sideband's amplitude). The seeds that still move
+after their extension lie 11 to 23 dB under the worst one. The two spe runs differ by 4.6%, inside the
+10% that the review asks for, but they are not on the same netlist: the wider lower mirror of the idle follower came between them. The follower is off in
+debug mode, so we expect the mirror to change little there, but a pair on one netlist is still owed.
+The idle node does not run to a rail. It settles with a time constant near 100 ns to a level of the
+seed's own, between 0.18 and 0.52 V, whatever vctrl is, so a hold of 100 cycles (400 ns) is already
+four time constants long. The debug figures are therefore set by the units' mismatch and not by the
+hold, and debug mode does not park the idle node.
+
+At ss_hot, on the netlists of commit 356c682, spe in debug mode gave 62.6 ps with the idle node 241 mV
+off vctrl (3392 cpu_s), and spur -72.2 dBc, with seed 8 still moving by 0.64 dB after its extension
+(2495 cpu_s). These were development runs and are not on today's netlist.
