@@ -337,7 +337,11 @@ run that showed it. No finding eased a limit.
      - the datasheet's debug figures describe the bench
      - Two hold lengths must agree within 10%, or debug mode parks the idle node at a fixed level.
      - ``make spe-debug`` and ``make spur-debug`` at two hold lengths at tt
-     - Run at tt and ss_hot as development runs. At tt spe in debug mode gives 63.4 ps at a hold of 100 cycles, and the idle node settles to a seed's own level between 0.18 and 0.52 V with a time constant near 100 ns rather than at a rail. The comparison at 200 cycles is in the design notes. Not run at the other corners on this design.
+     - Run at tt at both holds (development runs, transistors): spur -58.2 and -58.6 dBc at 100 and
+       200 cycles on one netlist, spe 63.4 and 60.5 ps, the 100-cycle run on the netlist before the
+       idle follower's mirror was widened. The idle node settles with a time constant near 100 ns to
+       a level of the seed's own (0.18 to 0.52 V), not to a rail, so debug mode is not parked. Not run
+       at the other corners on this design (design notes).
    * - DR40
      - A band that calibration rejected for its gain comes back through the band correction.
      - misses bw rows after a drift
