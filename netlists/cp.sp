@@ -191,17 +191,15 @@ Nbn1 bnd vctrl btn vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
 Nbn2 idle idle btn vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
 Nbnl bnd bnd vdd vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
 Nbno idle bnd vdd vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
-* PMOS half. Its output mirror is 12 fins wide so that it stays near saturation with idle at
-* 0.1 V. At 4 fins the idle node sat 44 mV over vctrl there (tt, 26 mV at 12), and each sink pulse
-* shared charge across that step.
+* PMOS half
 Nbtp1 btp tailp_g sbtp1 vdd pmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm_sigma,1)}
 Nbtp2 sbtp1 tailp_g sbtp2 vdd pmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm_sigma,1)}
 Nbtp3 sbtp2 tailp_g sbtp3 vdd pmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm_sigma,1)}
 Nbtp4 sbtp3 tailp_g vdd vdd pmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm_sigma,1)}
 Nbp1 bpd vctrl btp vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
 Nbp2 idle idle btp vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
-Nbpl bpd bpd vss vss nmos_slvt l=20n nfin=12 delvtrand={agauss(0,mm_sigma,1)}
-Nbpo idle bpd vss vss nmos_slvt l=20n nfin=12 delvtrand={agauss(0,mm_sigma,1)}
+Nbpl bpd bpd vss vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
+Nbpo idle bpd vss vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
 
 * trim reference: two copies of the units' trim stack, cascoded like them
 Ntdc1 vtrim vbpc atd1 vdd pmos_slvt l=40n nfin=3 delvtrand={agauss(0,mm_sigma,1)}
