@@ -82,7 +82,9 @@ The lock benches run the specification's two-run form, because a settling run on
 over 30 minutes. Ten reference cycles on transistors, started in lock, give the count and the sign (and
 `lock_tt`'s power), and the settling run uses a ring and dividers fitted to the bench's own tuning
 sweep at that corner, with every other block on transistors. The sign runs judge each cycle about
-the settling run's settled error, which holds the pump's static error. The settling runs are plotted in
+the settling run's settled error, which holds the pump's static error. That settled error is itself
+held within the static phase error's 25 ps, and each of the two sign runs must judge at least three
+cycles, so neither the +100 ps nor the -100 ps run can go almost unjudged. The settling runs are plotted in
 `doc/lock_corners.png`. The whole-transistor settling run at tt, last run as `lock_tt` in the CI run of
 commit 904c670, started 150 ps off, overshot to +31 ps after 60 ns and drifted 2.1 ps over the last
 eight of its 61 cycles (`doc/lock_tt.png`). That bench took its preset from the committed tt fit and
@@ -109,9 +111,17 @@ own at the corner's own code for N = 20, finds the offset at which the net charg
 and takes the worst over the seeds. The spur bench finds each seed's static offset at the lock point
 for 5.0 GHz, holds the detector there with the pump driving the filter at the lock voltage, and turns
 the control node's ripple at 250 MHz into a sideband through the ring's gain, which it measures at that
-corner. The pump bench drives each side alone with single pulses from 50 ps to 4 ns and with trains
-at 25% to 95% of the reference period, and compares each pulse's charge with the side's DC current
-times its width, which is what the model charges.
+corner. Both benches read their figure over windows that start one reference cycle apart. A run
+whose last two windows differ by more than 0.5 ps (spe) or 0.5 dB (spur) goes on for ten more cycles,
+and a run that still moves then takes the worse of its last two windows and misses the project's
+`spe_settled` or `spur_settled` row.
+
+The pump bench drives each side alone with single pulses from 50 ps to 4 ns and with trains at 25% to
+95% of the reference period, at code 3 across the middle of the window and at the corner's highest
+stored code from the window's ends outward (the sink from 0.20 V, the source from 0.50 V). It compares
+each pulse's charge with the side's DC current integrated along the pulse's own vctrl, since the
+filter resistor alone moves vctrl by up to 0.2 V during a code-7 pulse. The model's pump charges the
+same way, taking each step's current at the vctrl of its middle.
 
 The first pump's servo trimmed the source from the idle node itself. Its single-device mirrors held the
 idle node up to 100 mV off vctrl, which gave 46.7 ps of static phase error at tt, and while `dn` took the
@@ -125,7 +135,10 @@ settles 1.7, 1.1, 0.6 and 7.0 ps behind the reference (the lock bench's settling
 off vctrl (development runs, transistors). The specification reports them and does not bind them.
 
 The model bench also measures the pump's DC current at every code over the same ten seeds, by
-operating points, and evaluates the loop at each seed's current with the logic's band and code. The
+operating points, and evaluates the loop at each seed's current with the logic's band and code. In
+lock the weaker side carries the longer pulse and sets the loop's gain, so every N is evaluated at
+both sides' currents: the lowest bandwidth and the margin take the weaker side, and the highest
+bandwidth the stronger one, at every seed and at the nominal pump. The
 unit current now comes from four copies of the pump's own sink unit, which narrowed its spread from
 -33% to +68% to -39% to +22% at tt, but the bandwidth at the seeds' currents still leaves the
 specification's window at three corners on the low side and at ff_cold on the high side (open items).
@@ -142,8 +155,25 @@ The first run of `make crossings` (ss_cold, ff at the low supply and hot, and th
 transistors both ways) met the divider, /2 and select-change rows at all four crossing corners. The
 oscillator bench failed to measure at ss_cold, the pump's fit failed to converge at ff_cold_rc_high, and
 the band overlap came to 34.3% at ss_hot_rc_low. The oscillator bench now measures from plateaus and
-gives 1.66 to 7.44 GHz with 63.1% overlap at ss_cold (development run, transistors). The pump fit at
-ff_cold_rc_high has not been looked into yet and stays an open item.
+gives 1.66 to 7.44 GHz with 63.1% overlap at ss_cold, and the block fit at ff_cold_rc_high completes on
+the replica pump with no change to its deck (development runs, transistors). The crossings have not
+been rerun on today's netlists.
+
+The spe and spur benches' settling check found the pump's unit current swinging at the fast corners.
+The amplifier in the bias block that holds VDD/2 across the unit resistor has -5 degrees of phase
+margin at ff_cold, 6 at ff_hot and 16 at tt (an AC analysis of the loop broken at its pair's input,
+development runs). At seeds 3 and 10 at ff_cold, `iunit` swings about 150 mV at 900 MHz, and every
+source unit's trim follows it. The spe and spur figures stay within their rows, but at ff_cold and
+ff_hot they move from one cycle to the next. More compensation at the amplifier's output stops the
+swing (53 degrees with 100 fF and 6 kohm), but it slows the bias's start-up at seed 4, so it is not
+taken in yet (design notes, open items).
+
+The ring moves with its supply. At the lock point for 5.0 GHz it pushes 19.4, 16.3, 21.6 and
+15.2 MHz per mV (tt, ss_hot, ff_cold, ff_hot), twice its tuning gain or more, because vctrl is referred
+to ground while the header sees VDD. The locked loop then shows 540 to 640 ps of peak phase error for a
+10 mV supply step at N = 20, and 0.5 mV already uses the 30 ps held in lock (model bench, development
+runs of commit fc0959a, with the ring's pushing measured on transistors). The specification binds no
+supply rejection, so the ring needs a clean or regulated supply.
 
 The ring was resized from the noise budget. Its fixed current came from a mirror of the beta
 multiplier, whose noise alone gave 28 ps, and its devices were small. It now takes its fixed current
