@@ -314,7 +314,7 @@ run that showed it. No finding eased a limit.
      - The pump bench also runs each corner's highest code from both ends of the window outward, with
        its DC table from 0.05 to 0.65 V, and the charge rows hold the worst over both codes.
      - pump bench at four corners
-     - Built. The highest stored codes are 3, 7, 3 and 4 (tt, ss_hot, ff_cold, ff_hot). Code 3 across the middle keeps its rows, and the ends have rows of their own, open: the sink misses at ff_cold (+6.0%) and the source at tt, ss_hot and ff_hot (-7.6, -9.9 and -9.0%) after the idle follower's lower mirror was widened (pump bench, development runs, transistors). The source's trim is held at the start voltage's value during a pulse and runs out of headroom above 0.50 V (design notes).
+     - Built. The highest stored codes are 3, 7, 3 and 4 (tt, ss_hot, ff_cold, ff_hot). Code 3 across the middle keeps its rows, and the ends have rows of their own, open: the sink misses at ff_cold and ff_hot (+5.7 and -6.8%) and the source at tt, ss_hot and ff_hot (-7.6, -9.6 and -9.0%) (pump bench, development runs on commit 356c682, transistors). A wider lower mirror in the idle follower met the sink at ff_hot but broke the seeds' operating points, so it was taken back out. The source's trim is held at the start voltage's value during a pulse and runs out of headroom above 0.50 V (design notes).
    * - DR37
      - The sign runs were judged about a settled error that nothing bounded, and the six judged cycles
        could all come from one run.
@@ -338,8 +338,8 @@ run that showed it. No finding eased a limit.
      - Two hold lengths must agree within 10%, or debug mode parks the idle node at a fixed level.
      - ``make spe-debug`` and ``make spur-debug`` at two hold lengths at tt
      - Run at tt at both holds (development runs, transistors): spur -58.2 and -58.6 dBc at 100 and
-       200 cycles on one netlist, spe 63.4 and 60.5 ps, the 100-cycle run on the netlist before the
-       idle follower's mirror was widened. The idle node settles with a time constant near 100 ns to
+       200 cycles, spe 63.4 and 60.5 ps, the 100-cycle spe run on today's netlists and the others on a
+       netlist with a wider idle mirror, since taken out, which is off in debug mode. The idle node settles with a time constant near 100 ns to
        a level of the seed's own (0.18 to 0.52 V), not to a rail, so debug mode is not parked. Not run
        at the other corners on this design (design notes).
    * - DR40
@@ -369,7 +369,8 @@ run that showed it. No finding eased a limit.
      - Each bench prints its figure's change between its last two windows, extends a run once where
        it exceeds 0.5 ps or 0.5 dB, and fails a run still moving.
      - ``tests/test_spe.py``; spe and spur logs in CI
-     - Built. The check found the unit-current servo in the bias block swinging at ff_cold and ff_hot (phase margin -5 and 6 deg), so ``spe_settled`` and ``spur_settled`` are open there. A run still moving takes the worse of its last two windows.
+     - Built. The check found the unit-current servo in the bias block swinging at ff_cold and ff_hot (phase margin -5 and 6 deg), so ``spe_settled`` and ``spur_settled`` are open there (5.9 and 4.7 ps, 39.2 and 6.7 dB at ff_cold
+       and ff_hot in the CI run of commit f6d45c8, transistors). A run still moving takes the worse of its last two windows.
    * - DR44
      - A pump gain measured through the filter capacitor's ramp reads Icp / C and brings in the R C
        spread.

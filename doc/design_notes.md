@@ -1299,3 +1299,14 @@ hold, and debug mode does not park the idle node.
 At ss_hot, on the netlists of commit 356c682, spe in debug mode gave 62.6 ps with the idle node 241 mV
 off vctrl (3392 cpu_s), and spur -72.2 dBc, with seed 8 still moving by 0.64 dB after its extension
 (2495 cpu_s). These were development runs and are not on today's netlist.
+
+## The wider idle mirror taken back out
+
+The idle follower's lower mirror at 12 fins (commit 75b8ff5) brought the sink's end case within 5% at
+ff_hot, but the whole CI run of commit f6d45c8 on that netlist ended in an error: the model bench's
+pump currents over the mismatch seeds failed at seed 3 at tt and at seed 1 at ff_cold, in both forms of
+the operating points ("Transient op failed, timestep too small" in the swept form), so every model row
+had no value at those two corners. The development runs of the mirror had checked the pump bench and
+spe, not the seeds. The mirror went back to 4 fins (commit 45c1691), which is the pump that the model
+bench had run at all four corners (commit fc0959a). The sink's end case stays open at ff_cold and
+ff_hot. A wider mirror must come with the seeds' operating points converging at every corner.
