@@ -1282,14 +1282,14 @@ a time.
 
 | run (tt, ten seeds, transistors) | figure | idle node off vctrl | largest change | cpu_s | wall_s |
 |---|---|---|---|---|---|
-| `spe.py --debug --hold 100`, commit 5639550 (idle mirror at 4 fins) | 63.40 ps | 311 mV | 0.19 ps | 3313 | 1673 |
-| `spe.py --debug --hold 200`, commit 897cdf7 | 60.47 ps (seed 5 at 0.20 V) | 306 mV | 0.46 ps | 7784 | 4034 |
+| `spe.py --debug --hold 100`, commit 5639550 (today's netlists) | 63.40 ps | 311 mV | 0.19 ps | 3313 | 1673 |
+| `spe.py --debug --hold 200`, commit 897cdf7 (wider idle mirror) | 60.47 ps (seed 5 at 0.20 V) | 306 mV | 0.46 ps | 7784 | 4034 |
 | `spur.py --debug --hold 100`, commit 897cdf7 | -58.2 dBc (seed 5) | 186 mV | 0.82 dB (seed 3, -81 dBc) | 2748 | 1396 |
 | `spur.py --debug --hold 200`, commit 897cdf7 | -58.6 dBc (seed 5) | 181 mV | 1.18 dB (seeds 3 and 4, -80 and -88 dBc) | 5739 | 3024 |
 
 The two spur runs agree within 0.3 dB (4% of the sideband's amplitude). The seeds that still move
 after their extension lie 21 to 30 dB under the worst one. The two spe runs differ by 4.6%, inside the
-10% that the review asks for, but they are not on the same netlist: the wider lower mirror of the idle follower came between them. The follower is off in
+10% that the review asks for, but they are not on the same netlist: the spur runs and the 200-cycle spe run had the idle follower's wider lower mirror, since taken out, and the 100-cycle spe run has today's netlists. The follower is off in
 debug mode, so we expect the mirror to change little there, but a pair on one netlist is still owed.
 The idle node does not run to a rail. It settles with a time constant near 100 ns to a level of the
 seed's own, between 0.18 and 0.52 V, whatever vctrl is, so a hold of 100 cycles (400 ns) is already
