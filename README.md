@@ -57,13 +57,15 @@ in SIGNOFF OPEN.
 | shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 99.8 | 99.7 | 99.8 | 99.8 | CI of 8055f10, out, transistors |
 | reference spur at 5.0 GHz, worst of ten seeds, no trim (dBc) | at most -35 (stretch -38) | -70.0 | -69.5 | -49.1 | -58.1 | CI of 8055f10, spur, transistors with the ring's measured gain |
 | static phase error, worst of ten seeds, no trim (ps) | at most 25 | 12.1 | 21.4 | 15.7 | 18.2 | CI of 8055f10, spe, transistors |
-| pump charge against DC current times width, sink and source, worst (%) | at most 5 each | 1.8, 2.1 | 2.1, 3.3 | 2.9, 4.6 | 1.2, 2.2 | CI of 8055f10, pump, transistors |
-| lowest loop bandwidth over N (MHz) | at least 6 | 7.24 | 6.70 | 8.06 | 7.08 | CI of 8055f10, model |
-| highest loop bandwidth over N (MHz) | at most 15 | 12.63 | 12.00 | 13.47 | 12.05 | CI of 8055f10, model |
-| lowest phase margin over N (deg) | at least 50 | 64.2 | 66.2 | 59.4 | 63.7 | CI of 8055f10, model |
-| lowest loop bandwidth at the ten seeds' pump currents (MHz) | at least 6 | 5.66 | 5.27 | 6.27 | 5.43 | CI of 8055f10, model at transistor currents (missed, open item) |
-| highest loop bandwidth at the ten seeds' pump currents (MHz) | at most 15 | 14.15 | 13.23 | 15.53 | 13.57 | CI of 8055f10, model at transistor currents (missed at ff_cold, open item) |
-| lowest phase margin at the ten seeds' pump currents (deg) | at least 50 | 62.5 | 65.9 | 56.3 | 61.5 | CI of 8055f10, model at transistor currents |
+| largest change of spe and of the spur between a run's last two windows (ps, dB) | at most 0.5 each | 0.27, 0.49 | 0.07, 0.38 | 5.92, 39.2 | 4.75, 6.67 | CI run of f6d45c8 (wider idle mirror, since taken out), spe and spur, transistors (missed at ff_cold and ff_hot, open items) |
+| pump charge against the DC current along vctrl, code 3 across the middle, sink and source, worst (%) | at most 5 each | 1.8, 2.1 | 2.1, 3.3 | 2.9, 4.6 | 1.2, 2.2 | CI of 8055f10, pump, transistors |
+| the same at the highest stored code from the window's ends outward (%) | at most 5 each | 4.20, 7.59 | 3.32, 9.63 | 5.69, 4.58 | 6.75, 9.02 | development runs on 356c682, pump, transistors (missed, open items) |
+| lowest loop bandwidth over N, weaker side (MHz) | at least 6 | 7.24 | 6.63 | 8.06 | 7.04 | development runs of fc0959a, model |
+| highest loop bandwidth over N, stronger side (MHz) | at most 15 | 12.63 | 12.03 | 13.47 | 12.10 | development runs of fc0959a, model |
+| lowest phase margin over N, weaker side (deg) | at least 50 | 64.2 | 66.2 | 59.4 | 63.7 | development runs of fc0959a, model |
+| lowest loop bandwidth at the ten seeds' pump currents, weaker side (MHz) | at least 6 | 5.05 | 4.74 | 5.33 | 4.74 | development runs of fc0959a, model at transistor currents (missed, open item) |
+| highest loop bandwidth at the ten seeds' pump currents, stronger side (MHz) | at most 15 | 15.13 | 13.92 | 16.76 | 14.58 | development runs of fc0959a, model at transistor currents (missed at tt and ff_cold, open item) |
+| lowest phase margin at the ten seeds' pump currents, weaker side (deg) | at least 50 | 61.3 | 65.4 | 53.5 | 59.7 | development runs of fc0959a, model at transistor currents |
 | slowest relock over 72 retargets, own and drifted table (ns) | at most 600 | 316 | 528 | 248 | 292 | CI of 8055f10, model |
 | random jitter at 5.0 GHz, estimate (ps rms) | at most 5.0 | 2.14 | 2.23 | 2.02 | 2.34 | CI of 8055f10, model from schematic sensitivities |
 | model against transistors, phase step (%) | at most 20 | 2.8 | 5.7 | 6.7 | 6.5 | CI of 8055f10, agree, model and transistors |
@@ -71,12 +73,16 @@ in SIGNOFF OPEN.
 | sign runs: wrong-sign cycles (judged cycles) | 0 (at least 6) | 0 (17) | 0 (20) | 0 (16) | 0 (18) | CI of 8055f10, lock, transistors |
 | count over eight cycles (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 8055f10, lock, transistors (sign runs) |
 | settling run: start, hold, drift (ps) | at least 100, at most 30, under 5 | 110.3, 0.11, 0.44 | 110.3, 0.70, 1.72 | 110.4, 1.52, 0.73 | 110.4, 1.25, 1.15 | CI of 8055f10, lock, fitted ring and dividers |
+| settled error of the settling run (ps) | within 25 either way | 1.7 | 1.1 | 0.6 | 7.0 | CI of 8055f10, lock, fitted ring and dividers |
+| fewer of the two sign runs' judged cycles | at least 3 | 8 | 10 | 8 | 9 | CI run of f6d45c8 (wider idle mirror, since taken out), lock, transistors |
 | lock at N = 20: start, hold (ps) | at least 100, at most 30 | 110.3, 0.11 | | | | CI of 8055f10, lock_tt, fitted ring and dividers |
 | lock at N = 20: miscount over eight cycles (cycles) | 0 | 0 | | | | CI of 8055f10, lock_tt, transistors |
 | power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.69 | | | | CI of 8055f10, lock_tt, transistors |
 | logic bench: failed cases | 0 | 0 | | | | CI of 8055f10, logic, model with the RTL |
 | logic bench: cases run | at least 12 | 120 | | | | CI of 8055f10, logic, model with the RTL |
 | reset test: unknown outputs | 0 | 0 | | | | CI of 8055f10, logic, Icarus |
+| ring supply pushing at the 5.0 GHz lock point (MHz/mV), not bound | | 19.4 | 16.3 | 21.6 | 15.1 | CI run of f6d45c8, osc, transistors (no pump in this bench) |
+| peak phase error for a 10 mV supply step at N = 20 (ps), not bound | | 637 | 633 | 631 | 543 | development runs of fc0959a, model with the ring's measured pushing |
 
 The lock benches run the specification's two-run form, because a settling run on transistors takes
 over 30 minutes. Ten reference cycles on transistors, started in lock, give the count and the sign (and
@@ -131,8 +137,12 @@ DC current on a long dn pulse. The replica servo and the idle follower bring the
 2.1, 3.3, 4.6 and 2.2% (spe and pump benches, CI of 8055f10, transistors). In lock the feedback
 settles 1.7, 1.1, 0.6 and 7.0 ps behind the reference (the lock bench's settling runs, same CI). Debug-mode figures
 (`amp_en` low) are make targets that hold each point for 100 cycles (`make spe-debug CORNER=X`,
-`make spur-debug CORNER=X`). At tt they give 63.6 ps and -56.2 dBc, with the idle node up to 0.31 V
-off vctrl (development runs, transistors). The specification reports them and does not bind them.
+`make spur-debug CORNER=X`, with `HOLD=N` for another hold). At tt, held for 100 cycles, spe gives
+63.4 ps with the idle node up to 0.31 V off vctrl, and the spur -58.2 dBc, and held for 200 cycles
+60.5 ps and -58.6 dBc (development runs, transistors; all but the first on a netlist whose idle
+follower had a wider mirror, since taken out, which is off in debug mode). The idle node settles to a
+level of the seed's own, between 0.18 and 0.52 V, within about 400 ns, so the figures do not follow the
+hold. The specification reports them and does not bind them.
 
 The model bench also measures the pump's DC current at every code over the same ten seeds, by
 operating points, and evaluates the loop at each seed's current with the logic's band and code. In
@@ -141,7 +151,8 @@ both sides' currents: the lowest bandwidth and the margin take the weaker side, 
 bandwidth the stronger one, at every seed and at the nominal pump. The
 unit current now comes from four copies of the pump's own sink unit, which narrowed its spread from
 -33% to +68% to -39% to +22% at tt, but the bandwidth at the seeds' currents still leaves the
-specification's window at three corners on the low side and at ff_cold on the high side (open items).
+specification's window on the low side at every corner and on the high side at tt and ff_cold (open
+items).
 A replica of two units a side narrowed the source's spread to -24% to +25% at tt, but not enough, and
 it broke the seeds' operating points at ff_cold, so it was not taken in (design notes).
 
@@ -280,6 +291,14 @@ beside `wall_s` (CI of 8055f10, cpu_s / wall_s):
 The spec check's benches add up to 22,041 core-s and the faults to 3,633, 25,674 in all against a
 budget of 36,000. The agree benches take the largest share (8,277 core-s), since each runs 80
 reference cycles of the whole transistor deck.
+
+A clean-clone CI run of commit f6d45c8 (whose pump had the idle follower's wider mirror, since taken
+out) ended its spec check in an error after 3784 s: the model bench's seed currents failed to converge at
+tt and ff_cold on that netlist (design notes), and the run was stopped in its faults. Its first 30
+minutes shared the machine with development runs, so its wall times run long. The benches changed since
+8055f10 cost, in cpu_s a corner at tt, ss_hot, ff_cold and ff_hot: pump 102, 105, 112 and 107 (both
+codes now), spe 617, 660, 852 and 772 (the ff corners extend their moving runs), spur 565, 564, 570 and
+568, osc 76, 93, 65 and 66 (with the supply pushing), and model 740 and 688 at ss_hot and ff_hot.
 
 ## Calibration and lock
 
