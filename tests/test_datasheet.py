@@ -2,6 +2,7 @@ import importlib.util
 import json
 import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -9,7 +10,19 @@ import pytest
 import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "datasheet"
+
+
+def laid_out_cases():
+    """The report folders as signoff lays them out. Logs are never committed, so each run's log is
+    kept as command.txt and renamed to command.log in a copy."""
+    folder = Path(tempfile.mkdtemp(prefix="datasheet_cases_")) / "datasheet"
+    shutil.copytree(ROOT / "tests" / "cases" / "datasheet", folder)
+    for text in folder.rglob("command.txt"):
+        text.rename(text.with_name("command.log"))
+    return folder
+
+
+CASES = laid_out_cases()
 
 
 def load(name, path):
