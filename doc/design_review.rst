@@ -370,7 +370,7 @@ run that showed it. No finding eased a limit.
        it exceeds 0.5 ps or 0.5 dB, and fails a run still moving.
      - ``tests/test_spe.py``; spe and spur logs in CI
      - Built. The check found the unit-current servo in the bias block swinging at ff_cold and ff_hot (phase margin -5 and 6 deg), so ``spe_settled`` and ``spur_settled`` are open there (5.9 and 4.7 ps, 39.2 and 6.7 dB at ff_cold
-       and ff_hot in the CI run of commit f6d45c8, transistors). A run still moving takes the worse of its last two windows.
+       and ff_hot in the CI run of commit aa97904, transistors). A run still moving takes the worse of its last two windows.
    * - DR44
      - A pump gain measured through the filter capacitor's ramp reads Icp / C and brings in the R C
        spread.

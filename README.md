@@ -59,7 +59,7 @@ in SIGNOFF OPEN.
 | shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 99.8 | 99.7 | 99.8 | 99.8 | CI of 8055f10, out, transistors |
 | reference spur at 5.0 GHz, worst of ten seeds, no trim (dBc) | at most -35 (stretch -38) | -70.0 | -69.5 | -49.1 | -58.1 | CI of 8055f10, spur, transistors with the ring's measured gain |
 | static phase error, worst of ten seeds, no trim (ps) | at most 25 | 12.1 | 21.4 | 15.7 | 18.2 | CI of 8055f10, spe, transistors |
-| largest change of spe and of the spur between a run's last two windows (ps, dB) | at most 0.5 each | 0.27, 0.49 | 0.07, 0.38 | 5.92, 39.2 | 4.75, 6.67 | CI run of f6d45c8 (wider idle mirror, since taken out), spe and spur, transistors (missed at ff_cold and ff_hot, open items) |
+| largest change of spe and of the spur between a run's last two windows (ps, dB) | at most 0.5 each | 0.27, 0.49 | 0.07, 0.38 | 5.92, 39.2 | 4.75, 6.67 | CI run of aa97904 (wider idle mirror, since taken out), spe and spur, transistors (missed at ff_cold and ff_hot, open items) |
 | pump charge against the DC current along vctrl, code 3 across the middle, sink and source, worst (%) | at most 5 each | 1.8, 2.1 | 2.1, 3.3 | 2.9, 4.6 | 1.2, 2.2 | CI of 8055f10, pump, transistors |
 | the same at the highest stored code from the window's ends outward (%) | at most 5 each | 4.20, 7.59 | 3.32, 9.63 | 5.69, 4.58 | 6.75, 9.02 | development runs on 356c682, pump, transistors (missed, open items) |
 | lowest loop bandwidth over N, weaker side (MHz) | at least 6 | 7.24 | 6.63 | 8.06 | 7.04 | development runs of fc0959a, model |
@@ -76,14 +76,14 @@ in SIGNOFF OPEN.
 | count over eight cycles (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 8055f10, lock, transistors (sign runs) |
 | settling run: start, hold, drift (ps) | at least 100, at most 30, under 5 | 110.3, 0.11, 0.44 | 110.3, 0.70, 1.72 | 110.4, 1.52, 0.73 | 110.4, 1.25, 1.15 | CI of 8055f10, lock, fitted ring and dividers |
 | settled error of the settling run (ps) | within 25 either way | 1.7 | 1.1 | 0.6 | 7.0 | CI of 8055f10, lock, fitted ring and dividers |
-| fewer of the two sign runs' judged cycles | at least 3 | 8 | 10 | 8 | 9 | CI run of f6d45c8 (wider idle mirror, since taken out), lock, transistors |
+| fewer of the two sign runs' judged cycles | at least 3 | 8 | 10 | 8 | 9 | CI run of aa97904 (wider idle mirror, since taken out), lock, transistors |
 | lock at N = 20: start, hold (ps) | at least 100, at most 30 | 110.3, 0.11 | | | | CI of 8055f10, lock_tt, fitted ring and dividers |
 | lock at N = 20: miscount over eight cycles (cycles) | 0 | 0 | | | | CI of 8055f10, lock_tt, transistors |
 | power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.69 | | | | CI of 8055f10, lock_tt, transistors |
 | logic bench: failed cases | 0 | 0 | | | | CI of 8055f10, logic, model with the RTL |
 | logic bench: cases run | at least 12 | 120 | | | | CI of 8055f10, logic, model with the RTL |
 | reset test: unknown outputs | 0 | 0 | | | | CI of 8055f10, logic, Icarus |
-| ring supply pushing at the 5.0 GHz lock point (MHz/mV), not bound | | 19.4 | 16.3 | 21.6 | 15.1 | CI run of f6d45c8, osc, transistors (no pump in this bench) |
+| ring supply pushing at the 5.0 GHz lock point (MHz/mV), not bound | | 19.4 | 16.3 | 21.6 | 15.1 | CI run of aa97904, osc, transistors (no pump in this bench) |
 | peak phase error for a 10 mV supply step at N = 20 (ps), not bound | | 637 | 633 | 631 | 543 | development runs of fc0959a, model with the ring's measured pushing |
 
 The lock benches run the specification's two-run form, because a settling run on transistors takes
@@ -294,7 +294,7 @@ The spec check's benches add up to 22,041 core-s and the faults to 3,633, 25,674
 budget of 36,000. The agree benches take the largest share (8,277 core-s), since each runs 80
 reference cycles of the whole transistor deck.
 
-A clean-clone CI run of commit f6d45c8 (whose pump had the idle follower's wider mirror, since taken
+A clean-clone CI run of commit aa97904 (whose pump had the idle follower's wider mirror, since taken
 out) ended its spec check in an error after 3784 s: the model bench's seed currents failed to converge at
 tt and ff_cold on that netlist (design notes), and the run was stopped in its faults. Its first 30
 minutes shared the machine with development runs, so its wall times run long. The benches changed since

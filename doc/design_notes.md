@@ -1303,7 +1303,7 @@ off vctrl (3392 cpu_s), and spur -72.2 dBc, with seed 8 still moving by 0.64 dB 
 ## The wider idle mirror taken back out
 
 The idle follower's lower mirror at 12 fins (commit 75b8ff5) brought the sink's end case within 5% at
-ff_hot, but the whole CI run of commit f6d45c8 on that netlist ended in an error: the model bench's
+ff_hot, but the whole CI run of commit aa97904 on that netlist ended in an error: the model bench's
 pump currents over the mismatch seeds failed at seed 3 at tt and at seed 1 at ff_cold, in both forms of
 the operating points ("Transient op failed, timestep too small" in the swept form), so every model row
 had no value at those two corners. The development runs of the mirror had checked the pump bench and
