@@ -151,21 +151,27 @@ def run_seed(context, seed, sigma, folder, codes=CODES, points=POINTS, timeout=1
 
 def recovered(text):
     """The log with each failed gmin or source stepping taken out where source stepping or ngspice's own
-    transient operating point then completed the same point; anything else that failed stays in."""
+    transient operating point then completed the same point, and each singular-matrix warning taken out
+    where a stepping method then completed the same point; anything else that failed stays in."""
     lines = text.splitlines()
-    kept, pending = [], []
+    kept, pending, singular = [], [], []
     for line in lines:
         lowered = line.lower()
         if "gmin stepping failed" in lowered or "source stepping failed" in lowered:
             pending.append(line)
             continue
+        if "singular matrix" in lowered:
+            singular.append(line)
+            continue
         if "source stepping completed" in lowered or "transient op finished successfully" in lowered:
-            pending = []
-        elif pending and ("no. of data rows" in lowered or "doing analysis" in lowered):
-            kept += pending
-            pending = []
+            pending, singular = [], []
+        elif "gmin stepping completed" in lowered:
+            singular = []
+        elif (pending or singular) and ("no. of data rows" in lowered or "doing analysis" in lowered):
+            kept += pending + singular
+            pending, singular = [], []
         kept.append(line)
-    return "\n".join(kept + pending)
+    return "\n".join(kept + pending + singular)
 
 
 def measure(context, folder, jobs=2, seeds=SEEDS):

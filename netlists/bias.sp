@@ -1,20 +1,37 @@
 * Bias: beta multiplier with start-up for the pump, its unit current from VDD/2 across a filter-kind resistor, and the ring's current from a resistor
 .subckt bias ibias_vco ibias_amp iunit vdd vss
 
-* beta multiplier core, about 2 uA a branch at tt
-Nc1 n1 n1 vss vss nmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}      ; long for output resistance
-Nc2 pg n1 rs vss nmos_rvt l=100n nfin=4 delvtrand={agauss(0,mm_sigma,1)}       ; K = 4
-Rs rs vss {34k*res_scale}
-Nc3 n1 pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
-Nc4 pg pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+* Beta-multiplier core, K = 16, about 2 uA a branch at tt. Each device is four instances, so the
+* offset of the four sides averages to about 15 mV at 15 mV a device, against a ln K term of about
+* 70 to 120 mV from -40 to 125 C: the core keeps its running point at every draw.
+Nc1a n1 n1 vss vss nmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+Nc1b n1 n1 vss vss nmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+Nc1c n1 n1 vss vss nmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+Nc1d n1 n1 vss vss nmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+Nc2a pg n1 rs vss nmos_rvt l=100n nfin=16 delvtrand={agauss(0,mm_sigma,1)}     ; 16 times Nc1's fins
+Nc2b pg n1 rs vss nmos_rvt l=100n nfin=16 delvtrand={agauss(0,mm_sigma,1)}
+Nc2c pg n1 rs vss nmos_rvt l=100n nfin=16 delvtrand={agauss(0,mm_sigma,1)}
+Nc2d pg n1 rs vss nmos_rvt l=100n nfin=16 delvtrand={agauss(0,mm_sigma,1)}
+Rs rs vss {47k*res_scale}
+Nc3a n1 pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+Nc3b n1 pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+Nc3c n1 pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+Nc3d n1 pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+Nc4a pg pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+Nc4b pg pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+Nc4c pg pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+Nc4d pg pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 
 * start-up: su stays high while n1 is low and pulls pg down
 Ns1 pg su vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 Ns2 su vss vdd vdd pmos_rvt l=1u nfin=1 delvtrand={agauss(0,mm_sigma,1)}        ; weak pull-up, tens of nA once running
 Ns3 su n1 vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 
-* core outputs
-Na1 ibias_amp pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}   ; sources 2 uA to the pump's replica amplifier
+* core output: about 2 uA to the pump's ibias pin, one instance for each of Nc4's
+Na1a ibias_amp pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+Na1b ibias_amp pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+Na1c ibias_amp pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+Na1d ibias_amp pg vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 
 * ring current: VDD less the ring diode's Vsg, over a resistor
 Rv ibias_vco vss {1.4k*res_scale}     ; about 160 uA at tt; a mirror of the core carried the core's noise into the ring
@@ -25,22 +42,25 @@ Rv ibias_vco vss {1.4k*res_scale}     ; about 160 uA at tt; a mirror of the core
 * seeds at 15 mV). The pass device now only feeds the diode, and its current does not matter.
 Rd1 vdd ref {1meg*res_scale}
 Rd2 ref vss {1meg*res_scale}
-Nt tail n1 vss vss nmos_rvt l=100n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
-Ni1a da ref tail vss nmos_lvt l=100n nfin=2 delvtrand={agauss(0,mm_sigma,1)}        ; lvt for headroom at ss_hot
-Ni1b da ref tail vss nmos_lvt l=100n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
-Ni2a ga x tail vss nmos_lvt l=100n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
-Ni2b ga x tail vss nmos_lvt l=100n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
+
+* The pair's tail is a resistor, so no draw of a mirror can starve it: 2.0 to 3.2 uA over the corners.
+* While the loop is off, x sits at VDD, the tail node rises with it and the x side pulls ga down
+* with about three times that current, so the servo starts itself with no device on ga.
+Rt tail vss {60k*res_scale}
+Ni1a da ref tail vss nmos_slvt l=100n nfin=2 delvtrand={agauss(0,mm_sigma,1)}       ; slvt leaves 0.13 V on Rt at ss_hot
+Ni1b da ref tail vss nmos_slvt l=100n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
+Ni2a ga x tail vss nmos_slvt l=100n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
+Ni2b ga x tail vss nmos_slvt l=100n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Nl1a da da vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 Nl1b da da vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 Nl2a ga da vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 Nl2b ga da vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
-Cc ga vdd {50f*cap_scale}     ; dominant pole of the servo
-* Start-up of the unit current. The supply ramp couples ga to VDD and leaves iunit off, and at a low
-* seed's core current the pair then took about 100 ns to pull ga down. While iunit is under about
-* 0.25 V a skewed inverter turns on a pull-down on ga.
-Nsu_p su_g iunit vdd vdd pmos_rvt l=100n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
-Nsu_n su_g iunit vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
-Nsu_k ga su_g vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
+
+* Compensation. The loop has poles at ga, at iunit (the pump's unit diode under every unit's gate and
+* the follower's tail gates) and at x. Cc makes ga dominant and Rz puts a zero near 400 MHz, under the
+* iunit pole, so the crossover (about 35 MHz at ss_hot, 300 MHz at ff_cold) keeps 75 degrees or more.
+Cc ga gz {400f*cap_scale}
+Rz gz vdd {1k*res_scale}
 Np iunit ga vdd vdd pmos_rvt l=100n nfin=10 delvtrand={agauss(0,mm_sigma,1)}      ; pass device into the pump's diode
 Ru vdd x {25k*res_scale}
 
@@ -64,6 +84,11 @@ Nr43 rs42 iunit vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 Rrc1 iunit vbnc_copy {0.9meg*res_scale}
 Rrc2 vbnc_copy vss {7.1meg*res_scale}
 
+* Starting guess for operating points. The core and the servo each have a second, dead solution,
+* and from a cold guess ngspice's operating point often fell into it at ff_cold. Transients from a
+* supply ramp do not use it: there the start-up devices and the tail do the work.
+.nodeset v(n1)=0.34 v(pg)=0.37 v(rs)=0.09 v(su)=0.01 v(x)=0.35 v(ga)=0.38 v(tail)=0.16
+
 * wire load
 Cw_n1 n1 vss {cwire}
 Cw_pg pg vss {cwire}
@@ -73,9 +98,9 @@ Cw_ref ref vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_da da vss {cwire}
 Cw_ga ga vss {cwire}
+Cw_gz gz vss {cwire}
 Cw_x x vss {cwire}
 Cw_vbnc_copy vbnc_copy vss {cwire}
-Cw_su_g su_g vss {cwire}
 Cw_rc1 rc1 vss {cwire}
 Cw_rs11 rs11 vss {cwire}
 Cw_rs12 rs12 vss {cwire}

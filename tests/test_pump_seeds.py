@@ -95,6 +95,20 @@ def test_recovered_log_keeps_unrecovered_failures():
     assert "failed" in pump_seeds.recovered(bad)
 
 
+def test_recovered_log_drops_a_singular_warning_only_where_the_stepping_completed():
+    good = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xbias.n1\n"
+            "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 3\n")
+    assert "singular" not in pump_seeds.recovered(good)
+    bad = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xbias.n1\n"
+           "Warning: Dynamic gmin stepping failed\nNo. of Data Rows : 3\n")
+    assert "singular" in pump_seeds.recovered(bad)
+    assert "singular" in pump_seeds.recovered("Warning: singular matrix:  check node x\n")
+    # a completion of the next point does not clear this point's warning
+    later = ("Warning: singular matrix:  check node x\nDoing analysis at TEMP = 27\n"
+             "Note: Dynamic gmin stepping completed\n")
+    assert "singular" in pump_seeds.recovered(later)
+
+
 def rows_at(icp, kvco, n):
     return loop.loop_rows(icp, kvco, n, 7.5e3, 10.7e-12, 0.27e-12)
 
