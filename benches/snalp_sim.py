@@ -178,6 +178,9 @@ def run_deck(deck_text, folder, name, timeout=3600, checkpoint=None, cancel=None
                                    stderr=subprocess.STDOUT, text=True)
         try:
             while True:
+                # checked before each wait, so a run cancelled before it starts never completes
+                if cancel is not None and cancel.is_set():
+                    raise Cancelled(f"{name}: cancelled")
                 try:
                     process.wait(timeout=POLL_S)
                     break
@@ -185,8 +188,6 @@ def run_deck(deck_text, folder, name, timeout=3600, checkpoint=None, cancel=None
                     pass
                 if time.time() - started > timeout:
                     raise SimulationError(f"{name}: timed out after {timeout} s")
-                if cancel is not None and cancel.is_set():
-                    raise Cancelled(f"{name}: cancelled")
                 if checkpoint is not None and marker.exists():
                     marker.unlink()
                     if not checkpoint(folder):

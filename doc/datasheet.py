@@ -29,6 +29,7 @@ SOURCES = {
     "div": "transistors",
     "out": "transistors",
     "pump": "transistors",
+    "bias": "transistors",
     "spe": "transistors",
     "spur": "transistors, with the ring's measured gain",
     "agree": "model against transistors",
