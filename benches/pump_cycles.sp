@@ -1,13 +1,15 @@
 * Detector and pump with their real drive and load, cycle by cycle at a set control voltage
-* Run from a folder holding header.sp (corner and seed), cells.sp (the blocks) and case.sp (mismatch
-* sigma, .param code0 code1 code2 vstart tstop tmax, and the ref, fb, amp_en, vhold and grid sources),
-* which benches/spe.py and benches/spur.py write.
+* Run from a folder holding header.sp (corner and seed), cells.sp (the blocks), case.sp (mismatch
+* sigma, .param code0 code1 code2 vstart tstop tmax, and the ref, fb, amp_en, vhold and grid sources)
+* and start.sp (the bias block's and pump's operating point as .ic lines), which benches/spe.py and
+* benches/spur.py write.
 .include header.sp
 .include cells.sp
 .include case.sp
+.include start.sp
 
-vsup vdd 0 pwl(0 0 100p {vdd})
-vhi hi 0 pwl(0 0 100p {vdd})
+vsup vdd 0 {vdd}
+vhi hi 0 {vdd}
 
 * reference and feedback through the reference's source resistance
 rref ref_src ref 1k
@@ -18,6 +20,8 @@ rfb fb_src fb 1k
 * open switch (under 1 nA at ff_hot) and the comparator's kickback (a few uV on the filter, back within
 * the cycle) move the charge per cycle by under 0.01 fC, 1 ps at code 3, so they are left out: the
 * comparator's latch alone added about a quarter to a run's time.
+* ngspice draws the mismatch in the order of the instance lines, and the operating point that start.sp
+* comes from (benches/pump_start.py) holds these four in this order, so every instance keeps its draw.
 xpfd ref fb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb vctrl icp0 icp1 icp2 amp_en pump_en iunit ibias_amp vdd 0 cp
 xlpf vctrl vhold lpf
@@ -26,9 +30,9 @@ xbias ibias_vco ibias_amp iunit vdd 0 bias
 Nring ibias_vco ibias_vco vdd vdd pmos_rvt l=40n nfin=2
 
 * static controls through 10 kohm
-vc0 c0 0 pwl(0 0 100p {code0*vdd})
-vc1 c1 0 pwl(0 0 100p {code1*vdd})
-vc2 c2 0 pwl(0 0 100p {code2*vdd})
+vc0 c0 0 {code0*vdd}
+vc1 c1 0 {code1*vdd}
+vc2 c2 0 {code2*vdd}
 ricp0 c0 icp0 10k
 ricp1 c1 icp1 10k
 ricp2 c2 icp2 10k
@@ -39,7 +43,10 @@ Cw_ref ref 0 {cwire}
 Cw_fb fb 0 {cwire}
 
 * vhold is in the list so that the filter starts uncharged: uic takes a node without one as 0 V. The
-* servo's 100 ns view of vctrl starts there too, since a run lasts a few tens of ns.
+* servo's 100 ns view of vctrl starts there too, since a run lasts a few tens of ns. The devices'
+* internal nodes cannot take an .ic, so they start at 0 V and the first step kicks the bias and the
+* trim (vbp briefly above VDD). At ss_hot (seed 1, 0.50 V) iunit is back within 0.1% by 8 ns and the
+* trim within 1 mV by 20 ns.
 .ic v(vctrl)={vstart} v(xlpf.nz)={vstart} v(xcp.idle)={vstart} v(vhold)={vstart} v(xcp.rep)={vstart}
 + v(xcp.vctrl_avg)={vstart}
 .options rshunt=1e10

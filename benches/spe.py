@@ -15,6 +15,7 @@ import numpy as np
 import lock
 import measure
 import pump_measure
+import pump_start
 import snalp_sim
 
 DECK = Path(__file__).resolve().parent / "pump_cycles.sp"
@@ -132,7 +133,7 @@ def seeded_header(header, seed):
 
 def case_text(cycles, vdd, code=CODE, sigma=MM_SIGMA, grid=True):
     """Sources, parameters and mismatch for one run of pump_cycles.sp."""
-    ref, fb, amp = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0), (100e-12, vdd if cycles[0].mode == "servo" else 0.0)]
+    ref, fb, amp = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, vdd if cycles[0].mode == "servo" else 0.0)]
     hold = [(0.0, cycles[0].vctrl)]
     rises, falls = [], []
     for k, cycle in enumerate(cycles):
@@ -178,13 +179,17 @@ def cut(wave, count):
 
 
 def run_cycles(context, name, cycles, seed, code=CODE, cancel=None, check=None, check_count=None):
-    """One run of pump_cycles.sp; returns the waveform and the number of planned cycles it holds.
+    """One run of pump_cycles.sp from the operating point of its bias block and parked pump; returns the
+    waveform and the number of planned cycles it holds.
 
     With check, the run pauses after check_count cycles and goes on only if check(wave) says so."""
     folder = context["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.sp").write_text(seeded_header(context["header"], seed))
     (folder / "cells.sp").write_text(context["cells"])
+    start = pump_start.start_lines(folder, context["vdd"], code, cycles[0].vctrl, cycles[0].mode, MM_SIGMA,
+                                   f"{folder.parent.name}/{name}")
+    (folder / "start.sp").write_text(start)
     deck = DECK.read_text()
     if check is not None:
         deck = checkpoint_deck(deck, stop_time(check_count))

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import pump_start  # noqa: E402
 import snalp_sim  # noqa: E402
 import spe  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -109,12 +110,15 @@ def test_case_places_edges_hold_steps_and_seed():
     middle = ref[first] - spe.PERIOD / 2
     assert np.interp(middle - spe.HOLD_RAMP, times, levels) == pytest.approx(0.2)
     assert np.interp(middle + spe.HOLD_RAMP, times, levels) == pytest.approx(0.3)
-    # amp_en falls before the first debug cycle
+    # amp_en stands at the first mode's level from t = 0 and falls before the first debug cycle
     times, levels = pwl_points(text, "vamp")
+    assert times[0] == 0.0 and levels[0] == pytest.approx(VDD)
     switch = ref[first]
     assert np.interp(switch - spe.PERIOD, times, levels) == pytest.approx(VDD)
     assert np.interp(switch, times, levels) == pytest.approx(0.0)
     assert f"tstop={spe.stop_time(len(cycles)):.6e}" in text
+    times, levels = pwl_points(spe.case_text(spe.plan(0.3, "debug", 1, 2), VDD), "vamp")
+    assert np.all(levels == 0.0)
 
 
 def test_seeded_header_replaces_the_seed(tmp_path):
@@ -251,6 +255,29 @@ def write_columns(path, wave):
     np.savetxt(path, data, header=" ".join(names), comments="")
 
 
+PRINT_ALL = """iunit = 4.30e-01
+ibias_amp = 2.70e-01
+vctrl = 2.00e-01
+xbias.ga = 3.64e-01
+xbias.n1 = 3.40e-01
+xcp.vtrim = 2.99e-01
+xcp.idle = 2.17e-01
+xcp.rep = 1.50e-01
+xcp.vctrl_avg = 2.00e-01
+n.xbias.nc1a#di = 1.60e-10
+vsup#branch = -1.00e-05
+"""
+
+
+def with_start(cycle_deck):
+    """run_deck for run_cycles: the start's operating point prints PRINT_ALL, the cycle deck is cycle_deck."""
+    def run_deck(deck, folder, name, cancel=None, checkpoint=None, stepped_op=False):
+        if name.startswith("start"):
+            return PRINT_ALL
+        return cycle_deck(deck, folder, name, cancel, checkpoint)
+    return run_deck
+
+
 @pytest.mark.parametrize("go_on", [False, True])
 def test_run_cycles_reads_the_part_or_the_whole(tmp_path, monkeypatch, go_on):
     cycles = spe.point_plan(0.35, "servo")
@@ -265,7 +292,7 @@ def test_run_cycles_reads_the_part_or_the_whole(tmp_path, monkeypatch, go_on):
             write_columns(folder / "cycles.txt", wave)
         return ""
 
-    monkeypatch.setattr(snalp_sim, "run_deck", run_deck)
+    monkeypatch.setattr(snalp_sim, "run_deck", with_start(run_deck))
     context = {"dir": tmp_path, "header": "* corner\n", "cells": "* cells\n", "vdd": VDD}
     seen = []
     got, held = spe.run_cycles(context, "run", cycles, 1, check=lambda part: seen.append(part) or go_on,
@@ -274,6 +301,9 @@ def test_run_cycles_reads_the_part_or_the_whole(tmp_path, monkeypatch, go_on):
     assert held == (len(cycles) if go_on else count)
     assert spe.cycle_table(got, cycles[:held], VDD)[0].size == held
     assert f"stop when time > {spe.stop_time(count):.6e}" in decks[0] and "wrdata base.txt" in decks[0]
+    start = (tmp_path / "run" / "start.sp").read_text()
+    assert ".ic v(iunit)=0.43\n" in start and "xcp.rep" not in start
+    assert ".param vstart=0.35 amp=1" in (tmp_path / "run" / "start_case.sp").read_text()
 
 
 def test_run_cycles_without_its_checkpoint_data_fails(tmp_path, monkeypatch):
@@ -283,7 +313,7 @@ def test_run_cycles_without_its_checkpoint_data_fails(tmp_path, monkeypatch):
         checkpoint(folder)
         return ""
 
-    monkeypatch.setattr(snalp_sim, "run_deck", run_deck)
+    monkeypatch.setattr(snalp_sim, "run_deck", with_start(run_deck))
     context = {"dir": tmp_path, "header": "* corner\n", "cells": "* cells\n", "vdd": VDD}
     with pytest.raises(snalp_sim.SimulationError):
         spe.run_cycles(context, "run", cycles, 1, check=lambda part: False, check_count=spe.base_count(cycles))
@@ -297,7 +327,7 @@ def test_run_cycles_that_never_reach_the_checkpoint_fail(tmp_path, monkeypatch):
         write_columns(folder / "cycles.txt", wave)
         return ""
 
-    monkeypatch.setattr(snalp_sim, "run_deck", run_deck)
+    monkeypatch.setattr(snalp_sim, "run_deck", with_start(run_deck))
     context = {"dir": tmp_path, "header": "* corner\n", "cells": "* cells\n", "vdd": VDD}
     with pytest.raises(snalp_sim.SimulationError):
         spe.run_cycles(context, "run", cycles, 1, check=lambda part: True, check_count=spe.base_count(cycles))
@@ -309,6 +339,55 @@ def test_checkpoint_deck_places_the_stop_before_the_run():
     assert stop < text.index("\nrun\n") < text.index("wrdata base.txt") < text.index("resume") < text.index("wrdata cycles.txt")
     with pytest.raises(snalp_sim.SimulationError):
         spe.checkpoint_deck("* no control block\n.end\n", 50e-9)
+
+
+def instances(text):
+    return [line.split()[0].lower() for line in text.splitlines() if line[:1].lower() in ("x", "n")]
+
+
+def test_both_decks_hold_the_same_instances_in_order_and_set_each_node_once():
+    deck = spe.DECK.read_text()
+    assert instances(deck) == instances(pump_start.OP_DECK) == ["xpfd", "xcp", "xlpf", "xbias", "nring"]
+    assert "uic" in deck and ".include start.sp" in deck
+    own = " ".join(line for line in deck.splitlines() if line.startswith((".ic", "+")))
+    assert set(re.findall(r"v\((x(?:cp|bias)\.[\w.]+)\)", own)) == set(pump_start.OWN)
+
+
+def test_start_takes_the_blocks_and_their_ports():
+    solved = pump_start.parse_print_all(PRINT_ALL)
+    assert solved["iunit"] == 0.43 and solved["xcp.vtrim"] == 0.299
+    assert "vctrl" not in solved and not any("#" in name for name in solved)
+    lines = pump_start.ic_lines(solved)
+    assert ".ic v(xbias.ga)=0.364\n" in lines and not any(name in lines for name in pump_start.OWN)
+    assert pump_start.case_text(VDD, 6, 0.2, "debug", 0.015) == (
+        ".param mm_sigma=0.015\n.param code0=0 code1=1 code2=1\n.param vstart=0.2 amp=0\n")
+    dead = PRINT_ALL.replace("xbias.n1 = 3.40e-01", "xbias.n1 = 2.00e-03")
+    for garbled in (PRINT_ALL.replace("iunit =", "iunit :"), PRINT_ALL.replace("3.64e-01", "nan"), dead, ""):
+        with pytest.raises(snalp_sim.SimulationError):
+            pump_start.parse_print_all(garbled)
+
+
+@pytest.mark.parametrize("hinted_fails", [False, True])
+def test_start_that_fails_is_solved_from_the_nominal_nodes(tmp_path, monkeypatch, hinted_fails):
+    names = []
+
+    def run_deck(deck, folder, name, stepped_op=False):
+        names.append(name)
+        if name == "start_op" or (hinted_fails and name == "start_hinted"):
+            raise snalp_sim.SimulationError(f"{name}: gmin stepping failed")
+        if name == "start_nominal":
+            assert "mm_sigma=0\n" in (folder / "start_case.sp").read_text()
+            return PRINT_ALL.replace("4.30e-01", "4.20e-01")
+        assert ".nodeset v(iunit)=0.42\n" in (folder / "start_hints.sp").read_text()
+        return PRINT_ALL
+
+    monkeypatch.setattr(snalp_sim, "run_deck", run_deck)
+    if hinted_fails:
+        with pytest.raises(snalp_sim.SimulationError):
+            pump_start.start_lines(tmp_path, VDD, 3, 0.35, "servo", 0.015, "seed1")
+    else:
+        assert ".ic v(iunit)=0.43\n" in pump_start.start_lines(tmp_path, VDD, 3, 0.35, "servo", 0.015, "seed1")
+    assert names == ["start_op", "start_nominal", "start_hinted"]
 
 
 def test_idle_node_over_one_window_only():
