@@ -69,11 +69,11 @@ class Settling:
     settled: bool
 
 
-def plan(vctrl, mode, settle, measured, offsets=None, lead=START_CYCLES):
-    """One mode at one control voltage: lead and settling cycles, then the measured ones.
+def plan(vctrl, mode, settle, measured, offsets=None, lead=START_CYCLES, held=0.0):
+    """One mode at one control voltage: lead and settling cycles at the held offset, then the measured ones.
 
     The measured cycles alternate between -OFFSET and +OFFSET unless offsets gives their cycle."""
-    cycles = [Cycle(mode, vctrl, 0.0, False)] * (lead + settle)
+    cycles = [Cycle(mode, vctrl, held, False)] * (lead + settle)
     for k in range(measured):
         offset = (-OFFSET if k % 2 == 0 else OFFSET) if offsets is None else offsets[k % len(offsets)]
         cycles.append(Cycle(mode, vctrl, offset, True))

@@ -19,9 +19,11 @@ CHANGE_FLOOR_DB = 0.5
 
 
 def steady_plan(vctrl, mode, offset, settle=STEADY_SETTLE, extend=spe.EXTEND_CYCLES):
-    """The detector held at the zero-charge offset: lead and settling cycles, then the measured ones."""
+    """The detector held at the zero-charge offset from the first cycle: lead and settling cycles, then the
+    measured ones. Settling cycles at zero offset left each run a step to settle from when the
+    measurement began, and most runs at ff_cold needed their extension."""
     measured = spe.window_cycles(spe.WINDOWS, WINDOW_CYCLES) + extend
-    return spe.plan(vctrl, mode, settle, measured, offsets=(offset,))
+    return spe.plan(vctrl, mode, settle, measured, offsets=(offset,), held=offset)
 
 
 def window_ripples(wave, cycles, vdd):

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work, by working concrete cases through it with reading and
 arithmetic, and each fault that could be shown was kept with its failing case. DR1 to DR12 come
 from the first review of the plan, DR13 and DR14 from a second one, DR15 to DR22 from a review of
-the first loop and the revised plan, DR23 to DR34 from a review of the calibrated loop, and DR35 to DR48 from a review of every row in CI. The table keeps each failing case,
+the first loop and the revised plan, DR23 to DR34 from a review of the calibrated loop, DR35 to DR48 from a review of every row in CI, and DR49 to DR51 from a reading of the bias block. The table keeps each failing case,
 its severity, the fix, the test or run that covers it, and where that stands now. A status names the
 run that showed it. No finding eased a limit.
 
@@ -369,8 +369,13 @@ run that showed it. No finding eased a limit.
      - Each bench prints its figure's change between its last two windows, extends a run once where
        it exceeds 0.5 ps or 0.5 dB, and fails a run still moving.
      - ``tests/test_spe.py``; spe and spur logs in CI
-     - Built. The check found the unit-current servo in the bias block swinging at ff_cold and ff_hot (phase margin -5 and 6 deg), so ``spe_settled`` and ``spur_settled`` are open there (5.9 and 4.7 ps, 39.2 and 6.7 dB at ff_cold
-       and ff_hot in the CI run of commit aa97904, transistors). A run still moving takes the worse of its last two windows.
+     - Built. The check found the unit-current servo in the bias block swinging at ff_cold and ff_hot
+       (phase margin -5 and 6 deg), 5.9 and 4.7 ps and 39.2 and 6.7 dB between the last two windows in
+       the CI run of commit aa97904. With the servo repaired (DR49) and each run started from an
+       operating point of the bias block and the parked pump, the largest changes are 0.09, 0.06, 0.41
+       and 0.10 ps (spe at tt, ss_hot, ff_cold, ff_hot, development runs of commit e6bcac5,
+       transistors) and no spe run is extended. A run still moving takes the worse of its last two
+       windows.
    * - DR44
      - A pump gain measured through the filter capacitor's ramp reads Icp / C and brings in the R C
        spread.
@@ -409,3 +414,34 @@ run that showed it. No finding eased a limit.
        crossing path.
      - flow bench
      - Open, with the flow.
+   * - DR49
+     - The unit-current servo's poles at ``ga``, ``iunit`` and ``x`` sit within a decade, so it has 16
+       degrees of phase margin at tt, 6 at ff_hot and -5 at ff_cold, and ``iunit`` swings near
+       900 MHz at some seeds, which spe and spur read as unsettled figures.
+     - a bias loop that oscillates; two rows' figures unsettled
+     - At least 45 degrees and 10 dB at every corner and seed with the pump's real load, the loop cut
+       without changing its loading. 400 fF with 1 kohm at ``ga`` puts a zero under the ``iunit``
+       pole.
+     - bias bench rows ``bias_servo_phase_margin``, ``bias_servo_gain_margin``,
+       ``bias_replica_phase_margin``; ``spe_settled``, ``spur_settled``
+     - Met in development runs: 74.5 degrees and 42.0 dB at the worst corner and seed (ff_cold), the
+       replica servo 80.6 degrees or more (``benches/bias.py`` at four corners, transistors).
+   * - DR50
+     - A start judged against the run's own last value, and timed from t = 0, passes a bias that never
+       arrived.
+     - a start row that proves nothing
+     - The copies' current (from ``x`` and the resistor) against a DC operating point of the same
+       deck, timed from VDD at 99%, a run still drifting by more than 0.1% over its last 100 ns fails,
+       and the start-up device's steady-state current is printed.
+     - bias bench rows ``bias_start_fast``, ``bias_start_slow``, ``bias_startup_current``;
+       ``tests/test_bias_measure.py``
+     - Met in development runs: 46 ns at the worst on a 100 ps ramp and 4.0 ns on a 1 us ramp, ``Ns1``
+       at most 3.1 nA (``benches/bias.py`` at four corners, transistors).
+   * - DR51
+     - The core's ln K term stood near its offset's sigma, and the servo's tail and ``ibias_amp``
+       copied the core, so the tail spread 0.77 to 5.09 uA over the seeds at ff_cold.
+     - the bias may not start; margin and slew set by mismatch
+     - The tail is a resistor (60 kohm), and the core is K = 16 of four instances a device.
+     - bias bench rows ``bias_tail_min``, ``bias_tail_max``, ``bias_core_min``
+     - Met in development runs: the tail 1.95 to 3.54 uA and the core 0.94 to 3.47 uA over every
+       corner and seed (``benches/bias.py``, transistors).

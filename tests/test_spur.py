@@ -29,7 +29,9 @@ def spurs_of(cycles):
 
 def test_steady_plan_holds_its_offset_in_windows_a_cycle_apart():
     cycles = spur.steady_plan(0.33, "servo", 4e-12)
-    assert {c.offset for c in cycles if c.measured} == {4e-12}
+    # held from the first cycle, lead and settling cycles too
+    assert {c.offset for c in cycles} == {4e-12}
+    assert spe.plan(0.33, "servo", 3, 4, offsets=(4e-12,))[0].offset == 0.0
     count = spe.base_count(cycles)
     assert count == spe.START_CYCLES + spur.STEADY_SETTLE + 3
     groups = spe.windows(cycles[:count], spur.WINDOW_CYCLES)

@@ -172,14 +172,15 @@ gives 1.66 to 7.44 GHz with 63.1% overlap at ss_cold, and the block fit at ff_co
 the replica pump with no change to its deck (development runs, transistors). The crossings have not
 been rerun on today's netlists.
 
-The spe and spur benches' settling check found the pump's unit current swinging at the fast corners.
-The amplifier in the bias block that holds VDD/2 across the unit resistor has -5 degrees of phase
-margin at ff_cold, 6 at ff_hot and 16 at tt (an AC analysis of the loop broken at its pair's input,
-development runs). At seeds 3 and 10 at ff_cold, `iunit` swings about 150 mV at 900 MHz, and every
-source unit's trim follows it. The spe and spur figures stay within their rows, but at ff_cold and
-ff_hot they move from one cycle to the next. More compensation at the amplifier's output stops the
-swing (53 degrees with 100 fF and 6 kohm), but it slows the bias's start-up at seed 4, so it is not
-taken in yet (design notes, open items).
+The bias block's unit-current servo holds VDD/2 across the unit resistor. Its input pair has a
+resistor tail, so no mismatch draw can starve it, and 400 fF with 1 kohm at its output make that node
+dominant with a zero under the pole of the pump's unit diode. The bias bench cuts the loop at the
+pair's gate by double injection, with the pump parked on it, and reads 74.5 degrees and 42 dB at the
+worst corner and seed (ff_cold), against -5 degrees at ff_cold on the old compensation, which
+made `iunit` swing near 900 MHz at some seeds. The pump's replica servo keeps 80.6 degrees or more.
+From a 100 ps supply ramp the unit current is within 1% of its operating point 17 to 46 ns after the
+supply reaches 99%, and the spe and spur benches therefore start each run from an operating point of
+the bias block and the parked pump (design notes).
 
 The ring moves with its supply. At the lock point for 5.0 GHz it pushes 19.4, 16.3, 21.6 and
 15.2 MHz per mV (tt, ss_hot, ff_cold, ff_hot), twice its tuning gain or more, because vctrl is referred
@@ -234,7 +235,8 @@ make lock    # the closed loop at tt (lock_tt), printing its figures
 make logic   # the logic's bench on the real-number model, and the reset test
 ```
 
-Other targets: `make osc CORNER=ss_hot` runs the oscillator bench at one corner, `make fit` measures
+Other targets: `make osc CORNER=ss_hot` runs the oscillator bench at one corner, `make bias CORNER=X`
+the bias bench, `make fit` measures
 the blocks at the four CI corners and writes `model/params/CORNER.json` (about 9 minutes of one core a
 corner, `make -j4 fit` runs them at once), `make constants` regenerates the code rule's target in
 `rtl/snalp_loop_constants.svh` from the filter, `make noise CORNER=X` runs the noise estimate,

@@ -1310,3 +1310,117 @@ had no value at those two corners. The development runs of the mirror had checke
 spe, not the seeds. The mirror went back to 4 fins (commit 45c1691), which is the pump that the model
 bench had run at all four corners (commit fc0959a). The sink's end case stays open at ff_cold and
 ff_hot. A wider mirror must come with the seeds' operating points converging at every corner.
+
+## The unit-current servo repaired
+
+**Its loop.** The amplifier in `bias.sp` compares `x` with VDD/2, drives `ga`, and `Np` feeds `iunit`,
+where the pump's unit diode sits under every unit's gate, the four copies' gates and the idle
+follower's tail gates. The copies pull `x` through 25 kohm. So the loop has three poles: `ga` (the
+amplifier's output and its compensation), `iunit` (the diode's 1/gm against some hundreds of fF of
+gates) and `x` (25 kohm against the copies' drains). The gain from `iunit` to `x` is about
+VDD/(2 n UT), near 10, so with 50 fF at `ga` the crossover landed at 400 MHz to 1 GHz, on top of the
+`iunit` pole. We measure the loop by Middlebrook's double injection, cut at the gates of `Ni2a` and
+`Ni2b` with the pump parked at code 3 and vctrl at 0.35 V, nominal and over the ten seeds.
+
+| unit-current servo, nominal / worst seed | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| phase margin before (deg) | 13.3 / 7.9 | 39.8 / 34.0 | -7.0 / -11.4 | 4.1 / -0.9 |
+| gain margin before, worst seed (dB) | 3.5 | 12.1 | -5.6 | -0.4 |
+| servo's tail before (uA) | 2.64, 1.18 to 3.66 | 2.27, 1.53 to 2.71 | 3.10, 0.77 to 5.09 | 3.24, 1.58 to 4.71 |
+| phase margin after (deg) | 94.9 / 92.8 | 94.8 / 93.9 | 79.8 / 74.5 | 91.8 / 89.5 |
+| gain margin after, worst seed (dB) | 44.5 | 48.1 | 42.0 | 45.1 |
+| crossover after (MHz) | 81 to 120 | 32 to 42 | 209 to 354 | 98 to 143 |
+| servo's tail after (uA) | 2.22 to 2.74 | 1.95 to 2.35 | 2.81 to 3.54 | 2.70 to 3.13 |
+| replica servo's phase margin after (deg) | 84.9 / 83.3 | 87.4 / 87.1 | 82.9 / 80.6 | 83.6 / 82.4 |
+
+The "before" rows are development runs of a probe deck of our own on the netlist of commit 752c4b4
+(the same cut and injection, tail from the mirror's own current). The "after" rows are
+`python3 benches/bias.py --corner X --jobs 3` on commit b3da179.
+
+**The tail and the core.** The old tail was a mirror of the beta-multiplier core, so its current
+followed the core's draw and the mirror's own draw: 0.77 to 5.09 uA over the seeds at ff_cold. A
+weak seed slewed `ga` slowly, which is why the start-up needed a pull-down on `ga`, and a strong seed
+had the least margin. We tried, in order:
+
+1. The core at K = 16 of four instances a device and the tail as four mirror instances, with 300 fF at
+   `ga`. The core holds its running point, but the tail still spread 0.72 to 4.96 uA at ff_cold,
+   because a weak-inversion mirror turns 10 mV of draw into 30% of current. Phase margin 32 to 85
+   degrees over the seeds at ff_cold.
+2. The tail as a resistor (60 kohm from the pair's sources), with 300 fF. The tail now spreads by
+   5% over the seeds, but the crossover at ff_cold reached 366 MHz and the worst seed had 40.8
+   degrees and 10.0 dB.
+3. 500 fF alone: 67.7 to 76.1 degrees at ff_cold, at the cost of a slower start.
+4. 400 fF with 1 kohm in series, a zero near 400 MHz under the `iunit` pole: 74.5 degrees or more at
+   every corner and seed, 42 dB of gain margin. Taken. 250 fF with 1.6 kohm gave 58.8 degrees and
+   200 fF with 2 kohm 52.6 at ff_cold, which left less room for the doubled wire loads.
+
+The core keeps K = 16 of four instances a device, so its offset sigma is near 15 mV against a ln K
+term of 70 to 120 mV, and the bench reads its current at 0.94 to 3.47 uA over every corner and seed.
+It feeds only `ibias_amp` now (1.1 to 2.9 uA, four instances against Nc4's four).
+
+**The start-up on `ga` taken out.** We first released the pull-down on `ga` from `x`, with a PMOS on
+`x` against a copy of the core. It released with `x` already near 0.45 V, `iunit` overshot to 0.6 V
+within 2 ns of the ramp, and our development deck's step collapsed there at tt and ff_cold. With the resistor
+tail the servo needs no start-up device: while `x` sits at VDD the tail node rises with it, and the x
+side pulls `ga` down with about three times its running current, which falls back as `x` comes down.
+`Ns1` in the core is the only start-up device left, and it carries at most 3.1 nA at the operating
+point (ff_hot). From a 100 ps ramp the unit current is within 1% of its operating point 17 to 46 ns
+after VDD reaches 99% (ff_cold fastest, ss_hot slowest), and from a 1 us ramp at most 4.0 ns after,
+against the logic's wait of 20 us.
+
+**Operating points.** With the K = 16 core the model bench's seed operating points failed more often:
+at ff_cold the nominal pump failed in both of its forms, and ss_hot and ff_hot each had one seed that
+failed twice. Most of the failed logs held only a singular-matrix warning inside a gmin stepping that
+then completed. A `.nodeset` in `bias.sp` now puts the core and the servo in their running basin, and
+the seeds' runner accepts a singular-matrix warning where the stepping that raised it completed. All
+44 seed decks then solved in their first form at the four corners (development runs of
+`pump_seeds.measure`, 270 to 840 cpu_s a corner).
+
+**The fault on the new bias.** `fault-beta-unit-current` feeds the copies from a 32-fin mirror of the
+core instead of the resistor. At ss_hot it lifts `bw_max_mhz` to 19.31 MHz (model bench on a patched
+copy of commit b3da179, 524 cpu_s), so `loop_bw_max` still catches it.
+
+**Pump bench on the new bias.** Code 3 across the middle: 1.77 and 2.06% at tt, 2.14 and 3.29% at
+ss_hot, 1.27 and 1.79% at ff_cold, 1.19 and 2.16% at ff_hot (sink and source). At the window's ends:
+4.20 and 7.59%, 3.32 and 9.63%, 5.28 and 5.18%, 6.75 and 9.02%. The source's end case at ff_cold now
+reads 5.18% (4.58% before). `python3 benches/pump.py --corner X --jobs 2` on commit b3da179, 95 to
+99 cpu_s each.
+
+**spe and spur start from the operating point.** From a 100 ps supply ramp the repaired bias takes
+17 to 46 ns to come within 1% of its unit current, and the spe and spur benches measure from 20 to
+28 ns on. Each of their runs now starts from a DC operating point of the bias block and the parked
+pump at the run's corner, seed, code, mode and vstart (`benches/pump_start.py`), given to the cycle
+deck as `.ic` lines, with the supplies and controls at their values from t = 0. ngspice draws the
+mismatch in the order of the instance lines, so the operating-point deck holds the same instances in
+the same order as the cycle deck, with the detector at 0 V on every pin, where it only draws. The
+seeds then keep the draws that they had before this change (checked by printing `delvtrand` of bias,
+pump and detector devices from both decks). The devices' internal nodes take no `.ic` and start at
+0 V, so the first step still kicks the bias and the trim; at ss_hot `iunit` is back within 0.1% by
+8 ns and the trim within 1 mV by 20 ns, before the first measured cycle. A supply-ramped start of
+40 cycles with the same draws gave the same figures within 0.1 ps.
+
+A first form put the bias and the pump first among the instances, which gave every seed new draws.
+With those draws spe at ss_hot read 28.8 ps (seed 9 at 0.50 V, code 5), over the specification's
+25 ps, and a 40-cycle ramped start at the same draws gave 28.5 to 29.1 ps, so that figure is the
+settled one. The ten fixed seeds that CI judges are the ones kept, but this sample shows that the
+static phase error at ss_hot has little margin against 15 mV of mismatch: a draw outside the ten
+reaches 29 ps. We note it for the work on the loop's gain over the seeds, since the replica's
+matching is the likely cause of both; it has not been analysed yet.
+
+**The spur bench holds its offset from the first cycle.** Its steady run used to run the lead and
+settling cycles at zero offset and move the detector to the seed's zero-charge offset on the first
+measured cycle, so each run began its windows with a step to settle from, and seven to nine runs of
+ten were extended at every corner. The offset is now held from the first cycle. With the repaired
+bias the figures stay within 0.1 dB and no run is extended:
+
+| run (transistors) | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| spe, commit e6bcac5 (ps, change) | 12.31, 0.09 | 19.99, 0.06 | 15.59, 0.41 | 18.54, 0.10 |
+| spur, offset from the measured cycles, commit e6bcac5 (dBc, change, extended) | -71.03, 0.44, 7 | -70.43, 0.27, 7 | -62.30, 0.49, 9 | -68.00, 0.18, 9 |
+| spur, offset held from the first cycle (dBc, change, extended) | -71.03, 0.04, 0 | -70.32, 0.38, 0 | -62.31, 0.25, 0 | -67.92, 0.07, 0 |
+| spe cpu_s / wall_s | 485 / 255 | 514 / 288 | 555 / 322 | 543 / 315 |
+| spur cpu_s / wall_s, offset held | 326 / 177 | 357 / 210 | 398 / 245 | 384 / 236 |
+
+These are `python3 benches/spe.py --corner X --jobs 2` and `python3 benches/spur.py --corner X
+--jobs 2`, four at a time. On the old bias the same benches gave 12.1, 21.4, 15.7 and 18.2 ps and
+-70.0, -69.5, -49.1 and -58.1 dBc (CI of 8055f10), the last two read from a swinging bias.
