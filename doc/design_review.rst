@@ -373,9 +373,9 @@ run that showed it. No finding eased a limit.
        (phase margin -5 and 6 deg), 5.9 and 4.7 ps and 39.2 and 6.7 dB between the last two windows in
        the CI run of commit aa97904. With the servo repaired (DR49) and each run started from an
        operating point of the bias block and the parked pump, the largest changes are 0.09, 0.06, 0.41
-       and 0.10 ps (spe at tt, ss_hot, ff_cold, ff_hot, development runs of commit e6bcac5,
-       transistors) and no spe run is extended. A run still moving takes the worse of its last two
-       windows.
+       and 0.10 ps for spe and 0.04, 0.38, 0.25 and 0.07 dB for the spur (tt, ss_hot, ff_cold,
+       ff_hot, CI of commit 216fd74, transistors), and no run is extended. A run still moving takes
+       the worse of its last two windows.
    * - DR44
      - A pump gain measured through the filter capacitor's ramp reads Icp / C and brings in the R C
        spread.
@@ -424,8 +424,9 @@ run that showed it. No finding eased a limit.
        pole.
      - bias bench rows ``bias_servo_phase_margin``, ``bias_servo_gain_margin``,
        ``bias_replica_phase_margin``; ``spe_settled``, ``spur_settled``
-     - Met in development runs: 74.5 degrees and 42.0 dB at the worst corner and seed (ff_cold), the
-       replica servo 80.6 degrees or more (``benches/bias.py`` at four corners, transistors).
+     - Met: 74.5 degrees and 42.0 dB at the worst corner and seed (ff_cold), the replica servo 80.6
+       degrees or more (bias bench, CI of commit 216fd74, transistors). ``spe_settled`` and
+       ``spur_settled`` are met at every corner in the same run (DR43).
    * - DR50
      - A start judged against the run's own last value, and timed from t = 0, passes a bias that never
        arrived.
@@ -435,13 +436,13 @@ run that showed it. No finding eased a limit.
        and the start-up device's steady-state current is printed.
      - bias bench rows ``bias_start_fast``, ``bias_start_slow``, ``bias_startup_current``;
        ``tests/test_bias_measure.py``
-     - Met in development runs: 46 ns at the worst on a 100 ps ramp and 4.0 ns on a 1 us ramp, ``Ns1``
-       at most 3.1 nA (``benches/bias.py`` at four corners, transistors).
+     - Met: 45.9 ns at the worst on a 100 ps ramp and 4.0 ns on a 1 us ramp (both at ss_hot), ``Ns1``
+       at most 3.1 nA (bias bench, CI of commit 216fd74, transistors).
    * - DR51
      - The core's ln K term stood near its offset's sigma, and the servo's tail and ``ibias_amp``
        copied the core, so the tail spread 0.77 to 5.09 uA over the seeds at ff_cold.
      - the bias may not start; margin and slew set by mismatch
      - The tail is a resistor (60 kohm), and the core is K = 16 of four instances a device.
      - bias bench rows ``bias_tail_min``, ``bias_tail_max``, ``bias_core_min``
-     - Met in development runs: the tail 1.95 to 3.54 uA and the core 0.94 to 3.47 uA over every
-       corner and seed (``benches/bias.py``, transistors).
+     - Met: the tail 1.95 to 3.54 uA and the core 0.94 to 3.47 uA over every corner and seed (bias
+       bench, CI of commit 216fd74, transistors).

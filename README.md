@@ -51,40 +51,47 @@ in SIGNOFF OPEN.
 
 | row | limit | tt | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| lowest frequency, lowest band (GHz) | at most 4.0 | 2.56 | 1.88 | 3.73 | 3.62 | CI of 8055f10, osc, transistors |
-| highest frequency, highest band (GHz) | at least 6.0 | 9.75 | 6.81 | 14.08 | 11.70 | CI of 8055f10, osc, transistors |
-| smallest band overlap (%) | at least 30 | 62.7 | 42.6 | 73.3 | 64.9 | CI of 8055f10, osc, transistors |
-| divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 8055f10, div, transistors |
-| /2 miscount at the ring's fastest and slowest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 8055f10, out, transistors |
-| shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 99.8 | 99.7 | 99.8 | 99.8 | CI of 8055f10, out, transistors |
-| reference spur at 5.0 GHz, worst of ten seeds, no trim (dBc) | at most -35 (stretch -38) | -70.0 | -69.5 | -49.1 | -58.1 | CI of 8055f10, spur, transistors with the ring's measured gain |
-| static phase error, worst of ten seeds, no trim (ps) | at most 25 | 12.1 | 21.4 | 15.7 | 18.2 | CI of 8055f10, spe, transistors |
-| largest change of spe and of the spur between a run's last two windows (ps, dB) | at most 0.5 each | 0.27, 0.49 | 0.07, 0.38 | 5.92, 39.2 | 4.75, 6.67 | CI run of aa97904 (wider idle mirror, since taken out), spe and spur, transistors (missed at ff_cold and ff_hot, open items) |
-| pump charge against the DC current along vctrl, code 3 across the middle, sink and source, worst (%) | at most 5 each | 1.8, 2.1 | 2.1, 3.3 | 2.9, 4.6 | 1.2, 2.2 | CI of 8055f10, pump, transistors |
-| the same at the highest stored code from the window's ends outward (%) | at most 5 each | 4.20, 7.59 | 3.32, 9.63 | 5.69, 4.58 | 6.75, 9.02 | development runs on 356c682, pump, transistors (missed, open items) |
-| lowest loop bandwidth over N, weaker side (MHz) | at least 6 | 7.24 | 6.63 | 8.06 | 7.04 | development runs of fc0959a, model |
-| highest loop bandwidth over N, stronger side (MHz) | at most 15 | 12.63 | 12.03 | 13.47 | 12.10 | development runs of fc0959a, model |
-| lowest phase margin over N, weaker side (deg) | at least 50 | 64.2 | 66.2 | 59.4 | 63.7 | development runs of fc0959a, model |
-| lowest loop bandwidth at the ten seeds' pump currents, weaker side (MHz) | at least 6 | 5.05 | 4.74 | 5.33 | 4.74 | development runs of fc0959a, model at transistor currents (missed, open item) |
-| highest loop bandwidth at the ten seeds' pump currents, stronger side (MHz) | at most 15 | 15.13 | 13.92 | 16.76 | 14.58 | development runs of fc0959a, model at transistor currents (missed at tt and ff_cold, open item) |
-| lowest phase margin at the ten seeds' pump currents, weaker side (deg) | at least 50 | 61.3 | 65.4 | 53.5 | 59.7 | development runs of fc0959a, model at transistor currents |
-| slowest relock over 72 retargets, own and drifted table (ns) | at most 600 | 316 | 528 | 248 | 292 | CI of 8055f10, model |
-| random jitter at 5.0 GHz, estimate (ps rms) | at most 5.0 | 2.14 | 2.23 | 2.02 | 2.34 | CI of 8055f10, model from schematic sensitivities |
-| model against transistors, phase step (%) | at most 20 | 2.8 | 5.7 | 6.7 | 6.5 | CI of 8055f10, agree, model and transistors |
-| model against transistors, N step (%) | at most 20 | 2.1 | 1.8 | 5.1 | 2.7 | CI of 8055f10, agree, model and transistors |
-| sign runs: wrong-sign cycles (judged cycles) | 0 (at least 6) | 0 (17) | 0 (20) | 0 (16) | 0 (18) | CI of 8055f10, lock, transistors |
-| count over eight cycles (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 8055f10, lock, transistors (sign runs) |
-| settling run: start, hold, drift (ps) | at least 100, at most 30, under 5 | 110.3, 0.11, 0.44 | 110.3, 0.70, 1.72 | 110.4, 1.52, 0.73 | 110.4, 1.25, 1.15 | CI of 8055f10, lock, fitted ring and dividers |
-| settled error of the settling run (ps) | within 25 either way | 1.7 | 1.1 | 0.6 | 7.0 | CI of 8055f10, lock, fitted ring and dividers |
-| fewer of the two sign runs' judged cycles | at least 3 | 8 | 10 | 8 | 9 | CI run of aa97904 (wider idle mirror, since taken out), lock, transistors |
-| lock at N = 20: start, hold (ps) | at least 100, at most 30 | 110.3, 0.11 | | | | CI of 8055f10, lock_tt, fitted ring and dividers |
-| lock at N = 20: miscount over eight cycles (cycles) | 0 | 0 | | | | CI of 8055f10, lock_tt, transistors |
-| power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.69 | | | | CI of 8055f10, lock_tt, transistors |
-| logic bench: failed cases | 0 | 0 | | | | CI of 8055f10, logic, model with the RTL |
-| logic bench: cases run | at least 12 | 120 | | | | CI of 8055f10, logic, model with the RTL |
-| reset test: unknown outputs | 0 | 0 | | | | CI of 8055f10, logic, Icarus |
-| ring supply pushing at the 5.0 GHz lock point (MHz/mV), not bound | | 19.4 | 16.3 | 21.6 | 15.1 | CI run of aa97904, osc, transistors (no pump in this bench) |
-| peak phase error for a 10 mV supply step at N = 20 (ps), not bound | | 637 | 633 | 631 | 543 | development runs of fc0959a, model with the ring's measured pushing |
+| lowest frequency, lowest band (GHz) | at most 4.0 | 2.56 | 1.88 | 3.73 | 3.62 | CI of 216fd74, osc, transistors |
+| highest frequency, highest band (GHz) | at least 6.0 | 9.75 | 6.81 | 14.08 | 11.70 | CI of 216fd74, osc, transistors |
+| smallest band overlap (%) | at least 30 | 62.7 | 42.6 | 73.3 | 64.9 | CI of 216fd74, osc, transistors |
+| divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 216fd74, div, transistors |
+| /2 miscount at the ring's fastest and slowest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 216fd74, out, transistors |
+| shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 99.8 | 99.7 | 99.8 | 99.8 | CI of 216fd74, out, transistors |
+| reference spur at 5.0 GHz, worst of ten seeds, no trim (dBc) | at most -35 (stretch -38) | -71.0 | -70.3 | -62.3 | -67.9 | CI of 216fd74, spur, transistors with the ring's measured gain |
+| static phase error, worst of ten seeds, no trim (ps) | at most 25 | 12.3 | 20.0 | 15.6 | 18.5 | CI of 216fd74, spe, transistors |
+| largest change of spe and of the spur between a run's last two windows (ps, dB) | at most 0.5 each | 0.09, 0.04 | 0.06, 0.38 | 0.41, 0.25 | 0.10, 0.07 | CI of 216fd74, spe and spur, transistors |
+| pump charge against the DC current along vctrl, code 3 across the middle, sink and source, worst (%) | at most 5 each | 1.8, 2.1 | 2.1, 3.3 | 1.3, 1.8 | 1.2, 2.2 | CI of 216fd74, pump, transistors |
+| the same at the highest stored code from the window's ends outward (%) | at most 5 each | 4.20, 7.59 | 3.32, 9.63 | 5.28, 5.18 | 6.75, 9.02 | CI of 216fd74, pump, transistors (missed, open items) |
+| bias servo's phase margin, worst of nominal and ten seeds (deg) | at least 45 | 92.8 | 93.9 | 74.5 | 89.5 | CI of 216fd74, bias, transistors |
+| bias servo's gain margin, worst (dB) | at least 10 | 44.5 | 48.1 | 42.0 | 45.1 | CI of 216fd74, bias, transistors |
+| pump's replica servo's phase margin, worst (deg) | at least 45 | 83.3 | 87.1 | 80.6 | 82.4 | CI of 216fd74, bias, transistors |
+| bias servo's tail current over the seeds (uA) | 1.5 to 4.0 | 2.22 to 2.74 | 1.95 to 2.35 | 2.81 to 3.54 | 2.70 to 3.13 | CI of 216fd74, bias, transistors |
+| beta-multiplier core's current over the seeds (uA) | at least 0.5 | 1.15 to 2.95 | 1.48 to 2.78 | 0.94 to 3.47 | 1.39 to 2.98 | CI of 216fd74, bias, transistors |
+| slowest start to 1% of I0, from a 100 ps and a 1 us supply ramp (ns) | at most 200 each | 29.0, 2.3 | 45.9, 4.0 | 17.4, 1.4 | 20.5, 2.0 | CI of 216fd74, bias, transistors |
+| largest start-up current at the operating point (nA) | at most 10 | 0.05 | 0.90 | 0.003 | 3.09 | CI of 216fd74, bias, transistors |
+| lowest loop bandwidth over N, weaker side (MHz) | at least 6 | 7.24 | 6.64 | 8.06 | 7.04 | CI of 216fd74, model |
+| highest loop bandwidth over N, stronger side (MHz) | at most 15 | 12.63 | 12.04 | 13.48 | 12.09 | CI of 216fd74, model |
+| lowest phase margin over N, weaker side (deg) | at least 50 | 64.2 | 66.2 | 59.4 | 63.7 | CI of 216fd74, model |
+| lowest loop bandwidth at the ten seeds' pump currents, weaker side (MHz) | at least 6 | 4.80 | 4.50 | 5.08 | 4.56 | CI of 216fd74, model at transistor currents (missed, open item) |
+| highest loop bandwidth at the ten seeds' pump currents, stronger side (MHz) | at most 15 | 15.09 | 13.42 | 16.72 | 14.56 | CI of 216fd74, model at transistor currents (missed at tt and ff_cold, open item) |
+| lowest phase margin at the ten seeds' pump currents, weaker side (deg) | at least 50 | 60.6 | 65.1 | 52.6 | 59.2 | CI of 216fd74, model at transistor currents |
+| slowest relock over 72 retargets, own and drifted table (ns) | at most 600 | 316 | 528 | 248 | 292 | CI of 216fd74, model |
+| random jitter at 5.0 GHz, estimate (ps rms) | at most 5.0 | 2.14 | 2.23 | 2.02 | 2.35 | CI of 216fd74, model from schematic sensitivities |
+| model against transistors, phase step (%) | at most 20 | 2.8 | 5.8 | 4.8 | 6.5 | CI of 216fd74, agree, model and transistors |
+| model against transistors, N step (%) | at most 20 | 2.0 | 1.3 | 2.2 | 2.6 | CI of 216fd74, agree, model and transistors |
+| sign runs: wrong-sign cycles (judged cycles) | 0 (at least 6) | 0 (17) | 0 (20) | 0 (17) | 0 (18) | CI of 216fd74, lock, transistors |
+| count over eight cycles (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 216fd74, lock, transistors (sign runs) |
+| settling run: start, hold, drift (ps) | at least 100, at most 30, under 5 | 110.3, 0.11, 0.44 | 110.3, 0.70, 1.72 | 110.4, 0.01, 0.02 | 110.4, 1.26, 1.17 | CI of 216fd74, lock, fitted ring and dividers |
+| settled error of the settling run (ps) | within 25 either way | 1.7 | 1.0 | 1.7 | 7.0 | CI of 216fd74, lock, fitted ring and dividers |
+| fewer of the two sign runs' judged cycles | at least 3 | 8 | 10 | 8 | 8 | CI of 216fd74, lock, transistors |
+| lock at N = 20: start, hold (ps) | at least 100, at most 30 | 110.3, 0.11 | | | | CI of 216fd74, lock_tt, fitted ring and dividers |
+| lock at N = 20: miscount over eight cycles (cycles) | 0 | 0 | | | | CI of 216fd74, lock_tt, transistors |
+| power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.69 | | | | CI of 216fd74, lock_tt, transistors |
+| logic bench: failed cases | 0 | 0 | | | | CI of 216fd74, logic, model with the RTL |
+| logic bench: cases run | at least 12 | 120 | | | | CI of 216fd74, logic, model with the RTL |
+| reset test: unknown outputs | 0 | 0 | | | | CI of 216fd74, logic, Icarus |
+| ring supply pushing at the 5.0 GHz lock point (MHz/mV), not bound | | 19.4 | 16.3 | 21.6 | 15.1 | CI of 216fd74, osc, transistors (no pump in this bench) |
+| peak phase error for a 10 mV supply step at N = 20 (ps), not bound | | 637 | 632 | 631 | 543 | CI of 216fd74, model with the ring's measured pushing |
 
 The lock benches run the specification's two-run form, because a settling run on transistors takes
 over 30 minutes. Ten reference cycles on transistors, started in lock, give the count and the sign (and
@@ -99,7 +106,7 @@ eight of its 61 cycles (`doc/lock_tt.png`). That bench took its preset from the 
 read the ring's frequency over a first period in which the pump was already correcting 150 ps through
 the filter resistor, which gave its 1.2% offset. The benches now start the whole deck from a pinned
 operating point and take the preset from a parked scan of every band and a short ramp of the chosen one,
-which puts the ring within 0.05% of 5.0 GHz at tt, ff_cold and ff_hot and 0.09% at ss_hot (CI of 8055f10, lock).
+which puts the ring within 0.05% of 5.0 GHz at tt, ff_cold and ff_hot and 0.09% at ss_hot (CI of 216fd74, lock).
 
 The model's figures come from block fits that the model bench measures at its own corner. Its relock
 covers all 72 retargets on the corner's table and on that table moved by the drift measured on the ring
@@ -135,9 +142,9 @@ The first pump's servo trimmed the source from the idle node itself. Its single-
 idle node up to 100 mV off vctrl, which gave 46.7 ps of static phase error at tt, and while `dn` took the
 source away from the idle node the servo raised the trim, which gave up to 61% more charge than the
 DC current on a long dn pulse. The replica servo and the idle follower bring the static phase error to
-12.1, 21.4, 15.7 and 18.2 ps (tt, ss_hot, ff_cold, ff_hot) and the worst charge error of either side to
-2.1, 3.3, 4.6 and 2.2% (spe and pump benches, CI of 8055f10, transistors). In lock the feedback
-settles 1.7, 1.1, 0.6 and 7.0 ps behind the reference (the lock bench's settling runs, same CI). Debug-mode figures
+12.3, 20.0, 15.6 and 18.5 ps (tt, ss_hot, ff_cold, ff_hot) and the worst charge error of either side to
+2.1, 3.3, 1.8 and 2.2% (spe and pump benches, CI of 216fd74, transistors). In lock the feedback
+settles 1.7, 1.0, 1.7 and 7.0 ps behind the reference (the lock bench's settling runs, same CI). Debug-mode figures
 (`amp_en` low) are make targets that hold each point for 100 cycles (`make spe-debug CORNER=X`,
 `make spur-debug CORNER=X`, with `HOLD=N` for another hold). At tt, held for 100 cycles, spe gives
 63.4 ps with the idle node up to 0.31 V off vctrl, and the spur -58.2 dBc, and held for 200 cycles
@@ -185,8 +192,8 @@ the bias block and the parked pump (design notes).
 The ring moves with its supply. At the lock point for 5.0 GHz it pushes 19.4, 16.3, 21.6 and
 15.2 MHz per mV (tt, ss_hot, ff_cold, ff_hot), twice its tuning gain or more, because vctrl is referred
 to ground while the header sees VDD. The locked loop then shows 540 to 640 ps of peak phase error for a
-10 mV supply step at N = 20, and 0.5 mV already uses the 30 ps held in lock (model bench, development
-runs of commit fc0959a, with the ring's pushing measured on transistors). The specification binds no
+10 mV supply step at N = 20, and 0.5 mV already uses the 30 ps held in lock (model bench, CI of
+216fd74, with the ring's pushing measured on transistors). The specification binds no
 supply rejection, so the ring needs a clean or regulated supply.
 
 The ring was resized from the noise budget. Its fixed current came from a mirror of the beta
@@ -264,45 +271,40 @@ preset search and first pass, then a short run in lock with the top netlist rewr
 each block's vdd comes through a 0 V source of its own (`netlists/` is not changed), and writes
 `build/dev/power/tt/power.json`. The sum of the blocks must agree with the whole supply within 2%.
 
-The CI figures in the results table ("CI of 8055f10") come from `.ci/run`, which calls `make test`,
-on a clean clone of commit 8055f10 on 8 cores with an empty HOME: 433 unit tests, then `signoff run`,
-whose spec check passed 30 of 36 items in 2776 s with everything that failed in `signoff/pending`. The
-faults took 903 s and each was caught. The beta-multiplier unit current lifts `bw_max_mhz` to 16.14 MHz
-at ss_hot (15.05 at ff_hot, 13.66 at tt, 11.60 at ff_cold). The swapped pump gives 3 wrong-sign cycles of
-3 judged at every corner, at the sign runs' checkpoint. The rising-edge sample fails the logic bench at
-its first case of 30. The whole CI took 3702 s and ended in SIGNOFF OPEN.
+The CI figures in the results table ("CI of 216fd74") come from `.ci/run`, which calls `make test`,
+on a clean clone of commit 216fd74 on 8 cores with an empty HOME: 606 unit tests, then `signoff run`,
+whose spec check passed 43 of 51 items in 2290 s with everything that failed in `signoff/pending`. The
+faults took 793 s and each was caught. The beta-multiplier unit current lifts `bw_max_mhz` to 19.31 MHz
+at ss_hot (16.23 at ff_hot, 13.43 at tt, 10.86 at ff_cold). The swapped pump gives 6 wrong-sign cycles
+of 6 judged at tt, ss_hot and ff_hot and 3 of 3 at ff_cold, at the sign runs' checkpoint. The
+rising-edge sample fails the logic bench. The whole CI took 3112 s and ended in SIGNOFF OPEN.
 
 Every bench prints `cpu_s`, the user and system time of the bench and of every process it started,
-beside `wall_s` (CI of 8055f10, cpu_s / wall_s):
+beside `wall_s` (CI of 216fd74, cpu_s / wall_s):
 
 | bench | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| agree | 2046 / 1874 | 2031 / 1901 | 2137 / 2052 | 2063 / 1950 |
-| lock_tt | 702 / 787 | | | |
-| lock | 923 / 909 | 925 / 905 | 1223 / 1487 | 990 / 946 |
-| model | 781 / 892 | 671 / 810 | 945 / 944 | 749 / 803 |
-| spe | 556 / 481 | 600 / 554 | 654 / 614 | 637 / 622 |
-| spur | 397 / 344 | 438 / 452 | 447 / 449 | 440 / 409 |
-| pump | 55 / 40 | 53 / 37 | 60 / 43 | 53 / 36 |
-| div | 147 / 241 | 170 / 234 | 141 / 200 | 137 / 188 |
-| out | 108 / 104 | 125 / 110 | 121 / 117 | 99 / 85 |
-| osc | 71 / 83 | 89 / 102 | 56 / 68 | 57 / 69 |
-| logic | 144 / 118 | | | |
-| fault-beta-unit-current (model) | 653 / 428 | 617 / 428 | 761 / 472 | 640 / 416 |
-| fault-swapped-pump (lock, to the checkpoint) | 225 / 152 | 222 / 152 | 227 / 159 | 218 / 153 |
-| fault-lock-sample-edge (logic) | 69 / 53 | | | |
+| agree | 1475 / 1383 | 1470 / 1364 | 1567 / 1478 | 1541 / 1465 |
+| lock_tt | 499 / 585 | | | |
+| lock | 677 / 665 | 685 / 676 | 870 / 997 | 707 / 679 |
+| model | 654 / 742 | 549 / 685 | 658 / 705 | 542 / 601 |
+| spe | 505 / 432 | 544 / 505 | 576 / 543 | 564 / 524 |
+| spur | 353 / 335 | 385 / 385 | 410 / 368 | 395 / 353 |
+| pump | 98 / 79 | 102 / 87 | 104 / 88 | 104 / 85 |
+| bias | 218 / 130 | 193 / 113 | 246 / 141 | 200 / 115 |
+| div | 113 / 157 | 136 / 196 | 114 / 151 | 111 / 139 |
+| out | 85 / 78 | 101 / 92 | 98 / 96 | 80 / 67 |
+| osc | 72 / 90 | 89 / 127 | 61 / 80 | 64 / 93 |
+| logic | 85 / 61 | | | |
+| fault-beta-unit-current (model) | 603 / 395 | 544 / 385 | 637 / 406 | 532 / 355 |
+| fault-swapped-pump (lock, to the checkpoint) | 194 / 132 | 193 / 132 | 196 / 135 | 189 / 130 |
+| fault-lock-sample-edge (logic) | 53 / 40 | | | |
 
-The spec check's benches add up to 22,041 core-s and the faults to 3,633, 25,674 in all against a
-budget of 36,000. The agree benches take the largest share (8,277 core-s), since each runs 80
-reference cycles of the whole transistor deck.
-
-A clean-clone CI run of commit aa97904 (whose pump had the idle follower's wider mirror, since taken
-out) ended its spec check in an error after 3784 s: the model bench's seed currents failed to converge at
-tt and ff_cold on that netlist (design notes), and the run was stopped in its faults. Its first 30
-minutes shared the machine with development runs, so its wall times run long. The benches changed since
-8055f10 cost, in cpu_s a corner at tt, ss_hot, ff_cold and ff_hot: pump 102, 105, 112 and 107 (both
-codes now), spe 617, 660, 852 and 772 (the ff corners extend their moving runs), spur 565, 564, 570 and
-568, osc 76, 93, 65 and 66 (with the supply pushing), and model 740 and 688 at ss_hot and ff_hot.
+The spec check's benches add up to 18,099 core-s and the faults to 3,140, 21,238 in all against a
+budget of 36,000. The agree benches take the largest share (6,053 core-s), since each runs 80
+reference cycles of the whole transistor deck. Against the CI of 8055f10 the whole-deck benches cost
+less, since the repaired bias starts settled from their operating point, and spe and spur no longer
+extend their runs.
 
 ## Calibration and lock
 

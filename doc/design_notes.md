@@ -1335,7 +1335,8 @@ VDD/(2 n UT), near 10, so with 50 fF at `ga` the crossover landed at 400 MHz to 
 
 The "before" rows are development runs of a probe deck of our own on the netlist of commit 752c4b4
 (the same cut and injection, tail from the mirror's own current). The "after" rows are
-`python3 benches/bias.py --corner X --jobs 3` on commit b3da179.
+`python3 benches/bias.py --corner X --jobs 3` on commit b3da179, and the bias bench in the CI of
+commit 216fd74 gave the same figures.
 
 **The tail and the core.** The old tail was a mirror of the beta-multiplier core, so its current
 followed the core's draw and the mirror's own draw: 0.77 to 5.09 uA over the seeds at ff_cold. A
