@@ -358,7 +358,6 @@ def simulate(context, jobs):
                 future.cancel()
             raise failed[0].exception()
 
-
     # per seed
     found = {(seed, kind): future.result() for future, (seed, kind) in work.items()}
     results = {}
@@ -398,7 +397,6 @@ def report(results):
               f"{entry.replica.gain_margin_db:5.1f} {entry.replica.crossover_hz * 1e-6:6.1f}  "
               f"{entry.core * 1e6:5.2f}  {entry.tail * 1e6:5.2f}  {entry.amp * 1e6:5.2f}  {entry.startup * 1e9:5.3f}  "
               f"{entry.unit * 1e6:5.3f}  {entry.starts['fast'] * 1e9:5.1f}  {entry.starts['slow'] * 1e9:5.2f}")
-
 
     # worst over the seeds
     worst(results, "servo_pm_min_deg", lambda entry: entry.servo.phase_margin_deg, False, 1)

@@ -1,7 +1,6 @@
 """Operating point of the bias block and the parked pump, as the start of a run of pump_cycles.sp."""
 
-import re
-
+import lock
 import snalp_sim
 
 # ngspice finds no DC operating point for the detector's TSPC stages, so its instance sits here with
@@ -72,15 +71,9 @@ def case_text(vdd, code, vstart, mode, sigma):
 def parse_print_all(text):
     """Node voltages of the bias block, the pump and their ports from an ngspice 'print all'.
 
-    Device-internal nodes (named with #) are left out: .ic cannot name them."""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if not match:
-            continue
-        name = match.group(1).lower()
-        if name.startswith(BLOCKS) or name in PORTS:
-            values[name] = float(match.group(2))
+    Device-internal nodes are left out: .ic cannot name them."""
+    values = {name: value for name, value in lock.parse_print_all(text, prefix="").items()
+              if name.startswith(BLOCKS) or name in PORTS}
     missing = [name for name in REQUIRED if name not in values]
     if missing:
         raise snalp_sim.SimulationError(f"the operating point has no {', '.join(missing)}")

@@ -183,11 +183,12 @@ The bias block's unit-current servo holds VDD/2 across the unit resistor. Its in
 resistor tail, so no mismatch draw can starve it, and 400 fF with 1 kohm at its output make that node
 dominant with a zero under the pole of the pump's unit diode. The bias bench cuts the loop at the
 pair's gate by double injection, with the pump parked on it, and reads 74.5 degrees and 42 dB at the
-worst corner and seed (ff_cold), against -5 degrees at ff_cold on the old compensation, which
-made `iunit` swing near 900 MHz at some seeds. The pump's replica servo keeps 80.6 degrees or more.
-From a 100 ps supply ramp the unit current is within 1% of its operating point 17 to 46 ns after the
-supply reaches 99%, and the spe and spur benches therefore start each run from an operating point of
-the bias block and the parked pump (design notes).
+worst corner and seed (ff_cold; bias bench, CI of 216fd74, transistors). The old compensation had
+-7 degrees there on the nominal part (development run of our probe deck on the netlist of commit
+752c4b4, transistors) and made `iunit` swing near 900 MHz at some seeds. The pump's replica servo
+keeps 80.6 degrees or more (same CI). From a 100 ps supply ramp the unit current is within 1% of its
+operating point 17 to 46 ns after the supply reaches 99% (same CI), and the spe and spur benches
+therefore start each run from an operating point of the bias block and the parked pump (design notes).
 
 The ring moves with its supply. At the lock point for 5.0 GHz it pushes 19.4, 16.3, 21.6 and
 15.2 MHz per mV (tt, ss_hot, ff_cold, ff_hot), twice its tuning gain or more, because vctrl is referred

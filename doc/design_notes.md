@@ -1333,15 +1333,16 @@ VDD/(2 n UT), near 10, so with 50 fF at `ga` the crossover landed at 400 MHz to 
 | servo's tail after (uA) | 2.22 to 2.74 | 1.95 to 2.35 | 2.81 to 3.54 | 2.70 to 3.13 |
 | replica servo's phase margin after (deg) | 84.9 / 83.3 | 87.4 / 87.1 | 82.9 / 80.6 | 83.6 / 82.4 |
 
-The "before" rows are development runs of a probe deck of our own on the netlist of commit 752c4b4
-(the same cut and injection, tail from the mirror's own current). The "after" rows are
+All figures here are transistor runs. The "before" rows are development runs of a probe deck of our
+own on the netlist of commit 752c4b4 (the same cut and injection, tail from the mirror's own current). The "after" rows are
 `python3 benches/bias.py --corner X --jobs 3` on commit b3da179, and the bias bench in the CI of
 commit 216fd74 gave the same figures.
 
 **The tail and the core.** The old tail was a mirror of the beta-multiplier core, so its current
 followed the core's draw and the mirror's own draw: 0.77 to 5.09 uA over the seeds at ff_cold. A
 weak seed slewed `ga` slowly, which is why the start-up needed a pull-down on `ga`, and a strong seed
-had the least margin. We tried, in order:
+had the least margin. We tried, in order (development runs of the same probe deck on each variant,
+transistors):
 
 1. The core at K = 16 of four instances a device and the tail as four mirror instances, with 300 fF at
    `ga`. The core holds its running point, but the tail still spread 0.72 to 4.96 uA at ff_cold,
@@ -1367,7 +1368,7 @@ side pulls `ga` down with about three times its running current, which falls bac
 `Ns1` in the core is the only start-up device left, and it carries at most 3.1 nA at the operating
 point (ff_hot). From a 100 ps ramp the unit current is within 1% of its operating point 17 to 46 ns
 after VDD reaches 99% (ff_cold fastest, ss_hot slowest), and from a 1 us ramp at most 4.0 ns after,
-against the logic's wait of 20 us.
+against the logic's wait of 20 us (bias bench, CI of 216fd74, transistors).
 
 **Operating points.** With the K = 16 core the model bench's seed operating points failed more often:
 at ff_cold the nominal pump failed in both of its forms, and ss_hot and ff_hot each had one seed that
@@ -1375,7 +1376,7 @@ failed twice. Most of the failed logs held only a singular-matrix warning inside
 then completed. A `.nodeset` in `bias.sp` now puts the core and the servo in their running basin, and
 the seeds' runner accepts a singular-matrix warning where the stepping that raised it completed. All
 44 seed decks then solved in their first form at the four corners (development runs of
-`pump_seeds.measure`, 270 to 840 cpu_s a corner).
+`pump_seeds.measure`, transistor operating points, 270 to 840 cpu_s a corner).
 
 **The fault on the new bias.** `fault-beta-unit-current` feeds the copies from a 32-fin mirror of the
 core instead of the resistor. At ss_hot it lifts `bw_max_mhz` to 19.31 MHz (model bench on a patched
@@ -1385,7 +1386,7 @@ copy of commit b3da179, 524 cpu_s), so `loop_bw_max` still catches it.
 ss_hot, 1.27 and 1.79% at ff_cold, 1.19 and 2.16% at ff_hot (sink and source). At the window's ends:
 4.20 and 7.59%, 3.32 and 9.63%, 5.28 and 5.18%, 6.75 and 9.02%. The source's end case at ff_cold now
 reads 5.18% (4.58% before). `python3 benches/pump.py --corner X --jobs 2` on commit b3da179, 95 to
-99 cpu_s each.
+99 cpu_s each, transistors.
 
 **spe and spur start from the operating point.** From a 100 ps supply ramp the repaired bias takes
 17 to 46 ns to come within 1% of its unit current, and the spe and spur benches measure from 20 to
