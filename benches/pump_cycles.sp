@@ -43,12 +43,12 @@ Cw_ref ref 0 {cwire}
 Cw_fb fb 0 {cwire}
 
 * vhold is in the list so that the filter starts uncharged: uic takes a node without one as 0 V. The
-* servo's 100 ns view of vctrl starts there too, since a run lasts a few tens of ns. The devices'
-* internal nodes cannot take an .ic, so they start at 0 V and the first step kicks the bias and the
-* trim (vbp briefly above VDD). At ss_hot (seed 1, 0.50 V) iunit is back within 0.1% by 8 ns and the
-* trim within 1 mV by 20 ns.
+* servo's 100 ns view of vctrl starts there too, since a run lasts a few tens of ns. The supply rails
+* are in it as well: from 0 V, their first step would drive every capacitor to VDD (the pump's 200 fF
+* on vbpc among them) and throw the replica servo to its rails. The devices' internal nodes cannot take
+* an .ic, so they start at 0 V and the first step still kicks the bias and the trim.
 .ic v(vctrl)={vstart} v(xlpf.nz)={vstart} v(xcp.idle)={vstart} v(vhold)={vstart} v(xcp.rep)={vstart}
-+ v(xcp.vctrl_avg)={vstart}
++ v(xcp.vctrl_avg)={vstart} v(vdd)={vdd} v(hi)={vdd}
 .options rshunt=1e10
 .option method=trap
 .tran 1p {tstop} 0 {tmax} uic

@@ -86,6 +86,12 @@ Rvn1 iunit vbnc {0.9meg*res_scale}      ; vbnc at 0.89 of the unit diode, about 
 Rvn2 vbnc vss {7.1meg*res_scale}
 Rvp1 vdd vbpc {6.6meg*res_scale}        ; vbpc 0.82 of the source diode's drop below VDD
 Rvp2 vbpc vbp {1.4meg*res_scale}
+* Each cascode gate is a node of near 0.8 Mohm, and every switch turn kicks it through the cascodes'
+* gate capacitance. At ff_hot, pulses at code 4 from 0.20 V downward walked vbnc by 33 mV, and the
+* sink's charge there read 5.0% off its DC current. 200 fF holds the walk to 0.3 mV (4.1%). Each sits
+* before the code's pass gates, so a code change only shares charge with it.
+Cbyn vbnc vss {0.2p*cap_scale}          ; 160 ns with the divider, ten times a pulse train
+Cbyp vbpc vdd {0.2p*cap_scale}
 
 * The bias block's amplifier current ends in a diode: no level is taken from it now
 Nib ibias ibias vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
@@ -183,14 +189,18 @@ Cavg vctrl_avg vss {0.1p*cap_scale}
 * branch. Two complementary halves cover the window, as in the servo, and each tail carries about
 * 16 I0, twice code 7's current, so the follower's error stays a few tens of mV while it delivers it.
 * Its tails share the servo's gates, so amp_en low turns it off as well.
+* Each half's output mirror is 12 fins a side, three times its input pair's, so that it delivers a parked
+* code-7 current with little drop near its rail: at 4 fins the idle node sat 100 mV under vctrl at
+* 0.50 V (ss_hot, code 7, the sink parked) and 44 mV over it at 0.10 V (tt), and each pulse then shared
+* charge across that step.
 * NMOS half
 Nbtn1 btn tailn_g sbtn1 vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,mm_sigma,1)}
 Nbtn2 sbtn1 tailn_g sbtn2 vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,mm_sigma,1)}
 Nbtn3 sbtn2 tailn_g vss vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,mm_sigma,1)}
 Nbn1 bnd vctrl btn vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
 Nbn2 idle idle btn vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
-Nbnl bnd bnd vdd vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
-Nbno idle bnd vdd vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
+Nbnl bnd bnd vdd vdd pmos_slvt l=20n nfin=12 delvtrand={agauss(0,mm_sigma,1)}
+Nbno idle bnd vdd vdd pmos_slvt l=20n nfin=12 delvtrand={agauss(0,mm_sigma,1)}
 * PMOS half
 Nbtp1 btp tailp_g sbtp1 vdd pmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm_sigma,1)}
 Nbtp2 sbtp1 tailp_g sbtp2 vdd pmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm_sigma,1)}
@@ -198,8 +208,8 @@ Nbtp3 sbtp2 tailp_g sbtp3 vdd pmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm_sigm
 Nbtp4 sbtp3 tailp_g vdd vdd pmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm_sigma,1)}
 Nbp1 bpd vctrl btp vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
 Nbp2 idle idle btp vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
-Nbpl bpd bpd vss vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
-Nbpo idle bpd vss vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm_sigma,1)}
+Nbpl bpd bpd vss vss nmos_slvt l=20n nfin=12 delvtrand={agauss(0,mm_sigma,1)}
+Nbpo idle bpd vss vss nmos_slvt l=20n nfin=12 delvtrand={agauss(0,mm_sigma,1)}
 
 * trim reference: two copies of the units' trim stack, cascoded like them
 Ntdc1 vtrim vbpc atd1 vdd pmos_slvt l=40n nfin=3 delvtrand={agauss(0,mm_sigma,1)}

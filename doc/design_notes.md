@@ -1426,3 +1426,74 @@ bias the figures stay within 0.1 dB and no run is extended:
 These are `python3 benches/spe.py --corner X --jobs 2` and `python3 benches/spur.py --corner X
 --jobs 2`, four at a time. On the old bias the same benches gave 12.1, 21.4, 15.7 and 18.2 ps and
 -70.0, -69.5, -49.1 and -58.1 dBc (CI of 8055f10), the last two read from a swinging bias.
+
+## The pump's window ends, second round
+
+**Where the source's end case goes.** A probe of our own (development deck: the pump at ss_hot, code
+7, source steered onto a swept vctrl, with the servo's low-pass input either tied to vctrl or held at
+0.50 V) gives, at 0.50 V: the summing node at 0.521 V, the source unit's cascode source at 0.582 V
+(61 mV across the cascode) and 83 mV across the stacks, both far under the 4 UT (136 mV at 125 C) that
+saturation needs. With the trim held, the current falls from 19.86 uA at 0.50 V to 15.76 uA at 0.55 V
+and 9.93 uA at 0.60 V; with the servo settled it reads 16.96 and 11.33 uA, because the servo trims
+harder as the stack loses headroom. The 0.10 to 0.20 V that the filter resistor adds during a code-7
+pulse therefore takes the source into a region where its current follows the trim, and the trim
+cannot follow within a pulse. Splitting the 144 mV differently between cascode and stacks does not
+help: counting 4 UT for each of the cascode and the stack, a cascoded source saturates only up to
+about 0.37 V at 0.665 V and 125 C.
+
+**Attempts on the source's end (`pump_charge_source_ends`).** Pump bench at ss_hot unless named
+(`python3 benches/pump.py --corner X --jobs 1` on development copies of commit 890068c, transistors,
+about 93 cpu_s each):
+
+| attempt | source's end, worst (%) | what it showed |
+|---|---|---|
+| before (CI of 216fd74) | 9.63 (single, 50 ps) | |
+| 1. servo's view of vctrl at 2 ns instead of 100 ns (`Ravg` 20 kohm) | 19.29 (single, 50 ps) | the trim then follows the resistor's step inside each pulse; every row gets worse (middle 9.2 and 12.1%, sink's end 13.7%) |
+| 2. cascode gates at 0.75 of the source diode's drop instead of 0.82 | 8.96 (single, 50 ps); 6.3% at 4 ns, 7.8% on trains | more room for the cascode, less for the stacks; the held-trim slope above 0.50 V stays about -20% per 50 mV |
+| 3. the idle follower's output mirrors at 12 fins, and 200 fF on each cascode gate (landed, see below) | 9.40 (train, 95%); 7.44, 5.01 and 8.77% at tt, ff_cold and ff_hot | the 50 ps pulses improve (-9.6 to -7.6%) once the idle node follows vctrl; the long pulses and trains keep the held trim's error |
+
+Two more probes (same deck, ss_hot): a 24-fin switch reads 13.11% on the pump bench (its own charge on the
+50 ps pulses), and source units with no cascode give a held-to-settled gap of 11.6% at 0.55 V against
+7.1% today. The row stays open after three attempts. What is left is not a pump error in the sense of
+the row: during a pulse the pump's DC current is the one at the trim that vctrl_avg set, and the
+bench's reference (and the model) take the servo-settled table. The route that remains is a model
+and a DC table that take the source's current at the held trim (a second axis, vctrl_avg), which the
+bench would then judge against; it changes the fit, the real-number pump and the bench, and is not
+built yet.
+
+**The sink's end (`pump_charge_sink_ends`), attempts 2 and 3.** The first attempt (the follower's lower
+mirror at 12 fins, commit 75b8ff5) broke the seeds' operating points and was taken out. With the
+repaired bias's `.nodeset` the same width now solves every seed deck.
+
+- Attempt 2: both of the follower's output mirrors (`Nbnl`, `Nbno`, `Nbpl`, `Nbpo`) at 12 fins. With
+  4 fins the idle node sat 100 mV under vctrl at 0.50 V with the sink parked at code 7 (ss_hot, probe
+  above). Sink's end case 3.14, 2.24, 4.33 and 5.03% at tt, ss_hot, ff_cold and ff_hot.
+- Attempt 3: the same, and 200 fF from `vbnc` to ground and from `vbpc` to VDD. Each cascode gate comes
+  from a divider of about 0.8 Mohm, and at ff_hot the code-4 run from 0.20 V walked `vbnc` by 33 mV
+  (the deck of attempt 2 with `vbnc` saved); with the capacitors it moves 0.3 mV. Sink's end case 2.57,
+  1.41, 3.76 and 4.13%, met at every corner. Code 3 across the middle: 1.91 and 2.03% at tt, 2.14 and
+  3.27% at ss_hot, 1.11 and 1.64% at ff_cold, 1.10 and 2.15% at ff_hot (sink and source).
+
+**The spe and spur benches' start.** The first spe run on attempt 3 read 153.8 ps at tt, with the trim
+and the replica node at 0 V at every seed. The cycle deck starts with `uic`, which takes every node
+without an `.ic` as 0 V, the supply rails among them, so the first step drove VDD across the new 200 fF
+on `vbpc` and threw the replica servo to a rail it did not leave. The cycle deck now gives the rails
+an `.ic` at VDD. The trim then starts at 0.63 V instead of 0.97 V and is at its operating point within
+about 5 ns.
+
+| run (`benches/spe.py`, `benches/spur.py`, `--jobs 2`, development copy of attempt 3, transistors) | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| spe before, CI of 216fd74 (ps) | 12.31 | 19.99 | 15.59 | 18.54 |
+| spe, attempt 3 (ps, largest change) | 15.27, 0.09 | 17.07, 0.06 | 17.96, 0.39 | 19.33, 0.12 |
+| spe cpu_s | 450 | 486 | 522 | 507 |
+| spur before, CI of 216fd74 (dBc) | -71.03 | -70.32 | -62.31 | -67.92 |
+| spur, attempt 3 (dBc, largest change) | -70.21, 0.05 | -69.69, 0.29 | -62.21, 0.24 | -67.92, 0.03 |
+| spur cpu_s | 322 | 343 | 383 | 363 |
+
+The widest figure is now 19.33 ps at ff_hot, against 19.99 ps before at ss_hot. At tt seed 1's figure
+at 0.50 V moved from +11.5 to +15.3 ps with the idle node there from +11 to +28 mV: the wider upper
+mirror lifts the idle node at the window's top.
+
+The model bench on attempt 3 (`python3 model/bench.py --corner X --jobs 2`) solved all 44 seed decks at
+every corner, and its rows moved by 0.01 MHz or less: lowest bandwidth at the seeds 4.80, 4.50, 5.08
+and 4.56 MHz, highest 15.09, 13.42, 16.72 and 14.56 MHz.
