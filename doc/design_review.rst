@@ -314,7 +314,7 @@ run that showed it. No finding eased a limit.
      - The pump bench also runs each corner's highest code from both ends of the window outward, with
        its DC table from 0.05 to 0.65 V, and the charge rows hold the worst over both codes.
      - pump bench at four corners
-     - Built. The highest stored codes are 3, 7, 3 and 4 (tt, ss_hot, ff_cold, ff_hot). Code 3 across the middle keeps its rows, and the ends have rows of their own, open: the sink misses at ff_cold and ff_hot (+5.7 and -6.8%) and the source at tt, ss_hot and ff_hot (-7.6, -9.6 and -9.0%) (pump bench, development runs on commit 356c682, transistors). A wider lower mirror in the idle follower met the sink at ff_hot but broke the seeds' operating points, so it was taken back out. The source's trim is held at the start voltage's value during a pulse and runs out of headroom above 0.50 V (design notes).
+     - Built. The highest stored codes are 3, 7, 3 and 4 (tt, ss_hot, ff_cold, ff_hot). The sink's end is met after its third attempt: the idle follower's output mirrors at 12 fins and 200 fF on each cascode gate give 2.57, 1.41, 3.76 and 4.13% (pump bench, development runs on a copy of commit 890068c with the change, transistors). The source's end stays open after three attempts at 7.44, 9.40, 5.01 and 8.77%: above 0.50 V its cascode and stacks have under 150 mV between them at 0.665 V, its current follows the trim, and the trim holds its start value through a pulse while the DC table is taken with the servo settled (design notes).
    * - DR37
      - The sign runs were judged about a settled error that nothing bounded, and the six judged cycles
        could all come from one run.
