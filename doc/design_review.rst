@@ -337,11 +337,11 @@ run that showed it. No finding eased a limit.
      - the datasheet's debug figures describe the bench
      - Two hold lengths must agree within 10%, or debug mode parks the idle node at a fixed level.
      - ``make spe-debug`` and ``make spur-debug`` at two hold lengths at tt
-     - Run at tt at both holds (development runs, transistors): spur -58.2 and -58.6 dBc at 100 and
-       200 cycles, spe 63.4 and 60.5 ps, the 100-cycle spe run on today's netlists and the others on a
-       netlist with a wider idle mirror, since taken out, which is off in debug mode. The idle node settles with a time constant near 100 ns to
-       a level of the seed's own (0.18 to 0.52 V), not to a rail, so debug mode is not parked. Not run
-       at the other corners on this design (design notes).
+     - Met. On commit 70f206b at tt, spe in debug mode reads 67.39 and 64.81 ps at 100 and 200 cycles
+       (3.8% apart) and the spur -58.46 and -57.79 dBc (8% of the sideband's amplitude), so debug
+       mode does not park the idle node. The datasheet gives all four corners at 100 cycles; at
+       ff_cold the spe run does not settle (94.6 ps, still moving by 5.2 ps) (``make spe-debug``
+       and ``make spur-debug``, transistors, design notes).
    * - DR40
      - A band that calibration rejected for its gain comes back through the band correction.
      - misses bw rows after a drift
@@ -405,7 +405,7 @@ run that showed it. No finding eased a limit.
      - The configuration is named after its wire load, every run the datasheet reads carries the
        state of ``netlists/`` and ``rtl/``, and the generator refuses mixed states.
      - ``make datasheet`` refusing a mixed set in a unit test
-     - Built. The configuration is ``snalp-$wires``, the stamp is ``benches/design_state.py``, and ``tests/test_datasheet.py`` shows a mixed set refused. The 2x run is not made yet.
+     - Built. The configuration is ``snalp-$wires``, the stamp is ``benches/design_state.py``, and ``tests/test_datasheet.py`` shows a mixed set refused. The 2x run, the crossings and the debug runs were made on commit 70f206b; every row met at 1x stays met at 2x but the static phase error at ss_hot (27.44 ps).
    * - DR48
      - A set_max_delay between clocks in asynchronous groups is dropped in OpenSTA, and fb runs near
        990 MHz during acquisition.

@@ -49,6 +49,11 @@ whether it comes from transistors (schematic netlists) or from the model. `signo
 of `make test` in CI. The rows not met or not in CI yet are listed in `signoff/pending`, and the run ends
 in SIGNOFF OPEN.
 
+The table is from the CI of 216fd74, before the idle follower's wider mirrors and the held cascode
+gates of commit 70f206b. `doc/datasheet.md` gives every row of the CI of f9b7d82, the design that
+followed, with the 2x loads, the crossings and debug mode; the pump's sink at the window's ends is met
+there, and spe reads 15.3, 17.1, 18.0 and 19.3 ps in development runs of that pump (design notes).
+
 | row | limit | tt | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
 | lowest frequency, lowest band (GHz) | at most 4.0 | 2.56 | 1.88 | 3.73 | 3.62 | CI of 216fd74, osc, transistors |

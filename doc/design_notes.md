@@ -1497,3 +1497,52 @@ mirror lifts the idle node at the window's top.
 The model bench on attempt 3 (`python3 model/bench.py --corner X --jobs 2`) solved all 44 seed decks at
 every corner, and its rows moved by 0.01 MHz or less: lowest bandwidth at the seeds 4.80, 4.50, 5.08
 and 4.56 MHz, highest 15.09, 13.42, 16.72 and 14.56 MHz.
+
+## Doubled wire loads, crossings and debug mode on the mended pump
+
+All runs in this section are on the netlists of commit 70f206b (design state `b15a35cf009e`), transistors
+unless a row is the model's, and stamped for the datasheet.
+
+**Wire load 2x** (`make wires2x`, 2,210 s of wall time). Every row met at 1x stays met at 2x but one:
+the static phase error at ss_hot reads 27.44 ps against 25 ps. At ss_hot the doubled loads slow the ring,
+band 6's gain at 5.0 GHz falls to -5.77 GHz/V, and the code rule takes code 6 where 1x takes 5. At
+0.50 V the source is out of headroom at that current (see "The pump's window ends, second round"), and
+nine seeds of ten read -16 to -27 ps there. The spur loses 7.7 dB at tt and 10.2 dB at ff_hot (-62.5
+and -57.7 dBc) at the same code and band; we have not isolated its cause. The sink's end case at ff_hot
+reads 5.01%, against 4.13% at 1x (development run). The datasheet tables every row at both loads.
+
+**Crossings** (`make crossings`, 2,915 s of wall time, `build/crossings/results.md`). Every block
+bench ran at all four crossing corners. The oscillator at ss_cold, which had stopped with too few samples
+near the top grid point, now runs (plateaus replaced the sweep), and the block fit at ff_cold_rc_high
+completes. The divider, the /2, the select change and the ring's range meet their rows everywhere; the
+smallest band overlap is 34.3% at ss_hot_rc_low. The static phase error misses at three crossings, each
+listed in `signoff/pending`:
+
+| crossing | spe (ps) | code | note |
+|---|---|---|---|
+| ss_cold | 18.37 | 3 | met |
+| ff_low_hot (ff, 0.665 V, 125 C) | 25.55 | 3 | 0.55 ps over |
+| ss_hot_rc_low (ss, 0.665 V, 125 C, passives 0.8) | 30.37 | 7 | the highest code at the low supply, as at 2x |
+| ff_cold_rc_high (ff, 0.735 V, -40 C, passives 1.2) | 45.31 | 1 | eight runs extended |
+
+The low-supply cases share the source's lack of headroom at 0.50 V. ff_cold_rc_high runs code 1, the
+lowest current, where a fixed mismatch current is the largest share; it has not been analysed yet.
+The spe bench costs about 500 cpu_s a corner, so the three could be CI rows; they stay listed until
+the source's headroom is designed, with the loop's gain on every seed.
+
+**Debug mode** (`make spe-debug spur-debug`, hold 100 cycles at four corners and 200 at tt):
+
+| run | tt h100 | tt h200 | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| spe (ps) | 67.39 | 64.81 | 53.08 | 94.56, still moving | 73.20 |
+| spur (dBc) | -58.46 | -57.79 | -70.78 | -48.57 | -54.95 |
+| idle node error, spe run (mV) | 323 | 316 | 223 | 382 | 252 |
+| cpu_s, spe and spur | 2967, 2835 | 5555, 5286 | 3048, 2892 | 3088, 2890 | 3011, 2869 |
+
+The two holds at tt agree within 3.8% for spe and 0.67 dB (8% of the sideband's amplitude) for the
+spur, inside the 10% that the design review asks, so debug mode does not park the idle node. At
+ff_cold the spe run in debug mode does not settle: all ten seeds were extended and the last change was
+5.2 ps. Debug mode's figures are reported and not bound by the specification.
+
+**Power by block at tt** (`make power`): 694.0 uW in all, the ring 476.3 uW and the pump 92.7 uW
+(91.4 uW before the wider follower mirrors).
