@@ -50,9 +50,9 @@ of `make test` in CI. The rows not met or not in CI yet are listed in `signoff/p
 in SIGNOFF OPEN.
 
 The table is from the CI of 216fd74, before the idle follower's wider mirrors and the held cascode
-gates of commit 70f206b. `doc/datasheet.md` gives every row of the CI of f9b7d82, the design that
-followed, with the 2x loads, the crossings and debug mode; the pump's sink at the window's ends is met
-there, and spe reads 15.3, 17.1, 18.0 and 19.3 ps in development runs of that pump (design notes).
+gates of commit 70f206b. The CI of f9b7d82, on that pump, ended in SIGNOFF ERROR: the bias bench's
+start from a 100 ps ramp was still moving at tt and ss_hot (design notes, "The bias start on the
+held cascode gates"), so `.ci/run` is not green on it and the datasheet is not regenerated yet.
 
 | row | limit | tt | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|

@@ -1546,3 +1546,20 @@ ff_cold the spe run in debug mode does not settle: all ten seeds were extended a
 
 **Power by block at tt** (`make power`): 694.0 uW in all, the ring 476.3 uW and the pump 92.7 uW
 (91.4 uW before the wider follower mirrors).
+
+## The bias start on the held cascode gates
+
+The clean-clone CI of commit f9b7d82 (the pump of commit 70f206b) ended in SIGNOFF ERROR after 2,334 s
+of its spec check. The bias bench failed at tt and ss_hot: on the nominal part's 100 ps supply ramp the
+unit current still moved by 0.154% (tt) and 0.350% (ss_hot) over the run's last 100 ns, against the
+bench's 0.1%, so the bench exits and its nine rows have no value at those corners. Every other row of
+that run came out as in the development runs above (spe 15.27, 17.07, 17.96 and 19.33 ps; spur -70.21,
+-69.69, -62.21 and -67.92 dBc; the sink's end 2.57 and 1.41% at tt and ss_hot). The 2x run on the same
+netlists had passed the bias bench.
+
+The likely cause, not yet shown by a run of its own: `Cbyn` (200 fF) hangs on `vbnc`, whose divider
+(0.9 and 7.1 Mohm) takes its current from the unit diode at `iunit`, so after the ramp the divider's
+current, about 1.5% of I0, settles with a time constant near 160 ns, inside the servo's loop. The
+mends to weigh are a lower-impedance divider or a smaller capacitor with a buffered gate, each checked
+against the sink's end case, the bias bench's start and spe. Until then `.ci/run` is not green on this
+pump.
