@@ -405,7 +405,7 @@ run that showed it. No finding eased a limit.
      - The configuration is named after its wire load, every run the datasheet reads carries the
        state of ``netlists/`` and ``rtl/``, and the generator refuses mixed states.
      - ``make datasheet`` refusing a mixed set in a unit test
-     - Built. The configuration is ``snalp-$wires``, the stamp is ``benches/design_state.py``, and ``tests/test_datasheet.py`` shows a mixed set refused. The 2x run, the crossings and the debug runs were made on commit 70f206b; every row met at 1x stays met at 2x but the static phase error at ss_hot (27.44 ps).
+     - Built. The configuration is ``snalp-$wires``, the stamp is ``benches/design_state.py``, and ``tests/test_datasheet.py`` shows a mixed set refused. The 2x run, the crossings and the debug runs were made on commit 70f206b; at 2x the static phase error at ss_hot (27.44 ps) and the sink's end at ff_hot (5.01%) miss, and the bias bench gave no value at tt and ss_hot at either load (design notes).
    * - DR48
      - A set_max_delay between clocks in asynchronous groups is dropped in OpenSTA, and fb runs near
        990 MHz during acquisition.

@@ -1503,13 +1503,15 @@ and 4.56 MHz, highest 15.09, 13.42, 16.72 and 14.56 MHz.
 All runs in this section are on the netlists of commit 70f206b (design state `b15a35cf009e`), transistors
 unless a row is the model's, and stamped for the datasheet.
 
-**Wire load 2x** (`make wires2x`, 2,210 s of wall time). Every row met at 1x stays met at 2x but one:
-the static phase error at ss_hot reads 27.44 ps against 25 ps. At ss_hot the doubled loads slow the ring,
+**Wire load 2x** (`make wires2x`, spec check 2,225 s). Two rows miss at 2x: the static phase error at
+ss_hot reads 27.44 ps against 25 ps, and the sink's end case at ff_hot 5.01% against 5%. The bias
+bench gave no value at tt and ss_hot, as in the CI of f9b7d82 (see "The bias start on the held cascode
+gates"), so its rows are not compared there. At ss_hot the doubled loads slow the ring,
 band 6's gain at 5.0 GHz falls to -5.77 GHz/V, and the code rule takes code 6 where 1x takes 5. At
 0.50 V the source is out of headroom at that current (see "The pump's window ends, second round"), and
-nine seeds of ten read -16 to -27 ps there. The spur loses 7.7 dB at tt and 10.2 dB at ff_hot (-62.5
+eight seeds of ten read -13 to -27 ps there. The spur loses 7.7 dB at tt and 10.2 dB at ff_hot (-62.5
 and -57.7 dBc) at the same code and band; we have not isolated its cause. The sink's end case at ff_hot
-reads 5.01%, against 4.13% at 1x (development run). The datasheet tables every row at both loads.
+reads 5.01%, against 4.13% at 1x. The datasheet is to table every row at both loads once CI is green.
 
 **Crossings** (`make crossings`, 2,915 s of wall time, `build/crossings/results.md`). Every block
 bench ran at all four crossing corners. The oscillator at ss_cold, which had stopped with too few samples
@@ -1555,7 +1557,7 @@ unit current still moved by 0.154% (tt) and 0.350% (ss_hot) over the run's last 
 bench's 0.1%, so the bench exits and its nine rows have no value at those corners. Every other row of
 that run came out as in the development runs above (spe 15.27, 17.07, 17.96 and 19.33 ps; spur -70.21,
 -69.69, -62.21 and -67.92 dBc; the sink's end 2.57 and 1.41% at tt and ss_hot). The 2x run on the same
-netlists had passed the bias bench.
+netlists failed the bias bench in the same way at the same two corners.
 
 The likely cause, not yet shown by a run of its own: `Cbyn` (200 fF) hangs on `vbnc`, whose divider
 (0.9 and 7.1 Mohm) takes its current from the unit diode at `iunit`, so after the ramp the divider's
