@@ -50,9 +50,10 @@ of `make test` in CI. The rows not met or not in CI yet are listed in `signoff/p
 in SIGNOFF OPEN.
 
 The table is from the CI of 216fd74, before the idle follower's wider mirrors and the held cascode
-gates of commit 70f206b. The CI of f9b7d82, on that pump, ended in SIGNOFF ERROR: the bias bench's
+gates of commit 70f206b. The CI of f9b7d82, on that pump, ended in SIGNOFF FAIL: the bias bench's
 start from a 100 ps ramp was still moving at tt and ss_hot (design notes, "The bias start on the
-held cascode gates"), so `.ci/run` is not green on it and the datasheet is not regenerated yet.
+held cascode gates") and its beta-unit-current fault went uncaught, so `.ci/run` is not green on it and
+the datasheet is not regenerated yet.
 
 | row | limit | tt | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|

@@ -1551,7 +1551,7 @@ ff_cold the spe run in debug mode does not settle: all ten seeds were extended a
 
 ## The bias start on the held cascode gates
 
-The clean-clone CI of commit f9b7d82 (the pump of commit 70f206b) ended in SIGNOFF ERROR after 2,334 s
+The clean-clone CI of commit f9b7d82 (the pump of commit 70f206b) ended its spec check in an error after 2,334 s
 of its spec check. The bias bench failed at tt and ss_hot: on the nominal part's 100 ps supply ramp the
 unit current still moved by 0.154% (tt) and 0.350% (ss_hot) over the run's last 100 ns, against the
 bench's 0.1%, so the bench exits and its nine rows have no value at those corners. Every other row of
@@ -1565,3 +1565,9 @@ current, about 1.5% of I0, settles with a time constant near 160 ns, inside the 
 mends to weigh are a lower-impedance divider or a smaller capacitor with a buffered gate, each checked
 against the sink's end case, the bias bench's start and spe. Until then `.ci/run` is not green on this
 pump.
+
+The same CI run's faults took 884 s and caught two of three. `fault-beta-unit-current` was not caught:
+on the patched copy the model bench at ff_cold stopped with "Transient op failed, timestep too small" in
+the pump's DC table, so `loop_bw_max` had no value there and no item went from pass to fail. The run
+ended SIGNOFF FAIL. The patch and the pump's operating point at ff_cold are to be looked at together with
+the bias start.
