@@ -133,11 +133,24 @@ OP_STEPS_DONE = ("dynamic gmin stepping completed", "true gmin stepping complete
                  "transient op finished successfully")
 
 
+def op_completed_after(lines, number):
+    """True when a stepping method completed the operating point after line number and before the
+    next analysis's data (or the next analysis) began."""
+    for later in lines[number + 1:]:
+        lowered = later.lower()
+        if any(done in lowered for done in OP_STEPS_DONE):
+            return True
+        if "no. of data rows" in lowered or "doing analysis" in lowered:
+            return False
+    return False
+
+
 def check_log(text, name="ngspice", breakpoints=False, stepped_op=False):
     """Raise on any sign of failure in an ngspice log.
 
     With stepped_op, a failed stepping method passes when a later one completed the operating point,
-    as it often does for the whole deck.
+    as it often does for the whole deck, and so does a singular-matrix warning met while that operating
+    point was being found: a stepping must complete after it and before the analysis's data.
     """
     lines = text.splitlines()
     for number, line in enumerate(lines):
@@ -151,6 +164,8 @@ def check_log(text, name="ngspice", breakpoints=False, stepped_op=False):
         if stepped_op and any(failed in lowered for failed in OP_STEPS_FAILED):
             if any(done in later.lower() for later in lines[number + 1:] for done in OP_STEPS_DONE):
                 continue
+        if stepped_op and "singular matrix" in lowered and op_completed_after(lines, number):
+            continue
         for pattern in FATAL_PATTERNS:
             if re.search(pattern, lowered):
                 raise SimulationError(f"{name}: {line.strip()}")

@@ -81,8 +81,8 @@ Nrc4 x vbnc_copy rc4 vss nmos_slvt l=40n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Nr41 rc4 iunit rs41 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 Nr42 rs41 iunit rs42 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 Nr43 rs42 iunit vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
-Rrc1 iunit vbnc_copy {0.9meg*res_scale}
-Rrc2 vbnc_copy vss {7.1meg*res_scale}
+Rrc1 iunit vbnc_copy {225k*res_scale}
+Rrc2 vbnc_copy vss {1.775meg*res_scale}
 
 * Starting guess for operating points. The core and the servo each have a second, dead solution,
 * and from a cold guess ngspice's operating point often fell into it at ff_cold. Transients from a

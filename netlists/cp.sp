@@ -73,7 +73,7 @@ Xia amp_en amp_enb vdd vss cp_inv
 Xip pump_en pump_dis vdd vss cp_inv
 
 * Unit current reference, cascoded diode
-Ndc iunit vbnc yn vss nmos_slvt l=40n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
+Ndc iunit vbncd yn vss nmos_slvt l=40n nfin=2 delvtrand={agauss(0,mm_sigma,1)}    ; gate from its own divider, below
 Nd1 yn iunit sn1 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 Nd2 sn1 iunit sn2 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 Nd3 sn2 iunit vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
@@ -81,16 +81,23 @@ Nd3 sn2 iunit vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 * Cascode gates: each divided down from its own stack's diode, so a threshold spread moves the
 * gate with the stack it sits on. The first cut took them from the bias block's 2 uA through three
 * single-device mirrors, and 15 mV of mismatch moved vbnc from 0.12 to 0.64 V over ten seeds.
-* The dividers take about 1.5% of I0 from the unit diode.
-Rvn1 iunit vbnc {0.9meg*res_scale}      ; vbnc at 0.89 of the unit diode, about 0.37 V at tt
-Rvn2 vbnc vss {7.1meg*res_scale}
+* The NMOS dividers hang on iunit, inside the bias block's servo. The unit diode's own cascode takes
+* its gate from a divider with no capacitor, so the servo does not wait on Cbyn; with one shared
+* 0.8 Mohm divider, Cbyn left a 160 ns tail on I0 after a 100 ps supply ramp. The units' divider is a
+* quarter of the PMOS one's impedance, so vbnc settles in about 40 ns. Each divider's 0.2 uA comes from
+* the servo's pass device, not from the unit diode's current.
+Rvn1 iunit vbnc {225k*res_scale}        ; vbnc at 0.89 of the unit diode, about 0.37 V at tt
+Rvn2 vbnc vss {1.775meg*res_scale}
+Rdn1 iunit vbncd {225k*res_scale}       ; the same ratio for the unit diode's cascode
+Rdn2 vbncd vss {1.775meg*res_scale}
 Rvp1 vdd vbpc {6.6meg*res_scale}        ; vbpc 0.82 of the source diode's drop below VDD
 Rvp2 vbpc vbp {1.4meg*res_scale}
-* Each cascode gate is a node of near 0.8 Mohm, and every switch turn kicks it through the cascodes'
-* gate capacitance. At ff_hot, pulses at code 4 from 0.20 V downward walked vbnc by 33 mV, and the
+* Each cascode gate is a node of 0.2 to 1.2 Mohm, and every switch turn kicks it through the cascodes'
+* gate capacitance. With vbnc at 0.8 Mohm and no capacitor, at ff_hot, pulses at code 4 from 0.20 V
+* downward walked vbnc by 33 mV, and the
 * sink's charge there read 5.0% off its DC current. 200 fF holds the walk to 0.3 mV (4.1%). Each sits
 * before the code's pass gates, so a code change only shares charge with it.
-Cbyn vbnc vss {0.2p*cap_scale}          ; 160 ns with the divider, ten times a pulse train
+Cbyn vbnc vss {0.2p*cap_scale}          ; 40 ns with the divider, several pulse trains
 Cbyp vbpc vdd {0.2p*cap_scale}
 
 * The bias block's amplifier current ends in a diode: no level is taken from it now
@@ -267,6 +274,7 @@ Cw_icp2b icp2b vss {cwire}
 Cw_amp_enb amp_enb vss {cwire}
 Cw_pump_dis pump_dis vss {cwire}
 Cw_vbnc vbnc vss {cwire}
+Cw_vbncd vbncd vss {cwire}
 Cw_yn yn vss {cwire}
 Cw_sn1 sn1 vss {cwire}
 Cw_sn2 sn2 vss {cwire}

@@ -18,6 +18,32 @@ def test_fatal_lines_fail(line):
         snalp_sim.check_log(f"Circuit: * deck\n{line}\nNo. of Data Rows : 10\n")
 
 
+def test_a_singular_matrix_inside_a_completed_stepping_passes_only_with_stepped_op():
+    inside = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.xcp.xp0.n3#t\n"
+              "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 10\n")
+    before = ("Warning: singular matrix:  check node a\nNote: Starting dynamic gmin stepping\n"
+              "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 10\n")
+    for text in (inside, before):
+        snalp_sim.check_log(text, stepped_op=True)
+        with pytest.raises(SimulationError):
+            snalp_sim.check_log(text)
+
+
+@pytest.mark.parametrize("text", [
+    # the stepping failed and nothing completed the point
+    "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
+    "Warning: Dynamic gmin stepping failed\nNo. of Data Rows : 10\n",
+    # met during the analysis, after its data began
+    "No. of Data Rows : 10\nWarning: singular matrix:  check node a\n",
+    # a completion only for the next analysis's operating point
+    "Warning: singular matrix:  check node a\nNo. of Data Rows : 10\nNote: Starting dynamic gmin stepping\n"
+    "Note: Dynamic gmin stepping completed\n",
+])
+def test_an_unresolved_singular_matrix_fails_with_stepped_op(text):
+    with pytest.raises(SimulationError):
+        snalp_sim.check_log(text, stepped_op=True)
+
+
 def test_model_card_noise_passes():
     snalp_sim.check_log("Warning: Model issue on line 99 :\nunrecognized parameter (version) - ignored\n"
                         "No. of Data Rows : 10075\nTotal iterations = 34722\n")
