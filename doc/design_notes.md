@@ -1571,3 +1571,41 @@ on the patched copy the model bench at ff_cold stopped with "Transient op failed
 the pump's DC table, so `loop_bw_max` had no value there and no item went from pass to fail. The run
 ended SIGNOFF FAIL. The patch and the pump's operating point at ff_cold are to be looked at together with
 the bias start.
+
+### The cause shown, and the mend
+
+The development runs below are transistor runs on dev copies of the netlists, one bench at one corner
+each (bias bench `--jobs 2`, pump bench `--jobs 1`).
+
+The nominal part's I0 after the 100 ps ramp at ss_hot, with the divider first cut to a quarter of its
+impedance (225 kohm and 1.775 Mohm, `Cbyn` kept), still dipped 3.3% below its operating point at 60 ns
+and came back with a time constant near 46 ns: the unit diode's own cascode `Ndc` sat on `vbnc`, so the
+diode could not carry its current until `Cbyn` had charged, and the servo, with a loop gain near 30 dB,
+held I0 only to a few percent of that. This shows the cause. Three forms, each run at the corner that
+binds it:
+
+| form | start, fast ramp (ns): tt, ss_hot, ff_cold, ff_hot | sink's end at ff_hot (%) |
+|---|---|---|
+| divider at a quarter, `Cbyn` kept | 93.6, 139.5, not run, 72.0 | 4.03 |
+| divider at a quarter, no `Cbyn` | not run, 45.6, not run, not run | 4.83 |
+| as the first, `Ndc`'s gate from its own divider (kept) | 40.1, 88.5, 17.1, 19.6 | 4.03 |
+
+The bench's limit on the start is 200 ns, and the CI of 216fd74, before `Cbyn`, read 29.0 and 45.9 ns at
+tt and ss_hot. Without `Cbyn` the sink's end keeps only 0.17% of margin, so `Cbyn` stays. The kept form
+(commit c3e6b2d) gives `Ndc` its own divider of the same ratio with no capacitor, so the servo's loop
+no longer holds the filtered node. The switched units and the source bias's sink copies stay on `vbnc`
+with `Cbyn`. Each divider takes about 0.2 uA from the servo's pass device. The sink's end with the
+first form, whose DC point is the kept one's, read 2.56, 1.44, 3.76 and 4.03% at tt, ss_hot, ff_cold
+and ff_hot, and the source's 7.44, 9.33, 5.01 and 8.75%. The source's end stays in
+`signoff/pending`.
+
+The bias bench's first run at tt on the quarter divider stopped on a singular-matrix warning met
+during dynamic gmin stepping of seed 7's ramp operating point, which the stepping then completed. The
+pump benches already accepted such a warning inside a completed stepping; the shared log check now
+does the same wherever a deck allows stepped operating points, and a warning that no stepping resolves
+before the analysis's data still fails (unit tests with both orders and three unresolved forms).
+
+The beta-unit-current fault's model bench at ff_cold, which stopped in the pump's DC table in the CI
+of f9b7d82, completed on the patched copy of the quarter-divider netlists (`bw_max_mhz` 10.87,
+`bw_max_seeds_mhz` 22.59 at ff_cold). The pump's DC table already retries a failed sweep with its pins
+swept from parked to steered; nothing in the deck was changed for the fault.
