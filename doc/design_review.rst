@@ -405,7 +405,7 @@ run that showed it. No finding eased a limit.
      - The configuration is named after its wire load, every run the datasheet reads carries the
        state of ``netlists/`` and ``rtl/``, and the generator refuses mixed states.
      - ``make datasheet`` refusing a mixed set in a unit test
-     - Built. The configuration is ``snalp-$wires``, the stamp is ``benches/design_state.py``, and ``tests/test_datasheet.py`` shows a mixed set refused. The 2x run, the crossings and the debug runs were made on commit 70f206b; at 2x the static phase error at ss_hot (27.44 ps) and the sink's end at ff_hot (5.01%) miss, and the bias bench gave no value at tt and ss_hot at either load (design notes).
+     - Built. The configuration is ``snalp-$wires``, the stamp is ``benches/design_state.py``, and ``tests/test_datasheet.py`` shows a mixed set refused. The 2x run, the crossings, the debug runs and the power run were made on commit a36987f (design state ``6d588d6ede0a``); at 2x the static phase error at ss_hot (27.61 ps) misses, and every other row met at 1x is met at 2x (design notes).
    * - DR48
      - A set_max_delay between clocks in asynchronous groups is dropped in OpenSTA, and fb runs near
        990 MHz during acquisition.

@@ -1609,3 +1609,33 @@ The beta-unit-current fault's model bench at ff_cold, which stopped in the pump'
 of f9b7d82, completed on the patched copy of the quarter-divider netlists (`bw_max_mhz` 10.87,
 `bw_max_seeds_mhz` 22.59 at ff_cold). The pump's DC table already retries a failed sweep with its pins
 swept from parked to steered; nothing in the deck was changed for the fault.
+
+## Doubled wire loads, crossings and debug mode on the kept bias start
+
+All runs in this section are on commit a36987f (design state `6d588d6ede0a`, the netlists of commit
+c3e6b2d), transistors unless a row is the model's, and stamped for the datasheet.
+
+**Wire load 2x** (`make wires2x`, spec check 2,709 s). One row misses at 2x that is met at 1x: the
+static phase error at ss_hot reads 27.61 ps against 25 ps (27.44 ps on commit 70f206b). The bias bench
+now gives every value at both loads. The sink's end case at ff_hot reads 4.91%, inside its 5%
+(5.01% on commit 70f206b, before the unit diode's cascode gate had its own divider). The closest rows
+left at 2x are the sink's end at ff_hot (0.09 points of margin) and `spe_settled` at ff_hot (0.46 ps
+against 0.5 ps). The spur at ff_hot reads -58.87 dBc. The open rows stay open at 2x: the source's end
+at 5.04 to 9.52% and the seed rows at 4.67 MHz (lowest) and 16.84 MHz (highest).
+
+**Crossings** (`make crossings`, 3,820 s of wall time, `build/crossings/results.md`). Every block
+bench ran at all four crossing corners. The divider, the /2, the select change and the ring's range
+meet their rows everywhere, and the smallest band overlap is 34.3% at ss_hot_rc_low. The static phase
+error at ff_low_hot now reads 24.66 ps and is met by 0.34 ps (25.55 ps on commit 70f206b). Two
+crossings still miss and stay in `signoff/pending`:
+
+| crossing | spe (ps) | code | runs extended |
+|---|---|---|---|
+| ss_cold | 18.37 | 3 | 3 |
+| ff_low_hot (ff, 0.665 V, 125 C) | 24.66 | 3 | 0 |
+| ss_hot_rc_low (ss, 0.665 V, 125 C, passives 0.8) | 30.49 | 7 | 0 |
+| ff_cold_rc_high (ff, 0.735 V, -40 C, passives 1.2) | 45.35 | 1 | 8 |
+
+ss_hot_rc_low runs the highest code at the low supply, where the source's end is out of headroom at
+0.50 V (the open row `pump_charge_source_ends`). ff_cold_rc_high runs code 1, the lowest current, where
+a fixed mismatch current is the largest share of the pump current; it has not been analysed yet.
