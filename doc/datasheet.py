@@ -39,6 +39,7 @@ SOURCES = {
 FIGURE_SOURCES = {
     "lock.wrong_sign_cycles": "transistors (sign runs)",
     "lock.judged_cycles": "transistors (sign runs)",
+    "lock.judged_min_run_cycles": "transistors (sign runs)",
     "lock.count_err": "transistors (sign runs)",
     "lock.start_err_ps": "fitted ring and dividers",
     "lock.phase_hold_ps": "fitted ring and dividers",
@@ -65,6 +66,10 @@ DEBUG_FIGURES = {
     "spur": [("spur_dbc", "reference spur, worst of the seeds (dBc)"),
              ("idle_error_mv", "idle node less vctrl, worst (mV)")],
 }
+# each debug figure's change between its last two windows, with the floor over which the bench extends a run
+# (the benches' own CHANGE_FLOOR and CHANGE_FLOOR_DB), and the runs it extended
+DEBUG_SETTLE = {"spe": ("spe_change_ps", 0.5, "ps"), "spur": ("spur_change_db", 0.5, "dB")}
+HOLD_AGREEMENT = 0.10   # two holds agree when the figure moves by at most 10% (of the sideband's amplitude for a spur)
 PLOTS = [
     ("tuning.png", "Tuning curves at the four corners", "osc bench, transistors"),
     ("lock.png", "Settling runs of the lock bench at the four corners", "lock bench, fitted ring and dividers"),
@@ -484,14 +489,56 @@ def crossings_section(crossings, rows):
     return lines + [""]
 
 
+def hold_spread(bench, short, long):
+    """How far a debug figure moves from the shorter hold to the longer, as a fraction of the shorter hold's:
+    the static phase error in ps, the spur as the sideband's amplitude from its dBc."""
+    if bench == "spur":
+        return 10 ** (abs(long - short) / 20) - 1
+    if short == 0:
+        raise DatasheetError(f"a {bench} figure of 0 at the shorter hold cannot be compared")
+    return abs(long - short) / abs(short)
+
+
+def hold_agreements(debug):
+    """[(bench, corner, shorter hold, longer hold, spread or None)] where a bench ran at two or more holds at one
+    corner; the spread is None when a run lacks the figure."""
+    found = []
+    groups = {}
+    for run in debug:
+        groups.setdefault((run.bench, run.corner), []).append(run)
+    for (bench, corner), runs in sorted(groups.items()):
+        if len(runs) < 2:
+            continue
+        runs = sorted(runs, key=lambda run: run.hold)
+        short, long = runs[0], runs[-1]
+        name = DEBUG_FIGURES[bench][0][0]
+        spread = None
+        if name in short.figures and name in long.figures:
+            spread = hold_spread(bench, short.figures[name], long.figures[name])
+        found.append((bench, corner, short.hold, long.hold, spread))
+    return found
+
+
+def settle_cell(run):
+    change_name, floor, unit = DEBUG_SETTLE[run.bench]
+    change, extended = run.figures.get(change_name), run.figures.get("extended_runs")
+    if change is None:
+        return NOT_IN_RUN
+    text = f"{number(change)} {unit}" + (f", {number(extended)} extended" if extended is not None else "")
+    return text + (" (still moving)" if change > floor else "")
+
+
 def debug_section(debug):
     lines = ["## Debug mode", ""]
     if debug is None:
         return lines + ["The debug runs are not in this run set.", ""]
     lines += ["With `amp_en` low (CTRL bit 1) the pump runs without its replica servo and idle follower. These "
               "figures are reported and not bound by the specification. Each point is held for the given "
-              "number of reference cycles (transistors).", "",
-              "| bench | corner | hold (cycles) | figure | idle node error (mV) | run |", "|---|---|---|---|---|---|"]
+              "number of reference cycles (transistors). The last change is the figure's change between the "
+              "run's last two windows; a run that still moves by more than "
+              f"{DEBUG_SETTLE['spe'][1]} ps or {DEBUG_SETTLE['spur'][1]} dB after its extension is still moving.", "",
+              "| bench | corner | hold (cycles) | figure | idle node error (mV) | last change, runs extended | run |",
+              "|---|---|---|---|---|---|---|"]
     for run in sorted(debug, key=lambda run: (run.bench, CORNERS.index(run.corner) if run.corner in CORNERS else 9,
                                              run.hold)):
         (name, label), (idle_name, _) = DEBUG_FIGURES[run.bench]
@@ -499,8 +546,31 @@ def debug_section(debug):
         idle = run.figures.get(idle_name)
         shown = f"{label}: {number(value)}" if value is not None else f"{label}: {NOT_IN_RUN}"
         lines.append(f"| {run.bench} | {run.corner} | {run.hold} | {shown} | "
-                     f"{number(idle) if idle is not None else NOT_IN_RUN} | `{run.folder.name}` |")
-    return lines + [""]
+                     f"{number(idle) if idle is not None else NOT_IN_RUN} | {settle_cell(run)} | `{run.folder.name}` |")
+    lines.append("")
+    agreements = hold_agreements(debug)
+    if not agreements:
+        return lines + ["No bench ran at two holds at one corner, so this run set does not show whether the debug "
+                        "figures follow the hold.", ""]
+    follows = False
+    for bench, corner, short, long, spread in agreements:
+        if spread is None:
+            follows = True
+            lines.append(f"- {bench} at {corner}, {short} and {long} cycles: not compared, a run lacks the figure.")
+        elif spread > HOLD_AGREEMENT:
+            follows = True
+            lines.append(f"- {bench} at {corner}, {short} and {long} cycles: {spread * 100:.1f}% apart, over the "
+                         f"{HOLD_AGREEMENT * 100:.0f}%.")
+        else:
+            lines.append(f"- {bench} at {corner}, {short} and {long} cycles: {spread * 100:.1f}% apart, within the "
+                         f"{HOLD_AGREEMENT * 100:.0f}%.")
+    lines.append("")
+    if follows:
+        lines += ["Debug mode does not park the idle node, and these figures follow the bench's hold: they describe "
+                  "the bench as well as the part.", ""]
+    else:
+        lines += ["The figures do not follow the hold, so debug mode leaves the idle node unparked.", ""]
+    return lines
 
 
 def supply_section(run):

@@ -337,11 +337,12 @@ run that showed it. No finding eased a limit.
      - the datasheet's debug figures describe the bench
      - Two hold lengths must agree within 10%, or debug mode parks the idle node at a fixed level.
      - ``make spe-debug`` and ``make spur-debug`` at two hold lengths at tt
-     - Met. On commit 70f206b at tt, spe in debug mode reads 67.39 and 64.81 ps at 100 and 200 cycles
-       (3.8% apart) and the spur -58.46 and -57.79 dBc (8% of the sideband's amplitude), so debug
-       mode does not park the idle node. The datasheet gives all four corners at 100 cycles; at
-       ff_cold the spe run does not settle (94.6 ps, still moving by 5.2 ps) (``make spe-debug``
-       and ``make spur-debug``, transistors, design notes).
+     - Open. On commit a36987f at tt, spe in debug mode reads 67.22 and 64.63 ps at 100 and 200
+       cycles (3.9% apart), but the spur reads -58.50 and -57.66 dBc, 10.2% of the sideband's
+       amplitude apart, and at ff_cold the spe run does not settle (93.8 ps, still moving by 5.2 ps
+       after every seed's extension). Debug mode is to park the idle node at a fixed level and the
+       debug runs to be made again; the datasheet gives today's figures and says they follow the hold
+       (``make spe-debug`` and ``make spur-debug``, transistors, design notes).
    * - DR40
      - A band that calibration rejected for its gain comes back through the band correction.
      - misses bw rows after a drift

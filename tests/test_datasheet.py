@@ -257,6 +257,62 @@ class TestDebug:
         assert "| spe | tt | 100 | static phase error, worst of the seeds (ps): 63.6 | 310 |" in text
         assert f"| spur | tt | 100 | reference spur, worst of the seeds (dBc): -56.2 | {sheet.NOT_IN_RUN} |" in text
 
+    def test_hold_spread_of_a_spur_is_of_its_amplitude(self):
+        # 0.85 dB is 10.3% of the amplitude either way round; 6.02 dB is a factor of 2
+        assert sheet.hold_spread("spur", -58.50, -57.65) == pytest.approx(0.1026, abs=1e-3)
+        assert sheet.hold_spread("spur", -57.65, -58.50) == pytest.approx(0.1026, abs=1e-3)
+        assert sheet.hold_spread("spur", -60.0, -53.98) == pytest.approx(1.0, abs=1e-3)
+
+    def test_hold_spread_of_spe_is_of_the_shorter_hold(self):
+        assert sheet.hold_spread("spe", 67.2, 64.6) == pytest.approx(2.6 / 67.2)
+        assert sheet.hold_spread("spe", 30.0, 60.0) == pytest.approx(1.0)
+        with pytest.raises(sheet.DatasheetError, match="cannot be compared"):
+            sheet.hold_spread("spe", 0.0, 1.0)
+
+    @pytest.mark.parametrize("short, long", [(-58.5, -57.6), (-57.6, -58.5)])
+    def test_two_holds_apart_say_the_figures_follow_the_hold(self, tmp_path, short, long):
+        debug_folder(tmp_path / "debug", "spur-tt-h100", {"debug_spur_dbc": short})
+        debug_folder(tmp_path / "debug", "spur-tt-h200", {"debug_spur_dbc": long})
+        debug_folder(tmp_path / "debug", "spur-ff_hot-h100", {"debug_spur_dbc": -50.0})
+        one = sheet.SignoffRun(CASES / "made_wires1x", "snalp-1x")
+        text = sheet.datasheet(one, debug=sheet.debug_runs(tmp_path / "debug"))
+        assert "- spur at tt, 100 and 200 cycles: 10.9% apart, over the 10%." in text
+        assert "these figures follow the bench's hold" in text
+        assert "ff_hot, 100 and" not in text
+
+    def test_two_holds_that_agree(self, tmp_path):
+        debug_folder(tmp_path / "debug", "spe-tt-h200", {"debug_spe_ps": 64.6, "debug_spe_change_ps": 0.42,
+                                                         "debug_extended_runs": 0})
+        debug_folder(tmp_path / "debug", "spe-tt-h100", {"debug_spe_ps": 67.2, "debug_spe_change_ps": 5.2,
+                                                         "debug_extended_runs": 10})
+        one = sheet.SignoffRun(CASES / "made_wires1x", "snalp-1x")
+        text = sheet.datasheet(one, debug=sheet.debug_runs(tmp_path / "debug"))
+        assert "- spe at tt, 100 and 200 cycles: 3.9% apart, within the 10%." in text
+        assert "do not follow the hold" in text
+        assert "| 5.2 ps, 10 extended (still moving) |" in text
+        assert "| 0.42 ps, 0 extended |" in text
+
+    def test_a_run_without_its_figure_is_not_compared(self, tmp_path):
+        debug_folder(tmp_path / "debug", "spe-tt-h100", {"debug_spe_ps": 67.2})
+        debug_folder(tmp_path / "debug", "spe-tt-h200", {"debug_idle_error_mv": 300.0})
+        one = sheet.SignoffRun(CASES / "made_wires1x", "snalp-1x")
+        text = sheet.datasheet(one, debug=sheet.debug_runs(tmp_path / "debug"))
+        assert "not compared, a run lacks the figure" in text
+        assert "these figures follow the bench's hold" in text
+
+    def test_one_hold_alone_shows_nothing_of_the_hold(self, tmp_path):
+        debug_folder(tmp_path / "debug", "spe-tt-h100", {"debug_spe_ps": 67.2})
+        one = sheet.SignoffRun(CASES / "made_wires1x", "snalp-1x")
+        text = sheet.datasheet(one, debug=sheet.debug_runs(tmp_path / "debug"))
+        assert "does not show whether the debug figures follow the hold" in text
+
+    def test_settle_floors_are_the_benches(self):
+        sys.path.insert(0, str(ROOT / "benches"))
+        import spe
+        import spur
+        assert sheet.DEBUG_SETTLE["spe"][1] == pytest.approx(spe.CHANGE_FLOOR * 1e12)
+        assert sheet.DEBUG_SETTLE["spur"][1] == pytest.approx(spur.CHANGE_FLOOR_DB)
+
     def test_missing_summary_fails(self, tmp_path):
         debug_folder(tmp_path / "debug", "spe-tt-h100", None)
         with pytest.raises(sheet.DatasheetError, match="no debug summary"):

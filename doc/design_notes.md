@@ -1639,3 +1639,27 @@ crossings still miss and stay in `signoff/pending`:
 ss_hot_rc_low runs the highest code at the low supply, where the source's end is out of headroom at
 0.50 V (the open row `pump_charge_source_ends`). ff_cold_rc_high runs code 1, the lowest current, where
 a fixed mismatch current is the largest share of the pump current; it has not been analysed yet.
+
+**Debug mode** (`make spe-debug spur-debug`, hold 100 cycles at the four corners and 200 at tt, two
+ngspice runs each, eight at a time):
+
+| run | tt h100 | tt h200 | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| spe (ps) | 67.22 | 64.63 | 53.80 (signed -53.80) | 93.84, still moving | 66.60 |
+| spe's last change (ps), runs extended | 0.25, 0 | 0.42, 0 | 0.17, 0 | 5.17, 10 | 0.20, 0 |
+| spur (dBc) | -58.50 | -57.66 | -69.89 | -48.65 | -56.81 |
+| idle node off vctrl, spe run and spur run (mV) | 323, 208 | 316, 207 | 229, 58 | 382, 247 | 250, 137 |
+| cpu_s, spe and spur | 4207, 4043 | 7160, 6787 | 4287, 4193 | 4172, 3917 | 3959, 3793 |
+
+The two spe runs at tt differ by 2.59 ps, 3.9% of the 100-cycle figure. The two spur runs differ by
+0.85 dB, 10.2% of the sideband's amplitude at 100 cycles (9.3% of that at 200), against the 10% that the
+design review sets; on commit 70f206b the same pair differed by 0.67 dB (8%). The worst seed is seed 5
+in both runs, and the seeds 20 dB or more under it move by up to 6 dB between the holds. We count the
+spur as following the hold, and at ff_cold the spe run in debug mode does not settle at all (every seed
+extended, 5.2 ps between the last two windows). Both come from the idle node floating while the
+follower is off. Debug mode is therefore to park the idle node at a fixed level, with the amplifier
+still off; that is not built yet, and these debug figures describe the bench's hold as well as the
+part. The specification reports debug mode's figures and binds none of them.
+
+**Power by block at tt** (`make power`, 367 cpu_s): 694.4 uW in all, the ring 476.3 uW, the pump
+92.8 uW, the output buffer with its 20 fF load 67.0 uW and the bias 19.4 uW.
