@@ -552,10 +552,10 @@ def debug_section(debug):
     if not agreements:
         return lines + ["No bench ran at two holds at one corner, so this run set does not show whether the debug "
                         "figures follow the hold.", ""]
-    follows = False
+    follows = undecided = False
     for bench, corner, short, long, spread in agreements:
         if spread is None:
-            follows = True
+            undecided = True
             lines.append(f"- {bench} at {corner}, {short} and {long} cycles: not compared, a run lacks the figure.")
         elif spread > HOLD_AGREEMENT:
             follows = True
@@ -565,7 +565,10 @@ def debug_section(debug):
             lines.append(f"- {bench} at {corner}, {short} and {long} cycles: {spread * 100:.1f}% apart, within the "
                          f"{HOLD_AGREEMENT * 100:.0f}%.")
     lines.append("")
-    if follows:
+    if undecided and not follows:
+        lines += ["A pair of holds could not be compared, so this run set does not decide whether the debug figures "
+                  "follow the hold.", ""]
+    elif follows:
         lines += ["Debug mode does not park the idle node, and these figures follow the bench's hold: they describe "
                   "the bench as well as the part.", ""]
     else:

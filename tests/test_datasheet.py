@@ -298,7 +298,9 @@ class TestDebug:
         one = sheet.SignoffRun(CASES / "made_wires1x", "snalp-1x")
         text = sheet.datasheet(one, debug=sheet.debug_runs(tmp_path / "debug"))
         assert "not compared, a run lacks the figure" in text
-        assert "these figures follow the bench's hold" in text
+        assert "does not decide whether the debug figures follow the hold" in text
+        assert "these figures follow the bench's hold" not in text
+        assert "do not follow the hold" not in text
 
     def test_one_hold_alone_shows_nothing_of_the_hold(self, tmp_path):
         debug_folder(tmp_path / "debug", "spe-tt-h100", {"debug_spe_ps": 67.2})
