@@ -180,6 +180,17 @@ Nsr_idle idle src_off_b psum vdd pmos_slvt l=20n nfin=12 delvtrand={agauss(0,mm_
 * unit.
 Cidle idle vss {0.5p*cap_scale}
 
+* Debug park: with amp_en low the follower is off, and the parked units' mismatch (up to about 5 uA at
+* code 3) walked the idle node to a rail in about 150 ns, so the debug figures followed the hold. A
+* divider to VDD/2 then holds it at a fixed level; its switches are off in normal mode, so no current
+* flows there and the follower alone holds the node.
+* The two switches take no mismatch draw: each is a few hundred ohm in series with 10 kohm, and a draw
+* here would shift every later device's draw and so give each seed new offsets.
+Npark_p park_h amp_en vdd vdd pmos_lvt l=20n nfin=4     ; a few hundred ohm, small against the divider
+Rpark_h park_h idle {10k*res_scale}     ; 5 kohm Thevenin: 5 uA of mismatch moves the node 25 mV
+Rpark_l idle park_l {10k*res_scale}     ; 35 uA from VDD in debug mode only, about 24 uW
+Npark_n park_l amp_enb vss vss nmos_lvt l=20n nfin=4
+
 * replica, always on
 Xrep_sink rep iunit vbnc vss cp_sink_unit
 Xrep_source rep vbp vtrim vbpc vdd cp_source_unit
@@ -309,6 +320,8 @@ Cw_sink_off sink_off vss {cwire}
 Cw_src_on_b src_on_b vss {cwire}
 Cw_src_off_b src_off_b vss {cwire}
 Cw_idle idle vss {cwire}
+Cw_park_h park_h vss {cwire}
+Cw_park_l park_l vss {cwire}
 Cw_vtrim vtrim vss {cwire}
 Cw_atd1 atd1 vss {cwire}
 Cw_td1 td1 vss {cwire}
