@@ -532,7 +532,9 @@ def debug_section(debug):
     lines = ["## Debug mode", ""]
     if debug is None:
         return lines + ["The debug runs are not in this run set.", ""]
-    lines += ["With `amp_en` low (CTRL bit 1) the pump runs without its replica servo and idle follower. These "
+    lines += ["With `amp_en` low (CTRL bit 1) the pump runs without its replica servo and idle follower, and a "
+              "divider switched in by that bit holds the idle node near VDD/2, so the idle node's error is mostly the "
+              "control voltage's distance from that level. These "
               "figures are reported and not bound by the specification. Each point is held for the given "
               "number of reference cycles (transistors). The last change is the figure's change between the "
               "run's last two windows; a run that still moves by more than "
@@ -569,10 +571,9 @@ def debug_section(debug):
         lines += ["A pair of holds could not be compared, so this run set does not decide whether the debug figures "
                   "follow the hold.", ""]
     elif follows:
-        lines += ["Debug mode does not park the idle node, and these figures follow the bench's hold: they describe "
-                  "the bench as well as the part.", ""]
+        lines += ["So these figures follow the bench's hold: they describe the bench as well as the part.", ""]
     else:
-        lines += ["The figures do not follow the hold, so debug mode leaves the idle node unparked.", ""]
+        lines += [f"So the figures do not follow the hold, within the {HOLD_AGREEMENT * 100:.0f}%.", ""]
     return lines
 
 
