@@ -337,12 +337,14 @@ run that showed it. No finding eased a limit.
      - the datasheet's debug figures describe the bench
      - Two hold lengths must agree within 10%, or debug mode parks the idle node at a fixed level.
      - ``make spe-debug`` and ``make spur-debug`` at two hold lengths at tt
-     - Open. On commit a36987f at tt, spe in debug mode reads 67.22 and 64.63 ps at 100 and 200
-       cycles (3.9% apart), but the spur reads -58.50 and -57.66 dBc, 10.2% of the sideband's
-       amplitude apart, and at ff_cold the spe run does not settle (93.8 ps, still moving by 5.2 ps
-       after every seed's extension). Debug mode is to park the idle node at a fixed level and the
-       debug runs to be made again; the datasheet gives today's figures and says they follow the hold
-       (``make spe-debug`` and ``make spur-debug``, transistors, design notes).
+     - Closed. Debug mode parks the idle node at VDD/2 through a divider that ``amp_en`` low switches
+       in (commit 2295ca1). On that design at tt, spe in debug mode reads 27.63 and 27.42 ps at 50 and
+       100 cycles (0.7% apart) and the spur -70.74 and -70.95 dBc (2.4% of the sideband's amplitude
+       apart), within the 10%; before the park the spur at 100 and 200 cycles was 10.2% apart. The
+       datasheet says that the idle node is parked and that the figures do not follow the hold. Two
+       debug runs still move after their extension and are marked so in the datasheet (spe at ff_cold,
+       1.16 ps; the spur at ss_hot, one seed by 4.36 dB) (``make spe-debug`` and ``make spur-debug``,
+       transistors, design notes).
    * - DR40
      - A band that calibration rejected for its gain comes back through the band correction.
      - misses bw rows after a drift

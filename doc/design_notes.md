@@ -1663,3 +1663,49 @@ part. The specification reports debug mode's figures and binds none of them.
 
 **Power by block at tt** (`make power`, 367 cpu_s): 694.4 uW in all, the ring 476.3 uW, the pump
 92.8 uW, the output buffer with its 20 fF load 67.0 uW and the bias 19.4 uW.
+
+## Debug mode with the idle node parked
+
+**Failure.** With `amp_en` low the idle follower is off, and nothing held the idle node: the parked
+units' mismatch walked it to where a source or sink ran out of headroom (0.18 to 0.52 V), up to 382 mV
+from vctrl. On commit a36987f at tt the debug spur read -58.50 and -57.66 dBc at holds of 100 and 200
+cycles, 10.2% of the sideband's amplitude apart against the 10% of the design review, and at ff_cold
+the debug spe run did not settle (93.84 ps, every seed extended, 5.17 ps between its last two windows).
+The figures followed the bench's hold as much as the part.
+
+**Fix** (commit 2295ca1). In debug mode a divider of two 10 kohm resistors to VDD/2 holds the idle
+node at a fixed level. A PMOS switch on `amp_en` and an NMOS switch on `amp_enb` put it across the
+supply only while `amp_en` is low, so in normal mode no current flows there and the follower alone holds
+the node. Its Thevenin resistance is 5 kohm, so a parked mismatch of 5 uA (code 3, a bad seed) moves the
+node about 25 mV, and it draws about 35 uA (24 uW) from VDD in debug mode only. The two switches take
+no mismatch draw: each is a few hundred ohm in series with 10 kohm, and a draw would shift every later
+device's draw and so give each seed new offsets, which would move the figures of every seed row.
+
+A development run at tt first held seeds 5 and 6 (the two seeds furthest apart before) at 100 and 200
+cycles (`benches/spe.py --corner tt --debug --seeds 5 6`, a dev copy, transistors): 27.42 and 26.54 ps,
+3.3% apart, with the idle node within 17 mV of VDD/2 at every point (920 and 1,583 cpu_s).
+
+**Runs on design state of commit 2295ca1** (`make spe-debug spur-debug`, hold 100 cycles at the four
+corners and 50 at tt, two ngspice runs each, eight at a time; transistors, ten seeds at 15 mV):
+
+| run | tt h50 | tt h100 | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| spe (ps) | 27.63 | 27.42 (seed 5, 0.20 V) | 51.45 (seed 6, 0.50 V, signed -51.45) | 32.21 (seed 5, 0.20 V), still moving | 45.14 (seed 5, 0.20 V) |
+| spe's last change (ps), runs extended | 0.07, 0 | 0.25, 0 | 0.16, 0 | 1.16, 5 | 0.25, 0 |
+| spur (dBc) | -70.74 | -70.95 (seed 5) | -72.19 (seed 9), still moving | -65.74 (seed 3) | -69.06 |
+| spur's last change (dB), runs extended | 0.34, 0 | 0.06, 0 | 4.36, 1 | 0.41, 0 | 0.02, 0 |
+| idle node against vctrl, spe run and spur run, worst (mV) | 163, 18 | 162, 18 | 176, 13 | 163, 9 | 158, 10 |
+| cpu_s, spe and spur | 2158, 1988 | 4138, 3828 | 4158, 3790 | 4063, 3770 | 4042, 3958 |
+
+The two holds at tt agree: spe moves by 0.7% and the spur by 0.21 dB (2.4% of the sideband's
+amplitude), inside the 10% of the design review. The spe runs' idle error is now the control voltage's
+distance from VDD/2 with a few tens of mV of the seed's mismatch (+110 to +163 mV at 0.20 V and
+-124 to -176 mV at 0.50 V over the four corners), and the worst spe sits at the window's ends, where that step is shared with vctrl at every
+switch turn: at 0.35 V every seed reads within 19 ps. The spur runs lock near the middle of the window
+(0.31 to 0.37 V), so their idle error is 9 to 18 mV and the spur falls from -58.50 to -70.95 dBc at tt
+and from -48.65 to -65.74 dBc at ff_cold.
+
+Two runs still move after their extension; neither is analysed yet, and the specification binds no
+debug figure. At ff_cold five seeds at 0.20 V change by 0.56 to 1.16 ps between the last two windows,
+of both signs, against 5.17 ps before the park. At ss_hot seed 9 changes by 4.36 dB; its offset is
+0.05 ps, against 3.2 to 14.6 ps at the other seeds, and every other seed changes by 0.02 dB or less.
