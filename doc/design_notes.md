@@ -1685,8 +1685,9 @@ A development run at tt first held seeds 5 and 6 (the two seeds furthest apart b
 cycles (`benches/spe.py --corner tt --debug --seeds 5 6`, a dev copy, transistors): 27.42 and 26.54 ps,
 3.3% apart, with the idle node within 17 mV of VDD/2 at every point (920 and 1,583 cpu_s).
 
-**Runs on design state of commit 2295ca1** (`make spe-debug spur-debug`, hold 100 cycles at the four
-corners and 50 at tt, two ngspice runs each, eight at a time; transistors, ten seeds at 15 mV):
+**Runs on design state `f963aa923cda`** (the netlists of commit 2295ca1; `make spe-debug spur-debug`,
+hold 100 cycles at the four corners and 50 at tt, two ngspice runs each, eight at a time; transistors,
+ten seeds at 15 mV):
 
 | run | tt h50 | tt h100 | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
