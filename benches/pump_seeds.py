@@ -136,9 +136,16 @@ def run_seed(context, seed, sigma, folder, codes=CODES, points=POINTS, timeout=1
             text = snalp_sim.run_deck(DECK.read_text(), folder, "pump_dc", timeout=timeout)
         except snalp_sim.SimulationError as error:
             log = folder / "pump_dc.log"
-            if "ngspice exit" in str(error) or not log.exists():
+            if not log.exists():
                 raise
             text = log.read_text(errors="replace")
+            if "ngspice exit" in str(error):
+                # ngspice exits 1 when a sweep's first point finds no operating point and the rows after
+                # it read vectors that are not there; anything else that ends the run stays an error
+                if form is slow_steps_text or not OP_FAILED.search(text):
+                    raise
+                print(f"* seed {seed}: an operating point failed and ngspice stopped, repeated with the pins swept")
+                continue
             try:
                 snalp_sim.check_log(recovered(text), "pump_dc")
             except snalp_sim.SimulationError:
@@ -147,6 +154,10 @@ def run_seed(context, seed, sigma, folder, codes=CODES, points=POINTS, timeout=1
                 print(f"* seed {seed}: an operating point failed, repeated with the pins swept")
                 continue
         return parse_rows(text, codes, points)
+
+
+# ngspice's words when a DC sweep's first point finds no operating point
+OP_FAILED = re.compile(r"operating point could not be simulated successfully", re.IGNORECASE)
 
 
 def recovered(text):

@@ -169,3 +169,45 @@ def test_transient_operating_point_recovers_a_failed_stepping():
             "Note: Transient op started\nNote: Transient op finished successfully\nNo. of Data Rows : 1\n")
     assert "failed" not in pump_seeds.recovered(text)
     assert "failed" in pump_seeds.recovered(text.replace("finished successfully", "stopped"))
+
+
+class TestRunSeedFallback:
+    """A deck whose sweep finds no operating point and makes ngspice exit goes to the slow form once."""
+
+    CONTEXT = {"header": "* tt\n.param vdd=0.7\n", "cells": "* cells\n", "vdd": 0.7}
+    OP_FAIL_LOG = ("Warning: source stepping failed\nError: Transient op failed, timestep too small\n"
+                   "Error: The operating point could not be simulated successfully.\n")
+
+    def fake_runs(self, monkeypatch, outcomes):
+        """Each run takes the next outcome: a log text to fail with (ngspice exit 1), or rows to return."""
+        calls = []
+
+        def run_deck(deck, folder, name, timeout=None):
+            steps = (Path(folder) / "steps.sp").read_text()
+            calls.append("slow" if "dc vup" in steps or "dc vdn" in steps else "fast")
+            kind, text = outcomes[len(calls) - 1]
+            (Path(folder) / "pump_dc.log").write_text(text)
+            if kind == "exit":
+                raise pump_seeds.snalp_sim.SimulationError(f"{name}: ngspice exit 1, see log")
+            return text
+        monkeypatch.setattr(pump_seeds.snalp_sim, "run_deck", run_deck)
+        return calls
+
+    def test_an_op_failure_with_exit_repeats_with_the_pins_swept(self, tmp_path, monkeypatch, capsys):
+        calls = self.fake_runs(monkeypatch, [("exit", self.OP_FAIL_LOG), ("rows", log_text(14.0, 15.0))])
+        result = pump_seeds.run_seed(self.CONTEXT, 5, 0.015, tmp_path, codes=CODES, points=POINTS)
+        assert calls == ["fast", "slow"]
+        assert result["sink"][3][1] == pytest.approx(4 * 14e-6)
+        assert result["source"][3][1] == pytest.approx(4 * 15e-6)
+        assert "repeated with the pins swept" in capsys.readouterr().out
+
+    def test_an_op_failure_in_the_slow_form_too_fails(self, tmp_path, monkeypatch):
+        self.fake_runs(monkeypatch, [("exit", self.OP_FAIL_LOG), ("exit", self.OP_FAIL_LOG)])
+        with pytest.raises(pump_seeds.snalp_sim.SimulationError):
+            pump_seeds.run_seed(self.CONTEXT, 5, 0.015, tmp_path, codes=CODES, points=POINTS)
+
+    def test_another_exit_is_not_repeated(self, tmp_path, monkeypatch):
+        calls = self.fake_runs(monkeypatch, [("exit", "Error: unknown subckt: cp\n"), ("rows", log_text(14.0, 15.0))])
+        with pytest.raises(pump_seeds.snalp_sim.SimulationError):
+            pump_seeds.run_seed(self.CONTEXT, 5, 0.015, tmp_path, codes=CODES, points=POINTS)
+        assert calls == ["fast"]

@@ -1710,3 +1710,23 @@ Two runs still move after their extension; neither is analysed yet, and the spec
 debug figure. At ff_cold five seeds at 0.20 V change by 0.56 to 1.16 ps between the last two windows,
 of both signs, against 5.17 ps before the park. At ss_hot seed 9 changes by 4.36 dB; its offset is
 0.05 ps, against 3.2 to 14.6 ps at the other seeds, and every other seed changes by 0.02 dB or less.
+
+## The beta-multiplier fault's model run stopped on an operating point
+
+**Failure.** In the CI of commit eb70cd3 (clean clone, design state `f963aa923cda`), the fault
+`fault-beta-unit-current` was not caught: its model bench at tt gave no value, so the fault's row
+`loop_bw_max` had one of four corners missing (ss_hot 19.58 and ff_hot 16.77 MHz, both over the
+15 MHz, and ff_cold 10.87 MHz were in). At seed 5, code 7, the pump's DC deck (`pump_dc`) found no
+operating point for the source's first sweep point at 0.20 V: gmin stepping, source stepping and the
+transient operating point all failed, and ngspice exited 1 because the rows after it read vectors that
+were not there. The pump bench's slow form (each side's pin swept from parked to steered, so that each
+point starts from its neighbour) exists for this case, but it was taken only when ngspice exited 0;
+an exit 1 stopped the bench. The deck is the same as on commit 3118cc1, whose CI caught the fault; the
+debug park's divider adds two nodes to the pump, which changes the solver's path at that seed.
+
+**Fix.** `pump_seeds.run_seed` now also takes the slow form when ngspice exits with ngspice's
+"operating point could not be simulated" in the log, once, and fails if the slow form fails too or if
+the exit had another cause (unit tests for the three cases). Development run on the fault's copy at tt,
+seed 5 (`ngspice -b pump_dc.sp` with the slow form's steps, transistors): every row of the eight codes
+completes in about 8 minutes, with the source at code 7 at 27.01, 28.62 and 28.16 uA at 0.20, 0.35 and
+0.50 V, and the log passes the bench's check.
