@@ -1730,3 +1730,7 @@ the exit had another cause (unit tests for the three cases). Development run on 
 seed 5 (`ngspice -b pump_dc.sp` with the slow form's steps, transistors): every row of the eight codes
 completes in about 8 minutes, with the source at code 7 at 27.01, 28.62 and 28.16 uA at 0.20, 0.35 and
 0.50 V, and the log passes the bench's check.
+The whole model bench at tt on a copy with the fault's patch (`python3 model/bench.py --corner tt
+--jobs 4`, 755 cpu_s, 484 wall_s) then completes: seed 5 takes the slow form, and `bw_max_mhz` reads
+13.45 MHz, as in the fault's run in the CI of 3118cc1. With ss_hot and ff_hot over the 15 MHz in the
+CI of eb70cd3, the row would go from pass to fail; the CI on the fix has not been run yet.
