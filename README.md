@@ -47,10 +47,9 @@ whether it comes from transistors (schematic netlists) or from the model. `signo
 of `make test` in CI. The rows not met or not in CI yet are listed in `signoff/pending`, and the run ends
 in SIGNOFF OPEN.
 
-The table is from the CI of 216fd74, before the idle follower's wider mirrors and the held cascode
-gates of commit 70f206b. The CI of 3118cc1 ended in SIGNOFF OPEN: 44 of 51 spec items met, every miss in
-`signoff/pending`, and each of the three faults caught. The CI of eb70cd3, on today's netlists (debug
-mode's idle park, commit 2295ca1, design state `f963aa923cda`), met the same 44 of 51 spec items in
+The table is from the spec check in the CI of eb70cd3, on today's netlists (debug mode's idle park,
+commit 2295ca1, design state `f963aa923cda`). The CI of 3118cc1 ended in SIGNOFF OPEN: 44 of 51 spec
+items met, every miss in `signoff/pending`, and each of the three faults caught. The CI of eb70cd3 met the same 44 of 51 spec items in
 2,889 s, its figures moving from the CI of 3118cc1's by one unit of the last digit shown at most (the
 spur at ss_hot -70.6 to -70.7 dBc, the sink's end at ff_hot 4.03 to 4.04%), but ended in
 SIGNOFF FAIL: the fault `fault-beta-unit-current` was not caught, because its model bench at tt stopped
@@ -60,47 +59,47 @@ the crossings, the debug runs and the power by block, all on design state `f963a
 
 | row | limit | tt | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| lowest frequency, lowest band (GHz) | at most 4.0 | 2.56 | 1.88 | 3.73 | 3.62 | CI of 216fd74, osc, transistors |
-| highest frequency, highest band (GHz) | at least 6.0 | 9.75 | 6.81 | 14.08 | 11.70 | CI of 216fd74, osc, transistors |
-| smallest band overlap (%) | at least 30 | 62.7 | 42.6 | 73.3 | 64.9 | CI of 216fd74, osc, transistors |
-| divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 216fd74, div, transistors |
-| /2 miscount at the ring's fastest and slowest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 216fd74, out, transistors |
-| shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 99.8 | 99.7 | 99.8 | 99.8 | CI of 216fd74, out, transistors |
-| reference spur at 5.0 GHz, worst of ten seeds, no trim (dBc) | at most -35 (stretch -38) | -71.0 | -70.3 | -62.3 | -67.9 | CI of 216fd74, spur, transistors with the ring's measured gain |
-| static phase error, worst of ten seeds, no trim (ps) | at most 25 | 12.3 | 20.0 | 15.6 | 18.5 | CI of 216fd74, spe, transistors |
-| largest change of spe and of the spur between a run's last two windows (ps, dB) | at most 0.5 each | 0.09, 0.04 | 0.06, 0.38 | 0.41, 0.25 | 0.10, 0.07 | CI of 216fd74, spe and spur, transistors |
-| pump charge against the DC current along vctrl, code 3 across the middle, sink and source, worst (%) | at most 5 each | 1.8, 2.1 | 2.1, 3.3 | 1.3, 1.8 | 1.2, 2.2 | CI of 216fd74, pump, transistors |
-| the same at the highest stored code from the window's ends outward (%) | at most 5 each | 4.20, 7.59 | 3.32, 9.63 | 5.28, 5.18 | 6.75, 9.02 | CI of 216fd74, pump, transistors (missed, open items) |
-| bias servo's phase margin, worst of nominal and ten seeds (deg) | at least 45 | 92.8 | 93.9 | 74.5 | 89.5 | CI of 216fd74, bias, transistors |
-| bias servo's gain margin, worst (dB) | at least 10 | 44.5 | 48.1 | 42.0 | 45.1 | CI of 216fd74, bias, transistors |
-| pump's replica servo's phase margin, worst (deg) | at least 45 | 83.3 | 87.1 | 80.6 | 82.4 | CI of 216fd74, bias, transistors |
-| bias servo's tail current over the seeds (uA) | 1.5 to 4.0 | 2.22 to 2.74 | 1.95 to 2.35 | 2.81 to 3.54 | 2.70 to 3.13 | CI of 216fd74, bias, transistors |
-| beta-multiplier core's current over the seeds (uA) | at least 0.5 | 1.15 to 2.95 | 1.48 to 2.78 | 0.94 to 3.47 | 1.39 to 2.98 | CI of 216fd74, bias, transistors |
-| slowest start to 1% of I0, from a 100 ps and a 1 us supply ramp (ns) | at most 200 each | 29.0, 2.3 | 45.9, 4.0 | 17.4, 1.4 | 20.5, 2.0 | CI of 216fd74, bias, transistors |
-| largest start-up current at the operating point (nA) | at most 10 | 0.05 | 0.90 | 0.003 | 3.09 | CI of 216fd74, bias, transistors |
-| lowest loop bandwidth over N, weaker side (MHz) | at least 6 | 7.24 | 6.64 | 8.06 | 7.04 | CI of 216fd74, model |
-| highest loop bandwidth over N, stronger side (MHz) | at most 15 | 12.63 | 12.04 | 13.48 | 12.09 | CI of 216fd74, model |
-| lowest phase margin over N, weaker side (deg) | at least 50 | 64.2 | 66.2 | 59.4 | 63.7 | CI of 216fd74, model |
-| lowest loop bandwidth at the ten seeds' pump currents, weaker side (MHz) | at least 6 | 4.80 | 4.50 | 5.08 | 4.56 | CI of 216fd74, model at transistor currents (missed, open item) |
-| highest loop bandwidth at the ten seeds' pump currents, stronger side (MHz) | at most 15 | 15.09 | 13.42 | 16.72 | 14.56 | CI of 216fd74, model at transistor currents (missed at tt and ff_cold, open item) |
-| lowest phase margin at the ten seeds' pump currents, weaker side (deg) | at least 50 | 60.6 | 65.1 | 52.6 | 59.2 | CI of 216fd74, model at transistor currents |
-| slowest relock over 72 retargets, own and drifted table (ns) | at most 600 | 316 | 528 | 248 | 292 | CI of 216fd74, model |
-| random jitter at 5.0 GHz, estimate (ps rms) | at most 5.0 | 2.14 | 2.23 | 2.02 | 2.35 | CI of 216fd74, model from schematic sensitivities |
-| model against transistors, phase step (%) | at most 20 | 2.8 | 5.8 | 4.8 | 6.5 | CI of 216fd74, agree, model and transistors |
-| model against transistors, N step (%) | at most 20 | 2.0 | 1.3 | 2.2 | 2.6 | CI of 216fd74, agree, model and transistors |
-| sign runs: wrong-sign cycles (judged cycles) | 0 (at least 6) | 0 (17) | 0 (20) | 0 (17) | 0 (18) | CI of 216fd74, lock, transistors |
-| count over eight cycles (cycles) | 0 | 0 | 0 | 0 | 0 | CI of 216fd74, lock, transistors (sign runs) |
-| settling run: start, hold, drift (ps) | at least 100, at most 30, under 5 | 110.3, 0.11, 0.44 | 110.3, 0.70, 1.72 | 110.4, 0.01, 0.02 | 110.4, 1.26, 1.17 | CI of 216fd74, lock, fitted ring and dividers |
-| settled error of the settling run (ps) | within 25 either way | 1.7 | 1.0 | 1.7 | 7.0 | CI of 216fd74, lock, fitted ring and dividers |
-| fewer of the two sign runs' judged cycles | at least 3 | 8 | 10 | 8 | 8 | CI of 216fd74, lock, transistors |
-| lock at N = 20: start, hold (ps) | at least 100, at most 30 | 110.3, 0.11 | | | | CI of 216fd74, lock_tt, fitted ring and dividers |
-| lock at N = 20: miscount over eight cycles (cycles) | 0 | 0 | | | | CI of 216fd74, lock_tt, transistors |
-| power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.69 | | | | CI of 216fd74, lock_tt, transistors |
-| logic bench: failed cases | 0 | 0 | | | | CI of 216fd74, logic, model with the RTL |
-| logic bench: cases run | at least 12 | 120 | | | | CI of 216fd74, logic, model with the RTL |
-| reset test: unknown outputs | 0 | 0 | | | | CI of 216fd74, logic, Icarus |
-| ring supply pushing at the 5.0 GHz lock point (MHz/mV), not bound | | 19.4 | 16.3 | 21.6 | 15.1 | CI of 216fd74, osc, transistors (no pump in this bench) |
-| peak phase error for a 10 mV supply step at N = 20 (ps), not bound | | 637 | 632 | 631 | 543 | CI of 216fd74, model with the ring's measured pushing |
+| lowest frequency, lowest band (GHz) | at most 4.0 | 2.56 | 1.88 | 3.73 | 3.62 | CI of eb70cd3, osc, transistors |
+| highest frequency, highest band (GHz) | at least 6.0 | 9.75 | 6.81 | 14.08 | 11.70 | CI of eb70cd3, osc, transistors |
+| smallest band overlap (%) | at least 30 | 62.7 | 42.6 | 73.3 | 64.9 | CI of eb70cd3, osc, transistors |
+| divider miscount, N = 16 to 24 at the ring's fastest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of eb70cd3, div, transistors |
+| /2 miscount at the ring's fastest and slowest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of eb70cd3, out, transistors |
+| shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 99.8 | 99.7 | 99.8 | 99.8 | CI of eb70cd3, out, transistors |
+| reference spur at 5.0 GHz, worst of ten seeds, no trim (dBc) | at most -35 (stretch -38) | -70.2 | -70.7 | -62.2 | -67.5 | CI of eb70cd3, spur, transistors with the ring's measured gain |
+| static phase error, worst of ten seeds, no trim (ps) | at most 25 | 15.3 | 17.2 | 18.0 | 18.7 | CI of eb70cd3, spe, transistors |
+| largest change of spe and of the spur between a run's last two windows (ps, dB) | at most 0.5 each | 0.09, 0.04 | 0.06, 0.22 | 0.39, 0.14 | 0.12, 0.02 | CI of eb70cd3, spe and spur, transistors |
+| pump charge against the DC current along vctrl, code 3 across the middle, sink and source, worst (%) | at most 5 each | 1.9, 2.0 | 2.1, 3.3 | 1.0, 1.6 | 1.0, 2.2 | CI of eb70cd3, pump, transistors |
+| the same at the highest stored code from the window's ends outward (%) | at most 5 each | 2.56, 7.44 | 1.43, 9.33 | 3.76, 5.01 | 4.04, 8.75 | CI of eb70cd3, pump, transistors (source missed, open item) |
+| bias servo's phase margin, worst of nominal and ten seeds (deg) | at least 45 | 91.9 | 92.2 | 86.2 | 90.2 | CI of eb70cd3, bias, transistors |
+| bias servo's gain margin, worst (dB) | at least 10 | 42.4 | 45.8 | 39.8 | 42.7 | CI of eb70cd3, bias, transistors |
+| pump's replica servo's phase margin, worst (deg) | at least 45 | 85.5 | 87.6 | 82.8 | 84.4 | CI of eb70cd3, bias, transistors |
+| bias servo's tail current over the seeds (uA) | 1.5 to 4.0 | 2.22 to 2.74 | 1.95 to 2.35 | 2.81 to 3.54 | 2.70 to 3.13 | CI of eb70cd3, bias, transistors |
+| beta-multiplier core's current over the seeds (uA) | at least 0.5 | 1.15 to 2.95 | 1.48 to 2.78 | 0.94 to 3.47 | 1.39 to 2.98 | CI of eb70cd3, bias, transistors |
+| slowest start to 1% of I0, from a 100 ps and a 1 us supply ramp (ns) | at most 200 each | 40.1, 2.2 | 88.5, 3.8 | 17.1, 1.4 | 19.6, 2.0 | CI of eb70cd3, bias, transistors |
+| largest start-up current at the operating point (nA) | at most 10 | 0.05 | 0.90 | 0.003 | 3.09 | CI of eb70cd3, bias, transistors |
+| lowest loop bandwidth over N, weaker side (MHz) | at least 6 | 7.24 | 6.70 | 8.06 | 7.22 | CI of eb70cd3, model |
+| highest loop bandwidth over N, stronger side (MHz) | at most 15 | 12.65 | 12.20 | 13.48 | 12.45 | CI of eb70cd3, model |
+| lowest phase margin over N, weaker side (deg) | at least 50 | 64.2 | 66.2 | 59.4 | 63.8 | CI of eb70cd3, model |
+| lowest loop bandwidth at the ten seeds' pump currents, weaker side (MHz) | at least 6 | 4.80 | 4.55 | 5.09 | 4.68 | CI of eb70cd3, model at transistor currents (missed, open item) |
+| highest loop bandwidth at the ten seeds' pump currents, stronger side (MHz) | at most 15 | 15.11 | 13.60 | 16.73 | 14.93 | CI of eb70cd3, model at transistor currents (missed at tt and ff_cold, open item) |
+| lowest phase margin at the ten seeds' pump currents, weaker side (deg) | at least 50 | 60.6 | 65.1 | 52.6 | 59.6 | CI of eb70cd3, model at transistor currents |
+| slowest relock over 72 retargets, own and drifted table (ns) | at most 600 | 316 | 528 | 248 | 296 | CI of eb70cd3, model |
+| random jitter at 5.0 GHz, estimate (ps rms) | at most 5.0 | 2.16 | 2.23 | 2.04 | 2.33 | CI of eb70cd3, model from schematic sensitivities |
+| model against transistors, phase step (%) | at most 20 | 2.4 | 6.2 | 4.8 | 6.0 | CI of eb70cd3, agree, model and transistors |
+| model against transistors, N step (%) | at most 20 | 1.7 | 0.7 | 1.8 | 2.3 | CI of eb70cd3, agree, model and transistors |
+| sign runs: wrong-sign cycles (judged cycles) | 0 (at least 6) | 0 (17) | 0 (20) | 0 (17) | 0 (18) | CI of eb70cd3, lock, transistors |
+| count over eight cycles (cycles) | 0 | 0 | 0 | 0 | 0 | CI of eb70cd3, lock, transistors (sign runs) |
+| settling run: start, hold, drift (ps) | at least 100, at most 30, under 5 | 110.32, 0.11, 0.37 | 110.29, 0.75, 1.82 | 110.35, 0.01, 0.02 | 110.39, 1.39, 2.09 | CI of eb70cd3, lock, fitted ring and dividers |
+| settled error of the settling run (ps) | within 25 either way | 1.57 | 0.05 | 1.68 | 5.85 | CI of eb70cd3, lock, fitted ring and dividers |
+| fewer of the two sign runs' judged cycles | at least 3 | 8 | 10 | 8 | 8 | CI of eb70cd3, lock, transistors |
+| lock at N = 20: start, hold (ps) | at least 100, at most 30 | 110.32, 0.11 |  |  |  | CI of eb70cd3, lock_tt, fitted ring and dividers |
+| lock at N = 20: miscount over eight cycles (cycles) | 0 | 0 |  |  |  | CI of eb70cd3, lock_tt, transistors |
+| power at 5.0 GHz, buffer and 20 fF load included (mW) | at most 15 | 0.69 |  |  |  | CI of eb70cd3, lock_tt, transistors |
+| logic bench: failed cases | 0 | 0 |  |  |  | CI of eb70cd3, logic, model with the RTL |
+| logic bench: cases run | at least 12 | 120 |  |  |  | CI of eb70cd3, logic, model with the RTL |
+| reset test: unknown outputs | 0 | 0 |  |  |  | CI of eb70cd3, logic, Icarus |
+| ring supply pushing at the 5.0 GHz lock point (MHz/mV), not bound |  | 19.4 | 16.3 | 21.6 | 15.1 | CI of eb70cd3, osc, transistors (no pump in this bench) |
+| peak phase error for a 10 mV supply step at N = 20 (ps), not bound |  | 637 | 627 | 631 | 531 | CI of eb70cd3, model with the ring's measured pushing |
 
 The lock benches run the specification's two-run form, because a settling run on transistors takes
 over 30 minutes. Ten reference cycles on transistors, started in lock, give the count and the sign (and
