@@ -17,6 +17,8 @@ POINTS = (0.20, 0.35, 0.50)  # the window's ends and middle
 NOMINAL = 0                   # the run with no mismatch
 
 ROW = re.compile(r"^\s*(park|sink|source)\s+(\d+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)(?:\s+([-+0-9.eE]+))?\s*$")
+# ngspice's words when a DC sweep's first point finds no operating point
+OP_FAILED = re.compile(r"operating point could not be simulated successfully", re.IGNORECASE)
 
 
 def seeded_header(header, seed):
@@ -154,10 +156,6 @@ def run_seed(context, seed, sigma, folder, codes=CODES, points=POINTS, timeout=1
                 print(f"* seed {seed}: an operating point failed, repeated with the pins swept")
                 continue
         return parse_rows(text, codes, points)
-
-
-# ngspice's words when a DC sweep's first point finds no operating point
-OP_FAILED = re.compile(r"operating point could not be simulated successfully", re.IGNORECASE)
 
 
 def recovered(text):

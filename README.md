@@ -312,6 +312,9 @@ the CI of 216fd74 the benches cost 4 to 51% more core-s (model 4%, agree 21%, sp
 netlists changed between the two (the held cascode gates and the bias's dividers), and no run separates
 that from the machine's speed.
 
+The CI of eb70cd3 took 25,586 core-s (spec 22,687, faults 2,899), but its beta-multiplier fault stopped
+early at tt, so the table above stays that of the CI of 3118cc1 until a CI on the fix has run.
+
 Outside CI, `make wires2x` took 2,837 s (22,118 core-s), `make crossings` 3,864 s, each debug run
 about 2,000 to 2,140 s at 100 cycles and 1,020 to 1,110 s at 50 (3,770 to 4,160 and 1,990 to 2,160
 cpu_s), and `make power` 322 s (runs on commits 2295ca1 and 6e69f90, design state `f963aa923cda`, with

@@ -1721,8 +1721,9 @@ operating point for the source's first sweep point at 0.20 V: gmin stepping, sou
 transient operating point all failed, and ngspice exited 1 because the rows after it read vectors that
 were not there. The pump bench's slow form (each side's pin swept from parked to steered, so that each
 point starts from its neighbour) exists for this case, but it was taken only when ngspice exited 0;
-an exit 1 stopped the bench. The deck is the same as on commit 3118cc1, whose CI caught the fault; the
-debug park's divider adds two nodes to the pump, which changes the solver's path at that seed.
+an exit 1 stopped the bench. The deck is the same as on commit 3118cc1, whose CI caught the fault, and
+the only change in between is the debug park's divider, two nodes more in the pump; we take it to have
+changed the solver's path at that seed, which no run has shown.
 
 **Fix.** `pump_seeds.run_seed` now also takes the slow form when ngspice exits with ngspice's
 "operating point could not be simulated" in the log, once, and fails if the slow form fails too or if
