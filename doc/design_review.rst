@@ -408,7 +408,7 @@ run that showed it. No finding eased a limit.
      - The configuration is named after its wire load, every run the datasheet reads carries the
        state of ``netlists/`` and ``rtl/``, and the generator refuses mixed states.
      - ``make datasheet`` refusing a mixed set in a unit test
-     - Built. The configuration is ``snalp-$wires``, the stamp is ``benches/design_state.py``, and ``tests/test_datasheet.py`` shows a mixed set refused. The 2x run, the crossings, the debug runs and the power run were made on commit a36987f (design state ``6d588d6ede0a``); at 2x the static phase error at ss_hot (27.61 ps) misses, and every other row met at 1x is met at 2x (design notes).
+     - Built. The configuration is ``snalp-$wires``, the stamp is ``benches/design_state.py``, and ``tests/test_datasheet.py`` shows a mixed set refused. The datasheet's 2x run, crossings, debug runs and power run were made on commits 2295ca1 and 6e69f90 and its 1x report is the spec check in the CI of eb70cd3, all on design state ``f963aa923cda``; at 2x the static phase error at ss_hot (27.61 ps) misses, and every other row met at 1x is met at 2x (design notes). The CI of fcb7300, on the same design state, gives the same figure in each of the 167 cells of the datasheet's 1x table.
    * - DR48
      - A set_max_delay between clocks in asynchronous groups is dropped in OpenSTA, and fb runs near
        990 MHz during acquisition.
