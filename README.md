@@ -68,7 +68,7 @@ ran the CI of fcb7300, so the datasheet was not regenerated from it.
 | /2 miscount at the ring's fastest and slowest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of fcb7300, out, transistors |
 | shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 99.8 | 99.7 | 99.8 | 99.8 | CI of fcb7300, out, transistors |
 | reference spur at 5.0 GHz, worst of ten seeds, no trim (dBc) | at most -35 (stretch -38) | -70.2 | -70.7 | -62.2 | -67.5 | CI of fcb7300, spur, transistors with the ring's measured gain |
-| static phase error, worst of ten seeds, no trim (ps) | at most 25 | 15.3 | 17.2 | 18.0 | 18.7 | CI of fcb7300, spe, transistors |
+| static phase error, worst of ten seeds, no trim (ps) | at most 25 | 15.3 | 17.2 | 18.0 | 18.7 | CI of fcb7300, spe, transistors (not met at three sigma at tt over 40 more seeds, open item) |
 | largest change of spe and of the spur between a run's last two windows (ps, dB) | at most 0.5 each | 0.09, 0.04 | 0.06, 0.22 | 0.39, 0.14 | 0.12, 0.02 | CI of fcb7300, spe and spur, transistors |
 | pump charge against the DC current along vctrl, code 3 across the middle, sink and source, worst (%) | at most 5 each | 1.9, 2.0 | 2.1, 3.3 | 1.0, 1.6 | 1.0, 2.2 | CI of fcb7300, pump, transistors |
 | the same at the highest stored code from the window's ends outward (%) | at most 5 each | 2.56, 7.44 | 1.43, 9.33 | 3.76, 5.01 | 4.04, 8.75 | CI of fcb7300, pump, transistors (source missed, open item) |
@@ -140,6 +140,16 @@ corner. Both benches read their figure over windows that start one reference cyc
 whose last two windows differ by more than 0.5 ps (spe) or 0.5 dB (spur) goes on for ten more cycles,
 and a run that still moves then takes the worse of its last two windows and misses the project's
 `spe_settled` or `spur_settled` row.
+
+Ten seeds do not show a product's spread. At tt the same spe and spur benches ran on 40 more seeds (11
+to 50, outside CI; `spe.py` and `spur.py --corner tt --seeds 11 ... 50`, transistors, design state
+`f963aa923cda`, 2,072 and 1,342 cpu_s). The static phase error's worst is 31.18 ps (seed 13 at
+0.20 V), and one seed of 40 exceeds 25 ps. Per control voltage, the mean and sample sigma are -1.96 and
+9.75 ps at 0.20 V, -2.73 and 7.33 ps at 0.35 V, and -1.73 and 7.82 ps at 0.50 V, so |mean| + 3 sigma is
+31.2, 24.7 and 25.2 ps. The row is therefore met on the ten CI seeds (15.3 ps) but not at three sigma
+at tt, and it is an open item in `signoff/pending`. The spur's worst over the 40 seeds is -66.8 dBc,
+within its -35 dBc. No other corner, and no other mismatch row (the seed bandwidths, the bias servo's
+margins and currents), has been run on more than the ten seeds yet.
 
 The pump bench drives each side alone with single pulses from 50 ps to 4 ns and with trains at 25% to
 95% of the reference period, at code 3 across the middle of the window and at the corner's highest

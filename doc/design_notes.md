@@ -1734,4 +1734,17 @@ completes in about 8 minutes, with the source at code 7 at 27.01, 28.62 and 28.1
 The whole model bench at tt on a copy with the fault's patch (`python3 model/bench.py --corner tt
 --jobs 4`, 755 cpu_s, 484 wall_s) then completes: seed 5 takes the slow form, and `bw_max_mhz` reads
 13.45 MHz, as in the fault's run in the CI of 3118cc1. With ss_hot and ff_hot over the 15 MHz in the
-CI of eb70cd3, the row would go from pass to fail; the CI on the fix has not been run yet.
+CI of eb70cd3, the row would go from pass to fail. The CI of fcb7300 then caught the fault: seed 5 at
+tt took the slow form, and `bw_max_mhz` read 19.58 MHz at ss_hot and 16.77 MHz at ff_hot.
+
+## The static phase error past the ten CI seeds
+
+**Failure.** The static phase error row is met on the ten CI seeds at tt (15.3 ps), but the same bench
+on 40 more seeds (11 to 50) reads 31.18 ps at seed 13, 0.20 V. One seed of 40 is over 25 ps. The
+sample sigma is 9.75, 7.33 and 7.82 ps at 0.20, 0.35 and 0.50 V, and |mean| + 3 sigma is 31.2 ps at
+0.20 V (`python3 benches/spe.py --corner tt --jobs 4 --seeds 11 ... 50`, transistors, design state
+`f963aa923cda`, 2,072 cpu_s).
+**Cause.** Not split yet. The worst seed's idle-node error is -25.5 mV, while the largest over the 40
+seeds is 71.7 mV, so the idle node alone does not rank the seeds; no run has separated the error's parts.
+**Fix.** None yet. The row is an open item (`spread-spe-tt`). The spur over the same 40 seeds is
+-66.8 dBc at worst and is met.
