@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work, by working concrete cases through it with reading and
 arithmetic, and each fault that could be shown was kept with its failing case. DR1 to DR12 come
 from the first review of the plan, DR13 and DR14 from a second one, DR15 to DR22 from a review of
-the first loop and the revised plan, DR23 to DR34 from a review of the calibrated loop, DR35 to DR48 from a review of every row in CI, and DR49 to DR51 from a reading of the bias block. The table keeps each failing case,
+the first loop and the revised plan, DR23 to DR34 from a review of the calibrated loop, DR35 to DR48 from a review of every row in CI, DR49 to DR51 from a reading of the bias block, DR52 to DR59 from a review of drift and retarget under a power manager, and DR60 to DR67 from a review of the static phase error on every part. The table keeps each failing case,
 its severity, the fix, the test or run that covers it, and where that stands now. A status names the
 run that showed it. No finding eased a limit.
 
@@ -449,3 +449,121 @@ run that showed it. No finding eased a limit.
      - bias bench rows ``bias_tail_min``, ``bias_tail_max``, ``bias_core_min``
      - Met: the tail 1.95 to 3.54 uA and the core 0.94 to 3.47 uA over every corner and seed (bias
        bench, CI of commit 216fd74, transistors).
+   * - DR52
+     - The drifted table takes tt to 0.735 V and 125 C, where supply and heat partly cancel, so it is
+       not the worst drift that one die sees.
+     - the relock row unjudged where it fails
+     - Drifted tables both ways at every corner: calibrated where the ring is slowest and run where
+       it is fastest, and the reverse.
+     - model bench relock on both drifted tables
+     - Open, for the band recovery.
+   * - DR53
+     - The band tracker runs only in lock, so a stored band that no longer reaches is never corrected
+       and the loop stays unlocked for as long as that N is held.
+     - a retarget that never locks within the operating range
+     - Out of lock with vctrl past an end tap for a set count, step the band away from the pinned end,
+       measure again and store the band that reaches; in lock, store the reading as a correction for
+       the next write of N.
+     - logic bench cases on tables scaled by the supply pushing
+     - Open, for the band recovery.
+   * - DR54
+     - The lock flag is a frequency count that rises 1024 to 1536 ns after a retarget, and it rose in
+       the stale-table runs while the phase error stood at 1.5 to 1.9 ns.
+     - a tile clocked off frequency while told the clock is good
+     - The STATUS lock bit is qualified by the phase and rises within 256 ns of the relock.
+     - lock cell bench at every corner; logic bench cases on the bit's latency
+     - Open, for the phase-qualified lock bit.
+   * - DR55
+     - The flag cannot rise within 256 ns of the relock while the lock detector needs four 64-cycle
+       windows.
+     - the bound of DR54 unreachable as planned
+     - Keep the windows for the internal lock; build the STATUS bit from a short frequency check
+       restarted at the retarget and eight clean cycles of the phase cell.
+     - logic bench: the STATUS bit's latency over the 72 relocks
+     - Open, for the phase-qualified lock bit.
+   * - DR56
+     - A delayed reference edge sampling ``up`` and ``dn`` sees one sign of error only, and no fixed
+       delay fits every corner's reset width.
+     - the flag blind to half the errors, or never set
+     - Sample ``up`` XOR ``dn`` at the leading edge of either, delayed by at least 25 ps with margin.
+     - lock cell bench at every corner, errors of both signs inside and outside the window
+     - Open, for the phase-qualified lock bit.
+   * - DR57
+     - Stepping to a faster band at once in lock overclocks a live tile (about +22% at ss_hot).
+     - tile timing failures and a chattering flag
+     - In lock a reading past an end tap is stored as a correction and applied at the next write of N.
+     - logic bench case on the other drifted table
+     - Open, for the band recovery.
+   * - DR58
+     - Stepping toward the end where vctrl is pinned is backwards on the band index.
+     - recovery that fails where a band reaches
+     - Above the top tap step to band - 1, below tap 0 to band + 1.
+     - logic bench cases in both directions
+     - Open, for the band recovery.
+   * - DR59
+     - A recovered band stored with its measured tap breaks the drift frame, and no relock after a
+       recovery or right after calibration is timed.
+     - recovery that repeats; a relock row that never sees its case
+     - Store the recovered band with its calibration-frame tap; time the first write of every N after
+       a calibration.
+     - model bench and logic bench relocks on both drifted tables
+     - Open, for the band recovery.
+   * - DR60
+     - The static phase error is met on the CI's ten seeds only: over 40 more seeds at tt the worst is
+       31.18 ps and three sigma 31.2 ps.
+     - a binding row met on a lucky set of parts
+     - Design for 25 ps at three sigma, and run 40 more seeds at two corners outside CI.
+     - ``make spe-seeds``; spe rows in CI
+     - Open, for the static phase error on every part (``spread-spe-tt`` in the open items).
+   * - DR61
+     - At the lowest code the static error is a fixed charge per cycle, up to 45.35 ps at
+       ff_cold_rc_high.
+     - a crossing row missed by 20 ps
+     - Split the error into fixed charge and mismatch, and balance the fixed charge at the switches.
+     - ``crossing_spe`` rows in CI
+     - Open, for the static phase error on every part.
+   * - DR62
+     - At the window's top on the low supply the source's stack is out of headroom (30.49 ps at
+       ss_hot_rc_low).
+     - a systematic error at one end of the window
+     - Give the source its headroom at 0.50 V and 0.665 V, or show it out of reach.
+     - spe at 0.50 V at ss_hot and ss_hot_rc_low
+     - Open, for the static phase error on every part.
+   * - DR63
+     - The replica drains into ``rep`` while the on units drain into the summing nodes, one switch drop
+       away, and the servo's offset adds to it.
+     - the window's top cannot meet 25 ps at three sigma as planned
+     - The replica sees the on units' drain voltage at every code, and the servo's input pairs are
+       averaged.
+     - spe at 0.50 V at ss_hot and ss_hot_rc_low at the highest stored code
+     - Open, for the static phase error on every part.
+   * - DR64
+     - A three-sigma check at N = 20's code at four corners leaves out the cases that set the row.
+     - the design declared done on cases that do not set the row
+     - The figure is abs(mean) plus three times sigma at its 90% upper bound, over the four corners,
+       ss_hot_rc_low and ff_cold_rc_high; ``crossing_spe`` takes ff_low_hot.
+     - ``make spe-seeds``; ``crossing_spe``
+     - Open, for the static phase error on every part.
+   * - DR65
+     - The spe bench's straight line through -15 and +15 ps misses the kink at zero offset and reads
+       short on the weaker side's branch.
+     - the bench reads better than the part in the tail
+     - A second short run brackets a zero that falls away from zero offset on its own branch.
+     - spe bench unit tests with unequal slopes in both orders
+     - Open, for the static phase error on every part.
+   * - DR66
+     - The rule for the shared charge is stated against the reset width, where a fixed charge gives
+       Q / Icp whatever the reset width, and dummy switches add capacitance on the summing nodes.
+     - an attempt passes its own rule and misses the row
+     - Bound the fixed charge by Icp at the lowest code, hold the summing nodes' capacitance as a
+       budget line, and run the pump's end cases at ff_hot with every attempt.
+     - pump bench; spe at code 1
+     - Open, for the static phase error on every part.
+   * - DR67
+     - The static-error repair and the loop-gain repair change the same units and share the same
+       headroom.
+     - later work silently reopens the row
+     - The static error first, one headroom budget, and the loop-gain work reruns the static error's
+       acceptance.
+     - the loop-gain work's closing runs
+     - Open, for the loop's gain on every seed and after drift.
