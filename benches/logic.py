@@ -31,6 +31,9 @@ SHORT_FIT = CASES / "rnm_synthetic_short.json"
 GAIN_FIT = CASES / "logic_known_gain.json"
 # band 4 runs backwards where N = 20 would lock in it, so that entry must come from another band
 REVERSED_FIT = CASES / "logic_reversed_band.json"
+# The ring slowed to this factor puts N = 20 two taps below its lock tap 4 in band 3 on that fit, so
+# the next write of N = 20 takes the band correction. Band 4, rejected for its gain, lies nearest then.
+CORRECT_SCALE = 0.91
 RESET_TB = ROOT / "tb" / "reset_tb.sv"
 REF_HZ = 1 / loop.REF_PERIOD
 # Tables made at one supply and temperature, run at another: the same process at both ends of the
@@ -97,9 +100,11 @@ def code_for_dc(dc, n):
 def table_from_counts(counts, n):
     """One N's calibration from the counts of every band at every tap (counts[band][tap], integers).
 
-    Returns (band or None, lock tap or None, {band: code}) with the RTL's integer rule: positions in
-    sixteenths of a tap from the search taps' chord, the band nearest tap 6 first and the second
-    nearest if it fails, a tap step until the counts bracket the target."""
+    Returns (band or None, lock tap or None, {band: code}, reach) with the RTL's integer rule: positions
+    in sixteenths of a tap from the search taps' chord, the band nearest tap 6 first and the second
+    nearest if it fails, a tap step until the counts bracket the target. reach holds the bands that a
+    band correction may take: a predicted lock point at or below the high search tap, and no failed
+    gain check."""
     low_tap, high_tap = SEARCH_TAPS
     span = (high_tap - low_tap) * 16
     target = 512 * n
@@ -119,6 +124,7 @@ def table_from_counts(counts, n):
                 continue
             positions[band] = low_tap * 16 - quotient
         codes[band] = code_for_dc(chord // (high_tap - low_tap), n)
+    reach = {band for band, position in positions.items() if position <= high_tap * 16}
     # a stable sort keeps the lower band first among equal distances, as the RTL's strict comparisons do
     choices = sorted(positions, key=lambda band: abs(positions[band] - 16 * MID_TAP))[:2]
     for band in choices:
@@ -138,15 +144,16 @@ def table_from_counts(counts, n):
             else:
                 codes[band] = code_for_dc(lower_count - upper_count, n)
                 lock_tap = lower if lower_count - target <= target - upper_count else lower + 1
-                return band, lock_tap, codes
-    return None, None, codes
+                return band, lock_tap, codes, reach
+        reach.discard(band)
+    return None, None, codes, reach
 
 
 def expected_table(fit_json):
     """What calibration must store for every N, from the fit's curves, independent of the RTL.
 
-    Returns {n: {"good": bool, "fail": bool, "bands": set, "codes": {band: set}, "taps": set}}: the
-    outcomes reached on the exact counts and on counts moved by up to COUNT_NOISE."""
+    Returns {n: {"good": bool, "fail": bool, "bands": set, "reach": set, "codes": {band: set},
+    "taps": set}}: the outcomes reached on the exact counts and on counts moved by up to COUNT_NOISE."""
     fit = fittext.load(fit_json)
     curves = oscfit.OscFit(fit["bands"])
     exact = np.array([[loop.COUNTS_PER_HZ * curves.frequency(band, v) for v in fit["taps"]] for band in range(8)])
@@ -158,9 +165,11 @@ def expected_table(fit_json):
                for _ in range(NOISE_TRIALS)]
     table = {}
     for n in range(16, 25):
-        entry = {"good": False, "fail": False, "bands": set(), "codes": {b: set() for b in range(8)}, "taps": set()}
+        entry = {"good": False, "fail": False, "bands": set(), "reach": set(), "codes": {b: set() for b in range(8)},
+                 "taps": set()}
         for counts in trials:
-            band, tap, codes = table_from_counts(counts.tolist(), n)
+            band, tap, codes, reach = table_from_counts(counts.tolist(), n)
+            entry["reach"] |= reach
             if band is None:
                 entry["fail"] = True
             else:
@@ -174,20 +183,22 @@ def expected_table(fit_json):
 
 
 def table_text(table):
-    """The table as the bench reads it: N, outcome (1 good, 2 fail, 3 either), stored bands and each band's codes as masks."""
+    """The table as the bench reads it: N, outcome (1 good, 2 fail, 3 either), then as masks the stored
+    bands, the bands a correction may take and each band's codes."""
     lines = []
     for n in range(16, 25):
         entry = table[n]
         outcome = int(entry["good"]) | (int(entry["fail"]) << 1)
         bands = sum(1 << b for b in entry["bands"])
+        reach = sum(1 << b for b in entry["reach"])
         codes = [sum(1 << c for c in entry["codes"][b]) for b in range(8)]
-        lines.append(" ".join([str(n), str(outcome), f"{bands:x}"] + [f"{mask:x}" for mask in codes]))
+        lines.append(" ".join([str(n), str(outcome), f"{bands:x}", f"{reach:x}"] + [f"{mask:x}" for mask in codes]))
     return "\n".join(lines) + "\n"
 
 
-def write_expected(fit_json, folder, name):
+def write_expected(fit_json, folder, name, table=None):
     path = Path(folder).resolve() / f"expected_{name}.txt"
-    path.write_text(table_text(expected_table(fit_json)))
+    path.write_text(table_text(expected_table(fit_json) if table is None else table))
     return path
 
 
@@ -255,9 +266,13 @@ def jobs_for(image, folder, fits):
     jobs.append((image, "known_gain", gain, folder, "known_gain",
                  {"codes": expected_codes(GAIN_FIT), "expect": write_expected(GAIN_FIT, folder, "known_gain")}))
     reachable, unreachable = reach_masks(REVERSED_FIT)
+    reversed_table = expected_table(REVERSED_FIT)
+    if 4 in reversed_table[20]["bands"] | reversed_table[20]["reach"] or not reversed_table[20]["codes"][4]:
+        raise BenchError(f"{REVERSED_FIT}: N = 20 no longer rejects band 4 for its gain, so the correction case tests nothing")
     jobs.append((image, "startup", run.convert(REVERSED_FIT, folder), folder, "reversed_band",
                  {"reachable": f"{reachable:x}", "unreachable": f"{unreachable:x}", "watch": 20, "gain_fault": 1,
-                  "expect": write_expected(REVERSED_FIT, folder, "reversed_band")}))
+                  "correct_scale": CORRECT_SCALE,
+                  "expect": write_expected(REVERSED_FIT, folder, "reversed_band", reversed_table)}))
     return jobs
 
 

@@ -285,6 +285,15 @@ module snalp_calibrate #(
   assign last_n    = n_index == 4'(N_COUNT - 1);
   assign last_band = band == 3'd7;
 
+  // A band serves a band correction from its prediction until it fails a gain check. Above the high
+  // search tap the chord is extrapolated where the ring's curve flattens, and a band kept there may
+  // never reach the target, so such a point serves no drifted loop.
+  logic reach_write;
+  logic reach_value;
+
+  assign reach_write = (state == S_PREDICT_WAIT && divide_done) || state == S_GAIN_NEXT;
+  assign reach_value = state == S_PREDICT_WAIT && position_valid && position <= 8'(HIGH_POSITION);
+
   // sequencer
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -319,6 +328,8 @@ module snalp_calibrate #(
       measure_start <= 1'b0;
     end else begin
       measure_start <= 1'b0;
+
+      if (reach_write) reach[{n_index, band}] <= reach_value;
 
       if (measure_done) begin
         cache_valid    <= {cache_valid[0], 1'b1};
@@ -384,9 +395,6 @@ module snalp_calibrate #(
 
         S_PREDICT_WAIT: begin
           if (divide_done) begin
-            // Above the high search tap the chord is extrapolated where the ring's curve flattens, and
-            // a band kept there may never reach the target, so such a point serves no drifted loop.
-            reach[{n_index, band}]                 <= position_valid && position <= 8'(HIGH_POSITION);
             reach_tap[{n_index, band, 2'b00} +: 4] <= (position_tap > 5'(LAST_TAP)) ? 4'(LAST_TAP) : position_tap[3:0];
             band_code[{n_index, band} * 3 +: 3]    <= chord_code;
             if (better) begin

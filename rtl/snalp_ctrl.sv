@@ -2,9 +2,9 @@
 // After reset the calibrator waits for the bias and builds the table of band, pump code and lock
 // tap for every N, with a code for every band. A write of N then retargets the loop on one edge, the
 // lock detector watches the feedback count, and while locked the band tracker finds vctrl through the
-// comparator. How far vctrl sits from the stored lock tap is kept as a drift, and a retarget or loss
-// of lock whose lock tap plus that drift leaves the window takes the band nearest mid-window instead,
-// with that band's own code.
+// comparator, whose last settled tap can be read back. How far vctrl sits from the stored lock tap is
+// kept as a drift, and a retarget or loss of lock whose lock tap plus that drift leaves the window
+// takes the band nearest mid-window instead, with that band's own code.
 module snalp_ctrl #(
   parameter int unsigned RESET_N             = 20,
   parameter int unsigned BIAS_WAIT_CYCLES    = 5000,
@@ -43,6 +43,7 @@ module snalp_ctrl #(
   localparam logic [2:0] ADDR_STATUS  = 3'd2;
   localparam logic [2:0] ADDR_STATE   = 3'd3;
   localparam logic [2:0] ADDR_COMMAND = 3'd4;
+  localparam logic [2:0] ADDR_TRACK   = 3'd5;
   localparam logic [3:0] PARK_TAP    = 4'd6;
   localparam int unsigned BOOST_WIDTH = 16;
 
@@ -160,6 +161,7 @@ module snalp_ctrl #(
   logic [3:0] track_tap;
   logic [3:0] track_position;
   logic       track_swept;
+  logic       track_fresh;
 
   assign running = !cal_busy && !reload && have_target;
 
@@ -174,12 +176,12 @@ module snalp_ctrl #(
   // the next edge, with the outputs still parked, so that no band, code or lock tap of the old table
   // outlives it. An N in force that the new table lacks drops the target and parks the loop.
   logic apply;
-  logic reload_force;
+  logic retarget;
 
-  assign apply        = (write_n && !cal_busy) || cal_done || reload || loss;
-  assign reload_force = reload && !write_n;
-  assign lookup_n     = write_n ? (n_out_of_range ? 5'd0 : reg_wdata[4:0])
-                      : (cal_done && held_valid) ? held_n : n_force;
+  assign apply    = (write_n && !cal_busy) || cal_done || reload || loss;
+  assign retarget = apply && entry_valid;
+  assign lookup_n = write_n ? (n_out_of_range ? 5'd0 : reg_wdata[4:0])
+                  : (cal_done && held_valid) ? held_n : n_force;
 
   // The sweep's position counts the taps below vctrl, so at calibration's own condition it reads a
   // band's lock tap or one more. A stored band whose lock tap plus the drift stays above TRACK_LOW and
@@ -241,6 +243,7 @@ module snalp_ctrl #(
       tap_force        <= PARK_TAP;
       boost_timer      <= '0;
       drift            <= '0;
+      track_fresh      <= 1'b0;
     end else begin
       // control and command registers
       if (write_ctrl) begin
@@ -250,6 +253,10 @@ module snalp_ctrl #(
       if (write_command && reg_wdata[1]) loss_of_lock <= 1'b0;
 
       if (loss) loss_of_lock <= 1'b1;
+
+      // a settled tap read since the last retarget
+      if (cal_start || retarget) track_fresh <= 1'b0;
+      else if (running && track_swept) track_fresh <= 1'b1;
 
       // calibration start and end
       if (cal_start) begin
@@ -282,7 +289,9 @@ module snalp_ctrl #(
           code_force       <= entry_band_codes[5'(applied_band) * 5'd3 +: 3];
           tap_force        <= entry_tap;
           boost_timer      <= BOOST_WIDTH'(RELOCK_BOOST_CYCLES);
-          if (!reload_force) cal_fail <= 1'b0;
+          // A loss of lock or a reload re-applies the N in force and must keep the flag of an invalid
+          // N written before it.
+          if (write_n || cal_done) cal_fail <= 1'b0;
         end else begin
           cal_fail <= 1'b1;
           if ((cal_done || reload) && (write_n || held_valid)) reload <= 1'b1;
@@ -303,18 +312,20 @@ module snalp_ctrl #(
     .ref_clk (ref_clk),
     .rst_n   (rst_sync_n),
     .enable  (running),
-    .restart (apply && entry_valid),
+    .restart (retarget),
     .fb_count(fb_count),
     .lock    (lock),
     .loss    (loss)
   );
 
+  // The tracker stops on the retarget's own edge. A sweep ending there would otherwise give the old
+  // loop's position against the new N's lock tap as the drift, one edge later.
   snalp_band_track #(
     .TAP_CYCLES(TRACK_TAP_CYCLES)
   ) band_track (
     .ref_clk   (ref_clk),
     .rst_n     (rst_sync_n),
-    .enable    (running && lock),
+    .enable    (running && lock && !retarget),
     .above     (above),
     .idle_tap  (tap_force),
     .tap       (track_tap),
@@ -379,6 +390,7 @@ module snalp_ctrl #(
       ADDR_CTRL:   reg_rdata = {6'b000000, debug, out_sel_bit};
       ADDR_STATUS: reg_rdata = {2'b00, gain_fault, calibrated, cal_busy || reload, cal_fail, loss_of_lock, lock};
       ADDR_STATE:  reg_rdata = {2'b00, icp, band};
+      ADDR_TRACK:  reg_rdata = {3'b000, track_fresh, track_position};
       default:     reg_rdata = '0;
     endcase
   end

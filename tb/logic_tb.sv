@@ -17,6 +17,7 @@ module logic_tb;
   localparam logic [2:0] ADDR_STATUS = 2;
   localparam logic [2:0] ADDR_STATE = 3;
   localparam logic [2:0] ADDR_COMMAND = 4;
+  localparam logic [2:0] ADDR_TRACK = 5;
   localparam logic [7:0] RECALIBRATE = 8'b0000_0001;
   localparam logic [7:0] CLEAR_LOSS = 8'b0000_0010;
 
@@ -54,9 +55,10 @@ module logic_tb;
     fb_edges++;
   end
 
-  // verdicts; the first miss ends the run, since it already fails the bench
+  // verdicts; the first miss ends the run, since it already fails the bench, unless +keep_going is given
   int cases = 0;
   int failures = 0;
+  bit keep_going = 0;
 
   function automatic void summary();
     $display("failures = %0d", failures);
@@ -68,7 +70,7 @@ module logic_tb;
     cases++;
     if (!ok) failures++;
     $display("case %s: %s  %s", name, ok ? "pass" : "MISS", detail);
-    if (!ok) begin
+    if (!ok && !keep_going) begin
       summary();
       $finish;
       forever #(PERIOD_PS);
@@ -102,6 +104,20 @@ module logic_tb;
 
   task automatic cycles(int count);
     repeat (count) @(posedge ref_clk);
+  endtask
+
+  // TRACK against the model: a sweep finished since the retarget, and the settled tap within one tap
+  // of the number of ladder taps below vctrl
+  task automatic track_matches(output bit ok, output string text);
+    logic [7:0] value;
+    int below;
+    real v;
+    read_reg(ADDR_TRACK, value);
+    v = dut.vctrl_now();
+    below = 0;
+    for (int t = 0; t < TAPS; t++) if (tap_v[t] < v) below++;
+    ok = value[7:5] == 0 && value[4] && int'(value[3:0]) >= below - 1 && int'(value[3:0]) <= below + 1;
+    text = $sformatf("TRACK %b: tap %0d, swept %0d, against %0d taps below vctrl %.3f V", value, value[3:0], value[4], below, v);
   endtask
 
   // waits
@@ -153,19 +169,23 @@ module logic_tb;
   endfunction
 
   // The model's own table, worked out from the fit by benches/logic.py: for each N whether the entry
-  // may be good or failed, the bands it may store and the codes each band may carry.
+  // may be good or failed, the bands it may store, the bands a band correction may take and the codes
+  // each band may carry.
   int expect_outcome [16:24];
   int expect_bands   [16:24];
+  int expect_reach   [16:24];
   int expect_codes   [16:24][0:7];
 
   task automatic read_expected(string path);
-    int fd, n, outcome, bands, code_mask;
+    int fd, n, outcome, bands, reach, code_mask;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "cannot open %s", path);
     for (int row = 16; row <= 24; row++) begin
-      if ($fscanf(fd, "%d %d %h", n, outcome, bands) != 3 || n != row) $fatal(1, "%s: row for N %0d garbled", path, row);
+      if ($fscanf(fd, "%d %d %h %h", n, outcome, bands, reach) != 4 || n != row)
+        $fatal(1, "%s: row for N %0d garbled", path, row);
       expect_outcome[n] = outcome;
       expect_bands[n] = bands;
+      expect_reach[n] = reach;
       for (int b = 0; b < 8; b++) begin
         if ($fscanf(fd, "%h", code_mask) != 1) $fatal(1, "%s: codes for N %0d garbled", path, row);
         expect_codes[n][b] = code_mask;
@@ -174,20 +194,23 @@ module logic_tb;
     $fclose(fd);
   endtask
 
-  // band and code on the logic's output pins against the table: the stored band, or with moved
-  // set any band that a band correction may take, and in both cases that band's own code
-  function automatic bit pins_match(int n, bit moved);
-    int band, code;
-    band = dut.band;
-    code = dut.icp;
+  // a band and code against the table: the stored band, or with moved set the stored band or any band
+  // that a band correction may take, and in both cases that band's own code
+  function automatic bit entry_matches(int n, int band, int code, bit moved);
+    int allowed;
     if (n < 16 || n > 24) return 0;
-    if (!moved && !((expect_bands[n] >> band) & 1)) return 0;
+    allowed = moved ? expect_bands[n] | expect_reach[n] : expect_bands[n];
+    if (!((allowed >> band) & 1)) return 0;
     return (expect_codes[n][band] >> code) & 1;
+  endfunction
+
+  function automatic bit pins_match(int n, bit moved);
+    return entry_matches(n, dut.band, dut.icp, moved);
   endfunction
 
   function automatic string expected_text(int n);
     string text;
-    text = $sformatf("expected band mask %02h, codes", expect_bands[n]);
+    text = $sformatf("expected band mask %02h, correction mask %02h, codes", expect_bands[n], expect_reach[n]);
     for (int b = 0; b < 8; b++) if (expect_codes[n][b] != 0) text = {text, $sformatf(" b%0d:%02h", b, expect_codes[n][b])};
     return text;
   endfunction
@@ -264,16 +287,27 @@ module logic_tb;
     return 1;
   endfunction
 
-  // the stored table against the model's own: outcome, band and that band's code
+  // The stored table against the model's own: outcome, band and that band's code, and every band that
+  // a correction may take with its own code.
   function automatic string table_misses();
     string text;
+    logic [23:0] codes;
+    logic [7:0] reach;
+    int code;
     text = "";
     for (int n = 16; n <= 24; n++) begin
+      codes = dut.ctrl.calibrate.band_code[(n - 16) * 24 +: 24];
+      reach = dut.ctrl.calibrate.reach[(n - 16) * 8 +: 8];
       if (stored_fail(n)) begin
         if (!(expect_outcome[n] & 2)) text = {text, $sformatf(" %0d:fail", n)};
       end else if (!(expect_outcome[n] & 1) || !((expect_bands[n] >> stored_band(n)) & 1)
                    || !((expect_codes[n][stored_band(n)] >> stored_code(n)) & 1)) begin
         text = {text, $sformatf(" %0d:b%0dc%0d", n, stored_band(n), stored_code(n))};
+      end
+      for (int b = 0; b < 8; b++) begin
+        code = codes[b * 3 +: 3];
+        if (reach[b] && (!((expect_reach[n] >> b) & 1) || !((expect_codes[n][b] >> code) & 1)))
+          text = {text, $sformatf(" %0d:reach b%0dc%0d", n, b, code)};
       end
     end
     return text;
@@ -322,6 +356,72 @@ module logic_tb;
     retarget_case("retarget_down_24_16", 16, 0);
   endtask
 
+  // N written on the edge where a tracking sweep ends, while locked at N = 24: the drift must not take
+  // N = 24's position against N = 21's lock tap. N = 24 is written again before any sweep at N = 21,
+  // so its band follows that drift (its lock tap is 4 at tt, so a drift of -2 or less takes a band
+  // correction).
+  task automatic sweep_end_retarget_case();
+    bit locked, relocked, on_edge, written;
+    int took, drift_before, drift_after;
+    logic [7:0] track;
+    write_reg(ADDR_N, 8'd24);
+    wait_lock(LOCK_LIMIT, locked, took);
+    cycles(3 * 120);
+    on_edge = 0;
+    written = 0;
+    for (int k = 0; k < 400 && !written; k++) begin
+      @(negedge ref_clk);
+      if (dut.ctrl.running && dut.ctrl.lock && dut.ctrl.band_track.sweeping && dut.ctrl.band_track.sweep_tap == 4'd12
+          && dut.ctrl.band_track.timer == 0) begin
+        drift_before = dut.ctrl.drift;
+        reg_addr = ADDR_N;
+        reg_wdata = 8'd21;
+        reg_wr = 1;
+        #1;
+        on_edge = dut.ctrl.apply && dut.ctrl.entry_valid;
+        @(negedge ref_clk);
+        reg_wr = 0;
+        reg_addr = ADDR_STATUS;
+        written = 1;
+      end
+    end
+    cycles(4);
+    drift_after = dut.ctrl.drift;
+    read_reg(ADDR_TRACK, track);
+    write_reg(ADDR_N, 8'd24);
+    wait_lock(LOCK_LIMIT, relocked, took);
+    verdict("retarget_on_sweep_end", locked && on_edge && drift_after == drift_before && !track[4] && relocked
+                                     && pins_match(24, 0),
+            $sformatf("N 21 written on the sweep's last edge %0d: drift %0d before and %0d after, TRACK %b; N 24 again: band %0d code %0d (%s), relocked %0d",
+                      on_edge, drift_before, drift_after, track, dut.band, dut.icp, expected_text(24), relocked));
+  endtask
+
+  // The ring slowed so that N = 20's stored band locks two taps below its lock tap, then N = 20 written
+  // again: the band correction must offer no band that calibration rejected for its gain.
+  task automatic band_correction_case(real scale);
+    bit ok, locked, relocked, track_ok;
+    int took, drift_learnt, band_before;
+    string track_text;
+    write_reg(ADDR_N, 8'd20);
+    wait_lock(LOCK_LIMIT, locked, took);
+    band_before = dut.band;
+    freq_scale = scale;
+    cycles(8 * 64);
+    write_reg(ADDR_COMMAND, CLEAR_LOSS);
+    wait_lock(LOCK_LIMIT, ok, took);
+    cycles(4 * 120);
+    locked &= ok;
+    drift_learnt = dut.ctrl.drift;
+    track_matches(track_ok, track_text);
+    write_reg(ADDR_N, 8'd20);
+    wait_lock(LOCK_LIMIT, relocked, took);
+    verdict("band_correction_gain_checked", locked && relocked && drift_learnt <= -2 && pins_match(20, 1),
+            $sformatf("ring at %.2f: drift %0d from band %0d, then band %0d code %0d (%s), relocked %0d",
+                      scale, drift_learnt, band_before, dut.band, dut.icp, expected_text(20), relocked));
+    verdict("track_register_drifted", track_ok, track_text);
+    freq_scale = 1.0;
+  endtask
+
   // every N once at a corner's fit, after its start-up
   task automatic corner_sweep_cases();
     for (int n = 16; n <= 24; n++) retarget_case($sformatf("lock_%s_n%0d", corner, n), n, 0);
@@ -342,8 +442,9 @@ module logic_tb;
   endtask
 
   task automatic register_cases();
-    logic [7:0] value, flags, state;
-    bit ok;
+    logic [7:0] value, flags, flags_invalid, flags_before, state, track, n_read;
+    bit ok, locked, lost, relocked;
+    int took, windows;
     write_reg(ADDR_CTRL, 8'b0000_0010);
     cycles(2);
     read_reg(ADDR_CTRL, value);
@@ -354,27 +455,56 @@ module logic_tb;
     ok &= !value[1] && dut.amp_en == 1;
     verdict("debug_bit", ok, $sformatf("amp_en follows CTRL[1], CTRL reads %b", value));
 
+    // STATE read back against the model's table, TRACK cleared by the retarget
     write_reg(ADDR_N, 8'd21);
     cycles(2);
-    read_reg(ADDR_N, value);
+    read_reg(ADDR_N, n_read);
     read_reg(ADDR_STATE, state);
+    read_reg(ADDR_TRACK, track);
     status(flags);
-    ok = value == 21 && state == {2'b00, dut.icp, dut.band} && !flags[3] && flags[4];
+    ok = n_read == 21 && state[7:6] == 0 && entry_matches(21, state[2:0], state[5:3], 0) && !track[4] && !flags[3] && flags[4];
     write_reg(ADDR_COMMAND, CLEAR_LOSS);
     cycles(2);
     read_reg(ADDR_COMMAND, value);
     ok &= value == 8'h00;
-    verdict("registers", ok, $sformatf("N reads 21, STATE %b against band %0d code %0d, status %b, COMMAND reads %b",
-                                       state, dut.band, dut.icp, flags, value));
+    verdict("registers", ok, $sformatf("N reads %0d, STATE %b (%s), TRACK %b after the retarget, status %b, COMMAND reads %b",
+                                       n_read, state, expected_text(21), track, flags, value));
 
-    // the old strobe positions in CTRL start and clear nothing
+    // an invalid N, then a loss of lock: the loss re-applies N = 21 and must keep cal_fail
+    wait_lock(LOCK_LIMIT, locked, took);
+    write_reg(ADDR_N, 8'd30);
+    cycles(2);
+    status(flags_invalid);
+    pump_open = 1;
+    freq_scale = 1.01;
+    lost = 0;
+    for (windows = 0; windows < 40 && !lost; windows++) begin
+      cycles(64);
+      status(flags);
+      lost = flags[1];
+    end
+    pump_open = 0;
+    freq_scale = 1.0;
+    wait_lock(LOCK_LIMIT, relocked, took);
+    status(flags);
+    read_reg(ADDR_N, n_read);
+    verdict("loss_keeps_cal_fail", locked && flags_invalid[2] && lost && relocked && flags[2] && n_read == 21 && pins_match(21, 0),
+            $sformatf("N 30 written: status %b; loss of lock after %0d windows, relocked %0d at N %0d: status %b, band %0d code %0d",
+                      flags_invalid, windows, relocked, n_read, flags, dut.band, dut.icp));
+
+    // the old strobe positions in CTRL start nothing and clear neither sticky bit
+    flags_before = flags;
     write_reg(ADDR_CTRL, 8'b0000_1100);
     cycles(4);
     status(flags);
     read_reg(ADDR_CTRL, value);
-    ok = !flags[3] && flags[4] && value == 8'b0000_0000 && !dut.ctrl.calibrate.busy;
+    ok = flags_before[1] && flags[1] && flags[2] == flags_before[2] && !flags[3] && flags[4] && value == 8'b0000_0000
+         && !dut.ctrl.calibrate.busy;
     write_reg(ADDR_CTRL, 8'b0000_0000);
-    verdict("ctrl_starts_nothing", ok, $sformatf("CTRL written 00001100: status %b, CTRL reads %b", flags, value));
+    verdict("ctrl_starts_nothing", ok, $sformatf("CTRL written 00001100: status %b before and %b after, CTRL reads %b",
+                                                 flags_before, flags, value));
+    write_reg(ADDR_COMMAND, CLEAR_LOSS);
+    write_reg(ADDR_N, 8'd21);
   endtask
 
   // a loss of lock in the /2 mode, cleared by its strobe: the mode and the debug bit stay as written
@@ -401,9 +531,9 @@ module logic_tb;
     read_reg(ADDR_CTRL, ctrl);
     ok = locked && lost && !flags[1] && ctrl == 8'b0000_0011 && dut.out_sel && !dut.amp_en;
     wait_lock(LOCK_LIMIT, locked, took);
-    verdict("loss_clear_half_rate", ok && locked,
-            $sformatf("loss of lock after %0d windows, cleared: status %b, CTRL reads %b, out_sel %0d, amp_en %0d, relocked %0d",
-                      windows, flags, ctrl, dut.out_sel, dut.amp_en, locked));
+    verdict("loss_clear_half_rate", ok && locked && pins_match(20, 0),
+            $sformatf("loss of lock after %0d windows, cleared: status %b, CTRL reads %b, out_sel %0d, amp_en %0d, relocked %0d, band %0d code %0d",
+                      windows, flags, ctrl, dut.out_sel, dut.amp_en, locked, dut.band, dut.icp));
     write_reg(ADDR_CTRL, 8'b0000_0000);
   endtask
 
@@ -461,8 +591,9 @@ module logic_tb;
     write_reg(ADDR_N, 8'd20);
     wait_lock(LOCK_LIMIT, locked, took);
     status(flags);
-    verdict("drift_recovery", locked && !flags[1],
-            $sformatf("relocked after %0d cycles with loss of lock cleared, status %b", took, flags));
+    verdict("drift_recovery", locked && !flags[1] && pins_match(20, 0),
+            $sformatf("relocked after %0d cycles with loss of lock cleared, status %b, band %0d code %0d (%s)",
+                      took, flags, dut.band, dut.icp, expected_text(20)));
   endtask
 
   // DR14 as reviewed: the ring speeds up slowly until vctrl sits at VDD with the ring still 1% fast there,
@@ -538,8 +669,8 @@ module logic_tb;
 
   // DR9: N written while calibrating is held, the table is unchanged, and the held N is applied once
   task automatic held_write_case(string when);
-    bit ok, locked;
-    int took, applies, position, count_number;
+    bit ok, locked, landed;
+    int took, applies, position, count_number, settle, window, want_state, want_timer;
     logic [7:0] n_read, flags;
     string point;
     write_reg(ADDR_N, 8'd20);
@@ -550,21 +681,36 @@ module logic_tb;
     write_reg(ADDR_N, 8'd20);
     wait_lock(LOCK_LIMIT, locked, took);
 
-    // the second recalibration, with N = 23 written into its third count
+    // The second recalibration, with N = 23 written into its third count. The measurement sees its
+    // start on edge 0, settles until edge settle (the window's first edge, where the start count is
+    // taken) and ends on edge settle + window, so the write is placed by edge and then checked
+    // against the measurement's own state and timer.
+    settle = dut.ctrl.calibrate.measure.SETTLE_CYCLES;
+    window = 1 << dut.ctrl.calibrate.measure.COUNT_LOG2;
+    if (when == "first") position = settle;
+    else if (when == "middle") position = settle + window / 2;
+    else if (when == "last") position = settle + window;
+    else position = settle / 2;
+    want_state = position > settle ? 2 : 1;
+    want_timer = position > settle ? settle + window - position : settle - position;
     write_reg(ADDR_COMMAND, RECALIBRATE);
     count_number = 0;
     while (count_number < 3) begin
-      @(posedge ref_clk);
+      @(negedge ref_clk);
       if (dut.ctrl.calibrate.measure_start) count_number++;
     end
-    if (when == "first") position = 500;
-    else if (when == "middle") position = 500 + 4096;
-    else if (when == "last") position = 500 + 8191;
-    else position = 250;
-    cycles(position);
-    point = $sformatf("cycle %0d after the third measurement started (measure state %0d, timer %0d)", position,
-                      dut.ctrl.calibrate.measure.state, dut.ctrl.calibrate.measure.timer);
-    write_reg(ADDR_N, 8'd23);
+    repeat (position) @(negedge ref_clk);
+    reg_addr = ADDR_N;
+    reg_wdata = 8'd23;
+    reg_wr = 1;
+    #1;
+    landed = int'(dut.ctrl.calibrate.measure.state) == want_state && int'(dut.ctrl.calibrate.measure.timer) == want_timer
+             && dut.ctrl.write_n;
+    point = $sformatf("edge %0d of the third measurement (measure state %0d, timer %0d, want %0d and %0d)", position,
+                      dut.ctrl.calibrate.measure.state, dut.ctrl.calibrate.measure.timer, want_state, want_timer);
+    @(negedge ref_clk);
+    reg_wr = 0;
+    reg_addr = ADDR_STATUS;
     read_reg(ADDR_N, n_read);
     applies = 0;
     ok = 0;
@@ -580,10 +726,11 @@ module logic_tb;
     end
     wait_lock(LOCK_LIMIT, locked, took);
     status(flags);
-    verdict({"held_n_", when}, ok && table_same() && applies == 1 && ratio_of(dut.p, dut.s) == 23 && locked,
-            $sformatf("written at %s, N read %0d while busy; table%s %s; applied %0d times; now N %0d, locked %0d",
+    verdict({"held_n_", when}, landed && ok && table_same() && applies == 1 && ratio_of(dut.p, dut.s) == 23 && locked
+                               && pins_match(23, 0),
+            $sformatf("written at %s, N read %0d while busy; table%s %s; applied %0d times; now N %0d, locked %0d, band %0d code %0d",
                       point, n_read, table_text(), table_same() ? "equals the uninterrupted run" : "DIFFERS",
-                      applies, ratio_of(dut.p, dut.s), locked));
+                      applies, ratio_of(dut.p, dut.s), locked, dut.band, dut.icp));
   endtask
 
   // Recalibration at another condition (DR27a, b and d): the loop is locked on the first fit's table
@@ -657,13 +804,15 @@ module logic_tb;
     cycles(600);
     status(flags);
     read_reg(ADDR_N, n_read);
-    verdict("unreachable_target", target != 0 && locked && flags[2] && flags[0] && n_read == 16 && ratio_of(dut.p, dut.s) == 16,
+    verdict("unreachable_target", target != 0 && locked && flags[2] && flags[0] && n_read == 16 && ratio_of(dut.p, dut.s) == 16
+                                  && state_before == {2'b00, dut.icp, dut.band} && pins_match(16, 0),
             $sformatf("N %0d written: status %b, N reads %0d, loop at N %0d, state %b before and %b after",
                       target, flags, n_read, ratio_of(dut.p, dut.s), state_before, {2'b00, dut.icp, dut.band}));
     write_reg(ADDR_N, 8'd17);
     wait_lock(LOCK_LIMIT, ok, took);
     status(flags);
-    verdict("unreachable_then_good", ok && !flags[2], $sformatf("N 17 afterwards: status %b", flags));
+    verdict("unreachable_then_good", ok && !flags[2] && pins_match(17, 0),
+            $sformatf("N 17 afterwards: status %b, band %0d code %0d (%s)", flags, dut.band, dut.icp, expected_text(17)));
   endtask
 
   // known gain per band: every stored code against the rule
@@ -688,10 +837,10 @@ module logic_tb;
   // A table made at one condition, run at another: the drift learnt in lock must bring vctrl back into
   // the window at the next retarget, by one band either way.
   task automatic stale_table_case();
-    bit ok, locked, codes_ok;
+    bit ok, locked, codes_ok, track_ok;
     int took, rounds, stale_band;
     real v_stale, v_now;
-    string trail;
+    string trail, track_text;
     logic [7:0] flags;
     power_up(ok, took);
     write_reg(ADDR_N, 8'd20);
@@ -714,10 +863,12 @@ module logic_tb;
       write_reg(ADDR_N, 8'd20);
     end
     status(flags);
+    track_matches(track_ok, track_text);
     verdict("stale_table", ok && locked && v_now >= 0.25 && v_now <= 0.45 && codes_ok,
             $sformatf("N 20, table from %s run at %s:%s %0d retargets, table band %0d, codes %s (%s), status %b",
                       fit_file, other_fit, trail, rounds, stored_band(20), codes_ok ? "each band's own" : "WRONG",
                       expected_text(20), flags));
+    verdict("track_register_stale", track_ok, track_text);
   endtask
 
   // relock over a sequence of retargets, timed to the first eight cycles in a row within 30 ps of the settled error
@@ -729,8 +880,9 @@ module logic_tb;
     int targets [0:127];
     int length, from, to, worst_from, worst_to, settle_cycles, start;
     real worst_ns, settled, ns;
-    bit locked, ok, all_ok;
+    bit locked, ok, all_ok, check_table;
     int took, k, run;
+    string table_trail;
     if (!$value$plusargs("sequence=%s", sequence_file)) $fatal(1, "relock needs +sequence=FILE");
     fd = $fopen(sequence_file, "r");
     if (fd == 0) $fatal(1, "cannot open %s", sequence_file);
@@ -738,6 +890,8 @@ module logic_tb;
     while (length < 128 && $fscanf(fd, "%d", targets[length]) == 1) length++;
     $fclose(fd);
     if (length < 2) $fatal(1, "%s holds no retargets", sequence_file);
+    check_table = expect_file != "";
+    table_trail = "";
     power_up(ok, took);
     all_ok = ok;
     if (other_fit != "") load(other_fit);
@@ -782,6 +936,8 @@ module logic_tb;
       ns = ok ? (start + 1) * PERIOD_PS / 1000.0 : k * PERIOD_PS / 1000.0;
       $display("relock %0d %0d %.1f ns settled %.1f ps vctrl %.4f V band %0d code %0d %s", from, to, ns, settled,
                dut.vctrl_now(), dut.band, dut.icp, ok ? "" : "UNSETTLED");
+      // a drift may correct the band, so any band the table allows, with its own code
+      if (check_table && !pins_match(to, 1)) table_trail = {table_trail, $sformatf(" %0d to %0d: band %0d code %0d;", from, to, dut.band, dut.icp)};
       if (ns > worst_ns) begin
         worst_ns = ns;
         worst_from = from;
@@ -790,6 +946,9 @@ module logic_tb;
     end
     $display("relock_max_ns = %.1f", worst_ns);
     $display("relock_worst = %0d %0d", worst_from, worst_to);
+    if (check_table)
+      verdict("relock_table", table_trail == "", table_trail == "" ? $sformatf("%0d retargets on the model's table", length - 1)
+                                                                  : {"off the model's table:", table_trail});
     verdict("relock_all_settled", all_ok, $sformatf("%0d retargets, slowest %.1f ns (%0d to %0d)",
                                                    length - 1, worst_ns, worst_from, worst_to));
   endtask
@@ -798,11 +957,14 @@ module logic_tb;
   initial begin
     bit ok;
     int took, watch;
+    real correct_scale;
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no +scenario=");
     if (!$value$plusargs("fit=%s", fit_file)) $fatal(1, "no +fit=");
     if (!$value$plusargs("other=%s", other_fit)) other_fit = "";
     if (!$value$plusargs("corner=%s", corner)) corner = "fit";
     if (!$value$plusargs("watch=%d", watch)) watch = 0;
+    if (!$value$plusargs("correct_scale=%f", correct_scale)) correct_scale = 0.0;
+    keep_going = $test$plusargs("keep_going");
     void'($value$plusargs("reachable=%h", reachable));
     void'($value$plusargs("unreachable=%h", unreachable));
     void'($value$plusargs("gain_fault=%d", gain_fault_expected));
@@ -818,6 +980,7 @@ module logic_tb;
       startup_cases();
       sweep_cases();
       register_cases();
+      sweep_end_retarget_case();
       loss_clear_half_case();
       stopped_fb_case();
       dither_case();
@@ -830,6 +993,7 @@ module logic_tb;
       startup_cases();
       if (watch != 0) entry_case(watch);
       corner_sweep_cases();
+      if (correct_scale != 0.0) band_correction_case(correct_scale);
     end else if (scenario == "recal") begin
       if (other_fit == "" || other_expect_file == "") $fatal(1, "recal needs +other= and +other_expect=");
       recal_case();

@@ -106,8 +106,8 @@ module reset_tb;
 
   bit [17:0]      bad_outputs_slow;
   bit [17:0]      bad_outputs_fast;
-  bit [39:0]      bad_reads_slow;
-  bit [39:0]      bad_reads_fast;
+  bit [47:0]      bad_reads_slow;
+  bit [47:0]      bad_reads_fast;
   bit             checking = 1'b0;
 
   // outputs and every register, read in the second half of each cycle
@@ -119,7 +119,7 @@ module reset_tb;
         if (bit_unknown(outputs_fast[i])) bad_outputs_fast[i] = 1'b1;
       end
       addr_saved = reg_addr;
-      for (int a = 0; a < 5; a++) begin
+      for (int a = 0; a < 6; a++) begin
         reg_addr = 3'(a);
         #1;
         for (int i = 0; i < 8; i++) begin
@@ -176,7 +176,7 @@ module reset_tb;
 
     unknown_outputs = 0;
     for (int i = 0; i < 18; i++) unknown_outputs += int'(bad_outputs_slow[i]) + int'(bad_outputs_fast[i]);
-    for (int i = 0; i < 40; i++) unknown_outputs += int'(bad_reads_slow[i]) + int'(bad_reads_fast[i]);
+    for (int i = 0; i < 48; i++) unknown_outputs += int'(bad_reads_slow[i]) + int'(bad_reads_fast[i]);
 
     $display("unknown_outputs = %0d", unknown_outputs);
     if (unknown_outputs > 0) $fatal(1);

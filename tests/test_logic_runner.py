@@ -113,6 +113,31 @@ def test_jobs_cover_the_review_cases(tmp_path):
         assert Path(plusargs["expect"]).exists(), (scenario, corner)
     recal = [plusargs for _, scenario, _, _, _, plusargs in jobs if scenario == "recal"][0]
     assert Path(recal["other_expect"]).name == "expected_ff_hot.txt"
+    corrected = [plusargs.get("correct_scale") for _, _, _, _, corner, plusargs in jobs if corner == "reversed_band"]
+    assert corrected == [logic.CORRECT_SCALE]
+
+
+def test_correction_case_needs_a_rejected_band(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "REVERSED_FIT", ROOT / "tests" / "cases" / "rnm_synthetic_tt.json")
+    with pytest.raises(logic.BenchError, match="tests nothing"):
+        logic.jobs_for(tmp_path / "image", tmp_path, logic.committed_fits())
+
+
+def test_relock_checks_the_table(tmp_path, monkeypatch):
+    # a stand-in simulator that keeps its arguments and reports one retarget off the table
+    args = tmp_path / "args.txt"
+    image = tmp_path / "sim"
+    image.write_text(f"#!/bin/sh\necho \"$@\" > {args}\n"
+                     "echo 'case relock_table: MISS  off the model'\\''s table: 16 to 17: band 5 code 5;'\n"
+                     "echo 'failures = 1'\necho 'cases = 1'\n")
+    image.chmod(0o755)
+    monkeypatch.setattr(run, "shared_build", lambda *_args, **_kwargs: image)
+    with pytest.raises(run.RunError, match="16 to 17: band 5 code 5"):
+        run.relock(ROOT / "tests" / "cases" / "rnm_synthetic_tt.json", folder=tmp_path / "relock")
+    expect = [arg for arg in args.read_text().split() if arg.startswith("+expect=")]
+    assert len(expect) == 1
+    assert Path(expect[0][len("+expect="):]).read_text() == \
+        logic.table_text(logic.expected_table(ROOT / "tests" / "cases" / "rnm_synthetic_tt.json"))
 
 
 @pytest.fixture(scope="module")
@@ -123,7 +148,7 @@ def icarus_bench(tmp_path_factory):
     return folder, image, fit_text
 
 
-@pytest.mark.parametrize("damage", ["missing", "short", "garbled"])
+@pytest.mark.parametrize("damage", ["missing", "short", "garbled", "no_reach"])
 def test_bench_fails_on_a_bad_expected_table(icarus_bench, damage):
     folder, image, fit_text = icarus_bench
     good = logic.write_expected(ROOT / "tests" / "cases" / "rnm_synthetic_tt.json", folder, "good")
@@ -133,6 +158,9 @@ def test_bench_fails_on_a_bad_expected_table(icarus_bench, damage):
         path.write_text("\n".join(lines[:5]) + "\n")
     elif damage == "garbled":
         path.write_text("\n".join(lines[:3] + [lines[3].replace(" ", " x", 1)] + lines[4:]) + "\n")
+    elif damage == "no_reach":
+        # the table as written before the correction mask was added
+        path.write_text("\n".join(" ".join(line.split()[:3] + line.split()[4:]) for line in lines) + "\n")
     with pytest.raises(run.RunError):
         run.run(image, "known_gain", fit_text, folder, damage, expect=path, codes="012345677")
     log = (folder / f"known_gain_{damage}.log").read_text()

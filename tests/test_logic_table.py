@@ -31,7 +31,7 @@ def straight_counts(crossings, gains):
 
 def test_bracket_at_the_predicted_tap():
     counts = straight_counts({4: 6.3}, {4: 400})
-    band, tap, codes = logic.table_from_counts(counts, N)
+    band, tap, codes, _ = logic.table_from_counts(counts, N)
     assert (band, tap) == (4, 6)
     assert codes[4] == loop.code_for_counts(400, N)
 
@@ -59,12 +59,12 @@ def bent_band(predicted_tap, true_tap):
 
 def test_both_counts_fast_steps_up_to_the_crossing():
     # the ss_hot case: predicted 4.95, crossing 5.06, so taps 4 and 5 both count fast
-    band, tap, _ = logic.table_from_counts(bent_band(4.95, 5.06), N)
+    band, tap, _, _ = logic.table_from_counts(bent_band(4.95, 5.06), N)
     assert (band, tap) == (6, 5)
 
 
 def test_both_counts_slow_steps_down():
-    band, tap, _ = logic.table_from_counts(bent_band(7.2, 4.4), N)
+    band, tap, _, _ = logic.table_from_counts(bent_band(7.2, 4.4), N)
     assert (band, tap) == (6, 4)
 
 
@@ -73,16 +73,20 @@ def test_window_end_gives_way_to_the_next_band():
     # steps end at the window's top and band 2, further from mid at tap 0.6, holds the N
     counts = straight_counts({2: 0.6}, {2: 300})
     counts[6] = [TARGET + 300 * (11 - tap) for tap in range(10)] + [TARGET + 500, TARGET + 450, TARGET + 400]
-    band, tap, codes = logic.table_from_counts(counts, N)
+    band, tap, codes, reach = logic.table_from_counts(counts, N)
     assert (band, tap) == (2, 1)
     assert set(codes) == {2, 6}
+    # band 6 predicts tap 11, above the high search tap, so it was never a correction's choice
+    assert reach == {2}
 
 
 def test_no_gain_gives_way_to_the_next_band():
     counts = straight_counts({3: 6.2, 5: 8.4}, {3: 300, 5: 300})
     counts[3][6] = counts[3][7]
-    band, _, _ = logic.table_from_counts(counts, N)
+    band, _, _, reach = logic.table_from_counts(counts, N)
     assert band == 5
+    # band 3 failed its gain check, so a band correction must not take it
+    assert reach == {5}
 
 
 @pytest.mark.parametrize("first, second, chosen", [(3, 5, 3), (5, 3, 5)])
@@ -93,8 +97,8 @@ def test_band_nearest_mid_in_both_orders(first, second, chosen):
 
 
 def test_no_band_fails_the_entry():
-    band, tap, _ = logic.table_from_counts(straight_counts({}, {}), N)
-    assert band is None and tap is None
+    band, tap, codes, reach = logic.table_from_counts(straight_counts({}, {}), N)
+    assert band is None and tap is None and codes == {} and reach == set()
 
 
 def test_expected_table_of_the_known_gain_fit():
@@ -123,12 +127,12 @@ def test_short_fit_fails_the_unreachable_entries():
 
 
 def test_table_text_rows():
-    table = {n: {"good": True, "fail": n == 24, "bands": {n - 16 if n < 24 else 7}, "taps": {6},
+    table = {n: {"good": True, "fail": n == 24, "bands": {n - 16 if n < 24 else 7}, "reach": {1, 2}, "taps": {6},
                  "codes": {b: ({3} if b == 2 else set()) for b in range(8)}} for n in range(16, 25)}
     rows = logic.table_text(table).splitlines()
     assert len(rows) == 9
-    assert rows[0].split() == ["16", "1", "1", "0", "0", "8", "0", "0", "0", "0", "0"]
-    assert rows[-1].split()[:3] == ["24", "3", "80"]
+    assert rows[0].split() == ["16", "1", "1", "6", "0", "0", "8", "0", "0", "0", "0", "0"]
+    assert rows[-1].split()[:4] == ["24", "3", "80", "6"]
 
 
 def test_expected_table_of_a_missing_or_garbled_fit_fails(tmp_path):
@@ -185,8 +189,18 @@ def test_reversed_band_gives_n20_to_another_band():
     table = logic.expected_table(CASES / "logic_reversed_band.json")
     assert table[20]["good"] and not table[20]["fail"]
     assert 4 not in table[20]["bands"]
+    # band 4 keeps a chord code but failed its gain check, so only bands 2 and 3 serve a correction
+    assert table[20]["bands"] == {3} and table[20]["reach"] == {2, 3} and table[20]["codes"][4]
     plain = logic.expected_table(CASES / "rnm_synthetic_tt.json")
     assert plain[20]["bands"] == {4}
+
+
+def test_reach_drops_only_the_band_that_fails_its_gain():
+    counts = straight_counts({3: 6.2, 5: 8.4}, {3: 300, 5: 300})
+    counts[3][6] = counts[3][7]
+    assert logic.table_from_counts(counts, N)[3] == {5}
+    counts[3][6] = counts[3][7] + 300
+    assert logic.table_from_counts(counts, N)[3] == {3, 5}
 
 
 def test_only_the_two_nearest_bands_are_tried():

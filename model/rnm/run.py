@@ -242,6 +242,13 @@ def retarget_sequence(values=N_VALUES):
     return walk[::-1]
 
 
+def expected_table_file(fit_json, folder):
+    # the logic bench imports this module, so it is loaded here and not at the top
+    sys.path.insert(0, str(ROOT / "benches"))
+    import logic
+    return logic.write_expected(fit_json, folder, "relock")
+
+
 def relock(fit_json, other_json=None, boost=0, boost_cycles=0, folder=None, corner=None, simulator=None):
     """Calibrates at fit_json (running at other_json if given) and times all 72 retargets.
 
@@ -254,6 +261,8 @@ def relock(fit_json, other_json=None, boost=0, boost_cycles=0, folder=None, corn
     plusargs = {}
     if other_json:
         plusargs["other"] = convert(other_json, folder)
+    # every retarget's band and code against the model's own table of the fit that calibrated
+    plusargs["expect"] = expected_table_file(fit_json, folder)
     walk = retarget_sequence()
     sequence = folder / "sequence.txt"
     sequence.write_text(" ".join(str(n) for n in walk) + "\n")
@@ -261,6 +270,9 @@ def relock(fit_json, other_json=None, boost=0, boost_cycles=0, folder=None, corn
     name = corner or (Path(fit_json).stem + (f"_on_{Path(other_json).stem}" if other_json else "")
                       + f"_b{boost}_c{boost_cycles}")
     figures = run(image, "relock", fit_text, folder, name, **plusargs)
+    for case, verdict, detail in figures["case_lines"]:
+        if case == "relock_table" and verdict != "pass":
+            raise RunError(f"relock at {name}: {detail}")
     if "relock_max_ns" not in figures or len(figures["relock"]) != len(walk) - 1:
         raise RunError(f"relock at {name}: {len(figures.get('relock', []))} retargets timed, need {len(walk) - 1}")
     slowest = max(figures["relock"], key=lambda row: row["ns"])

@@ -1748,3 +1748,73 @@ sample sigma is 9.75, 7.33 and 7.82 ps at 0.20, 0.35 and 0.50 V, and |mean| + 3 
 seeds is 71.7 mV, so the idle node alone does not rank the seeds; no run has separated the error's parts.
 **Fix.** None yet. The row is an open item (`spread-spe-tt`). The spur over the same 40 seeds is
 -66.8 dBc at worst and is met.
+
+## Logic repairs after the design review
+
+The development runs below put the new bench and reference table (`tb/logic_tb.sv`, `tb/reset_tb.sv`,
+`benches/logic.py`, `model/rnm/run.py`) on the RTL of 479b053 in a copy, model with the RTL. The plain
+bench (`python3 benches/logic.py`) stops at the first miss, so each scenario that holds a new case was
+also run alone on the same Verilator image with `+keep_going`, which lets the bench go on past a miss.
+
+**A band rejected for its gain came back through a band correction (design review, DR40).** Calibration
+set a band's `reach` bit from its chord and never cleared it when the band failed its gain check, so a
+correction could load that band with its untested chord code while cal_fail stayed low. S_GAIN_NEXT now
+clears `reach` for the band it gives up. The reference table in `benches/logic.py` does the same and
+now also lists the bands a correction may take, and the bench checks every `reach` bit and that band's
+code against it after each calibration. The new case runs on the reversed-band fit with the ring slowed
+to 0.91, so N = 20 settles in band 3 two taps below its lock tap 4 (drift -2) and the next write of
+N = 20 must take the correction. On 479b053 the loop went to band 4 with code 4, and the keep-going run
+missed `table_model_reversed_band` (N = 20 reaches band 4) and `band_correction_gain_checked`. Repaired,
+it stays in band 3 with code 4.
+
+**A retarget on the tracker's last sweep edge wrote a wrong drift (DR41).** The tracker was still enabled
+on the edge that applied the new N, so a sweep ending there gave the old loop's position against the
+new N's lock tap as the drift one edge later. The tracker is now disabled on the edge of every valid
+retarget. The new case locks N = 24 at tt, writes N = 21 on the edge where a sweep ends and writes
+N = 24 again before any sweep at N = 21. On 479b053 the drift went from 1 to -2 and N = 24 came back
+in band 6 instead of band 5 (`retarget_on_sweep_end` missed). Repaired, the drift stays at 1.
+
+**A loss of lock cleared cal_fail (DR42).** A loss re-applies the N in force, and that path cleared the
+flag of an invalid N written before it. cal_fail is now cleared only by a good N written or a finished
+calibration. The new case writes N = 30 at tt, forces a loss with the pump cut off and the ring 1%
+fast, and reads STATUS after the relock. On 479b053 it read 00010011 with cal_fail clear, and
+`loss_keeps_cal_fail` was the plain bench's first miss (1 failure after 27 cases).
+
+**Held writes missed the window's edges (DR42).** The held-write cases allowed 500 cycles of settling
+where the measurement settles for 1000, so "first" landed 500 cycles into the settle and "last" 501
+cycles before the window's end. The bench now takes the offsets from the measurement's
+`SETTLE_CYCLES` and `COUNT_LOG2`, and a case fails unless the measurement's state and timer on the
+write's edge are the intended ones (the settle at timer 0 for the first edge, where the start count is
+taken, and the window at timer 0 for the last).
+
+**Two register checks could not fail (DR42).** `registers` compared STATE with the flops that drive it
+and now checks STATE against the model's table for N = 21. `ctrl_starts_nothing` checked that nothing
+was cleared while nothing was set. It now writes the old strobe positions into CTRL with loss of lock
+set, and fails if either sticky bit changes or a calibration starts.
+
+**Retargets not checked against the table (DR42).** Band and code are now checked against the model's
+table after the held N, the unreachable target and the good N after it, drift recovery, the loss-clear
+relock and each of the 72 relocks. For the relocks `model/rnm/run.py` writes the table of the fit that
+calibrated, any band the table allows for a correction is accepted with its own code, and a relock off
+the table fails the model bench's relock stage. A copy of the repaired RTL in which a retarget loads
+the code only at the end of a calibration, so that every later N keeps the previous N's code, failed
+the bench at `lock_ss_hot_n17`, code 5 for 6, after 7 cases. Run alone with `+keep_going` it also
+missed `lock_ss_hot_n21`, `lock_ff_hot_n23` and `lock_reversed_band_n21`, and its ss_hot relock
+(`run.relock` on `model/params/ss_hot.json`) failed with 16 of the 72 retargets off the table, every
+arrival at N = 17 and N = 21. On the repaired RTL the relocks at tt, ss_hot and tt on ff_hot pass the
+check and give the same times, bands and codes for all 72 retargets as 479b053.
+
+**The tracker's settled tap as a register.** TRACK at address 5 reads the tap count of the last
+finished sweep in bits [3:0] (the taps below vctrl, so vctrl to one 25 mV tap) and in bit 4 whether a
+sweep has finished since the last retarget or the start of a calibration. The bench reads it after the
+reversed-band drift case and after each stale-table case and checks it against the model's vctrl to
+one tap. On 479b053 the address reads 0, so both cases miss there. The reset test now reads address 5
+too. A copy without the reset of the new bit reads `unknown_outputs = 2`.
+
+**Cost.** In Yosys (read_slang, `synth -flatten`) snalp_ctrl goes from 7586 to 7724 cells and from 1362
+to 1363 flip-flops, with no latch. A first form that cleared `reach` with a second indexed write came
+to 7887 cells. One write per edge, with the value chosen by state, costs nothing over the tracker and
+register changes. The logic bench has 127 cases and took 119.1 cpu_s and 82.7 wall_s
+(`python3 benches/logic.py`, two jobs), against 120 cases, 111.1 cpu_s and 74.6 wall_s for 479b053
+run just after it on the same machine. Most of the difference is the longer Verilator build of the
+bench.
