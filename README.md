@@ -359,7 +359,9 @@ loop, reads busy, and holds a written N until the end. The held N is then looked
 If it fails, cal_fail is set and the N in force is loaded again from the new table on the next edge,
 so no band, code or lock tap of the old table outlives a recalibration. If the new table lacks the N in
 force as well, the loop is parked (pump off, ladder at tap 6) until a good N is written. Note that
-clk_out is not valid while busy, since calibration drives the band and the divider itself.
+clk_out is not valid while busy, since calibration drives the band and the divider itself. cal_fail is
+cleared only by a good N or a finished calibration, so a loss of lock, which loads the N in force again,
+keeps the flag of an invalid N written before it.
 
 The ring's gain is negative, so the low taps are the fast ones. The rules that the benches found:
 
@@ -373,10 +375,14 @@ The ring's gain is negative, so the low taps are the fast ones. The rules that t
   find where vctrl settled, and keeps the distance from the lock tap of the band in force as a drift,
   in taps. Calibration keeps a lock tap for every band and N that lands on the ladder at or below
   tap 9, the highest tap it counts at (beyond it the chord is extrapolated where the ring's curve
-  flattens). At the next retarget, and at any loss of lock, an N whose stored lock tap plus the drift
+  flattens), and drops a band that fails its gain check, so a correction never loads a band that
+  calibration rejected. At the next retarget, and at any loss of lock, an N whose stored lock tap plus the drift
   stays between taps 2 and 10 (0.25 to 0.45 V at 0.70 V) keeps its stored band, and any other takes
   the band whose lock tap plus the drift lies nearest tap 6, with that band's code. A recalibration
-  clears the drift, and the clear wins over a sweep that ends on the same edge. A band table made at
+  clears the drift, and the clear wins over a sweep that ends on the same edge. The tracker stops on
+  the edge that applies a new N, so a sweep that ends there never measures the old loop against the
+  new N's lock tap. The last settled tap can be read in TRACK, which tells a power manager how far
+  vctrl sits from the window's ends. A band table made at
   one supply and temperature goes stale when either moves. Measured on the ring, the 5.0 GHz point
   moves +97 mV from tt to 0.735 V and 125 C, +125 mV from ss_hot to 0.735 V and -40 C, -189 mV from
   ff_cold to 0.665 V and 125 C, and -130 mV from ff_hot to 0.665 V and -40 C (transistors, measured by
@@ -396,6 +402,7 @@ out_sel or the debug bit.
 | 2 | STATUS | read | [0] lock, [1] loss of lock (sticky), [2] cal_fail, [3] busy (clk_out not valid), [4] calibrated, [5] gain fault (some band showed no gain at its lock point and was passed over) |
 | 3 | STATE | read | [2:0] band in force, [5:3] pump code in force |
 | 4 | COMMAND | write one, reads 0 | [0] recalibrate (ignored while busy), [1] clear loss of lock |
+| 5 | TRACK | read | [3:0] the tracker's last settled tap (vctrl above that many of the taps 0 to 12, one tap is 25 mV at 0.70 V), [4] a sweep has finished since the last retarget or calibration start |
 
 The logic's bench (`tb/logic_tb.sv`, run by `benches/logic.py` on Verilator 5, with the reset test in
 Icarus) closes the logic's loops around real-number models of the analog blocks (`model/rnm/`), which
