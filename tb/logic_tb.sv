@@ -147,6 +147,21 @@ module logic_tb;
     end
   endtask
 
+  // the pump cut off and the ring 1% fast until loss of lock, at most 40 windows
+  task automatic force_loss(output bit lost, output int windows);
+    logic [7:0] flags;
+    pump_open = 1;
+    freq_scale = 1.01;
+    lost = 0;
+    for (windows = 0; windows < 40 && !lost; windows++) begin
+      cycles(64);
+      status(flags);
+      lost = flags[1];
+    end
+    pump_open = 0;
+    freq_scale = 1.0;
+  endtask
+
   task automatic power_up(output bit ok, output int took);
     rst_n = 0;
     cycles(4);
@@ -475,16 +490,7 @@ module logic_tb;
     write_reg(ADDR_N, 8'd30);
     cycles(2);
     status(flags_invalid);
-    pump_open = 1;
-    freq_scale = 1.01;
-    lost = 0;
-    for (windows = 0; windows < 40 && !lost; windows++) begin
-      cycles(64);
-      status(flags);
-      lost = flags[1];
-    end
-    pump_open = 0;
-    freq_scale = 1.0;
+    force_loss(lost, windows);
     wait_lock(LOCK_LIMIT, relocked, took);
     status(flags);
     read_reg(ADDR_N, n_read);
@@ -515,16 +521,7 @@ module logic_tb;
     write_reg(ADDR_CTRL, 8'b0000_0011);
     write_reg(ADDR_N, 8'd20);
     wait_lock(LOCK_LIMIT, locked, took);
-    pump_open = 1;
-    freq_scale = 1.01;
-    lost = 0;
-    for (windows = 0; windows < 40 && !lost; windows++) begin
-      cycles(64);
-      status(flags);
-      lost = flags[1];
-    end
-    pump_open = 0;
-    freq_scale = 1.0;
+    force_loss(lost, windows);
     write_reg(ADDR_COMMAND, CLEAR_LOSS);
     cycles(2);
     status(flags);
@@ -573,16 +570,7 @@ module logic_tb;
     write_reg(ADDR_N, 8'd20);
     wait_lock(LOCK_LIMIT, locked, took);
     write_reg(ADDR_COMMAND, CLEAR_LOSS);
-    pump_open = 1;
-    freq_scale = 1.01;
-    ok = 0;
-    for (windows = 0; windows < 40 && !ok; windows++) begin
-      cycles(64);
-      status(flags);
-      ok = flags[1];
-    end
-    pump_open = 0;
-    freq_scale = 1.0;
+    force_loss(ok, windows);
     status(flags);
     verdict("drift_1pc_loss_of_lock", locked && ok,
             $sformatf("locked %0d, loss of lock after %0d windows with the ring 1%% fast and the pump cut off, status %b",
