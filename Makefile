@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/snalp.toml
 export MPLBACKEND := Agg
 
-.PHONY: test unit signoff pending lock osc bias fit constants noise lockbench agree model pump spe spur spe-debug spur-debug debug-corners divends behavioural plots plots-dev datasheet power wires2x crossings clean
+.PHONY: test unit signoff pending lock osc bias fit constants noise lockbench agree model pump spe spur spe-debug spur-debug debug-corners divends behavioural plots plots-dev datasheet power wires2x crossings flow clean
 
 CORNERS := tt ss_hot ff_cold ff_hot
 HOLD ?= 100
@@ -130,6 +130,10 @@ datasheet: plots
 # supply power by block at tt, 5.0 GHz, in lock, outside CI
 power:
 	$(STAMP) build/dev/power/tt -- $(PYTHON) benches/power_blocks.py --corner tt
+
+# the logic through the stock asap7 flow into build/flow, outside CI until its bench is built
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
