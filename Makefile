@@ -49,6 +49,17 @@ fit-%:
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
+# the logic through the stock asap7 flow into build/flow, routed and timed alone at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow --corner tt
+
+# the routed logic from build/flow's GDS; needs a Python with the klayout module
+.PHONY: layout-picture
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-picture:
+	$(LAYOUT_PYTHON) flow/draw_layout.py --out doc/logic_layout.png
+
 # the code rule's target, from the filter in netlists/lpf.sp
 constants:
 	$(PYTHON) model/loop.py constants
@@ -130,10 +141,6 @@ datasheet: plots
 # supply power by block at tt, 5.0 GHz, in lock, outside CI
 power:
 	$(STAMP) build/dev/power/tt -- $(PYTHON) benches/power_blocks.py --corner tt
-
-# the logic through the stock asap7 flow into build/flow, outside CI until its bench is built
-flow:
-	bash flow/run.sh
 
 clean:
 	rm -rf build

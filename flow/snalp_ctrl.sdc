@@ -1,8 +1,9 @@
 # SNALP control logic, times in ps and loads in fF
 set ref_period 4000
 
-# fb at its fastest: the ff_cold fit's band 7 reaches 15.83 GHz at vctrl = 0 V (model/params), and
-# 16 / 15.83 GHz is 1010.6 ps, so fb is timed at 1010 ps although calibration sees it slower
+# fb at the fastest the ring and divider can give it at any vctrl. Of the committed tuning fits,
+# ff_cold's band 7 is fastest, 15.83 GHz at vctrl = 0 V, and N = 16 makes that 1010.6 ps. Acquisition
+# reaches it, although calibration never does. tests/test_flow.py holds this against model/params.
 set fb_period 1010
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
