@@ -350,13 +350,13 @@ run that showed it. No finding eased a limit.
      - misses bw rows after a drift
      - Clear ``reach`` for that band; a bench case on the reversed-band fit.
      - logic bench case
-     - Open, with the logic's repairs.
+     - Met. A band that fails its gain check leaves ``reach``, and the reference table does the same. The case ``band_correction_gain_checked`` on the reversed-band fit passes, and it missed on the RTL before the repair (development run in the design notes). The logic bench passes 127 cases with no failure (CI of commit c3ff655, model with the RTL).
    * - DR41
      - A retarget on the edge where the band tracker ends its sweep writes a wrong drift.
      - relock and bandwidth at the next retarget
      - Disable the tracker on the edge that applies a valid N; a bench case on that edge.
      - logic bench case
-     - Open, with the logic's repairs.
+     - Met. The tracker stops on the edge that applies a valid N. ``retarget_on_sweep_end`` passes, and it missed on the RTL before the repair, where the drift went from 1 to -2 (development run in the design notes; CI of commit c3ff655).
    * - DR42
      - A loss of lock clears cal_fail, the held-write cases miss the window's edges, two checks cannot
        fail, and several retargets are not checked against the model's table.
@@ -364,7 +364,7 @@ run that showed it. No finding eased a limit.
      - cal_fail cleared only by a good N or a finished calibration, offsets from the settle and window
        lengths, ``pins_match`` after every retarget, and checks that can fail.
      - logic bench
-     - Open, with the logic's repairs.
+     - Met. cal_fail survives a loss of lock (``loss_keeps_cal_fail``), the held writes land on the window's edges, ``registers`` and ``ctrl_starts_nothing`` can fail, and band and code are checked against the model's table after every retarget and for every reachable band. A patch that keeps the previous N's code failed the bench at its seventh case (development runs in the design notes; CI of commit c3ff655).
    * - DR43
      - spe and spur start with ``uic`` and measure after a few cycles, so a slow settling of the trim
        can read as offset.
@@ -416,7 +416,7 @@ run that showed it. No finding eased a limit.
      - No clock groups on the crossing, fb at its fastest, and a flow bench that fails with no timed
        crossing path.
      - flow bench
-     - Open, with the flow.
+     - Open. The SDC bounds the crossing with ``set_max_delay -ignore_clock_latency`` and ``set_false_path -hold``, with no clock groups, and times fb at 1010 ps. The flow routed the logic with no violation (``make flow`` on commit cdfb376, README), but the bench that fails with no timed crossing path is not built yet.
    * - DR49
      - The unit-current servo's poles at ``ga``, ``iunit`` and ``x`` sit within a decade, so it has 16
        degrees of phase margin at tt, 6 at ff_hot and -5 at ff_cold, and ``iunit`` swings near
