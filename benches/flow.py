@@ -63,18 +63,22 @@ def marked_block(text, name):
     return block.group(1)
 
 
+def finite_number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{what} '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{what} is {text}")
+    return value
+
+
 def parse_marked(text, name):
     """A value that the timing script printed as 'snalp NAME VALUE', exactly once."""
     found = re.findall(rf"^snalp {re.escape(name)} (\S+)\s*$", text, re.M)
     if len(found) != 1:
         raise BenchError(f"timing log has {len(found)} '{name}' lines, need exactly one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BenchError(f"timing log: {name} '{found[0]}' is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"timing log: {name} is {found[0]}")
-    return value
+    return finite_number(found[0], f"timing log: {name}")
 
 
 def parse_worst_slack(text, kind):
@@ -83,13 +87,7 @@ def parse_worst_slack(text, kind):
     found = re.findall(rf"^worst slack {delay} (\S+)\s*$", marked_block(text, f"worst_{kind}"), re.M)
     if len(found) != 1:
         raise BenchError(f"worst {kind} slack report has {len(found)} values, need exactly one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BenchError(f"worst {kind} slack '{found[0]}' is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"worst {kind} slack is {found[0]}")
-    return value
+    return finite_number(found[0], f"worst {kind} slack")
 
 
 PATH_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+[v^]\s+(\S+)\s+\((\S+)\)\s*$")
