@@ -416,7 +416,7 @@ run that showed it. No finding eased a limit.
      - No clock groups on the crossing, fb at its fastest, and a flow bench that fails with no timed
        crossing path.
      - flow bench
-     - Open. The SDC bounds the crossing with ``set_max_delay -ignore_clock_latency`` and ``set_false_path -hold``, with no clock groups, and times fb at 1010 ps. The flow routed the logic with no violation (``make flow`` on commit cdfb376, README), but the bench that fails with no timed crossing path is not built yet.
+     - Open. The SDC bounds the crossing with ``set_max_delay -ignore_clock_latency`` and ``set_false_path -hold``, with no clock groups, and times fb at 1010 ps. The flow routed the logic with no violation (``make flow`` on commit cdfb376, README), and the flow bench fails with no timed crossing path, but it is not yet in the sign-off configuration.
    * - DR49
      - The unit-current servo's poles at ``ga``, ``iunit`` and ``x`` sit within a decade, so it has 16
        degrees of phase margin at tt, 6 at ff_hot and -5 at ff_cold, and ``iunit`` swings near

@@ -325,9 +325,12 @@ would run twice in CI (its bench and its fault), so at that slower speed CI woul
 corners, 30% utilisation and two routing threads. On the RTL of commit cdfb376, outside CI at three
 threads, it routed 11,333 cells (taps and ties counted, 1,381 um2, 32.9% utilisation) with no
 violation, and the flow's own report gives 40.47 ps of setup slack and 20.21 ps of hold slack with the
-5% derate. The run took 851 s and 2,146 core-s, 1,704 of them in detailed routing. The bench that
-times each corner alone on the routed design is not built yet, so the flow's rows and its fault stay
-in `signoff/pending`.
+5% derate. The run took 851 s and 2,146 core-s, 1,704 of them in detailed routing. The flow bench,
+`benches/flow.py`, times each corner alone on the routed design and reads the derate back from the
+timer. It is not yet in the sign-off configuration, so the flow's rows and its fault stay in
+`signoff/pending`. Its one end-to-end run, on the RTL before the logic's repairs, read setup slack
+74.42 and 556.02 ps and hold slack 50.26 and 20.32 ps at slow and fast. `doc/logic_layout.png` is
+drawn by `flow/draw_layout.py` from that run's GDS.
 
 Outside CI, `make wires2x` took 2,837 s (22,118 core-s), `make crossings` 3,864 s, each debug run
 about 2,000 to 2,140 s at 100 cycles and 1,020 to 1,110 s at 50 (3,770 to 4,160 and 1,990 to 2,160
