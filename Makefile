@@ -49,9 +49,9 @@ fit-%:
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
-# the logic through the stock asap7 flow into build/flow, routed and timed alone at the slow and fast corners
+# the logic through the stock asap7 flow into build/flow, routed and timed alone at the slow and fast corners; not yet in the sign-off configuration
 flow:
-	signoff sim $(CONFIG) flow --corner tt
+	$(PYTHON) benches/flow.py
 
 # the routed logic from build/flow's GDS; needs a Python with the klayout module
 .PHONY: layout-picture
