@@ -56,10 +56,10 @@ def test_sdc_derate_on_cells_and_nets():
 # detailed route
 
 def test_route_violations_take_the_last_iteration():
-    assert flow.parse_route_violations(case("route.log")) == 3
+    assert flow.parse_route_violations(case("route.rpt")) == 3
 
 
-@pytest.mark.parametrize("name", ["route_unfinished.log", "route_garbled.log"])
+@pytest.mark.parametrize("name", ["route_unfinished.rpt", "route_garbled.rpt"])
 def test_route_log_unfinished_or_garbled_fails(name):
     with pytest.raises(flow.BenchError):
         flow.parse_route_violations(case(name))
@@ -73,13 +73,13 @@ def test_route_log_empty_fails():
 # slack
 
 def test_worst_slack_setup_and_hold_not_swapped():
-    text = case("timing_slow.log")
+    text = case("timing_slow.rpt")
     assert flow.parse_worst_slack(text, "setup") == pytest.approx(74.421)
     assert flow.parse_worst_slack(text, "hold") == pytest.approx(50.261)
 
 
 def test_negative_slack_keeps_its_sign():
-    text = case("timing_slow.log").replace("worst slack min 50.261", "worst slack min -50.261")
+    text = case("timing_slow.rpt").replace("worst slack min 50.261", "worst slack min -50.261")
     assert flow.parse_worst_slack(text, "hold") == pytest.approx(-50.261)
 
 
@@ -90,19 +90,19 @@ def test_worst_picks_the_lower_slack_in_both_orders():
 
 
 def test_worst_over_corner_logs():
-    slow = flow.read_timing(case("timing_slow.log"))
-    fast = flow.read_timing(case("timing_fast.log"))
+    slow = flow.read_timing(case("timing_slow.rpt"))
+    fast = flow.read_timing(case("timing_fast.rpt"))
     assert flow.worst({"slow": slow["setup_ps"], "fast": fast["setup_ps"]}) == (pytest.approx(74.421), "slow")
     assert flow.worst({"slow": slow["hold_ps"], "fast": fast["hold_ps"]}) == (pytest.approx(20.324), "fast")
 
 
 def test_truncated_timing_log_fails():
     with pytest.raises(flow.BenchError):
-        flow.read_timing(case("timing_truncated.log"))
+        flow.read_timing(case("timing_truncated.rpt"))
 
 
 def test_garbled_slack_fails():
-    text = case("timing_slow.log").replace("worst slack max 74.421", "worst slack max INF")
+    text = case("timing_slow.rpt").replace("worst slack max 74.421", "worst slack max INF")
     with pytest.raises(flow.BenchError):
         flow.parse_worst_slack(text, "setup")
 
@@ -110,41 +110,41 @@ def test_garbled_slack_fails():
 # derate read back
 
 def test_derate_known_answer():
-    derate = flow.read_timing(case("timing_slow.log"))["derate"]
+    derate = flow.read_timing(case("timing_slow.rpt"))["derate"]
     for when in ("late", "early"):
         for part in ("total", "cell", "net"):
             assert derate[when][part] == pytest.approx(5.0, abs=1e-6), (when, part)
 
 
 def test_derate_absent_reads_zero():
-    derate = flow.read_timing(case("timing_no_derate.log"))["derate"]
+    derate = flow.read_timing(case("timing_no_derate.rpt"))["derate"]
     assert derate["late"]["total"] == pytest.approx(0.0, abs=1e-9)
     assert derate["early"]["total"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_derate_early_and_late_swapped_reads_negative():
-    text = case("timing_slow.log")
+    text = case("timing_slow.rpt")
     derated = flow.marked_block(text, "path_max_derated")
     bare = flow.marked_block(text, "path_max_bare")
     assert flow.derate_from_paths(derated, bare, early=True)["total"] == pytest.approx(-5.0, abs=1e-6)
 
 
 def test_derate_leaves_out_input_delay_and_port_driver():
-    pins, cell, net = flow.path_delays(flow.marked_block(case("timing_slow.log"), "path_min_bare"))
+    pins, cell, net = flow.path_delays(flow.marked_block(case("timing_slow.rpt"), "path_min_bare"))
     assert pins[0] == "reg_addr[1]"
     assert cell == pytest.approx(50.0)
     assert net == pytest.approx(2.0)
 
 
 def test_derate_on_another_path_fails():
-    text = case("timing_slow.log")
+    text = case("timing_slow.rpt")
     with pytest.raises(flow.BenchError):
         flow.derate_from_paths(flow.marked_block(text, "path_max_derated"),
                                flow.marked_block(text, "path_min_bare"), early=False)
 
 
 def test_path_report_with_two_paths_fails():
-    text = case("timing_slow.log")
+    text = case("timing_slow.rpt")
     two = flow.marked_block(text, "path_max_bare") + flow.marked_block(text, "path_min_bare")
     with pytest.raises(flow.BenchError):
         flow.path_delays(two)
@@ -153,11 +153,11 @@ def test_path_report_with_two_paths_fails():
 # crossing
 
 def test_crossing_bounded_on_every_gray_bit():
-    text = case("timing_slow.log")
+    text = case("timing_slow.rpt")
     assert flow.check_crossing(text, 2) == 2
 
 
-@pytest.mark.parametrize("name", ["timing_untimed_crossing.log", "timing_one_bounded.log"])
+@pytest.mark.parametrize("name", ["timing_untimed_crossing.rpt", "timing_one_bounded.rpt"])
 def test_crossing_without_max_delay_fails(name):
     with pytest.raises(flow.BenchError):
         flow.read_timing(case(name))
@@ -165,7 +165,7 @@ def test_crossing_without_max_delay_fails(name):
 
 def test_crossing_with_fewer_paths_than_registers_fails():
     with pytest.raises(flow.BenchError):
-        flow.check_crossing(case("timing_slow.log"), 3)
+        flow.check_crossing(case("timing_slow.rpt"), 3)
 
 
 # size
