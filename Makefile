@@ -49,7 +49,7 @@ fit-%:
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
-# the logic through the stock asap7 flow into build/flow, routed and timed alone at the slow and fast corners; not yet in the sign-off configuration
+# the flow bench: the logic through the stock asap7 flow into build/flow, routed and timed alone at the slow and fast corners
 flow:
 	$(PYTHON) benches/flow.py
 

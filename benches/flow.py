@@ -10,6 +10,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +20,8 @@ import snalp_sim  # noqa: E402
 
 FLOW_SCRIPT = ROOT / "flow" / "run.sh"
 SDC = ROOT / "flow" / "snalp_ctrl.sdc"
+LIMITS = ROOT / "signoff" / "snalp.limits.toml"
+DERATE_ROW = "flow_derate"
 WORK = ROOT / "build" / "flow"
 DESIGN = "snalp_ctrl"
 CORNERS = ("slow", "fast")
@@ -195,7 +198,7 @@ foreach lib {{{libs}}} {{ read_liberty $lib }}
 read_db {odb}
 read_sdc {sdc}
 set_propagated_clock [all_clocks]
-read_spef {spef}
+{parasitics}
 
 set gray [get_pins {{{gray}}}]
 puts "snalp gray_registers [llength $gray]"
@@ -261,17 +264,55 @@ def flow_variable(text, name):
     return found[0].split()
 
 
-def time_corner(corner, libs, paths, folder):
-    script = Path(folder) / f"timing_{corner}.tcl"
-    script.write_text(TIMING_TCL.format(
-        libs=" ".join(libs), odb=paths["results"] / "6_final.odb", sdc=SDC,
-        spef=paths["results"] / "6_final.spef", gray=GRAY_CAPTURE))
-    for name in ("6_final.odb", "6_final.spef"):
-        if not (paths["results"] / name).exists():
-            raise BenchError(f"routed design incomplete: {paths['results'] / name} is missing")
-    log = Path(folder) / f"timing_{corner}.log"
+def time_corner(corner, libs, paths, folder, stage="routed"):
+    """One corner alone in OpenSTA: the routed design with its extracted parasitics, or (stage
+    "synthesised") the netlist before placement, whose nets have no wire yet."""
+    if stage == "routed":
+        odb, spef = paths["results"] / "6_final.odb", paths["results"] / "6_final.spef"
+        needed, parasitics = (odb, spef), f"read_spef {spef}"
+    elif stage == "synthesised":
+        odb = paths["results"] / "1_synth.odb"
+        needed, parasitics = (odb,), "# before placement: no parasitics"
+    else:
+        raise BenchError(f"no timing stage {stage}")
+    for path in needed:
+        if not path.exists():
+            raise BenchError(f"{stage} design incomplete: {path} is missing")
+    name = f"timing_{corner}" if stage == "routed" else f"timing_{stage}_{corner}"
+    script = Path(folder) / f"{name}.tcl"
+    script.write_text(TIMING_TCL.format(libs=" ".join(libs), odb=odb, sdc=SDC, parasitics=parasitics,
+                                        gray=GRAY_CAPTURE))
+    log = Path(folder) / f"{name}.log"
     run_logged(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)], log)
     return read_timing(read_text(log, "timing log"))
+
+
+def derate_limit(path=LIMITS, row=DERATE_ROW):
+    """The specification's least derate in percent, from its locked limits."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"limits unreadable: {path} ({error})") from None
+    found = [entry for entry in rows if entry.get("name") == row]
+    if len(found) != 1 or isinstance(found[0].get("min"), bool) or not isinstance(found[0].get("min"), (int, float)):
+        raise BenchError(f"{path}: no single row {row} with a numeric min")
+    return float(found[0]["min"])
+
+
+def applied_derate(timing):
+    """(late, early, least) percent on the worst paths, the least over the corners of each, to the
+    0.01% that the figures are printed to (the reports' six digits leave 5% reading 4.99998)."""
+    late = round(min(timing[corner]["derate"]["late"]["total"] for corner in timing), 2)
+    early = round(min(timing[corner]["derate"]["early"]["total"] for corner in timing), 2)
+    return late, early, min(late, early)
+
+
+def print_derate(timing):
+    late, early, least = applied_derate(timing)
+    snalp_sim.print_figure("derate_late_pct", late)
+    snalp_sim.print_figure("derate_early_pct", early)
+    snalp_sim.print_figure("derate_pct", least)
 
 
 def main(argv=None):
@@ -290,17 +331,33 @@ def main(argv=None):
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} not found on PATH")
 
-        # the flow, from a clean folder
-        if not args.keep:
-            shutil.rmtree(WORK, ignore_errors=True)
-            WORK.mkdir(parents=True)
-            run_logged(["bash", str(FLOW_SCRIPT)], WORK / "flow.log")
-        folder.mkdir(parents=True, exist_ok=True)
+        limit = derate_limit()
         printed = subprocess.run(["bash", str(FLOW_SCRIPT), "print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"],
                                  capture_output=True, text=True)
         if printed.returncode != 0:
             raise BenchError(f"the flow's library lists: exit {printed.returncode}\n{printed.stderr}")
         libs = {corner: flow_variable(printed.stdout, f"{corner.upper()}_LIB_FILES") for corner in CORNERS}
+
+        # the flow, from a clean folder. The committed SDC is first timed on the synthesised netlist:
+        # a crossing left untimed stops the bench there, and a derate under the specification's stops
+        # the flow before placement, since a route repaired and timed against the wrong margin proves
+        # nothing; its figures are then the derate's alone.
+        if not args.keep:
+            shutil.rmtree(WORK, ignore_errors=True)
+            WORK.mkdir(parents=True)
+            folder.mkdir(parents=True, exist_ok=True)
+            run_logged(["bash", str(FLOW_SCRIPT), "synth"], WORK / "synth.log")
+            early_timing = {corner: time_corner(corner, libs[corner], paths, folder, stage="synthesised")
+                            for corner in CORNERS}
+            if applied_derate(early_timing)[2] < limit:
+                print(f"flow bench: the timer applies {applied_derate(early_timing)[2]:.2f}% derate on the "
+                      f"synthesised netlist, under the specification's {limit:g}%; the flow stopped before "
+                      "placement, so no route, slack or size figure is printed")
+                print_derate(early_timing)
+                snalp_sim.print_run_time(start)
+                return 0
+            run_logged(["bash", str(FLOW_SCRIPT)], WORK / "flow.log")
+        folder.mkdir(parents=True, exist_ok=True)
 
         # route, size and both corners
         violations = parse_route_violations(read_text(paths["logs"] / "5_2_route.log", "detailed route log"))
@@ -327,11 +384,7 @@ def main(argv=None):
         snalp_sim.print_figure(f"hold_slack_{corner}_ps", timing[corner]["hold_ps"])
     # Each derate is the whole data delay of the worst setup (late) or hold (early) path with the derate
     # against the same path without it, so the figure is good to about 0.01%.
-    late = min(timing[corner]["derate"]["late"]["total"] for corner in CORNERS)
-    early = min(timing[corner]["derate"]["early"]["total"] for corner in CORNERS)
-    snalp_sim.print_figure("derate_late_pct", round(late, 2))
-    snalp_sim.print_figure("derate_early_pct", round(early, 2))
-    snalp_sim.print_figure("derate_pct", round(min(late, early), 2))
+    print_derate(timing)
     nets = [timing[corner]["derate"]["late"]["net"] for corner in CORNERS]
     if None not in nets:
         snalp_sim.print_figure("derate_net_late_pct", round(min(nets), 2))

@@ -35,6 +35,7 @@ SOURCES = {
     "agree": "model against transistors",
     "model": "model",
     "logic": "model, with the RTL",
+    "flow": "routed logic, OpenSTA at each cell corner alone",
 }
 FIGURE_SOURCES = {
     "lock.wrong_sign_cycles": "transistors (sign runs)",
@@ -75,6 +76,22 @@ PLOTS = [
     ("lock.png", "Settling runs of the lock bench at the four corners", "lock bench, fitted ring and dividers"),
     ("phase_noise.png", "Phase noise by source at the worst corner", "model bench, from schematic sensitivities"),
 ]
+# the flow bench's figures in the logic's layout section, as printed, with their labels and units
+FLOW_FIGURES = [
+    ("route_violations", "violations after detailed routing", ""),
+    ("setup_slack_slow_ps", "setup slack, slow corner", "ps"),
+    ("setup_slack_fast_ps", "setup slack, fast corner", "ps"),
+    ("hold_slack_slow_ps", "hold slack, slow corner", "ps"),
+    ("hold_slack_fast_ps", "hold slack, fast corner", "ps"),
+    ("derate_late_pct", "late derate read back from the timer", "%"),
+    ("derate_early_pct", "early derate read back from the timer", "%"),
+    ("cells", "cells, taps and ties counted", ""),
+    ("cell_area_um2", "cell area", "um2"),
+    ("utilization_pct", "core utilisation", "%"),
+    ("cpu_s", "core-seconds of the flow and the timing", "s"),
+    ("wall_s", "wall time", "s"),
+]
+LAYOUT_PICTURE = ROOT / "doc" / "logic_layout.png"
 PIN_NOTES = {
     "ref_clk": "reference clock, 250 MHz",
     "fb": "feedback clock from the divider, to the logic",
@@ -620,6 +637,32 @@ def power_section(power):
     return lines + [""]
 
 
+def flow_section(run, picture=LAYOUT_PICTURE):
+    """The flow bench's figures (at its one folder, tt) and the picture of the routed logic."""
+    lines = ["## The logic's layout", ""]
+    printed = [(name, label, unit, run.figure(f"flow.{name}", "tt")) for name, label, unit in FLOW_FIGURES]
+    if all(values is None for *_, values in printed):
+        lines += ["The flow bench is not in this run set, so the logic's layout has no figures here.", ""]
+    else:
+        lines += ["The control logic through the kit's stock OpenROAD flow (`flow/run.sh`): synthesis at the slow "
+                  "corner, repair at the slow and fast corners, then OpenSTA on the routed design with the flow's "
+                  "parasitics, one corner loaded at a time, with a 5% derate on cells and nets "
+                  f"({source_of('flow.cells')}, 1x report's flow bench).", "",
+                  "| figure | value | unit |", "|---|---|---|"]
+        for name, label, unit, values in printed:
+            text = NOT_IN_RUN if values is None else "not printed (run failed)" if not values else \
+                ", ".join(number(value) for value in values)
+            lines.append(f"| {label} (`flow.{name}`) | {text} | {unit} |")
+        lines.append("")
+    if Path(picture).exists():
+        lines += ["The routed logic, drawn by `make layout-picture` (`flow/draw_layout.py`) from the GDS of the flow "
+                  "run that the README names, not from this run set:",
+                  "", f"![The routed control logic]({Path(picture).relative_to(ROOT / 'doc').as_posix() if Path(picture).is_relative_to(ROOT / 'doc') else picture})", ""]
+    else:
+        lines += ["The picture of the routed logic is not drawn (`make layout-picture`).", ""]
+    return lines
+
+
 def plots_section(plots):
     lines = ["## Plots", ""]
     for name, title, source in PLOTS:
@@ -714,6 +757,7 @@ def datasheet(one, two=None, crossings=None, debug=None, power=None, notes=None,
     lines += debug_section(debug)
     lines += supply_section(one)
     lines += power_section(power)
+    lines += flow_section(one)
     lines += ["## Stretch rows", "", "These rows gate nothing.", ""] + rows_table(one, stretch) + [""]
     lines += plots_section(plots)
     return "\n".join(lines).rstrip() + "\n"

@@ -416,7 +416,7 @@ run that showed it. No finding eased a limit.
      - No clock groups on the crossing, fb at its fastest, and a flow bench that fails with no timed
        crossing path.
      - flow bench
-     - Open. The SDC bounds the crossing with ``set_max_delay -ignore_clock_latency`` and ``set_false_path -hold``, with no clock groups, and times fb at 1010 ps. The flow routed the logic with no violation (``make flow`` on commit cdfb376, README), and the flow bench fails with no timed crossing path, but it is not yet in the sign-off configuration.
+     - Met. The SDC bounds the crossing with ``set_max_delay -ignore_clock_latency`` and ``set_false_path -hold``, with no clock groups, and times fb at 1010 ps (``tests/test_flow.py`` holds it against the fastest committed fit). The flow bench fails when any of the 16 Gray capture registers ends no max-delay path from fb (``tests/test_flow.py``), and it timed all 16 at both corners on the routed logic, with 0 violations, 40.47 ps of setup slack and 20.59 ps of hold slack at the worse corner and the derate read back at 5.00% (``make flow`` on commit a3528f9, outside CI; the CI figures are in the README).
    * - DR49
      - The unit-current servo's poles at ``ga``, ``iunit`` and ``x`` sit within a decade, so it has 16
        degrees of phase margin at tt, 6 at ff_hot and -5 at ff_cold, and ``iunit`` swings near

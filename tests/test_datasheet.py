@@ -86,12 +86,13 @@ class TestMargins:
         assert sheet.scale(rows["ref_spur"]) == 35
 
     def test_every_bench_of_the_configuration_has_a_source(self):
-        benches = {row["figure"].rpartition(".")[0] for row in sheet.limit_rows()} - {"flow"}
+        benches = {row["figure"].rpartition(".")[0] for row in sheet.limit_rows()}
+        assert "flow" in benches
         for bench in benches:
             figure = next(row["figure"] for row in sheet.limit_rows() if row["figure"].startswith(bench + "."))
             assert sheet.source_of(figure)
         with pytest.raises(sheet.DatasheetError, match="no source rule"):
-            sheet.source_of("flow.setup_slack_ps")
+            sheet.source_of("nobench.setup_slack_ps")
 
 
 class TestRealReport:
@@ -376,3 +377,46 @@ class TestPower:
         power = sheet.PowerRun(self.folder(tmp_path, {"pump": 2e-5}, state="e" * 64))
         with pytest.raises(sheet.DatasheetError, match="different designs"):
             sheet.datasheet(one, power=power)
+
+
+class TestFlow:
+    LOG = ("slow: setup 74.420 ps, hold 50.260 ps\nroute_violations = 0\nsetup_slack_ps = 74.42\nhold_slack_ps = 20.32\n"
+           "setup_slack_slow_ps = 74.42\nhold_slack_slow_ps = 50.26\nsetup_slack_fast_ps = 556.02\n"
+           "hold_slack_fast_ps = 20.32\nderate_late_pct = 5.0\nderate_early_pct = 5.01\nderate_pct = 5.0\n"
+           "cells = 11195\ncell_area_um2 = 1365.77\nutilization_pct = 32.74\ncpu_s = 2301\nwall_s = 1310\n")
+
+    def run(self, tmp_path, log):
+        folder = copy("made_wires1x", tmp_path)
+        if log is not None:
+            (folder / "spec" / "flow" / "tt").mkdir(parents=True)
+            (folder / "spec" / "flow" / "tt" / "command.log").write_text(log)
+        return sheet.SignoffRun(folder, "snalp-1x")
+
+    def test_figures_each_at_its_own_line(self, tmp_path):
+        lines = sheet.flow_section(self.run(tmp_path, self.LOG), picture=tmp_path / "none.png")
+        assert "| setup slack, slow corner (`flow.setup_slack_slow_ps`) | 74.42 | ps |" in lines
+        assert "| setup slack, fast corner (`flow.setup_slack_fast_ps`) | 556 | ps |" in lines
+        assert "| hold slack, fast corner (`flow.hold_slack_fast_ps`) | 20.32 | ps |" in lines
+        assert "| cells, taps and ties counted (`flow.cells`) | 1.12e+04 |  |" in lines
+        assert any("not drawn" in line for line in lines)
+
+    def test_without_the_flow_bench(self, tmp_path):
+        lines = sheet.flow_section(self.run(tmp_path, None), picture=tmp_path / "none.png")
+        assert any("not in this run set" in line for line in lines)
+        assert not any(line.startswith("| cells") for line in lines)
+
+    def test_a_figure_missing_from_the_log_says_so(self, tmp_path):
+        log = self.LOG.replace("cells = 11195\n", "")
+        lines = sheet.flow_section(self.run(tmp_path, log), picture=tmp_path / "none.png")
+        assert "| cells, taps and ties counted (`flow.cells`) | not printed (run failed) |  |" in lines
+
+    def test_garbled_figure_fails(self, tmp_path):
+        log = self.LOG.replace("cell_area_um2 = 1365.77", "cell_area_um2 = 1365.77x")
+        with pytest.raises(sheet.DatasheetError, match="not a number"):
+            sheet.flow_section(self.run(tmp_path, log), picture=tmp_path / "none.png")
+
+    def test_picture_is_linked_when_drawn(self, tmp_path):
+        picture = tmp_path / "layout.png"
+        picture.write_bytes(b"png")
+        lines = sheet.flow_section(self.run(tmp_path, self.LOG), picture=picture)
+        assert f"![The routed control logic]({picture})" in lines

@@ -193,3 +193,94 @@ def test_library_lists_from_the_flow():
     assert flow.flow_variable(text, "SLOW_LIB_FILES") == ["a_SS.lib", "b_SS.lib"]
     with pytest.raises(flow.BenchError):
         flow.flow_variable("SLOW_LIB_FILES: \n", "SLOW_LIB_FILES")
+
+
+# the derate limit and the check before placement
+
+def test_derate_limit_is_the_specifications():
+    assert flow.derate_limit() == 5.0
+
+
+@pytest.mark.parametrize("text", ["[[spec]]\nname = 'flow_derate'\nmin = 'five'\n",
+                                  "[[spec]]\nname = 'flow_setup_slack'\nmin = 0\n",
+                                  "[[spec]]\nname = 'flow_derate'\nmin = 5\n[[spec]]\nname = 'flow_derate'\nmin = 5\n",
+                                  "[[spec]\nname = 'flow_derate'\n"])
+def test_derate_limit_garbled_or_missing_fails(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(flow.BenchError):
+        flow.derate_limit(path)
+    with pytest.raises(flow.BenchError):
+        flow.derate_limit(tmp_path / "none.toml")
+
+
+def fake_timing(late, early):
+    return {"derate": {"late": {"total": late}, "early": {"total": early}}}
+
+
+def test_applied_derate_takes_the_least_in_both_orders():
+    assert flow.applied_derate({"slow": fake_timing(5.0, 4.0), "fast": fake_timing(3.0, 6.0)}) == (3.0, 4.0, 3.0)
+    assert flow.applied_derate({"fast": fake_timing(3.0, 6.0), "slow": fake_timing(5.0, 4.0)}) == (3.0, 4.0, 3.0)
+    assert flow.applied_derate({"slow": fake_timing(5.0, 2.0)})[2] == 2.0
+
+
+def test_applied_derate_reads_to_the_printed_hundredth():
+    assert flow.applied_derate({"slow": fake_timing(4.99998, 5.00001)}) == (5.0, 5.0, 5.0)
+    assert flow.applied_derate({"slow": fake_timing(4.994, 5.0)})[2] == 4.99
+
+
+def test_unknown_timing_stage_fails(tmp_path):
+    with pytest.raises(flow.BenchError, match="no timing stage"):
+        flow.time_corner("slow", [], flow.stage_paths(tmp_path), tmp_path, stage="placed")
+
+
+def test_routed_timing_without_the_routed_design_fails(tmp_path):
+    with pytest.raises(flow.BenchError, match="6_final.odb is missing"):
+        flow.time_corner("slow", [], flow.stage_paths(tmp_path), tmp_path)
+
+
+class FakeFlow:
+    """The bench's main with the flow and OpenSTA replaced: records the flow targets it runs."""
+
+    def __init__(self, monkeypatch, tmp_path, derate):
+        self.targets = []
+        (tmp_path / "orfs").mkdir()
+        (tmp_path / "orfs" / "Makefile").write_text("")
+        monkeypatch.setenv("FLOW_HOME", str(tmp_path / "orfs"))
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+        monkeypatch.setattr(flow, "WORK", tmp_path / "work")
+        monkeypatch.setattr(flow.shutil, "which", lambda tool: "/bin/" + tool)
+
+        class Printed:
+            returncode = 0
+            stdout = "SLOW_LIB_FILES: a_SS.lib\nFAST_LIB_FILES: a_FF.lib\n"
+            stderr = ""
+
+        monkeypatch.setattr(flow.subprocess, "run", lambda *args, **kwargs: Printed())
+        monkeypatch.setattr(flow, "run_logged", lambda command, log, **kwargs: self.targets.append(command[2:]))
+        monkeypatch.setattr(flow, "time_corner",
+                            lambda corner, libs, paths, folder, stage="routed": fake_timing(*derate[stage]))
+
+
+def test_missing_derate_stops_the_flow_before_placement(monkeypatch, tmp_path, capsys):
+    fake = FakeFlow(monkeypatch, tmp_path, {"synthesised": (0.0, 0.0)})
+    assert flow.main([]) == 0
+    assert fake.targets == [["synth"]]
+    out = capsys.readouterr().out
+    assert re.search(r"^derate_pct = 0(\.0)?\s*$", out, re.M)
+    assert "setup_slack_ps" not in out and "route_violations" not in out
+
+
+def test_late_derate_alone_under_the_limit_stops_the_flow(monkeypatch, tmp_path, capsys):
+    fake = FakeFlow(monkeypatch, tmp_path, {"synthesised": (4.0, 5.0)})
+    assert flow.main([]) == 0
+    assert fake.targets == [["synth"]]
+    assert re.search(r"^derate_late_pct = 4(\.0)?\s*$", capsys.readouterr().out, re.M)
+
+
+def test_derate_in_place_runs_the_whole_flow(monkeypatch, tmp_path, capsys):
+    fake = FakeFlow(monkeypatch, tmp_path, {"synthesised": (4.99998, 5.00001), "routed": (5.0, 5.0)})
+    # no detailed route log in the fake work folder, so the bench fails after the flow
+    assert flow.main([]) == 1
+    assert fake.targets == [["synth"], []]
+    assert "detailed route log missing" in capsys.readouterr().err

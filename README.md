@@ -320,17 +320,21 @@ same figures but took 5,033 s and 34,425 core-s (spec 29,837, faults 4,588), 1.3
 no run here showed what slowed it. The logic's stock flow costs about 2,150 core-s a run (below), and it
 would run twice in CI (its bench and its fault), so at that slower speed CI would pass its budget.
 
-`make flow` takes the logic through the kit's stock OpenROAD flow (`flow/run.sh`, `flow/config.mk` and
-`flow/snalp_ctrl.sdc`) into `build/flow`: synthesis at the slow corner, repair at the slow and fast
-corners, 30% utilisation and two routing threads. On the RTL of commit cdfb376, outside CI at three
-threads, it routed 11,333 cells (taps and ties counted, 1,381 um2, 32.9% utilisation) with no
-violation, and the flow's own report gives 40.47 ps of setup slack and 20.21 ps of hold slack with the
-5% derate. The run took 851 s and 2,146 core-s, 1,704 of them in detailed routing. The flow bench,
-`benches/flow.py`, times each corner alone on the routed design and reads the derate back from the
-timer. It is not yet in the sign-off configuration, so the flow's rows and its fault stay in
-`signoff/pending`. Its one end-to-end run, on the RTL before the logic's repairs, read setup slack
-74.42 and 556.02 ps and hold slack 50.26 and 20.32 ps at slow and fast. `doc/logic_layout.png` is
-drawn by `flow/draw_layout.py` from that run's GDS.
+`make flow` runs the flow bench, `benches/flow.py`, which takes the logic through the kit's stock
+OpenROAD flow (`flow/run.sh`, `flow/config.mk` and `flow/snalp_ctrl.sdc`) into `build/flow`:
+synthesis at the slow corner, repair at the slow and fast corners, 30% utilisation and two routing
+threads. The bench first times the committed SDC on the synthesised netlist at each corner: a Gray bit
+with no timed crossing path fails the bench there, and a derate that the timer applies under the
+specification's 5% stops the flow before placement, with the derate as its only figures. It then runs
+the rest of the flow and times each corner alone in OpenSTA on `6_final.odb` with the flow's
+`6_final.spef`, reading the derate back from the timer (the worst paths with and without it). On the
+RTL of commit a3528f9, outside CI and beside a 2x spec check on the same machine, it routed 11,333
+cells (taps and ties counted, 1,381.35 um2, 32.87% utilisation) with no violation; setup slack was
+40.47 ps at slow and 542.75 ps at fast, hold slack 49.93 ps at slow and 20.59 ps at fast, and the
+derate read back 5.00% late and early on cells and nets (2,546 cpu_s, 2,358 wall_s; detailed routing
+took four iterations to reach no violation). `doc/logic_layout.png` is drawn by `flow/draw_layout.py`
+(`make layout-picture`) from that run's GDS. On a copy with `tests/faults/flow-derate.patch` applied,
+the bench stopped after synthesis with `derate_pct = 0` (63 cpu_s, 130 wall_s).
 
 Outside CI, `make wires2x` took 2,837 s (22,118 core-s), `make crossings` 3,864 s, each debug run
 about 2,000 to 2,140 s at 100 cycles and 1,020 to 1,110 s at 50 (3,770 to 4,160 and 1,990 to 2,160
