@@ -567,6 +567,10 @@ def debug_section(debug):
         lines.append(f"| {run.bench} | {run.corner} | {run.hold} | {shown} | "
                      f"{number(idle) if idle is not None else NOT_IN_RUN} | {settle_cell(run)} | `{run.folder.name}` |")
     lines.append("")
+    for bench in DEBUG_FIGURES:
+        missing = [corner for corner in CORNERS if not any(run.bench == bench and run.corner == corner for run in debug)]
+        if missing:
+            lines += [f"{bench} has no debug run at {', '.join(missing)} in this run set.", ""]
     agreements = hold_agreements(debug)
     if not agreements:
         return lines + ["No bench ran at two holds at one corner, so this run set does not show whether the debug "
@@ -651,7 +655,7 @@ def flow_section(run, picture=LAYOUT_PICTURE):
                   "| figure | value | unit |", "|---|---|---|"]
         for name, label, unit, values in printed:
             text = NOT_IN_RUN if values is None else "not printed (run failed)" if not values else \
-                ", ".join(number(value) for value in values)
+                ", ".join(f"{value:,.0f}" if value.is_integer() else number(value) for value in values)
             lines.append(f"| {label} (`flow.{name}`) | {text} | {unit} |")
         lines.append("")
     if Path(picture).exists():

@@ -350,13 +350,13 @@ run that showed it. No finding eased a limit.
      - misses bw rows after a drift
      - Clear ``reach`` for that band; a bench case on the reversed-band fit.
      - logic bench case
-     - Met. A band that fails its gain check leaves ``reach``, and the reference table does the same. The case ``band_correction_gain_checked`` on the reversed-band fit passes, and it missed on the RTL before the repair (development run in the design notes). The logic bench passes 127 cases with no failure (CI of commit c3ff655, model with the RTL).
+     - Met. A band that fails its gain check leaves ``reach``, and the reference table does the same. The case ``band_correction_gain_checked`` on the reversed-band fit passes, and it missed on the RTL before the repair (development run in the design notes). The logic bench passes 127 cases with no failure (CIs of commits c3ff655 and ae294a0, model with the RTL).
    * - DR41
      - A retarget on the edge where the band tracker ends its sweep writes a wrong drift.
      - relock and bandwidth at the next retarget
      - Disable the tracker on the edge that applies a valid N; a bench case on that edge.
      - logic bench case
-     - Met. The tracker stops on the edge that applies a valid N. ``retarget_on_sweep_end`` passes, and it missed on the RTL before the repair, where the drift went from 1 to -2 (development run in the design notes; CI of commit c3ff655).
+     - Met. The tracker stops on the edge that applies a valid N. ``retarget_on_sweep_end`` passes, and it missed on the RTL before the repair, where the drift went from 1 to -2 (development run in the design notes; CIs of commits c3ff655 and ae294a0).
    * - DR42
      - A loss of lock clears cal_fail, the held-write cases miss the window's edges, two checks cannot
        fail, and several retargets are not checked against the model's table.
@@ -364,7 +364,7 @@ run that showed it. No finding eased a limit.
      - cal_fail cleared only by a good N or a finished calibration, offsets from the settle and window
        lengths, ``pins_match`` after every retarget, and checks that can fail.
      - logic bench
-     - Met. cal_fail survives a loss of lock (``loss_keeps_cal_fail``), the held writes land on the window's edges, ``registers`` and ``ctrl_starts_nothing`` can fail, and band and code are checked against the model's table after every retarget and for every reachable band. A patch that keeps the previous N's code failed the bench at its seventh case (development runs in the design notes; CI of commit c3ff655).
+     - Met. cal_fail survives a loss of lock (``loss_keeps_cal_fail``), the held writes land on the window's edges, ``registers`` and ``ctrl_starts_nothing`` can fail, and band and code are checked against the model's table after every retarget and for every reachable band. A patch that keeps the previous N's code failed the bench at its seventh case (development runs in the design notes; CIs of commits c3ff655 and ae294a0).
    * - DR43
      - spe and spur start with ``uic`` and measure after a few cycles, so a slow settling of the trim
        can read as offset.
@@ -408,7 +408,7 @@ run that showed it. No finding eased a limit.
      - The configuration is named after its wire load, every run the datasheet reads carries the
        state of ``netlists/`` and ``rtl/``, and the generator refuses mixed states.
      - ``make datasheet`` refusing a mixed set in a unit test
-     - Built. The configuration is ``snalp-$wires``, the stamp is ``benches/design_state.py``, and ``tests/test_datasheet.py`` shows a mixed set refused. The datasheet's 2x run, crossings, debug runs and power run were made on commits 2295ca1 and 6e69f90 and its 1x report is the spec check in the CI of eb70cd3, all on design state ``f963aa923cda``; at 2x the static phase error at ss_hot (27.61 ps) misses, and every other row met at 1x is met at 2x (design notes). The CI of fcb7300, on the same design state, gives the same figure in each of the 167 cells of the datasheet's 1x table.
+     - Built. The configuration is ``snalp-$wires``, the stamp is ``benches/design_state.py``, and ``tests/test_datasheet.py`` shows a mixed set refused. The datasheet's 1x report is the spec check in the CI of ae294a0, and its 2x run (commit a3528f9), crossings, power run and debug runs at tt (clean clone of ae294a0) are all of design state ``4bdc79d33ec5``; at 2x the static phase error at ss_hot (27.61 ps) misses, and every other row met at 1x is met at 2x but the flow's four, which that run did not hold. These runs give the same figures as their runs on design state ``f963aa923cda``, before the logic's repairs.
    * - DR48
      - A set_max_delay between clocks in asynchronous groups is dropped in OpenSTA, and fb runs near
        990 MHz during acquisition.
@@ -416,7 +416,7 @@ run that showed it. No finding eased a limit.
      - No clock groups on the crossing, fb at its fastest, and a flow bench that fails with no timed
        crossing path.
      - flow bench
-     - Met. The SDC bounds the crossing with ``set_max_delay -ignore_clock_latency`` and ``set_false_path -hold``, with no clock groups, and times fb at 1010 ps (``tests/test_flow.py`` holds it against the fastest committed fit). The flow bench fails when any of the 16 Gray capture registers ends no max-delay path from fb (``tests/test_flow.py``), and it timed all 16 at both corners on the routed logic, with 0 violations, 40.47 ps of setup slack and 20.59 ps of hold slack at the worse corner and the derate read back at 5.00% (``make flow`` on commit a3528f9, outside CI; the CI figures are in the README).
+     - Met. The SDC bounds the crossing with ``set_max_delay -ignore_clock_latency`` and ``set_false_path -hold``, with no clock groups, and times fb at 1010 ps (``tests/test_flow.py`` holds it against the fastest committed fit). The flow bench fails when any of the 16 Gray capture registers ends no max-delay path from fb (``tests/test_flow.py``), and it timed all 16 at both corners on the routed logic, with 0 violations, 40.47 ps of setup slack (slow) and 20.59 ps of hold slack (fast) at the worse corner, and the derate read back at 5.00% (CI of commit ae294a0, flow bench). ``fault-flow-derate`` was caught there by ``flow_derate``.
    * - DR49
      - The unit-current servo's poles at ``ga``, ``iunit`` and ``x`` sit within a decade, so it has 16
        degrees of phase margin at tt, 6 at ff_hot and -5 at ff_cold, and ``iunit`` swings near

@@ -257,6 +257,16 @@ class TestDebug:
         text = sheet.datasheet(one, debug=sheet.debug_runs(tmp_path / "debug"))
         assert "| spe | tt | 100 | static phase error, worst of the seeds (ps): 63.6 | 310 |" in text
         assert f"| spur | tt | 100 | reference spur, worst of the seeds (dBc): -56.2 | {sheet.NOT_IN_RUN} |" in text
+        assert "spe has no debug run at ss_hot, ff_cold, ff_hot in this run set." in text
+
+    def test_every_corner_run_names_no_missing_corner(self, tmp_path):
+        for corner in ("ff_hot", "tt", "ss_hot", "ff_cold"):
+            debug_folder(tmp_path / "debug", f"spe-{corner}-h100", {"corner": corner, "debug_spe_ps": 20.0})
+        debug_folder(tmp_path / "debug", "spur-ss_hot-h100", {"debug_spur_dbc": -60.0})
+        text = sheet.datasheet(sheet.SignoffRun(CASES / "made_wires1x", "snalp-1x"),
+                               debug=sheet.debug_runs(tmp_path / "debug"))
+        assert "spe has no debug run" not in text
+        assert "spur has no debug run at tt, ff_cold, ff_hot in this run set." in text
 
     def test_hold_spread_of_a_spur_is_of_its_amplitude(self):
         # 0.85 dB is 10.3% of the amplitude either way round; 6.02 dB is a factor of 2
@@ -397,7 +407,8 @@ class TestFlow:
         assert "| setup slack, slow corner (`flow.setup_slack_slow_ps`) | 74.42 | ps |" in lines
         assert "| setup slack, fast corner (`flow.setup_slack_fast_ps`) | 556 | ps |" in lines
         assert "| hold slack, fast corner (`flow.hold_slack_fast_ps`) | 20.32 | ps |" in lines
-        assert "| cells, taps and ties counted (`flow.cells`) | 1.12e+04 |  |" in lines
+        assert "| cells, taps and ties counted (`flow.cells`) | 11,195 |  |" in lines
+        assert "| violations after detailed routing (`flow.route_violations`) | 0 |  |" in lines
         assert any("not drawn" in line for line in lines)
 
     def test_without_the_flow_bench(self, tmp_path):
