@@ -349,8 +349,9 @@ def main(argv=None):
             run_logged(["bash", str(FLOW_SCRIPT), "synth"], WORK / "synth.log")
             early_timing = {corner: time_corner(corner, libs[corner], paths, folder, stage="synthesised")
                             for corner in CORNERS}
-            if applied_derate(early_timing)[2] < limit:
-                print(f"flow bench: the timer applies {applied_derate(early_timing)[2]:.2f}% derate on the "
+            least = applied_derate(early_timing)[2]
+            if least < limit:
+                print(f"flow bench: the timer applies {least:.2f}% derate on the "
                       f"synthesised netlist, under the specification's {limit:g}%; the flow stopped before "
                       "placement, so no route, slack or size figure is printed")
                 print_derate(early_timing)

@@ -641,6 +641,12 @@ def power_section(power):
     return lines + [""]
 
 
+def doc_link(path):
+    """A picture's link from the datasheet: relative where it lies under doc/, else as given."""
+    path = Path(path)
+    return path.relative_to(ROOT / "doc").as_posix() if path.is_relative_to(ROOT / "doc") else str(path)
+
+
 def flow_section(run, picture=LAYOUT_PICTURE):
     """The flow bench's figures (at its one folder, tt) and the picture of the routed logic."""
     lines = ["## The logic's layout", ""]
@@ -650,7 +656,7 @@ def flow_section(run, picture=LAYOUT_PICTURE):
     else:
         lines += ["The control logic through the kit's stock OpenROAD flow (`flow/run.sh`): synthesis at the slow "
                   "corner, repair at the slow and fast corners, then OpenSTA on the routed design with the flow's "
-                  "parasitics, one corner loaded at a time, with a 5% derate on cells and nets "
+                  "parasitics, one corner loaded at a time, with the derate on cells and nets that the table reads back "
                   f"({source_of('flow.cells')}, 1x report's flow bench).", "",
                   "| figure | value | unit |", "|---|---|---|"]
         for name, label, unit, values in printed:
@@ -661,7 +667,7 @@ def flow_section(run, picture=LAYOUT_PICTURE):
     if Path(picture).exists():
         lines += ["The routed logic, drawn by `make layout-picture` (`flow/draw_layout.py`) from the GDS of the flow "
                   "run that the README names, not from this run set:",
-                  "", f"![The routed control logic]({Path(picture).relative_to(ROOT / 'doc').as_posix() if Path(picture).is_relative_to(ROOT / 'doc') else picture})", ""]
+                  "", f"![The routed control logic]({doc_link(picture)})", ""]
     else:
         lines += ["The picture of the routed logic is not drawn (`make layout-picture`).", ""]
     return lines
@@ -673,7 +679,7 @@ def plots_section(plots):
         path = plots / name
         if path.exists():
             lines += [f"{title} ({source}, drawn by `make plots` from the 1x report's run folders):", "",
-                      f"![{title}]({path.relative_to(ROOT / 'doc').as_posix() if path.is_relative_to(ROOT / 'doc') else path})", ""]
+                      f"![{title}]({doc_link(path)})", ""]
         else:
             lines += [f"{title}: not drawn for this run set.", ""]
     return lines

@@ -348,7 +348,7 @@ Supply power of each block, averaged over 4 reference cycles in lock at 5.0 GHz 
 
 ## The logic's layout
 
-The control logic through the kit's stock OpenROAD flow (`flow/run.sh`): synthesis at the slow corner, repair at the slow and fast corners, then OpenSTA on the routed design with the flow's parasitics, one corner loaded at a time, with a 5% derate on cells and nets (routed logic, OpenSTA at each cell corner alone, 1x report's flow bench).
+The control logic through the kit's stock OpenROAD flow (`flow/run.sh`): synthesis at the slow corner, repair at the slow and fast corners, then OpenSTA on the routed design with the flow's parasitics, one corner loaded at a time, with the derate on cells and nets that the table reads back (routed logic, OpenSTA at each cell corner alone, 1x report's flow bench).
 
 | figure | value | unit |
 |---|---|---|

@@ -1818,3 +1818,10 @@ register changes. The logic bench has 127 cases and took 119.1 cpu_s and 82.7 wa
 (`python3 benches/logic.py`, two jobs), against 120 cases, 111.1 cpu_s and 74.6 wall_s for 479b053
 run just after it on the same machine. Most of the difference is the longer Verilator build of the
 bench.
+
+## The flow bench's check before placement
+
+- **Failure.** In its first run on the synthesised netlist (outside CI, commit ae294a0's tree before commit), the check read the committed 5% derate as 4.99998% late at slow. It would have stopped a good flow before placement.
+- **Cause.** The path reports' six digits leave a rounding residue in the ratio of the derated and bare delays.
+- **Fix.** The derate is compared at the 0.01% to which it is printed, the same figure that `flow_derate` judges (`tests/test_flow.py`). The same run also showed the timing folder being made before the flow's folder was emptied, which lost it; the folder is now made after.
+- **Run.** The bench on commit ae294a0 then went through the whole flow with the figures of the run without the check, and the derate patch stopped it after synthesis at 0% (CI of ae294a0).
