@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/snalp.toml
 export MPLBACKEND := Agg
 
-.PHONY: test unit signoff pending lock osc bias fit constants noise lockbench agree model pump spe spur spe-debug spur-debug debug-corners divends behavioural plots plots-dev datasheet power wires2x crossings flow clean
+.PHONY: test unit signoff pending lock osc bias detector fit constants noise lockbench agree model pump spe spur spe-debug spur-debug debug-corners divends behavioural plots plots-dev datasheet power wires2x crossings flow clean
 
 CORNERS := tt ss_hot ff_cold ff_hot
 HOLD ?= 100
@@ -35,6 +35,10 @@ osc:
 # both servos' loop margins, the bias currents and the starts, nominal and ten seeds
 bias:
 	signoff sim $(CONFIG) bias --corner $(or $(CORNER),tt)
+
+# the detector past its linear range against the model's detector
+detector:
+	signoff sim $(CONFIG) detector --corner $(or $(CORNER),tt)
 
 # block measurements at each CI corner, committed as model/params/CORNER.json; make -j4 fit runs the corners at once
 FIT_CORNERS := $(CORNERS)

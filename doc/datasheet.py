@@ -33,6 +33,7 @@ SOURCES = {
     "spe": "transistors",
     "spur": "transistors, with the ring's measured gain",
     "agree": "model against transistors",
+    "detector": "transistors against the model's detector",
     "model": "model",
     "logic": "model, with the RTL",
     "flow": "routed logic, OpenSTA at each cell corner alone",
