@@ -135,8 +135,7 @@ def merged_fit(committed, setup, preset, results, generated_by):
         raise BenchFailure("the measured pump sweep's vctrl points differ from the fit file's")
     data["pump"]["source_ua"][code] = fit.pump_magnitudes(source_ua, f"source code {code}")
     data["pump"]["sink_ua"][code] = fit.pump_magnitudes(sink_ua, f"sink code {code}")
-    up_s, dn_s = results["pfd"]
-    data["pfd"] = {"reset_ps": round(0.5 * (up_s + dn_s) * 1e12, 3)}
+    data["pfd"] = fit.pfd_section(results["pfd"])
     data["divider"] = {"delay_ps": round(results["divider"] * 1e12, 3)}
     r, c1, c2 = loop.filter_values(res_scale=setup.res_scale, cap_scale=setup.cap_scale)
     data["filter"] = {"r_ohm": float(f"{r:.6g}"), "c1_f": float(f"{c1:.6g}"), "c2_f": float(f"{c2:.6g}")}

@@ -104,17 +104,22 @@ def divider_duty(n):
 
 # Cases and stimulus
 
-def ring_ends_hz(corner):
-    """The ring's slowest (band 0 at vctrl = VDD) and fastest (band 7 at 0 V) in the corner's committed fit."""
+def committed_fit(corner):
+    """The ring's slowest (band 0 at vctrl = VDD) and fastest (band 7 at 0 V) frequencies, and the model
+    detector's reset and blind times, from the corner's committed fit."""
     path = PARAMS / f"{corner}.json"
     try:
-        bands = json.loads(path.read_text())["bands"]
+        data = json.loads(path.read_text())
+        bands = data["bands"]
         slow, fast = float(bands["0"][-1][1]) * 1e9, float(bands["7"][0][1]) * 1e9
+        reset, blind = float(data["pfd"]["reset_ps"]) * 1e-12, float(data["pfd"]["blind_ps"]) * 1e-12
     except (OSError, ValueError, KeyError, IndexError, TypeError) as error:
-        raise snalp_sim.SimulationError(f"no ring frequencies in {path}: {error}") from error
+        raise snalp_sim.SimulationError(f"no ring frequencies or detector times in {path}: {error}") from error
     if not 0 < slow < fast:
         raise snalp_sim.SimulationError(f"{path}: slowest {slow:.4g} Hz and fastest {fast:.4g} Hz are out of order")
-    return slow, fast
+    if not 0 < reset <= blind:
+        raise snalp_sim.SimulationError(f"{path}: reset {reset:.4g} s and blind {blind:.4g} s are out of order")
+    return {"slow_hz": slow, "fast_hz": fast, "reset": reset, "blind": blind}
 
 
 def whole_slips(offset, tolerance=0.05):
@@ -332,13 +337,13 @@ def build_model(folder):
     return image
 
 
-def run_model(image, case, width, folder):
+def run_model(image, case, reset, blind, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     edges = folder / "edges.txt"
     edges.write_text(edge_file_text(case))
-    result = subprocess.run(["vvp", "-n", str(image), f"+edges={edges}", f"+reset_ps={width * 1e12:.4f}"],
-                            capture_output=True, text=True, cwd=folder)
+    result = subprocess.run(["vvp", "-n", str(image), f"+edges={edges}", f"+reset_ps={reset * 1e12:.4f}",
+                             f"+blind_ps={blind * 1e12:.4f}"], capture_output=True, text=True, cwd=folder)
     text = result.stdout + result.stderr
     (folder / "model.log").write_text(text)
     if result.returncode != 0:
@@ -365,10 +370,11 @@ def main():
     if args.folder and "SIGNOFF_DIR" not in os.environ:
         context["dir"] = Path(args.folder).resolve()
     corner, vdd = context["corner"], context["vdd"]
-    ring_slow, ring_fast = ring_ends_hz(corner)
-    table = cases(ring_slow, ring_fast)
-    print(f"# {corner}: seed {SEED} at {MM_SIGMA * 1e3:.0f} mV, ring from {ring_slow / 1e9:.3f} GHz (band 0 at VDD) "
-          f"to {ring_fast / 1e9:.3f} GHz (band 7 at 0 V), committed fit")
+    fit = committed_fit(corner)
+    table = cases(fit["slow_hz"], fit["fast_hz"])
+    print(f"# {corner}: seed {SEED} at {MM_SIGMA * 1e3:.0f} mV, ring from {fit['slow_hz'] / 1e9:.3f} GHz (band 0 "
+          f"at VDD) to {fit['fast_hz'] / 1e9:.3f} GHz (band 7 at 0 V); model reset {fit['reset'] * 1e12:.1f} ps, "
+          f"blind {fit['blind'] * 1e12:.1f} ps; committed fit")
     for case in table:
         print(f"# case {case.name}: fb {1e-6 / case.fb_period:.1f} MHz ({case.offset * 100:+.1f}%), "
               f"duty {case.fb_high * 100:.1f}%, {case.cycles} reference cycles")
@@ -404,7 +410,8 @@ def main():
     errors, short = {}, 0
     for case in table:
         row = measured[case.name]
-        model_up, model_dn = run_model(image, case, width, context["dir"] / "model" / folder_name(case))
+        model_up, model_dn = run_model(image, case, fit["reset"], fit["blind"],
+                                       context["dir"] / "model" / folder_name(case))
         model = net_drive(model_up, model_dn, case.start, case.stop, REF_PERIOD)
         drive, up_duty, dn_duty = row["drive"]
         note = ""

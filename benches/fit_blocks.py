@@ -39,6 +39,25 @@ PUMP_POINTS = 71
 PFD_CODE = 3
 PFD_VCTRL = 0.35
 PFD_PERIOD = 2e-9
+# Blind time: after a pair of edges that clears the start-up state, each trial sets one input's
+# flip-flop, resets both with the other input's edge, and gives the first input again at the swept
+# delay. Both inputs together then close the trial, which clears whichever side is left set, so every
+# trial starts from the same state.
+BLIND_EDGE = 15e-12
+BLIND_FIRST = 1e-9
+BLIND_LEAD = 200e-12
+BLIND_LEAD_HIGH = 100e-12
+BLIND_RESET_HIGH = 500e-12
+BLIND_PROBE_HIGH = 200e-12
+BLIND_CLOSE = 1e-9
+BLIND_TRIAL = 2e-9
+BLIND_STEP = 4e-12
+BLIND_RESOLUTION = 5e-12
+# Swept delays in reset widths. The transistors lose edges up to about 2.1 reset widths after the
+# resetting edge at tt, ss_hot and ff_cold.
+BLIND_SPAN = (1.5, 3.5)
+# the probed output is read this long before the closing edges
+BLIND_READ = 50e-12
 DIVIDER_PERIOD = 200e-12
 DIVIDER_N = 20
 SETTLE_CODE = 6
@@ -219,6 +238,135 @@ def reset_pulse(time, up, dn, vdd, first_edge, period):
     return pulse_width(time, up, vdd / 2, start, stop), pulse_width(time, dn, vdd / 2, start, stop)
 
 
+@dataclass(frozen=True)
+class Trial:
+    late: str          # the input given again after the reset, "ref" or "fb"
+    delay: float       # from the resetting edge of the other input
+    start: float       # the resetting edge
+
+
+@dataclass(frozen=True)
+class BlindTime:
+    lost: float        # largest delay at which the late edge was lost
+    caught: float      # smallest delay at which it set its output
+
+    @property
+    def value(self):
+        return 0.5 * (self.lost + self.caught)
+
+
+def blind_trials(reset, step=BLIND_STEP, span=BLIND_SPAN):
+    """Trials for both directions over the span of delays, an fb edge after a resetting reference
+    edge first."""
+    if not reset > 0:
+        raise MeasureError(f"reset width {reset!r} is not positive")
+    delays = np.arange(span[0] * reset, span[1] * reset + step / 2, step)
+    trials = []
+    for late in ("fb", "ref"):
+        for delay in delays:
+            start = BLIND_FIRST + BLIND_TRIAL - BLIND_CLOSE + len(trials) * BLIND_TRIAL
+            trials.append(Trial(late, float(delay), start))
+    return trials
+
+
+def blind_stop(trials):
+    return trials[-1].start + BLIND_TRIAL - BLIND_LEAD
+
+
+def blind_pulses(trials):
+    """Rise times and high times of each input: a pair that clears the start-up state, then each
+    trial's lead edge, resetting edge, late edge and closing pair."""
+    pulses = {name: [(BLIND_FIRST, BLIND_PROBE_HIGH)] for name in ("ref", "fb")}
+    for trial in trials:
+        early = "fb" if trial.late == "ref" else "ref"
+        pulses[trial.late] += [(trial.start - BLIND_LEAD, BLIND_LEAD_HIGH),
+                               (trial.start + trial.delay, BLIND_PROBE_HIGH)]
+        pulses[early].append((trial.start, BLIND_RESET_HIGH))
+        for name in pulses:
+            pulses[name].append((trial.start + BLIND_CLOSE, BLIND_PROBE_HIGH))
+    return pulses
+
+
+def blind_sources(trials, vdd):
+    """case.sp's vref and vfb: each pulse rises at its time over BLIND_EDGE, as fit_pfd.sp's pulses do."""
+    lines = []
+    for name, pulses in blind_pulses(trials).items():
+        points = ["0 0"]
+        for rise, high in pulses:
+            fall = rise + BLIND_EDGE + high
+            points.append(f"{rise:.6e} 0 {rise + BLIND_EDGE:.6e} {vdd:g} {fall:.6e} {vdd:g} "
+                          f"{fall + BLIND_EDGE:.6e} 0")
+        lines.append(f"v{name} {name}_src 0 pwl({' '.join(points)})")
+    return "\n".join(lines) + "\n"
+
+
+def nearest_rise(rises, at, window):
+    near = rises[np.abs(rises - at) <= window]
+    if near.size != 1:
+        raise MeasureError(f"expected one input edge near {at * 1e9:.4f} ns, got {near.size}")
+    return float(near[0])
+
+
+def blind_outcomes(time, ref, fb, up, dn, vdd, trials):
+    """(late input, measured delay, caught) of each trial. The late edge is caught when its output is
+    still set just before the closing edges."""
+    time = np.asarray(time, dtype=float)
+    threshold = vdd / 2
+    inputs = {"ref": edge_times(time, ref, threshold), "fb": edge_times(time, fb, threshold)}
+    outputs = {"ref": np.asarray(up, dtype=float), "fb": np.asarray(dn, dtype=float)}
+    window = BLIND_LEAD_HIGH / 2
+    outcomes = []
+    for trial in trials:
+        early = "fb" if trial.late == "ref" else "ref"
+        if time[-1] < trial.start + BLIND_CLOSE:
+            raise MeasureError(f"the record ends before the trial at {trial.start * 1e9:.3f} ns closes")
+        before = trial.start - BLIND_LEAD - BLIND_READ
+        if any(np.interp(before, time, outputs[name]) > threshold for name in outputs):
+            raise MeasureError(f"an output is still set before the trial at {trial.start * 1e9:.3f} ns")
+        reset_edge = nearest_rise(inputs[early], trial.start + BLIND_EDGE / 2, window)
+        late_edge = nearest_rise(inputs[trial.late], trial.start + trial.delay + BLIND_EDGE / 2, window)
+        read = trial.start + BLIND_CLOSE - BLIND_READ
+        if np.interp(read, time, outputs[early]) > threshold:
+            raise MeasureError(f"the resetting side is still set at {read * 1e9:.3f} ns")
+        caught = bool(np.interp(read, time, outputs[trial.late]) > threshold)
+        outcomes.append((trial.late, late_edge - reset_edge, caught))
+    return outcomes
+
+
+def blind_time(delays, caught, resolution=BLIND_RESOLUTION):
+    """The threshold between the lost delays and the caught ones, which must not interleave."""
+    delays = np.asarray(delays, dtype=float)
+    caught = np.asarray(caught, dtype=bool)
+    if delays.shape != caught.shape or delays.size == 0:
+        raise MeasureError("need one outcome for each delay")
+    if np.all(caught) or not np.any(caught):
+        what = "caught" if np.all(caught) else "lost"
+        raise MeasureError(f"every edge from {delays.min() * 1e12:.1f} to {delays.max() * 1e12:.1f} ps was {what}")
+    lost = float(delays[~caught].max())
+    first = float(delays[caught].min())
+    if first < lost:
+        raise MeasureError(f"an edge at {first * 1e12:.1f} ps was caught but one at {lost * 1e12:.1f} ps was lost")
+    if first - lost > resolution:
+        raise MeasureError(f"{lost * 1e12:.1f} and {first * 1e12:.1f} ps are more than "
+                           f"{resolution * 1e12:.1f} ps apart")
+    return BlindTime(lost, first)
+
+
+def blind_times(outcomes):
+    """BlindTime of each late input from blind_outcomes."""
+    result = {}
+    for late in ("fb", "ref"):
+        rows = [(delay, caught) for name, delay, caught in outcomes if name == late]
+        if not rows:
+            raise MeasureError(f"no trial gives {late} after the reset")
+        delays, caught = zip(*rows)
+        try:
+            result[late] = blind_time(delays, caught)
+        except MeasureError as error:
+            raise MeasureError(f"{late} after the reset: {error}") from error
+    return result
+
+
 def divider_delay(time, clock, fb, threshold, settle, period):
     """Mean time from the clock's rising edge that ends a count to the fb rising edge."""
     clock_edges = edge_times(time, clock, threshold, rising=True)
@@ -364,11 +512,20 @@ def measure_pump(context, code):
 
 
 def measure_pfd(context):
+    """up and dn reset widths (s), then the blind time of each late input, swept from the reset width."""
     b = bits(PFD_CODE, 3)
     params = f".param code0={b[0]} code1={b[1]} code2={b[2]} vctrl_dc={PFD_VCTRL}\n"
     folder, _ = run_case(context, "fit_pfd.sp", "pfd", params)
     wave = snalp_sim.read_wrdata(folder / "pfd.txt", ["time", "v(up)", "v(dn)"])
-    return reset_pulse(wave["time"], wave["v(up)"], wave["v(dn)"], context.vdd, 1e-9, PFD_PERIOD)
+    up_s, dn_s = reset_pulse(wave["time"], wave["v(up)"], wave["v(dn)"], context.vdd, 1e-9, PFD_PERIOD)
+
+    trials = blind_trials(0.5 * (up_s + dn_s))
+    folder, _ = run_case(context, "fit_blind.sp", "blind",
+                         params + f".param tstop={blind_stop(trials):.6e}\n" + blind_sources(trials, context.vdd))
+    wave = snalp_sim.read_wrdata(folder / "blind.txt", ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)"])
+    outcomes = blind_outcomes(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(up)"], wave["v(dn)"],
+                              context.vdd, trials)
+    return up_s, dn_s, blind_times(outcomes)
 
 
 def measure_divider(context):

@@ -5,8 +5,10 @@
 .include case.sp
 
 .param period=2n edge=15p
-vdd vdd 0 {vdd}
-vhi hi 0 {vdd}
+* The flip-flops hold their state, so the deck has no operating point that ngspice finds, and the
+* supplies ramp from 0 V instead.
+vdd vdd 0 pwl(0 0 100p {vdd})
+vhi hi 0 pwl(0 0 100p {vdd})
 vc0 c0 0 {code0*vdd}
 vc1 c1 0 {code1*vdd}
 vc2 c2 0 {code2*vdd}
@@ -31,7 +33,7 @@ Cw_ibias_vco ibias_vco 0 {cwire}
 * Parked mirrors carry only leakage at -40 C: 10 Gohm a node (under 0.1 nA) steadies the solver
 .options rshunt=1e10
 .option method=trap
-.tran 1p {1n + 2*period} 0 5p
+.tran 1p {1n + 2*period} 0 5p uic
 .control
 set wr_singlescale
 set wr_vecnames

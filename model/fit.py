@@ -121,7 +121,11 @@ def check(data, where="fit"):
     _coded(pump["source_ua"], f"{where}: pump.source_ua", len(volts))
     _coded(pump["sink_ua"], f"{where}: pump.sink_ua", len(volts))
 
-    _number(_section(data, "pfd", ("reset_ps",))["reset_ps"], f"{where}: pfd.reset_ps", positive=True)
+    pfd = _section(data, "pfd", ("reset_ps", "blind_ps"))
+    reset = _number(pfd["reset_ps"], f"{where}: pfd.reset_ps", positive=True)
+    blind = _number(pfd["blind_ps"], f"{where}: pfd.blind_ps", positive=True)
+    if blind < reset:
+        raise FitFileError(f"{where}: pfd.blind_ps {blind} is below reset_ps {reset}")
     _number(_section(data, "divider", ("delay_ps",))["delay_ps"], f"{where}: divider.delay_ps", positive=True)
     passives = _section(data, "filter", ("r_ohm", "c1_f", "c2_f"))
     for key in ("r_ohm", "c1_f", "c2_f"):
@@ -182,6 +186,14 @@ def pump_magnitudes(currents, where):
     return out
 
 
+def pfd_section(result):
+    """The detector's figures from fit_blocks.measure_pfd: the mean reset width, and the blind time
+    of the slower direction, since the model takes one blind time for both inputs."""
+    up_s, dn_s, blind = result
+    return {"reset_ps": round(0.5 * (up_s + dn_s) * 1e12, 3),
+            "blind_ps": round(max(side.value for side in blind.values()) * 1e12, 3)}
+
+
 def assemble(context, results, generated_by=COMMITTED):
     """The fit file's contents from fit_blocks.measure_corner's results."""
     pump_volts = None
@@ -192,7 +204,6 @@ def assemble(context, results, generated_by=COMMITTED):
             pump_volts = [round(float(v), 6) for v in volts]
         source[str(code)] = pump_magnitudes(source_ua, f"source code {code}")
         sink[str(code)] = pump_magnitudes(sink_ua, f"sink code {code}")
-    up_s, dn_s = results["pfd"]
     taps, resistances, settle_s = results["ladder"]
     r, c1, c2 = loop.filter_values(res_scale=context.res_scale, cap_scale=context.cap_scale)
     return {
@@ -203,7 +214,7 @@ def assemble(context, results, generated_by=COMMITTED):
         "temp": context.temp,
         "bands": {str(band): results[f"tuning_b{band}"] for band in range(BANDS)},
         "pump": {"vctrl_v": pump_volts, "source_ua": source, "sink_ua": sink},
-        "pfd": {"reset_ps": round(0.5 * (up_s + dn_s) * 1e12, 3)},
+        "pfd": pfd_section(results["pfd"]),
         "divider": {"delay_ps": round(results["divider"] * 1e12, 3)},
         "filter": {"r_ohm": float(f"{r:.6g}"), "c1_f": float(f"{c1:.6g}"), "c2_f": float(f"{c2:.6g}")},
         "ladder": {
@@ -227,8 +238,12 @@ def summary(data, results):
         source = data["pump"]["source_ua"][str(code)][k]
         sink = data["pump"]["sink_ua"][str(code)][k]
         lines.append(f"pump code {code} at {volts[k]:.3f} V: source {source:.3f} uA, sink {sink:.3f} uA")
-    up_s, dn_s = results["pfd"]
+    up_s, dn_s, blind = results["pfd"]
     lines.append(f"reset pulse: up {up_s * 1e12:.2f} ps, dn {dn_s * 1e12:.2f} ps")
+    for late, other in (("fb", "reference"), ("ref", "fb")):
+        side = blind[late]
+        lines.append(f"blind time, {late} after a resetting {other} edge: lost at {side.lost * 1e12:.1f} ps, "
+                     f"caught at {side.caught * 1e12:.1f} ps")
     lines.append(f"divider delay: {data['divider']['delay_ps']:.2f} ps")
     _, resistances, _ = results["ladder"]
     ladder = data["ladder"]

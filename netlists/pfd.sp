@@ -11,15 +11,17 @@ Np y a vdd vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 Nn y a vss vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 .ends
 
-* Flip-flop with D tied high. x precharges while clk is low and rst is low; the rising clk edge
-* then pulls qb low through x. rst discharges x, which lifts qb. The keeper holds x while qb is
-* low, so a long phase error at the leaky corner cannot droop it.
+* Flip-flop with D tied high. x precharges while clk is low and rst is low, and the rising clk edge
+* then pulls qb low through x. q holds until rst discharges x, which lifts qb, so a slipped cycle or a
+* long phase error keeps its state. Nk holds x high while qb is low, and Npq holds qb high while q is
+* low. Npq is weak, so the clock edge overcomes it. A set qb floats low while the input is low, up to
+* the feedback's low time at the ring's slowest, and leakage lifts it by under 0.15 V in 9 ns at ff_hot.
 .subckt pfd_ff clk rst q vdd vss
 Npr m1 rst vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Npc x clk m1 vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Nnr x rst vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Nk x qb vdd vdd pmos_rvt l=40n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
-Npq qb clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
+Npq qb q vdd vdd pmos_rvt l=40n nfin=1 delvtrand={agauss(0,mm_sigma,1)}
 Npx qb x vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Nnx qb x m2 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}
 Nnc m2 clk vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm_sigma,1)}

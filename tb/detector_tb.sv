@@ -6,6 +6,7 @@ module detector_tb;
 
   string edges_path;
   real   width_ps;
+  real   blind_width_ps;
   real   at_ps;
   int    fd;
   int    line_number;
@@ -18,7 +19,7 @@ module detector_tb;
   logic up, dn;
   real  i_pump;
 
-  // The pump is held off, so the model needs no fit beyond its reset width.
+  // The pump is held off, so the model needs no fit beyond its reset and blind times.
   rnm_detector_pump dut (
     .ref_clk(ref_clk), .fb(fb), .code(3'd0), .pump_en(1'b0), .pump_open(1'b1),
     .seg_t0(0.0), .seg_k0(0.0), .seg_klin(0.0), .seg_a1(0.0), .seg_l1(0.0), .seg_a2(0.0), .seg_l2(0.0),
@@ -33,6 +34,9 @@ module detector_tb;
     if (!$value$plusargs("reset_ps=%f", width_ps)) $fatal(1, "no +reset_ps=WIDTH");
     if (width_ps <= 0.0) $fatal(1, "reset width %f ps is not positive", width_ps);
     reset_ps = width_ps;
+    if (!$value$plusargs("blind_ps=%f", blind_width_ps)) $fatal(1, "no +blind_ps=WIDTH");
+    if (blind_width_ps < width_ps) $fatal(1, "blind time %f ps is below the reset width", blind_width_ps);
+    blind_ps = blind_width_ps;
 
     fd = $fopen(edges_path, "r");
     if (fd == 0) $fatal(1, "cannot open %s", edges_path);

@@ -231,7 +231,8 @@ class TestMergedFit:
         return {
             f"tuning_b{band}": [[v, f + 0.5] for v, f in committed["bands"][str(band)]],
             f"pump_c{code}": (np.array(volts), np.full(len(volts), 11.0), np.full(len(volts), 12.0)),
-            "pfd": (30e-12, 34e-12),
+            "pfd": (30e-12, 34e-12, {"fb": agree.fit_blocks.BlindTime(41e-12, 45e-12),
+                                     "ref": agree.fit_blocks.BlindTime(37e-12, 41e-12)}),
             "divider": 55e-12,
         }
 
@@ -245,6 +246,7 @@ class TestMergedFit:
         assert data["pump"]["sink_ua"]["3"][0] == 11.0 and data["pump"]["source_ua"]["3"][0] == 12.0
         assert data["pump"]["sink_ua"]["2"] == committed["pump"]["sink_ua"]["2"]
         assert data["pfd"]["reset_ps"] == pytest.approx(32.0)
+        assert data["pfd"]["blind_ps"] == pytest.approx(43.0)
         assert data["divider"]["delay_ps"] == pytest.approx(55.0)
         assert data["ladder"] == committed["ladder"]
         assert committed["bands"]["4"] != data["bands"]["4"]

@@ -137,19 +137,38 @@ def test_missing_or_garbled_waveform_fails(tmp_path):
         detector.read_wave(short)
 
 
-def test_ring_ends_from_the_fit(tmp_path, monkeypatch):
+def test_ring_ends_and_detector_times_from_the_fit(tmp_path, monkeypatch):
     monkeypatch.setattr(detector, "PARAMS", tmp_path)
     bands = {str(k): [[0.0, 4.0 + k], [0.7, 2.0 + k]] for k in range(8)}
-    (tmp_path / "tt.json").write_text(json.dumps({"bands": bands}))
-    assert detector.ring_ends_hz("tt") == pytest.approx((2.0e9, 11.0e9))
-    table = detector.cases(2.0e9, 11.0e9)
+    fit = {"bands": bands, "pfd": {"reset_ps": 60.0, "blind_ps": 130.0}}
+    (tmp_path / "tt.json").write_text(json.dumps(fit))
+    read = detector.committed_fit("tt")
+    assert (read["slow_hz"], read["fast_hz"]) == pytest.approx((2.0e9, 11.0e9))
+    assert (read["reset"], read["blind"]) == pytest.approx((60e-12, 130e-12))
+    table = detector.cases(read["slow_hz"], read["fast_hz"])
     fastest = [case for case in table if case.name == "fastest N=16"][0]
     assert fastest.fb_period == pytest.approx(16 / 11.0e9)
     assert fastest.offset > 0
-    bands["7"] = [[0.0, 1.0], [0.7, 0.5]]
-    (tmp_path / "tt.json").write_text(json.dumps({"bands": bands}))
-    with pytest.raises(snalp_sim.SimulationError):
-        detector.ring_ends_hz("tt")
+
+    # fastest below slowest, blind under the reset width, no blind time, a garbled file
+    for broken in ({**fit, "bands": {**bands, "7": [[0.0, 1.0], [0.7, 0.5]]}},
+                   {**fit, "pfd": {"reset_ps": 130.0, "blind_ps": 60.0}},
+                   {**fit, "pfd": {"reset_ps": 60.0}}):
+        (tmp_path / "tt.json").write_text(json.dumps(broken))
+        with pytest.raises(snalp_sim.SimulationError):
+            detector.committed_fit("tt")
     (tmp_path / "ff_hot.json").write_text("{")
     with pytest.raises(snalp_sim.SimulationError):
-        detector.ring_ends_hz("ff_hot")
+        detector.committed_fit("ff_hot")
+
+
+def test_model_ignores_an_edge_inside_the_blind_time(tmp_path, monkeypatch):
+    # fb resets an up set at 1 ns; a reference edge 100 ps later is lost, one 200 ps later is caught
+    image = detector.build_model(tmp_path)
+    case = detector.Case("probe", PERIOD, 0.4, 2, False)
+    for late, caught in ((100e-12, False), (200e-12, True)):
+        edges = [(1e-9, 0, 1), (1.5e-9, 0, 0), (2e-9, 1, 1), (2e-9 + late, 0, 1), (2.5e-9, 1, 0), (3e-9, 0, 0)]
+        text = "".join(f"{at * 1e12:.4f} {which} {level}\n" for at, which, level in edges)
+        monkeypatch.setattr(detector, "edge_file_text", lambda _case, text=text: text)
+        up, _ = detector.run_model(image, case, 60e-12, 150e-12, tmp_path / f"late_{late * 1e12:.0f}")
+        assert bool(np.isclose(up[-1, 0], 2e-9 + late, atol=1e-12)) is caught

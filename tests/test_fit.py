@@ -31,7 +31,7 @@ def synthetic_fit():
             "source_ua": {str(code): [3.5 * (code + 1)] * len(volts) for code in range(8)},
             "sink_ua": {str(code): [3.5 * (code + 1)] * len(volts) for code in range(8)},
         },
-        "pfd": {"reset_ps": 64.0},
+        "pfd": {"reset_ps": 64.0, "blind_ps": 96.0},
         "divider": {"delay_ps": 47.0},
         "filter": {"r_ohm": 7500.0, "c1_f": 10.7e-12, "c2_f": 0.27e-12},
         "ladder": {"taps_v": [round((8 + k) / 28 * VDD, 6) for k in range(13)], "source_ohm": 25000.0,
@@ -148,6 +148,27 @@ def test_missing_or_garbled_parts_fail():
             fit.check(copy.deepcopy(data))
 
 
+def test_missing_or_garbled_blind_time_fails(tmp_path):
+    data = synthetic_fit()
+    del data["pfd"]["blind_ps"]
+    write(tmp_path, data)
+    with pytest.raises(fit.FitFileError, match="pfd: no blind_ps"):
+        fit.load("tt", tmp_path)
+    for value, message in (("long", "not a finite number"), (None, "not a finite number"),
+                           (-96.0, "must be positive"), (60.0, "below reset_ps")):
+        data = synthetic_fit()
+        data["pfd"]["blind_ps"] = value
+        with pytest.raises(fit.FitFileError, match=message):
+            fit.check(data)
+
+
+def test_pfd_section_takes_the_longer_blind_time():
+    blind = {"fb": fit_blocks.BlindTime(90e-12, 94e-12), "ref": fit_blocks.BlindTime(70e-12, 74e-12)}
+    assert fit.pfd_section((64e-12, 66e-12, blind)) == {"reset_ps": 65.0, "blind_ps": 92.0}
+    blind = {"fb": blind["ref"], "ref": blind["fb"]}
+    assert fit.pfd_section((64e-12, 66e-12, blind))["blind_ps"] == 92.0
+
+
 def test_pump_magnitudes():
     assert fit.pump_magnitudes([-6.9e-6, 0.0, 13.77], "sink") == [0.0, 0.0, 13.77]
     with pytest.raises(fit.FitFileError, match="wrong way"):
@@ -221,6 +242,109 @@ def test_reset_pulse_widths_from_known_edges():
     assert dn_width == pytest.approx(68e-12, abs=0.2e-12)
     with pytest.raises(MeasureError):
         fit_blocks.pulse_width(time, up, VDD / 2, 0, 5e-9)
+
+
+def ideal_detector(time, pulses, reset, set_delay, blind):
+    """up and dn of a detector whose flip-flops set set_delay after their edge, reset together reset after
+    both are set, and lose an edge of either input that comes before blind[input] after the resetting edge."""
+    edges = sorted((rise + fit_blocks.BLIND_EDGE / 2, name) for name, rises in pulses.items() for rise, _ in rises)
+    output = {"ref": "up", "fb": "dn"}
+    spans = {"up": [], "dn": []}
+    since = {}
+    last_reset = None
+    for at, name in edges:
+        if last_reset is not None and at - last_reset[0] < blind[name]:
+            continue
+        if output[name] in since:
+            continue
+        since[output[name]] = at + set_delay
+        if len(since) == 2:
+            fall = at + set_delay + reset
+            for side, rise in since.items():
+                spans[side].append((rise, fall))
+            since = {}
+            last_reset = (at, name)
+    for side, rise in since.items():
+        spans[side].append((rise, time[-1] + 1e-9))
+    waves = {}
+    for side, pairs in spans.items():
+        wave = np.zeros_like(time)
+        for rise, fall in pairs:
+            wave[(time >= rise) & (time < fall)] = VDD
+        waves[side] = wave
+    return waves["up"], waves["dn"]
+
+
+def input_wave(time, rises):
+    edge = fit_blocks.BLIND_EDGE
+    wave = np.zeros_like(time)
+    for rise, high in rises:
+        corners = [rise, rise + edge, rise + edge + high, rise + 2 * edge + high]
+        wave = np.maximum(wave, np.interp(time, corners, [0, VDD, VDD, 0], left=0, right=0))
+    return wave
+
+
+def test_blind_times_from_a_known_detector():
+    # fb edges are lost up to 131 ps after a resetting reference edge, reference edges up to 97 ps after
+    # a resetting fb edge
+    reset = 60e-12
+    trials = fit_blocks.blind_trials(reset)
+    assert {trial.late for trial in trials} == {"ref", "fb"}
+    assert min(trial.delay for trial in trials) == pytest.approx(1.5 * reset)
+    assert max(trial.delay for trial in trials) >= 3.4 * reset
+    pulses = fit_blocks.blind_pulses(trials)
+    time = np.arange(0, fit_blocks.blind_stop(trials), 0.5e-12)
+    ref, fb = input_wave(time, pulses["ref"]), input_wave(time, pulses["fb"])
+    up, dn = ideal_detector(time, pulses, reset, 25e-12, {"fb": 131e-12, "ref": 97e-12})
+    outcomes = fit_blocks.blind_outcomes(time, ref, fb, up, dn, VDD, trials)
+    assert len(outcomes) == len(trials)
+    blind = fit_blocks.blind_times(outcomes)
+    assert blind["fb"].value == pytest.approx(131e-12, abs=fit_blocks.BLIND_STEP / 2 + 0.5e-12)
+    assert blind["ref"].value == pytest.approx(97e-12, abs=fit_blocks.BLIND_STEP / 2 + 0.5e-12)
+    for side in blind.values():
+        assert 0 < side.caught - side.lost <= fit_blocks.BLIND_RESOLUTION
+    assert fit.pfd_section((reset, reset, blind))["blind_ps"] == pytest.approx(131, abs=2.5)
+
+    # a blind time past the sweep's end leaves nothing caught
+    up, dn = ideal_detector(time, pulses, reset, 25e-12, {"fb": 131e-12, "ref": 4 * reset})
+    with pytest.raises(MeasureError, match="ref after the reset: every edge"):
+        fit_blocks.blind_times(fit_blocks.blind_outcomes(time, ref, fb, up, dn, VDD, trials))
+
+
+def test_blind_outcomes_fail_on_a_side_left_set():
+    reset = 60e-12
+    trials = fit_blocks.blind_trials(reset)[:3]
+    pulses = fit_blocks.blind_pulses(trials)
+    time = np.arange(0, fit_blocks.blind_stop(trials), 0.5e-12)
+    ref, fb = input_wave(time, pulses["ref"]), input_wave(time, pulses["fb"])
+    up, dn = ideal_detector(time, pulses, reset, 25e-12, {"fb": 100e-12, "ref": 100e-12})
+    up[time > trials[1].start] = VDD
+    with pytest.raises(MeasureError, match="still set"):
+        fit_blocks.blind_outcomes(time, ref, fb, up, dn, VDD, trials)
+
+
+def test_blind_time_threshold():
+    delays = np.arange(60, 181, 4) * 1e-12
+    side = fit_blocks.blind_time(delays, delays > 101e-12)
+    assert (side.lost, side.caught) == (pytest.approx(100e-12), pytest.approx(104e-12))
+    assert side.value == pytest.approx(102e-12)
+    caught = delays > 101e-12
+    caught[2] = True
+    with pytest.raises(MeasureError, match="was caught but"):
+        fit_blocks.blind_time(delays, caught)
+    with pytest.raises(MeasureError, match="apart"):
+        fit_blocks.blind_time(delays[::2], delays[::2] > 101e-12)
+    with pytest.raises(MeasureError, match="was lost"):
+        fit_blocks.blind_time(delays, np.zeros(delays.size, dtype=bool))
+
+
+def test_blind_sources_ascend():
+    trials = fit_blocks.blind_trials(50e-12)
+    for line in fit_blocks.blind_sources(trials, VDD).splitlines():
+        values = [float(word) for word in line[line.index("(") + 1:-1].split()]
+        assert np.all(np.diff(values[0::2]) > 0)
+    with pytest.raises(MeasureError):
+        fit_blocks.blind_trials(0.0)
 
 
 def test_divider_delay_from_known_edges():

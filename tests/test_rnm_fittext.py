@@ -28,7 +28,8 @@ def test_synthetic_fit_converts(tmp_path):
     out = tmp_path / "fit.txt"
     fittext.convert(SYNTHETIC, out)
     words = out.read_text().split()
-    assert words[:2] == ["snalp_fit_text", "1"] and words[-1] == "end"
+    assert words[:2] == ["snalp_fit_text", "2"] and words[-1] == "end"
+    assert float(words[words.index("blind_ps") + 1]) == 90.0
     # band 0 at 0 V: 5.39744 GHz in Hz, and code 3 sink at 0.35 V in A
     assert float(words[words.index("band") + 4]) == pytest.approx(5.39744e9)
     fit = fittext.load(SYNTHETIC)
@@ -47,6 +48,10 @@ def test_synthetic_fit_converts(tmp_path):
     (lambda d: d["ladder"]["taps_v"].pop(), "13"),
     (lambda d: d.pop("filter"), "missing 'filter'"),
     (lambda d: d["pfd"].__setitem__("reset_ps", -1.0), "positive"),
+    (lambda d: d["pfd"].pop("blind_ps"), "missing 'blind_ps'"),
+    (lambda d: d["pfd"].__setitem__("blind_ps", "slow"), "not a number"),
+    (lambda d: d["pfd"].__setitem__("blind_ps", 0.0), "positive"),
+    (lambda d: d["pfd"].__setitem__("blind_ps", 45.0), "below reset_ps"),
     (lambda d: d.__setitem__("vdd", float("nan")), "not a number"),
 ])
 def test_garbled_fit_fails(tmp_path, damage, message):
@@ -126,13 +131,20 @@ def test_model_reads_the_fit_as_oscfit_does(probe):
     assert float(last[1]) == pytest.approx(0.5) and float(last[3]) == pytest.approx(2e-3)
 
 
-@pytest.mark.parametrize("cut", ["truncate", "garble", "drop_band"])
+@pytest.mark.parametrize("cut", ["truncate", "garble", "drop_band", "garble_blind", "blind_below_reset",
+                                 "no_blind"])
 def test_model_fails_loudly_on_a_bad_text(probe, cut):
     text = fittext.to_text(fittext.load(SYNTHETIC))
     if cut == "truncate":
         text = text[: len(text) // 2]
     elif cut == "garble":
         text = text.replace("reset_ps 60.0", "reset_ps sixty")
+    elif cut == "garble_blind":
+        text = text.replace("blind_ps 90.0", "blind_ps ninety")
+    elif cut == "blind_below_reset":
+        text = text.replace("blind_ps 90.0", "blind_ps 59.0")
+    elif cut == "no_blind":
+        text = text.replace("blind_ps 90.0\n", "")
     else:
         start = text.index("band 4 ")
         text = text[:start] + text[text.index("band 5 "):]

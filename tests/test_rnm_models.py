@@ -31,6 +31,8 @@ module probe;
   string test, path;
   bit pump_test = 0;
   real i_total;
+  real late_ps;
+  string late;
 
   assign i_total = pump_test ? i_pump : i_set;
 
@@ -48,6 +50,7 @@ module probe;
 
   always @(posedge fb) if (!pump_test) $display("fb %%0.6f", $realtime);
   always @(i_pump) if (pump_test) $display("pump %%0.6f %%0.9g %%b %%b", $realtime, i_pump, up, dn);
+  always @(up or dn) if (test == "blind") $display("state %%0.6f %%b %%b", $realtime, up, dn);
 
   initial begin
     void'($value$plusargs("test=%%s", test));
@@ -74,6 +77,15 @@ module probe;
       #100 fb_drive = 1;
       #1000 ref_clk = 0;
       fb_drive = 0;
+      #1000;
+    end else if (test == "blind") begin
+      // one input leads, the other resets both at 2100 ps, and the first comes again late_ps after that
+      void'($value$plusargs("late=%%s", late));
+      void'($value$plusargs("late_ps=%%f", late_ps));
+      #1000 if (late == "ref") ref_clk = 1; else fb_drive = 1;
+      #50 if (late == "ref") ref_clk = 0; else fb_drive = 0;
+      #50 if (late == "ref") fb_drive = 1; else ref_clk = 1;
+      #(late_ps) if (late == "ref") ref_clk = 1; else fb_drive = 1;
       #1000;
     end else if (test == "long") begin
       code = 7;
@@ -171,6 +183,33 @@ def test_detector_steers_the_sink_when_the_reference_is_early(probe):
     assert both and both[0][0] == pytest.approx(2100)
     off = [row for row in rows if row[2:] == ("0", "0")]
     assert off[0][0] == pytest.approx(2100 + data["reset_ps"]) and off[0][1] == 0.0
+
+
+def blind_states(probe, late, late_ps):
+    result = subprocess.run(["vvp", "-n", str(probe / "probe.vvp"), "+test=blind", f"+fit={probe / 'fit.txt'}",
+                             f"+late={late}", f"+late_ps={late_ps}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    # the initial values at 0 ps are left out
+    return [(float(row[1]), row[2], row[3]) for row in (line.split() for line in result.stdout.splitlines())
+            if row and row[0] == "state" and float(row[1]) > 0]
+
+
+@pytest.mark.parametrize("late", ["ref", "fb"])
+def test_detector_ignores_edges_inside_its_blind_time(probe, late):
+    # The synthetic fit resets in 60 ps and is blind for 90 ps, both from the resetting edge at 2100 ps.
+    data = fit()
+    reset, blind = data["reset_ps"], data["blind_ps"]
+    assert blind - reset > 20
+    lead = ("1", "0") if late == "ref" else ("0", "1")
+    cleared = [(2000.0, *lead), (2100.0, "1", "1"), (2100.0 + reset, "0", "0")]
+
+    # after the outputs have cleared but inside the blind time: lost
+    states = blind_states(probe, late, blind - 10)
+    assert [(pytest.approx(t), up, dn) for t, up, dn in states] == cleared
+
+    # just after it: the late input sets its own output and holds it
+    states = blind_states(probe, late, blind + 5)
+    assert [(pytest.approx(t), up, dn) for t, up, dn in states] == cleared + [(2100.0 + blind + 5, *lead)]
 
 
 def steep_fit(folder):

@@ -12,7 +12,7 @@ TAPS = 13
 WINDOW = (0.20, 0.50)
 WINDOW_STEP = 0.0125
 EDGE_TOLERANCE = 1e-3      # V: the first and last points may stop this short of the rails
-FORMAT = "snalp_fit_text 1"
+FORMAT = "snalp_fit_text 2"
 
 
 class FitError(ValueError):
@@ -96,7 +96,11 @@ def check(data):
            "temp": number(section(data, "temp", "fit"), "temp")}
     fit["bands"] = check_bands(data, vdd)
     fit["pump_vctrl"], fit["pump"] = check_pump(data, vdd)
-    fit["reset_ps"] = number(section(section(data, "pfd", "fit"), "reset_ps", "pfd"), "pfd reset_ps", positive=True)
+    pfd = section(data, "pfd", "fit")
+    fit["reset_ps"] = number(section(pfd, "reset_ps", "pfd"), "pfd reset_ps", positive=True)
+    fit["blind_ps"] = number(section(pfd, "blind_ps", "pfd"), "pfd blind_ps", positive=True)
+    if fit["blind_ps"] < fit["reset_ps"]:
+        raise FitError(f"pfd blind_ps: {fit['blind_ps']} ps is below reset_ps ({fit['reset_ps']} ps)")
     fit["delay_ps"] = number(section(section(data, "divider", "fit"), "delay_ps", "divider"), "divider delay_ps",
                              nonnegative=True)
     lpf = section(data, "filter", "fit")
@@ -131,7 +135,8 @@ def load(path):
 
 
 def to_text(fit):
-    """SI units throughout (V, Hz, A, ohm, F, s) except the two delays in ps and the offset in mV."""
+    """SI units throughout (V, Hz, A, ohm, F, s) except the detector's and divider's times in ps and the
+    offset in mV."""
     lines = [FORMAT, f"corner {fit['corner']}", f"vdd {fit['vdd']!r}", f"temp {fit['temp']!r}", f"bands {BANDS}"]
     for band in range(BANDS):
         points = fit["bands"][band]
@@ -143,6 +148,7 @@ def to_text(fit):
         sink = " ".join(repr(fit["pump"]["sink_ua", c][k] * 1e-6) for c in range(CODES))
         lines.append(f"{v!r} {source} {sink}")
     lines.append(f"reset_ps {fit['reset_ps']!r}")
+    lines.append(f"blind_ps {fit['blind_ps']!r}")
     lines.append(f"divider_delay_ps {fit['delay_ps']!r}")
     lines.append("filter " + " ".join(repr(x) for x in fit["filter"]))
     lines.append("taps " + " ".join(repr(v) for v in fit["taps"]))

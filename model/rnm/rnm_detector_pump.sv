@@ -74,19 +74,28 @@ module rnm_detector_pump
     i_pump = 0.0;
   end
 
-  // flip-flops set by the edges, reset together one reset width after both are high
-  always @(posedge ref_clk) begin
-    up = 1;
-    update_current();
-  end
+  // Flip-flops set by the edges, reset together one reset width after both are high. The transistor
+  // flip-flops cannot set again until their reset line has fallen, well after the outputs, so we
+  // ignore every edge from the one that starts a reset until blind_ps after it.
+  realtime blind_end = 0.0;
 
-  always @(posedge fb) begin
-    dn = 1;
-    update_current();
-  end
+  always @(posedge ref_clk)
+    if ($realtime >= blind_end) begin
+      up = 1;
+      update_current();
+    end
+
+  always @(posedge fb)
+    if ($realtime >= blind_end) begin
+      dn = 1;
+      update_current();
+    end
 
   always @(posedge up or posedge dn)
     if (up && dn) begin
+      if (blind_ps < reset_ps)
+        $fatal(1, "rnm_detector_pump: blind_ps (%f ps) is below reset_ps (%f ps)", blind_ps, reset_ps);
+      blind_end = $realtime + blind_ps;
       #(reset_ps);
       up = 0;
       dn = 0;

@@ -26,6 +26,7 @@ package snalp_fit_pkg;
   real   pump_sink   [0:CODES-1][0:MAX_POINTS-1];
 
   real   reset_ps = 0.0;
+  real   blind_ps = 0.0;
   real   divider_delay_ps = 0.0;
   real   filter_r = 0.0;
   real   filter_c1 = 0.0;
@@ -68,7 +69,7 @@ package snalp_fit_pkg;
     fd = $fopen(path, "r");
     if (fd == 0) fail(path, "cannot open");
     expect_word(fd, path, "snalp_fit_text");
-    if (read_int(fd, path, "format") != 1) fail(path, "unknown format version");
+    if (read_int(fd, path, "format") != 2) fail(path, "unknown format version");
     expect_word(fd, path, "corner");
     if ($fscanf(fd, "%s", token) != 1) fail(path, "no corner name");
     fit_corner = token;
@@ -106,6 +107,8 @@ package snalp_fit_pkg;
 
     expect_word(fd, path, "reset_ps");
     reset_ps = read_real(fd, path, "reset_ps");
+    expect_word(fd, path, "blind_ps");
+    blind_ps = read_real(fd, path, "blind_ps");
     expect_word(fd, path, "divider_delay_ps");
     divider_delay_ps = read_real(fd, path, "divider_delay_ps");
     expect_word(fd, path, "filter");
@@ -124,6 +127,7 @@ package snalp_fit_pkg;
 
     if (reset_ps <= 0.0 || filter_r <= 0.0 || filter_c1 <= 0.0 || filter_c2 <= 0.0 || ladder_ohm <= 0.0)
       fail(path, "a pulse width, resistance or capacitance is not positive");
+    if (blind_ps < reset_ps) fail(path, $sformatf("blind_ps %f ps is below reset_ps %f ps", blind_ps, reset_ps));
     fit_path = path;
     fit_generation++;
     $display("fit %s loaded (corner %s, %.3f V, %.0f C)", path, fit_corner, vdd, temp);
