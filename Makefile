@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/snalp.toml
 export MPLBACKEND := Agg
 
-.PHONY: test unit signoff pending lock osc bias detector fit constants noise lockbench agree model pump spe spur spe-debug spur-debug debug-corners divends behavioural plots plots-dev datasheet power wires2x crossings flow clean
+.PHONY: test unit signoff pending lock osc bias detector relock fit constants noise lockbench agree model pump spe spur spe-debug spur-debug debug-corners divends behavioural plots plots-dev datasheet power wires2x crossings flow clean
 
 CORNERS := tt ss_hot ff_cold ff_hot
 HOLD ?= 100
@@ -39,6 +39,11 @@ bias:
 # the detector past its linear range against the model's detector
 detector:
 	signoff sim $(CONFIG) detector --corner $(or $(CORNER),tt)
+
+# retargets N = 24 to 21 and back with the ring and divider fitted and every other block on transistors,
+# outside CI: about 2,200 core-s at tt
+relock:
+	$(PYTHON) benches/relock.py --corner $(or $(CORNER),tt) --jobs 2
 
 # block measurements at each CI corner, committed as model/params/CORNER.json; make -j4 fit runs the corners at once
 FIT_CORNERS := $(CORNERS)

@@ -281,11 +281,24 @@ def horner(coefficients, variable):
     return text
 
 
-def behavioural_top(coefficients, centre, span=FIT_SPAN):
+def divider_expression(n, high_cycles=None):
+    """fb's source: a rising edge as the phase passes each multiple of n, high for half of n ring cycles
+    or for high_cycles of them."""
+    if high_cycles is None:
+        return f"v(vdd)/2*(1+tanh(60*sin(2*pi*v(vco)/{n})))"
+    if not 0 < high_cycles < n:
+        raise BenchFailure(f"fb high for {high_cycles} of {n} ring cycles")
+    half = np.pi * high_cycles / n
+    # the gain keeps the edges as steep as the 50% form's
+    return (f"v(vdd)/2*(1+tanh({60 / np.sin(half):.9g}*(cos(2*pi*v(vco)/{n}-{half:.9g})"
+            f"-{np.cos(half):.9g})))")
+
+
+def behavioural_top(coefficients, centre, span=FIT_SPAN, n=N, high_cycles=None):
     """The top with the ring and dividers behavioural and every other block on transistors.
 
     The ring is a phase integrator in cycles, driven by the fitted frequency, and the divider gives a
-    rising fb edge as the phase passes each multiple of N. A fixed divider delay would only shift fb,
+    rising fb edge as the phase passes each multiple of n. A fixed divider delay would only shift fb,
     which the runs place the reference against, so none is added.
     """
     frequency = horner(coefficients, f"(min(max(v(vctrl),{centre - span:.6f}),{centre + span:.6f})-{centre:.6f})")
@@ -304,7 +317,7 @@ Cph vco vss 1
 Bph vss vco i={frequency}
 
 * divider, through an output resistance
-Bdiv fbsrc vss v=v(vdd)/2*(1+tanh(60*sin(2*pi*v(vco)/{N})))
+Bdiv fbsrc vss v={divider_expression(n, high_cycles)}
 Rdiv fbsrc fb 1k
 Cw_fb fb vss {{cwire}}
 
