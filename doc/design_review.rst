@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work, by working concrete cases through it with reading and
 arithmetic, and each fault that could be shown was kept with its failing case. DR1 to DR12 come
 from the first review of the plan, DR13 and DR14 from a second one, DR15 to DR22 from a review of
-the first loop and the revised plan, DR23 to DR34 from a review of the calibrated loop, DR35 to DR48 from a review of every row in CI, DR49 to DR51 from a reading of the bias block, DR52 to DR59 from a review of drift and retarget under a power manager, and DR60 to DR67 from a review of the static phase error on every part. The table keeps each failing case,
+the first loop and the revised plan, DR23 to DR34 from a review of the calibrated loop, DR35 to DR48 from a review of every row in CI, DR49 to DR51 from a reading of the bias block, DR52 to DR59 from a review of drift and retarget under a power manager, DR60 to DR67 from a review of the static phase error on every part, and DR68 from a review of the detector past its linear range. The table keeps each failing case,
 its severity, the fix, the test or run that covers it, and where that stands now. A status names the
 run that showed it. No finding eased a limit.
 
@@ -567,3 +567,9 @@ run that showed it. No finding eased a limit.
        acceptance.
      - the loop-gain work's closing runs
      - Open, for the loop's gain on every seed and after drift.
+   * - DR68
+     - The detector forgot its state when its input fell, so a fast retarget could not relock.
+     - blocks relock
+     - Npq holds q until reset, and the model takes the blind time.
+     - ``detector`` rows at every corner, ``make relock``
+     - Met (CI of d9e0547).

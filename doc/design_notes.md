@@ -1825,3 +1825,12 @@ bench.
 - **Cause.** The path reports' six digits leave a rounding residue in the ratio of the derated and bare delays.
 - **Fix.** The derate is compared at the 0.01% to which it is printed, the same figure that `flow_derate` judges (`tests/test_flow.py`). The same run also showed the timing folder being made before the flow's folder was emptied, which lost it; the folder is now made after.
 - **Run.** The bench on commit ae294a0 then went through the whole flow with the figures of the run without the check, and the derate patch stopped it after synthesis at 0% (CI of ae294a0).
+
+## The detector's memory
+
+- **Failure.** Past its linear range the detector gave no drive or the wrong drive. The detector bench on commit 4ac3003 (transistors, tt) found all 11 cases from -30% to +30% of frequency and at the ring's ends short or of the wrong sign: at +5% up was high 19.6% of the time and dn 13.8%, where the model's detector keeps dn high. The relock bench (ring and divider fitted) took 468 ns from N = 24 to 21 at tt with 5 cycles slipped, against 292 ns after the fix.
+- **Cause.** In `pfd_ff` the pull-up Npq had its gate on clk, so q fell with its own input's falling edge. Each output lasted at most its input's high time, and the detector kept no state from one cycle to the next.
+- **Fix.** Npq's gate takes q, as a weak keeper, so q holds until rst. The count and order of drawn devices are unchanged, so every seed keeps its mismatch. The spe bench at ff_cold then read 17.00 ps on the ten CI seeds, against 18.03 ps before.
+- **Fit deck.** `fit_pfd.sp` then found no operating point, since the held states have none that ngspice finds, so its supplies ramp from 0 V with `uic`.
+- **Model.** Next to the mended circuit the model's detector still caught an edge that the transistors lose just after a reset (for example an fb edge 143 ps after the resetting edge at ss_hot, where reset_ps is 84 ps), one cycle of drive too many near each slip and 10 to 12% of a case's drive. The flip-flops cannot set again until their reset line has fallen, about 2.1 reset widths after the resetting edge. The fit now measures that blind time (`benches/fit_blind.sp`) and the model ignores every edge within it. The detector bench then reads the drive within 0.24% of the model's at tt and 0.31% at ss_hot.
+- **Whole loop.** The whole transistor loop at tt, from vctrl at N = 24's lock point in band 5 with N = 21 written (the ring 14% fast, `benches/lock.sp`'s drive, a development run of 520 ns on d9e0547), relocked in 292 ns by the model's measure with the settled error taken from its last eight cycles. It slipped no cycle, and vctrl rose to 0.414 V before settling at 0.380 V. In the CI of d9e0547 the detector rows are met at every corner with the drive within 0.31% of the model's.
