@@ -168,14 +168,15 @@ whose last two windows differ by more than 0.5 ps (spe) or 0.5 dB (spur) goes on
 and a run that still moves then takes the worse of its last two windows and misses the project's
 `spe_settled` or `spur_settled` row.
 
-Ten seeds do not show a product's spread. At tt the same spe and spur benches ran on 40 more seeds (11
-to 50, outside CI; `spe.py` and `spur.py --corner tt --seeds 11 ... 50`, transistors, design state
-`f963aa923cda`, 2,072 and 1,342 cpu_s). The static phase error's worst is 31.18 ps (seed 13 at
-0.20 V), and one seed of 40 exceeds 25 ps. Per control voltage, the mean and sample sigma are -1.96 and
-9.75 ps at 0.20 V, -2.73 and 7.33 ps at 0.35 V, and -1.73 and 7.82 ps at 0.50 V, so |mean| + 3 sigma is
-31.2, 24.7 and 25.2 ps. The row is therefore met on the ten CI seeds (15.3 ps) but not at three sigma
-at tt, and it is an open item in `signoff/pending`. The spur's worst over the 40 seeds is -66.8 dBc,
-within its -35 dBc. No other corner, and no other mismatch row (the seed bandwidths, the bias servo's
+Ten seeds do not show a product's spread. At tt the spe bench ran on 40 more seeds (11 to 50, outside
+CI; `spe.py --corner tt --seeds 11 ... 50`, transistors, design state `58932f2546df`, 2,325 cpu_s).
+The static phase error's worst is 30.68 ps (seed 13 at 0.20 V), and one seed of 40 exceeds 25 ps. Per
+control voltage, the mean and sample sigma are -2.33 and 9.74 ps at 0.20 V, -2.52 and 7.65 ps at
+0.35 V, and -1.89 and 7.95 ps at 0.50 V, so |mean| + 3 sigma is 31.6, 25.5 and 25.7 ps. The row is
+therefore met on the ten CI seeds (14.1 ps) but not at three sigma at tt, and it is an open item in
+`signoff/pending`. The spur over the same 40 seeds read -66.8 dBc at worst on the detector before its
+keeper (design state `f963aa923cda`, 1,342 cpu_s), within its -35 dBc, and was not rerun. No other
+corner, and no other mismatch row (the seed bandwidths, the bias servo's
 margins and currents), has been run on more than the ten seeds yet.
 
 The pump bench drives each side alone with single pulses from 50 ps to 4 ns and with trains at 25% to

@@ -1834,3 +1834,4 @@ bench.
 - **Fit deck.** `fit_pfd.sp` then found no operating point, since the held states have none that ngspice finds, so its supplies ramp from 0 V with `uic`.
 - **Model.** Next to the mended circuit the model's detector still caught an edge that the transistors lose just after a reset (for example an fb edge 143 ps after the resetting edge at ss_hot, where reset_ps is 84 ps), one cycle of drive too many near each slip and 10 to 12% of a case's drive. The flip-flops cannot set again until their reset line has fallen, about 2.1 reset widths after the resetting edge. The fit now measures that blind time (`benches/fit_blind.sp`) and the model ignores every edge within it. The detector bench then reads the drive within 0.24% of the model's at tt and 0.31% at ss_hot.
 - **Whole loop.** The whole transistor loop at tt, from vctrl at N = 24's lock point in band 5 with N = 21 written (the ring 14% fast, `benches/lock.sp`'s drive, a development run of 520 ns on d9e0547), relocked in 292 ns by the model's measure with the settled error taken from its last eight cycles. It slipped no cycle, and vctrl rose to 0.414 V before settling at 0.380 V. In the CI of d9e0547 the detector rows are met at every corner with the drive within 0.31% of the model's.
+- **Spread.** The spe bench on seeds 11 to 50 at tt (design state 58932f2546df) reads 30.68 ps at worst (seed 13, 0.20 V) and |mean| + 3 sigma of 31.6, 25.5 and 25.7 ps at 0.20, 0.35 and 0.50 V, against 31.18 ps and 31.2, 24.7 and 25.2 ps on the detector before its keeper. The keeper leaves the spread where it was, and the row stays open at three sigma.
