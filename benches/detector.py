@@ -35,10 +35,9 @@ FIRST_EDGE = 1e-9
 EDGE = 20e-12
 WARM_CYCLES = 2
 TOGETHER_CYCLES = 4
-# An edge that lands just after the model's reset ends, but inside the transistors' longer blind time
-# (their set delay and the flip-flop's recovery on top), costs a whole reference cycle of drive. The
-# slow cases' phases fall anywhere, so their windows hold at least 12 cycles, where such a cycle is
-# about 10% of the model's drive.
+# The end cases' phases fall anywhere against the reference. An edge at the end of the blind time, where
+# the fit's figure and this deck's can differ by a few ps, moves one cycle's drive, so their windows
+# hold at least 12 cycles and such a cycle stays near 10% of the drive.
 SLOW_CYCLES = 12
 TAIL = 0.5e-9
 MAX_STEP = 5e-12

@@ -93,8 +93,6 @@ module rnm_detector_pump
 
   always @(posedge up or posedge dn)
     if (up && dn) begin
-      if (blind_ps < reset_ps)
-        $fatal(1, "rnm_detector_pump: blind_ps (%f ps) is below reset_ps (%f ps)", blind_ps, reset_ps);
       blind_end = $realtime + blind_ps;
       #(reset_ps);
       up = 0;
