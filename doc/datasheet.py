@@ -361,6 +361,11 @@ def row_value(run, row, corner):
     return value, margin(row, value)
 
 
+def table_text(text):
+    """Text for a Markdown table cell: a pipe in it would end the cell."""
+    return text.replace("|", "\\|")
+
+
 def cell(result):
     if isinstance(result, str):
         return result
@@ -414,15 +419,17 @@ def runs_table(runs):
     return lines
 
 
-def rows_table(run, rows):
-    lines = [f"| row | limit | unit | {' | '.join(CORNERS)} | from | signoff |", "|---" * (len(CORNERS) + 5) + "|"]
+def rows_table(run, rows, notes=None):
+    """The rows at the four corners; notes (row name to text) fill the last column."""
+    notes = notes or {}
+    lines = [f"| row | limit | unit | {' | '.join(CORNERS)} | from | signoff | note |", "|---" * (len(CORNERS) + 6) + "|"]
     for row in rows:
         cells = [cell(row_value(run, row, corner)) if corner in row_corners(row) else "" for corner in CORNERS]
         measured = any(not isinstance(row_value(run, row, corner), str) for corner in row_corners(row))
         item = run.items.get(row["name"])
         judged = item["status"] if item else "not judged in this run" if measured else NOT_IN_RUN
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | {' | '.join(cells)} | "
-                     f"{source_of(row['figure']) if measured else ''} | {judged} |")
+                     f"{source_of(row['figure']) if measured else ''} | {judged} | {table_text(notes.get(row['name'], ''))} |")
     return lines
 
 
@@ -467,16 +474,20 @@ def wires_section(one, two, rows, notes):
             continue
         seen.add(row["name"])
         lines.append(f"| {row['name']} | {corner} | {first:+.3g} | {second:+.3g} | {relative * 100:+.1f}% | "
-                     f"{notes.get(row['name'], NO_NOTE)} |")
+                     f"{table_text(notes.get(row['name'], NO_NOTE))} |")
     if not seen:
         lines.append("| no row lost margin | | | | | |")
     return lines + [""]
 
 
-def crossings_section(crossings, rows):
+def crossings_section(crossings, rows, notes=None):
+    """notes is {corner: {"bench.figure": text}}; a note goes after its cell, and a note for a cell that the
+    table does not print fails."""
+    notes = notes or {}
     lines = ["## Crossing corners", ""]
     if crossings is None:
         return lines + ["The crossings are not in this run set.", ""]
+    shown = set()
     corners = crossings.corners
     by_figure = {}
     for row in rows:
@@ -498,8 +509,15 @@ def crossings_section(crossings, rows):
                         cells.append(NOT_IN_RUN if run is None else "not printed")
                         continue
                     value = run["figures"][name]
-                    cells.append(cell((value, margin(row, value))) + (", run failed" if run["failed"] else ""))
+                    note = notes.get(corner, {}).get(f"{bench}.{name}")
+                    shown.add((corner, f"{bench}.{name}"))
+                    cells.append(cell((value, margin(row, value))) + (", run failed" if run["failed"] else "")
+                                 + (f"; {table_text(note)}" if note else ""))
                 lines.append(f"| {bench}.{name} | {limit_text(row)} {row.get('unit', '')} | {' | '.join(cells)} |")
+    unshown = sorted(f"{corner} {figure}" for corner, figures in notes.items() for figure in figures
+                     if (corner, figure) not in shown)
+    if unshown:
+        raise DatasheetError(f"notes for crossing cells that the table does not print: {', '.join(unshown)}")
     failed = [run for run in crossings.runs.values() if run["failed"]]
     if failed:
         lines += ["", "Runs that failed: " + ", ".join(f"{run['bench']} at {run['corner']} "
@@ -686,13 +704,26 @@ def plots_section(plots):
     return lines
 
 
+NOTE_SECTIONS = ("rows", "wires2x", "crossings")
+
+
 def read_notes(path):
-    if path is None or not Path(path).exists():
+    """{"rows": {row: text}, "wires2x": {row: text}, "crossings": {corner: {"bench.figure": text}}}."""
+    if path is None:
         return {}
+    if not Path(path).exists():
+        raise DatasheetError(f"{path}: no notes file")
     with open(path, "rb") as handle:
         notes = tomllib.load(handle)
-    if any(not isinstance(value, str) for value in notes.values()):
-        raise DatasheetError(f"{path}: every note is a string keyed by row")
+    unknown = [name for name in notes if name not in NOTE_SECTIONS]
+    if unknown:
+        raise DatasheetError(f"{path}: sections {', '.join(unknown)} are not among {', '.join(NOTE_SECTIONS)}")
+    tables = [notes.get("rows", {}), notes.get("wires2x", {})]
+    by_corner = notes.get("crossings", {})
+    tables += list(by_corner.values()) if isinstance(by_corner, dict) else [None]
+    if any(not isinstance(table, dict) or any(not isinstance(value, str) for value in table.values())
+           for table in tables):
+        raise DatasheetError(f"{path}: every note is a string, keyed by row, or by corner and then bench.figure")
     return notes
 
 
@@ -706,7 +737,9 @@ def datasheet(one, two=None, crossings=None, debug=None, power=None, notes=None,
     named += [(f"debug {run.folder.name}", run.stamp) for run in debug or []]
     named += [("power by block", power.stamp)] if power is not None else []
     state = refuse_mixed(named)
-    unknown = [name for name in notes or {} if name not in {row["name"] for row in rows}]
+    notes = notes or {}
+    unknown = [name for section in ("rows", "wires2x") for name in notes.get(section, {})
+               if name not in {row["name"] for row in rows}]
     if unknown:
         raise DatasheetError(f"notes for rows that do not exist: {', '.join(unknown)}")
     binding = [row for row in rows if not row.get("stretch")]
@@ -762,14 +795,14 @@ def datasheet(one, two=None, crossings=None, debug=None, power=None, notes=None,
               "comes from transistors (schematic netlists), from a settling run with a fitted ring and dividers, "
               "or from the loop model, as the column \"from\" says. The column \"signoff\" is the spec check's "
               "verdict on the row.", ""]
-    lines += rows_table(one, binding) + [""]
-    lines += wires_section(one, two, binding, notes or {})
-    lines += crossings_section(crossings, binding)
+    lines += rows_table(one, binding, notes.get("rows")) + [""]
+    lines += wires_section(one, two, binding, notes.get("wires2x", {}))
+    lines += crossings_section(crossings, binding, notes.get("crossings"))
     lines += debug_section(debug)
     lines += supply_section(one)
     lines += power_section(power)
     lines += flow_section(one)
-    lines += ["## Stretch rows", "", "These rows gate nothing.", ""] + rows_table(one, stretch) + [""]
+    lines += ["## Stretch rows", "", "These rows gate nothing.", ""] + rows_table(one, stretch, notes.get("rows")) + [""]
     lines += plots_section(plots)
     return "\n".join(lines).rstrip() + "\n"
 

@@ -514,7 +514,9 @@ run that showed it. No finding eased a limit.
      - a binding row met on a lucky set of parts
      - Design for 25 ps at three sigma, and run 40 more seeds at two corners outside CI.
      - ``make spe-seeds``; spe rows in CI
-     - Open, for the static phase error on every part (``spread-spe-tt`` in the open items).
+     - Open, for the static phase error on every part (``spread-spe-tt``): at tt 30.68 ps worst and
+       31.6 ps at three sigma over seeds 11 to 50 (spe bench, design state 58932f2546df, transistors);
+       other draws fail at ss_hot, ff_cold and ff_low_hot.
    * - DR61
      - At the lowest code the static error is a fixed charge per cycle, up to 45.35 ps at
        ff_cold_rc_high.

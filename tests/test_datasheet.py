@@ -185,14 +185,30 @@ class TestWireLoads:
                [(row["name"], corner) for _, row, corner, _, _ in backward]
 
     def test_notes_are_read_and_missing_ones_say_so(self):
-        text = sheet.datasheet(*self.runs(), notes={"fmax": "the output path's load"})
+        text = sheet.datasheet(*self.runs(), notes={"wires2x": {"fmax": "the output path's load"}})
         lines = [line for line in text.splitlines() if line.startswith("| fmax | tt |") or line.startswith("| band_overlap | ss_hot |")]
         assert any("the output path's load" in line for line in lines)
         assert any(sheet.NO_NOTE in line for line in lines)
 
     def test_note_for_an_unknown_row_fails(self):
         with pytest.raises(sheet.DatasheetError, match="rows that do not exist"):
-            sheet.datasheet(*self.runs(), notes={"no_such_row": "x"})
+            sheet.datasheet(*self.runs(), notes={"wires2x": {"no_such_row": "x"}})
+        with pytest.raises(sheet.DatasheetError, match="rows that do not exist"):
+            sheet.datasheet(*self.runs(), notes={"rows": {"no_such_row": "x"}})
+
+    def test_row_note_stands_beside_its_row_only(self):
+        text = sheet.datasheet(*self.runs(), notes={"rows": {"fmax": "worst of ten draws"}})
+        fmax = next(line for line in text.splitlines() if line.startswith("| fmax | at least"))
+        fmin = next(line for line in text.splitlines() if line.startswith("| fmin | at most"))
+        assert fmax.endswith("| worst of ten draws |") and fmin.endswith("|  |")
+        assert "| from | signoff | note |" in text
+
+    def test_pipe_in_a_note_does_not_end_its_cell(self):
+        text = sheet.datasheet(*self.runs(), notes={"rows": {"fmax": "|mean| + 3 sigma"}})
+        fmax = next(line for line in text.splitlines() if line.startswith("| fmax | at least"))
+        fmin = next(line for line in text.splitlines() if line.startswith("| fmin | at most"))
+        assert fmax.endswith("| \\|mean\\| + 3 sigma |")
+        assert fmax.replace("\\|", "").count("|") == fmin.count("|")
 
     def test_figure_outside_the_rows_is_shown_or_not_in_run(self):
         text = sheet.datasheet(*self.runs())
@@ -224,6 +240,22 @@ class TestCrossings:
         line = next(line for line in text.splitlines() if line.startswith("| osc.fmin_ghz |"))
         assert "1.66 (+2.34)" in line and "not printed" in line
         assert "Runs that failed: osc at ff_low_hot" in text
+
+    def test_note_follows_its_cell_only(self, tmp_path):
+        one = sheet.SignoffRun(CASES / "made_wires1x", "snalp-1x")
+        notes = {"crossings": {"ss_cold": {"osc.fmax_ghz": "other draws fail"}}}
+        text = sheet.datasheet(one, crossings=sheet.CrossingsRun(crossings_folder(tmp_path)), notes=notes)
+        fmax = next(line for line in text.splitlines() if line.startswith("| osc.fmax_ghz |"))
+        fmin = next(line for line in text.splitlines() if line.startswith("| osc.fmin_ghz |"))
+        assert "7.44 (+1.44); other draws fail |" in fmax and "other draws fail" not in fmin
+
+    @pytest.mark.parametrize("corner, figure", [("ff_low_hot", "osc.fmax_ghz"), ("ss_cold", "osc.no_such"),
+                                                ("no_corner", "osc.fmax_ghz")])
+    def test_note_for_a_cell_not_printed_fails(self, tmp_path, corner, figure):
+        one = sheet.SignoffRun(CASES / "made_wires1x", "snalp-1x")
+        with pytest.raises(sheet.DatasheetError, match="crossing cells that the table does not print"):
+            sheet.datasheet(one, crossings=sheet.CrossingsRun(crossings_folder(tmp_path)),
+                            notes={"crossings": {corner: {figure: "x"}}})
 
     def test_mixed_crossings_are_refused(self, tmp_path):
         one = sheet.SignoffRun(CASES / "made_wires1x", "snalp-1x")
@@ -359,7 +391,21 @@ class TestSources:
 
     def test_committed_notes_parse(self):
         notes = sheet.read_notes(ROOT / "doc" / "datasheet" / "notes.toml")
-        assert all(name in rows_by_name() for name in notes)
+        assert set(notes) <= set(sheet.NOTE_SECTIONS)
+        assert all(name in rows_by_name() for section in ("rows", "wires2x") for name in notes.get(section, {}))
+
+    @pytest.mark.parametrize("text", ['fmax = "a note outside a section"\n', '[rows]\nfmax = 3\n',
+                                      '[crossings]\nss_cold = "a note with no figure"\n',
+                                      '[crossings.ss_cold]\n"osc.fmax_ghz" = 3\n', '[rows\nfmax = "x"\n'])
+    def test_garbled_notes_fail(self, tmp_path, text):
+        path = tmp_path / "notes.toml"
+        path.write_text(text)
+        with pytest.raises((sheet.DatasheetError, sheet.tomllib.TOMLDecodeError)):
+            sheet.read_notes(path)
+
+    def test_missing_notes_file_fails(self, tmp_path):
+        with pytest.raises(sheet.DatasheetError, match="no notes file"):
+            sheet.read_notes(tmp_path / "notes.toml")
 
 
 class TestPower:

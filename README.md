@@ -68,7 +68,7 @@ the three open items in `signoff/pending`.
 | /2 miscount at the ring's fastest and slowest (cycles) | 0 | 0 | 0 | 0 | 0 | CI of d9e0547, out, transistors |
 | shortest pulse through a select change, at 6.0 GHz (%) | at least 90 | 99.8 | 99.7 | 99.8 | 99.8 | CI of d9e0547, out, transistors |
 | reference spur at 5.0 GHz, worst of ten seeds, no trim (dBc) | at most -35 (stretch -38) | -68.7 | -69.6 | -64.8 | -65.3 | CI of d9e0547, spur, transistors with the ring's measured gain |
-| static phase error, worst of ten seeds, no trim (ps) | at most 25 | 14.1 | 16.6 | 17.0 | 18.5 | CI of d9e0547, spe, transistors (not met at three sigma at tt over 40 more seeds, open item) |
+| static phase error, worst of ten seeds, no trim (ps) | at most 25 | 14.1 | 16.6 | 17.0 | 18.5 | CI of d9e0547, spe, transistors (the worst of the ten CI seeds; other draws fail at tt, ss_hot and ff_cold, open item) |
 | largest change of spe and of the spur between a run's last two windows (ps, dB) | at most 0.5 each | 0.13, 0.05 | 0.14, 0.02 | 0.40, 0.13 | 0.11, 0.02 | CI of d9e0547, spe and spur, transistors |
 | pump charge against the DC current along vctrl, code 3 across the middle, sink and source, worst (%) | at most 5 each | 1.9, 2.0 | 2.1, 3.3 | 1.0, 1.6 | 1.0, 2.2 | CI of d9e0547, pump, transistors |
 | the same at the highest stored code from the window's ends outward (%) | at most 5 each | 2.56, 7.44 | 1.43, 9.33 | 3.76, 5.01 | 4.04, 8.75 | CI of d9e0547, pump, transistors (source missed, open item) |
@@ -173,11 +173,12 @@ CI; `spe.py --corner tt --seeds 11 ... 50`, transistors, design state `58932f254
 The static phase error's worst is 30.68 ps (seed 13 at 0.20 V), and one seed of 40 exceeds 25 ps. Per
 control voltage, the mean and sample sigma are -2.33 and 9.74 ps at 0.20 V, -2.52 and 7.65 ps at
 0.35 V, and -1.89 and 7.95 ps at 0.50 V, so |mean| + 3 sigma is 31.6, 25.5 and 25.7 ps. The row is
-therefore met on the ten CI seeds (14.1 ps) but not at three sigma at tt, and it is an open item in
-`signoff/pending`. The spur over the same 40 seeds read -66.8 dBc at worst on the detector before its
-keeper (design state `f963aa923cda`, 1,342 cpu_s), within its -35 dBc, and was not rerun. No other
-corner, and no other mismatch row (the seed bandwidths, the bias servo's
-margins and currents), has been run on more than the ten seeds yet.
+therefore met on the ten CI seeds (14.1 ps) but not at three sigma at tt. At ss_hot and ff_cold, and at
+the ff_low_hot crossing, the figure is likewise the worst of the ten seeds, and other draws fail there
+too. The row is an open item in `signoff/pending`. The spur over the same 40 seeds at tt read -66.8 dBc
+at worst on the detector before its keeper (design state `f963aa923cda`, 1,342 cpu_s), within its
+-35 dBc, and was not rerun. No other mismatch row (the seed bandwidths, the bias servo's margins and
+currents) has been run on more than the ten seeds.
 
 The pump bench drives each side alone with single pulses from 50 ps to 4 ns and with trains at 25% to
 95% of the reference period, at code 3 across the middle of the window and at the corner's highest
@@ -220,10 +221,11 @@ outside CI (`make divends CORNER=X`): no miscount at ff_hot (3.12 GHz) or ss_hot
 development runs.
 
 `make crossings` (ss_cold, ff at the low supply and hot, and the passives against the transistors
-both ways) on commit a36987f met the divider, /2, select-change and range rows at all four crossing
-corners (the smallest band overlap 34.3% at ss_hot_rc_low). The static phase error reads 18.4 ps at
-ss_cold and 24.7 ps at ff_low_hot, and misses at ss_hot_rc_low (30.5 ps, code 7) and ff_cold_rc_high
-(45.3 ps, code 1), both listed in `signoff/pending` (transistors; `doc/datasheet.md`).
+both ways) on commit 66686c1 met the divider, /2, select-change and range rows at all four crossing
+corners (the smallest band overlap 34.3% at ss_hot_rc_low). The static phase error, the worst of the
+ten seeds that CI runs, reads 17.8 ps at ss_cold and 23.4 ps at ff_low_hot, where other draws fail; it
+misses at ss_hot_rc_low (31.1 ps, code 7) and ff_cold_rc_high (47.6 ps, code 1). The two misses and
+the other draws are open items in `signoff/pending` (transistors; `doc/datasheet.md`).
 
 The bias block's unit-current servo holds VDD/2 across the unit resistor. Its input pair has a
 resistor tail, so no mismatch draw can starve it, and 400 fF with 1 kohm at its output make that node
@@ -310,8 +312,9 @@ and `rtl/`, taken before and after the run, and is written only when the two agr
 during a run leaves its folder unstamped. The run's own exit code is kept. `make plots` draws the
 datasheet's plots in `doc/datasheet/` from the 1x report's run folders, and `make datasheet` then runs
 `doc/datasheet.py`, which refuses runs whose stamps differ. A run or figure that is missing from the set
-is printed as "not in this run", never as a pass. Notes on why a row loses margin at 2x go in
-`doc/datasheet/notes.toml`, keyed by row.
+is printed as "not in this run", never as a pass. Notes go in `doc/datasheet/notes.toml`: beside a
+row (`[rows]`), beside a crossing cell (`[crossings.CORNER]`, keyed by bench.figure), and on why a row
+loses margin at 2x (`[wires2x]`). A note for a row or cell that the datasheet does not print fails.
 
 `make power` measures the supply power of each block at tt in lock at 5.0 GHz. It runs the lock bench's
 preset search and first pass, then a short run in lock with the top netlist rewritten on the fly so that

@@ -134,62 +134,62 @@ The corners of the rows below are:
 
 Each cell is the figure with its margin to the limit in parentheses, positive when met. A figure comes from transistors (schematic netlists), from a settling run with a fitted ring and dividers, or from the loop model, as the column "from" says. The column "signoff" is the spec check's verdict on the row.
 
-| row | limit | unit | tt | ss_hot | ff_cold | ff_hot | from | signoff |
-|---|---|---|---|---|---|---|---|---|
-| model_phase_step | at most 20 | % | 2.419 (+17.6) | 6.335 (+13.7) | 4.899 (+15.1) | 6.058 (+13.9) | model against transistors | pass |
-| model_n_step | at most 20 | % | 1.621 (+18.4) | 0.7274 (+19.3) | 1.938 (+18.1) | 2.241 (+17.8) | model against transistors | pass |
-| logic_failures | at most 0 | cases | 0 (+0) |  |  |  | model, with the RTL | pass |
-| logic_cases | at least 12 | cases | 127 (+115) |  |  |  | model, with the RTL | pass |
-| logic_reset_unknown | at most 0 | outputs | 0 (+0) |  |  |  | RTL in Icarus | pass |
-| flow_route_violations | at most 0 | violations | 0 (+0) |  |  |  | routed logic, OpenSTA at each cell corner alone | pass |
-| flow_setup_slack | at least 0 | ps | 40.47 (+40.5) |  |  |  | routed logic, OpenSTA at each cell corner alone | pass |
-| flow_hold_slack | at least 0 | ps | 20.59 (+20.6) |  |  |  | routed logic, OpenSTA at each cell corner alone | pass |
-| flow_derate | at least 5 | % | 5 (+0) |  |  |  | routed logic, OpenSTA at each cell corner alone | pass |
-| lock_tt_hold | at most 30 | ps | 1.713 (+28.3) |  |  |  | fitted ring and dividers | pass |
-| lock_tt_count | at most 0 | cycles | 0 (+0) |  |  |  | transistors (run in lock) | pass |
-| lock_tt_start | at least 100 | ps | 110.3 (+10.3) |  |  |  | fitted ring and dividers | pass |
-| power | at most 15 | mW | 0.6945 (+14.3) |  |  |  | transistors (run in lock) | pass |
-| lock_hold | at most 30 | ps | 1.713 (+28.3) | 0.5655 (+29.4) | 0.002788 (+30) | 1.199 (+28.8) | fitted ring and dividers | pass |
-| lock_count | at most 0 | cycles | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | transistors (sign runs) | pass |
-| lock_sign | at most 0 | cycles | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | transistors (sign runs) | pass |
-| lock_sign_judged | at least 6 | cycles | 17 (+11) | 19 (+13) | 16 (+10) | 18 (+12) | transistors (sign runs) | pass |
-| lock_start | at least 100 | ps | 110.3 (+10.3) | 110.3 (+10.3) | 110.4 (+10.4) | 110.4 (+10.4) | fitted ring and dividers | pass |
-| loop_bw_min | at least 6 | MHz | 7.245 (+1.24) | 6.699 (+0.699) | 8.06 (+2.06) | 7.22 (+1.22) | model | pass |
-| loop_bw_max | at most 15 | MHz | 12.65 (+2.35) | 12.2 (+2.8) | 13.48 (+1.52) | 12.45 (+2.55) | model | pass |
-| phase_margin | at least 50 | deg | 64.21 (+14.2) | 66.21 (+16.2) | 59.4 (+9.4) | 63.81 (+13.8) | model | pass |
-| relock | at most 600 | ns | 316 (+284) | 528 (+72) | 248 (+352) | 296 (+304) | model | pass |
-| random_jitter | at most 5 | ps rms | 2.159 (+2.84) | 2.227 (+2.77) | 2.043 (+2.96) | 2.33 (+2.67) | model, from schematic sensitivities (estimate) | pass |
-| static_phase_error | at most 25 | ps | 14.06 (+10.9) | 16.58 (+8.42) | 17 (+8) | 18.5 (+6.5) | transistors | pass |
-| ref_spur | at most -35 | dBc | -68.68 (+33.7) | -69.61 (+34.6) | -64.75 (+29.8) | -65.33 (+30.3) | transistors, with the ring's measured gain | pass |
-| divider_count | at most 0 | cycles | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | transistors | pass |
-| div2_count | at most 0 | cycles | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | transistors | pass |
-| mux_glitch | at least 90 | % | 99.76 (+9.76) | 99.67 (+9.67) | 99.85 (+9.85) | 99.75 (+9.75) | transistors | pass |
-| fmin | at most 4 | GHz | 2.564 (+1.44) | 1.884 (+2.12) | 3.73 (+0.27) | 3.617 (+0.383) | transistors | pass |
-| fmax | at least 6 | GHz | 9.751 (+3.75) | 6.806 (+0.806) | 14.08 (+8.08) | 11.7 (+5.7) | transistors | pass |
-| band_overlap | at least 30 | % | 62.74 (+32.7) | 42.56 (+12.6) | 73.33 (+43.3) | 64.93 (+34.9) | transistors | pass |
-| loop_bw_min_seeds | at least 6 | MHz | 4.805 (-1.2, unmet) | 4.553 (-1.45, unmet) | 5.085 (-0.915, unmet) | 4.68 (-1.32, unmet) | model, at the seeds' transistor pump currents | fail |
-| loop_bw_max_seeds | at most 15 | MHz | 15.11 (-0.111, unmet) | 13.6 (+1.4) | 16.73 (-1.73, unmet) | 14.93 (+0.0706) | model, at the seeds' transistor pump currents | fail |
-| phase_margin_seeds | at least 50 | deg | 60.62 (+10.6) | 65.14 (+15.1) | 52.6 (+2.6) | 59.55 (+9.55) | model, at the seeds' transistor pump currents | pass |
-| pump_charge_sink | at most 5 | % | 1.908 (+3.09) | 2.142 (+2.86) | 1.048 (+3.95) | 1.038 (+3.96) | transistors | pass |
-| pump_charge_source | at most 5 | % | 2.04 (+2.96) | 3.331 (+1.67) | 1.65 (+3.35) | 2.19 (+2.81) | transistors | pass |
-| pump_charge_sink_ends | at most 5 | % | 2.56 (+2.44) | 1.434 (+3.57) | 3.76 (+1.24) | 4.041 (+0.959) | transistors | pass |
-| pump_charge_source_ends | at most 5 | % | 7.439 (-2.44, unmet) | 9.329 (-4.33, unmet) | 5.012 (-0.0122, unmet) | 8.753 (-3.75, unmet) | transistors | fail |
-| bias_servo_phase_margin | at least 45 | deg | 91.95 (+46.9) | 92.16 (+47.2) | 86.23 (+41.2) | 90.19 (+45.2) | transistors | pass |
-| bias_servo_gain_margin | at least 10 | dB | 42.38 (+32.4) | 45.78 (+35.8) | 39.78 (+29.8) | 42.7 (+32.7) | transistors | pass |
-| bias_replica_phase_margin | at least 45 | deg | 85.5 (+40.5) | 87.64 (+42.6) | 82.83 (+37.8) | 84.43 (+39.4) | transistors | pass |
-| bias_tail_min | at least 1.5 | uA | 2.216 (+0.716) | 1.951 (+0.451) | 2.809 (+1.31) | 2.697 (+1.2) | transistors | pass |
-| bias_tail_max | at most 4 | uA | 2.741 (+1.26) | 2.348 (+1.65) | 3.536 (+0.464) | 3.13 (+0.87) | transistors | pass |
-| bias_core_min | at least 0.5 | uA | 1.153 (+0.653) | 1.481 (+0.981) | 0.9448 (+0.445) | 1.39 (+0.89) | transistors | pass |
-| bias_start_fast | at most 200 | ns | 40.11 (+160) | 88.47 (+112) | 17.08 (+183) | 19.59 (+180) | transistors | pass |
-| bias_start_slow | at most 200 | ns | 2.167 (+198) | 3.823 (+196) | 1.399 (+199) | 1.997 (+198) | transistors | pass |
-| bias_startup_current | at most 10 | nA | 0.04659 (+9.95) | 0.9001 (+9.1) | 0.00262 (+10) | 3.087 (+6.91) | transistors | pass |
-| detector_sign | at most 0 | cases | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | transistors against the model's detector | pass |
-| detector_model_drive | at most 20 | % | 0.2357 (+19.8) | 0.3067 (+19.7) | 0.1787 (+19.8) | 0.2212 (+19.8) | transistors against the model's detector | pass |
-| detector_held_states | at most 0 | pulses | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | transistors against the model's detector | pass |
-| lock_settled_err | at least -25 and at most 25 | ps | 0.4103 (+24.6) | 0.3172 (+24.7) | 1.956 (+23) | 4.57 (+20.4) | fitted ring and dividers | pass |
-| lock_sign_judged_each | at least 3 | cycles | 8 (+5) | 9 (+6) | 8 (+5) | 9 (+6) | transistors (sign runs) | pass |
-| spe_settled | at most 0.5 | ps | 0.1314 (+0.369) | 0.1443 (+0.356) | 0.4006 (+0.0994) | 0.1053 (+0.395) | transistors | pass |
-| spur_settled | at most 0.5 | dB | 0.05168 (+0.448) | 0.02052 (+0.479) | 0.1264 (+0.374) | 0.01947 (+0.481) | transistors, with the ring's measured gain | pass |
+| row | limit | unit | tt | ss_hot | ff_cold | ff_hot | from | signoff | note |
+|---|---|---|---|---|---|---|---|---|---|
+| model_phase_step | at most 20 | % | 2.419 (+17.6) | 6.335 (+13.7) | 4.899 (+15.1) | 6.058 (+13.9) | model against transistors | pass |  |
+| model_n_step | at most 20 | % | 1.621 (+18.4) | 0.7274 (+19.3) | 1.938 (+18.1) | 2.241 (+17.8) | model against transistors | pass |  |
+| logic_failures | at most 0 | cases | 0 (+0) |  |  |  | model, with the RTL | pass |  |
+| logic_cases | at least 12 | cases | 127 (+115) |  |  |  | model, with the RTL | pass |  |
+| logic_reset_unknown | at most 0 | outputs | 0 (+0) |  |  |  | RTL in Icarus | pass |  |
+| flow_route_violations | at most 0 | violations | 0 (+0) |  |  |  | routed logic, OpenSTA at each cell corner alone | pass |  |
+| flow_setup_slack | at least 0 | ps | 40.47 (+40.5) |  |  |  | routed logic, OpenSTA at each cell corner alone | pass |  |
+| flow_hold_slack | at least 0 | ps | 20.59 (+20.6) |  |  |  | routed logic, OpenSTA at each cell corner alone | pass |  |
+| flow_derate | at least 5 | % | 5 (+0) |  |  |  | routed logic, OpenSTA at each cell corner alone | pass |  |
+| lock_tt_hold | at most 30 | ps | 1.713 (+28.3) |  |  |  | fitted ring and dividers | pass |  |
+| lock_tt_count | at most 0 | cycles | 0 (+0) |  |  |  | transistors (run in lock) | pass |  |
+| lock_tt_start | at least 100 | ps | 110.3 (+10.3) |  |  |  | fitted ring and dividers | pass |  |
+| power | at most 15 | mW | 0.6945 (+14.3) |  |  |  | transistors (run in lock) | pass |  |
+| lock_hold | at most 30 | ps | 1.713 (+28.3) | 0.5655 (+29.4) | 0.002788 (+30) | 1.199 (+28.8) | fitted ring and dividers | pass |  |
+| lock_count | at most 0 | cycles | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | transistors (sign runs) | pass |  |
+| lock_sign | at most 0 | cycles | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | transistors (sign runs) | pass |  |
+| lock_sign_judged | at least 6 | cycles | 17 (+11) | 19 (+13) | 16 (+10) | 18 (+12) | transistors (sign runs) | pass |  |
+| lock_start | at least 100 | ps | 110.3 (+10.3) | 110.3 (+10.3) | 110.4 (+10.4) | 110.4 (+10.4) | fitted ring and dividers | pass |  |
+| loop_bw_min | at least 6 | MHz | 7.245 (+1.24) | 6.699 (+0.699) | 8.06 (+2.06) | 7.22 (+1.22) | model | pass |  |
+| loop_bw_max | at most 15 | MHz | 12.65 (+2.35) | 12.2 (+2.8) | 13.48 (+1.52) | 12.45 (+2.55) | model | pass |  |
+| phase_margin | at least 50 | deg | 64.21 (+14.2) | 66.21 (+16.2) | 59.4 (+9.4) | 63.81 (+13.8) | model | pass |  |
+| relock | at most 600 | ns | 316 (+284) | 528 (+72) | 248 (+352) | 296 (+304) | model | pass |  |
+| random_jitter | at most 5 | ps rms | 2.159 (+2.84) | 2.227 (+2.77) | 2.043 (+2.96) | 2.33 (+2.67) | model, from schematic sensitivities (estimate) | pass |  |
+| static_phase_error | at most 25 | ps | 14.06 (+10.9) | 16.58 (+8.42) | 17 (+8) | 18.5 (+6.5) | transistors | pass | worst of the ten CI seeds; other draws fail at tt, ss_hot and ff_cold: at tt over seeds 11 to 50 the worst is 30.68 ps and \|mean\| + 3 sigma 31.6 ps at 0.20 V (spe.py --corner tt --seeds 11 ... 50, design state 58932f2546df, transistors); open item spread-spe-tt |
+| ref_spur | at most -35 | dBc | -68.68 (+33.7) | -69.61 (+34.6) | -64.75 (+29.8) | -65.33 (+30.3) | transistors, with the ring's measured gain | pass |  |
+| divider_count | at most 0 | cycles | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | transistors | pass |  |
+| div2_count | at most 0 | cycles | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | transistors | pass |  |
+| mux_glitch | at least 90 | % | 99.76 (+9.76) | 99.67 (+9.67) | 99.85 (+9.85) | 99.75 (+9.75) | transistors | pass |  |
+| fmin | at most 4 | GHz | 2.564 (+1.44) | 1.884 (+2.12) | 3.73 (+0.27) | 3.617 (+0.383) | transistors | pass |  |
+| fmax | at least 6 | GHz | 9.751 (+3.75) | 6.806 (+0.806) | 14.08 (+8.08) | 11.7 (+5.7) | transistors | pass |  |
+| band_overlap | at least 30 | % | 62.74 (+32.7) | 42.56 (+12.6) | 73.33 (+43.3) | 64.93 (+34.9) | transistors | pass |  |
+| loop_bw_min_seeds | at least 6 | MHz | 4.805 (-1.2, unmet) | 4.553 (-1.45, unmet) | 5.085 (-0.915, unmet) | 4.68 (-1.32, unmet) | model, at the seeds' transistor pump currents | fail |  |
+| loop_bw_max_seeds | at most 15 | MHz | 15.11 (-0.111, unmet) | 13.6 (+1.4) | 16.73 (-1.73, unmet) | 14.93 (+0.0706) | model, at the seeds' transistor pump currents | fail |  |
+| phase_margin_seeds | at least 50 | deg | 60.62 (+10.6) | 65.14 (+15.1) | 52.6 (+2.6) | 59.55 (+9.55) | model, at the seeds' transistor pump currents | pass |  |
+| pump_charge_sink | at most 5 | % | 1.908 (+3.09) | 2.142 (+2.86) | 1.048 (+3.95) | 1.038 (+3.96) | transistors | pass |  |
+| pump_charge_source | at most 5 | % | 2.04 (+2.96) | 3.331 (+1.67) | 1.65 (+3.35) | 2.19 (+2.81) | transistors | pass |  |
+| pump_charge_sink_ends | at most 5 | % | 2.56 (+2.44) | 1.434 (+3.57) | 3.76 (+1.24) | 4.041 (+0.959) | transistors | pass |  |
+| pump_charge_source_ends | at most 5 | % | 7.439 (-2.44, unmet) | 9.329 (-4.33, unmet) | 5.012 (-0.0122, unmet) | 8.753 (-3.75, unmet) | transistors | fail |  |
+| bias_servo_phase_margin | at least 45 | deg | 91.95 (+46.9) | 92.16 (+47.2) | 86.23 (+41.2) | 90.19 (+45.2) | transistors | pass |  |
+| bias_servo_gain_margin | at least 10 | dB | 42.38 (+32.4) | 45.78 (+35.8) | 39.78 (+29.8) | 42.7 (+32.7) | transistors | pass |  |
+| bias_replica_phase_margin | at least 45 | deg | 85.5 (+40.5) | 87.64 (+42.6) | 82.83 (+37.8) | 84.43 (+39.4) | transistors | pass |  |
+| bias_tail_min | at least 1.5 | uA | 2.216 (+0.716) | 1.951 (+0.451) | 2.809 (+1.31) | 2.697 (+1.2) | transistors | pass |  |
+| bias_tail_max | at most 4 | uA | 2.741 (+1.26) | 2.348 (+1.65) | 3.536 (+0.464) | 3.13 (+0.87) | transistors | pass |  |
+| bias_core_min | at least 0.5 | uA | 1.153 (+0.653) | 1.481 (+0.981) | 0.9448 (+0.445) | 1.39 (+0.89) | transistors | pass |  |
+| bias_start_fast | at most 200 | ns | 40.11 (+160) | 88.47 (+112) | 17.08 (+183) | 19.59 (+180) | transistors | pass |  |
+| bias_start_slow | at most 200 | ns | 2.167 (+198) | 3.823 (+196) | 1.399 (+199) | 1.997 (+198) | transistors | pass |  |
+| bias_startup_current | at most 10 | nA | 0.04659 (+9.95) | 0.9001 (+9.1) | 0.00262 (+10) | 3.087 (+6.91) | transistors | pass |  |
+| detector_sign | at most 0 | cases | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | transistors against the model's detector | pass |  |
+| detector_model_drive | at most 20 | % | 0.2357 (+19.8) | 0.3067 (+19.7) | 0.1787 (+19.8) | 0.2212 (+19.8) | transistors against the model's detector | pass |  |
+| detector_held_states | at most 0 | pulses | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | transistors against the model's detector | pass |  |
+| lock_settled_err | at least -25 and at most 25 | ps | 0.4103 (+24.6) | 0.3172 (+24.7) | 1.956 (+23) | 4.57 (+20.4) | fitted ring and dividers | pass |  |
+| lock_sign_judged_each | at least 3 | cycles | 8 (+5) | 9 (+6) | 8 (+5) | 9 (+6) | transistors (sign runs) | pass |  |
+| spe_settled | at most 0.5 | ps | 0.1314 (+0.369) | 0.1443 (+0.356) | 0.4006 (+0.0994) | 0.1053 (+0.395) | transistors | pass |  |
+| spur_settled | at most 0.5 | dB | 0.05168 (+0.448) | 0.02052 (+0.479) | 0.1264 (+0.374) | 0.01947 (+0.481) | transistors, with the ring's measured gain | pass |  |
 
 ## Wire load 2x
 
@@ -207,7 +207,7 @@ Made by `python3 benches/crossings.py --jobs 3`. Each cell is the figure with it
 | div.count_err | at most 0 cycles | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
 | out.div2_err | at most 0 cycles | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
 | out.glitch_ratio_pct | at least 90 % | 99.72 (+9.72) | 99.68 (+9.68) | 99.63 (+9.63) | 99.99 (+9.99) |
-| spe.spe_ps | at most 25 ps | 17.84 (+7.16) | 23.37 (+1.63) | 31.1 (-6.1, unmet) | 47.59 (-22.6, unmet) |
+| spe.spe_ps | at most 25 ps | 17.84 (+7.16) | 23.37 (+1.63); worst of the ten seeds that CI runs; other draws fail | 31.1 (-6.1, unmet) | 47.59 (-22.6, unmet) |
 | spe.spe_change_ps | at most 0.5 ps | 0.4831 (+0.0169) | 0.105 (+0.395) | 0.1356 (+0.364) | 0.377 (+0.123) |
 
 ## Debug mode
@@ -268,10 +268,10 @@ The routed logic, drawn by `make layout-picture` (`flow/draw_layout.py`) from th
 
 These rows gate nothing.
 
-| row | limit | unit | tt | ss_hot | ff_cold | ff_hot | from | signoff |
-|---|---|---|---|---|---|---|---|---|
-| random_jitter_stretch | at most 4 | ps rms | 2.159 (+1.84) | 2.227 (+1.77) | 2.043 (+1.96) | 2.33 (+1.67) | model, from schematic sensitivities (estimate) | not judged in this run |
-| ref_spur_stretch | at most -38 | dBc | -68.68 (+30.7) | -69.61 (+31.6) | -64.75 (+26.8) | -65.33 (+27.3) | transistors, with the ring's measured gain | not judged in this run |
+| row | limit | unit | tt | ss_hot | ff_cold | ff_hot | from | signoff | note |
+|---|---|---|---|---|---|---|---|---|---|
+| random_jitter_stretch | at most 4 | ps rms | 2.159 (+1.84) | 2.227 (+1.77) | 2.043 (+1.96) | 2.33 (+1.67) | model, from schematic sensitivities (estimate) | not judged in this run |  |
+| ref_spur_stretch | at most -38 | dBc | -68.68 (+30.7) | -69.61 (+31.6) | -64.75 (+26.8) | -65.33 (+27.3) | transistors, with the ring's measured gain | not judged in this run |  |
 
 ## Plots
 
