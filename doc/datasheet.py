@@ -718,10 +718,10 @@ def read_notes(path):
     unknown = [name for name in notes if name not in NOTE_SECTIONS]
     if unknown:
         raise DatasheetError(f"{path}: sections {', '.join(unknown)} are not among {', '.join(NOTE_SECTIONS)}")
-    tables = [notes.get("rows", {}), notes.get("wires2x", {})]
     by_corner = notes.get("crossings", {})
-    tables += list(by_corner.values()) if isinstance(by_corner, dict) else [None]
-    if any(not isinstance(table, dict) or any(not isinstance(value, str) for value in table.values())
+    tables = [notes.get("rows", {}), notes.get("wires2x", {})]
+    tables += list(by_corner.values()) if isinstance(by_corner, dict) else [by_corner]
+    if any(not isinstance(table, dict) or not all(isinstance(value, str) for value in table.values())
            for table in tables):
         raise DatasheetError(f"{path}: every note is a string, keyed by row, or by corner and then bench.figure")
     return notes

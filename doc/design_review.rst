@@ -513,7 +513,7 @@ run that showed it. No finding eased a limit.
        31.18 ps and three sigma 31.2 ps.
      - a binding row met on a lucky set of parts
      - Design for 25 ps at three sigma, and run 40 more seeds at two corners outside CI.
-     - ``make spe-seeds``; spe rows in CI
+     - ``spe.py --seeds 11 ... 50`` at tt, outside CI (``make spe-seeds`` not built yet); spe rows in CI
      - Open, for the static phase error on every part (``spread-spe-tt``): at tt 30.68 ps worst and
        31.6 ps at three sigma over seeds 11 to 50 (spe bench, design state 58932f2546df, transistors);
        other draws fail at ss_hot, ff_cold and ff_low_hot.

@@ -314,7 +314,8 @@ datasheet's plots in `doc/datasheet/` from the 1x report's run folders, and `mak
 `doc/datasheet.py`, which refuses runs whose stamps differ. A run or figure that is missing from the set
 is printed as "not in this run", never as a pass. Notes go in `doc/datasheet/notes.toml`: beside a
 row (`[rows]`), beside a crossing cell (`[crossings.CORNER]`, keyed by bench.figure), and on why a row
-loses margin at 2x (`[wires2x]`). A note for a row or cell that the datasheet does not print fails.
+loses margin at 2x (`[wires2x]`). A note for a row that the limits do not hold, or for a crossing cell
+that the crossings table does not print, fails; a 2x note shows only where its row loses margin.
 
 `make power` measures the supply power of each block at tt in lock at 5.0 GHz. It runs the lock bench's
 preset search and first pass, then a short run in lock with the top netlist rewritten on the fly so that
